@@ -1,0 +1,36 @@
+lawdq channel: victim loss at 5 GHz and 1-UI pulse response
+.include channel/lawdq_channel.sp
+
+* DRAM drivers, victim pulsed, neighbours held low
+Vd0 src0 0 0
+Vd1 src1 0 dc 0 ac 1 pwl(0 0 100p 0 130p {vddq} 200p {vddq} 230p 0)
+Vd2 src2 0 0
+Rd0 src0 near0 40
+Rd1 src1 near1 40
+Rd2 src2 near2 40
+Cd0 near0 0 200f
+Cd1 near1 0 200f
+Cd2 near2 0 200f
+
+Xch near0 near1 near2 far0 far1 far2 0 lawdq_ch3
+
+* receiver pads
+Rt0 far0 0 60
+Rt1 far1 0 60
+Rt2 far2 0 60
+Ct0 far0 0 200f
+Ct1 far1 0 200f
+Ct2 far2 0 200f
+
+.control
+ac lin 3 1e3 5e9
+let loss = vdb(far1)[0] - vdb(far1)[2]
+echo "loss_db = $&loss"
+
+tran 0.5p 3.5n 0 0.5p
+linearize v(src1) v(far1)
+set wr_singlescale
+set wr_vecnames
+wrdata channel_pulse.txt v(src1) v(far1)
+.endc
+.end

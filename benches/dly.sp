@@ -1,0 +1,104 @@
+lawdq dly bench: delay of the per-bit delay line against code
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* input, 25 ps edges behind a kit inverter
+Vsrc src 0 pwl(0 {vdd} 50p {vdd} 75p 0 180p 0 205p {vdd})
+Xdrive vss vdd src in INVx1_ASAP7_75t_R
+
+* code bits, each through a kit inverter, so a source at 0 sets the bit
+Vcode0 code0b 0 {vdd}
+Vcode1 code1b 0 {vdd}
+Vcode2 code2b 0 {vdd}
+Vcode3 code3b 0 {vdd}
+Vcode4 code4b 0 {vdd}
+Vcode5 code5b 0 {vdd}
+Xcode0 vss vdd code0b c0 INVx1_ASAP7_75t_R
+Xcode1 vss vdd code1b c1 INVx1_ASAP7_75t_R
+Xcode2 vss vdd code2b c2 INVx1_ASAP7_75t_R
+Xcode3 vss vdd code3b c3 INVx1_ASAP7_75t_R
+Xcode4 vss vdd code4b c4 INVx1_ASAP7_75t_R
+Xcode5 vss vdd code5b c5 INVx1_ASAP7_75t_R
+
+* line, the DQ copy of the byte buffer, and the buffer's clock-pin load
+Xline in c0 c1 c2 c3 c4 c5 line_out vdd vss lawdq_dly
+Xbuffer line_out dq_d vdd vss lawdq_clkbuf
+Cload dq_d 0 15f
+
+.save v(vdd) v(in) v(line_out)
+* A 2 ps step limit moves every delay by the same 0.1 ps and halves the run time.
+.tran 2p 470p uic
+
+.control
+* The delay of a code is the mean of its rising and falling delays, in to line_out. The output
+* edges are taken as the last crossings, because at ss_hot the tap mux is still settling from
+* the zero start of uic when the first input edge arrives.
+set curplot = const
+let delays = vector(64)
+let rises = vector(64)
+let falls = vector(64)
+let code = 0
+while code < 64
+  destroy all
+  reset
+  let bit = 0
+  while bit < 6
+    let level = floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))
+    set source = "vcode$&bit"
+    if level > 0.5
+      alter $source dc = 0
+    else
+      alter $source dc = 0.8
+    end
+    let bit = bit + 1
+  end
+  run
+  let half = v(vdd)[0] / 2
+  meas tran rise_delay trig v(in) val=$&half rise=1 td=40p targ v(line_out) val=$&half rise=last
+  meas tran fall_delay trig v(in) val=$&half fall=1 td=150p targ v(line_out) val=$&half fall=last
+  let const.rises[code] = rise_delay * 1e12
+  let const.falls[code] = fall_delay * 1e12
+  let const.delays[code] = (rise_delay + fall_delay) * 0.5e12
+  let code = code + 1
+end
+
+* figures over adjacent codes
+setplot const
+let steps = delays[1,63] - delays[0,62]
+let range = delays[63] - delays[0]
+let max_step = vecmax(steps)
+let min_step = vecmin(steps)
+let step_mean = range / 63
+let nonmonotonic = 0
+let index = 0
+while index < 63
+  if steps[index] <= 0
+    let nonmonotonic = nonmonotonic + 1
+  end
+  let index = index + 1
+end
+echo "range_ps = $&range"
+echo "max_step_ps = $&max_step"
+echo "min_step_ps = $&min_step"
+echo "step_ps_mean = $&step_mean"
+echo "nonmonotonic = $&nonmonotonic"
+
+* delay table for the training model
+echo "* lawdq_dly delay against code, ps, mean of rising and falling" > dly_table.txt
+let code = 0
+while code < 64
+  let value = delays[code]
+  let rise = rises[code]
+  let fall = falls[code]
+  set number = "$&code"
+  if code < 10
+    echo "dly_code_0{$number}_ps = $&value rise $&rise fall $&fall" >> dly_table.txt
+  else
+    echo "dly_code_{$number}_ps = $&value rise $&rise fall $&fall" >> dly_table.txt
+  end
+  let code = code + 1
+end
+.endc
+
+.end

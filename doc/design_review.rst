@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed against the specification and the locked limits before any circuit was
+drawn. Reviewers worked concrete cases through it (headroom, range, start-up and burst
+sequences at the worst corner, with real loads) and reported only faults they could show with a
+failing case. The plan was then fixed. The table keeps each finding, its fix and the test or run
+that covers it. A run marked *not yet run* belongs to a part that is not built yet and stands on
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A quadrature delay built from gates tracks the process while the quarter period does not:
+       50 ps at tt becomes about 64 ps at ss and 40 ps at ff, so the data samplers sit 14 ps
+       off centre at the slow corners.
+     - high
+     - lawdq_qdly is a coded copy of the delay line, locked at wake so that two copies in series
+       from clk_e meet clk_eb through a StrongARM phase detector.
+     - Bench ``qdly`` (lock search, then one copy's delay) at all five corners.
+   * - R2
+     - The rx_dq pair's offset (64 mV at 3 sigma) over a 3 to 10 mV/ps pad slope is 13 to 40 ps of
+       duty-cycle distortion, which pooled early/late counts cannot see.
+     - high
+     - 6-bit offset trims on both receivers, trained on counts split by transition polarity and
+       by e_rise against e_fall; the sampler trim is widened to ±90 mV.
+     - Train bench with fixed-seed mismatch draws (*not yet run*); a recorded lane run at a slow
+       corner with a 3 sigma receiver draw (*not yet run*).
+   * - R3
+     - The strobe replica drives eight bits' clocks where dq_d drives four sampler inputs, so
+       clk_e arrives 10 to 28 ps late and bang-bang counts saturate.
+     - high
+     - The replica has its own code, stepped on the sign of the byte's mean imbalance, and the
+       byte clock buffer has a loaded copy in every DQ path.
+     - Bench ``lane`` prints the measured DQ-to-clk_e offset; train bench (*not yet run*).
+   * - R4
+     - ±15 ps skew and ±8 ps path mismatch need ±23 ps about mid, but a 48 ps line at tt is
+       about 38 ps at ff_cold, so the largest-skew bit rails.
+     - high
+     - Range at least 52 ps at the fast corners, step about 1.15 ps at tt, time-outs for 40 steps.
+     - Bench ``dly`` rows (range, step, monotonic) at all five corners; the model case at
+       ff_cold (*not yet run*).
+   * - R5
+     - Scaling every ideal R and C also scales the channel ladder, so the loss leaves its
+       5.0 to 5.5 dB window at four corners.
+     - high
+     - The channel, the bench driver and the 200 fF pads stay nominal; only the IP's own R, C
+       and wire loads spread.
+     - Bench ``channel`` (loss and pulse rows) at all five corners.
+   * - R6
+     - A BL16 burst's last word needs a clk_d4 edge after the last strobe edge; the tri-stated
+       strobe gives false edges; a read pointer reset at gate close drops a word.
+     - high
+     - Two toggling postamble cycles, then tri-state; the gate counts the burst in the strobe
+       domain and closes itself; the demux words are complete before the clocks stop.
+     - Bench ``capture`` (two gapped bursts with chatter while tri-stated); bench ``lane`` runs
+       a 128-bit and a 16-bit burst with a tri-stated gap. Logic bench cases (*not yet run*).
+   * - R7
+     - With e_rise, d_even, e_fall, d_odd in one slot, the triple (d[k], e[k], d[k+1]) inverts
+       the loop gain and a late bit rails.
+     - high
+     - Word order by sample time and the triple (d[k-1], e[k], d[k]).
+     - Bench ``edge``: data ±10 ps against clk_e gives early minus late of opposite signs.
+   * - R8
+     - The relative deskew rule lets the byte's mean code drift, leaving the common phase up to
+       6.3 ps off.
+     - medium
+     - After convergence every code moves by -round(mean code - mid) and the strobe loop takes
+       up the common part.
+     - Logic bench assertion over fixed-seed skew draws (*not yet run*); the behavioural
+       training's unit tests check the recentring.
+   * - R9
+     - A reversed sampler-trim polarity moves residual skew by only 0.3 ps, so it cannot be the
+       fault that moves a model row.
+     - medium
+     - The model-row fault is a coarse delay-line tap taken one stage late.
+     - The planted fault with ``fails = "spec:residual_skew"`` (*not yet run*).

@@ -1,0 +1,1 @@
+"""lawdq: DQ read path of an LPDDR5X-style PHY on ASAP7."""

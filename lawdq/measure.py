@@ -1,0 +1,404 @@
+"""Measurements on ngspice waveforms and captured bits, shared by the benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+# input checks
+
+def _series(name, values, minimum=1):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds a non-finite value")
+    return array
+
+
+def _time_axis(name, values):
+    time = _series(name, values, minimum=2)
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return time
+
+
+def _matching(name, values, time):
+    array = _series(name, values)
+    if array.size != time.size:
+        raise ValueError(f"{name} has {array.size} points against {time.size} time points")
+    return array
+
+
+def _number(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    if isinstance(value, bool):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    return number
+
+
+def _count(name, value):
+    number = _number(name, value)
+    if number != int(number):
+        raise ValueError(f"{name} must be a whole number, got {value!r}")
+    return int(number)
+
+
+def _bits(name, values, minimum=1):
+    array = _series(name, values, minimum)
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name} holds a value other than 0 or 1")
+    return array.astype(np.int8)
+
+
+# waveforms
+
+def crossings(time, value, level, direction=0):
+    """Times where `value` crosses `level`, linearly interpolated between samples.
+
+    `level` is a number or a waveform on the same time points. `direction` is +1 for
+    rising crossings only, -1 for falling only and 0 for both. A signal that touches the
+    level and turns back does not cross it; one that rests on it for a few samples and
+    goes through is given the middle of the resting samples. Returns (times, directions).
+    """
+    time = _time_axis("time", time)
+    value = _matching("value", value, time)
+    if np.ndim(level) == 0:
+        level = _number("level", level)
+    else:
+        level = _matching("level", level, time)
+    if direction not in (-1, 0, 1) or isinstance(direction, bool):
+        raise ValueError(f"direction must be -1, 0 or +1, got {direction!r}")
+
+    difference = value - level
+    sign = np.sign(difference)
+    off_level = np.flatnonzero(sign)
+    before, after = off_level[:-1], off_level[1:]
+    flipped = sign[before] != sign[after]
+    before, after = before[flipped], after[flipped]
+
+    times = np.empty(before.size)
+    adjacent = after == before + 1
+    low, high = before[adjacent], after[adjacent]
+    fraction = difference[low] / (difference[low] - difference[high])
+    times[adjacent] = time[low] + fraction * (time[high] - time[low])
+    low, high = before[~adjacent], after[~adjacent]
+    times[~adjacent] = 0.5 * (time[low + 1] + time[high - 1])
+
+    directions = sign[after].astype(np.int8)
+    if direction:
+        keep = directions == direction
+        times, directions = times[keep], directions[keep]
+    return times, directions
+
+
+def eye_width(time, data, ref, clock_time, clock_value, clock_level, ui,
+              start=None, stop=None):
+    """Eye width in ps: the UI less the peak-to-peak spread of the data crossings.
+
+    Every crossing of `ref` by `data` in [start, stop] is timed against the nearest
+    clock edge, rising or falling, because the strobe is half-rate. Times and `ui` are
+    in seconds as ngspice writes them. Returns (eye_ps, offsets_ps), the offsets being
+    crossing time less edge time.
+
+    The clock must sit near the data transitions, as clk_e does. Crossings that cluster
+    about half a UI from the edges split between two edges and read as a closed eye.
+    """
+    ui = _number("ui", ui)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    time = _time_axis("time", time)
+    if ui >= time[-1] - time[0]:
+        raise ValueError("ui is longer than the data record (times and ui are in seconds)")
+
+    data_times, _ = crossings(time, data, ref)
+    if start is not None or stop is not None:
+        first = time[0] if start is None else _number("start", start)
+        last = time[-1] if stop is None else _number("stop", stop)
+        if first >= last:
+            raise ValueError(f"start {first} is not before stop {last}")
+        data_times = data_times[(data_times >= first) & (data_times <= last)]
+    if data_times.size < 2:
+        raise ValueError(f"{data_times.size} data crossing(s) in the window, need at least 2")
+
+    edges, _ = crossings(clock_time, clock_value, clock_level)
+    if edges.size == 0:
+        raise ValueError("the clock has no edge")
+
+    # nearest edge on either side
+    following = np.searchsorted(edges, data_times)
+    right = np.minimum(following, edges.size - 1)
+    left = np.maximum(following - 1, 0)
+    to_left = data_times - edges[left]
+    to_right = data_times - edges[right]
+    offsets = np.where(np.abs(to_left) <= np.abs(to_right), to_left, to_right)
+
+    # A crossing with no edge within one UI lies outside the clocked part of the record.
+    stray = np.abs(offsets) > ui
+    if np.any(stray):
+        raise ValueError(f"no clock edge within one UI of the data crossing at "
+                         f"{data_times[stray][0]:.6g} s")
+
+    spread = offsets.max() - offsets.min()
+    return (ui - spread) * 1e12, offsets * 1e12
+
+
+def energy_pj_per_bit(time, current, volts, start, stop, bits):
+    """Supply energy over [start, stop] divided by `bits`, in pJ.
+
+    `current` is the current drawn from the supply, positive into the circuit. ngspice
+    gives a voltage source's current the other way round, so pass -i(vsource). `volts`
+    is the supply voltage, a number or a waveform. Times are in seconds.
+    """
+    time = _time_axis("time", time)
+    current = _matching("current", current, time)
+    if np.ndim(volts) == 0:
+        volts = _number("volts", volts)
+    else:
+        volts = _matching("volts", volts, time)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if start >= stop:
+        raise ValueError(f"start {start} is not before stop {stop}")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:.6g} to {stop:.6g} s runs past the record "
+                         f"{time[0]:.6g} to {time[-1]:.6g} s")
+    bits = _count("bits", bits)
+    if bits <= 0:
+        raise ValueError(f"bits must be positive, got {bits}")
+
+    power = volts * current
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_power = np.concatenate(([np.interp(start, time, power)], power[inside],
+                                   [np.interp(stop, time, power)]))
+    energy = float(np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time)))
+
+    # Net power returned to the supply means the current sign was not flipped.
+    if energy < 0:
+        raise ValueError("supply energy is negative: pass the current drawn from the supply, "
+                         "-i(vsource) in ngspice")
+    return energy / bits * 1e12
+
+
+# tables and counts
+
+def delay_table(delays):
+    """Figures of a delay against code table, codes 0 to N-1 in order.
+
+    Returns a dict: range (last less first), max_step (largest adjacent step by
+    magnitude), nonmonotonic (adjacent steps that add no delay) and steps.
+    """
+    delays = _series("delays", delays, minimum=2)
+    steps = np.diff(delays)
+    return {
+        "range": float(delays[-1] - delays[0]),
+        "max_step": float(np.max(np.abs(steps))),
+        "nonmonotonic": int(np.count_nonzero(steps <= 0)),
+        "steps": steps,
+    }
+
+
+def align_bits(sent, received, max_shift):
+    """Align a received bit stream on the sent one and count the errors.
+
+    Shift s means received[k + s] carries sent[k], so a positive shift is a late
+    stream. Every shift from -max_shift to +max_shift compares the same number of bits,
+    the shorter stream's length less max_shift. Equal error counts go to the smaller
+    shift, then to the late one. Returns (errors, bits, shift).
+    """
+    sent = _bits("sent", sent)
+    received = _bits("received", received)
+    max_shift = _count("max_shift", max_shift)
+    if max_shift < 0:
+        raise ValueError(f"max_shift must not be negative, got {max_shift}")
+    bits = min(sent.size, received.size) - max_shift
+    if bits < 1:
+        raise ValueError(f"{received.size} received and {sent.size} sent bits leave nothing "
+                         f"to compare over shifts of {max_shift}")
+
+    best = None
+    for shift in sorted(range(-max_shift, max_shift + 1), key=lambda s: (abs(s), -s)):
+        if shift >= 0:
+            errors = np.count_nonzero(sent[:bits] != received[shift:shift + bits])
+        else:
+            errors = np.count_nonzero(sent[-shift:-shift + bits] != received[:bits])
+        if best is None or errors < best[0]:
+            best = (int(errors), bits, shift)
+    return best
+
+
+def early_late(data, edges):
+    """Bang-bang phase counts from data samples d[k] and edge samples e[k].
+
+    e[k] is taken at the start of bit k, between d[k-1] and d[k]. For every k >= 1
+    with a transition, e[k] == d[k] counts early and e[k] == d[k-1] late. Returns a
+    dict with early, late and transitions, and the same split into rising and
+    falling transitions (early_rise, late_rise, rises, early_fall, late_fall, falls).
+    """
+    data = _bits("data", data, minimum=2)
+    edges = _bits("edges", edges, minimum=2)
+    if data.size != edges.size:
+        raise ValueError(f"{data.size} data samples against {edges.size} edge samples")
+
+    previous, current, edge = data[:-1], data[1:], edges[1:]
+    rise = (previous == 0) & (current == 1)
+    fall = (previous == 1) & (current == 0)
+    early = edge == current
+    counts = {
+        "early_rise": int(np.count_nonzero(rise & early)),
+        "late_rise": int(np.count_nonzero(rise & ~early)),
+        "rises": int(np.count_nonzero(rise)),
+        "early_fall": int(np.count_nonzero(fall & early)),
+        "late_fall": int(np.count_nonzero(fall & ~early)),
+        "falls": int(np.count_nonzero(fall)),
+    }
+    counts["early"] = counts["early_rise"] + counts["early_fall"]
+    counts["late"] = counts["late_rise"] + counts["late_fall"]
+    counts["transitions"] = counts["rises"] + counts["falls"]
+    return counts
+
+
+def imbalance(early, late, transitions):
+    """Early-late imbalance (early - late) / transitions, from -1 (late) to +1 (early)."""
+    early = _count("early", early)
+    late = _count("late", late)
+    transitions = _count("transitions", transitions)
+    if early < 0 or late < 0:
+        raise ValueError(f"counts must not be negative, got early {early} and late {late}")
+    if transitions <= 0:
+        raise ValueError(f"transitions must be positive, got {transitions}")
+    if early + late > transitions:
+        raise ValueError(f"early {early} plus late {late} exceed {transitions} transitions")
+    return (early - late) / transitions
+
+
+def worst(values, sense):
+    """The largest ('max') or smallest ('min') of the values, whichever is the worse."""
+    if sense not in ("max", "min"):
+        raise ValueError(f"sense must be 'max' or 'min', got {sense!r}")
+    values = _series("values", values)
+    return float(values.max() if sense == "max" else values.min())
+
+
+# ngspice files
+
+def _parses(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def _column(header, name):
+    wanted = {name.lower()}
+    if name.lower().startswith("v(") and name.endswith(")"):
+        wanted.add(name[2:-1].lower())
+    else:
+        wanted.add(f"v({name.lower()})")
+    found = [index for index, column in enumerate(header) if column.lower() in wanted]
+    if not found:
+        raise ValueError(f"no column {name!r} among {header}")
+    if len(found) > 1:
+        raise ValueError(f"column {name!r} appears {len(found)} times")
+    return found[0]
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written with wr_vecnames set.
+
+    Both layouts are read: one scale column then the vectors (wr_singlescale set), or
+    a scale and value pair for each vector. A node may be named with or without v().
+    Returns a dict holding the scale under its own name (normally 'time') and each
+    requested vector under the name asked for.
+    """
+    if isinstance(names, str):
+        names = [names]
+    if not names:
+        raise ValueError("no vector names given")
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read wrdata file {path}: {error.strerror}") from None
+
+    # header
+    header = lines[0].split() if lines else []
+    if not header:
+        raise ValueError(f"{path} is empty or has no header line")
+    if _parses(header[0]):
+        raise ValueError(f"{path} has no vector names (set wr_vecnames before wrdata)")
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise ValueError(f"{path} line {number}: {len(fields)} fields, "
+                             f"header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path} line {number}: cannot parse {line.strip()!r}") from None
+    if not rows:
+        raise ValueError(f"{path} holds no data rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path} holds a non-finite value")
+
+    # scale layout
+    scale = header[0]
+    paired = (len(header) > 2 and len(header) % 2 == 0
+              and all(column == scale for column in header[::2]))
+    if paired:
+        for index in range(2, len(header), 2):
+            if not np.array_equal(table[:, index], table[:, 0]):
+                raise ValueError(f"{path}: scale column {index + 1} differs from the first")
+        header = [scale] + header[1::2]
+        table = np.column_stack([table[:, 0]] + [table[:, index] for index in
+                                                 range(1, table.shape[1], 2)])
+
+    result = {scale: table[:, 0].copy()}
+    for name in names:
+        if not isinstance(name, str) or not name:
+            raise ValueError(f"vector name must be a non-empty string, got {name!r}")
+        index = 0 if name.lower() == scale.lower() else _column(header[1:], name) + 1
+        result[name] = table[:, index].copy()
+    return result
+
+
+def locate(sent, received):
+    """Find a whole sent burst inside a longer received stream.
+
+    Every offset at which all of sent fits in received is tried; the one with the fewest
+    errors wins, the earliest on a tie. Returns (errors, bits, offset) with bits the
+    length of sent, so every sent bit is compared exactly once.
+    """
+    sent = _bits("sent", sent)
+    received = _bits("received", received)
+    if received.size < sent.size:
+        raise ValueError(f"{received.size} received bits cannot hold a burst of {sent.size}")
+    best = None
+    for offset in range(received.size - sent.size + 1):
+        errors = int(np.count_nonzero(received[offset:offset + sent.size] != sent))
+        if best is None or errors < best[0]:
+            best = (errors, int(sent.size), offset)
+    return best

@@ -1,0 +1,82 @@
+"""Run ngspice decks for the command benches, with the corner's header and the cells."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                   r"^\s*undefined parameter|unable to open|too (few|many) parameters|no such command")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner that the sign-off tool hands a command bench, from its environment."""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.name = environ["SIGNOFF_CORNER"]
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.process = environ["SIGNOFF_PROCESS"]
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set: run this bench through signoff") from None
+        self.seed = int(environ.get("SIGNOFF_SEED") or 1)
+        self.params = {key[8:].lower(): float(value) for key, value in environ.items()
+                       if key[8:].lower() in ("rscale", "cscale", "cwire", "vddq", "vref")}
+
+
+def kit_cells(names, have=""):
+    """The kit's own text of the standard cells named, less those already in have."""
+    text = KIT_NETLIST.read_text(errors="replace")
+    parts = re.split(r"(?i)\n(?=\.subckt\s)", "\n" + text)
+    found = []
+    for name in names:
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", have):
+            continue
+        own = [part for part in parts if re.match(rf"(?i)\.subckt\s+(PM_)?{name}(%\S+)?\s", part)]
+        if not own:
+            raise SimulationError(f"the kit has no cell {name}")
+        found += [re.sub(r"(?is)\n\.ends.*", "\n.ends", part.strip()) for part in own]
+    # BSIM-CMG through OSDI wants N devices, sized by fins alone
+    text = "\n".join(found)
+    text = re.sub(r"(?im)^M(\S+)(.*?)\s+w=\S+", r"NM\1\2", text)
+    return text
+
+
+def run(corner, name, body, minutes=30):
+    """Simulate one deck in its own folder and return the log text; an error in the log raises."""
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(INIT + [f"osdi {KIT_NETLIST.parents[1]}/models/osdi/bsimcmg.osdi"]) + "\n")
+    cells = corner.netlist.read_text()
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join([f"* {name} at {corner.name}", corner.header.read_text(), cells,
+                               kit_cells(["INVx1_ASAP7_75t_R"], cells), body, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=60 * minutes, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line.strip() for line in log.splitlines() if FATAL.search(line)]
+    if done.returncode or bad:
+        raise SimulationError(f"ngspice failed in {folder / name}.log: {(bad or [done.returncode])[:3]}")
+    return log
+
+
+def values(log):
+    """The 'name = number' lines of a log, the last of each name."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found

@@ -1,0 +1,191 @@
+* lawdq_dly: per-bit delay line, 8 coarse taps and 8 fine steps
+.subckt lawdq_dly in c0 c1 c2 c3 c4 c5 out vdd vss
+
+* code complements
+Ncode0_n c0b c0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static
+Ncode0_p c0b c0 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode1_n c1b c1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode1_p c1b c1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode2_n c2b c2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode2_p c2b c2 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode3_n c3b c3 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode3_p c3b c3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode4_n c4b c4 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode4_p c4b c4 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode5_n c5b c5 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+
+* fine stage
+Ndrive_n fine in vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: with the loads below, about 1.5 ps a fine step at tt
+Ndrive_p fine in vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nswitch0_n fine c0 load0 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin switch, 2-fin gate load: unit load
+Nswitch0_p fine c0b load0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nload0_n vss load0 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nload0_p vdd load0 vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nswitch1_n fine c1 load1 vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins switch, 5-fin gate load: twice the unit, less the fixed wire share of its own node
+Nswitch1_p fine c1b load1 vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nload1_n vss load1 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
+Nload1_p vdd load1 vdd vdd pmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
+Nswitch2_n fine c2 load2 vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins switch, 9-fin gate load: four units, same correction
+Nswitch2_p fine c2b load2 vdd pmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
+Nload2_n vss load2 vss vss nmos_rvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=5.54e-07 pdej=5.54e-07
+Nload2_p vdd load2 vdd vdd pmos_rvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=5.54e-07 pdej=5.54e-07
+Nrestore_n tap0 fine vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ sized as a chain stage, so tap 0 sees the same edge as the others
+Nrestore_p tap0 fine vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+
+* coarse chain, one inverter pair a tap
+Nstage1a_n mid1 tap0 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: about 11 ps a pair at tt with the tap load
+Nstage1a_p mid1 tap0 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage1b_n tap1 mid1 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage1b_p tap1 mid1 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage2a_n mid2 tap1 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage2a_p mid2 tap1 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage2b_n tap2 mid2 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage2b_p tap2 mid2 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage3a_n mid3 tap2 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage3a_p mid3 tap2 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage3b_n tap3 mid3 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage3b_p tap3 mid3 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage4a_n mid4 tap3 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage4a_p mid4 tap3 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage4b_n tap4 mid4 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage4b_p tap4 mid4 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage5a_n mid5 tap4 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage5a_p mid5 tap4 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage5b_n tap5 mid5 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage5b_p tap5 mid5 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage6a_n mid6 tap5 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage6a_p mid6 tap5 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage6b_n tap6 mid6 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage6b_p tap6 mid6 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage7a_n mid7 tap6 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage7a_p mid7 tap6 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage7b_n tap7 mid7 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nstage7b_p tap7 mid7 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Ntail_n tail tap7 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ loads tap 7 as the next pair loads the others
+Ntail_p tail tap7 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+
+* tap mux, c3 c4 c5
+Nmux10a_in_p mux10a_hi tap0 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: every tap sees the same gate load
+Nmux10a_en_p sel10 c3 mux10a_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux10a_en_n sel10 c3b mux10a_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux10a_in_n mux10a_lo tap0 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux10b_in_p mux10b_hi tap1 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux10b_en_p sel10 c3b mux10b_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux10b_en_n sel10 c3 mux10b_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux10b_in_n mux10b_lo tap1 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11a_in_p mux11a_hi tap2 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11a_en_p sel11 c3 mux11a_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11a_en_n sel11 c3b mux11a_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11a_in_n mux11a_lo tap2 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11b_in_p mux11b_hi tap3 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11b_en_p sel11 c3b mux11b_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11b_en_n sel11 c3 mux11b_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux11b_in_n mux11b_lo tap3 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12a_in_p mux12a_hi tap4 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12a_en_p sel12 c3 mux12a_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12a_en_n sel12 c3b mux12a_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12a_in_n mux12a_lo tap4 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12b_in_p mux12b_hi tap5 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12b_en_p sel12 c3b mux12b_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12b_en_n sel12 c3 mux12b_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux12b_in_n mux12b_lo tap5 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13a_in_p mux13a_hi tap6 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13a_en_p sel13 c3 mux13a_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13a_en_n sel13 c3b mux13a_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13a_in_n mux13a_lo tap6 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13b_in_p mux13b_hi tap7 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13b_en_p sel13 c3b mux13b_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13b_en_n sel13 c3 mux13b_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux13b_in_n mux13b_lo tap7 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20a_in_p mux20a_hi sel10 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20a_en_p sel20 c4 mux20a_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20a_en_n sel20 c4b mux20a_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20a_in_n mux20a_lo sel10 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20b_in_p mux20b_hi sel11 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20b_en_p sel20 c4b mux20b_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20b_en_n sel20 c4 mux20b_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux20b_in_n mux20b_lo sel11 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21a_in_p mux21a_hi sel12 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21a_en_p sel21 c4 mux21a_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21a_en_n sel21 c4b mux21a_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21a_in_n mux21a_lo sel12 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21b_in_p mux21b_hi sel13 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21b_en_p sel21 c4b mux21b_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21b_en_n sel21 c4 mux21b_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux21b_in_n mux21b_lo sel13 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30a_in_p mux30a_hi sel20 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30a_en_p sel30 c5 mux30a_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30a_en_n sel30 c5b mux30a_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30a_in_n mux30a_lo sel20 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30b_in_p mux30b_hi sel21 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30b_en_p sel30 c5b mux30b_hi vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30b_en_n sel30 c5 mux30b_lo vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nmux30b_in_n mux30b_lo sel21 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+
+Noutput_n out sel30 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: drives the byte buffer's input stage
+Noutput_p out sel30 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+
+* wire load
+Cw1 c0b vss {cwire*cscale}
+Cw2 c1b vss {cwire*cscale}
+Cw3 c2b vss {cwire*cscale}
+Cw4 c3b vss {cwire*cscale}
+Cw5 c4b vss {cwire*cscale}
+Cw6 c5b vss {cwire*cscale}
+Cw7 fine vss {cwire*cscale}
+Cw8 load0 vss {cwire*cscale}
+Cw9 load1 vss {cwire*cscale}
+Cw10 load2 vss {cwire*cscale}
+Cw11 tap0 vss {cwire*cscale}
+Cw12 mid1 vss {cwire*cscale}
+Cw13 tap1 vss {cwire*cscale}
+Cw14 mid2 vss {cwire*cscale}
+Cw15 tap2 vss {cwire*cscale}
+Cw16 mid3 vss {cwire*cscale}
+Cw17 tap3 vss {cwire*cscale}
+Cw18 mid4 vss {cwire*cscale}
+Cw19 tap4 vss {cwire*cscale}
+Cw20 mid5 vss {cwire*cscale}
+Cw21 tap5 vss {cwire*cscale}
+Cw22 mid6 vss {cwire*cscale}
+Cw23 tap6 vss {cwire*cscale}
+Cw24 mid7 vss {cwire*cscale}
+Cw25 tap7 vss {cwire*cscale}
+Cw26 tail vss {cwire*cscale}
+Cw27 mux10a_hi vss {cwire*cscale}
+Cw28 mux10a_lo vss {cwire*cscale}
+Cw29 mux10b_hi vss {cwire*cscale}
+Cw30 mux10b_lo vss {cwire*cscale}
+Cw31 sel10 vss {cwire*cscale}
+Cw32 mux11a_hi vss {cwire*cscale}
+Cw33 mux11a_lo vss {cwire*cscale}
+Cw34 mux11b_hi vss {cwire*cscale}
+Cw35 mux11b_lo vss {cwire*cscale}
+Cw36 sel11 vss {cwire*cscale}
+Cw37 mux12a_hi vss {cwire*cscale}
+Cw38 mux12a_lo vss {cwire*cscale}
+Cw39 mux12b_hi vss {cwire*cscale}
+Cw40 mux12b_lo vss {cwire*cscale}
+Cw41 sel12 vss {cwire*cscale}
+Cw42 mux13a_hi vss {cwire*cscale}
+Cw43 mux13a_lo vss {cwire*cscale}
+Cw44 mux13b_hi vss {cwire*cscale}
+Cw45 mux13b_lo vss {cwire*cscale}
+Cw46 sel13 vss {cwire*cscale}
+Cw47 mux20a_hi vss {cwire*cscale}
+Cw48 mux20a_lo vss {cwire*cscale}
+Cw49 mux20b_hi vss {cwire*cscale}
+Cw50 mux20b_lo vss {cwire*cscale}
+Cw51 sel20 vss {cwire*cscale}
+Cw52 mux21a_hi vss {cwire*cscale}
+Cw53 mux21a_lo vss {cwire*cscale}
+Cw54 mux21b_hi vss {cwire*cscale}
+Cw55 mux21b_lo vss {cwire*cscale}
+Cw56 sel21 vss {cwire*cscale}
+Cw57 mux30a_hi vss {cwire*cscale}
+Cw58 mux30a_lo vss {cwire*cscale}
+Cw59 mux30b_hi vss {cwire*cscale}
+Cw60 mux30b_lo vss {cwire*cscale}
+Cw61 sel30 vss {cwire*cscale}
+.ends lawdq_dly

@@ -1,0 +1,425 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lawdq import measure
+from lawdq.prbs import prbs, prbs7
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+
+
+def ramps(grid, corners, levels):
+    return np.interp(grid, np.asarray(corners) * PS, levels)
+
+
+# half-rate clock with edges at 100 (rise), 200 (fall), 300 (rise) and 400 ps (fall)
+CLOCK_TIME = np.arange(0, 501) * PS
+CLOCK = ramps(CLOCK_TIME, [0, 90, 110, 190, 210, 290, 310, 390, 410, 500],
+              [0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7, 0, 0])
+
+# data crossing 0.15 V at 110, 195, 320 and 403 ps, sampled off the clock grid
+DATA_TIME = np.arange(0, 500, 0.7) * PS
+DATA = ramps(DATA_TIME, [0, 100, 120, 185, 205, 310, 330, 393, 413, 500],
+             [0, 0, 0.3, 0.3, 0, 0, 0.3, 0.3, 0, 0])
+
+
+# crossings
+
+def test_crossings_interpolated_and_signed():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    value = [0.0, 1.0, 2.0, 1.0, 0.0]
+    times, directions = measure.crossings(time, value, 1.5)
+    assert times == pytest.approx([1.5, 2.5])
+    assert list(directions) == [1, -1]
+
+    rising, _ = measure.crossings(time, value, 1.5, direction=1)
+    falling, _ = measure.crossings(time, value, 1.5, direction=-1)
+    assert rising == pytest.approx([1.5])
+    assert falling == pytest.approx([2.5])
+
+
+def test_crossings_fraction_not_mirrored():
+    times, _ = measure.crossings([0.0, 1.0], [0.0, 4.0], 1.0)
+    assert times == pytest.approx([0.25])
+
+
+def test_crossings_against_waveform():
+    time = np.linspace(0, 10, 11)
+    times, directions = measure.crossings(time, np.full(11, 0.5), time / 10)
+    assert times == pytest.approx([5.0])
+    assert list(directions) == [-1]
+
+
+def test_crossings_touch_and_rest():
+    touch, _ = measure.crossings([0, 1, 2], [0.0, 1.0, 0.0], 1.0)
+    assert touch.size == 0
+    times, directions = measure.crossings([0, 1, 2, 3, 4], [0.0, 1.0, 1.0, 1.0, 2.0], 1.0)
+    assert times == pytest.approx([2.0])
+    assert list(directions) == [1]
+
+
+@pytest.mark.parametrize("time, value, level, direction", [
+    (None, [0, 1], 0.5, 0),
+    ([0, 1], None, 0.5, 0),
+    ([], [], 0.5, 0),
+    ([0, 1, 2], [0, 1], 0.5, 0),
+    ([0, 2, 1], [0, 1, 0], 0.5, 0),
+    ([0, 1, 1], [0, 1, 0], 0.5, 0),
+    ([0, 1, 2], [0, np.nan, 0], 0.5, 0),
+    ([0, 1, 2], [0, 1, 0], np.inf, 0),
+    ([0, 1, 2], [0, 1, 0], [0.5, 0.5], 0),
+    ([[0, 1], [2, 3]], [[0, 1], [0, 1]], 0.5, 0),
+    ([0, 1, 2], ["0", "x", "0"], 0.5, 0),
+    ([0, 1, 2], [0, 1, 0], 0.5, 2),
+    ([0, 1, 2], [0, 1, 0], 0.5, "rise"),
+])
+def test_crossings_bad_input(time, value, level, direction):
+    with pytest.raises(ValueError):
+        measure.crossings(time, value, level, direction)
+
+
+# eye width
+
+def test_eye_both_clock_edges():
+    eye, offsets = measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME, CLOCK, 0.35, 100 * PS)
+    assert offsets == pytest.approx([10, -5, 20, 3], abs=1e-6)
+    assert eye == pytest.approx(75, abs=1e-6)
+
+
+def test_eye_reference_waveform():
+    vmid = np.full(DATA.size, 0.15)
+    eye, _ = measure.eye_width(DATA_TIME, DATA, vmid, CLOCK_TIME, CLOCK, 0.35, 100 * PS)
+    assert eye == pytest.approx(75, abs=1e-6)
+
+
+def test_eye_window():
+    eye, offsets = measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME, CLOCK, 0.35, 100 * PS,
+                                     start=0, stop=300 * PS)
+    assert offsets == pytest.approx([10, -5], abs=1e-6)
+    assert eye == pytest.approx(85, abs=1e-6)
+
+
+def test_eye_nearly_closed():
+    # crossings 45 ps before the 100 ps edge and 45 ps after the 300 ps edge
+    data = ramps(DATA_TIME, [0, 45, 65, 335, 355, 500], [0, 0, 0.3, 0.3, 0, 0])
+    eye, offsets = measure.eye_width(DATA_TIME, data, 0.15, CLOCK_TIME, CLOCK, 0.35, 100 * PS)
+    assert offsets == pytest.approx([-45, 45], abs=1e-6)
+    assert eye == pytest.approx(10, abs=1e-6)
+
+
+def test_eye_too_few_crossings():
+    with pytest.raises(ValueError, match="crossing"):
+        measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME, CLOCK, 0.35, 100 * PS,
+                          start=150 * PS, stop=300 * PS)
+
+
+def test_eye_no_clock_edge():
+    with pytest.raises(ValueError, match="clock"):
+        measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME, np.zeros(CLOCK.size), 0.35,
+                          100 * PS)
+
+
+def test_eye_crossing_outside_clocked_record():
+    with pytest.raises(ValueError, match="clock edge"):
+        measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME[:251], CLOCK[:251], 0.35,
+                          100 * PS)
+
+
+@pytest.mark.parametrize("ui, start, stop", [
+    (100, None, None), (0, None, None), (-100 * PS, None, None), (np.nan, None, None),
+    (100 * PS, 300 * PS, 200 * PS), (100 * PS, 300 * PS, 300 * PS),
+])
+def test_eye_bad_arguments(ui, start, stop):
+    with pytest.raises(ValueError):
+        measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME, CLOCK, 0.35, ui, start, stop)
+
+
+def test_eye_garbled_clock():
+    clock = CLOCK.copy()
+    clock[200] = np.nan
+    with pytest.raises(ValueError):
+        measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME, clock, 0.35, 100 * PS)
+
+
+# bit alignment
+
+SENT = prbs7(160)
+
+
+def test_align_late_stream():
+    received = np.concatenate(([1, 0, 1], SENT))
+    assert measure.align_bits(SENT, received, 8) == (0, 152, 3)
+
+
+def test_align_early_stream():
+    received = SENT[2:]
+    assert measure.align_bits(SENT, received, 8) == (0, 150, -2)
+
+
+def test_align_counts_errors():
+    received = np.concatenate(([0, 0, 0, 0, 0], SENT)).copy()
+    received[20] ^= 1
+    received[100] ^= 1
+    errors, bits, shift = measure.align_bits(SENT, received, 6)
+    assert (errors, bits, shift) == (2, 154, 5)
+
+
+def test_align_no_shift():
+    assert measure.align_bits(SENT, SENT, 0) == (0, 160, 0)
+
+
+def test_align_broken_stream_is_not_hidden():
+    errors, bits, _ = measure.align_bits(SENT, np.zeros(160, dtype=int), 4)
+    assert bits == 156
+    assert errors > 60
+
+
+@pytest.mark.parametrize("sent, received, max_shift", [
+    (SENT, SENT[:8], 8),
+    (SENT[:5], SENT, 5),
+    (SENT, [], 0),
+    (None, SENT, 2),
+    (SENT, np.where(SENT == 1, 2, 0), 2),
+    (SENT, SENT * 0.5, 2),
+    (SENT, SENT, -1),
+    (SENT, SENT, 1.5),
+    (SENT, SENT.reshape(10, 16), 2),
+])
+def test_align_bad_input(sent, received, max_shift):
+    with pytest.raises(ValueError):
+        measure.align_bits(sent, received, max_shift)
+
+
+# energy
+
+def test_energy_ramp_current():
+    # 0 to 2 mA over 2 ns at 0.7 V: 0.7 pJ from 0.5 to 1.5 ns, windows off the samples
+    time = np.arange(0, 2.0001, 0.3) * 1e-9
+    current = time * 1e6
+    energy = measure.energy_pj_per_bit(time, current, 0.7, 0.5e-9, 1.5e-9, 7)
+    assert energy == pytest.approx(0.1, rel=1e-9)
+
+
+def test_energy_supply_waveform():
+    time = np.linspace(0, 1e-9, 101)
+    volts = 0.7 - 0.35 * time / 1e-9
+    energy = measure.energy_pj_per_bit(time, np.full(101, 1e-3), volts, 0, 1e-9, 2)
+    assert energy == pytest.approx(0.2625, rel=1e-9)
+
+
+def test_energy_ngspice_sign():
+    data = measure.read_wrdata(CASES / "rc_pulse_single.txt", ["v(a)", "i(v1)"])
+
+    # first charge of 10 fF to 0.7 V through 1k by a 20 ps ramp (tau 10 ps, x = 2):
+    # C V^2 (1/2 + (x - 1 + exp(-x)) / x^2)
+    expected = 10e-15 * 0.49 * (0.5 + (1 + np.exp(-2)) / 4) * 1e12
+    energy = measure.energy_pj_per_bit(data["time"], -data["i(v1)"], data["v(a)"],
+                                       0, 110e-12, 1)
+    assert energy == pytest.approx(expected, rel=0.03)
+    with pytest.raises(ValueError, match="negative"):
+        measure.energy_pj_per_bit(data["time"], data["i(v1)"], data["v(a)"], 0, 110e-12, 1)
+
+
+@pytest.mark.parametrize("volts, start, stop, bits", [
+    (0.7, 0, 1e-9, 0), (0.7, 0, 1e-9, -4), (0.7, 0, 1e-9, 2.5), (0.7, 0, 1e-9, None),
+    (0.7, 0.6e-9, 0.4e-9, 1), (0.7, 0.5e-9, 0.5e-9, 1),
+    (0.7, -1e-12, 1e-9, 1), (0.7, 0, 1.1e-9, 1),
+    (np.nan, 0, 1e-9, 1), (np.full(5, 0.7), 0, 1e-9, 1),
+])
+def test_energy_bad_input(volts, start, stop, bits):
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.energy_pj_per_bit(time, np.full(11, 1e-3), volts, start, stop, bits)
+
+
+def test_energy_garbled_current():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.full(11, 1e-3)
+    current[4] = np.inf
+    with pytest.raises(ValueError):
+        measure.energy_pj_per_bit(time, current, 0.7, 0, 1e-9, 1)
+    with pytest.raises(ValueError):
+        measure.energy_pj_per_bit(time, current[:10], 0.7, 0, 1e-9, 1)
+
+
+# delay tables
+
+def test_delay_table():
+    figures = measure.delay_table([10.0, 11.0, 12.5, 12.5, 14.0, 13.0])
+    assert figures["range"] == pytest.approx(3.0)
+    assert figures["max_step"] == pytest.approx(1.5)
+    assert figures["nonmonotonic"] == 2
+    assert figures["steps"] == pytest.approx([1.0, 1.5, 0.0, 1.5, -1.0])
+
+
+def test_delay_table_step_by_magnitude():
+    figures = measure.delay_table([0.0, 5.0, 1.0, 2.0])
+    assert figures["range"] == pytest.approx(2.0)
+    assert figures["max_step"] == pytest.approx(5.0)
+    assert figures["nonmonotonic"] == 1
+    reversed_figures = measure.delay_table([2.0, 1.0, 5.0, 0.0])
+    assert reversed_figures["range"] == pytest.approx(-2.0)
+    assert reversed_figures["max_step"] == pytest.approx(5.0)
+    assert reversed_figures["nonmonotonic"] == 2
+
+
+@pytest.mark.parametrize("delays", [[], [5.0], None, [1.0, np.nan, 3.0], [[1.0, 2.0]],
+                                    ["1", "two"]])
+def test_delay_table_bad_input(delays):
+    with pytest.raises(ValueError):
+        measure.delay_table(delays)
+
+
+# early and late counts
+
+def test_early_late_split():
+    # transitions at k = 1 (rise, early), 2 (fall, late), 3 (rise, early), 4 (fall, late),
+    # 5 (rise, late); e[0] and e[6] see no transition
+    data = [0, 1, 0, 1, 0, 1, 1]
+    edges = [1, 1, 1, 1, 1, 0, 0]
+    counts = measure.early_late(data, edges)
+    assert counts == {
+        "early_rise": 2, "late_rise": 1, "rises": 3,
+        "early_fall": 0, "late_fall": 2, "falls": 2,
+        "early": 2, "late": 3, "transitions": 5,
+    }
+
+
+def test_early_late_from_sampling_phase():
+    data = prbs7(127)
+
+    # the edge sampler sees the previous bit when the data came late
+    late = measure.early_late(data, np.concatenate(([0], data[:-1])))
+    assert late["late"] == late["transitions"] == 63
+    assert late["early"] == 0
+
+    early = measure.early_late(data, data)
+    assert early["early"] == early["transitions"] == 63
+    assert early["late"] == 0
+    assert early["rises"] == 32 and early["falls"] == 31
+
+
+@pytest.mark.parametrize("data, edges", [
+    ([0, 1, 0], [0, 1]), ([0, 1, 2], [0, 1, 1]), ([0, 1, 0], [0, -1, 1]),
+    ([1], [1]), (None, [0, 1]), ([0, 1, np.nan], [0, 1, 1]), ([0, 0.5, 1], [0, 1, 1]),
+])
+def test_early_late_bad_input(data, edges):
+    with pytest.raises(ValueError):
+        measure.early_late(data, edges)
+
+
+def test_imbalance_sign():
+    assert measure.imbalance(10, 4, 20) == pytest.approx(0.3)
+    assert measure.imbalance(4, 10, 20) == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("early, late, transitions", [
+    (0, 0, 0), (3, 2, 4), (-1, 2, 4), (1, 2, -3), (1.5, 2, 4), (1, None, 4), (1, 2, np.nan),
+])
+def test_imbalance_bad_input(early, late, transitions):
+    with pytest.raises(ValueError):
+        measure.imbalance(early, late, transitions)
+
+
+# worst of several
+
+@pytest.mark.parametrize("values", [[31.5, 42.0], [42.0, 31.5]])
+def test_worst_max_either_order(values):
+    assert measure.worst(values, "max") == 42.0
+
+
+@pytest.mark.parametrize("values", [[31.5, 42.0], [42.0, 31.5]])
+def test_worst_min_either_order(values):
+    assert measure.worst(values, "min") == 31.5
+
+
+def test_worst_keeps_sign():
+    assert measure.worst([-5.0, -2.0], "max") == -2.0
+    assert measure.worst([-2.0, -5.0], "min") == -5.0
+
+
+@pytest.mark.parametrize("values, sense", [
+    ([], "max"), (None, "min"), ([1.0, np.nan], "max"), ([1.0, 2.0], "worst"),
+    ([1.0, 2.0], None), ([[1.0, 2.0]], "max"),
+])
+def test_worst_bad_input(values, sense):
+    with pytest.raises(ValueError):
+        measure.worst(values, sense)
+
+
+# wrdata files
+
+def test_read_wrdata_single_scale():
+    data = measure.read_wrdata(CASES / "rc_pulse_single.txt", ["v(a)", "b", "i(v1)"])
+    assert set(data) == {"time", "v(a)", "b", "i(v1)"}
+    assert data["time"].size == 76
+    assert data["time"][-1] == pytest.approx(300e-12)
+
+    # input edges at 20, 120 and 220 ps; the RC output solves u + exp(-u) = 2, u = 1.8414
+    times, directions = measure.crossings(data["time"], data["v(a)"], 0.35)
+    assert times == pytest.approx([20e-12, 120e-12, 220e-12], abs=0.01e-12)
+    assert list(directions) == [1, -1, 1]
+    times, _ = measure.crossings(data["time"], data["b"], 0.35, direction=1)
+    assert times[0] == pytest.approx(28.414e-12, abs=0.1e-12)
+
+
+def test_read_wrdata_pairs_match_single_scale():
+    single = measure.read_wrdata(CASES / "rc_pulse_single.txt", ["v(a)", "v(b)"])
+    pairs = measure.read_wrdata(CASES / "rc_pulse_pairs.txt", ["a", "b"])
+    assert np.array_equal(single["time"], pairs["time"])
+    assert np.array_equal(single["v(a)"], pairs["a"])
+    assert np.array_equal(single["v(b)"], pairs["b"])
+
+
+@pytest.mark.parametrize("name, names, message", [
+    ("rc_pulse_single.txt", ["v(c)"], "no column"),
+    ("rc_pulse_single.txt", [], "no vector"),
+    ("rc_pulse_missing.txt", ["v(a)"], "cannot read"),
+    ("rc_pulse_garbled.txt", ["v(a)"], "line 7"),
+    ("rc_pulse_short_row.txt", ["v(a)"], "line 9"),
+    ("rc_pulse_no_names.txt", ["v(a)"], "wr_vecnames"),
+    ("rc_pulse_nan.txt", ["v(a)"], "non-finite"),
+])
+def test_read_wrdata_bad_input(name, names, message):
+    with pytest.raises(ValueError, match=message):
+        measure.read_wrdata(CASES / name, names)
+
+
+def test_read_wrdata_empty_file(tmp_path):
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError, match="empty"):
+        measure.read_wrdata(empty, ["v(a)"])
+    header_only = tmp_path / "header.txt"
+    header_only.write_text(" time            v(a)\n")
+    with pytest.raises(ValueError, match="no data"):
+        measure.read_wrdata(header_only, ["v(a)"])
+
+
+# locate
+
+def test_locate_finds_the_burst_and_counts_every_bit():
+    sent = prbs(7, 40)
+    received = np.concatenate([np.ones(9, dtype=np.int8), sent, np.zeros(5, dtype=np.int8)])
+    assert measure.locate(sent, received) == (0, 40, 9)
+
+
+def test_locate_counts_errors_at_the_best_offset():
+    sent = prbs(7, 60)
+    received = np.concatenate([np.zeros(3, dtype=np.int8), sent.copy()])
+    received[3 + 10] ^= 1
+    received[3 + 41] ^= 1
+    assert measure.locate(sent, received) == (2, 60, 3)
+
+
+def test_locate_does_not_accept_a_shortened_burst():
+    sent = prbs(7, 30)
+    with pytest.raises(ValueError):
+        measure.locate(sent, sent[:29])
+
+
+def test_locate_rejects_garbled_bits():
+    with pytest.raises(ValueError):
+        measure.locate([0, 1, 2], [0, 1, 0, 1])

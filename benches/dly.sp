@@ -93,9 +93,13 @@ while code < 64
   let fall = falls[code]
   set number = "$&code"
   if code < 10
-    echo "dly_code_0{$number}_ps = $&value rise $&rise fall $&fall" >> dly_table.txt
+    echo "dly_code_0{$number}_ps = $&value" >> dly_table.txt
+    echo "dly_code_0{$number}_rise_ps = $&rise" >> dly_table.txt
+    echo "dly_code_0{$number}_fall_ps = $&fall" >> dly_table.txt
   else
-    echo "dly_code_{$number}_ps = $&value rise $&rise fall $&fall" >> dly_table.txt
+    echo "dly_code_{$number}_ps = $&value" >> dly_table.txt
+    echo "dly_code_{$number}_rise_ps = $&rise" >> dly_table.txt
+    echo "dly_code_{$number}_fall_ps = $&fall" >> dly_table.txt
   end
   let code = code + 1
 end

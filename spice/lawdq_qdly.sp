@@ -21,7 +21,7 @@ Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 * one unit to one node and the line is monotonic by construction.
 
 * in to out
-Ndrive1_n fine1 in vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ 8 fins: about 0.55 ps a load unit at tt
+Ndrive1_n fine1 in vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ 8 fins: about 0.6 ps a load unit at tt
 Ndrive1_p fine1 in vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
 Ndrive2_n fine2 fine1 vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ same as drive1, so a unit adds the same on either node
 Ndrive2_p fine2 fine1 vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07

@@ -9,7 +9,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BLOCK_BENCHES := channel dly sampler qdly edge
 
-.PHONY: all venv channel lane blocks pytest signoff test plots clean
+CORNERS := tt ss_hot ss_cold ff_hot ff_cold
+EXTRA := benches/extra.toml
+
+.PHONY: all venv channel lane blocks extra pytest signoff test plots clean
 
 all: test
 
@@ -32,6 +35,11 @@ blocks: venv
 lane: channel blocks
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
+# Longer block benches with no locked row, at every corner; their figures go into the datasheet.
+extra: venv
+	for bench in rx capture; do for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(EXTRA) $$bench --corner $$corner || exit 1; done; done
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
@@ -40,8 +48,11 @@ signoff: venv
 
 test: channel pytest signoff
 
+LANE_RUN := build/signoff/lawdq.sim.lane/spec/lane/tt
+
 plots: venv
 	$(PYTHON) channel/gen_channel.py --plot doc/channel_loss.png
+	$(PYTHON) -m lawdq.plots $(LANE_RUN) --eye doc/lane_eye_tt.png --training doc/training_trace_tt.png
 
 clean:
 	rm -rf build

@@ -5,47 +5,45 @@ Vss vss 0 0
 
 * strobe receiver stand-in: kit inverters from the DRAM's timing, chatter while the pads float
 Vsin sin 0 pwl(
-+ 0p {vdd} 3600p {vdd} 3620p 0 3700p 0 3720p {vdd} 3800p {vdd} 3820p 0 3900p 0
-+ 3920p {vdd} 4000p {vdd} 4020p 0 4100p 0 4120p {vdd} 4200p {vdd} 4220p 0 4300p 0
-+ 4320p {vdd} 4400p {vdd} 4420p 0 4500p 0 4520p {vdd} 4600p {vdd} 4620p 0 4700p 0
-+ 4720p {vdd} 4800p {vdd} 4820p 0 4900p 0 4920p {vdd} 5000p {vdd} 5020p 0 5100p 0
-+ 5120p {vdd} 5200p {vdd} 5220p 0 5300p 0 5320p {vdd} 5400p {vdd} 5420p 0 5500p 0
-+ 5520p {vdd} 5600p {vdd} 5620p 0 5700p 0 5720p {vdd} 5800p {vdd} 5820p 0 5900p 0
-+ 5920p {vdd} 6040p {vdd} 6060p 0 6120p 0 6140p {vdd} 6175p {vdd} 6195p 0 6295p 0
-+ 6315p {vdd} 6330p {vdd} 6350p 0 6365p 0 6385p {vdd} 6535p {vdd} 6555p 0 6570p 0
-+ 6590p {vdd} 6650p {vdd} 6670p 0 6820p 0 6840p {vdd} 7080p {vdd} 7100p 0 7150p 0
-+ 7170p {vdd} 7270p {vdd} 7290p 0 7390p 0 7410p {vdd} 7515p {vdd} 7535p 0 7600p 0
-+ 7620p {vdd} 10800p {vdd} 10820p 0 10900p 0 10920p {vdd} 11000p {vdd} 11020p 0 11100p 0
-+ 11120p {vdd} 11200p {vdd} 11220p 0 11300p 0 11320p {vdd} 11400p {vdd} 11420p 0 11500p 0
-+ 11520p {vdd} 11600p {vdd} 11620p 0 11700p 0 11720p {vdd} 11800p {vdd} 11820p 0 11900p 0
-+ 11920p {vdd} 12000p {vdd} 12020p 0 12100p 0 12120p {vdd} 12200p {vdd} 12220p 0 12300p 0
-+ 12320p {vdd} 12400p {vdd} 12420p 0 12500p 0 12520p {vdd} 12600p {vdd} 12620p 0 12700p 0
-+ 12720p {vdd} 12800p {vdd} 12820p 0 12900p 0 12920p {vdd} 13000p {vdd} 13020p 0 13100p 0
-+ 13120p {vdd} 13655p {vdd} 13675p 0 14030p 0 14050p {vdd})
++ 0p {vdd} 1200p {vdd} 1220p 0 1300p 0 1320p {vdd} 1400p {vdd} 1420p 0 1500p 0
++ 1520p {vdd} 1600p {vdd} 1620p 0 1700p 0 1720p {vdd} 1800p {vdd} 1820p 0 1900p 0
++ 1920p {vdd} 2000p {vdd} 2020p 0 2100p 0 2120p {vdd} 2200p {vdd} 2220p 0 2300p 0
++ 2320p {vdd} 2400p {vdd} 2420p 0 2500p 0 2520p {vdd} 2600p {vdd} 2620p 0 2700p 0
++ 2720p {vdd} 2800p {vdd} 2820p 0 2900p 0 2920p {vdd} 3000p {vdd} 3020p 0 3100p 0
++ 3120p {vdd} 3200p {vdd} 3220p 0 3300p 0 3320p {vdd} 3400p {vdd} 3420p 0 3500p 0
++ 3520p {vdd} 3720p {vdd} 3740p 0 3775p 0 3795p {vdd} 3895p {vdd} 3915p 0 3965p 0
++ 3985p {vdd} 4170p {vdd} 4190p 0 4250p 0 4270p {vdd} 4420p {vdd} 4440p 0 4455p 0
++ 4475p {vdd} 7800p {vdd} 7820p 0 7900p 0 7920p {vdd} 8000p {vdd} 8020p 0 8100p 0
++ 8120p {vdd} 8200p {vdd} 8220p 0 8300p 0 8320p {vdd} 8400p {vdd} 8420p 0 8500p 0
++ 8520p {vdd} 8600p {vdd} 8620p 0 8700p 0 8720p {vdd} 8800p {vdd} 8820p 0 8900p 0
++ 8920p {vdd} 9000p {vdd} 9020p 0 9100p 0 9120p {vdd} 9200p {vdd} 9220p 0 9300p 0
++ 9320p {vdd} 9400p {vdd} 9420p 0 9500p 0 9520p {vdd} 9600p {vdd} 9620p 0 9700p 0
++ 9720p {vdd} 9800p {vdd} 9820p 0 9900p 0 9920p {vdd} 10000p {vdd} 10020p 0 10100p 0
++ 10120p {vdd} 10240p {vdd} 10260p 0 10295p 0 10315p {vdd} 10330p {vdd} 10350p 0 10365p 0
++ 10385p {vdd} 10485p {vdd} 10505p 0 10605p 0 10625p {vdd} 10730p {vdd} 10750p 0 10800p 0
++ 10820p {vdd})
 Vsinb sinb 0 pwl(
-+ 0p 0 3600p 0 3620p {vdd} 3700p {vdd} 3720p 0 3800p 0 3820p {vdd} 3900p {vdd}
-+ 3920p 0 4000p 0 4020p {vdd} 4100p {vdd} 4120p 0 4200p 0 4220p {vdd} 4300p {vdd}
-+ 4320p 0 4400p 0 4420p {vdd} 4500p {vdd} 4520p 0 4600p 0 4620p {vdd} 4700p {vdd}
-+ 4720p 0 4800p 0 4820p {vdd} 4900p {vdd} 4920p 0 5000p 0 5020p {vdd} 5100p {vdd}
-+ 5120p 0 5200p 0 5220p {vdd} 5300p {vdd} 5320p 0 5400p 0 5420p {vdd} 5500p {vdd}
-+ 5520p 0 5600p 0 5620p {vdd} 5700p {vdd} 5720p 0 5800p 0 5820p {vdd} 5900p {vdd}
-+ 5920p 0 6120p 0 6140p {vdd} 6295p {vdd} 6315p 0 6650p 0 6670p {vdd} 6855p {vdd}
-+ 6875p 0 7025p 0 7045p {vdd} 7115p {vdd} 7135p 0 7425p 0 7445p {vdd} 7480p {vdd}
-+ 7500p 0 10800p 0 10820p {vdd} 10900p {vdd} 10920p 0 11000p 0 11020p {vdd} 11100p {vdd}
-+ 11120p 0 11200p 0 11220p {vdd} 11300p {vdd} 11320p 0 11400p 0 11420p {vdd} 11500p {vdd}
-+ 11520p 0 11600p 0 11620p {vdd} 11700p {vdd} 11720p 0 11800p 0 11820p {vdd} 11900p {vdd}
-+ 11920p 0 12000p 0 12020p {vdd} 12100p {vdd} 12120p 0 12200p 0 12220p {vdd} 12300p {vdd}
-+ 12320p 0 12400p 0 12420p {vdd} 12500p {vdd} 12520p 0 12600p 0 12620p {vdd} 12700p {vdd}
-+ 12720p 0 12800p 0 12820p {vdd} 12900p {vdd} 12920p 0 13000p 0 13020p {vdd} 13100p {vdd}
-+ 13120p 0 13240p 0 13260p {vdd} 13360p {vdd} 13380p 0 13565p 0 13585p {vdd} 13600p {vdd}
-+ 13620p 0 13825p 0 13845p {vdd} 13860p {vdd} 13880p 0 14030p 0 14050p {vdd} 14100p {vdd}
-+ 14120p 0)
++ 0p 0 1200p 0 1220p {vdd} 1300p {vdd} 1320p 0 1400p 0 1420p {vdd} 1500p {vdd}
++ 1520p 0 1600p 0 1620p {vdd} 1700p {vdd} 1720p 0 1800p 0 1820p {vdd} 1900p {vdd}
++ 1920p 0 2000p 0 2020p {vdd} 2100p {vdd} 2120p 0 2200p 0 2220p {vdd} 2300p {vdd}
++ 2320p 0 2400p 0 2420p {vdd} 2500p {vdd} 2520p 0 2600p 0 2620p {vdd} 2700p {vdd}
++ 2720p 0 2800p 0 2820p {vdd} 2900p {vdd} 2920p 0 3000p 0 3020p {vdd} 3100p {vdd}
++ 3120p 0 3200p 0 3220p {vdd} 3300p {vdd} 3320p 0 3400p 0 3420p {vdd} 3500p {vdd}
++ 3520p 0 3640p 0 3660p {vdd} 3720p {vdd} 3740p 0 3930p 0 3950p {vdd} 3965p {vdd}
++ 3985p 0 4135p 0 4155p {vdd} 4250p {vdd} 4270p 0 4455p 0 4475p {vdd} 4600p {vdd}
++ 4620p 0 7800p 0 7820p {vdd} 7900p {vdd} 7920p 0 8000p 0 8020p {vdd} 8100p {vdd}
++ 8120p 0 8200p 0 8220p {vdd} 8300p {vdd} 8320p 0 8400p 0 8420p {vdd} 8500p {vdd}
++ 8520p 0 8600p 0 8620p {vdd} 8700p {vdd} 8720p 0 8800p 0 8820p {vdd} 8900p {vdd}
++ 8920p 0 9000p 0 9020p {vdd} 9100p {vdd} 9120p 0 9200p 0 9220p {vdd} 9300p {vdd}
++ 9320p 0 9400p 0 9420p {vdd} 9500p {vdd} 9520p 0 9600p 0 9620p {vdd} 9700p {vdd}
++ 9720p 0 9800p 0 9820p {vdd} 9900p {vdd} 9920p 0 10000p 0 10020p {vdd} 10100p {vdd}
++ 10120p 0 10640p 0 10660p {vdd} 10695p {vdd} 10715p 0)
 Xdin vss vdd sin in INVx2_ASAP7_75t_R
 Xdinb vss vdd sinb inb INVx2_ASAP7_75t_R
 
 * gate_en and the burst length from the logic
 Vsgen sgen 0 pwl(
-+ 0p {vdd} 1000p {vdd} 1020p 0 8000p 0 8020p {vdd} 9000p {vdd} 9020p 0)
++ 0p {vdd} 400p {vdd} 420p 0 5100p 0 5120p {vdd} 6100p {vdd} 6120p 0)
 Xgen vss vdd sgen gate_en INVx1_ASAP7_75t_R
 Xrst vss vdd gate_en rst INVx1_ASAP7_75t_R
 Vsbl0 sbl0 0 pwl(
@@ -69,15 +67,19 @@ Xce2 vss vdd ce1 clk_e BUFx4_ASAP7_75t_R
 Xceb1 vss vdd outb ceb1 BUFx2_ASAP7_75t_R
 Xceb2 vss vdd ceb1 clk_eb BUFx4_ASAP7_75t_R
 
-* quadrature stand-in: about 50 ps of kit inverters
+* quadrature stand-in: six kit inverters, about 45 ps at tt
 Xqd1 vss vdd clk_e qd1 INVx1_ASAP7_75t_R
 Xqd2 vss vdd qd1 qd2 INVx1_ASAP7_75t_R
 Xqd3 vss vdd qd2 qd3 INVx1_ASAP7_75t_R
-Xqd4 vss vdd qd3 clk_q INVx2_ASAP7_75t_R
+Xqd4 vss vdd qd3 qd4 INVx1_ASAP7_75t_R
+Xqd5 vss vdd qd4 qd5 INVx1_ASAP7_75t_R
+Xqd6 vss vdd qd5 clk_q INVx1_ASAP7_75t_R
 Xqbd1 vss vdd clk_eb qbd1 INVx1_ASAP7_75t_R
 Xqbd2 vss vdd qbd1 qbd2 INVx1_ASAP7_75t_R
 Xqbd3 vss vdd qbd2 qbd3 INVx1_ASAP7_75t_R
-Xqbd4 vss vdd qbd3 clk_qb INVx2_ASAP7_75t_R
+Xqbd4 vss vdd qbd3 qbd4 INVx1_ASAP7_75t_R
+Xqbd5 vss vdd qbd4 qbd5 INVx1_ASAP7_75t_R
+Xqbd6 vss vdd qbd5 clk_qb INVx1_ASAP7_75t_R
 
 Xdiv clk_e rst clk_d2 clk_d4 vdd vss lawdq_div4
 * retimer clock pin
@@ -85,24 +87,24 @@ Xd4load vss vdd clk_d4 d4load INVx1_ASAP7_75t_R
 
 * sampler stand-ins: kit flip-flops on each clock, QN moves about 40 ps after the edge
 Vse se 0 pwl(
-+ 0p 0 3740p 0 3760p {vdd} 4140p {vdd} 4160p 0 4540p 0 4560p {vdd} 5140p {vdd}
-+ 5160p 0 5340p 0 5360p {vdd} 5540p {vdd} 5560p 0 5740p 0 5760p {vdd} 11140p {vdd}
-+ 11160p 0 11540p 0 11560p {vdd} 12140p {vdd} 12160p 0 12340p 0 12360p {vdd} 12540p {vdd}
-+ 12560p 0 12740p 0 12760p {vdd} 12940p {vdd} 12960p 0)
++ 0p 0 1340p 0 1360p {vdd} 1740p {vdd} 1760p 0 2140p 0 2160p {vdd} 2740p {vdd}
++ 2760p 0 2940p 0 2960p {vdd} 3140p {vdd} 3160p 0 3340p 0 3360p {vdd} 8140p {vdd}
++ 8160p 0 8540p 0 8560p {vdd} 9140p {vdd} 9160p 0 9340p 0 9360p {vdd} 9540p {vdd}
++ 9560p 0 9740p 0 9760p {vdd} 9940p {vdd} 9960p 0)
 Vsq sq 0 pwl(
-+ 0p 0 3590p 0 3610p {vdd} 4590p {vdd} 4610p 0 5790p 0 5810p {vdd} 10990p {vdd}
-+ 11010p 0 11590p 0 11610p {vdd} 11790p {vdd} 11810p 0 11990p 0 12010p {vdd} 12390p {vdd}
-+ 12410p 0 12790p 0 12810p {vdd})
++ 0p 0 1190p 0 1210p {vdd} 2190p {vdd} 2210p 0 3390p 0 3410p {vdd} 7990p {vdd}
++ 8010p 0 8590p 0 8610p {vdd} 8790p {vdd} 8810p 0 8990p 0 9010p {vdd} 9390p {vdd}
++ 9410p 0 9790p 0 9810p {vdd})
 Vseb seb 0 pwl(
-+ 0p 0 3640p 0 3660p {vdd} 3840p {vdd} 3860p 0 4240p 0 4260p {vdd} 4840p {vdd}
-+ 4860p 0 5040p 0 5060p {vdd} 5240p {vdd} 5260p 0 5440p 0 5460p {vdd} 5640p {vdd}
-+ 5660p 0 10840p 0 10860p {vdd} 11640p {vdd} 11660p 0 11840p 0 11860p {vdd} 12240p {vdd}
-+ 12260p 0 12840p 0 12860p {vdd})
++ 0p 0 1240p 0 1260p {vdd} 1440p {vdd} 1460p 0 1840p 0 1860p {vdd} 2440p {vdd}
++ 2460p 0 2640p 0 2660p {vdd} 2840p {vdd} 2860p 0 3040p 0 3060p {vdd} 3240p {vdd}
++ 3260p 0 7840p 0 7860p {vdd} 8640p {vdd} 8660p 0 8840p 0 8860p {vdd} 9240p {vdd}
++ 9260p 0 9840p 0 9860p {vdd})
 Vsqb sqb 0 pwl(
-+ 0p 0 3890p 0 3910p {vdd} 4290p {vdd} 4310p 0 4690p 0 4710p {vdd} 4890p {vdd}
-+ 4910p 0 5090p 0 5110p {vdd} 5290p {vdd} 5310p 0 5490p 0 5510p {vdd} 5690p {vdd}
-+ 5710p 0 5890p 0 5910p {vdd} 10890p {vdd} 10910p 0 12090p 0 12110p {vdd} 12290p {vdd}
-+ 12310p 0)
++ 0p 0 1490p 0 1510p {vdd} 1890p {vdd} 1910p 0 2290p 0 2310p {vdd} 2490p {vdd}
++ 2510p 0 2690p 0 2710p {vdd} 2890p {vdd} 2910p 0 3090p 0 3110p {vdd} 3290p {vdd}
++ 3310p 0 3490p 0 3510p {vdd} 7890p {vdd} 7910p 0 9090p 0 9110p {vdd} 9290p {vdd}
++ 9310p 0)
 Xie vss vdd se de INVx1_ASAP7_75t_R
 Xiq vss vdd sq dq INVx1_ASAP7_75t_R
 Xieb vss vdd seb deb INVx1_ASAP7_75t_R
@@ -138,21 +140,23 @@ Xl3qb vss vdd o3_qb l3qb INVx1_ASAP7_75t_R
 * demultiplexer supply, measured on its own source
 Vdmx vdmx vdd 0
 
-.tran 1p 14.20n 0 2p
+* the operating point of this many flip-flops does not converge, so the run starts from zero and
+* settles in the first nanosecond with gate_en low
+.tran 1p 10.90n uic
 
 .control
 run
-let half = v(vdd)[0]/2
+let half = mean(v(vdd))/2
 
 * gate close after the last postamble falling edge of each burst
 let tlf1 = -1
 let tlf2 = -1
 let tcl1 = -1
 let tcl2 = -1
-meas tran tlf1 when v(in)=$&half fall=12
-meas tran tlf2 when v(in)=$&half fall=12 from=10800p
-meas tran tcl1 when v(xg.en)=$&half fall=1 from=3000p
-meas tran tcl2 when v(xg.en)=$&half fall=1 from=10800p
+meas tran tlf1 when v(in)=$&half fall=12 from=1150p
+meas tran tlf2 when v(in)=$&half fall=12 from=7750p
+meas tran tcl1 when v(xg.en)=$&half fall=1 from=1200p
+meas tran tcl2 when v(xg.en)=$&half fall=1 from=7800p
 let close1 = tcl1 - tlf1
 let close2 = tcl2 - tlf2
 let gate_close = close1
@@ -168,7 +172,7 @@ let hi_o = v(out) gt $&half
 let hi_ob = v(outb) gt $&half
 let n = length(hi_o)
 let tt = time[1,n-1]
-let win = (tt lt 3500e-12) + (tt gt tlf1+50e-12)*(tt lt 10800e-12 - 50e-12) + (tt gt tlf2+50e-12)
+let win = (tt gt 300e-12)*(tt lt 1200e-12 - 50e-12) + (tt gt tlf1+50e-12)*(tt lt 7800e-12 - 50e-12) + (tt gt tlf2+50e-12)
 let dout = abs(hi_o[1,n-1] - hi_o[0,n-2]) + abs(hi_ob[1,n-1] - hi_ob[0,n-2])
 let chatter_edges = mean(dout*win)*(n-1)
 
@@ -184,7 +188,7 @@ let j = 0
 while j < length(wfall)
   let f = wfall[j]
   let tw = -1
-  meas tran tw when v(clk_d4)=$&half fall=$&f
+  meas tran tw when v(clk_d4)=$&half fall=$&f from=1200p
   foreach s e q eb qb
     let exv = exp_$s
     let b0 = 0
@@ -205,7 +209,7 @@ while j < length(wfall)
 end
 
 * the last word of each burst must still stand just before the next burst and at the end
-compose htime values 1.0700e-08 1.4180e-08
+compose htime values 7.7000e-09 1.0880e-08
 compose hword values 1 3
 let k = 0
 while k < length(htime)
@@ -224,7 +228,7 @@ while k < length(htime)
 end
 
 * demultiplexer supply over the first burst
-meas tran idmx avg i(vdmx) from=3600p to=6000p
+meas tran idmx avg i(vdmx) from=1200p to=3600p
 let demux_uw = -idmx*half*2*1e6
 
 let gate_close_ps = gate_close*1e12

@@ -21,6 +21,8 @@ Xcb2 clkeb_b clk_eb vdd vss lawdq_clkbuf
 
 * mid-rail reference
 Xvmid vmid vdd vss lawdq_vmid
+* vmid settles in about 0.5 ns, so it starts near its trip point
+.ic v(vmid)={vdd/2}
 
 * edge samplers into their demuxes, clocks as in the bit
 Xse dq_d vmid clk_e vss vss vss vss vss vss ep en vdd vss lawdq_sa
@@ -28,8 +30,9 @@ Xsb dq_d vmid clk_eb vss vss vss vss vss vss ebp ebn vdd vss lawdq_sa
 Xde ep clk_e vss vss e0 e1 e2 e3 vdd vss lawdq_demux4
 Xdeb ebp clk_eb vss vss eb0 eb1 eb2 eb3 vdd vss lawdq_demux4
 
-.options rshunt=1e10
-.tran 0.5p 2700p
+* The operating point of several samplers does not converge at -40 C, so both runs
+* start from zero, 300 ps ahead of the first boundary.
+.tran 0.5p 2700p uic
 
 .control
 * data 10 ps early

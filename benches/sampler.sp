@@ -25,7 +25,7 @@ Xdemux outp clk vss vss q0 q1 q2 q3 vdd vss lawdq_demux4
 
 * trim search, one sampler a code
 * Every copy gets its own input offset vos, bisected in the control section on its
-* first decision, so all 31 codes are searched in the same few short runs.
+* first decision, so both ends, the major carries and both zeros are searched in the same few runs.
 Xtck1 vss vdd clk_src clk_tb INVx2_ASAP7_75t_R
 Xtck2 vss vdd clk_tb clk_tr INVx13_ASAP7_75t_R
 Vref ref_src 0 {vcm}
@@ -71,8 +71,9 @@ Ros9 os9 tp9 1k
 Rref9 ref_src tn9 1k
 Xtr9 tp9 tn9 clk_tr vss vdd vdd vdd vdd vss trp9 trn9 vdd_tr vss lawdq_sa
 
-.options rshunt=1e10
-.tran 0.5p 600p
+* The operating point of several samplers does not converge at -40 C, so every run
+* starts from zero. Precharge is complete well before the first clock edge.
+.tran 0.5p 600p uic
 
 .control
 run
@@ -148,7 +149,7 @@ repeat 9
   set mid9 = "$&middle"
   alterparam vos9 = $mid9
   reset
-  tran 0.5p 160p
+  tran 0.5p 160p uic
   let decision = v(trp0)[length(v(trp0)) - 1]
   if decision > $half
     set hi0 = $mid0

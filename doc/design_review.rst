@@ -82,3 +82,41 @@ the pending list.
      - medium
      - The model-row fault is a coarse delay-line tap taken one stage late.
      - The planted fault with ``fails = "spec:residual_skew"`` (*not yet run*).
+
+Second review
+-------------
+
+A second reading of the plan and the specification found two more cases. Nothing was
+simulated for them at the time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1 burst tail
+     - In a 16-bit burst the last bit is sampled at strobe cycle 9.75 and captured half a period
+       later. The FIFO needs one more clk_d4 edge to write the last word, but the gate has
+       closed and reset the divider by then, so the last 8 bits of every burst never reach the
+       retimer. A lane that compares demux outputs does not show it.
+     - high
+     - The demux words are complete on their outputs before the clocks stop and hold after, so
+       the retimer must take the final word on a synchronised close flag (or a self-timed
+       write) rather than on another clk_d4 edge, and bits must be compared after the retimer.
+     - Bench ``lane`` shows every bit of both bursts at the demux outputs (144 of 144). The
+       retimer and the comparison after it are not built yet and stand on the pending list.
+   * - S2 trim order
+     - A bit 23 ps late (15 ps skew and 8 ps path mismatch) has every transition after clk_e,
+       so all count late, the rising and falling counts agree and the rx_dq trim sees no
+       error. The trim can end anywhere within ±5.5 ps and deskew cannot see the distortion,
+       so up to 11 ps of eye is lost.
+     - high
+     - The training sequencer must run the strobe loop and a coarse deskew before the rx_dq
+       trims and the fine deskew after them, and reject a trim decision when both counts are
+       saturated.
+     - The sequencer is not built yet; the rule and this case stand on the pending list for the
+       logic bench.

@@ -1,8 +1,13 @@
 * lawdq_div4: word clocks for the byte, divided from clk_e
 .subckt lawdq_div4 clk rst clk_d2 clk_d4 vdd vss
 
+* Both bits count on the falling edge of clk and are cleared while rst is high. After rst
+* falls, clk_d2 rises on the falling edge of cycle 0 (the first preamble cycle), clk_d4 rises
+* on that of cycle 1 and falls on cycles 3, 7, 11 and so on. The demultiplexers index their
+* words from this, so the phase must not change.
+
 * static flip-flop with clear, takes d on the rising edge of ck
-.subckt flopr d ck ckb rn r q qb vdd vss
+.subckt div4_flop d ck ckb rn r q qb vdd vss
 Nnt1 d ckb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt1 d ck m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nna1 mb m na1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -15,10 +20,11 @@ Npk1a m ckb k1p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Npk1b k1p mb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnt2 mb ck s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt2 mb ckb s vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* 2-fin pull-up stack, so q rises as fast as it falls
 Nno1 q s vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nno2 q r vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npo1 q s po1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npo2 po1 r vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npo1 q s po1 vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npo2 po1 r vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nnk2a s ckb k2n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk2b k2n q vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk2a s ck k2p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -35,27 +41,27 @@ Cw_s s vss {cwire*cscale}
 Cw_po1 po1 vss {cwire*cscale}
 Cw_k2n k2n vss {cwire*cscale}
 Cw_k2p k2p vss {cwire*cscale}
-.ends flopr
+.ends div4_flop
 
-* clear, held while the gate is closed
+* clear
 Nnr1 rstn rst vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npr1 rstn rst vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* counts on the falling edge of clk
+* falling edge of clk
 Nnc1 clkn clk vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npc1 clkn clk vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nnc2 clkp clkn vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npc2 clkp clkn vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 
-* two-bit counter, both bits change on the same edge
-Xf2 d2b clkn clkp rstn rst d2 d2b vdd vss flopr
+* two-bit counter, both bits on the same edge
+Xf2 d2b clkn clkp rstn rst d2 d2b vdd vss div4_flop
 Nnx1 d4d d2 d4b vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npx1 d4d d2b d4b vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnx2 d4d d2b d4 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npx2 d4d d2 d4 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xf4 d4d clkn clkp rstn rst d4 d4b vdd vss flopr
+Xf4 d4d clkn clkp rstn rst d4 d4b vdd vss div4_flop
 
-* outputs, equal paths so clk_d2 and clk_d4 move together
+* outputs, equal paths so that clk_d2 and clk_d4 move together
 Nno1 o2 d2 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npo1 o2 d2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 * 6 fins: 32 demultiplexers and the retimer

@@ -1,8 +1,20 @@
 * lawdq_dqs_gate: strobe gate that closes itself after the burst
 .subckt lawdq_dqs_gate in inb gate bl0 bl1 bl2 bl3 out outb vdd vss
 
+* The enable en is a latch that is open only while in is low, so the gate opens and closes
+* between strobe pulses. A counter on the rising edges of in, cleared while gate is low, sets
+* done on edge 4(bl+2), the rising edge of the last postamble cycle (edge 12 for BL16, 68 for
+* BL128, counting the first preamble edge as 1). en then falls about 50 ps after the last
+* postamble falling edge, before the strobe floats. done holds until gate goes low, so
+* whatever in and inb do while the pads float never reaches out and outb. With bl = 0000 the
+* gate stays open while gate is high.
+*
+* The DQ path carries a copy with data on in, inb on vss, gate high and bl = 0000. Its
+* counter clock is then static, en rises during the first low bit, out follows in through
+* the same two gates as the strobe copy, and outb stays low.
+
 * static flip-flop with clear, takes d on the rising edge of ck
-.subckt flopr d ck ckb rn r q qb vdd vss
+.subckt dqs_gate_flop d ck ckb rn r q qb vdd vss
 Nnt1 d ckb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt1 d ck m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nna1 mb m na1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -35,42 +47,42 @@ Cw_s s vss {cwire*cscale}
 Cw_po1 po1 vss {cwire*cscale}
 Cw_k2n k2n vss {cwire*cscale}
 Cw_k2p k2p vss {cwire*cscale}
-.ends flopr
+.ends dqs_gate_flop
 
-* the two pass paths use the same gates in swapped order, so out and outb match
-* 3 fins in series: same pull-down as the output stage load needs
+* pass paths, the same two gates in swapped order so that out and outb match
+* 3 fins in series: fall time of na matches that of ib
 Nna1 na in na1 vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Nna2 na1 en vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Npa1 na in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npa2 na en vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-* 3 fins: the strobe replica delay line
+* 3 fins: the replica delay line input and wire
 Nnb1 out na vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Npb1 out na vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Nnc1 ib inb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npc1 ib inb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-* 6 fins in series match the 3-fin inverter on out
+* 6 fins in series: same pull-down as the 3-fin inverter on out
 Nnd1 outb ib nd1 vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07
 Nnd2 nd1 en vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07
 Npd1 outb ib vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Npd2 outb en vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 
-* equal taps on in and inb for the control side
+* equal taps, so in and inb see the same load
 Nns1 sn in vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nps1 sn in vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nns2 sp inb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nps2 sp inb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* counter clock, rising edge of the strobe
+* counter clock
 Nns3 spb sp vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nps3 spb sp vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nns4 spp spb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nps4 spp spb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 
-* clear while gate is low
+* clear
 Nng1 gateb gate vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npg1 gateb gate vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* burst length, bl = 0000 never closes
+* burst length
 Nnl0 bl0b bl0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npl0 bl0b bl0 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnl1 bl1b bl1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -90,19 +102,19 @@ Npz3 pz3 bl3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22
 Nnz4 blnz blz vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npz4 blnz blz vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* strobe cycles within a quad
-Xp0 p0b spp spb gate gateb p0 p0b vdd vss flopr
+* cycle within a quad
+Xp0 p0b spp spb gate gateb p0 p0b vdd vss dqs_gate_flop
 Nnx1 p1d p0 p1b vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npx1 p1d p0b p1b vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnx2 p1d p0b p1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npx2 p1d p0 p1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xp1 p1d spp spb gate gateb p1 p1b vdd vss flopr
+Xp1 p1d spp spb gate gateb p1 p1b vdd vss dqs_gate_flop
 
-* quads, ripple count with 600 ps to settle before use
-Xq0 q0b p1b p1 gate gateb q0 q0b vdd vss flopr
-Xq1 q1b q0b q0 gate gateb q1 q1b vdd vss flopr
-Xq2 q2b q1b q1 gate gateb q2 q2b vdd vss flopr
-Xq3 q3b q2b q2 gate gateb q3 q3b vdd vss flopr
+* quads, a ripple count with 600 ps to settle before it is compared
+Xq0 q0b p1b p1 gate gateb q0 q0b vdd vss dqs_gate_flop
+Xq1 q1b q0b q0 gate gateb q1 q1b vdd vss dqs_gate_flop
+Xq2 q2b q1b q1 gate gateb q2 q2b vdd vss dqs_gate_flop
+Xq3 q3b q2b q2 gate gateb q3 q3b vdd vss dqs_gate_flop
 
 * quad count against bl
 Nne0 x0 bl0 q0b vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -130,7 +142,7 @@ Npm1 pm1 x1 pm2 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Npm2 pm2 x2 pm3 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npm3 pm3 x3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* last quad flag, set on the last edge of quad bl+1
+* last quad, set on edge 4(bl+1)
 Nnh0 fdb fl vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnh1 fdb p0 nh1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnh2 nh1 p1 nh2 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -141,9 +153,9 @@ Nph2 fdb p1 ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Nph3 fdb qeq ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnh4 fd fdb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nph4 fd fdb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xfl fd spp spb gate gateb fl flb vdd vss flopr
+Xfl fd spp spb gate gateb fl flb vdd vss dqs_gate_flop
 
-* done, one quad later on the rising edge of the last postamble cycle
+* done, set on edge 4(bl+2)
 Nnj0 ddb done vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnj1 ddb fl nj1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnj2 nj1 p0 nj2 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -154,9 +166,9 @@ Npj2 ddb p0 pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Npj3 ddb p1 pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnj4 dd ddb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npj4 dd ddb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xdn dd spp spb gate gateb done doneb vdd vss flopr
+Xdn dd spp spb gate gateb done doneb vdd vss dqs_gate_flop
 
-* enable, moves only while in is low
+* enable latch
 Nnk0 ld gateb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk1 ld done nk1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk2 nk1 blnz vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -173,7 +185,7 @@ Nnt3 lt snb nt3 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Nnt4 nt3 ltb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt3 lt sn pt3 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt4 pt3 ltb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* 3 fins: both pass gates
+* 3 fins: both pass paths
 Nnt5 en ltb vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Npt5 en ltb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 * wire load

@@ -10,7 +10,7 @@ Nsignbn t4b t4 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.
 Nsignbp t4b t4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 
 * input mux
-* inp reaches the pair through a pass gate that opens for cal, and inn through an
+* inp reaches the pair through a pass gate that cal turns off, and inn through an
 * always-on copy of it, so both gates see the same series resistance and kickback.
 Ninpn inp calb gp vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: light load on dq_d
 Ninpp inp cal gp vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07

@@ -32,3 +32,56 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The bench's threshold search failed.** A DC sweep jumps at the latch flip, and 5 to 10 ps
   transient steps gave "timestep too small" at ff_cold. A slow transient triangle ramp with
   2 ps steps finds the thresholds.
+
+## Delay line and quadrature delay
+
+- **The quadrature lock settled at 63.6 ps at tt, past the 60 ps limit.** The phase detector
+  sampled the delayed edge against vmid, and a full-swing edge up to about 27 ps after the
+  clock still won, so the lock settled late. The detector now races the delayed edge against
+  clk_eb on the other input, so the sampler's aperture applies to both.
+- **The second master copy of qdly ran 2 to 3 ps fast.** Its 28-fin slvt output gave clk_q a
+  sharper edge than clk_e, which comes from the byte buffer. A 14-fin output matches the
+  buffer's edge into 15 fF, and the copies now agree within 0.25 ps.
+- **qdly could not be a tap-and-mux copy of dly.** The dly's tap mux alone puts about 77 ps
+  before any code, so 35 to 70 ps was out of reach. qdly reuses the dly's switched-gate-load
+  fine stage without the coarse taps, in slvt, so that 50 ps stays inside its code range from
+  ss_hot to ff_cold.
+- **Falling delays read −34 ps at ss_hot for codes 56 and up.** After the uic start the tap mux
+  output stayed high until about 150 ps and the first crossing was measured. The bench now
+  measures output edges at their last crossings.
+- **No DC operating point for dly at ss_cold.** The floating nodes of switched-off gate loads
+  and disabled clocked inverters make the matrix singular at −40 °C. Every bench and the lane
+  start from `uic` with a settling time before the first edge.
+
+## Sampler
+
+- **No operating point with a node between two off trim switches.** One switch per finger now,
+  and the balance load is an off device rather than one with a floating source.
+- **No operating point at −40 °C with about eleven samplers.** The benches start from `uic`,
+  and the edge bench sets vmid to VDD/2 at the start because vmid takes about 0.5 ns to
+  settle.
+- **An lvt input pair at mid-rail took 80 ps at ss_cold.** A 10-fin slvt pair with a 12-fin
+  tail resolves 30 mV in 41.6 ps there.
+- **The SR latch's 2-fin pull-ups took 20 ps.** 4-fin pull-ups.
+- **±17 mV of offset at trim code ±0.** The steered trim node carried its junction capacitance
+  to the active side. An equal load now sits on the idle side; about ±7.6 mV remains at
+  ss_hot.
+- **Open: the sampler trim is one-sided.** Current injection against a fixed inn gives a
+  logarithmic response, −29 to +64 mV at tt against the planned ±90 mV. Doubling the fingers
+  reached +148 mV but only −32 mV and cost 4 ps of resolve time. A voltage trim (a resistor
+  DAC in series with the inn-side gate, or an auxiliary pair) is the planned fix.
+
+## Lane
+
+- **The operating point of the whole lane failed.** The switched loads of qdly and dly leave
+  nodes that only capacitance holds, and gmin and source stepping gave up after four minutes.
+  The lane starts from `uic`, and 3.4 ns of static strobe low before the first preamble lets
+  the receivers and vmid settle.
+- **The lane cost 55 CPU s a nanosecond.** Seven dummy bits of real samplers and demuxes were
+  7,300 of about 10,000 devices. The dummy bits are now MOS gate loads sized from the
+  samplers' and demuxes' clock pins, KLU solves the matrix and the largest step is 5 ps, which
+  brings the whole lane at tt to about 21 CPU minutes.
+- **Thirteen bit errors, all in position 3 of the demux words.** The lane read the words just before
+  clk_d4 rose, which is where the demux moves its last bit. A word stands from about 150 ps
+  after clk_d4 rises to about 200 ps after it falls for every sampler phase, so it is now
+  taken on the falling edge.

@@ -1,0 +1,66 @@
+# lawdq
+
+lawdq is the DQ read path of an LPDDR5X-style memory-controller PHY at 10 Gb/s per pin, on the
+ASAP7 predictive FinFET kit (0.7 V ±5 %, −40 to 105 °C). One DQ bit and its strobe are built as
+hand-written SPICE: a PMOS-input receiver referred to VREF, a differential strobe receiver,
+strobe gating, a 50 ps quadrature delay, a per-bit delay line, StrongARM data and edge samplers
+on both strobe edges and a 1:4 demux behind each sampler. Each bit's delay code is trained from
+the zero-crossing count imbalance of its edge samplers, the technique of Wang and Wu, "A
+Background Timing-Skew Calibration Technique for Time-Interleaved Analog-to-Digital
+Converters" (IEEE TCAS-II, 2006), applied to strobe-to-data skew.
+
+```
+bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
+   | coupled 3-line channel, 5.3 dB at 5 GHz                  | 2 uncoupled lines
+   v pad 200 fF || 60 ohm ODT                                 v pads
+ rx_dq -> dummy gate -> dly (bit code) -> buffer copy -> dq_d -+-> sa @clk_q  -> demux4 -> d_even
+                                                               +-> sa @clk_qb -> demux4 -> d_odd
+                                                               +-> sa @clk_e  -> demux4 -> e_rise
+                                                               +-> sa @clk_eb -> demux4 -> e_fall
+ rx_dqs -> dqs_gate -> dly replica (strobe code) -> byte clock buffer -> clk_e, clk_eb -> qdly -> clk_q, clk_qb
+                                                                      -> div4 -> clk_d2, clk_d4
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+Two commands do all the set-up on a fresh clone:
+
+| command | what it does |
+|---|---|
+| `make lane` | regenerates and checks the channel, runs the block benches at tt, then the transistor lane at tt, which prints bits, errors, eye, energy and the edge samplers' counts |
+| `make test` | builds everything from source, runs the Python tests, then `signoff run signoff/lawdq.toml` whole, and prints signoff/pending |
+
+`make plots` redraws the PNGs in doc/ from the last lane run. `.ci/run` installs what the build
+uses (a Python virtual environment in build/venv with numpy, scipy, scikit-rf, matplotlib and
+pytest from PyPI, and Debian's python3-venv if it is missing) and calls `make test`.
+
+The project needs the sign-off command `signoff`, installed on the machine. It judges every
+locked limit of the specification at the five corners and prints a verdict as its last line.
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
+pending list, signoff/pending, which also names every row, cell and fault not built yet.
+It also needs ngspice 45 with the kit's BSIM-CMG OSDI model, and the ASAP7 kit in $PDK_ROOT.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file (the leaf cells), and the level cells lawdq_bit, lawdq_strobe and lawdq_bitload that the lane includes |
+| channel/ | the channel generator, its target model and the generated netlist |
+| benches/ | plain ngspice decks: channel, dly, qdly, sampler, edge, rx, capture |
+| lawdq/ | the lane's command bench, the behavioural first training, the measurements, PRBS and plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest known-answer tests of the measurements, the channel check and the training |
+| doc/ | datasheet, design review, design failures and plots |
+
+## Status
+
+This is the first lane. Every data-path block is on transistors, and the lane carries PRBS7
+through the pads and the channel. The delay codes come from a first training by count
+imbalance on a behavioural Python model of the byte, fed by this corner's block simulations,
+not yet from the SystemVerilog logic: that, the real-number model, the C training code, the
+logic's flow and the four planted faults are on the pending list. The receiver and sampler
+trims are at their zero code in the lane, and no mismatch is drawn yet.

@@ -3,7 +3,7 @@
 
 * Timing, in strobe cycles counted from the first preamble rising edge (cycle 0). The sample
 * of cycle k is taken on the falling edge of clk in cycle k, 100 ps after the sampler fired.
-* The index flops read clk_d4 and clk_d2 on the falling edge of cycle k-1, delayed past the
+* The index flops read clk_d4 and clk_d2 on the falling edge of cycle k-2, delayed past the
 * divider's own delay, so every sampler phase sees the same divider state: cycles 2, 3, 4, 5
 * go to r0, r1, r2, r3. On cycle 4 r0 and r1 also move to q0 and q1, so q0..q3 hold one word
 * from the capture of cycle 5 to that of cycle 8 (about 600 ps). clk_d4 falls on cycles 3, 7,
@@ -42,8 +42,8 @@ Cw_k2n k2n vss {cwire*cscale}
 Cw_k2p k2p vss {cwire*cscale}
 .ends demux4_flop
 
-* index sampler: the flip-flop above with a dynamic master, so that no keeper fights a
-* late clk_d2 edge. The index only matters while clk runs.
+* index flip-flop: the one above with a dynamic master, so that no keeper fights a late
+* clk_d2 edge. The index only matters while clk runs.
 .subckt demux4_sample d ck ckb q qb vdd vss
 Nnt1 d ckb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt1 d ck m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -114,13 +114,16 @@ Npd8 ick dl7 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22
 Nnd9 dl7 vdd ickb vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npd9 dl7 vss ickb vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* word index
+* word index, retimed on the sampling edge so that the selects settle 150 ps ahead of the
+* next one: the capture of cycle k uses the divider state after cycle k-2
 Xa4 clk_d4 ick ickb a4 a4b vdd vss demux4_sample
 Xa2 clk_d2 ick ickb a2 a2b vdd vss demux4_sample
-Xe0 a4 a2b en0 en0b vdd vss demux4_and2
-Xe1 a4 a2 en1 en1b vdd vss demux4_and2
-Xe2 a4b a2b en2 en2b vdd vss demux4_and2
-Xe3 a4b a2 en3 en3b vdd vss demux4_and2
+Xb4 a4 clkn clkp b4 b4b vdd vss demux4_sample
+Xb2 a2 clkn clkp b2 b2b vdd vss demux4_sample
+Xe0 b4b b2 en0 en0b vdd vss demux4_and2
+Xe1 b4 b2b en1 en1b vdd vss demux4_and2
+Xe2 b4 b2 en2 en2b vdd vss demux4_and2
+Xe3 b4b b2b en3 en3b vdd vss demux4_and2
 
 * one bit a cycle
 Xm0 d r0 en0 en0b r0d vdd vss demux4_pick
@@ -153,6 +156,10 @@ Cw_a4 a4 vss {cwire*cscale}
 Cw_a4b a4b vss {cwire*cscale}
 Cw_a2 a2 vss {cwire*cscale}
 Cw_a2b a2b vss {cwire*cscale}
+Cw_b4 b4 vss {cwire*cscale}
+Cw_b4b b4b vss {cwire*cscale}
+Cw_b2 b2 vss {cwire*cscale}
+Cw_b2b b2b vss {cwire*cscale}
 Cw_en0 en0 vss {cwire*cscale}
 Cw_en0b en0b vss {cwire*cscale}
 Cw_en1 en1 vss {cwire*cscale}

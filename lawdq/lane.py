@@ -387,7 +387,15 @@ def main():
     around = [skews[lane_bit - 1] if lane_bit > 0 else 0.0, skews[lane_bit],
               skews[lane_bit + 1] if lane_bit < len(skews) - 1 else 0.0]
     deck, stop = lane_deck(codes, streams, [skew * 1e-12 for skew in around])
-    ngspice.run(corner, "lane", deck)
+    try:
+        ngspice.run(corner, "lane", deck, minutes=90)
+    except ngspice.SimulationError as error:
+        # Trapezoidal steps collapse on a kit inverter's parasitic node at ff_cold; the same deck
+        # then runs once more with Gear integration, and the log says so.
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"note: the lane ran again with method=gear after: {error}", file=sys.stderr)
+        ngspice.run(corner, "lane", deck.replace(".options klu", ".options klu method=gear"), minutes=90)
     wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
     found = analyse(wave, streams[1], corner.vdd)
 

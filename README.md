@@ -23,7 +23,32 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` on a clean clone (commit 257f642, whose
+circuits and benches this tree carries unchanged), in `signoff run signoff/lawdq.toml`. Lane
+figures are from the transistor schematic with the codes of the behavioural first training at
+the same corner; 144 bits (a 128-bit and a 16-bit PRBS7 burst) were compared at each corner.
+A short run proves no low error rate.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | SS_COLD_ERRORS | 0 of 144 | no result: ngspice stopped at 16.0 ns (timestep too small) |
+| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.1 | 53.4 | SS_COLD_EYE | 69.2 | no result |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 | SS_COLD_ENERGY | 0.088 | no result |
+| DQ-to-clk_e offset in the lane, ps (schematic) | | 1.3 | 1.0 | SS_COLD_OFFSET | −0.4 | no result |
+| clk_e lag behind dq_d at equal codes, ps (schematic) | | −6.6 | −9.1 | SS_COLD_PATH | −7.2 | no result |
+| early / late edge samples at the trained code (schematic) | | 46 / 22 | 42 / 26 | SS_COLD_EL | 51 / 17 | no result |
+| delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
+| delay-line largest step, ps (schematic) | ≤ 3 | 1.71 | 2.52 | 2.13 | 1.39 | 1.20 |
+| delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
+| quadrature delay at the lock code, ps (schematic) | 40 to 60 | 50.9 | 52.0 | 51.8 | 51.0 | 50.8 |
+| sampler resolve time, 30 mV, ps (schematic) | ≤ 45 at ss | | 40.8 | 41.6 | | |
+| channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
+| channel pulse error, % (channel model) | ≤ 5 | 1.03 | 1.03 | 1.03 | 1.03 | 1.03 |
+| residual skew after the first training, ps (behavioural model) | | 1.9 | 1.4 | | 0.6 | |
+
+The lane's CPU time is about 17 to 20 minutes a corner (1030 s at tt). The rows of the model
+(residual skew, training time, model agreement) and of the logic and its flow have no bench yet
+and stand on the pending list, as does every corner the table shows without a result.
 
 ## Using it
 

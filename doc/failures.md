@@ -85,3 +85,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   clk_d4 rose, which is where the demux moves its last bit. A word stands from about 150 ps
   after clk_d4 rises to about 200 ps after it falls for every sampler phase, so it is now
   taken on the falling edge.
+- **The lane stopped at 16.0 ns at ff_cold.** ngspice reported "timestep too small" on the
+  drain of a kit inverter that drives a static code bit, with trapezoidal integration and
+  KLU. The same deck, run again with Gear integration, finished and compared 144 of 144 bits
+  with no error (eye 68.6 ps). The lane now reruns its deck once with Gear when the
+  trapezoidal run stops this way, and its log says so. The cause on that node is not found.
+- **The lane at ss_cold ran past its 30-minute ngspice limit.** The slow cold corner takes
+  about twice as many time points as tt. The lane's own limit is now 90 minutes and the
+  bench's 100.

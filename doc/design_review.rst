@@ -24,7 +24,8 @@ the pending list.
      - high
      - lawdq_qdly is a coded copy of the delay line, locked at wake so that two copies in series
        from clk_e meet clk_eb through a StrongARM phase detector.
-     - Bench ``qdly`` (lock search, then one copy's delay) at all five corners.
+     - Bench ``qdly`` (lock search, then one copy's delay) at all five corners: 50.8 to 52.0 ps
+       with lock codes from 6 (ss_hot) to 55 (ff_cold).
    * - R2
      - The rx_dq pair's offset (64 mV at 3 sigma) over a 3 to 10 mV/ps pad slope is 13 to 40 ps of
        duty-cycle distortion, which pooled early/late counts cannot see.
@@ -39,7 +40,9 @@ the pending list.
      - high
      - The replica has its own code, stepped on the sign of the byte's mean imbalance, and the
        byte clock buffer has a loaded copy in every DQ path.
-     - Bench ``lane`` prints the measured DQ-to-clk_e offset; train bench (*not yet run*).
+     - Bench ``lane`` prints clk_e's lag behind dq_d at equal codes (−6.6 ps at tt, −9.1 ps at
+       ss_hot) and the DQ-to-clk_e offset after training (1.3 ps at tt); train bench (*not yet
+       run*).
    * - R4
      - ±15 ps skew and ±8 ps path mismatch need ±23 ps about mid, but a 48 ps line at tt is
        about 38 ps at ff_cold, so the largest-skew bit rails.
@@ -53,7 +56,9 @@ the pending list.
      - high
      - The channel, the bench driver and the 200 fF pads stay nominal; only the IP's own R, C
        and wire loads spread.
-     - Bench ``channel`` (loss and pulse rows) at all five corners.
+     - Bench ``channel`` at all five corners while designing (5.29 dB, 1.03 %), and
+       tests/test_channel_netlist.py in every CI run. Sign-off does not judge these rows
+       because their deck has no supply; that stands on the pending list as a tool item.
    * - R6
      - A BL16 burst's last word needs a clk_d4 edge after the last strobe edge; the tri-stated
        strobe gives false edges; a read pointer reset at gate close drops a word.
@@ -67,7 +72,9 @@ the pending list.
        the loop gain and a late bit rails.
      - high
      - Word order by sample time and the triple (d[k-1], e[k], d[k]).
-     - Bench ``edge``: data ±10 ps against clk_e gives early minus late of opposite signs.
+     - Bench ``edge`` (``make lane`` runs it at tt; sign-off does not, as no locked row reads
+       it): data ±10 ps against clk_e gives +14 and −14 at tt and ss_hot. At ss_cold the late
+       case reads 0, which stands on the pending list.
    * - R8
      - The relative deskew rule lets the byte's mean code drift, leaving the common phase up to
        6.3 ps off.

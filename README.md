@@ -31,22 +31,37 @@ A short run proves no low error rate.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | SS_COLD_ERRORS | 0 of 144 | no result: ngspice stopped at 16.0 ns (timestep too small) |
-| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.1 | 53.4 | SS_COLD_EYE | 69.2 | no result |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 | SS_COLD_ENERGY | 0.088 | no result |
-| DQ-to-clk_e offset in the lane, ps (schematic) | | 1.3 | 1.0 | SS_COLD_OFFSET | −0.4 | no result |
-| clk_e lag behind dq_d at equal codes, ps (schematic) | | −6.6 | −9.1 | SS_COLD_PATH | −7.2 | no result |
-| early / late edge samples at the trained code (schematic) | | 46 / 22 | 42 / 26 | SS_COLD_EL | 51 / 17 | no result |
+| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | not finished ‡ | 0 of 144 | 0 of 144 * |
+| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.1 | 53.4 | not finished ‡ | 69.2 | 68.6 * |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 |  | 0.088 | 0.080 * |
+| DQ-to-clk_e offset in the lane, ps (schematic) | | 1.3 | 1.0 |  | −0.4 | −3.0 * |
+| clk_e lag behind dq_d at equal codes, ps (schematic) | | −6.6 | −9.1 | −7.7 | −7.2 | −6.8 |
+| early / late edge samples at the trained code (schematic) | | 46 / 22 | 42 / 26 |  | 51 / 17 | 45 / 23 * |
 | delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
 | delay-line largest step, ps (schematic) | ≤ 3 | 1.71 | 2.52 | 2.13 | 1.39 | 1.20 |
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
 | quadrature delay at the lock code, ps (schematic) | 40 to 60 | 50.9 | 52.0 | 51.8 | 51.0 | 50.8 |
 | sampler resolve time, 30 mV, ps (schematic) | ≤ 45 at ss | | 40.8 | 41.6 | | |
-| channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
-| channel pulse error, % (channel model) | ≤ 5 | 1.03 | 1.03 | 1.03 | 1.03 | 1.03 |
+| channel loss at 5 GHz, dB (channel model) † | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
+| channel pulse error, % (channel model) † | ≤ 5 | 1.03 | 1.03 | 1.03 | 1.03 | 1.03 |
 | residual skew after the first training, ps (behavioural model) | | 1.9 | 1.4 | | 0.6 | |
 
-The lane's CPU time is about 17 to 20 minutes a corner (1030 s at tt). The rows of the model
+\* In that run the ff_cold lane stopped at 16.0 ns with "timestep too small"; these figures come
+from the same deck run again by hand with Gear integration, which the lane bench now does by
+itself after such a stop. † Sign-off does not judge the channel rows, because their deck has
+no supply and the locked rows cannot say so; the figures come from `signoff sim` of the channel
+bench at each corner while designing, and tests/test_channel_netlist.py holds the committed
+netlist to both limits in every CI run. Both rows stand on the pending list with a 'tool:'
+reason.
+
+‡ The ss_cold lane was still running when its 30-minute ngspice limit ran out; that limit
+is now 90 minutes, and the row stands on the pending list until a run shows the result.
+
+The lane's CPU time is about 17 to 20 minutes a corner at tt, ss_hot and ff_hot (1030 s at
+tt), over 30 minutes at ss_cold, and about 40 minutes at ff_cold with its Gear rerun. That CI
+run took 43 minutes on 8 cores and ended in SIGNOFF FAIL, for the ss_cold time-out and the
+channel rows, which the pending list now names; the next run is expected to take about an
+hour, against the 30-minute aim. The rows of the model
 (residual skew, training time, model agreement) and of the logic and its flow have no bench yet
 and stand on the pending list, as does every corner the table shows without a result.
 

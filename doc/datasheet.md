@@ -44,9 +44,9 @@ edge of clk_d4. Run: `.ci/run` on a clean clone of commit 257f642 (schematic).
 |---|---|---|---|---|---|---|
 | tt | 0 / 144 | 75.1 | 0.065 | 22 / 38 / 29 | 46 / 22 | 1030 |
 | ss_hot | 0 / 144 | 53.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 1200 |
-| ss_cold | SS_COLD_ROW |
+| ss_cold | not finished within the 30-minute ngspice limit of that run | | | | | over 1800 |
 | ff_hot | 0 / 144 | 69.2 | 0.088 | 19 / 39 / 41 | 51 / 17 | 1158 |
-| ff_cold | no result: the transient stopped at 16.0 ns with "timestep too small" on a kit inverter's drain | | | | | |
+| ff_cold | 0 / 144 (Gear rerun by hand of the same deck, after the trapezoidal run stopped at 16.0 ns) | 68.6 | 0.080 | the CI run's | 45 / 23 | 1450 |
 
 The edge samplers count more early than late at the trained code (about +0.3 imbalance),
 although the mean data crossing sits 1 ps after clk_e. The StrongARM decides a few

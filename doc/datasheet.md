@@ -46,7 +46,7 @@ edge of clk_d4. Run: `.ci/run` on a clean clone of commit 257f642 (schematic).
 | ss_hot | 0 / 144 | 53.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 1200 |
 | ss_cold | not finished within the 30-minute ngspice limit of that run | | | | | over 1800 |
 | ff_hot | 0 / 144 | 69.2 | 0.088 | 19 / 39 / 41 | 51 / 17 | 1158 |
-| ff_cold | 0 / 144 (Gear rerun by hand of the same deck, after the trapezoidal run stopped at 16.0 ns) | 68.6 | 0.080 | the CI run's | 45 / 23 | 1450 |
+| ff_cold | 0 / 144 (Gear rerun by hand of the same deck, after the trapezoidal run stopped at 16.0 ns) | 68.6 | 0.080 | 18 / 41 / 55 | 45 / 23 | 1450 (Gear run alone) |
 
 The edge samplers count more early than late at the trained code (about +0.3 imbalance),
 although the mean data crossing sits 1 ps after clk_e. The StrongARM decides a few

@@ -93,3 +93,28 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The lane at ss_cold ran past its 30-minute ngspice limit.** The slow cold corner takes
   about twice as many time points as tt. The lane's own limit is now 90 minutes and the
   bench's 100.
+
+## Gate, divider and demux
+
+- **Words off by one cycle.** The demux sampled the word index before the divider output had
+  settled (73 ps after clk fell, against 78 ps for the divider). A delay chain now waits the
+  divider's delay plus about 25 ps.
+- **Index flops stuck.** In a transmission-gate flop ckb led ck by one inverter, so the keeper
+  restored the old value when clk_d2 moved 20 ps before the clock; a pass-gate clock split
+  failed at ss_cold the same way. The index flops are single-phase (TSPC).
+- **Selects too late at ss_cold.** The selects settled only 3 ps before the capture edge. The
+  index is retimed on the capture edge, which gives 150 ps of margin.
+- **Late rising bits lost on the odd sampler at ss_cold.** Only 30 ps of set-up remained
+  through two transmission gates. The capture clock is delayed two stages and the master
+  gates have 2 fins.
+- **Open: the demux loses bits at ss_cold in the capture bench.** The four samplers' index
+  instants spread over about 150 ps of the 200 ps strobe period, which leaves about 40 ps for
+  the divider edge, and the index delay chain slows more at ss than the divider does. An
+  intermediate version lost 7 of 64 bits at ss_cold in the capture bench, and the committed
+  version has not run that bench at ss_cold. A reworked demux passed the capture bench at tt
+  but was not run in the lane or at the other corners, so it is not taken yet; the planned
+  fix is an index delay built from a copy of the divider's flip-flop and output buffer, so
+  that it tracks the divider.
+- **Helper subcircuits collided.** ngspice makes nested `.subckt` names global, so a helper
+  named the same in two cells was silently dropped as a redefinition. Helper names carry
+  their cell's name.

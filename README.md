@@ -31,12 +31,12 @@ A short run proves no low error rate.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | not finished ‡ | 0 of 144 | 0 of 144 * |
-| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.1 | 53.4 | not finished ‡ | 69.2 | 68.6 * |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 |  | 0.088 | 0.080 * |
-| DQ-to-clk_e offset in the lane, ps (schematic) | | 1.3 | 1.0 |  | −0.4 | −3.0 * |
+| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 ‡ | 0 of 144 | 0 of 144 * |
+| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.1 | 53.4 | 69.6 ‡ | 69.2 | 68.6 * |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 | 0.050 ‡ | 0.088 | 0.080 * |
+| DQ-to-clk_e offset in the lane, ps (schematic) | | 1.3 | 1.0 | −0.2 ‡ | −0.4 | −3.0 * |
 | clk_e lag behind dq_d at equal codes, ps (schematic) | | −6.6 | −9.1 | −7.7 | −7.2 | −6.8 |
-| early / late edge samples at the trained code (schematic) | | 46 / 22 | 42 / 26 |  | 51 / 17 | 45 / 23 * |
+| early / late edge samples at the trained code (schematic) | | 46 / 22 | 42 / 26 | 51 / 17 ‡ | 51 / 17 | 45 / 23 * |
 | delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
 | delay-line largest step, ps (schematic) | ≤ 3 | 1.71 | 2.52 | 2.13 | 1.39 | 1.20 |
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -54,13 +54,14 @@ bench at each corner while designing, and tests/test_channel_netlist.py holds th
 netlist to both limits in every CI run. Both rows stand on the pending list with a 'tool:'
 reason.
 
-‡ The ss_cold lane was still running when its 30-minute ngspice limit ran out; that limit
-is now 90 minutes, and the row stands on the pending list until a run shows the result.
+‡ The ss_cold lane was still running when its 30-minute ngspice limit ran out in that run;
+these figures come from the same deck run to its end by hand (38 CPU minutes). The lane's
+limit is now 90 minutes.
 
 The lane's CPU time is about 17 to 20 minutes a corner at tt, ss_hot and ff_hot (1030 s at
 tt), over 30 minutes at ss_cold, and about 40 minutes at ff_cold with its Gear rerun. That CI
-run took 43 minutes on 8 cores and ended in SIGNOFF FAIL, for the ss_cold time-out and the
-channel rows, which the pending list now names; the next run is expected to take about an
+run took 43 minutes on 8 cores and ended in SIGNOFF FAIL, for the ss_cold time-out, the
+ff_cold stop and the channel rows, which the pending list now names as tool items; the next run is expected to take about an
 hour, against the 30-minute aim. The rows of the model
 (residual skew, training time, model agreement) and of the logic and its flow have no bench yet
 and stand on the pending list, as does every corner the table shows without a result.

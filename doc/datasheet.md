@@ -44,7 +44,7 @@ edge of clk_d4. Run: `.ci/run` on a clean clone of commit 257f642 (schematic).
 |---|---|---|---|---|---|---|
 | tt | 0 / 144 | 75.1 | 0.065 | 22 / 38 / 29 | 46 / 22 | 1030 |
 | ss_hot | 0 / 144 | 53.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 1200 |
-| ss_cold | not finished within the 30-minute ngspice limit of that run | | | | | over 1800 |
+| ss_cold | 0 / 144 (the same deck run to its end by hand after the 30-minute limit of that run) | 69.6 | 0.050 | 23 / 37 / 17 | 51 / 17 | 2290 (lane alone) |
 | ff_hot | 0 / 144 | 69.2 | 0.088 | 19 / 39 / 41 | 51 / 17 | 1158 |
 | ff_cold | 0 / 144 (Gear rerun by hand of the same deck, after the trapezoidal run stopped at 16.0 ns) | 68.6 | 0.080 | 18 / 41 / 55 | 45 / 23 | 1450 (Gear run alone) |
 

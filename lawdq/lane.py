@@ -4,7 +4,6 @@ import json
 import os
 import re
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -258,7 +257,7 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
     return sample["v(pad_a1)"], sample["v(pad_b1)"], sample["v(pad_s)"], step * 1e12
 
 
-def train(corner, table, pulses, fanout):
+def train(table, pulses, fanout):
     """The first training by count imbalance, on the behavioural byte with this corner's blocks."""
     from . import behav
     victim, xtalk, strobe, step = pulses
@@ -378,7 +377,7 @@ def main():
              "rx_trim": 0, "dqs_trim": 0, "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": fanout_loads(corner)}
     pulses = channel_pulses(corner)
     fanout = path_offset(corner, codes)
-    training, skews = train(corner, table, pulses, fanout)
+    training, skews = train(table, pulses, fanout)
     lane_bit = int(np.argmax(skews))
     codes |= {"bit": int(training.codes[lane_bit]), "strobe": int(training.strobe_code)}
 

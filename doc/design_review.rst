@@ -56,9 +56,8 @@ the pending list.
      - high
      - The channel, the bench driver and the 200 fF pads stay nominal; only the IP's own R, C
        and wire loads spread.
-     - Bench ``channel`` at all five corners while designing (5.29 dB, 1.03 %), and
-       tests/test_channel_netlist.py in every CI run. Sign-off does not judge these rows
-       because their deck has no supply; that stands on the pending list as a tool item.
+     - Bench ``channel`` rows at all five corners, with the channel and pads nominal and the
+       pads loaded by DQ receivers at the corner's supply.
    * - R6
      - A BL16 burst's last word needs a clk_d4 edge after the last strobe edge; the tri-stated
        strobe gives false edges; a read pointer reset at gate close drops a word.

@@ -122,7 +122,8 @@ def lane_deck(codes, streams, skews, lengths=BITS):
 
     streams and skews are the lower neighbour's, the victim's and the upper neighbour's.
     """
-    stop = bursts(lengths)[-1]["end"] + 0.6e-9
+    # the last strobe edge reaches clk_e about 0.35 ns after the burst, and the final word is read 0.5 ns later
+    stop = bursts(lengths)[-1]["end"] + 0.9e-9
     lines = [
         f".include {ROOT}/channel/lawdq_channel.sp",
         *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload")),
@@ -188,7 +189,12 @@ def lane_deck(codes, streams, skews, lengths=BITS):
               *(f"v({name})" for name in OUTPUTS), "i(Vbit)", "i(Vstrobe)", "i(Vreference)"]
     lines += [
         "",
-        ".options klu",
+        "* At -40 C the off devices leave stacked and dynamic nodes with almost no conductance, and",
+        "* Newton then takes about four times the iterations. At ff_cold the kit inverters' extracted",
+        "* nodes, behind resistors of 0.03 to 15 ohm and with no capacitance of their own, stop the",
+        "* run with 'timestep too small'. 100 Gohm and 0.01 fF on every node cure both; they add",
+        "* about 1 % to the path delays.",
+        ".options klu rshunt=1e11 cshunt=1e-17",
         f".tran 1p {stop * 1e9:.3f}n 0 5p uic",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
@@ -268,19 +274,6 @@ def train(table, pulses, fanout):
     return behav.train(byte), skews
 
 
-def burst_edges(wave, vdd, lengths=BITS):
-    """clk_e's edges (both directions) of each burst, from its first preamble edge on."""
-    times, _ = measure.crossings(wave["time"], wave["v(clk_e)"], vdd / 2)
-    found = []
-    for burst in bursts(lengths):
-        inside = times[(times > burst["preamble"]) & (times < burst["end"] + 0.8e-9)]
-        cycles = 2 + burst["bits"] // 2 + 2
-        if inside.size != 2 * cycles:
-            raise ValueError(f"clk_e shows {inside.size} edges in a burst of {2 * cycles}")
-        found.append(inside)
-    return found
-
-
 def received(wave, group, start, stop):
     """A demux's bits, q0 to q3 of each word, taken on every falling edge of clk_d4 and once after the burst.
 
@@ -288,17 +281,19 @@ def received(wave, group, start, stop):
     every sampler phase, so the retimer takes it on the falling edge.
     """
     clock, _ = measure.crossings(wave["time"], wave["v(clk_d4)"], wave["v(clk_d4)"].max() / 2, -1)
-    times = [at for at in clock if start < at < stop] + [stop]
-    level = wave["v(clk_e)"].max() / 2
-    bits = [int(np.interp(at, wave["time"], wave[f"v({group}{index})"]) > level) for at in times for index in range(4)]
-    return np.array(bits, dtype=np.int8)
+    instants = [at for at in clock if start < at < stop] + [stop]
+    outputs = [wave[f"v({group}{index})"] for index in range(4)]
+    return measure.word_bits(wave["time"], outputs, wave["v(clk_e)"].max() / 2, instants)
 
 
 def analyse(wave, sent, vdd, lengths=BITS):
     """Errors, eye, energy and early/late counts of the lane's compared bits."""
-    clocks = burst_edges(wave, vdd, lengths)
+    # clk_e's edges of each burst, from its first preamble edge on
+    windows = [(burst["preamble"], burst["end"] + 0.8e-9, 2 * (4 + burst["bits"] // 2)) for burst in bursts(lengths)]
+    clocks = measure.edges_in(wave["time"], wave["v(clk_e)"], vdd / 2, windows)
     errors = bits = 0
     early = late = transitions = 0
+    steady_misses = 0
     offsets, energy = [], 0.0
     used = 0
     for burst, edges in zip(bursts(lengths), clocks):
@@ -313,15 +308,12 @@ def analyse(wave, sent, vdd, lengths=BITS):
             errors += wrong
             bits += compared
 
-        # edge samples at the start of each bit, placed by agreement where the data holds still
+        # edge samples at the start of each bit
         samples = np.zeros(count, dtype=np.int8)
         for group, first in (("e", 0), ("eb", 1)):
-            stream = received(wave, group, start, stop)
-            targets = data[first::2]
-            steady = np.array([k > 0 and data[k - 1] == data[k] for k in range(first, count, 2)])
-            best = max(range(stream.size - targets.size + 1),
-                       key=lambda at: np.count_nonzero(stream[at:at + targets.size][steady] == targets[steady]))
-            samples[first::2] = stream[best:best + targets.size]
+            placed, agreed, steady = measure.place_edge_samples(data, received(wave, group, start, stop), first)
+            samples[first::2] = placed
+            steady_misses += steady - agreed
         samples[0] = data[0]
         counted = measure.early_late(data, samples)
         early, late, transitions = early + counted["early"], late + counted["late"], transitions + counted["transitions"]
@@ -339,7 +331,7 @@ def analyse(wave, sent, vdd, lengths=BITS):
     offsets = np.array(offsets)
     return {"errors": errors, "bits": bits, "eye_ps": UI * 1e12 - float(np.ptp(offsets)),
             "offset_ps": float(np.mean(offsets)), "energy_pj": energy / sum(lengths),
-            "early": early, "late": late, "transitions": transitions}
+            "early": early, "late": late, "transitions": transitions, "edge_steady_misses": steady_misses}
 
 
 def path_offset(corner, codes):
@@ -386,15 +378,7 @@ def main():
     around = [skews[lane_bit - 1] if lane_bit > 0 else 0.0, skews[lane_bit],
               skews[lane_bit + 1] if lane_bit < len(skews) - 1 else 0.0]
     deck, stop = lane_deck(codes, streams, [skew * 1e-12 for skew in around])
-    try:
-        ngspice.run(corner, "lane", deck, minutes=90)
-    except ngspice.SimulationError as error:
-        # Trapezoidal steps collapse on a kit inverter's parasitic node at ff_cold; the same deck
-        # then runs once more with Gear integration, and the log says so.
-        if "timestep too small" not in str(error).lower():
-            raise
-        print(f"note: the lane ran again with method=gear after: {error}", file=sys.stderr)
-        ngspice.run(corner, "lane", deck.replace(".options klu", ".options klu method=gear"), minutes=90)
+    ngspice.run(corner, "lane", deck)
     wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
     found = analyse(wave, streams[1], corner.vdd)
 
@@ -409,7 +393,8 @@ def main():
         "errors": found["errors"], "bits": found["bits"], "eye_ps": found["eye_ps"],
         "energy_pj": found["energy_pj"], "dq_clk_offset_ps": found["offset_ps"],
         "path_offset_ps": fanout, "early": found["early"], "late": found["late"],
-        "transitions": found["transitions"], "bit_code": codes["bit"], "strobe_code": codes["strobe"],
+        "transitions": found["transitions"],
+        "edge_steady_misses": found["edge_steady_misses"], "bit_code": codes["bit"], "strobe_code": codes["strobe"],
         "qdly_code": quadrature, "qdly_delay_ps": quadrature_ps, "train_steps": training.steps,
         "model_residual_skew_ps": training.residual_skew_ps, "lane_skew_ps": skews[lane_bit],
         "cpu_s": (spent.children_user + spent.children_system + spent.user + spent.system)

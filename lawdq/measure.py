@@ -402,3 +402,64 @@ def locate(sent, received):
         if best is None or errors < best[0]:
             best = (errors, int(sent.size), offset)
     return best
+
+
+# captured words
+
+def edges_in(time, clock, level, windows):
+    """The clock's edges, both directions, inside each window (start, stop, count).
+
+    A window that holds another number of edges than its count fails, because a missing
+    or extra strobe edge shifts every later bit.
+    """
+    edges, _ = crossings(time, clock, level)
+    found = []
+    for start, stop, count in windows:
+        start, stop = _number("start", start), _number("stop", stop)
+        if start >= stop:
+            raise ValueError(f"window start {start} is not before its stop {stop}")
+        inside = edges[(edges > start) & (edges < stop)]
+        if inside.size != _count("count", count):
+            raise ValueError(f"the clock shows {inside.size} edges in a window that needs {count}")
+        found.append(inside)
+    return found
+
+
+def word_bits(time, outputs, level, instants):
+    """Logic levels of a demux's outputs q0..q3 at each instant, word by word, q0 first."""
+    time = _time_axis("time", time)
+    if not outputs:
+        raise ValueError("no demux outputs given")
+    outputs = [_matching(f"output {index}", output, time) for index, output in enumerate(outputs)]
+    level = _number("level", level)
+    instants = _series("instants", instants)
+    if np.any(np.diff(instants) <= 0):
+        raise ValueError("instants are not strictly increasing")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError("an instant lies outside the record")
+    bits = [int(np.interp(at, time, output) > level) for at in instants for output in outputs]
+    return np.array(bits, dtype=np.int8)
+
+
+def place_edge_samples(data, stream, first):
+    """Edge samples of one sampler phase, placed within its captured stream.
+
+    The phase holds e[first], e[first+2] and so on. Where the data holds still
+    (d[k-1] == d[k]) an edge sample must equal the data whatever the phase, so the
+    offset with the most such agreements is taken, the earliest on a tie. Returns
+    (samples, agreements, steady) with samples the stream's bits at that offset.
+    """
+    data = _bits("data", data, minimum=2)
+    stream = _bits("stream", stream)
+    if first not in (0, 1) or isinstance(first, bool):
+        raise ValueError(f"first must be 0 or 1, got {first!r}")
+    targets = data[first::2]
+    if stream.size < targets.size:
+        raise ValueError(f"{stream.size} captured bits cannot hold {targets.size} edge samples")
+    steady = np.array([k > 0 and data[k - 1] == data[k] for k in range(first, data.size, 2)])
+    if not np.any(steady):
+        raise ValueError("the data never holds still, so the edge samples cannot be placed")
+    scores = [int(np.count_nonzero(stream[at:at + targets.size][steady] == targets[steady]))
+              for at in range(stream.size - targets.size + 1)]
+    best = int(np.argmax(scores))
+    return stream[best:best + targets.size].copy(), scores[best], int(np.count_nonzero(steady))

@@ -53,7 +53,7 @@ def kit_cells(names, have=""):
     return text
 
 
-def run(corner, name, body, minutes=30):
+def run(corner, name, body):
     """Simulate one deck in its own folder and return the log text; an error in the log raises."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -63,7 +63,7 @@ def run(corner, name, body, minutes=30):
     deck.write_text("\n".join([f"* {name} at {corner.name}", corner.header.read_text(), cells,
                                kit_cells(["INVx1_ASAP7_75t_R"], cells), body, ".end", ""]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          timeout=60 * minutes, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if FATAL.search(line)]

@@ -5,14 +5,14 @@
 + q0 q1 q2 q3 qb0 qb1 qb2 qb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 dq_d vdd vss load_n=48 load_p=64
 Xrx pad vref en rt0 rt1 rt2 rt3 rt4 rt5 rx_out vdd vss lawdq_rx_dq
 
-* path matching: the strobe's gate and byte buffer, copied
-Xgate rx_out vss vdd vss vss vss vss gate_out gate_outb vdd vss lawdq_dqs_gate
+* path matching: the strobe gate's pass path and the byte buffer, copied
+Xgate rx_out gate_out vdd vss lawdq_gate_dummy
 Xdly gate_out c0 c1 c2 c3 c4 c5 dly_out vdd vss lawdq_dly
 Xbuf dly_out dq_d vdd vss lawdq_clkbuf
 
 * dummy fan-out: MOS gate load standing for the byte's clock pins that the strobe buffer drives
-Nldn vss dq_d vss vss nmos_rvt l=20n nfin={load_n}
-Nldp vdd dq_d vdd vdd pmos_rvt l=20n nfin={load_p}
+Nldn vss dq_d vss vss nmos_rvt l=20n nfin={load_n} asej={9.18e-16*load_n} adej={9.18e-16*load_n} psej={6.8e-8+5.4e-8*load_n} pdej={6.8e-8+5.4e-8*load_n}
+Nldp vdd dq_d vdd vdd pmos_rvt l=20n nfin={load_p} asej={9.18e-16*load_p} adej={9.18e-16*load_p} psej={6.8e-8+5.4e-8*load_p} pdej={6.8e-8+5.4e-8*load_p}
 
 * samplers: data at clk_q and clk_qb, edges at clk_e and clk_eb
 Xsq dq_d vmid clk_q cal tq0 tq1 tq2 tq3 tq4 sq sqn vdd vss lawdq_sa
@@ -27,7 +27,6 @@ Xdeb seb clk_eb clk_d2 clk_d4 eb0 eb1 eb2 eb3 vdd vss lawdq_demux4
 
 Cw1 rx_out vss {cwire*cscale}
 Cw2 gate_out vss {cwire*cscale}
-Cw3 gate_outb vss {cwire*cscale}
 Cw4 dly_out vss {cwire*cscale}
 Cw5 dq_d vss {cwire*cscale}
 Cw6 sq vss {cwire*cscale}

@@ -8,10 +8,6 @@
 * postamble falling edge, before the strobe floats. done holds until gate goes low, so
 * whatever in and inb do while the pads float never reaches out and outb. With bl = 0000 the
 * gate stays open while gate is high.
-*
-* The DQ path carries a copy with data on in, inb on vss, gate high and bl = 0000. Its
-* counter clock is then static, en rises during the first low bit, out follows in through
-* the same two gates as the strobe copy, and outb stays low.
 
 * static flip-flop with clear, takes d on the rising edge of ck
 .subckt dqs_gate_flop d ck ckb rn r q qb vdd vss

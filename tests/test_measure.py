@@ -423,3 +423,108 @@ def test_locate_does_not_accept_a_shortened_burst():
 def test_locate_rejects_garbled_bits():
     with pytest.raises(ValueError):
         measure.locate([0, 1, 2], [0, 1, 0, 1])
+
+
+# edges_in
+
+def test_edges_in_counts_each_window():
+    first, second = measure.edges_in(CLOCK_TIME, CLOCK, 0.35, [(0, 250 * PS, 2), (250 * PS, 500 * PS, 2)])
+    assert first == pytest.approx([100 * PS, 200 * PS])
+    assert second == pytest.approx([300 * PS, 400 * PS])
+
+
+def test_edges_in_missing_edge_fails():
+    with pytest.raises(ValueError, match="1 edges"):
+        measure.edges_in(CLOCK_TIME, CLOCK, 0.35, [(0, 150 * PS, 2)])
+
+
+def test_edges_in_extra_edge_fails():
+    with pytest.raises(ValueError, match="3 edges"):
+        measure.edges_in(CLOCK_TIME, CLOCK, 0.35, [(0, 350 * PS, 2)])
+
+
+@pytest.mark.parametrize("window", [(300 * PS, 100 * PS, 1), (0, 500 * PS, -1), (None, 500 * PS, 4)])
+def test_edges_in_bad_window(window):
+    with pytest.raises(ValueError):
+        measure.edges_in(CLOCK_TIME, CLOCK, 0.35, [window])
+
+
+# word_bits
+
+WORD_TIME = np.arange(0, 401) * PS
+# q0 high from 0 to 200 ps, q1 high from 200 ps on, q2 low, q3 high throughout
+WORD_OUTPUTS = [ramps(WORD_TIME, [0, 195, 205, 400], [0.7, 0.7, 0, 0]),
+                ramps(WORD_TIME, [0, 195, 205, 400], [0, 0, 0.7, 0.7]),
+                np.zeros(WORD_TIME.size), np.full(WORD_TIME.size, 0.7)]
+
+
+def test_word_bits_order_is_instant_then_output():
+    bits = measure.word_bits(WORD_TIME, WORD_OUTPUTS, 0.35, [100 * PS, 300 * PS])
+    assert bits.tolist() == [1, 0, 0, 1, 0, 1, 0, 1]
+
+
+def test_word_bits_level_between_rails():
+    bits = measure.word_bits(WORD_TIME, WORD_OUTPUTS, 0.8, [100 * PS])
+    assert bits.tolist() == [0, 0, 0, 0]
+
+
+@pytest.mark.parametrize("instants", [[300 * PS, 100 * PS], [500 * PS], [], [float("nan")]])
+def test_word_bits_bad_instants(instants):
+    with pytest.raises(ValueError):
+        measure.word_bits(WORD_TIME, WORD_OUTPUTS, 0.35, instants)
+
+
+def test_word_bits_short_output_fails():
+    with pytest.raises(ValueError):
+        measure.word_bits(WORD_TIME, [WORD_OUTPUTS[0][:-1]], 0.35, [100 * PS])
+
+
+def test_word_bits_no_outputs_fails():
+    with pytest.raises(ValueError):
+        measure.word_bits(WORD_TIME, [], 0.35, [100 * PS])
+
+
+# place_edge_samples
+
+def edge_stream(data, first, lead, late):
+    """Edge samples of one phase: e[k] = d[k-1] when late, else d[k], behind `lead` junk bits."""
+    samples = [data[k - 1] if (k and late) else data[k] for k in range(first, len(data), 2)]
+    return np.array([1, 0, 1][:lead] + samples + [0, 0], dtype=np.int8)
+
+
+@pytest.mark.parametrize("late", [False, True])
+@pytest.mark.parametrize("first", [0, 1])
+def test_place_edge_samples_finds_the_offset(first, late):
+    data = prbs7(40)
+    placed, agreed, steady = measure.place_edge_samples(data, edge_stream(data, first, 3, late), first)
+    assert agreed == steady
+    expected = edge_stream(data, first, 0, late)[:len(range(first, 40, 2))]
+    assert placed.tolist() == expected.tolist()
+
+
+def test_place_edge_samples_early_and_late_differ():
+    data = prbs7(40)
+    early, _, _ = measure.place_edge_samples(data, edge_stream(data, 0, 2, False), 0)
+    late, _, _ = measure.place_edge_samples(data, edge_stream(data, 0, 2, True), 0)
+    assert early.tolist() == data[0::2].tolist()
+    assert late.tolist() == [data[0]] + data[1:-1:2].tolist()
+
+
+def test_place_edge_samples_counts_a_steady_miss():
+    data = prbs7(40)
+    stream = edge_stream(data, 0, 0, False)
+    steady_at = next(k for k in range(2, 40, 2) if data[k - 1] == data[k])
+    stream[steady_at // 2] ^= 1
+    _, agreed, steady = measure.place_edge_samples(data, stream, 0)
+    assert agreed == steady - 1
+
+
+@pytest.mark.parametrize("data, stream, first", [
+    ([0, 1, 0, 1, 0, 1], [0, 1, 0], 0),
+    ([0, 0, 1, 1], [0], 0),
+    ([0, 0, 1, 2], [0, 1], 0),
+    ([0, 0, 1, 1], [0, 1], 2),
+])
+def test_place_edge_samples_bad_input(data, stream, first):
+    with pytest.raises(ValueError):
+        measure.place_edge_samples(data, stream, first)

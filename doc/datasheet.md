@@ -18,6 +18,7 @@ Every figure here names the run that made it and says whether it comes from the 
 | lawdq_rx_dq | pad vref en t0…t5 out vdd vss | PMOS-input pair against VREF, gain stage, CMOS output; 6-bit sign-magnitude offset trim (t5=0 raises the threshold) |
 | lawdq_rx_dqs | padp padn en t0…t5 out outb vdd vss | the same receiver, differential, with complementary outputs |
 | lawdq_dqs_gate | in inb gate bl0…bl3 out outb vdd vss | opens on gate while the strobe is low, counts the burst in the strobe domain and closes itself after the last postamble falling edge; bl = BL/8 − 1, and bl = 0 never closes |
+| lawdq_gate_dummy | in out vdd vss | the open gate's pass path (nand with the enable high, inverter, tap on in), placed in each DQ path so that the data sees the strobe's gate delay |
 | lawdq_dly | in c0…c5 out vdd vss | 64 codes: seven inverter pairs tapped by c3…c5, three switched gate loads on c0…c2 |
 | lawdq_qdly | in inb c0…c5 out outb vdd vss | two rails of four slvt inverters with switched gate loads, about 34 to 72 ps at tt |
 | lawdq_sa | inp inn clk cal t0…t4 outp outn vdd vss | StrongARM and NAND SR latch; cal=1 ties the pair's input to inn; 5-bit trim by binary fingers |

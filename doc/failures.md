@@ -85,14 +85,41 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   clk_d4 rose, which is where the demux moves its last bit. A word stands from about 150 ps
   after clk_d4 rises to about 200 ps after it falls for every sampler phase, so it is now
   taken on the falling edge.
-- **The lane stopped at 16.0 ns at ff_cold.** ngspice reported "timestep too small" on the
-  drain of a kit inverter that drives a static code bit, with trapezoidal integration and
-  KLU. The same deck, run again with Gear integration, finished and compared 144 of 144 bits
-  with no error (eye 68.6 ps). The lane now reruns its deck once with Gear when the
-  trapezoidal run stops this way, and its log says so. The cause on that node is not found.
-- **The lane at ss_cold ran past its 30-minute ngspice limit.** The slow cold corner takes
-  about twice as many time points as tt. The lane's own limit is now 90 minutes and the
-  bench's 100.
+- **The lane stopped at ff_cold with "timestep too small".** The trouble node was always
+  inside a kit inverter (the drain of one that drives a static code bit low, or the gate of a
+  retimer-input load), behind the kit's extracted resistors of 0.03 to 15 ohm, at 16.0 ns in
+  one run and at 5 to 11 ns in reruns with other options. More gmin, trapezoidal damping (xmu
+  0.49), a 5 fF bus load on every code line, the Sparse solver and Gear integration each still
+  stopped, and the kit's schematic view of the inverter failed at 33 ps. The lane first reran
+  itself with Gear after such a stop, but sign-off rightly voids a run whose ngspice failed,
+  so that rerun is gone. Those internal nodes carry no capacitance of their own. With 0.01 fF
+  on every node (cshunt) the same deck ran to 16.5 ns, and with 0.1 fF too.
+- **The lane at ss_cold ran past its 30-minute ngspice limit.** Newton took 11.6 iterations a
+  time point in the bursts at ss_cold against 3.6 at tt, because at -40 C the off devices
+  leave stacked and dynamic nodes with almost no conductance. A shunt resistor on every node
+  (rshunt) cures it, but its value matters in a way we cannot explain. The 16-bit path run
+  took these CPU seconds (ss_cold on the earlier deck, ff_cold on the present one, both with
+  the 0.01 fF shunt except the first column):
+
+  | rshunt | none, no cshunt | none | 1 Tohm | 10 Tohm | 100 Tohm | 100 Gohm |
+  |---|---|---|---|---|---|---|
+  | ss_cold | 797 | 302 | 174 | over 280 | 363 | 157 |
+  | ff_cold | 178 (earlier deck) | 192 | over 770 | 152 | 170 | 165 |
+
+  The lane carries 100 Gohm and 0.01 fF on every node. At tt they add about 1 % to the path
+  delays (up to 2.4 ps on dq_d and clk_e), move the mean offset of dq_d to clk_e by 0.3 ps and
+  cost no CPU. The lane has no ngspice limit of its own now, only the bench's 100 minutes.
+- **Two runs of the same lane disagreed by 1 to 3 ps.** With the largest step at 10 ps instead
+  of 5 ps the crossings moved by up to 2.8 ps on dq_d and 10 ps on the last clk_e edges, so the
+  5 ps step stays.
+- **The lane read its last word after the end of the record.** The final read, 0.5 ns after
+  the last clk_e edge, fell 0.2 ns past the end of the transient, and the interpolation quietly
+  used the last sample. The word reader now rejects such an instant, and the lane runs 0.9 ns
+  past the last burst.
+- **Sign-off refused the channel rows.** Their deck used no {vdd}, so sign-off could not tell
+  that it follows the corner. The pads are now loaded by their next stage, a DQ receiver on each
+  at the corner's supply, which is also what the bench rules ask. At tt the loss stays at
+  5.29 dB and the pulse error goes from 1.03 to 1.00 %.
 
 ## Gate, divider and demux
 

@@ -11,8 +11,10 @@ Xdly gate_out c0 c1 c2 c3 c4 c5 dly_out vdd vss lawdq_dly
 Xbuf dly_out dq_d vdd vss lawdq_clkbuf
 
 * dummy fan-out: MOS gate load standing for the byte's clock pins that the strobe buffer drives
-Nldn vss dq_d vss vss nmos_rvt l=20n nfin={load_n} asej={9.18e-16*load_n} adej={9.18e-16*load_n} psej={6.8e-8+5.4e-8*load_n} pdej={6.8e-8+5.4e-8*load_n}
-Nldp vdd dq_d vdd vdd pmos_rvt l=20n nfin={load_p} asej={9.18e-16*load_p} adej={9.18e-16*load_p} psej={6.8e-8+5.4e-8*load_p} pdej={6.8e-8+5.4e-8*load_p}
+* No junction areas: source, drain and bulk sit on one rail, so the junctions carry no bias, and
+* stating them slowed the ss_hot lane threefold.
+Nldn vss dq_d vss vss nmos_rvt l=20n nfin={load_n}
+Nldp vdd dq_d vdd vdd pmos_rvt l=20n nfin={load_p}
 
 * samplers: data at clk_q and clk_qb, edges at clk_e and clk_eb
 Xsq dq_d vmid clk_q cal tq0 tq1 tq2 tq3 tq4 sq sqn vdd vss lawdq_sa

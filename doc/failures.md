@@ -109,6 +109,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   The lane carries 100 Gohm and 0.01 fF on every node. At tt they add about 1 % to the path
   delays (up to 2.4 ps on dq_d and clk_e), move the mean offset of dq_d to clk_e by 0.3 ps and
   cost no CPU. The lane has no ngspice limit of its own now, only the bench's 100 minutes.
+- **Junction areas on the dummy loads slowed ss_hot threefold.** Stated on the MOS gate loads
+  of lawdq_bit and lawdq_bitload, whose source, drain and bulk all sit on one rail, they took
+  the 16-bit path run at ss_hot from 178 to 484 CPU s (10 Newton iterations a time point) and
+  the CI run's ss_hot lane past 30 minutes before the bursts. Those junctions carry no bias,
+  so the loads go without them again.
 - **Two runs of the same lane disagreed by 1 to 3 ps.** With the largest step at 10 ps instead
   of 5 ps the crossings moved by up to 2.8 ps on dq_d and 10 ps on the last clk_e edges, so the
   5 ps step stays.

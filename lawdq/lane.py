@@ -122,8 +122,8 @@ def lane_deck(codes, streams, skews, lengths=BITS):
 
     streams and skews are the lower neighbour's, the victim's and the upper neighbour's.
     """
-    # the last strobe edge reaches clk_e about 0.35 ns after the burst, and the final word is read 0.5 ns later
-    stop = bursts(lengths)[-1]["end"] + 0.9e-9
+    # the last strobe edge reaches clk_e 0.33 to 0.42 ns after the burst, and the final word is read 0.5 ns later
+    stop = bursts(lengths)[-1]["end"] + 1.2e-9
     lines = [
         f".include {ROOT}/channel/lawdq_channel.sp",
         *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload")),

@@ -119,8 +119,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   5 ps step stays.
 - **The lane read its last word after the end of the record.** The final read, 0.5 ns after
   the last clk_e edge, fell 0.2 ns past the end of the transient, and the interpolation quietly
-  used the last sample. The word reader now rejects such an instant, and the lane runs 0.9 ns
-  past the last burst.
+  used the last sample. The word reader now rejects such an instant, and the lane runs 1.2 ns
+  past the last burst, because the last clk_e edge comes 0.42 ns after the burst at ss_hot.
 - **Sign-off refused the channel rows.** Their deck used no {vdd}, so sign-off could not tell
   that it follows the corner. The pads are now loaded by their next stage, a DQ receiver on each
   at the corner's supply, which is also what the bench rules ask. At tt the loss stays at

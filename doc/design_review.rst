@@ -40,9 +40,9 @@ the pending list.
      - high
      - The replica has its own code, stepped on the sign of the byte's mean imbalance, and the
        byte clock buffer has a loaded copy in every DQ path.
-     - Bench ``lane`` prints clk_e's lag behind dq_d at equal codes (−6.6 ps at tt, −9.1 ps at
-       ss_hot) and the DQ-to-clk_e offset after training (1.3 ps at tt); train bench (*not yet
-       run*).
+     - Bench ``lane`` prints clk_e's lag behind dq_d at equal codes (−7.0 ps at tt, −9.1 ps at
+       ss_hot) and the DQ-to-clk_e offset after training (0.8 ps at tt, −1.3 to 1.0 ps over the
+       corners); train bench (*not yet run*).
    * - R4
      - ±15 ps skew and ±8 ps path mismatch need ±23 ps about mid, but a 48 ps line at tt is
        about 38 ps at ff_cold, so the largest-skew bit rails.

@@ -286,11 +286,15 @@ def received(wave, group, start, stop):
     return measure.word_bits(wave["time"], outputs, wave["v(clk_e)"].max() / 2, instants)
 
 
+def burst_edges(wave, vdd, lengths=BITS):
+    """clk_e's edges of each burst, from its first preamble edge on, two for every strobe cycle."""
+    windows = [(burst["preamble"], burst["end"] + 0.8e-9, 2 * (4 + burst["bits"] // 2)) for burst in bursts(lengths)]
+    return measure.edges_in(wave["time"], wave["v(clk_e)"], vdd / 2, windows)
+
+
 def analyse(wave, sent, vdd, lengths=BITS):
     """Errors, eye, energy and early/late counts of the lane's compared bits."""
-    # clk_e's edges of each burst, from its first preamble edge on
-    windows = [(burst["preamble"], burst["end"] + 0.8e-9, 2 * (4 + burst["bits"] // 2)) for burst in bursts(lengths)]
-    clocks = measure.edges_in(wave["time"], wave["v(clk_e)"], vdd / 2, windows)
+    clocks = burst_edges(wave, vdd, lengths)
     errors = bits = 0
     early = late = transitions = 0
     steady_misses = 0

@@ -23,48 +23,42 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (commit 257f642, whose
-circuits and benches this tree carries unchanged), in `signoff run signoff/lawdq.toml`. Lane
-figures are from the transistor schematic with the codes of the behavioural first training at
-the same corner; 144 bits (a 128-bit and a 16-bit PRBS7 burst) were compared at each corner.
-A short run proves no low error rate.
+The figures below come from one run of `.ci/run` on a clean clone of commit cc1fe7e with an
+empty HOME, on this machine's 8 cores. It took 17.8 minutes and ended SIGNOFF OPEN with exit
+code 0: every locked row that has a bench was met, and every row that failed stands on the
+pending list. Lane figures are from the transistor schematic, with the codes of the
+behavioural first training at the same corner; 144 bits (a 128-bit and a 16-bit PRBS7 burst
+with a tri-stated gap) were compared at each corner. A short run proves no low error rate.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 ‡ | 0 of 144 | 0 of 144 * |
-| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.1 | 53.4 | 69.6 ‡ | 69.2 | 68.6 * |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 | 0.050 ‡ | 0.088 | 0.080 * |
-| DQ-to-clk_e offset in the lane, ps (schematic) | | 1.3 | 1.0 | −0.2 ‡ | −0.4 | −3.0 * |
-| clk_e lag behind dq_d at equal codes, ps (schematic) | | −6.6 | −9.1 | −7.7 | −7.2 | −6.8 |
-| early / late edge samples at the trained code (schematic) | | 46 / 22 | 42 / 26 | 51 / 17 ‡ | 51 / 17 | 45 / 23 * |
+| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 |
+| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.5 | 52.4 | 69.3 | 69.0 | 68.5 |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 | 0.050 | 0.089 | 0.081 |
+| DQ-to-clk_e offset in the lane, ps (schematic) |  | 0.8 | 1.0 | −0.4 | −0.3 | −1.3 |
+| clk_e lag behind dq_d at equal codes, ps (schematic) |  | −7.0 | −9.1 | −7.7 | −7.1 | −5.8 |
+| early / late edge samples at the trained code (schematic) |  | 51 / 17 | 42 / 26 | 48 / 20 | 49 / 19 | 48 / 20 |
+| edge samples that disagree with steady data (schematic) |  | 0 | 0 | 5 | 0 | 8 |
+| bit / strobe / qdly code |  | 22 / 38 / 29 | 25 / 38 / 6 | 23 / 37 / 17 | 19 / 39 / 41 | 17 / 39 / 55 |
+| lane bench CPU, s |  | 930 | 969 | 842 | 1004 | 1024 |
 | delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
 | delay-line largest step, ps (schematic) | ≤ 3 | 1.71 | 2.52 | 2.13 | 1.39 | 1.20 |
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
 | quadrature delay at the lock code, ps (schematic) | 40 to 60 | 50.9 | 52.0 | 51.8 | 51.0 | 50.8 |
-| sampler resolve time, 30 mV, ps (schematic) | ≤ 45 at ss | | 40.8 | 41.6 | | |
-| channel loss at 5 GHz, dB (channel model) † | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
-| channel pulse error, % (channel model) † | ≤ 5 | 1.03 | 1.03 | 1.03 | 1.03 | 1.03 |
-| residual skew after the first training, ps (behavioural model) | | 1.9 | 1.4 | | 0.6 | |
+| sampler resolve time, 30 mV, ps (schematic) | ≤ 45 at ss |  | 40.8 | 41.6 |  |  |
+| channel loss at 5 GHz, dB (channel model, receivers at the pads) | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
+| channel pulse error, % (channel model) | ≤ 5 | 1.00 | 1.01 | 1.01 | 1.00 | 1.00 |
+| residual skew after the first training, ps (behavioural model) |  | 1.6 | 1.4 | 1.5 | 0.6 | 0.9 |
 
-\* In that run the ff_cold lane stopped at 16.0 ns with "timestep too small"; these figures come
-from the same deck run again by hand with Gear integration, which the lane bench now does by
-itself after such a stop. † Sign-off does not judge the channel rows, because their deck has
-no supply and the locked rows cannot say so; the figures come from `signoff sim` of the channel
-bench at each corner while designing, and tests/test_channel_netlist.py holds the committed
-netlist to both limits in every CI run. Both rows stand on the pending list with a 'tool:'
-reason.
+The lane bench costs 14 to 17 CPU minutes a corner, of which about 1.5 minutes are its block
+runs, 2.5 minutes the 16-bit run at equal codes and the rest the lane itself; that is about
+six CPU seconds a bit, against the one second the plan assumed. The edge samplers count more
+early than late at the trained code, because the codes come from the behavioural model, which
+does not yet carry the StrongARM's aperture. At ss_cold and ff_cold 5 and 8 edge samples
+disagree with the data where it holds still; that is on the pending list.
 
-‡ The ss_cold lane was still running when its 30-minute ngspice limit ran out in that run;
-these figures come from the same deck run to its end by hand (38 CPU minutes). The lane's
-limit is now 90 minutes.
-
-The lane's CPU time is about 17 to 20 minutes a corner at tt, ss_hot and ff_hot (1030 s at
-tt), over 30 minutes at ss_cold, and about 40 minutes at ff_cold with its Gear rerun. That CI
-run took 43 minutes on 8 cores and ended in SIGNOFF FAIL, for the ss_cold time-out, the
-ff_cold stop and the channel rows, which the pending list now names as tool items; the next run is expected to take about an
-hour, against the 30-minute aim. The rows of the model
-(residual skew, training time, model agreement) and of the logic and its flow have no bench yet
-and stand on the pending list, as does every corner the table shows without a result.
+The rows of the model (residual skew, training time, model agreement) and of the logic and
+its flow have no bench yet and stand on the pending list.
 
 ## Using it
 
@@ -100,8 +94,8 @@ It also needs ngspice 45 with the kit's BSIM-CMG OSDI model, and the ASAP7 kit i
 ## Status
 
 This is the first lane. Every data-path block is on transistors, and the lane carries PRBS7
-through the pads and the channel. The delay codes come from a first training by count
-imbalance on a behavioural Python model of the byte, fed by this corner's block simulations,
-not yet from the SystemVerilog logic: that, the real-number model, the C training code, the
-logic's flow and the four planted faults are on the pending list. The receiver and sampler
-trims are at their zero code in the lane, and no mismatch is drawn yet.
+through the pads and the channel at all five corners. The delay codes come from a first
+training by count imbalance on a behavioural Python model of the byte, fed by this corner's
+block simulations, not yet from the SystemVerilog logic: that, the real-number model, the C
+training code, the logic's flow and the four planted faults are on the pending list. The
+receiver and sampler trims are at their zero code in the lane, and no mismatch is drawn yet.

@@ -39,18 +39,23 @@ through the bench DRAM driver, the coupled channel and the pads into the bit wit
 skew (+15 ps); both neighbours carry their own PRBS (orders 9 and 11). The strobe path drives
 seven dummy bits' loads as well as the lane bit. The codes come from the behavioural first
 training at the same corner, and the bits are read from the demux outputs on the falling
-edge of clk_d4. Run: `.ci/run` on a clean clone of commit 257f642 (schematic).
+edge of clk_d4. Run: `.ci/run` on a clean clone of commit cc1fe7e (schematic).
 
-| corner | errors / bits | eye at dq_d, ps | energy, pJ/bit | bit / strobe / qdly code | early / late | CPU s |
-|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 75.1 | 0.065 | 22 / 38 / 29 | 46 / 22 | 1030 |
-| ss_hot | 0 / 144 | 53.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 1200 |
-| ss_cold | 0 / 144 (the same deck run to its end by hand after the 30-minute limit of that run) | 69.6 | 0.050 | 23 / 37 / 17 | 51 / 17 | 2290 (lane alone) |
-| ff_hot | 0 / 144 | 69.2 | 0.088 | 19 / 39 / 41 | 51 / 17 | 1158 |
-| ff_cold | 0 / 144 (Gear rerun by hand of the same deck, after the trapezoidal run stopped at 16.0 ns) | 68.6 | 0.080 | 18 / 41 / 55 | 45 / 23 | 1450 (Gear run alone) |
+| corner | errors / bits | eye at dq_d, ps | energy, pJ/bit | bit / strobe / qdly code | early / late | steady-data edge misses | CPU s |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 144 | 75.5 | 0.065 | 22 / 38 / 29 | 51 / 17 | 0 | 930 |
+| ss_hot | 0 / 144 | 52.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 0 | 969 |
+| ss_cold | 0 / 144 | 69.3 | 0.050 | 23 / 37 / 17 | 48 / 20 | 5 | 842 |
+| ff_hot | 0 / 144 | 69.0 | 0.089 | 19 / 39 / 41 | 49 / 19 | 0 | 1004 |
+| ff_cold | 0 / 144 | 68.5 | 0.081 | 17 / 39 / 55 | 48 / 20 | 8 | 1024 |
 
-The edge samplers count more early than late at the trained code (about +0.3 imbalance),
-although the mean data crossing sits 1 ps after clk_e. The StrongARM decides a few
+CPU s is the whole lane bench at that corner: its block runs, the 16-bit run at equal codes
+and the lane. Steady-data edge misses counts the edge samples that disagree with the data
+where it holds still, which should be none; the misses at the cold corners are on the
+pending list.
+
+The edge samplers count more early than late at the trained code (+0.24 to +0.50 imbalance),
+although the mean data crossing sits within 1.3 ps of clk_e. The StrongARM decides a few
 picoseconds after its clock crosses mid-rail, so its effective sampling instant is later than
 clk_e. The behavioural model does not yet carry that aperture, which is one reason the
 real-number model must take the sampler's aperture from the block runs.
@@ -61,7 +66,7 @@ real-number model must take the sampler's aperture from the block runs.
 
 The eye plot folds dq_d of both bursts of the tt lane about the nearest clk_e edge; the
 training trace shows the codes of the behavioural byte at tt, step by step. Both were drawn by
-`make plots` from a `make lane` run at tt with the same circuits.
+`lawdq.plots` (the script behind `make plots`) from the tt lane of the CI run above.
 
 ## Block figures
 

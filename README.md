@@ -26,8 +26,9 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 The figures below come from one run of `.ci/run` on a clean clone of commit cc1fe7e with an
 empty HOME, on this machine's 8 cores. It took 17.8 minutes and ended SIGNOFF OPEN with exit
 code 0: every locked row that has a bench was met, and every row that failed stands on the
-pending list. The commits after it change only documents, the plots and the lane bench's
-edge helper, not a circuit, bench deck or measurement. Lane figures are from the transistor schematic, with the codes of the
+pending list. The commits after it change only documents and plots, and move the lane
+bench's clk_e edge search into a function that the plots share, which gives the same figures
+on that run's ss_hot waveforms. Lane figures are from the transistor schematic, with the codes of the
 behavioural first training at the same corner; 144 bits (a 128-bit and a 16-bit PRBS7 burst
 with a tri-stated gap) were compared at each corner. A short run proves no low error rate.
 

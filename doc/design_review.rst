@@ -6,7 +6,9 @@ drawn. Reviewers worked concrete cases through it (headroom, range, start-up and
 sequences at the worst corner, with real loads) and reported only faults they could show with a
 failing case. The plan was then fixed. The table keeps each finding, its fix and the test or run
 that covers it. A run marked *not yet run* belongs to a part that is not built yet and stands on
-the pending list.
+the pending list. Figures of the ``qdly``, ``lane`` and ``channel`` benches come from the
+clean-clone CI run of commit cc1fe7e (schematic); those of ``edge`` and ``capture`` from
+``signoff sim`` of those benches while designing.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +67,7 @@ the pending list.
      - Two toggling postamble cycles, then tri-state; the gate counts the burst in the strobe
        domain and closes itself; the demux words are complete before the clocks stop.
      - Bench ``capture`` (two gapped bursts with chatter while tri-stated); bench ``lane`` runs
-       a 128-bit and a 16-bit burst with a tri-stated gap. Logic bench cases (*not yet run*).
+       a 128-bit and a 16-bit burst with a tri-stated gap at all five corners (144 of 144 bits). Logic bench cases (*not yet run*).
    * - R7
      - With e_rise, d_even, e_fall, d_odd in one slot, the triple (d[k], e[k], d[k+1]) inverts
        the loop gain and a late bit rails.

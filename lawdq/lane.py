@@ -21,6 +21,12 @@ MID = 32
 FIRST_PREAMBLE = 3.4e-9
 GAP_STATIC = 3.2e-9
 TRISTATE = 0.6e-9
+
+# the last strobe edge reaches clk_e 0.33 to 0.42 ns after its burst, and each burst's final
+# word is read 0.5 ns after that edge, inside a 1.2 ns tail after the last burst
+LAST_EDGE = 0.8e-9
+FINAL_READ = 0.5e-9
+TAIL = 1.2e-9
 EDGE = 30e-12
 
 
@@ -122,8 +128,7 @@ def lane_deck(codes, streams, skews, lengths=BITS):
 
     streams and skews are the lower neighbour's, the victim's and the upper neighbour's.
     """
-    # the last strobe edge reaches clk_e 0.33 to 0.42 ns after the burst, and the final word is read 0.5 ns later
-    stop = bursts(lengths)[-1]["end"] + 1.2e-9
+    stop = bursts(lengths)[-1]["end"] + TAIL
     lines = [
         f".include {ROOT}/channel/lawdq_channel.sp",
         *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload")),
@@ -288,7 +293,7 @@ def received(wave, group, start, stop):
 
 def burst_edges(wave, vdd, lengths=BITS):
     """clk_e's edges of each burst, from its first preamble edge on, two for every strobe cycle."""
-    windows = [(burst["preamble"], burst["end"] + 0.8e-9, 2 * (4 + burst["bits"] // 2)) for burst in bursts(lengths)]
+    windows = [(burst["preamble"], burst["end"] + LAST_EDGE, 2 * (4 + burst["bits"] // 2)) for burst in bursts(lengths)]
     return measure.edges_in(wave["time"], wave["v(clk_e)"], vdd / 2, windows)
 
 
@@ -304,7 +309,7 @@ def analyse(wave, sent, vdd, lengths=BITS):
         count = burst["bits"]
         data = np.asarray(sent[used:used + count], dtype=np.int8)
         used += count
-        start, stop = burst["preamble"], edges[-1] + 0.5e-9
+        start, stop = burst["preamble"], edges[-1] + FINAL_READ
 
         # bits through both data samplers, even bits at clk_q and odd at clk_qb
         for group, part in (("q", data[0::2]), ("qb", data[1::2])):

@@ -492,11 +492,12 @@ def edge_stream(data, first, lead, late):
     return np.array([1, 0, 1][:lead] + samples + [0, 0], dtype=np.int8)
 
 
+@pytest.mark.parametrize("lead", [0, 3])
 @pytest.mark.parametrize("late", [False, True])
 @pytest.mark.parametrize("first", [0, 1])
-def test_place_edge_samples_finds_the_offset(first, late):
+def test_place_edge_samples_finds_the_offset(first, late, lead):
     data = prbs7(40)
-    placed, agreed, steady = measure.place_edge_samples(data, edge_stream(data, first, 3, late), first)
+    placed, agreed, steady = measure.place_edge_samples(data, edge_stream(data, first, lead, late), first)
     assert agreed == steady
     expected = edge_stream(data, first, 0, late)[:len(range(first, 40, 2))]
     assert placed.tolist() == expected.tolist()

@@ -98,8 +98,8 @@ limit, and both are written up in the design failures.
 
 Energy is the supply charge of the bit slice, plus an eighth of the strobe slice's and of the
 shared vmid reference's, integrated over the data of both bursts and divided by the 144 bits.
-The termination is on the bench's own supply. At tt it is 0.065 pJ/bit against the 0.6 pJ/bit
-limit and the plan's 0.45 pJ/bit budget: the receiver draws 283 µW (0.028 pJ/bit) and the four
+The termination is on the bench's own supply. At tt (CI run of commit cc1fe7e, schematic) it is 0.065 pJ/bit against the 0.6 pJ/bit
+limit and the plan's 0.45 pJ/bit budget: the receiver draws 283 µW (rx bench, block figures above) (0.028 pJ/bit) and the four
 samplers about 88 µW together, much less than the budget assumed.
 
 ## What is not built yet

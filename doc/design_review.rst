@@ -7,7 +7,7 @@ sequences at the worst corner, with real loads) and reported only faults they co
 failing case. The plan was then fixed. The table keeps each finding, its fix and the test or run
 that covers it. A run marked *not yet run* belongs to a part that is not built yet and stands on
 the pending list. Figures of the ``qdly``, ``lane`` and ``channel`` benches come from the
-clean-clone CI run of commit cc1fe7e (schematic); those of ``edge`` and ``capture`` from
+clean-clone CI run of commit df410a8 (schematic); those of ``edge`` and ``capture`` from
 ``signoff sim`` of those benches while designing.
 
 .. list-table::

@@ -23,12 +23,11 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit cc1fe7e with an
-empty HOME, on this machine's 8 cores. It took 17.8 minutes and ended SIGNOFF OPEN with exit
+The figures below come from one run of `.ci/run` on a clean clone of commit df410a8 with an
+empty HOME, on this machine's 8 cores. It took 20.6 minutes and ended SIGNOFF OPEN with exit
 code 0: every locked row that has a bench was met, and every row that failed stands on the
-pending list. The commits after it change only documents and plots, and move the lane
-bench's clk_e edge search into a function that the plots share, which gives the same figures
-on that run's ss_hot waveforms. Lane figures are from the transistor schematic, with the codes of the
+pending list. An earlier run of the same circuits and benches (commit cc1fe7e) gave the same
+figures in 17.8 minutes. Lane figures are from the transistor schematic, with the codes of the
 behavioural first training at the same corner; 144 bits (a 128-bit and a 16-bit PRBS7 burst
 with a tri-stated gap) were compared at each corner. A short run proves no low error rate.
 
@@ -42,7 +41,7 @@ with a tri-stated gap) were compared at each corner. A short run proves no low e
 | early / late edge samples at the trained code (schematic) |  | 51 / 17 | 42 / 26 | 48 / 20 | 49 / 19 | 48 / 20 |
 | edge samples that disagree with steady data (schematic) |  | 0 | 0 | 5 | 0 | 8 |
 | bit / strobe / qdly code |  | 22 / 38 / 29 | 25 / 38 / 6 | 23 / 37 / 17 | 19 / 39 / 41 | 17 / 39 / 55 |
-| lane bench CPU, s |  | 930 | 969 | 842 | 1004 | 1024 |
+| lane bench CPU, s |  | 1073 | 1139 | 975 | 1172 | 1182 |
 | delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
 | delay-line largest step, ps (schematic) | ≤ 3 | 1.71 | 2.52 | 2.13 | 1.39 | 1.20 |
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -52,9 +51,9 @@ with a tri-stated gap) were compared at each corner. A short run proves no low e
 | channel pulse error, % (channel model) | ≤ 5 | 1.00 | 1.01 | 1.01 | 1.00 | 1.00 |
 | residual skew after the first training, ps (behavioural model) |  | 1.6 | 1.4 | 1.5 | 0.6 | 0.9 |
 
-The lane bench costs 14 to 17 CPU minutes a corner, of which about 1.5 minutes are its block
+The lane bench costs 16 to 20 CPU minutes a corner, of which about 1.5 minutes are its block
 runs, 2.5 minutes the 16-bit run at equal codes and the rest the lane itself; that is about
-six CPU seconds a bit, against the one second the plan assumed. The edge samplers count more
+seven CPU seconds a bit, against the one second the plan assumed. The edge samplers count more
 early than late at the trained code, because the codes come from the behavioural model, which
 does not yet carry the StrongARM's aperture. At ss_cold and ff_cold 5 and 8 edge samples
 disagree with the data where it holds still; that is on the pending list.

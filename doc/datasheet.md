@@ -39,15 +39,15 @@ through the bench DRAM driver, the coupled channel and the pads into the bit wit
 skew (+15 ps); both neighbours carry their own PRBS (orders 9 and 11). The strobe path drives
 seven dummy bits' loads as well as the lane bit. The codes come from the behavioural first
 training at the same corner, and the bits are read from the demux outputs on the falling
-edge of clk_d4. Run: `.ci/run` on a clean clone of commit cc1fe7e (schematic).
+edge of clk_d4. Run: `.ci/run` on a clean clone of commit df410a8 (schematic).
 
 | corner | errors / bits | eye at dq_d, ps | energy, pJ/bit | bit / strobe / qdly code | early / late | steady-data edge misses | CPU s |
 |---|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 75.5 | 0.065 | 22 / 38 / 29 | 51 / 17 | 0 | 930 |
-| ss_hot | 0 / 144 | 52.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 0 | 969 |
-| ss_cold | 0 / 144 | 69.3 | 0.050 | 23 / 37 / 17 | 48 / 20 | 5 | 842 |
-| ff_hot | 0 / 144 | 69.0 | 0.089 | 19 / 39 / 41 | 49 / 19 | 0 | 1004 |
-| ff_cold | 0 / 144 | 68.5 | 0.081 | 17 / 39 / 55 | 48 / 20 | 8 | 1024 |
+| tt | 0 / 144 | 75.5 | 0.065 | 22 / 38 / 29 | 51 / 17 | 0 | 1073 |
+| ss_hot | 0 / 144 | 52.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 0 | 1139 |
+| ss_cold | 0 / 144 | 69.3 | 0.050 | 23 / 37 / 17 | 48 / 20 | 5 | 975 |
+| ff_hot | 0 / 144 | 69.0 | 0.089 | 19 / 39 / 41 | 49 / 19 | 0 | 1172 |
+| ff_cold | 0 / 144 | 68.5 | 0.081 | 17 / 39 / 55 | 48 / 20 | 8 | 1182 |
 
 CPU s is the whole lane bench at that corner: its block runs, the 16-bit run at equal codes
 and the lane. Steady-data edge misses counts the edge samples that disagree with the data
@@ -98,7 +98,7 @@ limit, and both are written up in the design failures.
 
 Energy is the supply charge of the bit slice, plus an eighth of the strobe slice's and of the
 shared vmid reference's, integrated over the data of both bursts and divided by the 144 bits.
-The termination is on the bench's own supply. At tt (CI run of commit cc1fe7e, schematic) it is 0.065 pJ/bit against the 0.6 pJ/bit
+The termination is on the bench's own supply. At tt (CI run of commit df410a8, schematic) it is 0.065 pJ/bit against the 0.6 pJ/bit
 limit and the plan's 0.45 pJ/bit budget: the receiver draws 283 µW (rx bench, block figures above) (0.028 pJ/bit) and the four
 samplers about 88 µW together, much less than the budget assumed.
 

@@ -7,7 +7,9 @@ Vsupdq vdd_dq 0 {vdd}
 Vsupdqs vdd_dqs 0 {vdd}
 
 * DQ pad: DRAM driver 0/VDDQ with 30 ps edges, pattern 0011010 at 100 ps a bit
-Vdrv drv 0 PWL(0 0 185p 0 215p {vddq} 385p {vddq} 415p 0 485p 0 515p {vddq} 585p {vddq} 615p 0 700p 0) r=0
+.param drive_per_pad = {(40 + 60*rscale)/(60*rscale)}
+Vdrv drv_pattern 0 PWL(0 0 185p 0 215p {vddq} 385p {vddq} 415p 0 485p 0 515p {vddq} 585p {vddq} 615p 0 700p 0) r=0
+Bdrv drv drv_pattern V = v(trim)*{drive_per_pad}*({vref} + v(sweep))
 Rdrv drv pad 40
 Cpad pad vss 200f
 Rodt pad vss {60*rscale}
@@ -18,8 +20,10 @@ Rvref vref_src vref 1k
 Cvref vref vss 1p
 
 * RDQS pads: complementary 5 GHz strobe, same driver and termination
-Vdrvp drvp 0 PWL(0 0 35p 0 65p {vddq} 135p {vddq} 165p 0 200p 0) r=0
-Vdrvn drvn 0 PWL(0 {vddq} 35p {vddq} 65p 0 135p 0 165p {vddq} 200p {vddq}) r=0
+Vdrvp drvp_pattern 0 PWL(0 0 35p 0 65p {vddq} 135p {vddq} 165p 0 200p 0) r=0
+Vdrvn drvn_pattern 0 PWL(0 {vddq} 35p {vddq} 65p 0 135p 0 165p {vddq} 200p {vddq}) r=0
+Bdrvp drvp drvp_pattern V = v(trim)*{drive_per_pad}*({vref} + v(sweep_strobe))
+Bdrvn drvn drvn_pattern V = v(trim)*{drive_per_pad}*{vref}
 Rdrvp drvp padp 40
 Rdrvn drvn padn 40
 Cpadp padp vss 200f
@@ -27,40 +31,41 @@ Cpadn padn vss 200f
 Rodtp padp vss {60*rscale}
 Rodtn padn vss {60*rscale}
 
+* trim runs: the pads ramp about VREF by v(sweep) and v(sweep_strobe) while the patterns are held at 0
+Vtrim trim 0 0
+Vsweep sweep 0 PWL(0 0 1n 0)
+Vsweeps sweep_strobe 0 PWL(0 0 1n 0)
+
 * control pins through kit inverters, so every source below holds the inverted level
 Ven en_n 0 0
 Xien vss vdd en_n en INVx1_ASAP7_75t_R
-Vqt0 qt0_n 0 {vdd}
-Vqt1 qt1_n 0 {vdd}
-Vqt2 qt2_n 0 {vdd}
-Vqt3 qt3_n 0 {vdd}
-Vqt4 qt4_n 0 {vdd}
-Vqt5 qt5_n 0 {vdd}
+Vqt0 qt0_n 0 PWL(0 {vdd} 1n {vdd})
+Vqt1 qt1_n 0 PWL(0 {vdd} 1n {vdd})
+Vqt2 qt2_n 0 PWL(0 {vdd} 1n {vdd})
+Vqt3 qt3_n 0 PWL(0 {vdd} 1n {vdd})
+Vqt4 qt4_n 0 PWL(0 {vdd} 1n {vdd})
+Vqt5 qt5_n 0 PWL(0 {vdd} 1n {vdd})
 Xiqt0 vss vdd qt0_n qt0 INVx1_ASAP7_75t_R
 Xiqt1 vss vdd qt1_n qt1 INVx1_ASAP7_75t_R
 Xiqt2 vss vdd qt2_n qt2 INVx1_ASAP7_75t_R
 Xiqt3 vss vdd qt3_n qt3 INVx1_ASAP7_75t_R
 Xiqt4 vss vdd qt4_n qt4 INVx1_ASAP7_75t_R
 Xiqt5 vss vdd qt5_n qt5 INVx1_ASAP7_75t_R
-Vst st_n 0 {vdd}
-Xist vss vdd st_n st INVx1_ASAP7_75t_R
 
-* receivers, each loaded with a gate input
+* receivers on one trim code, each loaded with a gate input
 Xrx pad vref en qt0 qt1 qt2 qt3 qt4 qt5 out vdd_dq vss lawdq_rx_dq
 Xrxload vss vdd out out_load INVx1_ASAP7_75t_R
-Xrs padp padn en st st st st st st sout soutb vdd_dqs vss lawdq_rx_dqs
+Xrs padp padn en qt0 qt1 qt2 qt3 qt4 qt5 sout soutb vdd_dqs vss lawdq_rx_dqs
 Xrsload vss vdd sout sout_load INVx1_ASAP7_75t_R
 Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
 
-.tran 1p 3.2n
-
 .control
-run
+tran 1p 3.2n
 let vddv = v(vdd)[0]
 let vh = vddv/2
 set vdd_v = "$&vddv"
 set vh_v = "$&vh"
-meas tran vq max v(drv)
+meas tran vq max v(drv_pattern)
 set vq = "$&vq"
 let dpad = v(pad) - v(vref)
 let dstrobe = v(padp) - v(padn)
@@ -90,27 +95,29 @@ while k <= 8
   let sum_sfall = sum_sfall + sf
   let k = k + 1
 end
-let rise_ps = sum_rise/6*1e12
-let fall_ps = sum_fall/6*1e12
-let dcd_ps = rise_ps - fall_ps
-let dqs_ps = (sum_srise + sum_sfall)/12*1e12
-let dqs_dcd_ps = (sum_srise - sum_sfall)/6*1e12
-let mismatch_ps = dqs_ps - (rise_ps + fall_ps)/2
+let dq_rise_ps = sum_rise/6*1e12
+let dq_fall_ps = sum_fall/6*1e12
+let dqs_rise_ps = sum_srise/6*1e12
+let dqs_fall_ps = sum_sfall/6*1e12
+let dq_dcd_ps = dq_rise_ps - dq_fall_ps
+let dqs_dcd_ps = dqs_rise_ps - dqs_fall_ps
+let mismatch_ps = (dqs_rise_ps + dqs_fall_ps)/2 - (dq_rise_ps + dq_fall_ps)/2
 
 * supply draw over two whole pattern periods
 meas tran idq avg i(vsupdq) from=0.9n to=2.3n
 meas tran idqs avg i(vsupdqs) from=0.9n to=2.3n
-let pdq_uw = -idq*v(vdd)[0]*1e6
-let pdqs_uw = -idqs*v(vdd)[0]*1e6
+let pdq_uw = -idq*vddv*1e6
+let pdqs_uw = -idqs*vddv*1e6
 
-echo "rx_delay_rise_ps = $&rise_ps"
-echo "rx_delay_fall_ps = $&fall_ps"
-echo "rx_dcd_ps = $&dcd_ps"
-echo "rxdqs_delay_ps = $&dqs_ps"
-echo "rxdqs_dcd_ps = $&dqs_dcd_ps"
-echo "rx_dq_dqs_mismatch_ps = $&mismatch_ps"
-echo "rx_power_uw = $&pdq_uw"
-echo "rxdqs_power_uw = $&pdqs_uw"
+echo "dq_delay_rise_ps = $&dq_rise_ps"
+echo "dq_delay_fall_ps = $&dq_fall_ps"
+echo "dq_dcd_ps = $&dq_dcd_ps"
+echo "dqs_delay_rise_ps = $&dqs_rise_ps"
+echo "dqs_delay_fall_ps = $&dqs_fall_ps"
+echo "dqs_dcd_ps = $&dqs_dcd_ps"
+echo "dq_dqs_mismatch_ps = $&mismatch_ps"
+echo "dq_power_uw = $&pdq_uw"
+echo "dqs_power_uw = $&pdqs_uw"
 
 * disabled with the pads driven to the on-state levels that would set out high
 alter @vdrv[pwl] = [ 0 $vq 1n $vq ]
@@ -120,173 +127,237 @@ alter ven dc=$vdd_v
 op
 let off_ua = -i(vsupdq)*1e6
 let offs_ua = -i(vsupdqs)*1e6
-echo "off_current_ua = $&off_ua"
-echo "rxdqs_off_current_ua = $&offs_ua"
-echo "rx_off_out_v = $&v(out)"
-echo "rxdqs_off_out_v = $&v(sout)"
-echo "rxdqs_off_outb_v = $&v(soutb)"
+echo "dq_off_current_ua = $&off_ua"
+echo "dqs_off_current_ua = $&offs_ua"
+echo "dq_off_out_v = $&v(out)"
+echo "dqs_off_out_v = $&v(sout)"
+echo "dqs_off_outb_v = $&v(soutb)"
 alter ven dc=0
 
-* strobe tri-stated: both pads pulled to 0 V by the termination
+* strobe tri-stated from static low: both pads fall to 0 V through the termination, and the weak
+* latch must hold out low (an operating point would sit on the latch's balance point instead)
 alter @vdrvp[pwl] = [ 0 0 1n 0 ]
-op
-echo "rxdqs_tristate_out_v = $&v(sout)"
-echo "rxdqs_tristate_outb_v = $&v(soutb)"
+alter @vdrvn[pwl] = [ 0 $vq 0.3n $vq 0.33n 0 ]
+tran 2p 1.5n
+meas tran tri_out find v(sout) at=1.45n
+meas tran tri_outb find v(soutb) at=1.45n
+echo "dqs_tristate_out_v = $&tri_out"
+echo "dqs_tristate_outb_v = $&tri_outb"
 
-* trim: slow triangle on the DQ pad, wider than the data swing, with the strobe parked. The output stage has a weak
-* latch, so the threshold is taken midway between the rising and falling crossings.
-let vlo = -0.5*$vq
-let vhi = 1.5*$vq
-alter @vdrv[pwl] = [ 0 $&vlo 1n $&vlo 7n $&vhi 13n $&vlo ]
+* Trim thresholds. Each code gets a segment: the code settles with the pads below their threshold, then
+* the pads ramp up through a window and back. The output stage has a weak latch and the ramp is fast
+* enough to lag, so the threshold is taken midway between the rising and falling crossings.
+* A first pass at codes 0, +-16, +-24 and +-31 with wide windows places the narrow windows of the
+* second. The negative side reaches much further at the hot corners, so its first windows sit lower.
+alter @vdrv[pwl] = [ 0 0 1n 0 ]
 alter @vdrvp[pwl] = [ 0 0 1n 0 ]
 alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+alter vtrim dc=1
+set settle = 0.1n
+foreach pass 1 2
+  if $pass = 1
+    set codes = ( 0 16 24 31 -16 -24 -31 )
+    set ramp = 0.7n
+    set window = 0.15
+  else
+    set codes = ( 0 1 2 3 4 7 8 15 16 23 24 30 31 -1 -2 -3 -4 -7 -8 -15 -16 -23 -24 -30 -31 )
+    set ramp = 0.35n
+    set window = 35m
+  end
+  let segment = $settle + 2*$ramp
+  set segment = "$&segment"
 
+  * code bits (inverted) and pad ramps as PWL lists
+  let i = 0
+  foreach code $codes
+    let c = $code
+    let m = abs(c)
+    let l0 = $vdd_v*(1 - m + 2*floor(m/2))
+    let l1 = $vdd_v*(1 - floor(m/2) + 2*floor(m/4))
+    let l2 = $vdd_v*(1 - floor(m/4) + 2*floor(m/8))
+    let l3 = $vdd_v*(1 - floor(m/8) + 2*floor(m/16))
+    let l4 = $vdd_v*(1 - floor(m/16) + 2*floor(m/32))
+    let l5 = $vdd_v*(c ge 0)
+    * the second pass interpolates between the first pass's thresholds, still in the current plot
+    if $pass = 1
+      let center_q = 4.2m*c
+      if c lt 0
+        let center_q = 7m*c
+      end
+      let center_s = center_q
+    else
+      let lo = 0
+      let hi = 1
+      let base = 0
+      let span = 16
+      if m ge 16
+        let lo = 1
+        let hi = 2
+        let base = 16
+        let span = 8
+      end
+      if m ge 24
+        let lo = 2
+        let hi = 3
+        let base = 24
+        let span = 7
+      end
+      if c lt 0
+        let lo = lo + 3*(lo gt 0)
+        let hi = hi + 3
+      end
+      let center_q = th_dq[lo] + (th_dq[hi] - th_dq[lo])*(m - base)/span
+      let center_s = th_dqs[lo] + (th_dqs[hi] - th_dqs[lo])*(m - base)/span
+    end
+    let low_q = center_q - $window
+    let high_q = center_q + $window
+    let low_s = center_s - $window
+    let high_s = center_s + $window
+    let t0 = i*$segment
+    let t1 = t0 + 30p
+    let t2 = t0 + $settle
+    let t3 = t2 + $ramp
+    let t4 = t3 + $ramp
+    if i = 0
+      set bit0 = ( 0 $&l0 )
+      set bit1 = ( 0 $&l1 )
+      set bit2 = ( 0 $&l2 )
+      set bit3 = ( 0 $&l3 )
+      set bit4 = ( 0 $&l4 )
+      set bit5 = ( 0 $&l5 )
+      set ramp_dq = ( 0 $&low_q )
+      set ramp_dqs = ( 0 $&low_s )
+    else
+      set bit0 = ( $bit0 $&t0 $&p0 $&t1 $&l0 )
+      set bit1 = ( $bit1 $&t0 $&p1 $&t1 $&l1 )
+      set bit2 = ( $bit2 $&t0 $&p2 $&t1 $&l2 )
+      set bit3 = ( $bit3 $&t0 $&p3 $&t1 $&l3 )
+      set bit4 = ( $bit4 $&t0 $&p4 $&t1 $&l4 )
+      set bit5 = ( $bit5 $&t0 $&p5 $&t1 $&l5 )
+      set ramp_dq = ( $ramp_dq $&t1 $&low_q )
+      set ramp_dqs = ( $ramp_dqs $&t1 $&low_s )
+    end
+    set ramp_dq = ( $ramp_dq $&t2 $&low_q $&t3 $&high_q $&t4 $&low_q )
+    set ramp_dqs = ( $ramp_dqs $&t2 $&low_s $&t3 $&high_s $&t4 $&low_s )
+    let p0 = l0
+    let p1 = l1
+    let p2 = l2
+    let p3 = l3
+    let p4 = l4
+    let p5 = l5
+    let i = i + 1
+  end
+  alter @vqt0[pwl] = [ $bit0 ]
+  alter @vqt1[pwl] = [ $bit1 ]
+  alter @vqt2[pwl] = [ $bit2 ]
+  alter @vqt3[pwl] = [ $bit3 ]
+  alter @vqt4[pwl] = [ $bit4 ]
+  alter @vqt5[pwl] = [ $bit5 ]
+  alter @vsweep[pwl] = [ $ramp_dq ]
+  alter @vsweeps[pwl] = [ $ramp_dqs ]
+  let stop = i*$segment
+  tran 2p $&stop
 
-* code 0
-tran 2p 13n
-let dpad = v(pad) - v(vref)
-let tu = 1
-let td = 1
-meas tran tu find dpad when v(out)=$vh_v rise=1
-meas tran td find dpad when v(out)=$vh_v fall=1
-if tu > 0.5 or td > 0.5
-  echo "rx: no threshold crossing at trim code 0"
+  * thresholds in volts, by segment
+  let count = i
+  let th_dq = vector(count)
+  let th_dqs = vector(count)
+  let code_v = vector(count)
+  let dpad = v(pad) - v(vref)
+  let dstrobe = v(padp) - v(padn)
+  let i = 0
+  foreach code $codes
+    let from = i*$segment + $settle
+    let to = from + 2*$ramp
+    let au = 1
+    let ad = 1
+    let bu = 1
+    let bd = 1
+    meas tran au find dpad when v(out)=$vh_v rise=1 from=$&from to=$&to
+    meas tran ad find dpad when v(out)=$vh_v fall=1 from=$&from to=$&to
+    meas tran bu find dstrobe when v(sout)=$vh_v rise=1 from=$&from to=$&to
+    meas tran bd find dstrobe when v(sout)=$vh_v fall=1 from=$&from to=$&to
+    if abs(au) > 0.5 or abs(ad) > 0.5 or abs(bu) > 0.5 or abs(bd) > 0.5
+      echo "rx: no threshold crossing at trim code $code"
+      quit 1
+    end
+    let th_dq[i] = (au + ad)/2
+    let th_dqs[i] = (bu + bd)/2
+    let code_v[i] = $code
+    let i = i + 1
+  end
+
+end
+
+* offset at code 0, which the second pass measures first, and trim against it at the measured codes
+let dq_offset_mv = th_dq[0]*1e3
+let dqs_offset_mv = th_dqs[0]*1e3
+echo "dq_offset_mv = $&dq_offset_mv"
+echo "dqs_offset_mv = $&dqs_offset_mv"
+let dq_trim = (th_dq - th_dq[0])*1e3
+let dqs_trim = (th_dqs - th_dqs[0])*1e3
+let i = 1
+while i < count
+  let n = abs(code_v[i])
+  let trim_q = dq_trim[i]
+  let trim_s = dqs_trim[i]
+  set magnitude = "$&n"
+  if code_v[i] < 0
+    echo "dq_trim_m{$magnitude}_mv = $&trim_q"
+    echo "dqs_trim_m{$magnitude}_mv = $&trim_s"
+  else
+    echo "dq_trim_p{$magnitude}_mv = $&trim_q"
+    echo "dqs_trim_p{$magnitude}_mv = $&trim_s"
+  end
+  let i = i + 1
+end
+let dq_min = minimum(dq_trim)
+let dq_max = maximum(dq_trim)
+let dqs_min = minimum(dqs_trim)
+let dqs_max = maximum(dqs_trim)
+echo "dq_trim_min_mv = $&dq_min"
+echo "dq_trim_max_mv = $&dq_max"
+echo "dqs_trim_min_mv = $&dqs_min"
+echo "dqs_trim_max_mv = $&dqs_max"
+
+* steps between measured neighbours: across zero, the low carries and every major carry
+let dq_step_max = -1e3
+let dq_step_min = 1e3
+let dqs_step_max = -1e3
+let dqs_step_min = 1e3
+let pairs = 0
+let i = 0
+while i < count
+  let j = 0
+  while j < count
+    if code_v[j] = code_v[i] + 1
+      let step = dq_trim[j] - dq_trim[i]
+      let sstep = dqs_trim[j] - dqs_trim[i]
+      if step > dq_step_max
+        let dq_step_max = step
+      end
+      if step < dq_step_min
+        let dq_step_min = step
+      end
+      if sstep > dqs_step_max
+        let dqs_step_max = sstep
+      end
+      if sstep < dqs_step_min
+        let dqs_step_min = sstep
+      end
+      let pairs = pairs + 1
+    end
+    let j = j + 1
+  end
+  let i = i + 1
+end
+if pairs < 16
+  echo "rx: only $&pairs neighbouring code pairs measured"
   quit 1
 end
-let th = (tu + td)/2*1e3
-set th_0 = "$&th"
-let hyst = (tu - td)*1e3
-set hyst_v = "$&hyst"
-
-* code +15
-alter vqt0 dc=0
-alter vqt1 dc=0
-alter vqt2 dc=0
-alter vqt3 dc=0
-tran 2p 13n
-let dpad = v(pad) - v(vref)
-let tu = 1
-let td = 1
-meas tran tu find dpad when v(out)=$vh_v rise=1
-meas tran td find dpad when v(out)=$vh_v fall=1
-if tu > 0.5 or td > 0.5
-  echo "rx: no threshold crossing at trim code 15"
-  quit 1
-end
-let th = (tu + td)/2*1e3
-set th_p15 = "$&th"
-
-* code +16
-alter vqt0 dc=$vdd_v
-alter vqt1 dc=$vdd_v
-alter vqt2 dc=$vdd_v
-alter vqt3 dc=$vdd_v
-alter vqt4 dc=0
-tran 2p 13n
-let dpad = v(pad) - v(vref)
-let tu = 1
-let td = 1
-meas tran tu find dpad when v(out)=$vh_v rise=1
-meas tran td find dpad when v(out)=$vh_v fall=1
-if tu > 0.5 or td > 0.5
-  echo "rx: no threshold crossing at trim code 16"
-  quit 1
-end
-let th = (tu + td)/2*1e3
-set th_p16 = "$&th"
-
-* code -15
-alter vqt0 dc=0
-alter vqt1 dc=0
-alter vqt2 dc=0
-alter vqt3 dc=0
-alter vqt4 dc=$vdd_v
-alter vqt5 dc=0
-tran 2p 13n
-let dpad = v(pad) - v(vref)
-let tu = 1
-let td = 1
-meas tran tu find dpad when v(out)=$vh_v rise=1
-meas tran td find dpad when v(out)=$vh_v fall=1
-if tu > 0.5 or td > 0.5
-  echo "rx: no threshold crossing at trim code -15"
-  quit 1
-end
-let th = (tu + td)/2*1e3
-set th_m15 = "$&th"
-
-* code -16
-alter vqt0 dc=$vdd_v
-alter vqt1 dc=$vdd_v
-alter vqt2 dc=$vdd_v
-alter vqt3 dc=$vdd_v
-alter vqt4 dc=0
-tran 2p 13n
-let dpad = v(pad) - v(vref)
-let tu = 1
-let td = 1
-meas tran tu find dpad when v(out)=$vh_v rise=1
-meas tran td find dpad when v(out)=$vh_v fall=1
-if tu > 0.5 or td > 0.5
-  echo "rx: no threshold crossing at trim code -16"
-  quit 1
-end
-let th = (tu + td)/2*1e3
-set th_m16 = "$&th"
-
-* code +31
-alter vqt0 dc=0
-alter vqt1 dc=0
-alter vqt2 dc=0
-alter vqt3 dc=0
-alter vqt5 dc=$vdd_v
-tran 2p 13n
-let dpad = v(pad) - v(vref)
-let tu = 1
-let td = 1
-meas tran tu find dpad when v(out)=$vh_v rise=1
-meas tran td find dpad when v(out)=$vh_v fall=1
-if tu > 0.5 or td > 0.5
-  echo "rx: no threshold crossing at trim code 31"
-  quit 1
-end
-let th = (tu + td)/2*1e3
-set th_p31 = "$&th"
-
-* code -31
-alter vqt5 dc=0
-tran 2p 13n
-let dpad = v(pad) - v(vref)
-let tu = 1
-let td = 1
-meas tran tu find dpad when v(out)=$vh_v rise=1
-meas tran td find dpad when v(out)=$vh_v fall=1
-if tu > 0.5 or td > 0.5
-  echo "rx: no threshold crossing at trim code -31"
-  quit 1
-end
-let th = (tu + td)/2*1e3
-set th_m31 = "$&th"
-
-let steps = vector(2)
-let steps[0] = $th_p16 - $th_p15
-let steps[1] = $th_m15 - $th_m16
-let step_max = maximum(steps)
-let step_min = minimum(steps)
-let step_mean = ($th_p31 - $th_m31)/62
-let range_pos = $th_p31 - $th_0
-let range_neg = $th_0 - $th_m31
-let range = range_pos
-if range_neg < range_pos
-  let range = range_neg
-end
-echo "rx_offset_mv = $th_0"
-echo "rx_hysteresis_mv = $hyst_v"
-echo "trim_step_mv = $&step_mean"
-echo "trim_step_max_mv = $&step_max"
-echo "trim_step_min_mv = $&step_min"
-echo "trim_range_mv = $&range"
-echo "trim_range_pos_mv = $&range_pos"
-echo "trim_range_neg_mv = $&range_neg"
+echo "dq_trim_step_max_mv = $&dq_step_max"
+echo "dq_trim_step_min_mv = $&dq_step_min"
+echo "dqs_trim_step_max_mv = $&dqs_step_max"
+echo "dqs_trim_step_min_mv = $&dqs_step_min"
 .endc
 .end

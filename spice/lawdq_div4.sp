@@ -3,8 +3,8 @@
 
 * Both bits count on the falling edge of clk and are cleared while rst is high. After rst
 * falls, clk_d2 rises on the falling edge of cycle 0 (the first preamble cycle), clk_d4 rises
-* on that of cycle 1 and falls on cycles 3, 7, 11 and so on. The demultiplexers index their
-* words from this, so the phase must not change.
+* on that of cycle 1 and falls on cycles 3, 7, 11 and so on. The retimer takes word j of a
+* burst on falling edge j+2, so the phase must not change.
 
 * static flip-flop with clear, takes d on the rising edge of ck
 .subckt div4_flop d ck ckb rn r q qb vdd vss

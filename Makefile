@@ -5,14 +5,16 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF := signoff
 CONFIG := signoff/lawdq.toml
+EXTRA := benches/extra.toml
+CROSSED := benches/crossed.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BLOCK_BENCHES := channel dly sampler qdly edge
-
+BLOCK_BENCHES := channel dly sampler qdly
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
-EXTRA := benches/extra.toml
+CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rc_low ff_cold_rc_high
+CROSSED_BENCHES := dly qdly sampler edge rx capture
 
-.PHONY: all venv channel lane blocks extra pytest signoff test plots clean
+.PHONY: all venv channel rtl model blocks train lane logic extra capture crossed pytest signoff test plots clean
 
 all: test
 
@@ -29,16 +31,40 @@ channel: venv
 	$(PYTHON) channel/gen_channel.py --out build/channel/lawdq_channel.sp
 	diff -u channel/lawdq_channel.sp build/channel/lawdq_channel.sp
 
+# lint, reset test, unit checks and replay cases of the logic
+rtl:
+	$(MAKE) -C rtl BUILD=$(CURDIR)/build/rtl all
+
+# the logic, the real-number model and the C training, built by Verilator
+model:
+	$(MAKE) -f model/Makefile OUT=$(CURDIR)/build/model -j4
+
 blocks: venv
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# block runs, then training of every mismatch draw on the model, with the per-bit table
+train: channel venv
+	$(SIGNOFF) sim $(CONFIG) train --corner tt
 
 lane: channel blocks
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt
 
-# Longer block benches with no locked row, at every corner; their figures go into the datasheet.
+logic: venv
+	$(SIGNOFF) sim $(CONFIG) logic
+
+# Block benches with no locked row, at every corner; their figures go into the datasheet.
 extra: venv
-	for bench in rx capture; do for corner in $(CORNERS); do \
+	for bench in rx edge; do for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(EXTRA) $$bench --corner $$corner || exit 1; done; done
+
+# The capture bench at the five corners: about 7.5 CPU minutes a corner.
+capture: venv
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(EXTRA) capture --corner $$corner || exit 1; done
+
+# Each block bench once at the crossed corners; outside sign-off.
+crossed: venv
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    $(SIGNOFF) sim $(CROSSED) $$bench --corner $$corner || exit 1; done; done
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
@@ -46,13 +72,13 @@ pytest: venv
 signoff: venv
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: channel pytest signoff
+test: channel rtl model pytest signoff
 
 LANE_RUN := build/signoff/lawdq.sim.lane/spec/lane/tt
 
 plots: venv
 	$(PYTHON) channel/gen_channel.py --plot doc/channel_loss.png
-	$(PYTHON) -m lawdq.plots $(LANE_RUN) --eye doc/lane_eye_tt.png --training doc/training_trace_tt.png
+	$(PYTHON) -m lawdq.plots $(LANE_RUN) --eye doc/lane_eye_tt.png
 
 clean:
 	rm -rf build

@@ -40,7 +40,7 @@ Cpins_lateb lateb 0 13f
 * phase detector: a sampler clocked by clk_eb races late against clk_eb itself, so its own
 * aperture delay falls on both inputs alike; outp=1 while late arrives first
 Xzero vss vdd vdd zero INVx1_ASAP7_75t_R
-Xdetect late clk_eb clk_eb zero zero zero zero zero zero short long vdd vss lawdq_sa
+Xdetect late clk_eb zero clk_eb zero zero zero zero zero zero short long vdd vss lawdq_sa
 
 .save v(vdd) v(clk_e) v(clk_q) v(short)
 .tran 2p 480p uic

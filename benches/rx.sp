@@ -103,6 +103,13 @@ let dq_dcd_ps = dq_rise_ps - dq_fall_ps
 let dqs_dcd_ps = dqs_rise_ps - dqs_fall_ps
 let mismatch_ps = (dqs_rise_ps + dqs_fall_ps)/2 - (dq_rise_ps + dq_fall_ps)/2
 
+* rx_dq output edge, 20 to 80 %, on the third rising and falling edges
+let v20 = 0.2*vddv
+let v80 = 0.8*vddv
+meas tran er trig v(out) val=$&v20 rise=3 targ v(out) val=$&v80 rise=3
+meas tran ef trig v(out) val=$&v80 fall=3 targ v(out) val=$&v20 fall=3
+let dq_edge_ps = (er + ef)/2*1e12
+
 * supply draw over two whole pattern periods
 meas tran idq avg i(vsupdq) from=0.9n to=2.3n
 meas tran idqs avg i(vsupdqs) from=0.9n to=2.3n
@@ -112,6 +119,7 @@ let pdqs_uw = -idqs*vddv*1e6
 echo "dq_delay_rise_ps = $&dq_rise_ps"
 echo "dq_delay_fall_ps = $&dq_fall_ps"
 echo "dq_dcd_ps = $&dq_dcd_ps"
+echo "dq_edge_ps = $&dq_edge_ps"
 echo "dqs_delay_rise_ps = $&dqs_rise_ps"
 echo "dqs_delay_fall_ps = $&dqs_fall_ps"
 echo "dqs_dcd_ps = $&dqs_dcd_ps"

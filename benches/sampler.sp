@@ -1,75 +1,114 @@
-* lawdq sampler bench: resolve time for 30 mV, offset trim, power at 5 GHz
+* lawdq sampler bench: resolve time, aperture, offset trim and power at 5 GHz
 
-.param vcm={vdd/2} vin=30m tper=200p
+.param vcm={vdd/2} vin=30m tper=200p rshift=0 fshift=0
 
-* supplies, the samplers' own for the power figure
+* supplies, the sampler's own for the power figure
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vsa vdd_sa 0 {vdd}
-Vtr vdd_tr 0 {vdd}
+Vmid vmid 0 {vcm}
 
 * clock, 5 GHz through kit inverters
 Vclk clk_src 0 pulse(0 {vdd} 50p 20p 20p 80p {tper})
 Xck1 vss vdd clk_src clk_b INVx1_ASAP7_75t_R
 Xck2 vss vdd clk_b clk INVx2_ASAP7_75t_R
 
-* inputs alternate sign every cycle, switched in mid precharge
+* resolve: 30 mV of alternating sign around the lane's common level, switched in mid precharge
 Vinp inp_src 0 pulse({vcm+vin/2} {vcm-vin/2} 170p 20p 20p 180p {2*tper})
 Vinn inn_src 0 pulse({vcm-vin/2} {vcm+vin/2} 170p 20p 20p 180p {2*tper})
 Rinp inp_src inp 1k
 Rinn inn_src inn 1k
+Xsa inp inn vmid clk vss vss vss vss vss vss outp outn vdd_sa vss lawdq_sa
+Xdemux outp clk vss q0 q1 q2 q3 vdd vss lawdq_demux4
+Xdemuxn outn clk vss qn0 qn1 qn2 qn3 vdd vss lawdq_demux4
 
-* sampler under test, outp into a demux as in the bit, outn open
-Xsa inp inn clk vss vss vss vss vss vss outp outn vdd_sa vss lawdq_sa
-Xdemux outp clk vss vss q0 q1 q2 q3 vdd vss lawdq_demux4
+* aperture: complementary data from the DQ buffer, one copy rising and one falling, against a
+* clock from the byte buffer; each rail carries the lane's four sampler inputs and fan-out dummy
+Vck ck_src 0 pwl(0 {vdd} 80p {vdd} 100p 0)
+Xap1 vss vdd ck_src ck_b INVx1_ASAP7_75t_R
+Xap2 ck_b clk_a vdd vss lawdq_clkbuf
+Vdr dr_src 0 pwl(0 {vdd} {80p+rshift} {vdd} {100p+rshift} 0)
+Xdr1 vss vdd dr_src dr_b INVx1_ASAP7_75t_R
+Xdr2 dr_b rd rdb vdd vss lawdq_dqbuf
+Vdf df_src 0 pwl(0 0 {80p+fshift} 0 {100p+fshift} {vdd})
+Xdf1 vss vdd df_src df_b INVx1_ASAP7_75t_R
+Xdf2 df_b fd fdb vdd vss lawdq_dqbuf
+Xsr rd rdb vmid clk_a vss vss vss vss vss vss rp rn vdd vss lawdq_sa
+Xsf fd fdb vmid clk_a vss vss vss vss vss vss fp fn vdd vss lawdq_sa
+Xlr1 rd rdb vmid vss vss vss vss vss vss vss lr1p lr1n vdd vss lawdq_sa
+Xlr2 rd rdb vmid vss vss vss vss vss vss vss lr2p lr2n vdd vss lawdq_sa
+Xlr3 rd rdb vmid vss vss vss vss vss vss vss lr3p lr3n vdd vss lawdq_sa
+Xlf1 fd fdb vmid vss vss vss vss vss vss vss lf1p lf1n vdd vss lawdq_sa
+Xlf2 fd fdb vmid vss vss vss vss vss vss vss lf2p lf2n vdd vss lawdq_sa
+Xlf3 fd fdb vmid vss vss vss vss vss vss vss lf3p lf3n vdd vss lawdq_sa
+* the fan-out dummy of lawdq_bit on every rail, so both rails stay aligned
+Nrdn vss rd vss vss nmos_rvt l=20n nfin=48
+Nrdp vdd rd vdd vdd pmos_rvt l=20n nfin=64
+Nrbn vss rdb vss vss nmos_rvt l=20n nfin=48
+Nrbp vdd rdb vdd vdd pmos_rvt l=20n nfin=64
+Nfdn vss fd vss vss nmos_rvt l=20n nfin=48
+Nfdp vdd fd vdd vdd pmos_rvt l=20n nfin=64
+Nfbn vss fdb vss vss nmos_rvt l=20n nfin=48
+Nfbp vdd fdb vdd vdd pmos_rvt l=20n nfin=64
 
-* trim search, one sampler a code
-* Every copy gets its own input offset vos, bisected in the control section on its
-* first decision, so both ends, the major carries and both zeros are searched in the same few runs.
-Xtck1 vss vdd clk_src clk_tb INVx2_ASAP7_75t_R
+* trim, one sampler a code
+* Each copy gets its own differential input offset, bisected in the control section on its
+* decision at the first clock edge, so every code is searched in the same few runs. That edge
+* comes at about 120 ps because the trim levels settle from the zero start.
+Vtclk tclk_src 0 pwl(0 0 100p 0 120p {vdd})
+Xtck1 vss vdd tclk_src clk_tb INVx2_ASAP7_75t_R
 Xtck2 vss vdd clk_tb clk_tr INVx13_ASAP7_75t_R
-Vref ref_src 0 {vcm}
-.param vos0=0 vos1=0 vos2=0 vos3=0 vos4=0 vos5=0 vos6=0 vos7=0 vos8=0 vos9=0
-Vos0 os0 0 {vcm+vos0}
-Ros0 os0 tp0 1k
-Rref0 ref_src tn0 1k
-Xtr0 tp0 tn0 clk_tr vss vdd vdd vdd vdd vdd trp0 trn0 vdd_tr vss lawdq_sa
-Vos1 os1 0 {vcm+vos1}
-Ros1 os1 tp1 1k
-Rref1 ref_src tn1 1k
-Xtr1 tp1 tn1 clk_tr vss vss vss vss vdd vdd trp1 trn1 vdd_tr vss lawdq_sa
-Vos2 os2 0 {vcm+vos2}
-Ros2 os2 tp2 1k
-Rref2 ref_src tn2 1k
-Xtr2 tp2 tn2 clk_tr vss vdd vdd vdd vss vdd trp2 trn2 vdd_tr vss lawdq_sa
-Vos3 os3 0 {vcm+vos3}
-Ros3 os3 tp3 1k
-Rref3 ref_src tn3 1k
-Xtr3 tp3 tn3 clk_tr vss vdd vss vss vss vdd trp3 trn3 vdd_tr vss lawdq_sa
-Vos4 os4 0 {vcm+vos4}
-Ros4 os4 tp4 1k
-Rref4 ref_src tn4 1k
-Xtr4 tp4 tn4 clk_tr vss vss vss vss vss vdd trp4 trn4 vdd_tr vss lawdq_sa
-Vos5 os5 0 {vcm+vos5}
-Ros5 os5 tp5 1k
-Rref5 ref_src tn5 1k
-Xtr5 tp5 tn5 clk_tr vss vss vss vss vss vss trp5 trn5 vdd_tr vss lawdq_sa
-Vos6 os6 0 {vcm+vos6}
-Ros6 os6 tp6 1k
-Rref6 ref_src tn6 1k
-Xtr6 tp6 tn6 clk_tr vss vdd vss vss vss vss trp6 trn6 vdd_tr vss lawdq_sa
-Vos7 os7 0 {vcm+vos7}
-Ros7 os7 tp7 1k
-Rref7 ref_src tn7 1k
-Xtr7 tp7 tn7 clk_tr vss vdd vdd vdd vss vss trp7 trn7 vdd_tr vss lawdq_sa
-Vos8 os8 0 {vcm+vos8}
-Ros8 os8 tp8 1k
-Rref8 ref_src tn8 1k
-Xtr8 tp8 tn8 clk_tr vss vss vss vss vdd vss trp8 trn8 vdd_tr vss lawdq_sa
-Vos9 os9 0 {vcm+vos9}
-Ros9 os9 tp9 1k
-Rref9 ref_src tn9 1k
-Xtr9 tp9 tn9 clk_tr vss vdd vdd vdd vdd vss trp9 trn9 vdd_tr vss lawdq_sa
+Vos_m15 os_m15 0 {vcm+vos_m15/2}
+Von_m15 on_m15 0 {vcm-vos_m15/2}
+Ros_m15 os_m15 tp_m15 1k
+Ron_m15 on_m15 tn_m15 1k
+Xtrim_m15 tp_m15 tn_m15 vmid clk_tr vss vdd vdd vdd vdd vdd out_m15 outb_m15 vdd vss lawdq_sa
+Vos_m8 os_m8 0 {vcm+vos_m8/2}
+Von_m8 on_m8 0 {vcm-vos_m8/2}
+Ros_m8 os_m8 tp_m8 1k
+Ron_m8 on_m8 tn_m8 1k
+Xtrim_m8 tp_m8 tn_m8 vmid clk_tr vss vss vss vss vdd vdd out_m8 outb_m8 vdd vss lawdq_sa
+Vos_m7 os_m7 0 {vcm+vos_m7/2}
+Von_m7 on_m7 0 {vcm-vos_m7/2}
+Ros_m7 os_m7 tp_m7 1k
+Ron_m7 on_m7 tn_m7 1k
+Xtrim_m7 tp_m7 tn_m7 vmid clk_tr vss vdd vdd vdd vss vdd out_m7 outb_m7 vdd vss lawdq_sa
+Vos_m1 os_m1 0 {vcm+vos_m1/2}
+Von_m1 on_m1 0 {vcm-vos_m1/2}
+Ros_m1 os_m1 tp_m1 1k
+Ron_m1 on_m1 tn_m1 1k
+Xtrim_m1 tp_m1 tn_m1 vmid clk_tr vss vdd vss vss vss vdd out_m1 outb_m1 vdd vss lawdq_sa
+Vos_m0 os_m0 0 {vcm+vos_m0/2}
+Von_m0 on_m0 0 {vcm-vos_m0/2}
+Ros_m0 os_m0 tp_m0 1k
+Ron_m0 on_m0 tn_m0 1k
+Xtrim_m0 tp_m0 tn_m0 vmid clk_tr vss vss vss vss vss vdd out_m0 outb_m0 vdd vss lawdq_sa
+Vos_p0 os_p0 0 {vcm+vos_p0/2}
+Von_p0 on_p0 0 {vcm-vos_p0/2}
+Ros_p0 os_p0 tp_p0 1k
+Ron_p0 on_p0 tn_p0 1k
+Xtrim_p0 tp_p0 tn_p0 vmid clk_tr vss vss vss vss vss vss out_p0 outb_p0 vdd vss lawdq_sa
+Vos_p1 os_p1 0 {vcm+vos_p1/2}
+Von_p1 on_p1 0 {vcm-vos_p1/2}
+Ros_p1 os_p1 tp_p1 1k
+Ron_p1 on_p1 tn_p1 1k
+Xtrim_p1 tp_p1 tn_p1 vmid clk_tr vss vdd vss vss vss vss out_p1 outb_p1 vdd vss lawdq_sa
+Vos_p7 os_p7 0 {vcm+vos_p7/2}
+Von_p7 on_p7 0 {vcm-vos_p7/2}
+Ros_p7 os_p7 tp_p7 1k
+Ron_p7 on_p7 tn_p7 1k
+Xtrim_p7 tp_p7 tn_p7 vmid clk_tr vss vdd vdd vdd vss vss out_p7 outb_p7 vdd vss lawdq_sa
+Vos_p8 os_p8 0 {vcm+vos_p8/2}
+Von_p8 on_p8 0 {vcm-vos_p8/2}
+Ros_p8 os_p8 tp_p8 1k
+Ron_p8 on_p8 tn_p8 1k
+Xtrim_p8 tp_p8 tn_p8 vmid clk_tr vss vss vss vss vdd vss out_p8 outb_p8 vdd vss lawdq_sa
+Vos_p15 os_p15 0 {vcm+vos_p15/2}
+Von_p15 on_p15 0 {vcm-vos_p15/2}
+Ros_p15 os_p15 tp_p15 1k
+Ron_p15 on_p15 tn_p15 1k
+Xtrim_p15 tp_p15 tn_p15 vmid clk_tr vss vdd vdd vdd vdd vss out_p15 outb_p15 vdd vss lawdq_sa
+.param vos_m15=0 vos_m8=0 vos_m7=0 vos_m1=0 vos_m0=0 vos_p0=0 vos_p1=0 vos_p7=0 vos_p8=0 vos_p15=0
 
 * The operating point of several samplers does not converge at -40 C, so every run
 * starts from zero. Precharge is complete well before the first clock edge.
@@ -80,168 +119,233 @@ run
 let supply = mean(v(vdd))
 let half = supply/2
 
-* resolve, clock to the output that rises, and to the other one falling
+* resolve: both outputs, both signs, the later of the four
 meas tran rise_n trig v(clk) val=half rise=1 td=200p targ v(outn) val=half rise=1 td=200p
 meas tran fall_p trig v(clk) val=half rise=1 td=200p targ v(outp) val=half fall=1 td=200p
 meas tran rise_p trig v(clk) val=half rise=1 td=400p targ v(outp) val=half rise=1 td=400p
 meas tran fall_n trig v(clk) val=half rise=1 td=400p targ v(outn) val=half fall=1 td=400p
-let resolve = max(rise_p, rise_n)*1e12
-let settle = max(fall_p, fall_n)*1e12
+let resolve = max(max(rise_p, rise_n), max(fall_p, fall_n))*1e12
 echo "resolve_ps = $&resolve"
-echo "settle_ps = $&settle"
 
 * power, one decision a cycle, alternating
 meas tran isa avg i(Vsa) from=200p to=600p
 let power = -isa*supply*1e6
 echo "power_uw = $&power"
 
-* trim bisection
+* the DQ buffer's rails against each other at both edges
+meas tran rd_rise when v(rd)=half rise=1 td=50p
+meas tran rdb_fall when v(rdb)=half fall=1 td=50p
+meas tran fd_fall when v(fd)=half fall=1 td=50p
+meas tran fdb_rise when v(fdb)=half rise=1 td=50p
+let skew_rise = (rdb_fall - rd_rise)*1e12
+let skew_fall = (fdb_rise - fd_fall)*1e12
+echo "dqbuf_skew_rise_ps = $&skew_rise"
+echo "dqbuf_skew_fall_ps = $&skew_fall"
+let lower = 0.4*supply
+let upper = 0.6*supply
+meas tran rd_lower when v(rd)=lower rise=1 td=50p
+meas tran rd_upper when v(rd)=upper rise=1 td=50p
+let slope = 0.2*supply/(rd_upper - rd_lower)*1e-12
+echo "slope_v_per_ps = $&slope"
+
+* aperture and trim bisection
 set half = "$&half"
-set lo0 = -0.15
-set hi0 = 0.15
-set lo1 = -0.15
-set hi1 = 0.15
-set lo2 = -0.15
-set hi2 = 0.15
-set lo3 = -0.15
-set hi3 = 0.15
-set lo4 = -0.15
-set hi4 = 0.15
-set lo5 = -0.15
-set hi5 = 0.15
-set lo6 = -0.15
-set hi6 = 0.15
-set lo7 = -0.15
-set hi7 = 0.15
-set lo8 = -0.15
-set hi8 = 0.15
-set lo9 = -0.15
-set hi9 = 0.15
-repeat 9
-  let middle = ($lo0 + $hi0)/2
-  set mid0 = "$&middle"
-  alterparam vos0 = $mid0
-  let middle = ($lo1 + $hi1)/2
-  set mid1 = "$&middle"
-  alterparam vos1 = $mid1
-  let middle = ($lo2 + $hi2)/2
-  set mid2 = "$&middle"
-  alterparam vos2 = $mid2
-  let middle = ($lo3 + $hi3)/2
-  set mid3 = "$&middle"
-  alterparam vos3 = $mid3
-  let middle = ($lo4 + $hi4)/2
-  set mid4 = "$&middle"
-  alterparam vos4 = $mid4
-  let middle = ($lo5 + $hi5)/2
-  set mid5 = "$&middle"
-  alterparam vos5 = $mid5
-  let middle = ($lo6 + $hi6)/2
-  set mid6 = "$&middle"
-  alterparam vos6 = $mid6
-  let middle = ($lo7 + $hi7)/2
-  set mid7 = "$&middle"
-  alterparam vos7 = $mid7
-  let middle = ($lo8 + $hi8)/2
-  set mid8 = "$&middle"
-  alterparam vos8 = $mid8
-  let middle = ($lo9 + $hi9)/2
-  set mid9 = "$&middle"
-  alterparam vos9 = $mid9
+set rlo = -40e-12
+set rhi = 40e-12
+set flo = -40e-12
+set fhi = 40e-12
+set lo_m15 = -0.15
+set hi_m15 = 0.15
+set lo_m8 = -0.15
+set hi_m8 = 0.15
+set lo_m7 = -0.15
+set hi_m7 = 0.15
+set lo_m1 = -0.15
+set hi_m1 = 0.15
+set lo_m0 = -0.15
+set hi_m0 = 0.15
+set lo_p0 = -0.15
+set hi_p0 = 0.15
+set lo_p1 = -0.15
+set hi_p1 = 0.15
+set lo_p7 = -0.15
+set hi_p7 = 0.15
+set lo_p8 = -0.15
+set hi_p8 = 0.15
+set lo_p15 = -0.15
+set hi_p15 = 0.15
+repeat 10
+  let middle = ($rlo + $rhi)/2
+  set rmid = "$&middle"
+  let middle = ($flo + $fhi)/2
+  set fmid = "$&middle"
+  alterparam rshift = $rmid
+  alterparam fshift = $fmid
+  let middle = ($lo_m15 + $hi_m15)/2
+  set mid_m15 = "$&middle"
+  alterparam vos_m15 = $mid_m15
+  let middle = ($lo_m8 + $hi_m8)/2
+  set mid_m8 = "$&middle"
+  alterparam vos_m8 = $mid_m8
+  let middle = ($lo_m7 + $hi_m7)/2
+  set mid_m7 = "$&middle"
+  alterparam vos_m7 = $mid_m7
+  let middle = ($lo_m1 + $hi_m1)/2
+  set mid_m1 = "$&middle"
+  alterparam vos_m1 = $mid_m1
+  let middle = ($lo_m0 + $hi_m0)/2
+  set mid_m0 = "$&middle"
+  alterparam vos_m0 = $mid_m0
+  let middle = ($lo_p0 + $hi_p0)/2
+  set mid_p0 = "$&middle"
+  alterparam vos_p0 = $mid_p0
+  let middle = ($lo_p1 + $hi_p1)/2
+  set mid_p1 = "$&middle"
+  alterparam vos_p1 = $mid_p1
+  let middle = ($lo_p7 + $hi_p7)/2
+  set mid_p7 = "$&middle"
+  alterparam vos_p7 = $mid_p7
+  let middle = ($lo_p8 + $hi_p8)/2
+  set mid_p8 = "$&middle"
+  alterparam vos_p8 = $mid_p8
+  let middle = ($lo_p15 + $hi_p15)/2
+  set mid_p15 = "$&middle"
+  alterparam vos_p15 = $mid_p15
   reset
-  tran 0.5p 160p uic
-  let decision = v(trp0)[length(v(trp0)) - 1]
+  tran 1p 190p uic
+  meas tran tclk when v(clk_a)=$half rise=1 td=50p
+  meas tran trd when v(rd)=$half rise=1 td=50p
+  meas tran tfd when v(fd)=$half fall=1 td=50p
+  let ar = trd - tclk
+  let af = tfd - tclk
+  let decision = v(rp)[length(v(rp)) - 1]
   if decision > $half
-    set hi0 = $mid0
+    set rlo = $rmid
+    set rar_lo = "$&ar"
   else
-    set lo0 = $mid0
+    set rhi = $rmid
+    set rar_hi = "$&ar"
   end
-  let decision = v(trp1)[length(v(trp1)) - 1]
-  if decision > $half
-    set hi1 = $mid1
+  let decision = v(fp)[length(v(fp)) - 1]
+  if decision < $half
+    set flo = $fmid
+    set faf_lo = "$&af"
   else
-    set lo1 = $mid1
+    set fhi = $fmid
+    set faf_hi = "$&af"
   end
-  let decision = v(trp2)[length(v(trp2)) - 1]
+  let decision = v(out_m15)[length(v(out_m15)) - 1]
   if decision > $half
-    set hi2 = $mid2
+    set hi_m15 = $mid_m15
   else
-    set lo2 = $mid2
+    set lo_m15 = $mid_m15
   end
-  let decision = v(trp3)[length(v(trp3)) - 1]
+  let decision = v(out_m8)[length(v(out_m8)) - 1]
   if decision > $half
-    set hi3 = $mid3
+    set hi_m8 = $mid_m8
   else
-    set lo3 = $mid3
+    set lo_m8 = $mid_m8
   end
-  let decision = v(trp4)[length(v(trp4)) - 1]
+  let decision = v(out_m7)[length(v(out_m7)) - 1]
   if decision > $half
-    set hi4 = $mid4
+    set hi_m7 = $mid_m7
   else
-    set lo4 = $mid4
+    set lo_m7 = $mid_m7
   end
-  let decision = v(trp5)[length(v(trp5)) - 1]
+  let decision = v(out_m1)[length(v(out_m1)) - 1]
   if decision > $half
-    set hi5 = $mid5
+    set hi_m1 = $mid_m1
   else
-    set lo5 = $mid5
+    set lo_m1 = $mid_m1
   end
-  let decision = v(trp6)[length(v(trp6)) - 1]
+  let decision = v(out_m0)[length(v(out_m0)) - 1]
   if decision > $half
-    set hi6 = $mid6
+    set hi_m0 = $mid_m0
   else
-    set lo6 = $mid6
+    set lo_m0 = $mid_m0
   end
-  let decision = v(trp7)[length(v(trp7)) - 1]
+  let decision = v(out_p0)[length(v(out_p0)) - 1]
   if decision > $half
-    set hi7 = $mid7
+    set hi_p0 = $mid_p0
   else
-    set lo7 = $mid7
+    set lo_p0 = $mid_p0
   end
-  let decision = v(trp8)[length(v(trp8)) - 1]
+  let decision = v(out_p1)[length(v(out_p1)) - 1]
   if decision > $half
-    set hi8 = $mid8
+    set hi_p1 = $mid_p1
   else
-    set lo8 = $mid8
+    set lo_p1 = $mid_p1
   end
-  let decision = v(trp9)[length(v(trp9)) - 1]
+  let decision = v(out_p7)[length(v(out_p7)) - 1]
   if decision > $half
-    set hi9 = $mid9
+    set hi_p7 = $mid_p7
   else
-    set lo9 = $mid9
+    set lo_p7 = $mid_p7
+  end
+  let decision = v(out_p8)[length(v(out_p8)) - 1]
+  if decision > $half
+    set hi_p8 = $mid_p8
+  else
+    set lo_p8 = $mid_p8
+  end
+  let decision = v(out_p15)[length(v(out_p15)) - 1]
+  if decision > $half
+    set hi_p15 = $mid_p15
+  else
+    set lo_p15 = $mid_p15
   end
 end
 
-* thresholds against the two zero codes, positive favours outp
-let thr0 = ($lo0 + $hi0)/2
-let thr1 = ($lo1 + $hi1)/2
-let thr2 = ($lo2 + $hi2)/2
-let thr3 = ($lo3 + $hi3)/2
-let thr4 = ($lo4 + $hi4)/2
-let thr5 = ($lo5 + $hi5)/2
-let thr6 = ($lo6 + $hi6)/2
-let thr7 = ($lo7 + $hi7)/2
-let thr8 = ($lo8 + $hi8)/2
-let thr9 = ($lo9 + $hi9)/2
-let zero = (thr4 + thr5)/2
-let trim0 = -1000*(thr0 - zero)
-let trim1 = -1000*(thr1 - zero)
-let trim2 = -1000*(thr2 - zero)
-let trim3 = -1000*(thr3 - zero)
-let trim4 = -1000*(thr4 - zero)
-let trim5 = -1000*(thr5 - zero)
-let trim6 = -1000*(thr6 - zero)
-let trim7 = -1000*(thr7 - zero)
-let trim8 = -1000*(thr8 - zero)
-let trim9 = -1000*(thr9 - zero)
-let step = max(abs(trim5 - trim4), max(abs(trim6 - trim5), abs(trim4 - trim3)))
-let step = max(step, max(abs(trim8 - trim7), abs(trim2 - trim1)))
-let step = max(step, max(abs(trim9 - trim0)/30, 0))
-let range = min(abs(trim0), abs(trim9))
-echo "trim_codes = -15 -8 -7 -1 -0 +0 +1 +7 +8 +15"
-echo "trim_mv = $&trim0 $&trim1 $&trim2 $&trim3 $&trim4 $&trim5 $&trim6 $&trim7 $&trim8 $&trim9"
+let aperture_rise = ($rar_lo + $rar_hi)/2*1e12
+let aperture_fall = ($faf_lo + $faf_hi)/2*1e12
+echo "aperture_rise_ps = $&aperture_rise"
+echo "aperture_fall_ps = $&aperture_fall"
+
+* trim: threshold shift against the mean of the two zero codes, positive raising it
+* The largest step is taken over the adjacent codes measured and the mean step of the range.
+let thr_m15 = ($lo_m15 + $hi_m15)/2
+let thr_m8 = ($lo_m8 + $hi_m8)/2
+let thr_m7 = ($lo_m7 + $hi_m7)/2
+let thr_m1 = ($lo_m1 + $hi_m1)/2
+let thr_m0 = ($lo_m0 + $hi_m0)/2
+let thr_p0 = ($lo_p0 + $hi_p0)/2
+let thr_p1 = ($lo_p1 + $hi_p1)/2
+let thr_p7 = ($lo_p7 + $hi_p7)/2
+let thr_p8 = ($lo_p8 + $hi_p8)/2
+let thr_p15 = ($lo_p15 + $hi_p15)/2
+let zero = (thr_m0 + thr_p0)/2
+let trim_m15 = 1000*(thr_m15 - zero)
+echo "trim_m15_mv = $&trim_m15"
+let trim_m8 = 1000*(thr_m8 - zero)
+echo "trim_m8_mv = $&trim_m8"
+let trim_m7 = 1000*(thr_m7 - zero)
+echo "trim_m7_mv = $&trim_m7"
+let trim_m1 = 1000*(thr_m1 - zero)
+echo "trim_m1_mv = $&trim_m1"
+let trim_m0 = 1000*(thr_m0 - zero)
+echo "trim_m0_mv = $&trim_m0"
+let trim_p0 = 1000*(thr_p0 - zero)
+echo "trim_p0_mv = $&trim_p0"
+let trim_p1 = 1000*(thr_p1 - zero)
+echo "trim_p1_mv = $&trim_p1"
+let trim_p7 = 1000*(thr_p7 - zero)
+echo "trim_p7_mv = $&trim_p7"
+let trim_p8 = 1000*(thr_p8 - zero)
+echo "trim_p8_mv = $&trim_p8"
+let trim_p15 = 1000*(thr_p15 - zero)
+echo "trim_p15_mv = $&trim_p15"
+let step = 0
+let step = max(step, abs(trim_m7 - trim_m8))
+let step = max(step, abs(trim_m0 - trim_m1))
+let step = max(step, abs(trim_p0 - trim_m0))
+let step = max(step, abs(trim_p1 - trim_p0))
+let step = max(step, abs(trim_p8 - trim_p7))
+let step = max(step, abs(trim_p15 - trim_m15)/30)
+let low = min(trim_m15, trim_p15)
+let high = max(trim_m15, trim_p15)
+echo "trim_min_mv = $&low"
+echo "trim_max_mv = $&high"
 echo "trim_step_mv = $&step"
-echo "trim_range_mv = $&range"
 .endc
 
 .end

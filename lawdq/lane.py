@@ -1,33 +1,37 @@
-"""Bench lane: block runs, the first training on the behavioural model, then the transistor lane."""
+"""Bench lane: block runs and training on the model, then the transistor lane on the trained codes."""
 
 import json
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, netlist, ngspice
+from . import blocks, measure, mismatch, netlist, ngspice, train
 from .prbs import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
 UI = 100e-12
 STROBE = 2 * UI
 BITS = (128, 16)
-MID = 32
+SEEDS = (0x7F, 0x35)
 
 # read timing (s): static low, two preamble cycles, the burst, two postamble cycles, tri-state
 FIRST_PREAMBLE = 3.4e-9
 GAP_STATIC = 3.2e-9
 TRISTATE = 0.6e-9
 
-# the last strobe edge reaches clk_e 0.33 to 0.42 ns after its burst, and each burst's final
-# word is read 0.5 ns after that edge, inside a 1.2 ns tail after the last burst
+# the last strobe edge reaches clk_e 0.33 to 0.42 ns after its burst, inside a 1.2 ns tail
 LAST_EDGE = 0.8e-9
-FINAL_READ = 0.5e-9
 TAIL = 1.2e-9
 EDGE = 30e-12
+
+# retimer write side: word j on write edge j + WR_FIRST, read with this much settled around it
+WR_FIRST = 2
+WORD_SETUP = 40e-12
+WORD_HOLD = 40e-12
 
 
 def bursts(lengths=BITS):
@@ -123,11 +127,18 @@ def magnitude_bits(trim, width):
     return code_bits(abs(trim), width - 1) + [int(trim < 0)]
 
 
-def lane_deck(codes, streams, skews, lengths=BITS):
+def dvt_parameters(prefix, shifts):
+    """Subcircuit parameters that carry a mismatch draw's ΔVt (V) to one block's devices."""
+    return " ".join(f"{prefix}_{device}={value:.6g}" for device, value in sorted(shifts.items()))
+
+
+def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
     """The lane at one corner: drivers, channel, pads, the strobe slice, the bit slice and seven dummy bits.
 
-    streams and skews are the lower neighbour's, the victim's and the upper neighbour's.
+    streams and skews are the lower neighbour's, the victim's and the upper neighbour's; draw maps
+    rx_dq, sa_q, sa_qb, sa_e, sa_eb and rx_dqs to the ΔVt of their devices.
     """
+    draw = draw or {}
     stop = bursts(lengths)[-1]["end"] + TAIL
     lines = [
         f".include {ROOT}/channel/lawdq_channel.sp",
@@ -176,6 +187,10 @@ def lane_deck(codes, streams, skews, lengths=BITS):
               "Xgate_n vss vbench gate_en gate_en_n INVx1_ASAP7_75t_R",
               "Xgate vss vbench gate_en_n gate INVx1_ASAP7_75t_R",
               "Xrst vss vbench gate_en rst INVx1_ASAP7_75t_R", ""]
+    bit_draw = " ".join(dvt_parameters(prefix, draw[block]) for prefix, block in
+                        (("rx", "rx_dq"), ("q", "sa_q"), ("qb", "sa_qb"), ("e", "sa_e"), ("eb", "sa_eb"))
+                        if block in draw)
+    strobe_draw = dvt_parameters("dqs", draw["rx_dqs"]) if "rx_dqs" in draw else ""
     lines += [
         "* the IP",
         "Xvmid vmid vdd_reference vss lawdq_vmid",
@@ -183,15 +198,15 @@ def lane_deck(codes, streams, skews, lengths=BITS):
         " qc0 qc1 qc2 qc3 qc4 qc5 rst clk_e clk_eb clk_q clk_qb clk_d2 clk_d4 vdd_strobe vss lawdq_strobe",
         "Xbit pad1 vref en rt0 rt1 rt2 rt3 rt4 rt5 c0 c1 c2 c3 c4 c5 cal"
         " tq0 tq1 tq2 tq3 tq4 tqb0 tqb1 tqb2 tqb3 tqb4 te0 te1 te2 te3 te4 teb0 teb1 teb2 teb3 teb4"
-        " clk_q clk_qb clk_e clk_eb clk_d2 clk_d4 vmid " + " ".join(OUTPUTS) + " dq_d vdd_bit vss lawdq_bit",
+        " clk_q clk_qb clk_e clk_eb rst vmid " + " ".join(OUTPUTS) + " dq_d dq_db vdd_bit vss lawdq_bit",
     ]
-    lines[-1] += " load_n={load_n} load_p={load_p}".format(**codes["loads"])
-    lines += [f"Xdummy{index} clk_q clk_qb clk_e clk_eb clk_d2 clk_d4 vmid vdd_dummy vss lawdq_bitload"
+    lines[-2] += (" " + strobe_draw) if strobe_draw else ""
+    lines[-1] += " load_n={load_n} load_p={load_p}".format(**codes["loads"]) + ((" " + bit_draw) if bit_draw else "")
+    lines += [f"Xdummy{index} clk_q clk_qb clk_e clk_eb vdd_dummy vss lawdq_bitload"
               " clock_n={clock_n} clock_p={clock_p}".format(**codes["loads"]) for index in range(1, 8)]
-    lines += ["", "* the retimer's inputs"]
+    lines += ["", "* the retimer's inputs, and its write clock from clk_d4"]
     lines += [f"Xload_{name} vss vbench {name} load_{name} INVx1_ASAP7_75t_R" for name in OUTPUTS]
-    probes = ["v(pad1)", "v(dq_d)", "v(vmid)", "v(clk_e)", "v(clk_eb)", "v(clk_q)", "v(clk_d4)",
-              *(f"v({name})" for name in OUTPUTS), "i(Vbit)", "i(Vstrobe)", "i(Vreference)"]
+    lines += ["Xclk_wr vss vbench clk_d4 clk_wr INVx1_ASAP7_75t_R"]
     lines += [
         "",
         "* At -40 C the off devices leave stacked and dynamic nodes with almost no conductance, and",
@@ -204,7 +219,7 @@ def lane_deck(codes, streams, skews, lengths=BITS):
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "run",
-        "wrdata lane.txt " + " ".join(probes),
+        "wrdata lane.txt " + " ".join(PROBES),
         ".endc",
     ]
     return "\n".join(lines), stop
@@ -268,92 +283,138 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
     return sample["v(pad_a1)"], sample["v(pad_b1)"], sample["v(pad_s)"], step * 1e12
 
 
-def train(table, pulses, fanout):
-    """The first training by count imbalance, on the behavioural byte with this corner's blocks."""
-    from . import behav
-    victim, xtalk, strobe, step = pulses
-    channel = behav.Channel(pulse=victim, xtalk=xtalk, dt=step, strobe_pulse=strobe)
-    paths = behav.Paths(table=table, rx_delay=0.0, fanout=fanout)
-    skews = behav.draw_skews(seed=1)
-    byte = behav.Byte(channel, paths, skews)
-    return behav.train(byte), skews
-
-
-def received(wave, group, start, stop):
-    """A demux's bits, q0 to q3 of each word, taken on every falling edge of clk_d4 and once after the burst.
-
-    A word stands from about 150 ps after clk_d4 rises until about 200 ps after it falls, for
-    every sampler phase, so the retimer takes it on the falling edge.
-    """
-    clock, _ = measure.crossings(wave["time"], wave["v(clk_d4)"], wave["v(clk_d4)"].max() / 2, -1)
-    instants = [at for at in clock if start < at < stop] + [stop]
-    outputs = [wave[f"v({group}{index})"] for index in range(4)]
-    return measure.word_bits(wave["time"], outputs, wave["v(clk_e)"].max() / 2, instants)
-
-
 def burst_edges(wave, vdd, lengths=BITS):
     """clk_e's edges of each burst, from its first preamble edge on, two for every strobe cycle."""
     windows = [(burst["preamble"], burst["end"] + LAST_EDGE, 2 * (4 + burst["bits"] // 2)) for burst in bursts(lengths)]
     return measure.edges_in(wave["time"], wave["v(clk_e)"], vdd / 2, windows)
 
 
-def analyse(wave, sent, vdd, lengths=BITS):
+def gate_windows(wave, vdd, lengths=BITS):
+    """When the gate opened and closed for each burst, from the gate signal of the logic."""
+    rises, _ = measure.crossings(wave["time"], wave["v(gate)"], vdd / 2, +1)
+    falls, _ = measure.crossings(wave["time"], wave["v(gate)"], vdd / 2, -1)
+    if rises.size != len(lengths) or falls.size != len(lengths) or np.any(falls <= rises):
+        raise ValueError(f"the gate opened {rises.size} and closed {falls.size} times for {len(lengths)} bursts")
+    return list(zip(rises, falls))
+
+
+def demux_words(wave, vdd, lengths=BITS):
+    """Every write-clock edge in the open gate and the gate's close, each with the four phases' words.
+
+    Returns one list a burst of (time, open, words, held), words and held keyed by phase, as the
+    retimer sees them: at each rising edge of clk_wr while the gate is open, and at its close.
+    """
+    time = wave["time"]
+    edges, _ = measure.crossings(time, wave["v(clk_wr)"], vdd / 2, +1)
+    found = []
+    for opened, closed in gate_windows(wave, vdd, lengths):
+        instants = [float(at) for at in edges if opened < at < closed] + [float(closed)]
+        rows = [{"time": at, "open": index < len(instants) - 1, "words": {}, "held": {}}
+                for index, at in enumerate(instants)]
+        for phase in PHASES:
+            outputs = [wave[f"v({phase}{index})"] for index in range(4)]
+            words, held = measure.held_words(time, outputs, vdd / 2, instants, WORD_SETUP, WORD_HOLD)
+            for row, word, steady in zip(rows, words, held):
+                row["words"][phase], row["held"][phase] = int(word), bool(steady)
+        found.append(rows)
+    return found
+
+
+def replay_file(path, frames):
+    """The replay bench's input: one line a write edge (gate open) or gate close, words in hex."""
+    lines = ["# demux words of the lane bit: time_ps, gate_open, d_even, d_odd, e_rise, e_fall"]
+    for rows in frames:
+        for row in rows:
+            words = " ".join(f"{row['words'][phase]:x}" for phase in PHASES)
+            lines.append(f"{round(row['time'] * 1e12)} {int(row['open'])} {words}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def replay(folder, words, seeds, lengths=BITS):
+    """Bits and errors of the lane bit through the retimer and the seeded PRBS7 checker RTL."""
+    rtl = ROOT / "rtl"
+    sources = [str(rtl / f"{name}.sv") for name in
+               ("lawdq_pkg", "lawdq_sync", "lawdq_retimer", "lawdq_prbs7_chk")] + [str(rtl / "tb" / "lawdq_replay_tb.sv")]
+    image = folder / "replay.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "lawdq_replay_tb", "-o", str(image), *sources],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(f"the replay bench did not compile: {(done.stdout + done.stderr).strip()[:400]}")
+    plusargs = [f"+words={words}", f"+seed={seeds[0]:x}"]
+    plusargs += [f"+seed{index}={seed:x}" for index, seed in enumerate(seeds) if index]
+    plusargs += [f"+bl{index}={length}" for index, length in enumerate(lengths)]
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "replay.log").write_text(log)
+    found = ngspice.values(log)
+    if done.returncode or not {"bits", "errors", "words"} <= set(found):
+        raise RuntimeError(f"the replay bench gave no verdict: {log.strip()[-400:]}")
+    return {name: int(found[name]) for name in ("bits", "errors", "words")}
+
+
+def framed_bits(rows, bits):
+    """The burst's data and edge bits at the retimer's fixed alignment, and its unsettled words."""
+    edges = [row for row in rows if row["open"]]
+    chosen = [rows[-1] if index is None else edges[index]
+              for index in measure.word_edges(len(edges), bits // 8, WR_FIRST)]
+    even, odd, rise, fall = ([row["words"][phase] for row in chosen] for phase in PHASES)
+    unsettled = sum(not all(row["held"].values()) for row in chosen)
+    return measure.interleave(even, odd), measure.interleave(rise, fall), unsettled
+
+
+def burst_offsets(wave, edges, data, vdd):
+    """Every dq_d crossing of a burst's data transitions, timed against the nearest clk_e edge (ps).
+
+    A transition without its crossing fails, because the eye would then leave it out.
+    """
+    first_bit = edges[4]
+    _, found = measure.eye_width(wave["time"], wave["v(dq_d)"], wave["v(dq_db)"], wave["time"], wave["v(clk_e)"],
+                                 vdd / 2, UI, first_bit + UI / 2, first_bit + (len(data) - 0.5) * UI)
+    expected = int(np.count_nonzero(np.diff(data)))
+    if found.size != expected:
+        raise ValueError(f"{found.size} dq_d crossings for {expected} transitions of the burst")
+    return found
+
+
+# the receiver supply of one bit: its own slice, and an eighth of the strobe slice and the
+# byte's shared reference
+SHARES = (("i(vbit)", 1.0), ("i(vstrobe)", 1 / 8), ("i(vreference)", 1 / 8))
+
+
+def burst_energy(wave, edges, vdd):
+    """Receiver-supply energy of one bit over a burst (pJ), from its first preamble edge to its last edge."""
+    return sum(share * measure.energy_pj_per_bit(wave["time"], -wave[probe], vdd, edges[0], edges[-1], 1)
+               for probe, share in SHARES)
+
+
+def analyse(wave, sent, vdd, folder, seeds, lengths=BITS):
     """Errors, eye, energy and early/late counts of the lane's compared bits."""
+    frames = demux_words(wave, vdd, lengths)
+    words = folder / "replay_words.txt"
+    replay_file(words, frames)
+    checked = replay(folder, words, seeds, lengths)
+
     clocks = burst_edges(wave, vdd, lengths)
-    errors = bits = 0
-    early = late = transitions = 0
-    steady_misses = 0
-    offsets, energy = [], 0.0
-    used = 0
-    for burst, edges in zip(bursts(lengths), clocks):
+    early = late = transitions = unsettled = 0
+    offsets, energy, used = [], 0.0, 0
+    for burst, edges, rows in zip(bursts(lengths), clocks, frames):
         count = burst["bits"]
         data = np.asarray(sent[used:used + count], dtype=np.int8)
         used += count
-        start, stop = burst["preamble"], edges[-1] + FINAL_READ
 
-        # bits through both data samplers, even bits at clk_q and odd at clk_qb
-        for group, part in (("q", data[0::2]), ("qb", data[1::2])):
-            wrong, compared, _ = measure.locate(part, received(wave, group, start, stop))
-            errors += wrong
-            bits += compared
-
-        # edge samples at the start of each bit
-        samples = np.zeros(count, dtype=np.int8)
-        for group, first in (("e", 0), ("eb", 1)):
-            placed, agreed, steady = measure.place_edge_samples(data, received(wave, group, start, stop), first)
-            samples[first::2] = placed
-            steady_misses += steady - agreed
-        samples[0] = data[0]
-        counted = measure.early_late(data, samples)
+        # early and late from the words at the fixed alignment, as the edge counter takes them
+        bits, samples, loose = framed_bits(rows, count)
+        unsettled += loose
+        counted = measure.early_late(bits, samples)
         early, late, transitions = early + counted["early"], late + counted["late"], transitions + counted["transitions"]
 
-        # eye over the burst's data transitions, each timed against the nearest clk_e edge
-        first_bit = edges[4]
-        _, found = measure.eye_width(wave["time"], wave["v(dq_d)"], wave["v(vmid)"], wave["time"], wave["v(clk_e)"],
-                                     vdd / 2, UI * 1.0, first_bit + UI / 2, first_bit + (count - 0.5) * UI)
-        offsets += list(found)
-
-        # receiver supply over the data: the bit slice and an eighth of the strobe slice and the shared reference
-        for probe, share in (("i(vbit)", 1.0), ("i(vstrobe)", 1 / 8), ("i(vreference)", 1 / 8)):
-            energy += share * count * measure.energy_pj_per_bit(wave["time"], -wave[probe], vdd, first_bit,
-                                                                 first_bit + count * UI, count)
+        offsets += list(burst_offsets(wave, edges, data, vdd))
+        energy += burst_energy(wave, edges, vdd)
     offsets = np.array(offsets)
-    return {"errors": errors, "bits": bits, "eye_ps": UI * 1e12 - float(np.ptp(offsets)),
+    return {"errors": checked["errors"] + 4 * unsettled, "bits": checked["bits"], "words": checked["words"],
+            "unsettled_words": unsettled, "eye_ps": UI * 1e12 - float(np.ptp(offsets)),
             "offset_ps": float(np.mean(offsets)), "energy_pj": energy / sum(lengths),
-            "early": early, "late": late, "transitions": transitions, "edge_steady_misses": steady_misses}
-
-
-def path_offset(corner, codes):
-    """clk_e's lag behind dq_d at equal codes, from the lane with a clock pattern on the victim (R3)."""
-    pattern = np.arange(16) % 2 == 0
-    quiet = np.zeros(16, dtype=int)
-    deck, stop = lane_deck(codes | {"bit": MID, "strobe": MID}, [quiet, pattern.astype(int), quiet], [0.0, 0.0, 0.0], (16,))
-    ngspice.run(corner, "path", deck)
-    wave = measure.read_wrdata(corner.folder / "path" / "lane.txt", PROBES)
-    burst = bursts((16,))[0]
-    _, offsets = measure.eye_width(wave["time"], wave["v(dq_d)"], wave["v(vmid)"], wave["time"], wave["v(clk_e)"],
-                                   corner.vdd / 2, UI, burst["data"] + UI, burst["data"] + 15 * UI)
-    return -float(np.mean(offsets))
+            "early": early, "late": late, "transitions": transitions}
 
 
 def fanout_loads(corner):
@@ -369,57 +430,70 @@ def fanout_loads(corner):
             "load_n": int(max(8 * clock["n"] - 4 * 8, 1)), "load_p": int(8 * clock["p"])}
 
 
+def lane_bit(parameters, draw):
+    """The bit with the largest skew in a draw, and the skews of every bit (ps)."""
+    skews = np.array(blocks.read_parameters(parameters)["draw_skew_ps"][draw], dtype=float)
+    return int(np.argmax(skews)), skews
+
+
 def main():
     corner = ngspice.Corner()
     started = os.times()
-    table = delay_table(corner)
-    quadrature, quadrature_ps = quadrature_code(corner)
-    codes = {"vdd": corner.vdd, "vddq": corner.params["vddq"], "qdly": quadrature,
-             "rx_trim": 0, "dqs_trim": 0, "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": fanout_loads(corner)}
-    pulses = channel_pulses(corner)
-    fanout = path_offset(corner, codes)
-    training, skews = train(table, pulses, fanout)
-    lane_bit = int(np.argmax(skews))
-    codes |= {"bit": int(training.codes[lane_bit]), "strobe": int(training.strobe_code)}
 
-    # the lane bit between its two neighbours, each with its own PRBS
-    streams = [prbs(9, sum(BITS), 0x1FF), prbs(7, sum(BITS), 0x7F), prbs(11, sum(BITS), 0x5A5)]
-    around = [skews[lane_bit - 1] if lane_bit > 0 else 0.0, skews[lane_bit],
-              skews[lane_bit + 1] if lane_bit < len(skews) - 1 else 0.0]
-    deck, stop = lane_deck(codes, streams, [skew * 1e-12 for skew in around])
+    # training on the model with this corner's block runs, then the worst draw's codes
+    parameters, results = train.front(corner)
+    if not train.report(results):
+        raise RuntimeError("training failed on the model, so the lane has no codes to run")
+    chosen = train.worst(results)
+    bit, skews = lane_bit(parameters, chosen["draw"])
+    codes = train.codes(chosen, bit) | {"vdd": corner.vdd, "vddq": corner.params["vddq"],
+                                        "loads": fanout_loads(corner)}
+    devices = mismatch.matched_devices(corner.netlist.read_text())
+    draw = mismatch.lane_draw(devices, corner.seed, chosen["draw"], bit)
+
+    # the lane bit between its two neighbours, each with its own PRBS; the second burst starts
+    # from another PRBS7 state
+    streams = [prbs(9, sum(BITS), 0x1FF), np.concatenate([prbs(7, BITS[0], SEEDS[0]), prbs(7, BITS[1], SEEDS[1])]),
+               prbs(11, sum(BITS), 0x5A5)]
+    around = [skews[bit - 1] if bit > 0 else 0.0, skews[bit], skews[bit + 1] if bit < len(skews) - 1 else 0.0]
+    deck, stop = lane_deck(codes, streams, [skew * 1e-12 for skew in around], draw=draw)
     ngspice.run(corner, "lane", deck)
     wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
-    found = analyse(wave, streams[1], corner.vdd)
+    found = analyse(wave, streams[1], corner.vdd, corner.folder / "lane", SEEDS)
 
-    record = {"corner": corner.name, "lane_bit": lane_bit, "skews_ps": list(map(float, skews)),
-              "table_ps": list(map(float, table)), "codes": {k: v for k, v in codes.items() if k != "loads"},
-              "trace_codes": training.trace.codes.tolist(), "trace_strobe": training.trace.strobe.tolist(),
-              "trace_phase": list(training.trace.phase), "figures": found}
+    model_eye = chosen["figures"].get("eye_ps")
+    if model_eye is None or int(chosen["figures"].get("eye_bit", -1)) != bit:
+        raise RuntimeError("the model printed no eye for the lane bit")
+    record = {"corner": corner.name, "draw": chosen["draw"], "lane_bit": bit, "skews_ps": list(map(float, skews)),
+              "codes": {key: value for key, value in codes.items() if key != "loads"}, "figures": found,
+              "model_eye_ps": model_eye, "training_table": chosen["table"]}
     (corner.folder / "lane.json").write_text(json.dumps(record, indent=1, default=float))
 
     spent = os.times()
     figures = {
-        "errors": found["errors"], "bits": found["bits"], "eye_ps": found["eye_ps"],
+        "errors": found["errors"], "bits": found["bits"], "words": found["words"],
+        "unsettled_words": found["unsettled_words"], "eye_ps": found["eye_ps"],
+        "model_eye_ps": model_eye, "eye_error_pct": 100 * abs(model_eye - found["eye_ps"]) / found["eye_ps"],
         "energy_pj": found["energy_pj"], "dq_clk_offset_ps": found["offset_ps"],
-        "path_offset_ps": fanout, "early": found["early"], "late": found["late"],
-        "transitions": found["transitions"],
-        "edge_steady_misses": found["edge_steady_misses"], "bit_code": codes["bit"], "strobe_code": codes["strobe"],
-        "qdly_code": quadrature, "qdly_delay_ps": quadrature_ps, "train_steps": training.steps,
-        "model_residual_skew_ps": training.residual_skew_ps, "lane_skew_ps": skews[lane_bit],
-        "cpu_s": (spent.children_user + spent.children_system + spent.user + spent.system)
-                 - (started.children_user + started.children_system + started.user + started.system),
+        "early": found["early"], "late": found["late"], "transitions": found["transitions"],
+        "edge_imbalance": measure.imbalance(found["early"], found["late"], found["transitions"]),
+        "lane_draw": chosen["draw"], "lane_bit": bit, "lane_skew_ps": float(skews[bit]),
+        "bit_code": codes["bit"], "strobe_code": codes["strobe"], "qdly_code": codes["qdly"],
+        "rx_trim": codes["rx_trim"], "dqs_trim": codes["dqs_trim"],
+        "cpu_s": sum(spent[:4]) - sum(started[:4]),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-PROBES = ["v(pad1)", "v(dq_d)", "v(vmid)", "v(clk_e)", "v(clk_eb)", "v(clk_q)", "v(clk_d4)",
+PHASES = ("q", "qb", "e", "eb")
+PROBES = ["v(pad1)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_q)", "v(clk_wr)", "v(gate)",
           *(f"v({name})" for name in OUTPUTS), "i(vbit)", "i(vstrobe)", "i(vreference)"]
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, ValueError, RuntimeError) as error:
+    except (ngspice.SimulationError, train.TrainingError, ValueError, RuntimeError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -463,3 +463,72 @@ def place_edge_samples(data, stream, first):
               for at in range(stream.size - targets.size + 1)]
     best = int(np.argmax(scores))
     return stream[best:best + targets.size].copy(), scores[best], int(np.count_nonzero(steady))
+
+
+# demux words at the retimer's write side
+
+def held_words(time, outputs, level, instants, setup, hold):
+    """A demux's word at each instant, q0 in bit 0, and whether every output held still.
+
+    An output holds when it does not cross `level` from `setup` before the instant to
+    `hold` after it, so a word read while the demux moves is flagged, not trusted.
+    Returns (words, held) as arrays of the instants' length.
+    """
+    time = _time_axis("time", time)
+    if not outputs:
+        raise ValueError("no demux outputs given")
+    outputs = [_matching(f"output {index}", output, time) for index, output in enumerate(outputs)]
+    level = _number("level", level)
+    setup, hold = _number("setup", setup), _number("hold", hold)
+    if setup < 0 or hold < 0:
+        raise ValueError(f"setup {setup} and hold {hold} must not be negative")
+    instants = _series("instants", instants)
+    if np.any(np.diff(instants) <= 0):
+        raise ValueError("instants are not strictly increasing")
+    if instants[0] - setup < time[0] or instants[-1] + hold > time[-1]:
+        raise ValueError("a read window lies outside the record")
+
+    words = np.zeros(instants.size, dtype=np.int64)
+    held = np.ones(instants.size, dtype=bool)
+    for index, output in enumerate(outputs):
+        words |= (np.interp(instants, time, output) > level).astype(np.int64) << index
+        moves, _ = crossings(time, output, level)
+        for position, at in enumerate(instants):
+            if np.any((moves > at - setup) & (moves < at + hold)):
+                held[position] = False
+    return words, held
+
+
+def word_edges(edges, words, first):
+    """Which write-clock edge of an open gate reads each word of a burst, at the fixed alignment.
+
+    Word j is read on edge j + first (edge 1 the first), given as an index into the burst's
+    `edges` write-clock edges. The final word, where no edge is left for it, is read on the
+    synchronised gate-close flag and gets None. Any other word without an edge fails, because
+    the write side would lose it.
+    """
+    edges, words, first = _count("edges", edges), _count("words", words), _count("first", first)
+    if edges < 0 or words < 1 or first < 1:
+        raise ValueError(f"edges {edges}, words {words} and first {first} are out of range")
+    found = [j + first - 1 if j + first - 1 < edges else None for j in range(words)]
+    if None in found[:-1]:
+        raise ValueError(f"{edges} write-clock edges in the open gate read only {edges - first + 1} of {words} words")
+    return found
+
+
+def interleave(even, odd):
+    """Bits in sample time order from the two phases' 4-bit words, word by word.
+
+    Bit 8j + 2m is bit m of even[j], and bit 8j + 2m + 1 is bit m of odd[j].
+    """
+    even = np.asarray(even, dtype=np.int64)
+    odd = np.asarray(odd, dtype=np.int64)
+    if even.ndim != 1 or even.shape != odd.shape or even.size == 0:
+        raise ValueError(f"the two phases hold {even.shape} and {odd.shape} words")
+    if np.any((even < 0) | (even > 15) | (odd < 0) | (odd > 15)):
+        raise ValueError("a word lies outside 0 to 15")
+    bits = np.zeros(8 * even.size, dtype=np.int8)
+    for m in range(4):
+        bits[2 * m::8] = (even >> m) & 1
+        bits[2 * m + 1::8] = (odd >> m) & 1
+    return bits

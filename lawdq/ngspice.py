@@ -60,8 +60,9 @@ def run(corner, name, body):
     (folder / ".spiceinit").write_text("\n".join(INIT + [f"osdi {KIT_NETLIST.parents[1]}/models/osdi/bsimcmg.osdi"]) + "\n")
     cells = corner.netlist.read_text()
     deck = folder / f"{name}.sp"
+    named = sorted(set(re.findall(r"(?i)\b(\w+_ASAP7_75t_R)\b", body)) | {"INVx1_ASAP7_75t_R"})
     deck.write_text("\n".join([f"* {name} at {corner.name}", corner.header.read_text(), cells,
-                               kit_cells(["INVx1_ASAP7_75t_R"], cells), body, ".end", ""]))
+                               kit_cells(named, cells), body, ".end", ""]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     log = done.stdout + done.stderr

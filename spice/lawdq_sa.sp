@@ -1,28 +1,30 @@
-* lawdq_sa: StrongARM sampler with SR latch, input mux for offset calibration and 5-bit trim
-.subckt lawdq_sa inp inn clk cal t0 t1 t2 t3 t4 outp outn vdd vss
-+ dvt_inp=0 dvt_inn=0 dvt_lnp=0 dvt_lnn=0 dvt_lpp=0 dvt_lpn=0
-+ dvt_tr0=0 dvt_tr1=0 dvt_tr2=0 dvt_tr3=0
+* lawdq_sa: StrongARM sampler with SR latch, calibration input mux and 5-bit voltage trim
+.subckt lawdq_sa inp inn vmid clk cal t0 t1 t2 t3 t4 outp outn vdd vss
++ dvt_inp=0 dvt_inn=0 dvt_trp=0 dvt_trn=0 dvt_lnp=0 dvt_lnn=0 dvt_lpp=0 dvt_lpn=0
 
 * control inverters
 Ncalbn calb cal vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Ncalbp calb cal vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsignbn t4b t4 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsignbp t4b t4 vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 
 * input mux
-* inp reaches the pair through a pass gate that cal turns off, and inn through an
-* always-on copy of it, so both gates see the same series resistance and kickback.
+* Both gates see the same pass gates, so series resistance and kickback match. cal=1 opens
+* the data gates and ties both sides to vmid.
 Ninpn inp calb gp vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: light load on dq_d
 Ninpp inp cal gp vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ncaln inn cal gp vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ncalp inn calb gp vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nrefn inn vdd gn vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nrefp inn vss gn vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ninnn inn calb gn vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Ninnp inn cal gn vdd pmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nmidpn vmid cal gp vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: settles in the long cal intervals
+Nmidpp vmid calb gp vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidnn vmid cal gn vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidnp vmid calb gn vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* input pair and clocked tail
+* input pair, trim pair and clocked tail
 Ntail tail clk vss vss nmos_lvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07 $ 12 fins: the resolve time at ss follows it
 Nin_p dp gp tail vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_inp} $ 10 fins, slvt: gm at a mid-rail common mode
 Nin_n dn gn tail vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_inn}
+Ntail_tr trtail clk vss vss nmos_lvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ own tail: a shared one let the trim pair starve the input pair at the top codes
+Ntr_p dp trp trtail vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_trp} $ 8 fins: the full trim from about 0.3 V between its gates
+Ntr_n dn trn trtail vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_trn}
 
 * cross-coupled latch
 Nlat_np lp ln dp vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnp}
@@ -36,50 +38,88 @@ Npre_ln ln clk vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.
 Npre_dp dp clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npre_dn dn clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* offset trim
-* One binary set of fingers, gated by the reference and switched by t0..t3, is steered
-* onto dp (t4=0, outp favoured) or dn (t4=1). It adds a fixed current on one side.
-Nsteer_p dp t4b trim vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: small drop at the full trim current
-Nsteer_n dn t4 trim vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-* The idle side gets an equal load, so the steering moves no capacitance.
-Nbal_p dp t4 bal vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nbal_n dn t4b bal vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nbal bal vss vss vss nmos_slvt l=20n nfin=15 asej=1.38e-14 adej=1.38e-14 psej=8.78e-07 pdej=8.78e-07 $ off, the fingers' drain junctions
-Ntr0 trim inn tr0 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 delvtrand={dvt_tr0} $ 1 fin: one trim step
-Ntr0s tr0 t0 tail vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ntr1 trim inn tr1 vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dvt_tr1}
-Ntr1s tr1 t1 tail vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Ntr2 trim inn tr2 vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_tr2}
-Ntr2s tr2 t2 tail vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Ntr3 trim inn tr3 vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_tr3}
-Ntr3s tr3 t3 tail vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-
 * SR latch
-Nsr_pa outp lp vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: sets the output edge into the demux
-Nsr_pb outp outn vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nsr_na outp outn srp vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsr_nb srp lp vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsr_pc outn ln vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nsr_pd outn outp vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nsr_nc outn outp srn vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsr_nd srn ln vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+* Each output is pulled up by its own latch node and pulled down through an inverter from the
+* other one, so the falling output does not wait for the rising one.
+Nsr_ipn lpb lp vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: light load on the latch nodes
+Nsr_ipp lpb lp vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsr_inn lnb ln vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsr_inp lnb ln vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsr_up_p outp lp vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: sets the output edge into the demux
+Nsr_dn_p outp lnb vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nsr_up_n outn ln vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nsr_dn_n outn lpb vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nsr_kpn outp outn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper, holds the decision through precharge
+Nsr_kpp outp outn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsr_knn outn outp vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsr_knp outn outp vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+
+* trim magnitude, buffered
+* Driver fins grow with the bit weight, so no driver is more than a small part of its resistor.
+Nm0an t0b t0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm0ap t0b t0 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm0bn t0d t0b vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm0bp t0d t0b vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm1an t1b t1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm1ap t1b t1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm1bn t1d t1b vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm1bp t1d t1b vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nm2an t2b t2 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nm2ap t2b t2 vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nm2bn t2d t2b vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nm2bp t2d t2b vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nm3an t3b t3 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nm3ap t3b t3 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nm3bn t3d t3b vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nm3bp t3d t3b vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+
+* trim DAC
+* Each bit has two equal resistors on each level, one tied to a rail and one driven by the bit,
+* so both levels sit near vdd/2 at code 0 and move apart by one step per code.
+Rhigh0a vdd high {400e3/1*rscale}
+Rhigh0b t0d high {400e3/1*rscale}
+Rlow0a vss low {400e3/1*rscale}
+Rlow0b t0b low {400e3/1*rscale}
+Rhigh1a vdd high {400e3/2*rscale}
+Rhigh1b t1d high {400e3/2*rscale}
+Rlow1a vss low {400e3/2*rscale}
+Rlow1b t1b low {400e3/2*rscale}
+Rhigh2a vdd high {400e3/4*rscale}
+Rhigh2b t2d high {400e3/4*rscale}
+Rlow2a vss low {400e3/4*rscale}
+Rlow2b t2b low {400e3/4*rscale}
+Rhigh3a vdd high {400e3/8*rscale}
+Rhigh3b t3d high {400e3/8*rscale}
+Rlow3a vss low {400e3/8*rscale}
+Rlow3b t3b low {400e3/8*rscale}
+Rspan high low {21e3*rscale} $ sets the step, about 20 mV between the levels at tt
+Chigh high vss {0.5f*cscale} $ holds the levels against kickback through the trim gates
+Clow low vss {0.5f*cscale}
+
+* trim sign
+* A positive code (t4=0) puts high on the dn-side trim gate, which raises the threshold.
+Nsignbn t4b t4 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsignbp t4b t4 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_un high t4b trn vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_up high t4 trn vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_dn low t4b trp vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_dp low t4 trp vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_xun high t4 trp vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_xup high t4b trp vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_xdn low t4 trn vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nsw_xdp low t4b trn vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * wire load
-Cw_calb calb vss {cwire*cscale}
 Cw_t4b t4b vss {cwire*cscale}
+Cw_calb calb vss {cwire*cscale}
 Cw_gp gp vss {cwire*cscale}
 Cw_gn gn vss {cwire*cscale}
 Cw_tail tail vss {cwire*cscale}
+Cw_trtail trtail vss {cwire*cscale}
 Cw_dp dp vss {cwire*cscale}
 Cw_dn dn vss {cwire*cscale}
 Cw_lp lp vss {cwire*cscale}
 Cw_ln ln vss {cwire*cscale}
-Cw_srp srp vss {cwire*cscale}
-Cw_srn srn vss {cwire*cscale}
-Cw_trim trim vss {cwire*cscale}
-Cw_bal bal vss {cwire*cscale}
-Cw_tr0 tr0 vss {cwire*cscale}
-Cw_tr1 tr1 vss {cwire*cscale}
-Cw_tr2 tr2 vss {cwire*cscale}
-Cw_tr3 tr3 vss {cwire*cscale}
+Cw_lpb lpb vss {cwire*cscale}
+Cw_lnb lnb vss {cwire*cscale}
 .ends lawdq_sa

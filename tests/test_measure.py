@@ -529,3 +529,89 @@ def test_place_edge_samples_counts_a_steady_miss():
 def test_place_edge_samples_bad_input(data, stream, first):
     with pytest.raises(ValueError):
         measure.place_edge_samples(data, stream, first)
+
+
+# demux words at the write side
+
+def _steps(time, changes):
+    """A 0/1 waveform (0 or 0.7 V) that switches at each time in changes, with 2 ps edges."""
+    wave = np.zeros_like(time)
+    level = 0.0
+    for at in changes:
+        level = 0.7 - level
+        wave = np.where(time >= at, level, wave)
+    return np.convolve(wave, np.ones(5) / 5, mode="same")
+
+
+def test_held_words_bit_order_and_hold():
+    time = np.arange(0, 2000e-12, 0.5e-12)
+    q0 = _steps(time, [100e-12])            # 1 from 100 ps
+    q1 = np.zeros_like(time)
+    q2 = _steps(time, [100e-12, 990e-12])   # 1 until 990 ps
+    q3 = _steps(time, [1500e-12])
+    words, held = measure.held_words(time, [q0, q1, q2, q3], 0.35, [500e-12, 1000e-12, 1800e-12], 20e-12, 20e-12)
+    assert words.tolist() == [0b0101, 0b0001, 0b1001]
+    assert held.tolist() == [True, False, True]
+
+
+def test_held_words_setup_and_hold_sides():
+    time = np.arange(0, 1000e-12, 0.5e-12)
+    late = _steps(time, [510e-12])
+    early = _steps(time, [490e-12])
+    assert not measure.held_words(time, [late], 0.35, [500e-12], 0.0, 15e-12)[1][0]
+    assert measure.held_words(time, [late], 0.35, [500e-12], 15e-12, 0.0)[1][0]
+    assert not measure.held_words(time, [early], 0.35, [500e-12], 15e-12, 0.0)[1][0]
+    assert measure.held_words(time, [early], 0.35, [500e-12], 0.0, 15e-12)[1][0]
+
+
+@pytest.mark.parametrize("instants, setup, hold", [
+    ([500e-12, 400e-12], 0, 0), ([5e-12], 10e-12, 0), ([995e-12], 0, 10e-12), ([500e-12], -1e-12, 0),
+    ([float("nan")], 0, 0)])
+def test_held_words_bad_input(instants, setup, hold):
+    time = np.arange(0, 1000e-12, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.held_words(time, [np.zeros_like(time)], 0.35, instants, setup, hold)
+
+
+def test_held_words_garbled_output():
+    time = np.arange(0, 1000e-12, 0.5e-12)
+    with pytest.raises(ValueError):
+        measure.held_words(time, [np.zeros(10)], 0.35, [500e-12], 0, 0)
+    with pytest.raises(ValueError):
+        measure.held_words(time, [], 0.35, [500e-12], 0, 0)
+
+
+def test_word_edges_fixed_alignment():
+    assert measure.word_edges(6, 3, 2) == [1, 2, 3]
+    assert measure.word_edges(6, 3, 1) == [0, 1, 2]
+
+
+def test_word_edges_final_word_on_gate_close():
+    assert measure.word_edges(3, 3, 2) == [1, 2, None]
+
+
+def test_word_edges_lost_word_fails():
+    with pytest.raises(ValueError, match="read only 1 of 3"):
+        measure.word_edges(2, 3, 2)
+    with pytest.raises(ValueError):
+        measure.word_edges(4, 0, 2)
+    with pytest.raises(ValueError):
+        measure.word_edges(4.5, 2, 2)
+
+
+def test_interleave_order():
+    bits = measure.interleave([0b0001, 0b1000], [0b0010, 0b0000])
+    expected = np.zeros(16, dtype=np.int8)
+    expected[0] = 1      # even word 0, bit 0
+    expected[3] = 1      # odd word 0, bit 1
+    expected[14] = 1     # even word 1, bit 3
+    assert bits.tolist() == expected.tolist()
+
+
+def test_interleave_bad_words():
+    with pytest.raises(ValueError):
+        measure.interleave([1, 2], [1])
+    with pytest.raises(ValueError):
+        measure.interleave([16], [0])
+    with pytest.raises(ValueError):
+        measure.interleave([], [])

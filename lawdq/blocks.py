@@ -1,0 +1,457 @@
+"""Block runs at a corner and the model's parameter file that they feed."""
+
+import math
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+import numpy as np
+
+from . import lane, measure, mismatch, ngspice
+
+PARAMETERS = "parameters.txt"
+WORKERS = 3
+JITTER_PS = 1.0
+UI = 100e-12
+MID = 32
+
+# values a line: a count, "word", or None for a record of any length
+NAMES = {
+    "corner": "word", "vdd_v": 1, "pulse_step_ps": 1,
+    "pulse_victim_v": None, "pulse_xtalk_v": None, "pulse_strobe_v": None,
+    "vref_v": 1, "rx_delay_rise_ps": 1, "rx_delay_fall_ps": 1, "rx_tau_ps": 1, "rx_trim_mv": 63,
+    "dqs_delay_rise_ps": 1, "dqs_delay_fall_ps": 1, "dqs_trim_mv": 63,
+    "path_offset_ps": 1, "dly_table_ps": 64, "qdly_table_ps": 64,
+    "sa_aperture_rise_ps": 1, "sa_aperture_fall_ps": 1, "sa_slope_v_per_ps": 1,
+    "sa_trim_mv": 31, "sa_resolve_ps": 1, "jitter_ps": 1, "draws": 1,
+}
+
+# one line a draw
+DRAWN = {
+    "draw_skew_ps": 8, "draw_rx_offset_mv": 8, "draw_dqs_offset_mv": 1, "draw_sa_offset_mv": 32,
+    "draw_pd_offset_ps": 1, "draw_qdly_error_ps": 3, "draw_clock_error_ps": 2,
+}
+
+
+# parameter file
+
+def format_parameters(values, notes=()):
+    """The parameter file's text, names in the contract's order, each note as a comment."""
+    missing = [name for name in [*NAMES, *DRAWN] if name not in values]
+    if missing:
+        raise ValueError(f"no value for {', '.join(missing)}")
+    lines = [f"# {note}" for note in notes]
+    for name, width in NAMES.items():
+        if width == "word":
+            lines.append(f"{name} {values[name]}")
+        else:
+            lines.append(f"{name} " + " ".join(f"{value:.6g}" for value in np.atleast_1d(values[name])))
+    for name in DRAWN:
+        lines += [f"{name} " + " ".join(f"{value:.6g}" for value in np.atleast_1d(row)) for row in values[name]]
+    return "\n".join(lines) + "\n"
+
+
+def read_parameters(path):
+    """Every quantity of a parameter file; an unknown, missing, repeated or garbled line raises ValueError."""
+    text = Path(path).read_text()
+    found, rows = {}, {name: [] for name in DRAWN}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        name, *fields = line.split()
+        where = f"{path} line {number}"
+        if name not in NAMES and name not in DRAWN:
+            raise ValueError(f"{where}: unknown name {name}")
+        if not fields:
+            raise ValueError(f"{where}: {name} has no value")
+        if NAMES.get(name) == "word":
+            if len(fields) != 1:
+                raise ValueError(f"{where}: {name} takes one word")
+            found[name] = fields[0]
+            continue
+        try:
+            numbers = np.array([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{where}: {name} holds a value that is not a number") from None
+        if not np.all(np.isfinite(numbers)):
+            raise ValueError(f"{where}: {name} holds a value that is not finite")
+        width = NAMES.get(name, DRAWN.get(name))
+        if width is not None and numbers.size != width:
+            raise ValueError(f"{where}: {name} has {numbers.size} values, needs {width}")
+        if name in DRAWN:
+            rows[name].append(numbers)
+        elif name in found:
+            raise ValueError(f"{where}: {name} appears twice")
+        else:
+            found[name] = numbers if width is None or width > 1 else float(numbers[0])
+    missing = [name for name in NAMES if name not in found]
+    missing += [name for name in DRAWN if not rows[name]]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    draws = found["draws"]
+    if draws != int(draws) or draws < 1:
+        raise ValueError(f"{path}: draws must be a whole number above 0, got {draws}")
+    for name, lines in rows.items():
+        if len(lines) != int(draws):
+            raise ValueError(f"{path}: {name} has {len(lines)} lines for {int(draws)} draws")
+        found[name] = np.array(lines)
+    lengths = {name: found[name].size for name in ("pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v")}
+    if len(set(lengths.values())) != 1:
+        raise ValueError(f"{path}: pulse records differ in length {lengths}")
+    return found
+
+
+# bench figures
+
+def trim_curve(found, prefix, magnitude):
+    """Trim at signed codes -magnitude .. +magnitude from a bench's `PREFIXtrim_m7_mv` style figures.
+
+    Codes the bench does not measure are filled by linear interpolation between the codes it
+    does; both ends must be measured, since nothing is extrapolated. The sign-magnitude code
+    +0 stands for 0, and -0 only when +0 is missing; a bench that measures neither gives its
+    trims relative to code 0 already. The curve is taken relative to code 0, because the
+    code-0 offset goes into the mismatch draws.
+    """
+    pattern = re.compile(rf"{re.escape(prefix)}trim_([mp])(\d+)_mv")
+    measured = {}
+    for name, value in found.items():
+        match = pattern.fullmatch(name)
+        if not match:
+            continue
+        code = int(match[2]) * (-1 if match[1] == "m" else 1)
+        if code == 0 and match[1] == "m" and f"{prefix}trim_p0_mv" in found:
+            continue
+        if abs(code) > magnitude:
+            raise ValueError(f"{name} lies outside codes -{magnitude} .. +{magnitude}")
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        measured[code] = float(value)
+    if -magnitude not in measured or magnitude not in measured:
+        raise ValueError(f"the bench gave no {prefix}trim_m{magnitude}_mv and {prefix}trim_p{magnitude}_mv")
+    measured.setdefault(0, 0.0)
+    codes = np.array(sorted(measured))
+    curve = np.interp(np.arange(-magnitude, magnitude + 1), codes, [measured[code] for code in codes])
+    return curve - curve[magnitude]
+
+
+def oriented(curve, direction):
+    """A trim curve with positive values raising the threshold, given which way a positive code moved it."""
+    top = curve[-1] - curve[len(curve) // 2]
+    if direction == 0 or top == 0:
+        raise ValueError("the trim's direction is unknown")
+    return curve if np.sign(top) == np.sign(direction) else -curve
+
+
+def figures(found, names, bench):
+    """The named figures of a bench, each required."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"the {bench} bench printed no {', '.join(missing)}")
+    return {name: found[name] for name in names}
+
+
+def bench(corner, name):
+    return ngspice.values(ngspice.run(corner, name, lane.bench_body(name)))
+
+
+def receivers(corner):
+    return receiver_figures(bench(corner, "rx"))
+
+
+def receiver_figures(found):
+    """The receivers' model figures; rx_tau_ps takes rx_dq's 20-80 % output edge as a first-order response."""
+    delays = figures(found, ["dq_delay_rise_ps", "dq_delay_fall_ps", "dqs_delay_rise_ps", "dqs_delay_fall_ps",
+                             "dq_edge_ps"], "rx")
+    return {"rx_delay_rise_ps": delays["dq_delay_rise_ps"], "rx_delay_fall_ps": delays["dq_delay_fall_ps"],
+            "rx_tau_ps": delays["dq_edge_ps"] / math.log(4),
+            "dqs_delay_rise_ps": delays["dqs_delay_rise_ps"], "dqs_delay_fall_ps": delays["dqs_delay_fall_ps"],
+            "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
+
+
+def sampler(corner):
+    return sampler_figures(bench(corner, "sampler"))
+
+
+def sampler_figures(found):
+    named = figures(found, ["aperture_rise_ps", "aperture_fall_ps", "slope_v_per_ps", "resolve_ps"], "sampler")
+    return {"sa_aperture_rise_ps": named["aperture_rise_ps"], "sa_aperture_fall_ps": named["aperture_fall_ps"],
+            "sa_slope_v_per_ps": named["slope_v_per_ps"], "sa_resolve_ps": named["resolve_ps"],
+            "sa_trim_mv": trim_curve(found, "", 15)}
+
+
+# quadrature delay against code
+
+QDLY_SPACING = 150e-12
+QDLY_SETTLE = 40e-12
+
+QDLY_CODES = list(range(64))
+
+
+def qdly_deck(vdd):
+    """One lawdq_qdly copy stepped through QDLY_CODES in one run, with three strobe edges a code.
+
+    A code's newly switched loads start from wherever they were left, so the first edge after
+    a code change only brings them to their cycle and is not measured.
+    """
+    period = 3 * QDLY_SPACING + QDLY_SETTLE
+    strobe_times, strobe_levels = [], [0.0]
+    code_times, code_levels = [], {bit: [vdd] for bit in range(6)}
+    for position, code in enumerate(QDLY_CODES):
+        start = position * period
+        code_times.append(start)
+        for bit in range(6):
+            code_levels[bit].append(0.0 if (code >> bit) & 1 else vdd)
+        level = strobe_levels[-1]
+        for edge in range(3):
+            level = vdd - level
+            strobe_times.append(start + QDLY_SETTLE + edge * QDLY_SPACING)
+            strobe_levels.append(level)
+    stop = len(QDLY_CODES) * period
+    lines = [
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        "",
+        "* strobe from a kit inverter and the byte buffer; the copy's other rail is held",
+        f"Vstrobe strobe_n 0 PWL({lane.pwl(strobe_times, [vdd - level for level in strobe_levels])})",
+        "Xstrobe vss vdd strobe_n strobe INVx1_ASAP7_75t_R",
+        "Xbuffer strobe clk_e vdd vss lawdq_clkbuf",
+        "Vhold hold_n 0 {vdd}",
+        "Xhold vss vdd hold_n hold INVx1_ASAP7_75t_R",
+        "Cpins_e clk_e 0 13f",
+        "",
+        "* code bits through kit inverters",
+    ]
+    for bit in range(6):
+        lines += [f"Vcode{bit} code{bit}_n 0 PWL({lane.pwl(code_times, code_levels[bit])})",
+                  f"Xcode{bit} vss vdd code{bit}_n c{bit} INVx1_ASAP7_75t_R"]
+    lines += [
+        "",
+        "Xcopy clk_e hold c0 c1 c2 c3 c4 c5 clk_q clk_qb vdd vss lawdq_qdly",
+        "Cpins_q clk_q 0 13f",
+        "Cpins_qb clk_qb 0 13f",
+        ".save v(clk_e) v(clk_q)",
+        f".tran 2p {stop * 1e9:.4f}n uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata qdly_table.txt v(clk_e) v(clk_q)", ".endc",
+    ]
+    return "\n".join(lines), period
+
+
+def qdly_delays(time, clock, delayed, vdd, period, codes=QDLY_CODES):
+    """Mean of the rising and falling delays at each code, from the last two edges of each code's
+    period, and the delayed clock's slope at mid-rail in V/ps."""
+    half = vdd / 2
+    inputs, senses = measure.crossings(time, clock, half)
+    outputs, output_senses = measure.crossings(time, delayed, half)
+    table = np.zeros(len(codes))
+    for position, code in enumerate(codes):
+        start, stop = position * period, (position + 1) * period
+        chosen = np.flatnonzero((inputs > start) & (inputs < stop))
+        if chosen.size != 3:
+            raise ValueError(f"code {code}: {chosen.size} strobe edges in its period, expected 3")
+        delays = []
+        for index in chosen[1:]:
+            later = np.flatnonzero(outputs > inputs[index])
+            if later.size == 0 or outputs[later[0]] > stop:
+                raise ValueError(f"code {code}: no delayed edge after the strobe edge at {inputs[index]:.4g} s")
+            if output_senses[later[0]] != senses[index]:
+                raise ValueError(f"code {code}: the delayed edge after {inputs[index]:.4g} s is of the other sense,"
+                                 " so the delay exceeds the edge spacing")
+            delays.append(outputs[later[0]] - inputs[index])
+        if set(senses[chosen[1:]]) != {-1, 1}:
+            raise ValueError(f"code {code}: the measured edges are not one rising and one falling")
+        table[position] = np.mean(delays) * 1e12
+    slope = np.gradient(delayed, time)
+    at = np.searchsorted(time, outputs)
+    return table, float(np.median(np.abs(slope[np.clip(at, 0, time.size - 1)]))) * 1e-12
+
+
+def quadrature_table(corner):
+    deck, period = qdly_deck(corner.vdd)
+    ngspice.run(corner, "qdly_table", deck)
+    wave = measure.read_wrdata(corner.folder / "qdly_table" / "qdly_table.txt", ["v(clk_e)", "v(clk_q)"])
+    table, slope = qdly_delays(wave["time"], wave["v(clk_e)"], wave["v(clk_q)"], corner.vdd, period)
+    return {"qdly_table_ps": table, "clock_slope_v_per_ps": slope}
+
+
+# clk_e lag behind dq_d at equal codes
+
+PATH_SETTLE = 1.2e-9
+PATH_BITS = 16
+PATH_SKIPPED = 6
+PATH_MEASURED = 8
+PATH_TAIL = 0.6e-9
+
+# lane lines that the short run replaces: sources, burst timing, probes
+REPLACED = re.compile(r"(?i)^(venable|vdrive|vgate_en|[vx]bl\d|\.tran|\.control|set |run$|wrdata|\.endc)")
+
+
+def path_deck(corner, loads):
+    """The lane with codes at mid-scale and a short read after a shorter static time: the victim
+    toggles with the strobe from its first preamble edge on, so both pads settle alike."""
+    vdd, high = corner.vdd, corner.params["vddq"]
+    codes = {"vdd": vdd, "vddq": high, "bit": MID, "strobe": MID, "qdly": MID, "rx_trim": 0, "dqs_trim": 0,
+             "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": loads}
+    quiet = np.zeros(16, dtype=int)
+    text, _ = lane.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0], (16,))
+    kept = [line for line in text.splitlines() if not REPLACED.match(line)]
+    for name in ("Xbit ", "Xstrobe ", "Xdata ", "Sdrive1 ", "Sdrivet ", "Sdrivec "):
+        if not any(line.startswith(name) for line in kept):
+            raise ngspice.SimulationError(f"the lane deck has no {name.strip()} line to reuse")
+
+    preamble = PATH_SETTLE
+    edges = [preamble + index * UI for index in range(PATH_BITS + 2)]
+    strobe = [high * (index % 2 == 0) for index in range(len(edges))]
+    stop = preamble + PATH_BITS * UI + PATH_TAIL
+    kept += [
+        "",
+        "* drivers always on, the neighbours quiet",
+        "Venable drive_en 0 {vdd}",
+        "Vdrive0 source0 0 0",
+        "Vdrive2 source2 0 0",
+        f"Vdrive1 source1 0 PWL({lane.pwl(edges[:PATH_BITS], [0.0] + strobe[:PATH_BITS])})",
+        f"Vdrivet sourcet 0 PWL({lane.pwl(edges, [0.0] + strobe)})",
+        f"Vdrivec sourcec 0 PWL({lane.pwl(edges, [high] + [high - level for level in strobe])})",
+        "",
+        "* gate opened in the static preamble; a 32-bit burst keeps it open past the record",
+        f"Vgate_en gate_en 0 PWL({lane.pwl([preamble - 0.6e-9], [0.0, vdd])})",
+        *lane.logic_inputs([f"bl{bit}" for bit in range(4)], lane.code_bits(3, 4), vdd),
+        ".ic v(vmid)={vdd/2}",
+        f".tran 1p {stop * 1e9:.3f}n 0 5p uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata path.txt v(pad1) v(vref) v(padp) v(padn) v(dq_d) v(dq_db) v(clk_e)", ".endc",
+    ]
+    return "\n".join(kept), preamble
+
+
+def path_lags(wave, vdd, start, skipped=PATH_SKIPPED, measured=PATH_MEASURED):
+    """clk_e's mean lag behind dq_d over `measured` transitions after the first `skipped`, and the
+    same less the strobe pads' mean lag behind the data pad.
+
+    After the static low the pads' mean level, and with it the receivers' delays, take several
+    UI to settle: at tt the rising edges among the first five read up to 1.6 ps late, and
+    0.1 ps is left after six. The last two are left out as well, because they came out 0.3 ps
+    off the same transitions of a longer record.
+    """
+    time = wave["time"]
+    _, inside = measure.eye_width(time, wave["v(dq_d)"], wave["v(dq_db)"], time, wave["v(clk_e)"], vdd / 2, UI, start)
+    _, pads = measure.eye_width(time, wave["v(pad1)"], wave["v(vref)"], time, wave["v(padp)"] - wave["v(padn)"],
+                                0.0, UI, start)
+    if inside.size != pads.size:
+        raise ValueError(f"{inside.size} crossings at dq_d against {pads.size} at the pad")
+    if measured % 2 or inside.size < skipped + measured + 1:
+        raise ValueError(f"{inside.size} transitions, too few to leave out {skipped} and measure {measured}")
+    inside, pads = inside[skipped:skipped + measured], pads[skipped:skipped + measured]
+    return -float(np.mean(inside)), float(np.mean(pads) - np.mean(inside))
+
+
+def path_offset(corner, loads):
+    deck, start = path_deck(corner, loads)
+    ngspice.run(corner, "path_short", deck)
+    names = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)", "v(clk_e)"]
+    wave = measure.read_wrdata(corner.folder / "path_short" / "path.txt", names)
+    launched, padded = path_lags(wave, corner.vdd, start)
+    return {"path_offset_ps": padded, "path_offset_launch_ps": launched}
+
+
+# the whole file
+
+def pulses(corner):
+    victim, xtalk, strobe, step = lane.channel_pulses(corner)
+    return {"pulse_step_ps": step, "pulse_victim_v": victim, "pulse_xtalk_v": xtalk, "pulse_strobe_v": strobe}
+
+
+# wall time of each block run, one ngspice process each, so close to its CPU time
+WALL_S = {}
+
+
+def run_blocks(corner):
+    """Every block run of the corner, at most WORKERS at once; the first failure raises."""
+    loads = lane.fanout_loads(corner)
+    # longest first
+    jobs = {
+        "rx": lambda: receivers(corner),
+        "sampler": lambda: sampler(corner),
+        "dly": lambda: {"dly_table_ps": lane.delay_table(corner)},
+        "path": lambda: path_offset(corner, loads),
+        "qdly": lambda: quadrature_table(corner),
+        "pulses": lambda: pulses(corner),
+        **mismatch.jobs(corner),
+    }
+    values = {}
+
+    def timed(name, job):
+        started = time.monotonic()
+        found = job()
+        WALL_S[name] = time.monotonic() - started
+        return found
+
+    # after a failure the runs not yet started are dropped; those running are let finish
+    failures = []
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {pool.submit(timed, name, job): name for name, job in jobs.items()}
+        for future in as_completed(futures):
+            if future.cancelled():
+                continue
+            try:
+                values[futures[future]] = future.result()
+            except (ngspice.SimulationError, ValueError, OSError) as error:
+                failures.append(f"{futures[future]}: {error}")
+                for other in futures:
+                    other.cancel()
+    if failures:
+        raise ngspice.SimulationError("; ".join(failures))
+    return values
+
+
+def write_parameters(corner, seed=None, draws=mismatch.DRAWS):
+    """Run the corner's blocks, draw the byte's mismatch and write the parameter file; returns its path."""
+    return write_results(corner, run_blocks(corner), seed, draws)
+
+
+def write_results(corner, results, seed=None, draws=mismatch.DRAWS, notes=()):
+    """The parameter file from the block runs' results, into the corner's folder; returns its path."""
+    values = {"corner": corner.name, "vdd_v": corner.vdd, "vref_v": corner.params["vref"], "jitter_ps": JITTER_PS}
+    for name in ("dly", "rx", "sampler", "path", "qdly", "pulses"):
+        values |= {key: value for key, value in results[name].items() if key in NAMES}
+    sensitivities = mismatch.sensitivities(results)
+    values["rx_trim_mv"] = oriented(values["rx_trim_mv"], sensitivities["lawdq_rx_dq"].trim_direction)
+    values["dqs_trim_mv"] = oriented(values["dqs_trim_mv"], sensitivities["lawdq_rx_dqs"].trim_direction)
+    values["sa_trim_mv"] = oriented(values["sa_trim_mv"], sensitivities["lawdq_sa"].trim_direction)
+    byte = mismatch.draw_byte(sensitivities, values["sa_slope_v_per_ps"], corner.seed if seed is None else seed, draws)
+    values |= byte.rows | {"draws": draws}
+    notes = [*notes, f"lawdq model parameters at {corner.name}",
+             "trims are threshold shifts in mV, positive raising the threshold; codes between those the"
+             " benches measure are interpolated",
+             f"path_offset_ps at simultaneous pad crossings; {results['path']['path_offset_launch_ps']:.3f} ps"
+             " at simultaneous launch",
+             f"qdly copy output slope {results['qdly']['clock_slope_v_per_ps'] * 1e3:.4g} mV/ps"
+             f" against sa_slope_v_per_ps {values['sa_slope_v_per_ps'] * 1e3:.4g} mV/ps"]
+    notes += [f"{cell}: {', '.join(f'{device} {slope:+.3f}' for device, slope in zip(found.devices, found.mv_per_mv))}"
+              f" mV/mV, {found.baseline_mv:+.2f} mV at code 0" for cell, found in sensitivities.items()]
+    path = corner.folder / PARAMETERS
+    path.write_text(format_parameters(values, notes=notes + byte.notes))
+    read_parameters(path)
+    return path
+
+
+def main():
+    corner = ngspice.Corner()
+    started = os.times()
+    path = write_parameters(corner)
+    spent = os.times()
+    cpu = sum(spent[:4]) - sum(started[:4])
+    print(f"parameters = {path}")
+    print(f"block_cpu_s = {cpu:.1f}")
+    for name, wall in WALL_S.items():
+        print(f"{name}_wall_s = {wall:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        print(f"block runs failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,127 @@
+"""Bench train: block runs at the corner, then the logic and the C training on the model over fixed-seed draws."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import blocks, ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWS = 16
+VALUE = re.compile(r"^([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
+SUMMARY = ("train_us", "residual_skew_ps", "resume_ns", "eye_ps", "railed_trims", "railed_codes", "mean_code")
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+def build_model(folder):
+    """The Verilator model with the logic and the C training, built from source into folder."""
+    done = subprocess.run(["make", "-s", "-f", str(ROOT / "model" / "Makefile"), f"OUT={folder}",
+                           f"-j{os.environ.get('LAWDQ_BUILD_JOBS', '2')}", str(folder / "lawdq_train")],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder.parent / "model_build.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise TrainingError(f"the model did not build: {(done.stdout + done.stderr).strip()[-400:]}")
+    return folder / "lawdq_train"
+
+
+def parse(log):
+    """Figures, codes and the per-bit table of one training run's output."""
+    figures = {}
+    for line in log.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            figures[match[1]] = float(match[2])
+    table = [line for line in log.splitlines()
+             if re.match(r"^\s*(bit  code|\d+\s+\d+\s|strobe_code \d)", line)]
+    return figures, table
+
+
+def train_draw(binary, parameters, draw, folder):
+    """One draw's training; a run that prints no verdict is a failed run, not a result."""
+    done = subprocess.run([str(binary), str(parameters), str(draw)], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"train_draw{draw}.log").write_text(log)
+    figures, table = parse(log)
+    if "assertions_failed" not in figures:
+        raise TrainingError(f"draw {draw}: the training run ended without its verdict (exit {done.returncode});"
+                            f" see {folder / f'train_draw{draw}.log'}")
+    errors = [line.strip() for line in log.splitlines() if line.startswith(("training error", "assertion failed"))]
+    return {"draw": draw, "figures": figures, "table": table, "errors": errors, "status": done.returncode}
+
+
+def codes(result, bit):
+    """The trained codes and trims that the transistor lane takes for one bit."""
+    found = result["figures"]
+    names = {"bit": f"bit{bit}_code", "rx_trim": f"bit{bit}_rx_trim", "tq": f"bit{bit}_sa_trim_q",
+             "tqb": f"bit{bit}_sa_trim_qb", "te": f"bit{bit}_sa_trim_e", "teb": f"bit{bit}_sa_trim_eb",
+             "strobe": "strobe_code", "qdly": "qdly_code", "dqs_trim": "dqs_trim", "pd_trim": "pd_trim"}
+    missing = [name for name in names.values() if name not in found]
+    if missing:
+        raise TrainingError(f"draw {result['draw']} printed no {', '.join(missing)}")
+    return {key: int(found[name]) for key, name in names.items()}
+
+
+def front(corner, draws=DRAWS):
+    """Parameters from this corner's block runs, then training of every draw; returns (parameters, results)."""
+    parameters = blocks.write_parameters(corner, draws=draws)
+    folder = corner.folder / "train"
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = build_model(folder / "model")
+    return parameters, [train_draw(binary, parameters, draw, folder) for draw in range(draws)]
+
+
+def worst(results):
+    """The draw with the largest residual skew, the one the lane runs."""
+    return max(results, key=lambda result: result["figures"].get("residual_skew_ps", float("inf")))
+
+
+def report(results):
+    """Print the worst draw's table and the figures over every draw; failed draws fail the bench."""
+    failed = [result for result in results if result["status"] or result["errors"]]
+    for result in failed:
+        print(f"draw {result['draw']} failed: {'; '.join(result['errors']) or 'exit ' + str(result['status'])}")
+    chosen = worst(results)
+    print(f"per-bit table of draw {chosen['draw']}, the largest residual skew:")
+    for line in chosen["table"]:
+        print(line)
+    for result in results:
+        figures = result["figures"]
+        print(f"draw{result['draw']}_summary: " + ", ".join(
+            f"{name} {figures[name]:g}" for name in SUMMARY if name in figures))
+
+    figures = {
+        "residual_skew_ps": max(result["figures"].get("residual_skew_ps", float("nan")) for result in results),
+        "train_us": max(result["figures"].get("train_us", float("nan")) for result in results),
+        "resume_ns": max(result["figures"].get("resume_ns", float("nan")) for result in results),
+        "railed_trims": sum(int(result["figures"].get("railed_trims", 0)) for result in results),
+        "failed_draws": len(failed),
+        "draws": len(results),
+        "worst_draw": chosen["draw"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return not failed
+
+
+def main():
+    corner = ngspice.Corner()
+    started = os.times()
+    _, results = front(corner)
+    passed = report(results)
+    spent = os.times()
+    print(f"cpu_s = {sum(spent[:4]) - sum(started[:4]):.1f}")
+    if not passed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, TrainingError, ValueError) as error:
+        print(f"train failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,169 @@
+// Register block on the 32-bit word-addressed bus
+`timescale 1ps / 1ps
+
+module lawdq_regs
+  import lawdq_pkg::*;
+#(
+  parameter int BITS = 8
+) (
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic                      reg_we,
+  input  logic                      reg_re,
+  input  logic [7:0]                reg_addr,
+  input  logic [31:0]               reg_wdata,
+  output logic [31:0]               reg_rdata,
+
+  // control and configuration
+  output logic                      start,
+  output logic                      resume,
+  output logic                      abort,
+  output logic                      read_now,
+  output logic                      live,
+  output logic [3:0]                burst_len,
+  output logic [7:0]                read_latency,
+  output logic [7:0]                read_gap,
+  output logic [7:0]                window_bursts,
+  output logic [7:0]                dead_band,
+  output logic [7:0]                step_limit,
+  output logic [BITS-1:0][6:0]      seed_bit,
+  output logic                      code_we,
+  output logic [7:0]                code_addr,
+  output logic [31:0]               code_wdata,
+
+  // status and results
+  input  logic                      busy,
+  input  logic                      done,
+  input  logic                      error,
+  input  logic [3:0]                step,
+  input  logic [7:0]                error_code,
+  input  logic [2:0]                error_bit,
+  input  logic [7:0]                warnings,
+  input  logic [31:0]               train_cycles,
+  input  logic [15:0]               check_words,
+  input  logic [15:0]               check_error_words,
+  input  logic [BITS-1:0][15:0]     bit_errors,
+  input  logic [BITS-1:0][5:0]      bit_code,
+  input  logic [5:0]                strobe_code,
+  input  logic [5:0]                qdly_code,
+  input  logic [5:0]                dqs_trim,
+  input  logic [4:0]                pd_trim,
+  input  logic [BITS-1:0][5:0]      rx_trim,
+  input  logic [BITS-1:0][3:0][4:0] sa_trim,
+  input  logic [BITS-1:0][15:0]     early_rise,
+  input  logic [BITS-1:0][15:0]     late_rise,
+  input  logic [BITS-1:0][15:0]     early_fall,
+  input  logic [BITS-1:0][15:0]     late_fall,
+  input  logic [BITS-1:0][15:0]     phase_e,
+  input  logic [BITS-1:0][15:0]     phase_eb
+);
+
+  logic [6:0] seed;
+
+  // writes
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start <= 1'b0;
+      resume <= 1'b0;
+      abort <= 1'b0;
+      read_now <= 1'b0;
+      live <= 1'b0;
+      burst_len <= DEFAULT_BURST_LEN;
+      read_latency <= DEFAULT_READ_LATENCY;
+      read_gap <= DEFAULT_READ_GAP;
+      window_bursts <= DEFAULT_WINDOW;
+      dead_band <= DEFAULT_DEAD_BAND;
+      step_limit <= DEFAULT_STEP_LIMIT;
+      seed <= DEFAULT_SEED;
+      seed_bit <= {BITS{DEFAULT_SEED}};
+      code_we <= 1'b0;
+      code_addr <= '0;
+      code_wdata <= '0;
+    end else begin
+      start <= 1'b0;
+      resume <= 1'b0;
+      abort <= 1'b0;
+      read_now <= 1'b0;
+      code_we <= 1'b0;
+
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CTRL: begin
+            start <= reg_wdata[CTRL_START];
+            resume <= reg_wdata[CTRL_RESUME];
+            abort <= reg_wdata[CTRL_ABORT];
+            read_now <= reg_wdata[CTRL_READ];
+            live <= reg_wdata[CTRL_LIVE];
+          end
+          ADDR_CONFIG: begin
+            burst_len <= reg_wdata[3:0];
+            read_latency <= reg_wdata[11:4];
+            read_gap <= reg_wdata[19:12];
+          end
+          ADDR_WINDOW: begin
+            window_bursts <= reg_wdata[7:0];
+            dead_band <= reg_wdata[15:8];
+            step_limit <= reg_wdata[23:16];
+          end
+          ADDR_SEED: begin
+            seed <= reg_wdata[6:0];
+            seed_bit <= {BITS{reg_wdata[6:0]}};
+          end
+          default: ;
+        endcase
+
+        for (int b = 0; b < BITS; b++) begin
+          if (reg_addr == ADDR_SEED_BIT + 8'(b)) seed_bit[b] <= reg_wdata[6:0];
+        end
+
+        // codes and trims go to the sequencer, which takes them only while idle
+        code_we <= 1'b1;
+        code_addr <= reg_addr;
+        code_wdata <= reg_wdata;
+      end
+    end
+  end
+
+  // reads, one cycle after reg_re
+  logic [31:0] read_value;
+  logic [BITS*4-1:0][4:0] sa_flat;
+
+  assign sa_flat = sa_trim;
+
+  always_comb begin
+    read_value = '0;
+    case (reg_addr)
+      ADDR_CTRL: read_value[CTRL_LIVE] = live;
+      ADDR_STATUS: read_value = {warnings, 5'd0, error_bit, error_code, step, 1'b0, error, done, busy};
+      ADDR_CONFIG: read_value = {12'd0, read_gap, read_latency, burst_len};
+      ADDR_WINDOW: read_value = {8'd0, step_limit, dead_band, window_bursts};
+      ADDR_TRAIN_CYCLES: read_value = train_cycles;
+      ADDR_SEED: read_value = {25'd0, seed};
+      ADDR_CHECK: read_value = {check_error_words, check_words};
+      ADDR_STROBE_CODE: read_value = {26'd0, strobe_code};
+      ADDR_QDLY_CODE: read_value = {26'd0, qdly_code};
+      ADDR_DQS_TRIM: read_value = {26'd0, dqs_trim};
+      ADDR_PD_TRIM: read_value = {27'd0, pd_trim};
+      default: ;
+    endcase
+    for (int b = 0; b < BITS; b++) begin
+      if (reg_addr == ADDR_SEED_BIT + 8'(b)) read_value = {25'd0, seed_bit[b]};
+      if (reg_addr == ADDR_BIT_CODE + 8'(b)) read_value = {26'd0, bit_code[b]};
+      if (reg_addr == ADDR_RX_TRIM + 8'(b)) read_value = {26'd0, rx_trim[b]};
+      if (reg_addr == ADDR_SA_TRIM + 8'(b)) begin
+        read_value = {3'd0, sa_flat[b*4 + 3], 3'd0, sa_flat[b*4 + 2],
+                      3'd0, sa_flat[b*4 + 1], 3'd0, sa_flat[b*4]};
+      end
+      if (reg_addr == ADDR_EDGE_RISE + 8'(b)) read_value = {late_rise[b], early_rise[b]};
+      if (reg_addr == ADDR_EDGE_FALL + 8'(b)) read_value = {late_fall[b], early_fall[b]};
+      if (reg_addr == ADDR_EDGE_PHASE + 8'(b)) read_value = {phase_eb[b], phase_e[b]};
+      if (reg_addr == ADDR_ERRORS + 8'(b)) read_value = {16'd0, bit_errors[b]};
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reg_rdata <= '0;
+    else if (reg_re) reg_rdata <= read_value;
+  end
+
+endmodule

@@ -1,0 +1,349 @@
+/* Logic bench: the training loop closed around the model, one named case at a time */
+
+#define _POSIX_C_SOURCE 200809L
+
+#include <math.h>
+#include <stdio.h>
+#include <stdlib.h>
+#include <string.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include "lawdq_harness.h"
+#include "lawdq_sw.h"
+
+#define TRAIN_TIMEOUT_CYCLES 12500u
+#define TRAIN_TIMEOUT_WINDOWS 100u
+#define RESUME_TIMEOUT_CYCLES 1250u
+#define MEAN_DRAWS 8
+#define SEED 1
+
+static const char *parameter_file;
+static char scratch[4096];
+
+static int check(int holds, const char *what) {
+    if (!holds) printf("  not met: %s\n", what);
+    return holds;
+}
+
+/* 20 us, or 100 windows where slow reads make a window long */
+static uint32_t train_timeout(const struct lawdq_config *config) {
+    uint32_t windows = TRAIN_TIMEOUT_WINDOWS * lawdq_window_timeout(config);
+    return windows > TRAIN_TIMEOUT_CYCLES ? windows : TRAIN_TIMEOUT_CYCLES;
+}
+
+static int train_on(const struct lawdq_config *config, struct lawdq_state *state) {
+    lawdq_configure(config);
+    lawdq_seed_from_dram();
+    return lawdq_command(LAWDQ_CTRL_START, train_timeout(config), state);
+}
+
+static int train(int draw, const struct lawdq_config *config, struct lawdq_state *state) {
+    harness_open(parameter_file, draw, SEED);
+    return train_on(config, state);
+}
+
+static int trained_clean(const struct lawdq_state *state, int ok) {
+    int pass = check(ok, "training ends done without error");
+    pass &= check(lawdq_railed_codes(state) == 0, "no code at a rail");
+    pass &= check(lawdq_railed_trims(state) == 0, "no trim at a rail");
+    pass &= check(LAWDQ_CHECK_WORDS(state->check) >= LAWDQ_CHECK_WORDS_NEEDED &&
+                      LAWDQ_CHECK_ERROR_WORDS(state->check) == 0,
+                  "64 checked words without error");
+    pass &= check(bench_warnings() == 0, "no model warnings");
+    if (state->error)
+        printf("  error code 0x%02x at step %u, bit %u\n", state->error_code, state->step, state->error_bit);
+    return pass;
+}
+
+// cases
+
+static int normal_training(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    int pass = trained_clean(&state, train(0, &config, &state));
+    lawdq_print_table(stdout, &state);
+    printf("  train_us = %.4f\n", state.train_cycles * LAWDQ_CLK_NS / 1000.0);
+    return pass;
+}
+
+static int bursts(unsigned length, unsigned gap) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    config.burst_len = length / 8 - 1;
+    config.read_gap = gap;
+    config.window = 128 / length;
+    int pass = trained_clean(&state, train(0, &config, &state));
+    printf("  BL%u, gap %u: train_us = %.4f, checked words %u\n", length, gap,
+           state.train_cycles * LAWDQ_CLK_NS / 1000.0, LAWDQ_CHECK_WORDS(state.check));
+    return pass;
+}
+
+static int bl128_back_to_back(void) { return bursts(128, 0); }
+static int bl16_back_to_back(void) { return bursts(16, 0); }
+static int bl128_gapped(void) { return bursts(128, 40); }
+static int bl16_gapped(void) { return bursts(16, 40); }
+
+/* After training, check reads of alternating length and gap, each seeded afresh */
+static int mixed_reads(void) {
+    static const unsigned lengths[] = {16, 128, 16, 16, 128, 128};
+    static const unsigned gaps[] = {0, 0, 40, 0, 40, 0};
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    int pass = trained_clean(&state, train(0, &config, &state));
+    for (unsigned read = 0; read < sizeof lengths / sizeof lengths[0]; read++) {
+        config.burst_len = lengths[read] / 8 - 1;
+        config.read_gap = gaps[read];
+        lawdq_configure(&config);
+        lawdq_seed_from_dram();
+        int ok = lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &state);
+        printf("  resume read %u: BL%u, gap %u, checked words %u, words with errors %u\n", read, lengths[read],
+               gaps[read], LAWDQ_CHECK_WORDS(state.check), LAWDQ_CHECK_ERROR_WORDS(state.check));
+        pass &= check(ok && LAWDQ_CHECK_WORDS(state.check) > 0 && LAWDQ_CHECK_ERROR_WORDS(state.check) == 0,
+                      "resume check without error");
+    }
+    pass &= check(bench_warnings() == 0, "no model warnings");
+    return pass;
+}
+
+static int mean_code(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    int pass = 1;
+    lawdq_default_config(&config);
+    for (int draw = 1; draw <= MEAN_DRAWS; draw++) {
+        int ok = trained_clean(&state, train(draw, &config, &state));
+        double mean = lawdq_mean_code(&state);
+        lawdq_seed_from_dram();
+        reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
+        wait_cycles(60);
+        printf("  draw %d: mean code %.3f, strobe code %u, residual skew %.3f ps\n", draw, mean, state.strobe_code,
+               bench_residual_skew_ps());
+        pass &= ok && check(fabs(mean - 32.0) <= 1.0, "mean bit code within one step of 32");
+        harness_close();
+    }
+    return pass;
+}
+
+/* One bit 23 ps behind the others: its code must end 23 ps of delay below theirs */
+static int late_bit(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    const int late = 3;
+    lawdq_default_config(&config);
+    harness_open(parameter_file, 0, SEED);
+    for (int bit = 0; bit < LAWDQ_BITS; bit++) bench_set_skew_ps(bit, bit == late ? 23.0 : 0.0);
+    lawdq_configure(&config);
+
+    // the model's own offsets at reset codes must show the 23 ps
+    lawdq_seed_from_dram();
+    lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &state);
+    double behind = bench_bit_offset_ps(late);
+    for (int bit = 0; bit < LAWDQ_BITS; bit++)
+        if (bit != late) behind -= bench_bit_offset_ps(bit) / (LAWDQ_BITS - 1);
+    printf("  before training bit %d lags the others' mean by %.2f ps at the edge samplers\n", late, behind);
+    int known = check(fabs(behind - 23.0) <= 3.0, "the model shows the bit 23 +- 3 ps late before training");
+
+    lawdq_seed_from_dram();
+    int pass = known & trained_clean(&state, lawdq_command(LAWDQ_CTRL_START, train_timeout(&config), &state));
+    double others = 0.0;
+    for (int bit = 0; bit < LAWDQ_BITS; bit++)
+        if (bit != late) others += bench_dly_ps((int)state.bit_code[bit]) / (LAWDQ_BITS - 1);
+    double pulled = others - bench_dly_ps((int)state.bit_code[late]);
+    printf("  bit %d code %u, others' mean delay less its delay %.2f ps\n", late, state.bit_code[late], pulled);
+    pass &= check(fabs(pulled - 23.0) <= 3.0, "the late bit gets 23 +- 3 ps less delay");
+    return pass;
+}
+
+/* A 12 ps strobe duty error before the rx_dqs trim, from an rx_dqs offset */
+static int strobe_duty(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    harness_open(parameter_file, 0, SEED);
+    bench_set_strobe_duty_ps(12.0);
+    lawdq_configure(&config);
+
+    // one read at reset codes shows the duty error before the trim
+    lawdq_seed_from_dram();
+    lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &state);
+    double before = bench_strobe_duty_ps();
+    lawdq_seed_from_dram();
+    int pass = trained_clean(&state, lawdq_command(LAWDQ_CTRL_START, train_timeout(&config), &state));
+    lawdq_seed_from_dram();
+    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
+    wait_cycles(60);
+    double after = bench_strobe_duty_ps();
+    double quadrature = bench_quadrature_error_ps();
+    printf("  duty error before %.3f ps, after %.3f ps (dqs_trim %+d), quadrature error %.3f ps, qdly code %u\n",
+           before, after, state.dqs_trim, quadrature, state.qdly_code);
+    pass &= check(fabs(before - 12.0) <= 2.0, "the duty error before the trim is 12 +- 2 ps");
+    pass &= check(fabs(after) <= 2.0, "the duty error after the trim is within 2 ps");
+    pass &= check(fabs(quadrature) <= 3.0, "clk_q within 3 ps of the middle of clk_e and clk_eb");
+    return pass;
+}
+
+/* Two receivers at 3 sigma of offset, +100 and -100 mV: each trim must take up its own
+ * offset to within 15 mV, which is about 4 ps of duty error at the pad's slope */
+static int receiver_offsets(void) {
+    static const int bits[] = {4, 1};
+    static const double offsets_mv[] = {100.0, -100.0};
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    harness_open(parameter_file, 0, SEED);
+    for (int index = 0; index < 2; index++) bench_set_rx_offset_mv(bits[index], offsets_mv[index]);
+    int pass = trained_clean(&state, train_on(&config, &state));
+    for (int index = 0; index < 2; index++) {
+        int bit = bits[index];
+        double left = offsets_mv[index] + bench_rx_trim_mv(state.rx_trim[bit]);
+        printf("  bit %d: offset %+.1f mV, rx_trim %+d, left %+.1f mV\n", bit, offsets_mv[index], state.rx_trim[bit], left);
+        pass &= check(fabs(left) <= 15.0, "the trim takes up the offset to within 15 mV");
+    }
+    return pass;
+}
+
+/* Training that cannot succeed must end with the expected error inside the failing step's time-out */
+static int must_fail(const unsigned *kinds, unsigned count, int bit, struct lawdq_state *state) {
+    struct lawdq_config config;
+    int kind_met = 0;
+    lawdq_default_config(&config);
+    lawdq_configure(&config);
+    lawdq_seed_from_dram();
+    int ok = lawdq_command(LAWDQ_CTRL_START, train_timeout(&config), state);
+    uint32_t timeout = lawdq_step_timeout(&config);
+    lawdq_print_table(stdout, state);
+    printf("  status 0x%08x: error code 0x%02x at step %u, bit %u, %u cycles in the step (time-out %u)\n",
+           state->status, state->error_code, state->step, state->error_bit, state->step_cycles, timeout);
+    for (unsigned index = 0; index < count; index++) kind_met |= lawdq_error_kind(state) == kinds[index];
+    int pass = check(!ok && state->error && !state->timed_out, "training ends with an error");
+    pass &= check(kind_met, "the expected error kind");
+    if (lawdq_error_kind(state) == LAWDQ_KIND_CHECK)
+        pass &= check(state->bit_errors[bit] > 0, "the check counts errors on the bit");
+    else
+        pass &= check(state->error_bit == (unsigned)bit, "the error names the bit");
+    pass &= check(state->step_cycles <= timeout, "the error comes inside the step's time-out");
+    return pass;
+}
+
+static int no_transitions(void) {
+    static const unsigned kinds[] = {LAWDQ_KIND_NO_TRANSITIONS};
+    struct lawdq_state state;
+    harness_open(parameter_file, 0, SEED);
+    bench_stick_bit(5, 0);
+    return must_fail(kinds, 1, 5, &state);
+}
+
+/* Bit 2 48 ps behind the byte's mean is past the line's range about mid. Either its code
+ * rails, or it settles a UI away and the check fails; both are the error we want. */
+static int skew_out_of_range(void) {
+    static const unsigned kinds[] = {LAWDQ_KIND_BIT_RAIL, LAWDQ_KIND_CHECK};
+    struct lawdq_state state;
+    harness_open(parameter_file, 0, SEED);
+    for (int bit = 0; bit < LAWDQ_BITS; bit++) bench_set_skew_ps(bit, bit == 2 ? 48.0 : -48.0 / (LAWDQ_BITS - 1));
+    return must_fail(kinds, 2, 2, &state);
+}
+
+// parameter files the model must refuse
+
+static int refused(const char *name, const char *from, const char *to, int draw) {
+    const char *folder = getenv("TMPDIR") ? getenv("TMPDIR") : "/tmp";
+    FILE *in = fopen(parameter_file, "r");
+    snprintf(scratch, sizeof scratch, "%s/lawdq_bench_params.%s.%d.txt", folder, name, (int)getpid());
+    FILE *out = fopen(scratch, "w");
+    char line[1 << 17];
+    int changed = 0;
+    if (!in || !out) return check(0, "scratch parameter file written");
+    while (fgets(line, sizeof line, in)) {
+        if (!changed && !strncmp(line, from, strlen(from))) {
+            fputs(to, out);
+            changed = 1;
+        } else {
+            fputs(line, out);
+        }
+    }
+    fclose(in);
+    fclose(out);
+    if (!changed) {
+        remove(scratch);
+        return check(0, "the line to change is in the parameter file");
+    }
+
+    fflush(stdout);
+    pid_t child = fork();
+    if (child == 0) {
+        if (!freopen("/dev/null", "w", stdout) || !freopen("/dev/null", "w", stderr)) _exit(0);
+        harness_open(scratch, draw, SEED);
+        _exit(0);
+    }
+    int status = 0;
+    waitpid(child, &status, 0);
+    remove(scratch);
+    return check(!(WIFEXITED(status) && WEXITSTATUS(status) == 0), "the model refuses the file");
+}
+
+static int params_garbled(void) { return refused("garbled", "vref_v ", "vref_v 0.1S\n", 0); }
+static int params_unknown(void) { return refused("unknown", "vref_v ", "vref_v 0.15\nvref_mv 150\n", 0); }
+static int params_missing(void) { return refused("missing", "path_offset_ps ", "", 0); }
+static int params_short(void) { return refused("short", "dly_table_ps ", "dly_table_ps 78 79.4 80.8\n", 0); }
+static int params_draw(void) { return refused("draw", "# ", "# \n", 99); }
+
+// runner: every case in its own process, so a crash or a refusal is that case's failure
+
+struct bench_case {
+    const char *name;
+    int (*run)(void);
+};
+
+static const struct bench_case cases[] = {
+    {"normal_training", normal_training},
+    {"bursts_bl128_back_to_back", bl128_back_to_back},
+    {"bursts_bl16_back_to_back", bl16_back_to_back},
+    {"bursts_bl128_gapped", bl128_gapped},
+    {"bursts_bl16_gapped", bl16_gapped},
+    {"bursts_mixed_reads", mixed_reads},
+    {"mean_code_over_draws", mean_code},
+    {"bit_23ps_late", late_bit},
+    {"strobe_duty_12ps", strobe_duty},
+    {"rx_offset_3sigma", receiver_offsets},
+    {"fail_no_transitions", no_transitions},
+    {"fail_skew_out_of_range", skew_out_of_range},
+    {"params_garbled_number", params_garbled},
+    {"params_unknown_name", params_unknown},
+    {"params_missing_name", params_missing},
+    {"params_short_row", params_short},
+    {"params_draw_out_of_range", params_draw},
+};
+
+int main(int argc, char **argv) {
+    int failures = 0;
+    const char *only = argc > 2 ? argv[2] : NULL;
+    if (argc < 2) {
+        fprintf(stderr, "usage: lawdq_bench PARAMETER_FILE [CASE]\n");
+        return 2;
+    }
+    parameter_file = argv[1];
+
+    for (unsigned index = 0; index < sizeof cases / sizeof cases[0]; index++) {
+        if (only && strcmp(only, cases[index].name)) continue;
+        printf("case %s\n", cases[index].name);
+        fflush(stdout);
+        pid_t child = fork();
+        if (child == 0) {
+            int pass = cases[index].run();
+            fflush(stdout);
+            _exit(pass ? 0 : 1);
+        }
+        int status = 0;
+        waitpid(child, &status, 0);
+        int pass = WIFEXITED(status) && WEXITSTATUS(status) == 0;
+        if (!WIFEXITED(status) || WEXITSTATUS(status) > 1) printf("  the case could not run (status 0x%x)\n", status);
+        printf("case %s: %s\n", cases[index].name, pass ? "pass" : "fail");
+        failures += !pass;
+    }
+    printf("failures = %d\n", failures);
+    return failures ? 1 : 0;
+}

@@ -1,0 +1,129 @@
+/* Train one draw of a parameter file on the model and print its figures */
+
+#include <stdio.h>
+#include <stdlib.h>
+#include <string.h>
+
+#include "lawdq_harness.h"
+#include "lawdq_sw.h"
+
+/* Training, with its check, must end inside 20 us of wake, or 100 windows where slow reads
+ * make a window long, whatever the logic's own time-outs say */
+#define TRAIN_TIMEOUT_CYCLES 12500u
+#define TRAIN_TIMEOUT_WINDOWS 100u
+#define RESUME_TIMEOUT_CYCLES 1250u
+#define READ_CYCLES 60u
+
+static int failures;
+
+static void assertion(int holds, const char *what) {
+    if (!holds) {
+        printf("assertion failed: %s\n", what);
+        failures++;
+    }
+}
+
+static void usage(void) {
+    fprintf(stderr, "usage: lawdq_train PARAMETER_FILE DRAW [--eye-bit N] [--seed N] [--bl 16|128] [--gap N]"
+                    " [--window N] [--latency N]\n");
+    exit(2);
+}
+
+int main(int argc, char **argv) {
+    struct lawdq_config config;
+    struct lawdq_state trained, resumed;
+    int eye_bit = -1;
+    int seed = 1;
+    char *end;
+
+    if (argc < 3) usage();
+    long draw = strtol(argv[2], &end, 10);
+    if (*end || draw < 0) usage();
+    lawdq_default_config(&config);
+    for (int i = 3; i < argc; i++) {
+        if (i + 1 >= argc) usage();
+        long value = strtol(argv[i + 1], &end, 10);
+        if (*end || value < 0) usage();
+        if (!strcmp(argv[i], "--eye-bit") && value < LAWDQ_BITS) eye_bit = (int)value;
+        else if (!strcmp(argv[i], "--seed")) seed = (int)value;
+        else if (!strcmp(argv[i], "--bl") && (value == 16 || value == 128)) {
+            config.burst_len = (unsigned)value / 8 - 1;
+            config.window = 128 / (unsigned)value;
+        }
+        else if (!strcmp(argv[i], "--gap") && value < 256) config.read_gap = (unsigned)value;
+        else if (!strcmp(argv[i], "--window") && value > 0 && value < 256) config.window = (unsigned)value;
+        else if (!strcmp(argv[i], "--latency") && value > 0 && value < 256) config.read_latency = (unsigned)value;
+        else usage();
+        i++;
+    }
+
+    harness_open(argv[1], (int)draw, seed);
+    printf("corner %s\n", bench_corner());
+    printf("draw = %ld\n", draw);
+
+    // train
+    lawdq_configure(&config);
+    lawdq_seed_from_dram();
+    uint32_t timeout = TRAIN_TIMEOUT_WINDOWS * lawdq_window_timeout(&config);
+    if (timeout < TRAIN_TIMEOUT_CYCLES) timeout = TRAIN_TIMEOUT_CYCLES;
+    int ok = lawdq_command(LAWDQ_CTRL_START, timeout, &trained);
+    lawdq_print_table(stdout, &trained);
+    if (trained.timed_out) assertion(0, "training ended inside its time-out");
+    if (trained.error)
+        printf("training error code 0x%02x at step %u, bit %u\n", trained.error_code, trained.step, trained.error_bit);
+    assertion(ok, "training ended done without error");
+    assertion(lawdq_railed_codes(&trained) == 0, "no code at a rail");
+    assertion(lawdq_railed_trims(&trained) == 0, "no trim at a rail");
+    assertion(LAWDQ_CHECK_WORDS(trained.check) >= LAWDQ_CHECK_WORDS_NEEDED &&
+                  LAWDQ_CHECK_ERROR_WORDS(trained.check) == 0,
+              "64 checked words without error");
+    printf("train_us = %.4f\n", trained.train_cycles * LAWDQ_CLK_NS / 1000.0);
+    printf("railed_trims = %d\n", lawdq_railed_trims(&trained));
+    printf("railed_codes = %d\n", lawdq_railed_codes(&trained));
+    printf("warning_flags = %u\n", trained.warnings);
+    printf("mean_code = %.3f\n", lawdq_mean_code(&trained));
+    lawdq_print_codes(stdout, &trained);
+
+    // one read at the trained codes for the model's figures
+    lawdq_seed_from_dram();
+    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
+    wait_cycles(READ_CYCLES);
+    double residual = bench_residual_skew_ps();
+    assertion(residual >= 0.0, "the model saw a full burst after training");
+    printf("residual_skew_ps = %.3f\n", residual);
+    for (int bit = 0; bit < LAWDQ_BITS; bit++)
+        printf("bit%d_offset_ps = %.3f\n", bit, bench_bit_offset_ps(bit));
+    printf("strobe_duty_ps = %.3f\n", bench_strobe_duty_ps());
+    printf("qdly_lock_error_ps = %.3f\n", bench_lock_error_ps());
+    printf("quadrature_error_ps = %.3f\n", bench_quadrature_error_ps());
+
+    if (eye_bit < 0) {
+        eye_bit = 0;
+        for (int bit = 1; bit < LAWDQ_BITS; bit++)
+            if (bench_skew_ps(bit) > bench_skew_ps(eye_bit)) eye_bit = bit;
+    }
+    double eye = bench_eye_ps(eye_bit);
+    assertion(eye > 0.0, "the eye has one crossing a transition");
+    printf("eye_bit = %d\n", eye_bit);
+    printf("eye_ps = %.3f\n", eye);
+    printf("eye_crossings = %d\n", bench_eye_crossings());
+
+    // resume with the kept codes: from RESUME to the write edge of the check read's first word
+    lawdq_seed_from_dram();
+    uint64_t resume_ps = harness_time_ps();
+    int resumed_ok = lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &resumed);
+    assertion(resumed_ok, "resume ended done without error");
+    assertion(LAWDQ_CHECK_WORDS(resumed.check) > 0 && LAWDQ_CHECK_ERROR_WORDS(resumed.check) == 0,
+              "resume's check read without error");
+    double first_word_ps = bench_first_write_after_ps((double)resume_ps);
+    assertion(first_word_ps > 0.0, "resume read a burst");
+    printf("resume_ns = %.3f\n", (first_word_ps - (double)resume_ps) / 1000.0);
+    printf("resume_done_ns = %.3f\n", resumed.train_cycles * LAWDQ_CLK_NS);
+
+    int warnings = bench_warnings();
+    assertion(warnings == 0, "no model warnings");
+    printf("model_warnings = %d\n", warnings);
+    printf("assertions_failed = %d\n", failures);
+    harness_close();
+    return failures ? 1 : 0;
+}

@@ -1,0 +1,241 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lawdq import blocks
+
+CASES = Path(__file__).parent / "cases"
+
+
+def values(draws=2):
+    found = {"corner": "tt", "vdd_v": 0.7, "pulse_step_ps": 0.5, "vref_v": 0.15, "jitter_ps": 1.0, "draws": draws}
+    for index, name in enumerate(("pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v")):
+        found[name] = np.linspace(0, 0.1 * (index + 1), 50)
+    for name, width in blocks.NAMES.items():
+        if name not in found:
+            found[name] = np.arange(width) * 0.5 - 3.0 if width > 1 else 12.5
+    for name, width in blocks.DRAWN.items():
+        found[name] = np.arange(draws * width, dtype=float).reshape(draws, width) - 4.0
+    return found
+
+
+def written(tmp_path, text):
+    path = tmp_path / "parameters.txt"
+    path.write_text(text)
+    return path
+
+
+def test_round_trip(tmp_path):
+    sent = values()
+    read = blocks.read_parameters(written(tmp_path, blocks.format_parameters(sent, notes=["made here"])))
+    assert read["corner"] == "tt"
+    assert read["draws"] == 2
+    assert read["rx_trim_mv"] == pytest.approx(sent["rx_trim_mv"])
+    assert read["draw_sa_offset_mv"].shape == (2, 32)
+    assert read["draw_sa_offset_mv"] == pytest.approx(sent["draw_sa_offset_mv"])
+    assert read["draw_dqs_offset_mv"][:, 0] == pytest.approx([-4.0, -3.0])
+    assert read["sa_resolve_ps"] == 12.5
+
+
+def test_the_model_case_reads():
+    read = blocks.read_parameters(CASES / "lawdq_model_tt.txt")
+    assert read["draw_skew_ps"].shape == (read["draws"], 8)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("sa_resolve_ps 12.5\n", ""),
+    lambda text: text.replace("sa_resolve_ps 12.5", "sa_resolve_ps 12..5"),
+    lambda text: text.replace("sa_resolve_ps 12.5", "sa_resolve_ps nan"),
+    lambda text: text.replace("sa_resolve_ps 12.5", "sa_resolve_ps 12.5 13"),
+    lambda text: text.replace("sa_resolve_ps 12.5", "sa_resolve_time_ps 12.5"),
+    lambda text: text + "jitter_ps 1\n",
+    lambda text: text.replace("draws 2", "draws 3"),
+    lambda text: text.replace("draws 2", "draws 1.5"),
+    lambda text: text.replace("rx_trim_mv -3 ", "rx_trim_mv "),
+    lambda text: text.replace("corner tt", "corner"),
+    lambda text: text.replace("pulse_strobe_v 0 ", "pulse_strobe_v "),
+])
+def test_bad_files_fail(tmp_path, change):
+    text = blocks.format_parameters(values())
+    changed = change(text)
+    assert changed != text
+    with pytest.raises(ValueError):
+        blocks.read_parameters(written(tmp_path, changed))
+
+
+def test_format_needs_every_name():
+    sent = values()
+    del sent["path_offset_ps"]
+    with pytest.raises(ValueError, match="path_offset_ps"):
+        blocks.format_parameters(sent)
+
+
+# trims from bench figures
+
+def test_trim_interpolated_between_measured_codes():
+    measured = {-31: -99.2, -16: -52.0, -15: -48.0, 15: 49.0, 16: 53.0, 31: 101.0}
+    found = {f"dq_trim_{'m' if code < 0 else 'p'}{abs(code)}_mv": value for code, value in measured.items()}
+    found |= {"dq_trim_p0_mv": 0.4, "dq_trim_m0_mv": -0.6, "dq_trim_max_mv": 101.0, "dqs_trim_p31_mv": 7.0}
+    curve = blocks.trim_curve(found, "dq_", 31)
+    assert curve.size == 63
+    for code, value in measured.items():
+        assert curve[code + 31] == pytest.approx(value - 0.4)
+    assert curve[31] == 0.0
+    assert curve[31 + 8] == pytest.approx((49.0 - 0.4) * 8 / 15)
+    assert curve[31 - 23] == pytest.approx(-52.0 + (-99.2 + 52.0) * 7 / 15 - 0.4)
+    without_plus_zero = dict(found)
+    del without_plus_zero["dq_trim_p0_mv"]
+    assert blocks.trim_curve(without_plus_zero, "dq_", 31)[31 + 15] == pytest.approx(49.6)
+    del without_plus_zero["dq_trim_m0_mv"]
+    relative = blocks.trim_curve(without_plus_zero, "dq_", 31)
+    assert relative[31] == 0.0
+    assert relative[31 + 15] == pytest.approx(49.0)
+    assert relative[31 + 1] == pytest.approx(49.0 / 15)
+
+
+def test_trim_needs_both_ends():
+    with pytest.raises(ValueError, match="m15"):
+        blocks.trim_curve({"trim_p15_mv": 90.0, "trim_m14_mv": -80.0}, "", 15)
+    with pytest.raises(ValueError, match="outside"):
+        blocks.trim_curve({"trim_p16_mv": 90.0, "trim_p15_mv": 90.0, "trim_m15_mv": -90.0}, "", 15)
+
+
+def test_trim_oriented_to_raise_the_threshold():
+    curve = np.linspace(-90, 95, 31)
+    assert blocks.oriented(curve, 1.0) == pytest.approx(curve)
+    assert blocks.oriented(curve, -1.0) == pytest.approx(-curve)
+    assert blocks.oriented(-curve, -1.0) == pytest.approx(-curve)
+    with pytest.raises(ValueError):
+        blocks.oriented(curve, 0.0)
+
+
+# quadrature table
+
+def edge_wave(times, senses, grid, vdd=0.7, width=20e-12, start=0.0):
+    level = np.full(grid.size, start)
+    for at, sense in zip(times, senses):
+        ramp = np.clip((grid - at) / width + 0.5, 0.0, 1.0)
+        level = np.where(grid >= at - width / 2, (1 - ramp) * level + ramp * (vdd if sense > 0 else 0.0), level)
+    return level
+
+
+def test_qdly_delays_known_answer():
+    period = 3 * blocks.QDLY_SPACING + blocks.QDLY_SETTLE
+    codes = blocks.QDLY_CODES
+    grid = np.arange(0, len(codes) * period, 0.5e-12)
+    clock_times, delayed_times, senses = [], [], []
+    sense = 1
+    for position, code in enumerate(codes):
+        for edge in range(3):
+            at = position * period + blocks.QDLY_SETTLE + edge * blocks.QDLY_SPACING
+            clock_times.append(at)
+            # rising 30 ps + 0.6 ps a code, falling 2 ps longer; the unmeasured first edge is off by 5 ps
+            delay = 30e-12 + 0.6e-12 * code + (2e-12 if sense < 0 else 0.0) + (5e-12 if edge == 0 else 0.0)
+            delayed_times.append(at + delay)
+            senses.append(sense)
+            sense = -sense
+    clock = edge_wave(clock_times, senses, grid)
+    delayed = edge_wave(delayed_times, senses, grid)
+    table, slope = blocks.qdly_delays(grid, clock, delayed, 0.7, period)
+    assert table == pytest.approx(31.0 + 0.6 * np.arange(64), abs=0.02)
+    assert slope == pytest.approx(0.7 / 20, rel=0.02)
+
+
+def test_qdly_delay_longer_than_the_spacing_fails():
+    period = 3 * blocks.QDLY_SPACING + blocks.QDLY_SETTLE
+    grid = np.arange(0, len(blocks.QDLY_CODES) * period, 1e-12)
+    times = [position * period + blocks.QDLY_SETTLE + edge * blocks.QDLY_SPACING
+             for position in range(len(blocks.QDLY_CODES)) for edge in range(3)]
+    senses = [1 if index % 2 == 0 else -1 for index in range(len(times))]
+    clock = edge_wave(times, senses, grid)
+    delayed = edge_wave([at + blocks.QDLY_SPACING + 10e-12 for at in times], senses, grid)
+    with pytest.raises(ValueError, match="other sense"):
+        blocks.qdly_delays(grid, clock, delayed, 0.7, period)
+
+
+def test_qdly_delays_missing_edge_fails():
+    period = 3 * blocks.QDLY_SPACING + blocks.QDLY_SETTLE
+    grid = np.arange(0, len(blocks.QDLY_CODES) * period, 1e-12)
+    clock = edge_wave([blocks.QDLY_SETTLE], [1], grid)
+    with pytest.raises(ValueError):
+        blocks.qdly_delays(grid, clock, clock, 0.7, period)
+
+
+# clk_e lag behind dq_d
+
+def test_path_lags_known_answer():
+    ui = 100e-12
+    grid = np.arange(0, 4e-9, 0.5e-12)
+    start = 1e-9
+    launches = [start + index * ui for index in range(16)]
+    senses = [1 if index % 2 == 0 else -1 for index in range(16)]
+    strobe_launches = [start + index * ui for index in range(18)]
+    strobe_senses = [1 if index % 2 == 0 else -1 for index in range(18)]
+    # the strobe pad crosses 3 ps after the data pad and its path is 10 ps faster inside; the
+    # first six dq_d edges are still settling and the last two are off as well
+    settling = [max(6 - index, 0) * 1e-12 for index in range(16)]
+    settling[14:] = [4e-12, -4e-12]
+    wave = {"time": grid,
+            "v(pad1)": edge_wave([at + 200e-12 for at in launches], senses, grid, vdd=0.3),
+            "v(vref)": np.full(grid.size, 0.15),
+            "v(padp)": edge_wave([at + 203e-12 for at in strobe_launches], strobe_senses, grid, vdd=0.3),
+            "v(padn)": edge_wave([at + 203e-12 for at in strobe_launches], [-s for s in strobe_senses], grid,
+                                 vdd=0.3, start=0.3),
+            "v(dq_d)": edge_wave([at + 500e-12 + late for at, late in zip(launches, settling)], senses, grid),
+            "v(clk_e)": edge_wave([at + 493e-12 for at in strobe_launches], strobe_senses, grid)}
+    wave["v(dq_db)"] = 0.7 - wave["v(dq_d)"]
+    launched, padded = blocks.path_lags(wave, 0.7, start)
+    assert launched == pytest.approx(-7.0, abs=0.05)
+    assert padded == pytest.approx(-10.0, abs=0.05)
+    with pytest.raises(ValueError, match="too few"):
+        blocks.path_lags(wave, 0.7, start, measured=10)
+
+
+def test_write_parameters_from_block_results(tmp_path, monkeypatch):
+    from lawdq import mismatch
+
+    def sensitivity(cell, direction):
+        return mismatch.Sensitivity(cell, ["dvt_a", "dvt_b"], np.array([1.0, -0.5]), -1.0, direction)
+
+    sent = values()
+    results = {
+        "dly": {"dly_table_ps": sent["dly_table_ps"]},
+        "rx": {name: sent[name] for name in ("rx_delay_rise_ps", "rx_delay_fall_ps", "rx_tau_ps", "dqs_delay_rise_ps",
+                                             "dqs_delay_fall_ps")} | {"rx_trim_mv": np.arange(-31, 32) * 3.0,
+                                                                     "dqs_trim_mv": np.arange(-31, 32) * 3.0},
+        "sampler": {"sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 1.0, "sa_slope_v_per_ps": 0.03,
+                    "sa_resolve_ps": 40.0, "sa_trim_mv": np.arange(-15, 16) * 6.0},
+        "path": {"path_offset_ps": -5.7, "path_offset_launch_ps": -5.6},
+        "qdly": {"qdly_table_ps": sent["qdly_table_ps"], "clock_slope_v_per_ps": 0.033},
+        "pulses": {name: sent[name] for name in ("pulse_step_ps", "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v")},
+        "sensitivity_lawdq_rx_dq": sensitivity("lawdq_rx_dq", 1.0),
+        "sensitivity_lawdq_rx_dqs": sensitivity("lawdq_rx_dqs", 1.0),
+        "sensitivity_lawdq_sa": sensitivity("lawdq_sa", -1.0),
+    }
+    monkeypatch.setattr(blocks, "run_blocks", lambda corner: results)
+
+    class Corner:
+        name, vdd, params, seed, folder = "ss_hot", 0.665, {"vref": 0.15}, 1, tmp_path
+
+    read = blocks.read_parameters(blocks.write_parameters(Corner(), draws=3))
+    assert read["corner"] == "ss_hot" and read["draws"] == 3
+    assert read["path_offset_ps"] == -5.7
+    assert read["rx_trim_mv"][-1] == pytest.approx(93.0)
+    # this sampler's positive codes lower its threshold, so its table turns over
+    assert read["sa_trim_mv"][-1] == pytest.approx(-90.0)
+    assert read["draw_sa_offset_mv"].shape == (3, 32)
+    assert read["draw_qdly_error_ps"] == pytest.approx(np.zeros((3, 3)))
+
+
+def test_receiver_time_constant_from_the_output_edge():
+    found = {"dq_delay_rise_ps": 31.0, "dq_delay_fall_ps": 32.0, "dqs_delay_rise_ps": 29.0,
+             "dqs_delay_fall_ps": 28.0, "dq_edge_ps": 6.0}
+    found |= {f"{side}_trim_{sign}{code}_mv": (1 if sign == "p" else -1) * code * 4.0
+              for side in ("dq", "dqs") for sign in "pm" for code in (1, 31)}
+    figures = blocks.receiver_figures(found)
+    assert figures["rx_tau_ps"] == pytest.approx(6.0 / np.log(4), rel=1e-9)
+    assert figures["rx_delay_fall_ps"] == 32.0
+    del found["dq_edge_ps"]
+    with pytest.raises(Exception):
+        blocks.receiver_figures(found)

@@ -1,0 +1,130 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from lawdq import lane
+
+CASES = lane.ROOT / "tests" / "cases"
+
+
+# bit comparison through the retimer and the seeded PRBS7 checker
+
+@pytest.fixture(scope="module")
+def replayed(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is missing, so the lane's bit comparison cannot run")
+    found = {}
+    for case in ("good", "odd_slip", "all_slip", "stale"):
+        folder = tmp_path_factory.mktemp(case)
+        found[case] = lane.replay(folder, CASES / f"replay_{case}.txt", lane.SEEDS)
+    return found
+
+
+def test_replay_clean_lane_reads_every_bit(replayed):
+    assert replayed["good"] == {"bits": 144, "errors": 0, "words": 9}
+
+
+@pytest.mark.parametrize("case", ["odd_slip", "all_slip", "stale"])
+def test_replay_counts_slips_and_stale_words(replayed, case):
+    assert replayed[case]["errors"] > 0
+    assert replayed[case]["bits"] == 144
+
+
+def test_replay_garbled_file_fails(tmp_path):
+    words = tmp_path / "garbled.txt"
+    words.write_text("5000 1 5 f a\n")
+    with pytest.raises(RuntimeError):
+        lane.replay(tmp_path, words, lane.SEEDS)
+    with pytest.raises(RuntimeError):
+        lane.replay(tmp_path, tmp_path / "missing.txt", lane.SEEDS)
+
+
+def test_replay_files_match_the_lane_streams():
+    # the case files carry the lane's own victim stream: PRBS7 from each burst's seed
+    header = (CASES / "replay_good.txt").read_text().splitlines()[0]
+    assert "7F" in header.upper() and "35" in header
+
+
+# word framing
+
+def _row(time, open_, words, held=True):
+    return {"time": time, "open": open_, "words": dict(zip(lane.PHASES, words)),
+            "held": {phase: held for phase in lane.PHASES}}
+
+
+def test_framed_bits_fixed_alignment_and_close():
+    # edge 1 carries no word; words 0 and 1 of a BL16 burst on edges 2 and 3
+    rows = [_row(1.0, True, (15, 15, 15, 15)), _row(1.8, True, (0b0001, 0, 0, 0)),
+            _row(2.6, True, (0, 0b1000, 0, 0)), _row(3.0, False, (0, 0b1000, 0, 0))]
+    data, edges, unsettled = lane.framed_bits(rows, 16)
+    assert np.flatnonzero(data).tolist() == [0, 15]
+    assert not edges.any() and unsettled == 0
+
+
+def test_framed_bits_final_word_from_the_close():
+    rows = [_row(1.0, True, (15, 15, 15, 15)), _row(1.8, True, (0, 0, 0, 0)),
+            _row(3.0, False, (0b0010, 0, 0, 0), held=False)]
+    data, _, unsettled = lane.framed_bits(rows, 16)
+    assert np.flatnonzero(data).tolist() == [10]
+    assert unsettled == 1
+
+
+def test_framed_bits_lost_word_fails():
+    rows = [_row(1.0, True, (0, 0, 0, 0)), _row(3.0, False, (0, 0, 0, 0))]
+    with pytest.raises(ValueError):
+        lane.framed_bits(rows, 16)
+
+
+# eye and energy of one burst
+
+def _burst_wave(data, skip=None, currents=(1e-3, 8e-3, 8e-3), vdd=0.7):
+    """clk_e toggling from 1 ns, data bits from its fifth edge, dq_d crossing 10 ps after each edge."""
+    step = 1e-12
+    time = np.arange(0, 1e-9 + (len(data) + 8) * lane.UI, step)
+    edges = 1e-9 + lane.UI * np.arange(len(data) + 8)
+    clock = np.zeros_like(time)
+    for index, at in enumerate(edges):
+        clock = np.where(time >= at, vdd * (index % 2 == 0), clock)
+    level = np.zeros_like(time)
+    for index, bit in enumerate(data):
+        if index == skip:
+            continue
+        level = np.where(time >= edges[4 + index] + 10e-12, bit * vdd, level)
+    dq_d = np.convolve(level, np.ones(9) / 9, mode="same")
+    wave = {"time": time, "v(clk_e)": clock, "v(dq_d)": dq_d, "v(dq_db)": vdd - dq_d}
+    for (probe, _), current in zip(lane.SHARES, currents):
+        wave[probe] = np.full(time.size, -current)
+    return wave, edges
+
+
+def test_burst_offsets_every_transition():
+    data = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=np.int8)
+    wave, edges = _burst_wave(data)
+    found = lane.burst_offsets(wave, edges, data, 0.7)
+    assert found.size == 5
+    assert np.allclose(found, 10.0, atol=1.05)
+
+
+def test_burst_offsets_missing_crossing_fails():
+    data = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=np.int8)
+    wave, edges = _burst_wave(data, skip=3)
+    with pytest.raises(ValueError, match="crossings"):
+        lane.burst_offsets(wave, edges, data, 0.7)
+
+
+def test_burst_energy_shares():
+    # 1 mA on the bit and 8 mA on each shared supply at 0.7 V: 0.7 mW + 2 x 0.7 mW / 8
+    data = np.zeros(8, dtype=np.int8)
+    wave, edges = _burst_wave(data)
+    span = edges[-1] - edges[0]
+    expected = (0.7e-3 + 2 * 0.7e-3) * span * 1e12
+    assert lane.burst_energy(wave, edges, 0.7) == pytest.approx(expected, rel=1e-6)
+    # the same currents swapped between the bit and the strobe give a different figure
+    swapped, _ = _burst_wave(data, currents=(8e-3, 1e-3, 8e-3))
+    assert lane.burst_energy(swapped, edges, 0.7) != pytest.approx(expected, rel=0.05)
+
+
+def test_lane_stream_second_burst_transitions():
+    second = lane.prbs(7, lane.BITS[1], lane.SEEDS[1])
+    assert np.count_nonzero(np.diff(second)) >= 8

@@ -21,8 +21,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   cross-coupled pair bring those nodes to 0.24 V.
 - **rx_dqs rose 3 ps slower than it fell.** One output rose through the PMOS mirror's slow
   pole. A weak latch between the two output inverters evens them out.
-- **Trim cells starved of current.** The PMOS rvt steering switches sat at about 0.3 V and were
-  barely on. NMOS slvt switches replaced them.
+- **Trim cells starved of current.** The PMOS rvt steering switches of the first trim cells sat
+  at about 0.3 V and were barely on. NMOS slvt switches replaced them, and the cells were later
+  rebuilt as current sinks (below).
 - **3.7 ps of distortion from idle trim cells.** Idle cells stayed on one load node through the
   sign switch. Each cell's switches are now gated by its own bit.
 - **No operating point at −40 °C.** NOR gates in the trim steering left internal nodes
@@ -32,6 +33,24 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The bench's threshold search failed.** A DC sweep jumps at the latch flip, and 5 to 10 ps
   transient steps gave "timestep too small" at ff_cold. A slow transient triangle ramp with
   2 ps steps finds the thresholds.
+- **The trim range followed an ideal resistor and the temperature.** The bias leg was an ideal
+  8.5 kΩ resistor, so the bias current and with it the trim fell at the cold corners: +90.4 mV
+  at ss_cold, and less still with rscale at 1.15. The leg is now a saturated 1-fin slvt NMOS
+  into a 7-fin diode, which tracks the transistors and ignores rscale. Both receivers reach
+  at least ±110 mV at the five corners and the four crossed ones.
+- **Sourced trim cells stretched the negative side.** Current fed into a load node raised it, and
+  at large negative codes the pad-side PMOS went into triode with the pad far below VREF: code
+  −31 needed −226 mV at ff_hot with a 14 mV last step, and at ss_hot no threshold was found
+  above −367 mV. The cells now sink current from the opposite node, from an NMOS copy of the
+  bias (one cell fin is 1/48 of the tail), and the ends lie at −161 to −113 mV.
+- **A DC threshold search failed on the weak output latch.** The operating point did not
+  converge inside the hysteresis band at low-gain codes, and transients with 5 to 25 ps steps
+  stopped at the latch flips. The bench ramps the pads in two passes with a 2 ps step.
+- **The tri-state check sat on the latch's balance point.** An operating point with both strobe
+  pads at 0 V gave out = outb = 0.675 V. The check is now a transient from the static low.
+- **Open: the trim step is 3.3 to 5.7 mV against the planned 3.2 mV.** 31 magnitude steps of at
+  most 3.2 mV reach only 99.2 mV, short of the ±100 mV the receiver offset needs (about 32 mV
+  sigma with the load devices), so the range was put first.
 
 ## Delay line and quadrature delay
 
@@ -66,10 +85,39 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **±17 mV of offset at trim code ±0.** The steered trim node carried its junction capacitance
   to the active side. An equal load now sits on the idle side; about ±7.6 mV remains at
   ss_hot.
-- **Open: the sampler trim is one-sided.** Current injection against a fixed inn gives a
-  logarithmic response, −29 to +64 mV at tt against the planned ±90 mV. Doubling the fingers
-  reached +148 mV but only −32 mV and cost 4 ps of resolve time. A voltage trim (a resistor
-  DAC in series with the inn-side gate, or an auxiliary pair) is the planned fix.
+- **The sampler trim was one-sided.** Current injection against a fixed inn gave a
+  logarithmic response, −29 to +64 mV at tt against the planned ±90 mV, and doubling the
+  fingers reached +148 mV but only −32 mV. The trim is now a second 8-fin NMOS pair on its own
+  clocked tail, whose gates come from a resistor DAC (400 kΩ units).
+- **The sampler misread late rising data at −40 °C.** It compared full-swing dq_d with a
+  static vmid, so a 0 was decided only through the vmid-side device, which is barely on at
+  −40 °C: rising data 10 to 14 ps late counted early at ss_cold, and a 0 reached outp 56 to
+  59 ps after the clock at the slow corners. Every sampler now compares dq_d with its
+  complement dq_db from the new lawdq_dqbuf, and vmid serves only cal.
+- **The falling output waited for the rising one.** Each output of the NAND latch fell only
+  after the other rose. The latch now pulls each output up from its own latch node and down
+  through an inverter from the other, so the later of both outputs resolves 30 mV in 38.1 ps
+  at ss_hot and 37.3 ps at ss_cold.
+- **A pass-gate splitter at the DQ buffer's input loaded the delay line.** It put dq_d 45 ps
+  behind lawdq_clkbuf. The split now sits behind a copy of the clock buffer's input stage, and
+  dq_d still comes 9 to 16 ps after lawdq_clkbuf's output at the same load, which the strobe
+  code takes up in training.
+- **dq_d and dq_db rose 1.0 to 1.7 ps apart.** The split inverter's PMOS went from 6 to 5
+  fins, which leaves −0.62 to +0.56 ps on both edges at the nine corners.
+- **The trim read about 1 mV.** With 2 MΩ units the DAC levels had not settled from the zero
+  start before the first decision. 400 kΩ units, drivers sized by bit weight, and a first
+  trim clock at about 120 ps.
+- **The trim read −150 to +59 mV.** The bench moved only inp, so the common level moved with
+  the offset. Offsets are applied differentially about VDD/2.
+- **The trim pair starved the input pair.** On the input pair's tail it took more current at
+  the top codes, up to 8.3 mV a code at ss_cold. It has its own clocked tail now.
+- **Open: the trim step is 7.6 to 12.9 mV against the planned 6 mV.** The range is at least
+  ±100.9 mV at every corner, but the step is largest between ±0 and ±1, where the rail-tied DAC
+  resistors have no driver in series. A matched always-on device in series with each of them
+  is the next thing to try.
+- **The edge bench's second run repeated the first.** When the second shift was worked out
+  after the first long run, the second run gave the same result; working out both shifts
+  right after a short calibration run mended it. The cause is not known.
 
 ## Lane
 
@@ -128,25 +176,33 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Gate, divider and demux
 
-- **Words off by one cycle.** The demux sampled the word index before the divider output had
-  settled (73 ps after clk fell, against 78 ps for the divider). A delay chain now waits the
-  divider's delay plus about 25 ps.
+- **Words off by one cycle.** The first demux took its word index from the divider's clk_d2
+  and clk_d4 on its own capture edge, 73 ps after clk fell, before the divider had settled
+  (78 ps). A delay chain of the divider's delay plus about 25 ps mended it for a while. The
+  demux no longer reads the divider at all (see below).
 - **Index flops stuck.** In a transmission-gate flop ckb led ck by one inverter, so the keeper
-  restored the old value when clk_d2 moved 20 ps before the clock; a pass-gate clock split
-  failed at ss_cold the same way. The index flops are single-phase (TSPC).
-- **Selects too late at ss_cold.** The selects settled only 3 ps before the capture edge. The
-  index is retimed on the capture edge, which gives 150 ps of margin.
-- **Late rising bits lost on the odd sampler at ss_cold.** Only 30 ps of set-up remained
-  through two transmission gates. The capture clock is delayed two stages and the master
-  gates have 2 fins.
-- **Open: the demux loses bits at ss_cold in the capture bench.** The four samplers' index
-  instants spread over about 150 ps of the 200 ps strobe period, which leaves about 40 ps for
-  the divider edge, and the index delay chain slows more at ss than the divider does. An
-  intermediate version lost 7 of 64 bits at ss_cold in the capture bench, and the committed
-  version has not run that bench at ss_cold. A reworked demux passed the capture bench at tt
-  but was not run in the lane or at the other corners, so it is not taken yet; the planned
-  fix is an index delay built from a copy of the divider's flip-flop and output buffer, so
-  that it tracks the divider.
+  restored the old value when clk_d2 moved 20 ps before the clock. A pass-gate clock split
+  failed at ss_cold the same way, and the flops that sampled the divider then went without a
+  master keeper. The ring flops of the present index take data that settled about 130 ps
+  before their clock, so they keep both keepers.
+- **The demux lost bits at ss_cold in the capture bench (7 of 64, every 1 of the clk_qb
+  demux).** The four demuxes sampled the free-running divider at their own clock plus a delay
+  chain, so their index instants spread over about 150 ps of the 200 ps strobe period. That
+  left about 40 ps for the divider edge, and the delay chain slowed more at ss than the
+  divider did. Each demux now counts its own clock: a one-hot ring of four flip-flops on the
+  sampling (rising) edge, cleared while rst is high, whose outputs are the slot selects.
+- **The first edge of clk_eb and clk_qb carries no sample.** Both idle high while the gate is
+  closed, so their first edge of a burst is a falling (capture) edge with no sample behind
+  it, and a counter of capture edges would run one slot ahead on that pair. The ring advances
+  on the sampling edge instead, and its cleared state selects slot 1, a staging flop that
+  strobe cycle 3 overwrites before anything reads it.
+- **Selects and rising bits too late for the capture.** The ring's selects settle 60 to 75 ps
+  after the sampling edge and the sampler stand-in's bit 52 to 69 ps (tt to ss_hot). Captured
+  one inverter after the falling edge, as the earlier demux did, every slot missed at
+  ss_cold and 19 of 160 bits failed at tt. Two more stages still lost a late rising bit
+  through the pick and the master at ss_hot. The slot flops now capture four stages after
+  the ring's clock, about 50 ps after the falling edge, which still leaves the next bit and
+  select more than 100 ps away.
 - **Helper subcircuits collided.** ngspice makes nested `.subckt` names global, so a helper
   named the same in two cells was silently dropped as a redefinition. Helper names carry
   their cell's name.

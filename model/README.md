@@ -1,0 +1,123 @@
+# Real-number model of the byte
+
+The model stands in for the analog side of all eight bits and the strobe, so that the logic in
+rtl/ and the C training code in sw/ can be run and checked together. lawdq_analog takes the
+logic's controls (read_cmd, gate_en, codes, trims, cal) and gives back what the demuxes, the
+divider and the phase detector would: gate_open, clk_wr, the four 4-bit words of every bit and
+pd. It is SystemVerilog with real numbers, built by Verilator with the logic, and it works in
+events timed in ps. At each gate opening it works out the whole burst from the block figures of
+one corner, then plays the burst's edges and words out at their times.
+
+The figures come from the model parameter file (one corner, block runs at that corner, and
+the mismatch draws). Every name of the file is required and an unknown name, a garbled number
+or a row of the wrong length stops the model. tests/cases/lawdq_model_tt.txt is a hand-made tt
+file for the logic bench until the block runs write the real one.
+
+## Equations
+
+Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), θ a threshold
+(offset plus trim, where a positive trim code raises it and gives fewer ones).
+
+| block | equation |
+|---|---|
+| channel | v(t) = Σ b_k p(t − t_k) over the victim's bits, plus Σ b'_k x(t − t'_k) over both neighbours, each launched with its own skew; every crossing of vref is kept with its slope |
+| strobe pads | padp − padn = Σ s_k p_s(t − t_k), s_k = +1 high, −1 low, 0 tri-stated |
+| rx_dq input | y' = (v − y) / τ with τ = rx_tau_ps, and s is the slope of y at its crossing of vref |
+| rx_dq | t_out = t_y + θ_rx / s − τ + rx_delay_rise or rx_delay_fall |
+| data path | t_dq_d = t_out + dly(bit code) |
+| rx_dqs | t_out = t_pad + θ_dqs / s + dqs_delay_rise or dqs_delay_fall, so θ_dqs turns into duty-cycle error |
+| strobe path | t_clk_e = t_out(rising) + dly(strobe code) + path_offset + rx_delay_rise − dqs_delay_rise + clock error e, and clk_eb alike from the falling edge |
+| quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike |
+| phase detector | pd = 1 when t_clk_e + 2 qdly(code) + both master errors − t_clk_eb − θ_pd / s_sa + n > 0, θ_pd = pd_offset · s_sa + pd trim |
+| sampler | reads the new value of a transition when t_x + θ_sa / s_sa − A_rise < t_clock + n (rising), t_x − θ_sa / s_sa − A_fall < t_clock + n (falling) |
+| cal | a sampler (and pd) reads 1 when −θ + n_v > 0 |
+
+n is Gaussian timing noise of jitter_ps rms at every sampler decision and n_v 1 mV rms of
+input noise in cal. Both come from one generator seeded by the seed and the draw, so a run
+repeats exactly.
+
+The strobe is counted through the gate from the first rising edge after gate_open. Rises 1 and
+2 are the preamble, and rise 3 + 4j + m fills slot m of word j: e_rise at clk_e, d_even at clk_q,
+e_fall and d_odd at the following clk_eb and clk_qb. clk_wr falls on rises 1, 5, 9 and rises on
+3, 7, 11, and word j is put out half a write clock before write edge j + WR_FIRST. The gate
+closes itself on the last postamble falling edge, or when gate_en falls first.
+
+## Bench DRAM
+
+Each bit sends a continuous PRBS7 from its own start state, and the bench sources beside bits 0
+and 7 send PRBS9 and PRBS11. The C code writes SEED_BIT from the DRAM's state before every wake
+or read, because the logic's checker follows the stream from the first burst after it.
+
+| item | value |
+|---|---|
+| read_cmd to the first preamble edge at the DRAM | 13.6 ns |
+| static low before the preamble | 3.2 ns |
+| preamble and postamble | 2 strobe cycles each, then tri-state |
+| gate_en to gate_open, clk_e to clk_wr | 30 ps, 25 ps |
+| receiver bias settling after rx_en | 20 ns |
+
+With these figures a READ_LATENCY of 8 (the reset value) or 9 opens the gate in the static low.
+
+The model warns (and the C code fails) when a gate opens outside the static low, when a read
+burst passes with its gate closed, or when reads overlap at the DRAM.
+
+## Figures
+
+| figure | how it is computed |
+|---|---|
+| residual_skew_ps | one read after training: for every dq_d transition of a bit, its time less the balance point of the edge sampler nearest to it (clock time plus aperture, shifted by the sampler's offset and trim over s_sa); the mean over the bit's transitions gives the bit's offset, and the figure is the peak-to-peak of the eight offsets |
+| eye_ps | the lane's record on the bit with the draw's largest skew, its neighbours at their own skews (0 beside bits 0 and 7), at the trained codes and trims: UI less the peak-to-peak of the dq_d crossings, each against the nearest clk_e edge, rising or falling; noise is left out |
+| train_us | TRAIN_CYCLES after START, 1.6 ns a cycle |
+| resume_ns | from the RESUME write to the write edge of the check read's first word |
+
+The eye's record is the lane's: a 128-bit burst, a 4.6 ns gap (two postamble cycles, 0.6 ns
+tri-stated, 3.2 ns of static low, two preamble cycles) and a 16-bit burst. The victim sends
+PRBS7 from 0x7F in the first burst and from 0x35 in the second, the lower neighbour PRBS9 from
+0x1FF and the upper PRBS11 from 0x5A5, each generated as in lawdq/prbs.py; the neighbours run
+on through the gap, so their second burst carries bits 129 to 144 of each stream. Only
+transitions between two bits of one burst are counted: bits 1 to 127 of the first burst and 1
+to 15 of the second, which is 64 + 8 = 72 transitions of the victim. The transitions from the idle low into a burst and back are left out, as the
+lane's window leaves them out. lawdq_train prints the count as eye_crossings.
+
+The receiver's bandwidth enters as a first-order response of the pad voltage before the vref
+crossing, so a crossing after a long run lands later than one after a single bit. rx_delay
+is measured on a bench edge, on which the response lags the pad by τ, so τ is taken off it
+again and only the receiver's ISI is added. The hand-made tt file takes τ = 4.4 ps from the
+6.0 ps 20-80 % output edge of rx_dq (τ = 6.0 ps / ln 4). Note that the output edge is that
+of the receiver's CMOS output stage, so the parameter runs may find a longer τ from the
+receiver's step response at its input pair.
+
+## Building and running
+
+```
+make -f model/Makefile OUT=/tmp/lawdq-model
+/tmp/lawdq-model/lawdq_train tests/cases/lawdq_model_tt.txt 0
+/tmp/lawdq-model/lawdq_bench tests/cases/lawdq_model_tt.txt
+```
+
+The build takes about 50 s on four cores, a training run about 3 s and the bench about a
+minute. lawdq_train prints a table of the bits and `name = value` lines (bit3_code = 31 and
+so on), and exits non-zero when an assertion fails: an error from the logic, a code or trim at
+a rail, a failed check or a model warning. BL16 reads want `--bl 16`, which also sets a window
+of 8 bursts. lawdq_bench runs each case in its own process and ends with `failures = N`.
+
+| case | passes when |
+|---|---|
+| normal_training | draw 0 trains with BL128 reads, no rail, 64 clean check words |
+| bursts_* | training with BL128 and BL16 reads, back to back (gap 0) and with a 40-cycle gap |
+| bursts_mixed_reads | check reads of BL16 and BL128 in turn, with and without a gap, all clean |
+| mean_code_over_draws | draws 1 to 8 train and the mean bit code is within one step of 32 |
+| bit_23ps_late | the model shows the bit 23 ± 3 ps late first, and training gives it 23 ± 3 ps less delay |
+| strobe_duty_12ps | a duty error of 12 ± 2 ps before the trim is within 2 ps after it, clk_q within 3 ps of centre |
+| rx_offset_3sigma | draw 0 with bit 4 at +100 mV and bit 1 at −100 mV of receiver offset trains clean, and each trim leaves less than 15 mV |
+| fail_no_transitions | a stuck bit ends with the no-transitions error on that bit inside the step's time-out |
+| fail_skew_out_of_range | a bit 48 ps late ends with a rail on it, or with check errors on it |
+| params_* | the model refuses a garbled number, an unknown or missing name, a short row, a draw out of range |
+
+## What the model leaves out
+
+rx_dqs adds delay but no bandwidth, which on a clock pattern is a constant lag already in
+dqs_delay, except on the first preamble edges. The tail of one burst's pulses into the next is dropped, and so is any timing of the
+demux itself (its words are simply valid around their write edges, and sa_resolve_ps only times
+pd and a final word put out after the gate closed). Supply noise, VREF noise and sampler
+metastability are not modelled.

@@ -1,0 +1,126 @@
+# lawdq logic
+
+The logic runs on the 625 MHz word clock and turns the demux words of the eight DQ bits into
+16-bit words, counts early and late edge samples, checks PRBS7 and trains every code and trim
+of the byte. It is synthesisable SystemVerilog, one module a file, read by Yosys (read_slang),
+Icarus and Verilator.
+
+| module | function |
+|---|---|
+| lawdq_top | the byte, with the ports of the working contract |
+| lawdq_retimer | write side on clk_wr into an 8-entry FIFO, read side on clk |
+| lawdq_gate_ctrl | read_cmd, gate_en and the read schedule |
+| lawdq_edge_cnt | per bit: early and late by polarity and phase, sampler ones counts |
+| lawdq_prbs7_chk | per bit: seeded or self-synchronising PRBS7 check |
+| lawdq_train | training sequencer, owner of every code and trim |
+| lawdq_regs | register bus |
+| lawdq_sync | two-flop synchroniser, used at every crossing |
+| lawdq_pkg | register addresses, steps, error codes, time-outs |
+
+## Retimer
+
+The write side counts rising clk_wr edges from each gate opening and writes group j (bits 8j to
+8j+7 of the burst) at edge j + WR_FIRST into entry j mod 8, with its group index and a 2-bit
+burst epoch. Each entry has a toggle that crosses to clk through a synchroniser, and the read
+side takes a word when both of its entries have toggled. A word stays in the FIFO for 5.6 ns
+while the read can take 4.8 ns, which is why the FIFO has 8 entries and not 4. The read side is
+never reset by the gate: when the first group of a new epoch arrives in entry 0 and no complete
+word of the old burst is left, it drops what is left of the old burst and reads from entry 0.
+
+Leftovers must go, because a toggle left standing would cancel the next write into its entry.
+Besides the old burst at a realign, the read side drops a partial word once the gate has closed
+and nothing else is left, and any entry whose epoch is neither the current nor the next one.
+Only an abnormal burst (a reset or a strobe stop in mid-burst) leaves such entries.
+
+When a burst ends with no clk_wr edge after its final group, the read side takes that group
+straight from the demux outputs one cycle after the synchronised gate close. At the shortest
+read spacing the next burst changes those outputs about 9 ns after the gate closes, and the
+capture comes 4.8 to 6.4 ns after it.
+
+Words leave in sample order (bit 0 earliest) with first and last flags and a burst index,
+which counts bursts from reset. gate_ctrl counts gate openings the same way, so a window or a
+check can ask for "the bursts whose gate opened after this cycle".
+
+## Reads
+
+gate_en rises exactly READ_LATENCY cycles after the read_cmd cycle and stays high for
+BL/16 + 4 cycles, which covers up to two cycles of static preamble, the burst and the
+postamble. The next gate window starts the gap after the previous one ends, so continuous
+BL128 reads come every 14 cycles and BL16 reads every 7 with the reset values.
+
+## Training
+
+Every step applies its codes, waits for WINDOW[7:0] bursts whose gate opened afterwards and
+decides on their counts. The trims and the first qdly lock are binary searches that assume a
+positive trim code moves a threshold up: fewer ones from a sampler in cal mode, later rising
+data from rx_dq, a later clk_e rising edge from rx_dqs. The first lock finds the largest
+qdly code with pd low, and the relock moves the code by one until pd toggles and keeps the
+code with pd low.
+
+For deskew the imbalance c_i = (early − late) / transitions is divided out in Q10 over 11
+cycles. A bit is outside the dead band when |c_i − c̄| · T_i exceeds the dead band in counts,
+and the strobe when |c̄| · T̄ does, so the default of 4 counts is 1/16 of a BL128 burst's
+transitions. The strobe code steps against the sign of c̄, first alone and then beside the
+bit loops, and settles inside the dead band or on a one-code dither, keeping the better code.
+A large receiver offset shows up at the edge samplers as duty-cycle error. At −65.7 mV and
+the pad's 3.5 mV/ps, for example, every rising transition of the bit comes about 19 ps early and
+every falling one 19 ps late, so all the rising ones count early and all the falling ones late.
+We call a bit split when its rising and falling transitions lean opposite ways and three
+quarters of either polarity count the same way. Its pooled imbalance then reads about zero
+wherever its code sits, and once its transitions pass half a UI from the edge sampler it
+even points the wrong way. Coarse deskew leaves a split bit's code alone, and the rx_dq trim
+places it.
+
+The rx_dq trim is a binary search on rising against falling imbalance, which keeps its sign
+while the two polarities are saturated in opposite directions. A bit whose rising and falling
+transitions all count early, or all late, gives no decision, and this happens once a trial
+trim has removed the split of a bit that coarse deskew could not centre. The window is then
+repeated at the same trial trims while that bit's code moves toward its edge samplers by
+4 codes, or by 1 once the side it saturates on has turned. A bit whose code reaches a rail in
+this way ends with error 0x73, and a bit that is still saturated at the step limit with 0x75.
+Windows with a polarity missing are repeated the same way, without a move.
+
+The PRBS7 checkers load SEED_BIT at the first burst after START or RESUME and carry their
+state through every burst after it, so SEED_BIT must hold the DRAM's state for that burst.
+
+Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/lawdq_regs.h.
+
+## Benches
+
+| command | what it runs |
+|---|---|
+| `make -C rtl lint` | Verilator lint of the byte, -Wall |
+| `make -C rtl reset` | reset test in Icarus, prints `reset_x` |
+| `make -C rtl units` | edge counter, PRBS7 checker, retimer bursts and gate control |
+| `make -C rtl train` | training against a coarse behavioural byte, a stuck bit and a bit out of range |
+| `make -C rtl replay-cases` | replay bench on the cases in tests/cases |
+| `make -C rtl replay WORDS=file SEED=7f REPLAY_ARGS='+seed1=35 +bl1=16'` | replay of one lane file |
+| `make -C rtl synth` | Yosys synthesis and cell count |
+
+Everything is built in build/rtl unless BUILD is given. The replay bench reads one bit's demux
+words (the format is at the top of tb/lawdq_replay_tb.sv) and prints `words`, `bits` and
+`errors`. tests/cases holds a clean 128 + 16 bit case and three that must count errors: the
+odd phase one strobe cycle late, every phase one strobe cycle late, and the first burst's last
+word in place of the second burst.
+
+## Results
+
+These figures come from `make -C rtl all synth` with Icarus 13, Verilator 5.046 and Yosys 0.69.
+The training figures are from the coarse byte of tb/lawdq_train_tb.sv (1.2 ps delay steps,
+±8 ps uniform crossing spread, 1 ps rms jitter, BL128 reads, window of one burst), which checks
+the sequencer and is not the project's model.
+
+| check | result |
+|---|---|
+| Verilator lint, -Wall | no warnings |
+| reset test | reset_x = 0 |
+| unit checks | 21 cases, failures = 0 |
+| training, skews −12 to +15 ps | done in 1875 cycles (3.0 µs), residual skew 2.4 ps, 64 clean words |
+| resume with kept codes | done in 35 cycles, one clean BL128 burst |
+| stuck bit 5 | error 0x64 (coarse deskew, no transitions), bit 5, after 707 cycles |
+| bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 1477 cycles |
+| replay, clean case | 9 words, 144 bits, 0 errors |
+| replay, odd phase late, every phase late, stale word | 32, 73 and 10 errors |
+| Yosys synth of lawdq_top | 64,729 generic cells, of which 4,994 flip-flops |
+
+The same unit and training benches give the same results under Verilator (--binary --timing).

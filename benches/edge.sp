@@ -36,6 +36,8 @@ Nldbp vdd dq_db vdd vdd pmos_rvt l=20n nfin=64
 
 * The operating point of several samplers does not converge at -40 C, so every run
 * starts from zero, 300 ps ahead of the first boundary.
+* The Sparse solver took over six times as long once the demuxes' rings ran; KLU does not.
+.options klu
 .tran 0.5p 2700p uic
 
 .control

@@ -112,6 +112,8 @@ Xtrim_p15 tp_p15 tn_p15 vmid clk_tr vss vdd vdd vdd vdd vss out_p15 outb_p15 vdd
 
 * The operating point of several samplers does not converge at -40 C, so every run
 * starts from zero. Precharge is complete well before the first clock edge.
+* The Sparse solver took over six times as long once the demuxes' rings ran; KLU does not.
+.options klu
 .tran 0.5p 600p uic
 
 .control

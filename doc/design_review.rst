@@ -6,9 +6,10 @@ drawn. Reviewers worked concrete cases through it (headroom, range, start-up and
 sequences at the worst corner, with real loads) and reported only faults they could show with a
 failing case. The plan was then fixed. The table keeps each finding, its fix and the test or run
 that covers it. A run marked *not yet run* belongs to a part that is not built yet and stands on
-the pending list. Figures of the ``qdly``, ``lane`` and ``channel`` benches come from the
-clean-clone CI run of commit df410a8 (schematic); those of ``edge`` and ``capture`` from
-``signoff sim`` of those benches while designing.
+the pending list. Figures of the ``qdly`` and ``channel`` benches come from the clean-clone CI
+run of commit df410a8 (schematic). Figures said to come from runs while designing are from
+plain ngspice or ``signoff sim`` runs of the committed benches at that corner, outside CI; the
+logic bench's from its run on tests/cases/lawdq_model_tt.txt.
 
 .. list-table::
    :header-rows: 1
@@ -34,17 +35,21 @@ clean-clone CI run of commit df410a8 (schematic); those of ``edge`` and ``captur
      - high
      - 6-bit offset trims on both receivers, trained on counts split by transition polarity and
        by e_rise against e_fall; the sampler trim is widened to ±90 mV.
-     - Train bench with fixed-seed mismatch draws (*not yet run*); a recorded lane run at a slow
-       corner with a 3 sigma receiver draw (*not yet run*).
+     - Bench ``train`` trains 16 fixed-seed mismatch draws at every corner with every trim
+       inside its range; the logic bench case ``rx_offset_3sigma`` (bits at +100 and −100 mV)
+       trains clean; bench ``rx`` gives at least ±110 mV of trim at the five corners and the
+       four crossed ones. The recorded lane run with a 3 sigma receiver draw at a slow corner
+       has not been run and stands on the pending list.
    * - R3
      - The strobe replica drives eight bits' clocks where dq_d drives four sampler inputs, so
        clk_e arrives 10 to 28 ps late and bang-bang counts saturate.
      - high
      - The replica has its own code, stepped on the sign of the byte's mean imbalance, and the
        byte clock buffer has a loaded copy in every DQ path.
-     - Bench ``lane`` prints clk_e's lag behind dq_d at equal codes (−7.0 ps at tt, −9.1 ps at
-       ss_hot) and the DQ-to-clk_e offset after training (0.8 ps at tt, −1.3 to 1.0 ps over the
-       corners); train bench (*not yet run*).
+     - Bench ``train`` measures clk_e's lag behind dq_d at equal codes in its block runs
+       (path_offset_ps of the model's parameters) and trains the strobe code on it at every
+       corner; bench ``lane`` prints the DQ-to-clk_e offset and the edge samplers' early and
+       late counts at the trained codes.
    * - R4
      - ±15 ps skew and ±8 ps path mismatch need ±23 ps about mid, but a 48 ps line at tt is
        about 38 ps at ff_cold, so the largest-skew bit rails.
@@ -67,23 +72,25 @@ clean-clone CI run of commit df410a8 (schematic); those of ``edge`` and ``captur
      - Two toggling postamble cycles, then tri-state; the gate counts the burst in the strobe
        domain and closes itself; the demux words are complete before the clocks stop.
      - Bench ``capture`` (two gapped bursts with chatter while tri-stated); bench ``lane`` runs
-       a 128-bit and a 16-bit burst with a tri-stated gap at all five corners (144 of 144 bits). Logic bench cases (*not yet run*).
+       a 128-bit and a 16-bit burst with a tri-stated gap at all five corners; logic bench
+       cases ``bursts_bl16_back_to_back``, ``bursts_bl128_gapped`` and the others of that group.
    * - R7
      - With e_rise, d_even, e_fall, d_odd in one slot, the triple (d[k], e[k], d[k+1]) inverts
        the loop gain and a late bit rails.
      - high
      - Word order by sample time and the triple (d[k-1], e[k], d[k]).
-     - Bench ``edge`` (``make lane`` runs it at tt; sign-off does not, as no locked row reads
-       it): data ±10 ps against clk_e gives +14 and −14 at tt and ss_hot. At ss_cold the late
-       case reads 0, which stands on the pending list.
+     - Bench ``edge`` (``make extra``; sign-off does not run it, as no locked row reads it):
+       data 10 ps early and late against clk_e gives +14 and −14 at the five corners while
+       designing; RTL unit checks of the edge counter's signs; the logic bench uses the same
+       order.
    * - R8
      - The relative deskew rule lets the byte's mean code drift, leaving the common phase up to
        6.3 ps off.
      - medium
      - After convergence every code moves by -round(mean code - mid) and the strobe loop takes
        up the common part.
-     - Logic bench assertion over fixed-seed skew draws (*not yet run*); the behavioural
-       training's unit tests check the recentring.
+     - Logic bench case ``mean_code_over_draws``: over eight fixed-seed draws the mean bit code
+       ends within one step of 32 (31.5 to 32.4 in the run while designing).
    * - R9
      - A reversed sampler-trim polarity moves residual skew by only 0.3 ps, so it cannot be the
        fault that moves a model row.
@@ -113,18 +120,122 @@ simulated for them at the time.
        retimer. A lane that compares demux outputs does not show it.
      - high
      - The demux words are complete on their outputs before the clocks stop and hold after, so
-       the retimer must take the final word on a synchronised close flag (or a self-timed
-       write) rather than on another clk_d4 edge, and bits must be compared after the retimer.
-     - Bench ``lane`` shows every bit of both bursts at the demux outputs (144 of 144). The
-       retimer and the comparison after it are not built yet and stand on the pending list.
+       the retimer takes the final word on a synchronised gate-close flag when no write edge
+       took it, and bits are compared after the retimer.
+     - RTL unit checks (``make rtl``) of BL16 and BL128 bursts back to back, gapped, with a
+       missing final edge and a strobe stopping mid-burst; logic bench cases ``bursts_*``;
+       bench ``lane`` compares both bursts through lawdq_retimer and lawdq_prbs7_chk.
    * - S2 trim order
      - A bit 23 ps late (15 ps skew and 8 ps path mismatch) has every transition after clk_e,
        so all count late, the rising and falling counts agree and the rx_dq trim sees no
        error. The trim can end anywhere within ±5.5 ps and deskew cannot see the distortion,
        so up to 11 ps of eye is lost.
      - high
-     - The training sequencer must run the strobe loop and a coarse deskew before the rx_dq
-       trims and the fine deskew after them, and reject a trim decision when both counts are
-       saturated.
-     - The sequencer is not built yet; the rule and this case stand on the pending list for the
-       logic bench.
+     - The sequencer runs the strobe loop and a coarse deskew before the rx_dq trims and the
+       fine deskew after them, rejects a trim decision on saturated counts and moves the bit's
+       code toward its edge samplers while its counts stay saturated.
+     - Logic bench cases ``bit_23ps_late`` and ``rx_offset_3sigma``.
+
+Review of the first lane
+------------------------
+
+The landed first lane was read as netlists, benches and measurement code, and its CI run was
+repeated on a clean clone. Each finding below has the bench, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1 sampler polarity
+     - A StrongARM comparing full-swing dq_d with a static vmid decides a 0 only through the
+       vmid-side device, barely on at −40 °C, so late rising data counted early at ss_cold.
+     - high
+     - Complementary data (dq_d, dq_db from lawdq_dqbuf) on every sampler; vmid only for cal.
+     - Bench ``sampler`` prints the aperture for rising and falling data (within 1.2 ps of each
+       other at the five corners and four crossed ones while designing); bench ``edge`` gives
+       +14 and −14 for data 10 ps early and late at the five corners (``make extra``).
+   * - L2 sampler resolve
+     - The resolve figure took the rising output only; both outputs took 56.6 ps at ss_cold.
+     - high
+     - The figure is the later of both outputs for both signs, and the latch pulls each output
+       down through an inverter from the other side.
+     - Bench ``sampler``, row sampler_resolve at both slow corners.
+   * - L3 demux index
+     - Four demuxes sampled the free-running divider over 150 ps of the 200 ps period and lost
+       7 of 64 bits at ss_cold.
+     - high
+     - Each demux counts its own clock from rst's release.
+     - Bench ``capture`` (``make capture``): 0 errors of 96 bits at the five corners and the
+       four crossed ones while designing; doc/failures.md describes the committed circuit.
+   * - L4 lane comparison
+     - The lane aligned each phase and burst on its own, so a slipped phase read 0 errors, and
+       the 16-bit burst repeated PRBS7 bits 1 to 16.
+     - high
+     - One alignment fixed by the design's latency, through the retimer and PRBS7 checker RTL;
+       the 16-bit burst starts from PRBS7 state 0x35 (8 transitions).
+     - tests/test_lane.py: a slipped odd phase, every phase slipped, a stale word, a lost word,
+       a missing crossing and a wrong energy share each count errors or fail.
+   * - L5 training model
+     - The behavioural model had no sampler aperture, so the trained strobe code sat off the
+       samplers' balance point.
+     - high
+     - The real-number model takes each sampler's aperture per polarity from the sampler bench
+       at the corner; the Python model is retired.
+     - Bench ``lane`` prints early and late at the trained code and their imbalance.
+   * - L6 receiver trim
+     - The rx_dq trim reached only +90.4 mV at ss_cold, following an ideal bias resistor.
+     - high
+     - A bias that tracks the transistors and current-sinking trim cells.
+     - Bench ``rx`` at the five corners and four crossed ones: at least ±110 mV.
+   * - L7 sampler trim
+     - The sampler trim reached −24.6 to +60 mV, so 99 % of bytes had a railed sampler.
+     - high
+     - A symmetric voltage trim (a second pair fed by a resistor DAC), at least ±100.9 mV.
+     - Bench ``sampler`` trim range at the five corners; bench ``train`` counts railed trims
+       over 16 draws.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1 lock order
+     - An untrimmed strobe duty error moves the first qdly lock to 50 + D/2 ps and can rail it.
+     - high
+     - Samplers and detector trimmed, first lock (a rail is a warning), rx_dqs trim, second lock
+       (a rail is an error).
+     - Logic bench case ``strobe_duty_12ps`` (13.3 ps before the trim, 0.001 ps after while
+       designing); bench ``train`` prints each draw's strobe duty and lock error in its logs.
+   * - C2 stale word
+     - A self-synchronising checker passes any 16 PRBS7 bits, so a stale word or a common slip
+       read 0 errors.
+     - high
+     - The checker is seeded with each burst's start state for training and the lane.
+     - RTL unit checks (stale word, word-late slip); tests/test_lane.py stale-word and
+       all-phase-slip cases.
+   * - C3 idle-high clocks
+     - clk_eb and clk_qb idle high, so their first edge is a capture edge with no sample.
+     - high
+     - The demux index advances on the sampling edge and its cleared state points at a staging
+       flop.
+     - Bench ``capture``, every phase at the fixed alignment.
+   * - C4 timing mismatch
+     - Only voltage offsets were drawn; the qdly copies and the strobe slice's clock rails carry
+       delay mismatch that nothing trains.
+     - high
+     - The draw covers the receivers, the samplers and the detector, and the lane's bit and
+       strobe slice carry it. lawdq_qdly, lawdq_clkbuf and lawdq_dly have no mismatch
+       parameters yet, so their delay errors are drawn as zero.
+     - Bench ``train`` (16 draws); the qdly and clock-rail draws stand on the pending list.

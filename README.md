@@ -67,18 +67,23 @@ Two commands do all the set-up on a fresh clone:
 
 | command | what it does |
 |---|---|
-| `make lane` | regenerates and checks the channel, runs the block benches at tt, then the transistor lane at tt, which prints bits, errors, eye, energy and the edge samplers' counts |
-| `make test` | builds everything from source, runs the Python tests, then `signoff run signoff/lawdq.toml` whole, and prints signoff/pending |
+| `make lane` | regenerates and checks the channel, runs the block benches at tt, then the lane bench at tt: block runs, training of 16 mismatch draws on the model, and the transistor lane on the worst draw's codes and trims, which prints bits, errors, eye, the model's eye, energy and the edge samplers' counts |
+| `make test` | builds everything from source (the logic's checks in Icarus and Verilator, the Verilator model), runs the Python tests, then `signoff run signoff/lawdq.toml` whole, and prints signoff/pending |
 
-`make plots` redraws the PNGs in doc/ from the last lane run. `.ci/run` installs what the build
-uses (a Python virtual environment in build/venv with numpy, scipy, scikit-rf, matplotlib and
-pytest from PyPI, and Debian's python3-venv if it is missing) and calls `make test`.
+Other targets: `make train` prints the per-bit table of the training at tt, `make logic` runs
+the logic bench, `make extra` the rx and edge benches at the five corners, `make capture` the
+capture bench at the five corners, `make crossed` every block bench at the four crossed
+corners, and `make plots` redraws the PNGs in doc/ from the last lane run. `.ci/run` installs
+what the build uses (a Python virtual environment in build/venv with numpy, scipy, scikit-rf,
+matplotlib and pytest from PyPI, and Debian's python3-venv if it is missing), checks that the
+tools below are on the path, and calls `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges every
 locked limit of the specification at the five corners and prints a verdict as its last line.
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the
 pending list, signoff/pending, which also names every row, cell and fault not built yet.
-It also needs ngspice 45 with the kit's BSIM-CMG OSDI model, and the ASAP7 kit in $PDK_ROOT.
+It also needs ngspice 45 with the kit's BSIM-CMG OSDI model, the ASAP7 kit in $PDK_ROOT,
+Icarus Verilog, Verilator and a C and C++ compiler.
 
 ## Layout of the repository
 
@@ -86,10 +91,13 @@ It also needs ngspice 45 with the kit's BSIM-CMG OSDI model, and the ASAP7 kit i
 |---|---|
 | spice/ | one block a file (the leaf cells), and the level cells lawdq_bit, lawdq_strobe and lawdq_bitload that the lane includes |
 | channel/ | the channel generator, its target model and the generated netlist |
-| benches/ | plain ngspice decks: channel, dly, qdly, sampler, edge, rx, capture |
-| lawdq/ | the lane's command bench, the behavioural first training, the measurements, PRBS and plots |
+| benches/ | plain ngspice decks: channel, dly, qdly, sampler, edge, rx, capture; the configurations of the benches outside sign-off |
+| rtl/ | the logic in SystemVerilog and its Icarus benches |
+| model/ | the real-number model of the byte's analog side, the Verilator harness and the budget |
+| sw/ | the C training code and the logic bench |
+| lawdq/ | the train, lane and logic command benches, the block runs that feed the model, the mismatch draws, the measurements, PRBS and plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest known-answer tests of the measurements, the channel check and the training |
+| tests/ | pytest known-answer tests, and tests/cases with the inputs we wrote |
 | doc/ | datasheet, design review, design failures and plots |
 
 ## Status

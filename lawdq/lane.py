@@ -32,6 +32,7 @@ EDGE = 30e-12
 WR_FIRST = 2
 WORD_SETUP = 40e-12
 WORD_HOLD = 40e-12
+CLOSE_AFTER_EDGE = 2e-12
 
 
 def bursts(lengths=BITS):
@@ -127,9 +128,20 @@ def magnitude_bits(trim, width):
     return code_bits(abs(trim), width - 1) + [int(trim < 0)]
 
 
-def dvt_parameters(prefix, shifts):
-    """Subcircuit parameters that carry a mismatch draw's ΔVt (V) to one block's devices."""
-    return " ".join(f"{prefix}_{device}={value:.6g}" for device, value in sorted(shifts.items()))
+def dvt_parameters(prefix, shifts, level):
+    """Subcircuit parameters that carry a mismatch draw's ΔVt (V) to one block's devices.
+
+    ngspice takes an instance parameter that its subcircuit lacks without a word, so every name
+    is checked against the level cell's own list.
+    """
+    declared = set(re.findall(r"(?m)\b(\w+)=0\b", (ROOT / "spice" / f"{level}.sp").read_text().split(".ends")[0]))
+    found = []
+    for device, value in sorted(shifts.items()):
+        name = f"{prefix}_{device.removeprefix('dvt_')}"
+        if name not in declared:
+            raise ValueError(f"{level} has no parameter {name} for the mismatch draw")
+        found.append(f"{name}={value:.6g}")
+    return " ".join(found)
 
 
 def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
@@ -187,10 +199,10 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
               "Xgate_n vss vbench gate_en gate_en_n INVx1_ASAP7_75t_R",
               "Xgate vss vbench gate_en_n gate INVx1_ASAP7_75t_R",
               "Xrst vss vbench gate_en rst INVx1_ASAP7_75t_R", ""]
-    bit_draw = " ".join(dvt_parameters(prefix, draw[block]) for prefix, block in
+    bit_draw = " ".join(dvt_parameters(prefix, draw[block], "lawdq_bit") for prefix, block in
                         (("rx", "rx_dq"), ("q", "sa_q"), ("qb", "sa_qb"), ("e", "sa_e"), ("eb", "sa_eb"))
                         if block in draw)
-    strobe_draw = dvt_parameters("dqs", draw["rx_dqs"]) if "rx_dqs" in draw else ""
+    strobe_draw = dvt_parameters("dqs", draw["rx_dqs"], "lawdq_strobe") if "rx_dqs" in draw else ""
     lines += [
         "* the IP",
         "Xvmid vmid vdd_reference vss lawdq_vmid",
@@ -308,7 +320,10 @@ def demux_words(wave, vdd, lengths=BITS):
     edges, _ = measure.crossings(time, wave["v(clk_wr)"], vdd / 2, +1)
     found = []
     for opened, closed in gate_windows(wave, vdd, lengths):
-        instants = [float(at) for at in edges if opened < at < closed] + [float(closed)]
+        instants = [float(at) for at in edges if opened < at < closed]
+        # The divider's reset at the close gives one more clk_wr edge, within a picosecond of
+        # the gate's fall, so the close is read just after it to keep the rows in order.
+        instants.append(max(float(closed), instants[-1] + CLOSE_AFTER_EDGE if instants else float(closed)))
         rows = [{"time": at, "open": index < len(instants) - 1, "words": {}, "held": {}}
                 for index, at in enumerate(instants)]
         for phase in PHASES:
@@ -387,6 +402,16 @@ def burst_energy(wave, edges, vdd):
                for probe, share in SHARES)
 
 
+def bit_errors(checked, unsettled, lengths=BITS):
+    """The lane's bit errors: the checker's, every bit of a data word read while it moved, and every
+    bit sent that never left the retimer."""
+    missing = sum(lengths) - checked["bits"]
+    if missing < 0:
+        raise ValueError(f"the checker read {checked['bits']} bits of {sum(lengths)} sent")
+    return {"errors": checked["errors"] + 4 * unsettled + missing, "bits": checked["bits"] + missing,
+            "missing_bits": missing}
+
+
 def analyse(wave, sent, vdd, folder, seeds, lengths=BITS):
     """Errors, eye, energy and early/late counts of the lane's compared bits."""
     frames = demux_words(wave, vdd, lengths)
@@ -411,7 +436,8 @@ def analyse(wave, sent, vdd, folder, seeds, lengths=BITS):
         offsets += list(burst_offsets(wave, edges, data, vdd))
         energy += burst_energy(wave, edges, vdd)
     offsets = np.array(offsets)
-    return {"errors": checked["errors"] + 4 * unsettled, "bits": checked["bits"], "words": checked["words"],
+    counted = bit_errors(checked, unsettled, lengths)
+    return counted | {"words": checked["words"],
             "unsettled_words": unsettled, "eye_ps": UI * 1e12 - float(np.ptp(offsets)),
             "offset_ps": float(np.mean(offsets)), "energy_pj": energy / sum(lengths),
             "early": early, "late": late, "transitions": transitions}
@@ -471,7 +497,8 @@ def main():
 
     spent = os.times()
     figures = {
-        "errors": found["errors"], "bits": found["bits"], "words": found["words"],
+        "errors": found["errors"], "bits": found["bits"], "missing_bits": found["missing_bits"],
+        "words": found["words"],
         "unsettled_words": found["unsettled_words"], "eye_ps": found["eye_ps"],
         "model_eye_ps": model_eye, "eye_error_pct": 100 * abs(model_eye - found["eye_ps"]) / found["eye_ps"],
         "energy_pj": found["energy_pj"], "dq_clk_offset_ps": found["offset_ps"],

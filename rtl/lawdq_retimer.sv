@@ -70,10 +70,14 @@ module lawdq_retimer #(
   logic [PAYLOAD-1:0] payload [ENTRIES];
   logic [3:0] entry_group [ENTRIES];
   logic [1:0] entry_epoch [ENTRIES];
+  logic [ENTRIES-1:0] entry_last;
+  logic [ENTRIES-1:0] entry_before_last;
   logic [ENTRIES-1:0] wr_toggle;
 
   // clk_wr stands still whenever gate_open or rst_n changes, so the reset is clean.
-  // burst_len comes from the clk domain and only changes between bursts.
+  // burst_len comes from the clk domain and only changes while the gate is closed. It
+  // can change before the read side has taken the burst's last word, so each entry
+  // records whether its group is the last or the one before, and the read side uses that.
   assign wr_reset_n = wr_rst_n & gate_open;
   assign edge_number = {1'b0, edge_count} + 6'd1;
   assign group_number = edge_number - 6'(WR_FIRST);
@@ -99,7 +103,26 @@ module lawdq_retimer #(
       payload[group_number[INDEX-1:0]] <= group_in;
       entry_group[group_number[INDEX-1:0]] <= group_number[3:0];
       entry_epoch[group_number[INDEX-1:0]] <= (group_number == 6'd0) ? write_epoch + 2'd1 : write_epoch;
+      entry_last[group_number[INDEX-1:0]] <= group_number == {2'b00, burst_len};
+      entry_before_last[group_number[INDEX-1:0]] <= group_number + 6'd1 == {2'b00, burst_len};
     end
+  end
+
+  // Final group at the close. The demux outputs hold it only until the next burst's
+  // strobe, which can come before the synchronised close flag, so it is captured as the
+  // gate falls. There is a copy per epoch parity because a short next burst can close
+  // before this one's final word is read, and a burst that wrote nothing keeps its
+  // predecessor's epoch, so it captures nothing.
+  logic [PAYLOAD-1:0] close_group [2];
+  logic burst_wrote;
+
+  always_ff @(posedge clk_wr or negedge wr_rst_n) begin
+    if (!wr_rst_n) burst_wrote <= 1'b0;
+    else burst_wrote <= write || (burst_wrote && edge_count != 5'd0);
+  end
+
+  always_ff @(negedge gate_open) begin
+    if (burst_wrote) close_group[write_epoch[0]] <= group_in;
   end
 
   // read side
@@ -152,12 +175,12 @@ module lawdq_retimer #(
                          && entry_epoch[high] == entry_epoch[low]
                          && (realign || entry_epoch[low] == read_epoch);
 
-  // The final group of a burst with no clk_wr edge after it is taken straight from
-  // the demux outputs, which hold it while the strobe is stopped.
+  // The final group of a burst with no clk_wr edge after it is taken from the group
+  // captured at the close.
   assign final_from_inputs = close_pending && !realign && !current_complete
                              && entry_valid[current_low] && !entry_valid[current_high]
                              && entry_epoch[current_low] == read_epoch
-                             && {2'b00, entry_group[current_low]} == {2'b00, burst_len} - 6'd1;
+                             && entry_before_last[current_low];
 
   // Leftovers are dropped: the old burst's entries at a realign, a burst's partial word
   // once its gate has closed, and entries of no burst that can still be read. Only an
@@ -213,7 +236,7 @@ module lawdq_retimer #(
         slot <= read_slot + 1'b1;
         word_valid <= 1'b1;
         word_first <= entry_group[low] == 4'd0;
-        word_last <= entry_group[high] == burst_len;
+        word_last <= entry_last[high];
         if (entry_group[low] == 4'd0) begin
           burst_index <= burst_index + 8'd1;
           word_burst <= burst_index + 8'd1;
@@ -237,8 +260,9 @@ module lawdq_retimer #(
           word_burst <= burst_index;
         end
         for (int b = 0; b < BITS; b++) begin
-          word_data[b] <= {group_in[b*16 +: 8], payload[current_low][b*16 +: 8]};
-          word_edge[b] <= {group_in[b*16 + 8 +: 8], payload[current_low][b*16 + 8 +: 8]};
+          word_data[b] <= {close_group[read_epoch[0]][b*16 +: 8], payload[current_low][b*16 +: 8]};
+          word_edge[b] <= {close_group[read_epoch[0]][b*16 + 8 +: 8],
+                           payload[current_low][b*16 + 8 +: 8]};
         end
       end else begin
         rd_toggle <= rd_toggle ^ discard;

@@ -128,3 +128,22 @@ def test_burst_energy_shares():
 def test_lane_stream_second_burst_transitions():
     second = lane.prbs(7, lane.BITS[1], lane.SEEDS[1])
     assert np.count_nonzero(np.diff(second)) >= 8
+
+
+def test_bit_errors_counts_lost_and_unsettled_bits():
+    assert lane.bit_errors({"bits": 144, "errors": 0}, 0) == {"errors": 0, "bits": 144, "missing_bits": 0}
+    assert lane.bit_errors({"bits": 128, "errors": 3}, 0) == {"errors": 19, "bits": 144, "missing_bits": 16}
+    assert lane.bit_errors({"bits": 144, "errors": 1}, 2)["errors"] == 9
+    with pytest.raises(ValueError):
+        lane.bit_errors({"bits": 160, "errors": 0}, 0)
+
+
+def test_dvt_parameters_reach_the_level_cells():
+    text = lane.dvt_parameters("rx", {"dvt_p1": 0.012, "dvt_n2": -0.003}, "lawdq_bit")
+    assert text == "rx_n2=-0.003 rx_p1=0.012"
+    assert lane.dvt_parameters("eb", {"dvt_inp": 0.01}, "lawdq_bit") == "eb_inp=0.01"
+    assert lane.dvt_parameters("dqs", {"dvt_t4": 0.001}, "lawdq_strobe") == "dqs_t4=0.001"
+    with pytest.raises(ValueError, match="no parameter"):
+        lane.dvt_parameters("rx", {"dvt_nothing": 0.01}, "lawdq_bit")
+    with pytest.raises(ValueError, match="no parameter"):
+        lane.dvt_parameters("q", {"dvt_p1": 0.01}, "lawdq_bit")

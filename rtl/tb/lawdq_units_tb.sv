@@ -295,7 +295,8 @@ module lawdq_units_tb;
   // One burst through the write side. clk_wr idles high, group j is stable at its
   // rising edge j + WR_FIRST, and the demux outputs hold the last group afterwards.
   task automatic play_burst(input int bl, input bit drop_final_edge, input int phase_ps,
-                            input int low_ps, input int stop_after = 0);
+                            input int low_ps, input int stop_after = 0,
+                            input logic [3:0] next_len = 4'd0);
     logic [BITS*128-1:0] data;
     logic [BITS*128-1:0] edges;
     int groups;
@@ -346,6 +347,10 @@ module lawdq_units_tb;
     end
     #600;
     gate_open = 1'b0;
+
+    // The length register may be rewritten for the next burst as soon as the gate
+    // closes, while this burst's final word is still to be read.
+    if (next_len != 4'd0) burst_len = next_len;
     #(low_ps);
   endtask
 
@@ -377,6 +382,15 @@ module lawdq_units_tb;
     play_burst(16, 1'b0, 0, 9000);
     play_burst(16, 1'b1, 900, 40000);
     play_burst(16, 1'b0, 400, 20000);
+
+    // Final groups from the close, the length changed at each close, and gaps so short
+    // that the next burst moves the demux outputs and closes before the final word is
+    // read. The last burst stops after one edge and writes nothing.
+    burst_len = 4'd15;
+    play_burst(128, 1'b1, 300, 2000, 0, 4'd1);
+    play_burst(16, 1'b1, 100, 9000, 0, 4'd15);
+    play_burst(128, 1'b1, 1000, 2000);
+    play_burst(128, 1'b0, 200, 20000, 1);
 
     mismatches = 0;
     flags = 0;

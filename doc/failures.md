@@ -206,3 +206,70 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Helper subcircuits collided.** ngspice makes nested `.subckt` names global, so a helper
   named the same in two cells was silently dropped as a redefinition. Helper names carry
   their cell's name.
+
+## Logic and model
+
+- **The retimer's FIFO could not hold a word through the synchroniser.** A word lives 2.4 ns in
+  four entries at two entries a word, but the two-flop synchroniser and the read take up to
+  4.8 ns. The FIFO has eight entries, where a word lives 5.6 ns.
+- **Every later burst lost 3 of its 8 words after a burst stopped mid-way.** A partial word left
+  in the FIFO kept its toggle, which cancelled the next write into that entry. Partial words
+  are dropped once the gate has closed, entries of an epoch that can no longer be read are
+  dropped, and the old burst is dropped at a realign. The epoch has two bits.
+- **The retimer dropped a burst's final word when it closed without a last write edge.** In the
+  transistor lane the 128-bit burst gives 16 write edges, so its final group is taken on the
+  gate-close flag. The close path compared the group against the live burst length, which
+  already held the next burst's, and read the live demux outputs, which the next burst
+  overwrote 3.6 ns after the close, before the synchronised flag fired. Every entry now
+  records whether it is a burst's last or second-to-last group when it is written, and the
+  demux outputs are captured on the gate's falling edge into one of two registers chosen by
+  the burst's epoch.
+- **Back-to-back BL16 reads came every 8 cycles instead of 7.** An off-by-one in the read
+  schedule's counter.
+- **The self-synchronising checker compared its first word against stale history.** It primes
+  itself only in self-synchronising mode.
+- **Yosys rejected temporaries in asynchronous-reset blocks, and ABC took over 20 CPU minutes.**
+  Temporaries are declared and assigned first, the multiplications moved to combinational
+  logic, and the 26 parallel multipliers of the dead-band and trim tests work one bit a cycle,
+  which costs 82 cycles of training and brings synthesis to 1.9 minutes.
+- **The receiver trim stopped with error 0x75 on 4 of 16 draws.** A large receiver offset makes
+  every rising transition of a bit count early and every falling one late, so coarse deskew
+  cannot centre the bit; once the trim removed the split, every window was all late and was
+  rejected until the step limit. While a bit's counts are saturated one way, its code now moves
+  toward its edge samplers (4 codes, then 1) and the window is repeated.
+- **Coarse deskew pushed a 3 sigma bit the wrong way.** Past half a UI the pooled and per-polarity
+  signs flip, so a +100 mV bit at +15 ps was moved 12 codes the wrong way and the trim
+  followed. Coarse deskew holds a split bit and the receiver trim places it.
+- **The model's PRBS was all zeros.** Verilator did not write back a ref argument that was an
+  array element; the PRBS step function returns the new state.
+- **The model's receivers never woke.** Verilator took `always @(rx_en)` with `$realtime` as
+  combinational and re-ran it at every gate opening. Separate posedge and negedge blocks.
+- **Register writes and reads were lost in the harness.** lawdq_top releases its reset through a
+  synchroniser, and read data is valid the cycle after reg_re. The harness waits 8 cycles after
+  reset and reads after one tick.
+
+## Benches and lane
+
+- **The sampler bench took over six times as long with the new demux.** With the Sparse solver
+  one run of the deck went from about 65 s to over 400 s once the demuxes' rings ran; KLU brings
+  it back to 56 s. The sampler and edge benches use KLU.
+- **The lane's mismatch draw never reached its devices.** The draw's names carried the devices'
+  `dvt_` prefix (rx_dvt_p1 where lawdq_bit has rx_p1), and ngspice takes an instance parameter
+  that its subcircuit lacks without a word, so the first lane on trained codes ran with trims
+  for a draw it did not carry and showed 46 ps of crossing spread at tt. The lane now checks
+  every name against the level cell's list.
+- **The replay file's rows went out of order.** The divider's reset at the gate close gives one
+  more write-clock edge within a picosecond of the gate's fall; the close row is read 2 ps
+  after that edge.
+
+## Model parameters
+
+- **The receiver sensitivity runs by DC sweep took 8 minutes for half the sweep** with 13
+  receiver copies and stopped at the latch flip. A 0.6 ns triangle each way, taking the mean of
+  the up and down crossings, cancels both the delay and the hysteresis.
+- **Sampler decisions read too early at ss_cold** gave the latch pair −2.77 and +0.22 mV/mV.
+  Each step now runs to 300 ps, and an output pair still less than half the supply apart fails.
+- **The qdly table's step from code 31 to 32 read 0.1 ps** with one edge pair a code, because
+  newly switched loads start from their old level. Three edges a code, the first not measured.
+- **The path offset from a static low was 0.9 ps off**, because the receivers were still
+  settling. The data toggles from the first preamble edge, and transitions 7 to 14 are measured.

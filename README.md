@@ -23,43 +23,51 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit df410a8 with an
-empty HOME, on this machine's 8 cores. It took 20.6 minutes and ended SIGNOFF OPEN with exit
-code 0: every locked row that has a bench was met, and every row that failed stands on the
-pending list. An earlier run of the same circuits and benches (commit cc1fe7e) gave the same
-figures in 17.8 minutes. Lane figures are from the transistor schematic, with the codes of the
-behavioural first training at the same corner; 144 bits (a 128-bit and a 16-bit PRBS7 burst
-with a tri-stated gap) were compared at each corner. A short run proves no low error rate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 398933e with an
+empty HOME, on this machine's 8 cores. It took 39 minutes (33 of them in `signoff run`) and
+ended SIGNOFF OPEN with exit code 0: 16 of the 22 locked rows were met, and the six that were
+not (model agreement, and the five rows of the logic's flow, which is not built) stand on the
+pending list. Lane figures are from the transistor schematic, with the codes and trims that the
+logic trained on the real-number model at the same corner, for the bit with the largest skew of
+the draw with the largest residual skew, and that draw's mismatch on the bit and strobe slice;
+144 bits (a 128-bit and a 16-bit PRBS7 burst with a tri-stated gap) were compared at each
+corner through the retimer and PRBS7 checker RTL. A short run proves no low error rate.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 |
-| eye width at dq_d, ps (schematic) | ≥ 45 at ss | 75.5 | 52.4 | 69.3 | 69.0 | 68.5 |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.065 | 0.053 | 0.050 | 0.089 | 0.081 |
-| DQ-to-clk_e offset in the lane, ps (schematic) |  | 0.8 | 1.0 | −0.4 | −0.3 | −1.3 |
-| clk_e lag behind dq_d at equal codes, ps (schematic) |  | −7.0 | −9.1 | −7.7 | −7.1 | −5.8 |
-| early / late edge samples at the trained code (schematic) |  | 51 / 17 | 42 / 26 | 48 / 20 | 49 / 19 | 48 / 20 |
-| edge samples that disagree with steady data (schematic) |  | 0 | 0 | 5 | 0 | 8 |
-| bit / strobe / qdly code |  | 22 / 38 / 29 | 25 / 38 / 6 | 23 / 37 / 17 | 19 / 39 / 41 | 17 / 39 / 55 |
-| lane bench CPU, s |  | 1073 | 1139 | 975 | 1172 | 1182 |
+| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 62.2 | 56.9 | 50.5 | 80.8 | 82.4 |
+| eye width, same patterns, ps (model) |  | 81.8 | 87.0 | 81.4 | 85.1 | 86.6 |
+| model against schematic, eye, % | ≤ 20 | 31.6 | 52.9 | 61.1 | 5.4 | 5.1 |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.092 | 0.070 | 0.070 | 0.124 | 0.122 |
+| early / late edge samples at the trained codes (schematic) |  | 24 / 48 | 32 / 40 | 29 / 43 | 41 / 31 | 31 / 41 |
+| lane draw, bit, skew in ps |  | 0, 5, +11.6 | 3, 5, +14.8 | 0, 5, +11.6 | 15, 4, +12.8 | 15, 4, +12.8 |
+| bit / strobe / qdly code, rx / dqs trim |  | 24 / 43 / 33, −4 / −5 | 24 / 44 / 5, +5 / −6 | 26 / 42 / 20, −5 / −6 | 21 / 46 / 39, −6 / +7 | 21 / 44 / 52, −8 / +9 |
+| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.18 | 2.99 | 2.70 | 2.11 | 2.29 |
+| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 3.88 | 3.72 | 3.72 | 4.19 | 3.90 |
+| resume with the kept codes, ns (model) | stretch 50 | 40.0 | 40.1 | 40.0 | 40.0 | 40.0 |
 | delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
 | delay-line largest step, ps (schematic) | ≤ 3 | 1.71 | 2.52 | 2.13 | 1.39 | 1.20 |
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
-| quadrature delay at the lock code, ps (schematic) | 40 to 60 | 50.9 | 52.0 | 51.8 | 51.0 | 50.8 |
-| sampler resolve time, 30 mV, ps (schematic) | ≤ 45 at ss |  | 40.8 | 41.6 |  |  |
-| channel loss at 5 GHz, dB (channel model, receivers at the pads) | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
-| channel pulse error, % (channel model) | ≤ 5 | 1.00 | 1.01 | 1.01 | 1.00 | 1.00 |
-| residual skew after the first training, ps (behavioural model) |  | 1.6 | 1.4 | 1.5 | 0.6 | 0.9 |
+| quadrature delay at the lock code, ps (schematic) | 40 to 60 | 50.9 | 51.2 | 51.0 | 50.5 | 50.3 |
+| sampler resolve, 30 mV, later of both outputs, ps (schematic) | ≤ 45 at ss |  | 39.3 | 38.4 |  |  |
+| channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
+| lane bench CPU, s |  | 1612 | 1539 | 1600 | 1626 | 1798 |
 
-The lane bench costs 16 to 20 CPU minutes a corner, of which about 1.5 minutes are its block
-runs, 2.5 minutes the 16-bit run at equal codes and the rest the lane itself; that is about
-seven CPU seconds a bit, against the one second the plan assumed. The edge samplers count more
-early than late at the trained code, because the codes come from the behavioural model, which
-does not yet carry the StrongARM's aperture. At ss_cold and ff_cold 5 and 8 edge samples
-disagree with the data where it holds still; that is on the pending list.
+The logic bench (17 cases closed around the model) and the Icarus reset test ran once in the
+same run: 0 failures and no output left unknown after reset. The channel's pulse error was
+1.00 % at tt. The train bench costs 825 to 959 CPU seconds a corner, most of it in its block
+runs, and the lane bench 26 to 30 CPU minutes, of which the transistor lane itself takes 11 to 16
+and the rest repeats the block runs and the training.
 
-The rows of the model (residual skew, training time, model agreement) and of the logic and
-its flow have no bench yet and stand on the pending list.
+The model's eye is 20 to 30 ps wider than the transistors' at tt and the slow corners, and the
+edge samplers at the trained codes lean late (imbalance −0.11 to −0.33 where the training's dead
+band is ±0.06), so the model places the codes a few picoseconds off what the transistors want.
+Its receiver carries only a first-order time constant taken from rx_dq's output edge, which
+leaves out most of the intersymbol interference of the receiver, the gate dummy, the delay
+line and the DQ buffer. This row stands on the pending list. The transistor eye at ss_cold
+(50.5 ps) is narrower than the first lane's 69.3 ps, which compared dq_d with a static vmid
+with every trim at zero and no mismatch; the cause of the difference has not been traced.
 
 ## Using it
 
@@ -102,9 +110,12 @@ Icarus Verilog, Verilator and a C and C++ compiler.
 
 ## Status
 
-This is the first lane. Every data-path block is on transistors, and the lane carries PRBS7
-through the pads and the channel at all five corners. The delay codes come from a first
-training by count imbalance on a behavioural Python model of the byte, fed by this corner's
-block simulations, not yet from the SystemVerilog logic: that, the real-number model, the C
-training code, the logic's flow and the four planted faults are on the pending list. The
-receiver and sampler trims are at their zero code in the lane, and no mismatch is drawn yet.
+Every data-path block is on transistors, and the SystemVerilog logic trains the byte on the
+real-number model: at each corner the train and lane benches run the blocks, write the model's
+parameters, and train 16 fixed-seed mismatch draws through the C training code and the
+Verilator harness. The lane then runs on transistors with the worst draw's codes and trims and
+that draw's mismatch on its bit and strobe slice, and its bits are compared through the
+retimer and PRBS7 checker RTL at the alignment that the design fixes. Not built yet: the
+logic's stock OpenROAD flow, the four planted faults, the doubled-wire-load study, and the
+mismatch of the quadrature delay copies and the strobe clock rails. Those, and every figure
+not met, stand on signoff/pending with their reasons.

@@ -5,109 +5,247 @@ edge-aligned with the data at half rate (5 GHz), and both of its edges are used.
 PHY the strobe is gated, delayed by a replica of the data path and buffered to the byte as
 clk_e and clk_eb, which sit on the data transitions, and a locked quadrature delay gives clk_q
 and clk_qb 50 ps later, at the eye centre. Each DQ bit has its own delay line, so that its
-transitions can be moved onto clk_e. The edge samplers on clk_e and clk_eb tell whether a
-transition came early or late, and the imbalance of those counts steps the bit's code.
+transitions can be moved onto clk_e. Every sampler compares the buffered data dq_d with its
+complement dq_db. The edge samplers on clk_e and clk_eb tell whether a transition came early
+or late, and the logic steps each bit's code on the imbalance of those counts, trims both
+receivers and every sampler, and locks the quadrature delay, all from one START.
 
 Every figure here names the run that made it and says whether it comes from the schematic
-(transistors) or a model. No layout exists yet, so nothing is extracted.
+(transistors) or the real-number model. No layout exists yet, so nothing is extracted.
 
 ## Blocks
 
 | cell | ports | function |
 |---|---|---|
-| lawdq_rx_dq | pad vref en t0…t5 out vdd vss | PMOS-input pair against VREF, gain stage, CMOS output; 6-bit sign-magnitude offset trim (t5=0 raises the threshold) |
+| lawdq_rx_dq | pad vref en t0…t5 out vdd vss | PMOS-input pair against VREF, gain stage, CMOS output; 6-bit sign-magnitude offset trim of current-sinking cells from a transistor bias (a positive code raises the threshold) |
 | lawdq_rx_dqs | padp padn en t0…t5 out outb vdd vss | the same receiver, differential, with complementary outputs |
 | lawdq_dqs_gate | in inb gate bl0…bl3 out outb vdd vss | opens on gate while the strobe is low, counts the burst in the strobe domain and closes itself after the last postamble falling edge; bl = BL/8 − 1, and bl = 0 never closes |
-| lawdq_gate_dummy | in out vdd vss | the open gate's pass path (nand with the enable high, inverter, tap on in), placed in each DQ path so that the data sees the strobe's gate delay |
+| lawdq_gate_dummy | in out vdd vss | the open gate's pass path, placed in each DQ path so that the data sees the strobe's gate delay |
 | lawdq_dly | in c0…c5 out vdd vss | 64 codes: seven inverter pairs tapped by c3…c5, three switched gate loads on c0…c2 |
-| lawdq_qdly | in inb c0…c5 out outb vdd vss | two rails of four slvt inverters with switched gate loads, about 34 to 72 ps at tt |
-| lawdq_sa | inp inn clk cal t0…t4 outp outn vdd vss | StrongARM and NAND SR latch; cal=1 ties the pair's input to inn; 5-bit trim by binary fingers |
-| lawdq_vmid | out vdd vss | shorted inverter at the byte buffer's trip point, 200 fF decoupling |
-| lawdq_demux4 | d clk clk_d2 clk_d4 q0…q3 vdd vss | 1:4, captures the SR latch half a strobe period after its clock; a word is read on the falling edge of clk_d4 |
-| lawdq_div4 | clk rst clk_d2 clk_d4 vdd vss | ÷2 and ÷4 of clk_e, held low while rst (not gate_en) is high |
+| lawdq_qdly | in inb c0…c5 out outb vdd vss | two rails of four slvt inverters with switched gate loads, about 33 to 70 ps at tt |
+| lawdq_dqbuf | in out outb vdd vss | the DQ path's copy of the byte clock buffer, with a complementary output; dq_d and dq_db within 0.62 ps of each other on both edges |
+| lawdq_sa | inp inn vmid clk cal t0…t4 outp outn vdd vss | StrongARM on dq_d against dq_db, SR latch whose outputs pull down through inverters from the other side; cal=1 ties both gates to vmid; 5-bit sign-magnitude trim by a second pair on its own tail, fed by a resistor DAC |
+| lawdq_vmid | out vdd vss | shorted inverter at the byte buffer's trip point, 200 fF decoupling, used only in cal |
+| lawdq_demux4 | d clk rst q0…q3 vdd vss | 1:4; a one-hot ring on the sampling edge, cleared while rst is high, selects the slot, and the bit is taken about 50 ps after the falling edge; word j of a burst stands on q0…q3 across falling edge j + 2 of clk_d4 |
+| lawdq_div4 | clk rst clk_d2 clk_d4 vdd vss | ÷2 and ÷4 of clk_e for the retimer's write side, held low while rst is high |
 | lawdq_clkbuf | in out vdd vss | byte clock buffer, 6 and 20 fins |
 
 The level cells lawdq_bit and lawdq_strobe connect the leaves as in the block diagram of the
-README. lawdq_bitload stands for one more bit of the byte on the clocks and on vmid: MOS gate
-loads sized from the sampler's and the demux's clock pins, so that the lane carries a whole
-byte's fan-out without simulating seven more bits.
+README and carry every matched device's mismatch (delvtrand) as subcircuit parameters.
+lawdq_bitload stands for one more bit of the byte on the sampler clocks: MOS gate loads sized
+from the sampler's and the demux's clock pins, so that the lane carries a whole byte's fan-out
+without simulating seven more bits.
 
 ## Results of the lane
 
-The lane carries a 128-bit and a 16-bit PRBS7 burst, with a tri-stated gap between them,
-through the bench DRAM driver, the coupled channel and the pads into the bit with the largest
-skew (+15 ps); both neighbours carry their own PRBS (orders 9 and 11). The strobe path drives
-seven dummy bits' loads as well as the lane bit. The codes come from the behavioural first
-training at the same corner, and the bits are read from the demux outputs on the falling
-edge of clk_d4. Run: `.ci/run` on a clean clone of commit df410a8 (schematic).
+The lane carries a 128-bit and a 16-bit PRBS7 burst (the second from state 0x35), with a
+tri-stated gap between them, through the bench DRAM driver, the coupled channel and the pads
+into the bit with the largest skew of the training's worst draw; both neighbours carry their
+own PRBS (orders 9 and 11) at their own skews. The strobe path drives seven dummy bits' clock
+loads as well as the lane bit. The codes and trims are those that the logic found on the model
+at the same corner, and the bit's receiver and samplers and the strobe slice's receiver carry
+that draw's ΔVt. The demux words are read on every write-clock edge of the open gate and at the
+gate's close, with 40 ps of settled output required each side, and go through lawdq_retimer
+and lawdq_prbs7_chk in Icarus, seeded with each burst's start state, at the one alignment that
+the design fixes. Schematic, from the clean-clone CI run of commit 398933e.
 
-| corner | errors / bits | eye at dq_d, ps | energy, pJ/bit | bit / strobe / qdly code | early / late | steady-data edge misses | CPU s |
-|---|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 75.5 | 0.065 | 22 / 38 / 29 | 51 / 17 | 0 | 1073 |
-| ss_hot | 0 / 144 | 52.4 | 0.053 | 25 / 38 / 6 | 42 / 26 | 0 | 1139 |
-| ss_cold | 0 / 144 | 69.3 | 0.050 | 23 / 37 / 17 | 48 / 20 | 5 | 975 |
-| ff_hot | 0 / 144 | 69.0 | 0.089 | 19 / 39 / 41 | 49 / 19 | 0 | 1172 |
-| ff_cold | 0 / 144 | 68.5 | 0.081 | 17 / 39 / 55 | 48 / 20 | 8 | 1182 |
+| corner | errors / bits | eye, ps | model eye, ps | difference, % | energy, pJ/bit | early / late | dq_d − clk_e, ps | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 144 | 62.2 | 81.8 | 31.6 | 0.092 | 24 / 48 | 4.8 | 1612 |
+| ss_hot | 0 / 144 | 56.9 | 87.0 | 52.9 | 0.070 | 32 / 40 | 0.8 | 1539 |
+| ss_cold | 0 / 144 | 50.5 | 81.4 | 61.1 | 0.070 | 29 / 43 | 7.1 | 1600 |
+| ff_hot | 0 / 144 | 80.8 | 85.1 | 5.4 | 0.124 | 41 / 31 | 0.3 | 1626 |
+| ff_cold | 0 / 144 | 82.4 | 86.6 | 5.1 | 0.122 | 31 / 41 | 2.9 | 1798 |
 
-CPU s is the whole lane bench at that corner: its block runs, the 16-bit run at equal codes
-and the lane. Steady-data edge misses counts the edge samples that disagree with the data
-where it holds still, which should be none; the misses at the cold corners are on the
-pending list.
-
-The edge samplers count more early than late at the trained code (+0.24 to +0.50 imbalance),
-although the mean data crossing sits within 1.3 ps of clk_e. The StrongARM decides a few
-picoseconds after its clock crosses mid-rail, so its effective sampling instant is later than
-clk_e. The behavioural model does not yet carry that aperture, which is one reason the
-real-number model must take the sampler's aperture from the block runs.
+The eye is the UI less the peak-to-peak spread of every dq_d crossing of dq_db in both bursts,
+each timed against the nearest clk_e edge; the count of crossings must equal the count of
+transitions (72). dq_d − clk_e is the mean of those offsets. The model's eye is the same figure
+for the same patterns. The model is too optimistic at tt and at the slow corners, and the edge
+samplers lean late at the trained codes (imbalance −0.11 to −0.33 against a dead band of
+±0.06), so the eye_model_match row stands on the pending list.
 
 ![eye](lane_eye_tt.png)
 
-![training](training_trace_tt.png)
+The eye plot folds dq_d − dq_db of both bursts of the tt lane about the nearest clk_e edge. It
+was drawn by `lawdq.plots` (the script behind `make plots`) from the tt lane of the CI run
+above.
 
-The eye plot folds dq_d of both bursts of the tt lane about the nearest clk_e edge; the
-training trace shows the codes of the behavioural byte at tt, step by step. Both were drawn by
-`lawdq.plots` (the script behind `make plots`) from the tt lane of the CI run above.
+## Training on the model
+
+At each corner the train bench runs the blocks (channel pulses, the dly, rx and sampler
+benches, the qdly table, the path offset and one sensitivity run a matched device) and writes
+the model's parameter file. It then draws ΔVt with σ = 15 mV a device for the whole byte (8
+receivers, 32 samplers, rx_dqs and the detector) and skews uniform in ±15 ps about their mean,
+16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
+model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
+in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 398933e:
+
+| corner | residual skew, ps | training time, µs | resume, ns | railed trims | failed draws | bench CPU, s |
+|---|---|---|---|---|---|---|
+| tt | 2.18 | 3.88 | 40.0 | 0 | 0 of 16 | 942 |
+| ss_hot | 2.98 | 3.72 | 40.1 | 0 | 0 of 16 | 906 |
+| ss_cold | 2.70 | 3.72 | 40.0 | 0 | 0 of 16 | 959 |
+| ff_hot | 2.10 | 4.19 | 40.0 | 0 | 0 of 16 | 825 |
+| ff_cold | 2.29 | 3.90 | 40.0 | 0 | 0 of 16 | 863 |
+
+The limits are 4 ps of residual skew and 5 µs of training; the stretch rows ask for 2 µs of
+training, which is not met (about 50 windows of about 50 ns and the check), and 50 ns to
+resume with the kept codes, which is met. Residual skew is the peak-to-peak over the 8 bits of
+each bit's mean dq_d transition time against its edge samplers' balance point (clock time plus
+the aperture of the transition's polarity, shifted by the sampler's offset and trim over the
+dq_d slope), from one BL128 read after training.
+
+The logic bench (`make logic`) closes the loop around the model on tests/cases/lawdq_model_tt.txt,
+a typical parameter file made by hand before the block runs existed, and runs 17 cases: normal
+training, BL16 and BL128 reads back to back and gapped, mixed check reads, the mean code within
+one step of 32 over eight draws, a bit 23 ps late, a strobe duty error of 12 ps before its
+trim, bits at +100 and −100 mV of receiver offset, a bit with no transitions and a skew beyond
+the line's range (each of which must end with its error code inside its time-out), and five
+garbled parameter files. In the CI run every case passed and the Icarus reset test left no
+output unknown.
+
+## Logic
+
+The logic runs on the 625 MHz word clock and is written in SystemVerilog under rtl/ (lawdq_top
+for the byte, lawdq_retimer, lawdq_gate_ctrl, lawdq_edge_cnt, lawdq_prbs7_chk, lawdq_train,
+lawdq_regs, lawdq_sync). The retimer's write side takes each bit's demux words on the rising
+edge of clk_wr (clk_d4 inverted). Word j of a burst (bits 8j to 8j+7) is written on write edge
+j + 2 after the gate opens, and a burst's final word that no edge wrote is taken from the demux
+outputs on the synchronised gate-close flag. Words leave in sample order, bit 0 earliest, and
+edge sample e[k] is judged on the triple (d[k−1], e[k], d[k]): e[k] = d[k] counts early and
+e[k] = d[k−1] late.
+
+### Registers
+
+32-bit registers, word addresses.
+
+| address | name | access | fields |
+|---|---|---|---|
+| 0x00 | CTRL | W | [0] START: wake and train, [1] RESUME: wake with the kept codes and trims and one check read, [2] ABORT, [3] READ: one read while idle, [4] LIVE: continuous reads |
+| 0x01 | STATUS | R | [0] busy, [1] done, [2] error, [7:4] step, [15:8] error code, [18:16] error bit, [31:24] warnings |
+| 0x02 | CONFIG | RW | [3:0] BL/8 − 1 (15), [11:4] read latency in clk cycles (8), [19:12] gap between training reads (2) |
+| 0x03 | WINDOW | RW | [7:0] window in bursts (1), [15:8] dead band in counts (4), [23:16] step limit of a stage (40) |
+| 0x04 | TRAIN_CYCLES | R | clk cycles from START or RESUME to done or error |
+| 0x05 | SEED | RW | [6:0] PRBS7 state of the first checked burst, written to every bit |
+| 0x06 | CHECK | R | [15:0] words checked, [31:16] words with errors, of the last check |
+| 0x08–0x0F | SEED_BIT[i] | RW | [6:0] the same for bit i |
+| 0x10–0x17 | BIT_CODE[i] | RW | [5:0] delay code of bit i |
+| 0x18 | STROBE_CODE | RW | [5:0] strobe replica code |
+| 0x19 | QDLY_CODE | RW | [5:0] quadrature delay code |
+| 0x1A | DQS_TRIM | RW | [5:0] rx_dqs trim, sign-magnitude |
+| 0x1B | PD_TRIM | RW | [4:0] phase detector trim, sign-magnitude |
+| 0x20–0x27 | RX_TRIM[i] | RW | [5:0] rx_dq trim, sign-magnitude |
+| 0x28–0x2F | SA_TRIM[i] | RW | [4:0] clk_q, [12:8] clk_qb, [20:16] clk_e, [28:24] clk_eb sampler trims |
+| 0x30–0x37 | EDGE_RISE[i] | R | last window, rising transitions: [15:0] early, [31:16] late |
+| 0x38–0x3F | EDGE_FALL[i] | R | the same for falling transitions |
+| 0x40–0x47 | EDGE_PHASE[i] | R | early minus late at the clk_e samplers [15:0] and the clk_eb samplers [31:16], signed |
+| 0x48–0x4F | ERRORS[i] | R | PRBS7 bit errors of bit i in the last check |
+
+Reset values are in parentheses. Codes and trims written while training is busy are ignored.
+A positive trim code raises the decision threshold of its receiver or sampler.
+
+### Training
+
+START runs the steps below. Every step applies its codes, waits for a window of bursts whose
+gate opened afterwards and decides on their counts. A window that sees no burst within
+(window + 2) · (latency + BL/16 + 4 + gap + 8) + 32 cycles ends training with that step's
+no-burst error, and every stepping stage stops at its step limit.
+
+| step | what it does | ends with an error when |
+|---|---|---|
+| 1 wake | receiver bias on, 30 ns | |
+| 2 sampler trims | cal = 1, binary search of every sampler's and the detector's trim on its ones count | an edge-sampler trim rails (a data-sampler or detector rail is a warning) |
+| 3 qdly lock | largest master code with pd low, by binary search | (a rail is a warning) |
+| 4 rx_dqs trim | binary search on e_rise against e_fall across the byte | the trim rails |
+| 5 qdly relock | one code at a time until pd toggles, on the trimmed strobe | the code rails |
+| 6 coarse deskew | strobe loop on the sign of the byte's mean imbalance, then bits in steps of 4 | a bit shows no transitions or rails |
+| 7 rx_dq trims | per bit, binary search on rising against falling imbalance; saturated counts move the bit's code instead of deciding | a bit rails, or stays saturated to the step limit |
+| 8 fine deskew | bits in steps of 1 toward |c_i − c̄| inside the dead band, strobe loop alongside | a bit rails or shows no transitions |
+| 9 recentre | every bit code moves by −round(mean code − 32), the strobe loop takes up the common part | |
+| 10 check | PRBS7 against each bit's seeded stream, 64 error-free words | any error |
+
+The error code is {step, kind}: kind 1 step limit, 2 no burst, 3 a bit's code or trim at a
+rail, 4 no transitions, 5 rx trim saturated to the limit, 6 PRBS7 errors in the check, 7 the
+strobe code, relocked qdly code or dqs trim at a rail, 15 aborted. Warnings: bit 0 a
+data-sampler trim at its rail, bit 1 the first lock at a rail, bit 2 the detector trim at its
+rail. RESUME wakes the receivers with the kept codes and trims and does one check read.
 
 ## Block figures
 
-Schematic, from `signoff sim` of each bench at each corner while designing, with the same
-circuits as commit 257f642 (the sign-off rows of dly, qdly and sampler are repeated in the
-README from the CI run).
+Schematic. The rows marked CI come from the clean-clone CI run of commit 398933e; the others
+from plain ngspice runs of the committed benches at each corner while designing, with the
+corner's header built as sign-off builds it (the sampler and edge rows of those runs loaded the
+sampler with the earlier demux).
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| dly mean step, ps | 1.44 | 2.02 | 1.78 | 1.20 | 1.05 |
-| qdly lock code | 29 | 6 | 17 | 41 | 55 |
-| clkbuf delay into 15 fF, rise/fall, ps | 22.2 / 21.9 | 31.7 / 31.0 | | 18.3 / 18.2 | |
-| sampler resolve, 30 mV, ps | 31.7 | 40.9 | 41.6 | 25.6 | 23.8 |
-| sampler trim at −15 / +15, mV | −27.2 / +60.1 | −29.3 / +57.4 | −24.6 / +56.3 | −29.0 / +63.6 | −24.6 / +60.4 |
-| rx_dq delay rise / fall, ps | 33.8 / 33.8 | 41.9 / 45.3 | 41.9 / 39.1 | 27.9 / 29.8 | 26.9 / 25.9 |
-| rx_dqs delay, ps | 30.7 | 39.7 | 36.8 | 26.1 | 23.9 |
-| rx_dq trim step, mV | 3.95 | 5.42 | 3.03 | 5.37 | 3.10 |
-| rx_dq trim range, +/−, mV | 112 / 133 | 142 / 194 | 90.4 / 97.2 | 141 / 192 | 92.3 / 99.9 |
-| rx_dq power, µW | 283 | 217 | 201 | 418 | 381 |
-| edge bench, early − late for data 10 ps early / late | +14 / −14 | +14 / −14 | +14 / 0 | | |
+| dly mean step, ps (CI) | 1.44 | 2.02 | 1.78 | 1.20 | 1.05 |
+| qdly lock code (CI) | 29 | 5 | 16 | 40 | 54 |
+| sampler resolve, 30 mV, later of both outputs, ps | 28.2 | 39.3 (CI) | 38.4 (CI) | 22.7 | 20.8 |
+| sampler aperture, rising / falling data, ps | 4.70 / 5.27 | 5.72 / 6.89 (CI) | 6.73 / 7.04 (CI) | 3.00 / 3.79 | 3.54 / 3.91 |
+| sampler trim at −15 / +15, mV | −110.0 / 109.4 | −108.5 / 110.3 (CI) | −100.9 / 102.4 (CI) | −122.6 / 121.7 | −107.8 / 107.2 |
+| sampler largest trim step, mV | 10.8 | 10.8 (CI) | 7.6 (CI) | 12.9 | 11.4 |
+| dq_d against dq_db, rising / falling edge, ps | −0.08 / 0.20 | 0.24 / −0.07 (CI) | −0.62 / −0.36 (CI) | 0.50 / 0.56 | −0.06 / 0.28 |
+| rx_dq delay rise / fall, ps | 31.0 / 31.8 | 40.7 / 44.1 | 38.3 / 36.5 | 26.5 / 28.4 | 23.7 / 23.7 |
+| rx_dqs delay rise / fall, ps | 29.1 / 28.3 | 39.2 / 38.2 | 34.7 / 33.3 | 24.7 / 24.8 | 21.8 / 21.4 |
+| rx trim at −31 / +31, mV | −136.5 / 126.2 | −160.9 / 140.3 | −112.8 / 110.1 | −161.8 / 137.3 | −118.8 / 113.1 |
+| rx largest trim step, mV | 4.88 | 5.66 | 4.29 | 5.51 | 4.28 |
+| rx_dq power, µW | 364 | 253 | 261 | 531 | 539 |
+| capture bench errors, all phases (96 bits), set-up / hold at clk_d4, ps | 0, 245 / 214 | 0, 224 / 219 | 0, 233 / 217 | 0, 255 / 212 | 0, 260 / 211 |
+| edge bench, early − late for data 10 ps early / late | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 |
 
-The edge bench (review finding R7) gives early minus late of opposite signs for data 10 ps
-early and 10 ps late at tt and ss_hot. At ss_cold the late case reads 0, which is not
-understood yet and stands on the pending list. The receiver's trim step misses the planned
-3.2 mV at tt and the hot corners, and the sampler's trim is one-sided; neither is a locked
-limit, and both are written up in the design failures.
+The trims are put range first: the sampler reaches at least ±100.9 mV and the receivers at
+least ±110 mV at every corner, but their largest steps exceed the planned 6 mV and 3.2 mV. Both
+misses stand on the pending list with the reason. The capture bench (`make capture`, about 7.5
+CPU minutes a corner) runs a 16-bit and a 32-bit burst with a gap in which the strobe chatters,
+and checks every phase's words at the fixed alignment, and that the final word holds.
+
+## Crossed corners
+
+`make crossed` runs each block bench once at four crossings that the specification's ranges
+allow and the locked corners leave out: slow devices at the high supply and cold
+(ss_cold_high: ss, 0.735 V, −40 °C), fast devices at the low supply and hot (ff_hot_low: ff,
+0.665 V, 105 °C), slow devices with low passives (ss_hot_rc_low: ss, 0.665 V, 105 °C, rscale
+and cscale 0.85) and fast devices with high passives (ff_cold_rc_high: ff, 0.735 V, −40 °C,
+1.15). No block stopped working or missed a limit there. Schematic, from `signoff sim
+benches/crossed.toml` or plain ngspice runs of the committed benches while designing (the
+sampler and edge benches of those runs used the earlier demux for the sampler's output load,
+except the edge runs marked).
+
+| figure | ss_cold_high | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|
+| dly range, ps | 95.3 | 86.1 | 122.1 | 68.8 |
+| dly largest / mean step, ps | 1.88 / 1.51 | 1.56 / 1.37 | 2.34 / 1.94 | 1.35 / 1.09 |
+| dly non-monotonic steps | 0 | 0 | 0 | 0 |
+| qdly lock code, delay at the lock, ps | 23, 50.9 | 34, 50.8 | 5, 50.7 | 53, 50.4 |
+| sampler resolve, 30 mV, both outputs, ps | 30.7 | 25.7 | 37.1 | 21.4 |
+| sampler aperture rise / fall, ps | 5.11 / 5.81 | 3.97 / 4.60 | 5.71 / 6.93 | 3.57 / 3.96 |
+| sampler trim −15 / +15, mV | −113.2 / 112.6 | −110.0 / 109.1 | −107.5 / 108.4 | −109.9 / 109.3 |
+| rx trim −31 / +31, mV | −124.6 / 116.6 | −146.4 / 130.2 | −160.9 / 140.3 | −118.8 / 113.1 |
+| rx largest step, mV | 4.56 | 4.94 | 5.66 | 4.28 |
+| edge bench, early − late for data 10 ps early / late (new demux) | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 |
+| capture bench errors (all phases, 96 bits) | 0 | 0 | 0 | 0 |
 
 ## Energy
 
 Energy is the supply charge of the bit slice, plus an eighth of the strobe slice's and of the
-shared vmid reference's, integrated over the data of both bursts and divided by the 144 bits.
-The termination is on the bench's own supply. At tt (CI run of commit df410a8, schematic) it is 0.065 pJ/bit against the 0.6 pJ/bit
-limit and the plan's 0.45 pJ/bit budget: the receiver draws 283 µW (rx bench, block figures above) (0.028 pJ/bit) and the four
-samplers about 88 µW together, much less than the budget assumed.
+shared vmid reference's, from the first preamble edge to the last postamble edge of each
+burst, divided by the 144 bits. The termination is on the bench's own supply. In the CI run
+above it is 0.092 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit budget,
+and 0.070 to 0.124 pJ/bit over the corners. The receiver draws 364 µW at tt (rx bench while
+designing), about 0.036 pJ/bit, and each sampler about 38 µW (sampler bench, CI run, ss
+corners), its resistor DAC included.
+
+## Budget
+
+`python3 model/budget.py PARAMETERS TRAIN_LOG` adds up the timing budget of the plan from a
+corner's parameter file and one training run's figures. The energy items need each block's own
+supply, which no bench prints yet, so they show "no figure".
 
 ## What is not built yet
 
-The SystemVerilog logic, the real-number model, the C training code, the logic's stock
-OpenROAD flow and the four planted faults are not built. The lane's codes therefore come from
-a behavioural Python model of the byte, trained by the count-imbalance rule with this corner's
-delay-line table, channel pulses and measured path offset. The receiver and sampler trims are
-at their zero code, and no mismatch is drawn, so the lane shows no offset. The study of
-doubled wire loads on the delay line and samplers has not been run. Each of these stands on
-signoff/pending.
+The logic's stock OpenROAD flow, the four planted faults and the study of doubled wire loads on
+the delay line and samplers are not built. The quadrature delay copies, the delay lines and the
+strobe clock rails carry no mismatch parameters, so their delay errors are drawn as zero. The
+lane with a 3 sigma receiver draw at a slow corner has not been run. Each of these stands on
+signoff/pending, with every figure that is not met.

@@ -273,3 +273,15 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   newly switched loads start from their old level. Three edges a code, the first not measured.
 - **The path offset from a static low was 0.9 ps off**, because the receivers were still
   settling. The data toggles from the first preamble edge, and transitions 7 to 14 are measured.
+
+## Model agreement
+
+- **Open: the model's eye is 20 to 30 ps wider than the transistors' at tt and the slow
+  corners.** The first model had no receiver bandwidth at all. A first-order response at the
+  receiver's input, its time constant taken as rx_dq's 20-80 % output edge over ln 4 (about 4 ps
+  at tt), was the first attempt, and it moved the model's eye by little: in the CI run of
+  398933e the difference is 31.6 % at tt, 52.9 % at ss_hot and 61.1 % at ss_cold, against the
+  20 % limit, and 5 % at the fast corners. The same run shows the edge samplers leaning late at
+  the trained codes. The intersymbol interference that the receiver, the gate dummy, the delay
+  line and the DQ buffer add must be measured in a block run (the crossing spread behind a
+  receiver driven by the channel's PRBS) and given to the model; that is the next attempt.

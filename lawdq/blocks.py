@@ -39,7 +39,7 @@ DRAWN = {
 # parameter file
 
 def format_parameters(values, notes=()):
-    """The parameter file's text, names in the contract's order, each note as a comment."""
+    """The parameter file's text, names in the model's order, each note as a comment."""
     missing = [name for name in [*NAMES, *DRAWN] if name not in values]
     if missing:
         raise ValueError(f"no value for {', '.join(missing)}")

@@ -96,7 +96,8 @@ the aperture of the transition's polarity, shifted by the sampler's offset and t
 dq_d slope), from one BL128 read after training.
 
 The logic bench (`make logic`) closes the loop around the model on tests/cases/lawdq_model_tt.txt,
-a typical parameter file made by hand before the block runs existed, and runs 17 cases: normal
+a typical parameter file written from the first lane's figures rather than from block runs, and
+runs 17 cases: normal
 training, BL16 and BL128 reads back to back and gapped, mixed check reads, the mean code within
 one step of 32 over eight draws, a bit 23 ps late, a strobe duty error of 12 ps before its
 trim, bits at +100 and −100 mV of receiver offset, a bit with no transitions and a skew beyond
@@ -114,6 +115,22 @@ j + 2 after the gate opens, and a burst's final word that no edge wrote is taken
 outputs on the synchronised gate-close flag. Words leave in sample order, bit 0 earliest, and
 edge sample e[k] is judged on the triple (d[k−1], e[k], d[k]): e[k] = d[k] counts early and
 e[k] = d[k−1] late.
+
+### Ports of lawdq_top
+
+| port | direction | width | function |
+|---|---|---|---|
+| clk, rst_n | in | 1 each | 625 MHz word clock, asynchronous reset (active low) |
+| reg_we, reg_re, reg_addr, reg_wdata | in | 1, 1, 8, 32 | register bus, one clk cycle a strobe |
+| reg_rdata | out | 32 | read data, valid the cycle after reg_re |
+| clk_wr, gate_open | in | 1 each | write clock (clk_d4 inverted) and the strobe gate's open state |
+| d_even, d_odd, e_rise, e_fall | in | 8 × 4 each | the four demux words of every bit |
+| pd | in | 1 | qdly phase detector: 1 when two copies from clk_e end after clk_eb |
+| read_cmd, gate_en, burst_len | out | 1, 1, 4 | training reads, gate opening, BL/8 − 1 |
+| rx_en, cal | out | 1 each | receiver bias, samplers tied to vmid |
+| bit_code, strobe_code, qdly_code | out | 8 × 6, 6, 6 | delay codes |
+| rx_trim, dqs_trim, sa_trim, pd_trim | out | 8 × 6, 6, 8 × 4 × 5, 5 | sign-magnitude trims, the top bit the sign |
+| busy, done, error | out | 1 each | training status |
 
 ### Registers
 

@@ -10,8 +10,8 @@ one corner, then plays the burst's edges and words out at their times.
 
 The figures come from the model parameter file (one corner, block runs at that corner, and
 the mismatch draws). Every name of the file is required and an unknown name, a garbled number
-or a row of the wrong length stops the model. tests/cases/lawdq_model_tt.txt is a hand-made tt
-file for the logic bench until the block runs write the real one.
+or a row of the wrong length stops the model. tests/cases/lawdq_model_tt.txt is a typical
+file for the logic bench, written from the first lane's figures rather than from block runs.
 
 ## Equations
 
@@ -82,7 +82,7 @@ lane's window leaves them out. lawdq_train prints the count as eye_crossings.
 The receiver's bandwidth enters as a first-order response of the pad voltage before the vref
 crossing, so a crossing after a long run lands later than one after a single bit. rx_delay
 is measured on a bench edge, on which the response lags the pad by τ, so τ is taken off it
-again and only the receiver's ISI is added. The hand-made tt file takes τ = 4.4 ps from the
+again and only the receiver's ISI is added. The typical file of tests/cases takes τ = 4.4 ps from the
 6.0 ps 20-80 % output edge of rx_dq (τ = 6.0 ps / ln 4). Note that the output edge is that
 of the receiver's CMOS output stage, so the parameter runs may find a longer τ from the
 receiver's step response at its input pair.

@@ -7,7 +7,7 @@ Icarus and Verilator.
 
 | module | function |
 |---|---|
-| lawdq_top | the byte, with the ports of the working contract |
+| lawdq_top | the byte; its ports and registers are tabled in doc/datasheet.md |
 | lawdq_retimer | write side on clk_wr into an 8-entry FIFO, read side on clk |
 | lawdq_gate_ctrl | read_cmd, gate_en and the read schedule |
 | lawdq_edge_cnt | per bit: early and late by polarity and phase, sampler ones counts |

@@ -43,8 +43,11 @@ blocks: venv
 	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # block runs, then training of every mismatch draw on the model, with the per-bit table
+TRAIN_RUN := build/signoff/lawdq.sim.train/spec/train/tt
+
 train: channel venv
-	$(SIGNOFF) sim $(CONFIG) train --corner tt
+	$(SIGNOFF) sim $(CONFIG) train --corner tt; status=$$?; \
+	    sed -n '/^per-bit table/,/^strobe_code/p' $(TRAIN_RUN)/command.log; exit $$status
 
 lane: channel blocks
 	$(SIGNOFF) sim $(CONFIG) lane --corner tt

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import train
+
 ROOT = Path(__file__).resolve().parents[1]
 TT_PARAMETERS = ROOT / "tests" / "cases" / "lawdq_model_tt.txt"
 
@@ -53,14 +55,12 @@ def reset_test(folder):
 
 def closed_loop(folder):
     """Failed cases of the logic bench, the logic and the C training closed around the model."""
-    build = folder / "model"
-    status, log = run(["make", "-s", "-f", str(ROOT / "model" / "Makefile"), f"OUT={build}",
-                       f"-j{os.environ.get('LAWDQ_BUILD_JOBS', '2')}", str(build / "lawdq_bench")],
-                      folder, "model_build.log")
-    if status:
-        raise BenchError(f"the model did not build: {log.strip()[-400:]}")
+    try:
+        bench = train.build_model(folder / "model", "lawdq_bench")
+    except train.TrainingError as error:
+        raise BenchError(str(error)) from None
     # the bench exits 1 when a case fails; only a missing count makes the run void
-    _, log = run([str(build / "lawdq_bench"), str(TT_PARAMETERS)], folder, "logic_bench.log")
+    _, log = run([str(bench), str(TT_PARAMETERS)], folder, "logic_bench.log")
     return figure(log, "failures"), log
 
 

@@ -18,15 +18,15 @@ class TrainingError(RuntimeError):
     pass
 
 
-def build_model(folder):
-    """The Verilator model with the logic and the C training, built from source into folder."""
+def build_model(folder, program="lawdq_train"):
+    """One program of the Verilator model with the logic and the C code, built from source into folder."""
     done = subprocess.run(["make", "-s", "-f", str(ROOT / "model" / "Makefile"), f"OUT={folder}",
-                           f"-j{os.environ.get('LAWDQ_BUILD_JOBS', '2')}", str(folder / "lawdq_train")],
+                           f"-j{os.environ.get('LAWDQ_BUILD_JOBS', '2')}", str(folder / program)],
                           cwd=ROOT, capture_output=True, text=True)
     (folder.parent / "model_build.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise TrainingError(f"the model did not build: {(done.stdout + done.stderr).strip()[-400:]}")
-    return folder / "lawdq_train"
+    return folder / program
 
 
 def parse(log):

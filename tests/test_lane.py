@@ -147,3 +147,16 @@ def test_dvt_parameters_reach_the_level_cells():
         lane.dvt_parameters("rx", {"dvt_nothing": 0.01}, "lawdq_bit")
     with pytest.raises(ValueError, match="no parameter"):
         lane.dvt_parameters("q", {"dvt_p1": 0.01}, "lawdq_bit")
+
+
+def test_gate_windows_pair_each_burst():
+    time = np.arange(0, 10e-9, 1e-12)
+    gate = np.where(((time > 1e-9) & (time < 3e-9)) | ((time > 5e-9) & (time < 6e-9)), 0.7, 0.0)
+    found = lane.gate_windows({"time": time, "v(gate)": gate}, 0.7, (128, 16))
+    assert [(round(a * 1e9, 2), round(b * 1e9, 2)) for a, b in found] == [(1.0, 3.0), (5.0, 6.0)]
+    # a gate that never closes again, or opens once for two bursts, fails
+    still_open = np.where(time > 1e-9, 0.7, 0.0)
+    with pytest.raises(ValueError):
+        lane.gate_windows({"time": time, "v(gate)": still_open}, 0.7, (128, 16))
+    with pytest.raises(ValueError):
+        lane.gate_windows({"time": time, "v(gate)": gate}, 0.7, (128,))

@@ -196,51 +196,7 @@ def energy_pj_per_bit(time, current, volts, start, stop, bits):
     return energy / bits * 1e12
 
 
-# tables and counts
-
-def delay_table(delays):
-    """Figures of a delay against code table, codes 0 to N-1 in order.
-
-    Returns a dict: range (last less first), max_step (largest adjacent step by
-    magnitude), nonmonotonic (adjacent steps that add no delay) and steps.
-    """
-    delays = _series("delays", delays, minimum=2)
-    steps = np.diff(delays)
-    return {
-        "range": float(delays[-1] - delays[0]),
-        "max_step": float(np.max(np.abs(steps))),
-        "nonmonotonic": int(np.count_nonzero(steps <= 0)),
-        "steps": steps,
-    }
-
-
-def align_bits(sent, received, max_shift):
-    """Align a received bit stream on the sent one and count the errors.
-
-    Shift s means received[k + s] carries sent[k], so a positive shift is a late
-    stream. Every shift from -max_shift to +max_shift compares the same number of bits,
-    the shorter stream's length less max_shift. Equal error counts go to the smaller
-    shift, then to the late one. Returns (errors, bits, shift).
-    """
-    sent = _bits("sent", sent)
-    received = _bits("received", received)
-    max_shift = _count("max_shift", max_shift)
-    if max_shift < 0:
-        raise ValueError(f"max_shift must not be negative, got {max_shift}")
-    bits = min(sent.size, received.size) - max_shift
-    if bits < 1:
-        raise ValueError(f"{received.size} received and {sent.size} sent bits leave nothing "
-                         f"to compare over shifts of {max_shift}")
-
-    best = None
-    for shift in sorted(range(-max_shift, max_shift + 1), key=lambda s: (abs(s), -s)):
-        if shift >= 0:
-            errors = np.count_nonzero(sent[:bits] != received[shift:shift + bits])
-        else:
-            errors = np.count_nonzero(sent[-shift:-shift + bits] != received[:bits])
-        if best is None or errors < best[0]:
-            best = (int(errors), bits, shift)
-    return best
+# counts
 
 
 def early_late(data, edges):
@@ -286,14 +242,6 @@ def imbalance(early, late, transitions):
     if early + late > transitions:
         raise ValueError(f"early {early} plus late {late} exceed {transitions} transitions")
     return (early - late) / transitions
-
-
-def worst(values, sense):
-    """The largest ('max') or smallest ('min') of the values, whichever is the worse."""
-    if sense not in ("max", "min"):
-        raise ValueError(f"sense must be 'max' or 'min', got {sense!r}")
-    values = _series("values", values)
-    return float(values.max() if sense == "max" else values.min())
 
 
 # ngspice files
@@ -385,25 +333,6 @@ def read_wrdata(path, names):
     return result
 
 
-def locate(sent, received):
-    """Find a whole sent burst inside a longer received stream.
-
-    Every offset at which all of sent fits in received is tried; the one with the fewest
-    errors wins, the earliest on a tie. Returns (errors, bits, offset) with bits the
-    length of sent, so every sent bit is compared exactly once.
-    """
-    sent = _bits("sent", sent)
-    received = _bits("received", received)
-    if received.size < sent.size:
-        raise ValueError(f"{received.size} received bits cannot hold a burst of {sent.size}")
-    best = None
-    for offset in range(received.size - sent.size + 1):
-        errors = int(np.count_nonzero(received[offset:offset + sent.size] != sent))
-        if best is None or errors < best[0]:
-            best = (errors, int(sent.size), offset)
-    return best
-
-
 # captured words
 
 def edges_in(time, clock, level, windows):
@@ -423,46 +352,6 @@ def edges_in(time, clock, level, windows):
             raise ValueError(f"the clock shows {inside.size} edges in a window that needs {count}")
         found.append(inside)
     return found
-
-
-def word_bits(time, outputs, level, instants):
-    """Logic levels of a demux's outputs q0..q3 at each instant, word by word, q0 first."""
-    time = _time_axis("time", time)
-    if not outputs:
-        raise ValueError("no demux outputs given")
-    outputs = [_matching(f"output {index}", output, time) for index, output in enumerate(outputs)]
-    level = _number("level", level)
-    instants = _series("instants", instants)
-    if np.any(np.diff(instants) <= 0):
-        raise ValueError("instants are not strictly increasing")
-    if instants[0] < time[0] or instants[-1] > time[-1]:
-        raise ValueError("an instant lies outside the record")
-    bits = [int(np.interp(at, time, output) > level) for at in instants for output in outputs]
-    return np.array(bits, dtype=np.int8)
-
-
-def place_edge_samples(data, stream, first):
-    """Edge samples of one sampler phase, placed within its captured stream.
-
-    The phase holds e[first], e[first+2] and so on. Where the data holds still
-    (d[k-1] == d[k]) an edge sample must equal the data whatever the phase, so the
-    offset with the most such agreements is taken, the earliest on a tie. Returns
-    (samples, agreements, steady) with samples the stream's bits at that offset.
-    """
-    data = _bits("data", data, minimum=2)
-    stream = _bits("stream", stream)
-    if first not in (0, 1) or isinstance(first, bool):
-        raise ValueError(f"first must be 0 or 1, got {first!r}")
-    targets = data[first::2]
-    if stream.size < targets.size:
-        raise ValueError(f"{stream.size} captured bits cannot hold {targets.size} edge samples")
-    steady = np.array([k > 0 and data[k - 1] == data[k] for k in range(first, data.size, 2)])
-    if not np.any(steady):
-        raise ValueError("the data never holds still, so the edge samples cannot be placed")
-    scores = [int(np.count_nonzero(stream[at:at + targets.size][steady] == targets[steady]))
-              for at in range(stream.size - targets.size + 1)]
-    best = int(np.argmax(scores))
-    return stream[best:best + targets.size].copy(), scores[best], int(np.count_nonzero(steady))
 
 
 # demux words at the retimer's write side

@@ -4,7 +4,6 @@ import argparse
 from pathlib import Path
 
 import matplotlib
-import numpy as np
 
 from . import lane, measure
 

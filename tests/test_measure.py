@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lawdq import measure
-from lawdq.prbs import prbs, prbs7
+from lawdq.prbs import prbs7
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -143,55 +143,6 @@ def test_eye_garbled_clock():
         measure.eye_width(DATA_TIME, DATA, 0.15, CLOCK_TIME, clock, 0.35, 100 * PS)
 
 
-# bit alignment
-
-SENT = prbs7(160)
-
-
-def test_align_late_stream():
-    received = np.concatenate(([1, 0, 1], SENT))
-    assert measure.align_bits(SENT, received, 8) == (0, 152, 3)
-
-
-def test_align_early_stream():
-    received = SENT[2:]
-    assert measure.align_bits(SENT, received, 8) == (0, 150, -2)
-
-
-def test_align_counts_errors():
-    received = np.concatenate(([0, 0, 0, 0, 0], SENT)).copy()
-    received[20] ^= 1
-    received[100] ^= 1
-    errors, bits, shift = measure.align_bits(SENT, received, 6)
-    assert (errors, bits, shift) == (2, 154, 5)
-
-
-def test_align_no_shift():
-    assert measure.align_bits(SENT, SENT, 0) == (0, 160, 0)
-
-
-def test_align_broken_stream_is_not_hidden():
-    errors, bits, _ = measure.align_bits(SENT, np.zeros(160, dtype=int), 4)
-    assert bits == 156
-    assert errors > 60
-
-
-@pytest.mark.parametrize("sent, received, max_shift", [
-    (SENT, SENT[:8], 8),
-    (SENT[:5], SENT, 5),
-    (SENT, [], 0),
-    (None, SENT, 2),
-    (SENT, np.where(SENT == 1, 2, 0), 2),
-    (SENT, SENT * 0.5, 2),
-    (SENT, SENT, -1),
-    (SENT, SENT, 1.5),
-    (SENT, SENT.reshape(10, 16), 2),
-])
-def test_align_bad_input(sent, received, max_shift):
-    with pytest.raises(ValueError):
-        measure.align_bits(sent, received, max_shift)
-
-
 # energy
 
 def test_energy_ramp_current():
@@ -242,34 +193,6 @@ def test_energy_garbled_current():
         measure.energy_pj_per_bit(time, current, 0.7, 0, 1e-9, 1)
     with pytest.raises(ValueError):
         measure.energy_pj_per_bit(time, current[:10], 0.7, 0, 1e-9, 1)
-
-
-# delay tables
-
-def test_delay_table():
-    figures = measure.delay_table([10.0, 11.0, 12.5, 12.5, 14.0, 13.0])
-    assert figures["range"] == pytest.approx(3.0)
-    assert figures["max_step"] == pytest.approx(1.5)
-    assert figures["nonmonotonic"] == 2
-    assert figures["steps"] == pytest.approx([1.0, 1.5, 0.0, 1.5, -1.0])
-
-
-def test_delay_table_step_by_magnitude():
-    figures = measure.delay_table([0.0, 5.0, 1.0, 2.0])
-    assert figures["range"] == pytest.approx(2.0)
-    assert figures["max_step"] == pytest.approx(5.0)
-    assert figures["nonmonotonic"] == 1
-    reversed_figures = measure.delay_table([2.0, 1.0, 5.0, 0.0])
-    assert reversed_figures["range"] == pytest.approx(-2.0)
-    assert reversed_figures["max_step"] == pytest.approx(5.0)
-    assert reversed_figures["nonmonotonic"] == 2
-
-
-@pytest.mark.parametrize("delays", [[], [5.0], None, [1.0, np.nan, 3.0], [[1.0, 2.0]],
-                                    ["1", "two"]])
-def test_delay_table_bad_input(delays):
-    with pytest.raises(ValueError):
-        measure.delay_table(delays)
 
 
 # early and late counts
@@ -323,32 +246,6 @@ def test_imbalance_bad_input(early, late, transitions):
         measure.imbalance(early, late, transitions)
 
 
-# worst of several
-
-@pytest.mark.parametrize("values", [[31.5, 42.0], [42.0, 31.5]])
-def test_worst_max_either_order(values):
-    assert measure.worst(values, "max") == 42.0
-
-
-@pytest.mark.parametrize("values", [[31.5, 42.0], [42.0, 31.5]])
-def test_worst_min_either_order(values):
-    assert measure.worst(values, "min") == 31.5
-
-
-def test_worst_keeps_sign():
-    assert measure.worst([-5.0, -2.0], "max") == -2.0
-    assert measure.worst([-2.0, -5.0], "min") == -5.0
-
-
-@pytest.mark.parametrize("values, sense", [
-    ([], "max"), (None, "min"), ([1.0, np.nan], "max"), ([1.0, 2.0], "worst"),
-    ([1.0, 2.0], None), ([[1.0, 2.0]], "max"),
-])
-def test_worst_bad_input(values, sense):
-    with pytest.raises(ValueError):
-        measure.worst(values, sense)
-
-
 # wrdata files
 
 def test_read_wrdata_single_scale():
@@ -398,33 +295,6 @@ def test_read_wrdata_empty_file(tmp_path):
         measure.read_wrdata(header_only, ["v(a)"])
 
 
-# locate
-
-def test_locate_finds_the_burst_and_counts_every_bit():
-    sent = prbs(7, 40)
-    received = np.concatenate([np.ones(9, dtype=np.int8), sent, np.zeros(5, dtype=np.int8)])
-    assert measure.locate(sent, received) == (0, 40, 9)
-
-
-def test_locate_counts_errors_at_the_best_offset():
-    sent = prbs(7, 60)
-    received = np.concatenate([np.zeros(3, dtype=np.int8), sent.copy()])
-    received[3 + 10] ^= 1
-    received[3 + 41] ^= 1
-    assert measure.locate(sent, received) == (2, 60, 3)
-
-
-def test_locate_does_not_accept_a_shortened_burst():
-    sent = prbs(7, 30)
-    with pytest.raises(ValueError):
-        measure.locate(sent, sent[:29])
-
-
-def test_locate_rejects_garbled_bits():
-    with pytest.raises(ValueError):
-        measure.locate([0, 1, 2], [0, 1, 0, 1])
-
-
 # edges_in
 
 def test_edges_in_counts_each_window():
@@ -447,88 +317,6 @@ def test_edges_in_extra_edge_fails():
 def test_edges_in_bad_window(window):
     with pytest.raises(ValueError):
         measure.edges_in(CLOCK_TIME, CLOCK, 0.35, [window])
-
-
-# word_bits
-
-WORD_TIME = np.arange(0, 401) * PS
-# q0 high from 0 to 200 ps, q1 high from 200 ps on, q2 low, q3 high throughout
-WORD_OUTPUTS = [ramps(WORD_TIME, [0, 195, 205, 400], [0.7, 0.7, 0, 0]),
-                ramps(WORD_TIME, [0, 195, 205, 400], [0, 0, 0.7, 0.7]),
-                np.zeros(WORD_TIME.size), np.full(WORD_TIME.size, 0.7)]
-
-
-def test_word_bits_order_is_instant_then_output():
-    bits = measure.word_bits(WORD_TIME, WORD_OUTPUTS, 0.35, [100 * PS, 300 * PS])
-    assert bits.tolist() == [1, 0, 0, 1, 0, 1, 0, 1]
-
-
-def test_word_bits_level_between_rails():
-    bits = measure.word_bits(WORD_TIME, WORD_OUTPUTS, 0.8, [100 * PS])
-    assert bits.tolist() == [0, 0, 0, 0]
-
-
-@pytest.mark.parametrize("instants", [[300 * PS, 100 * PS], [500 * PS], [], [float("nan")]])
-def test_word_bits_bad_instants(instants):
-    with pytest.raises(ValueError):
-        measure.word_bits(WORD_TIME, WORD_OUTPUTS, 0.35, instants)
-
-
-def test_word_bits_short_output_fails():
-    with pytest.raises(ValueError):
-        measure.word_bits(WORD_TIME, [WORD_OUTPUTS[0][:-1]], 0.35, [100 * PS])
-
-
-def test_word_bits_no_outputs_fails():
-    with pytest.raises(ValueError):
-        measure.word_bits(WORD_TIME, [], 0.35, [100 * PS])
-
-
-# place_edge_samples
-
-def edge_stream(data, first, lead, late):
-    """Edge samples of one phase: e[k] = d[k-1] when late, else d[k], behind `lead` junk bits."""
-    samples = [data[k - 1] if (k and late) else data[k] for k in range(first, len(data), 2)]
-    return np.array([1, 0, 1][:lead] + samples + [0, 0], dtype=np.int8)
-
-
-@pytest.mark.parametrize("lead", [0, 3])
-@pytest.mark.parametrize("late", [False, True])
-@pytest.mark.parametrize("first", [0, 1])
-def test_place_edge_samples_finds_the_offset(first, late, lead):
-    data = prbs7(40)
-    placed, agreed, steady = measure.place_edge_samples(data, edge_stream(data, first, lead, late), first)
-    assert agreed == steady
-    expected = edge_stream(data, first, 0, late)[:len(range(first, 40, 2))]
-    assert placed.tolist() == expected.tolist()
-
-
-def test_place_edge_samples_early_and_late_differ():
-    data = prbs7(40)
-    early, _, _ = measure.place_edge_samples(data, edge_stream(data, 0, 2, False), 0)
-    late, _, _ = measure.place_edge_samples(data, edge_stream(data, 0, 2, True), 0)
-    assert early.tolist() == data[0::2].tolist()
-    assert late.tolist() == [data[0]] + data[1:-1:2].tolist()
-
-
-def test_place_edge_samples_counts_a_steady_miss():
-    data = prbs7(40)
-    stream = edge_stream(data, 0, 0, False)
-    steady_at = next(k for k in range(2, 40, 2) if data[k - 1] == data[k])
-    stream[steady_at // 2] ^= 1
-    _, agreed, steady = measure.place_edge_samples(data, stream, 0)
-    assert agreed == steady - 1
-
-
-@pytest.mark.parametrize("data, stream, first", [
-    ([0, 1, 0, 1, 0, 1], [0, 1, 0], 0),
-    ([0, 0, 1, 1], [0], 0),
-    ([0, 0, 1, 2], [0, 1], 0),
-    ([0, 0, 1, 1], [0, 1], 2),
-])
-def test_place_edge_samples_bad_input(data, stream, first):
-    with pytest.raises(ValueError):
-        measure.place_edge_samples(data, stream, first)
 
 
 # demux words at the write side

@@ -14,7 +14,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rc_low ff_cold_rc_high
 CROSSED_BENCHES := dly qdly sampler edge rx capture
 
-.PHONY: all venv channel rtl model blocks train lane logic extra capture crossed pytest signoff test plots clean
+.PHONY: all venv channel rtl model blocks train lane lane-rx3sigma logic extra capture crossed pytest signoff test plots clean
 
 all: test
 
@@ -63,6 +63,10 @@ extra: venv
 # The capture bench at the five corners: about 7.5 CPU minutes a corner.
 capture: venv
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(EXTRA) capture --corner $$corner || exit 1; done
+
+# The lane with a 3-sigma receiver draw on its bit, at CORNER (default ss_hot); outside sign-off.
+lane-rx3sigma: channel
+	$(SIGNOFF) sim $(EXTRA) lane_rx3sigma --corner $(or $(CORNER),ss_hot)
 
 # Each block bench once at the crossed corners; outside sign-off.
 crossed: venv

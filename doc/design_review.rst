@@ -38,16 +38,25 @@ logic bench's from its run on tests/cases/lawdq_model_tt.txt.
      - Bench ``train`` trains 16 fixed-seed mismatch draws at every corner with every trim
        inside its range; the logic bench case ``rx_offset_3sigma`` (bits at +100 and −100 mV)
        trains clean; bench ``rx`` gives at least ±110 mV of trim at the five corners and the
-       four crossed ones. The recorded lane run with a 3 sigma receiver draw at a slow corner
-       has not been run and stands on the pending list.
+       four crossed ones. ``make lane-rx3sigma`` (bench ``lane_rx3sigma`` of
+       benches/extra.toml) runs the lane with the lane bit's rx_dq ΔVt scaled along its
+       sensitivities to +3 sigma of the offset, retrained on the model with that offset. Its
+       one recorded run, at ss_hot on the working tree of 04:50 UTC (before the last changes
+       to the training and the strobe's model), gave 69 errors in 144 bits and a 40.7 ps eye:
+       the trims cancelled the receiver's threshold on transistors to 2.5 mV, but 23 ps of
+       duty-cycle distortion stayed at dq_d, because a 3 sigma ΔVt also skews the receiver's
+       rising against falling delay, which the model does not carry. The ordinary lane of the
+       same tree and draw showed the same 69 errors (all words read near their write edge) and
+       a 58.0 ps eye, so that tree's errors are not the receiver's; that finding stands on the
+       pending list.
    * - R3
      - The strobe replica drives eight bits' clocks where dq_d drives four sampler inputs, so
        clk_e arrives 10 to 28 ps late and bang-bang counts saturate.
      - high
      - The replica has its own code, stepped on the sign of the byte's mean imbalance, and the
        byte clock buffer has a loaded copy in every DQ path.
-     - Bench ``train`` measures clk_e's lag behind dq_d at equal codes in its block runs
-       (path_offset_ps of the model's parameters) and trains the strobe code on it at every
+     - Bench ``train`` measures the pad-to-dq_d and pad-to-clock delays at equal codes in a
+       short lane run of its block runs and trains the strobe code on them at every
        corner; bench ``lane`` prints the DQ-to-clk_e offset and the edge samplers' early and
        late counts at the trained codes.
    * - R4
@@ -55,8 +64,9 @@ logic bench's from its run on tests/cases/lawdq_model_tt.txt.
        about 38 ps at ff_cold, so the largest-skew bit rails.
      - high
      - Range at least 52 ps at the fast corners, step about 1.15 ps at tt, time-outs for 40 steps.
-     - Bench ``dly`` rows (range, step, monotonic) at all five corners; the model case at
-       ff_cold (*not yet run*).
+     - Bench ``dly`` rows (range, step, monotonic) at all five corners; bench ``train`` trains
+       draw 0 with bit 0 at +23 ps (15 ps of skew and 8 ps of path mismatch) at every corner
+       and prints range_case_failed, which the bench fails on.
    * - R5
      - Scaling every ideal R and C also scales the channel ladder, so the loss leaves its
        5.0 to 5.5 dB window at four corners.
@@ -237,7 +247,11 @@ Review of the changed plan
      - Only voltage offsets were drawn; the qdly copies and the strobe slice's clock rails carry
        delay mismatch that nothing trains.
      - high
-     - The draw covers the receivers, the samplers and the detector, and the lane's bit and
-       strobe slice carry it. lawdq_qdly, lawdq_clkbuf and lawdq_dly have no mismatch
-       parameters yet, so their delay errors are drawn as zero.
-     - Bench ``train`` (16 draws); the qdly and clock-rail draws stand on the pending list.
+     - The draw covers the receivers, the samplers, the detector, the gate's pass path, both
+       replica delay lines, both byte clock buffers and every qdly copy's stages, with delay
+       sensitivities (ps per mV, rising edges) from three short runs a corner, and the lane's
+       bit and strobe slice carry it.
+     - Bench ``train`` (16 draws) writes draw_clock_error_ps and draw_qdly_error_ps; one strobe
+       slice with a draw's ΔVt on transistors at tt and ss_cold moved clk_e and clk_eb within
+       1.5 ps of the linear prediction (design failures, model parameters). The working copy's row is the mean of
+       its two rails, which stands on the pending list.

@@ -1,6 +1,5 @@
 """Block runs at a corner and the model's parameter file that they feed."""
 
-import math
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, mismatch, ngspice
+from . import lane, measure, mismatch, ngspice, prbs
 
 PARAMETERS = "parameters.txt"
 WORKERS = 3
@@ -22,9 +21,10 @@ MID = 32
 NAMES = {
     "corner": "word", "vdd_v": 1, "pulse_step_ps": 1,
     "pulse_victim_v": None, "pulse_xtalk_v": None, "pulse_strobe_v": None,
-    "vref_v": 1, "rx_delay_rise_ps": 1, "rx_delay_fall_ps": 1, "rx_tau_ps": 1, "rx_trim_mv": 63,
-    "dqs_delay_rise_ps": 1, "dqs_delay_fall_ps": 1, "dqs_trim_mv": 63,
-    "path_offset_ps": 1, "dly_table_ps": 64, "qdly_table_ps": 64,
+    "vref_v": 1, "rx_tau_ps": 1, "data_delay_rise_ps": 1, "data_delay_fall_ps": 1, "rx_trim_mv": 63,
+    "dqs_delay_rise_ps": 1, "dqs_delay_fall_ps": 1, "strobe_delay_rise_ps": 1, "strobe_delay_fall_ps": 1,
+    "dqs_trim_mv": 63,
+    "dly_table_ps": 64, "dly_rise_table_ps": 64, "dly_fall_table_ps": 64, "qdly_table_ps": 64,
     "sa_aperture_rise_ps": 1, "sa_aperture_fall_ps": 1, "sa_slope_v_per_ps": 1,
     "sa_trim_mv": 31, "sa_resolve_ps": 1, "jitter_ps": 1, "draws": 1,
 }
@@ -162,13 +162,10 @@ def receivers(corner):
 
 
 def receiver_figures(found):
-    """The receivers' model figures; rx_tau_ps takes rx_dq's 20-80 % output edge as a first-order response."""
-    delays = figures(found, ["dq_delay_rise_ps", "dq_delay_fall_ps", "dqs_delay_rise_ps", "dqs_delay_fall_ps",
-                             "dq_edge_ps"], "rx")
-    return {"rx_delay_rise_ps": delays["dq_delay_rise_ps"], "rx_delay_fall_ps": delays["dq_delay_fall_ps"],
-            "rx_tau_ps": delays["dq_edge_ps"] / math.log(4),
-            "dqs_delay_rise_ps": delays["dqs_delay_rise_ps"], "dqs_delay_fall_ps": delays["dqs_delay_fall_ps"],
-            "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
+    """The receivers' trims, and rx_dqs's output delays, which time the gate. The data and clock
+    paths' delays and the receiver's bandwidth come from the pad-to-clock run."""
+    delays = figures(found, ["dqs_delay_rise_ps", "dqs_delay_fall_ps"], "rx")
+    return delays | {"rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
 
 
 def sampler(corner):
@@ -276,21 +273,28 @@ def quadrature_table(corner):
     return {"qdly_table_ps": table, "clock_slope_v_per_ps": slope}
 
 
-# clk_e lag behind dq_d at equal codes
+# pad-to-clock paths at mid codes
 
 PATH_SETTLE = 1.2e-9
-PATH_BITS = 16
+PATH_BITS = 48
+PATH_STATE = 0x3A
 PATH_SKIPPED = 6
-PATH_MEASURED = 8
 PATH_TAIL = 0.6e-9
+PATH_TAUS = np.arange(0.0, 80.5, 0.5) * 1e-12
 
 # lane lines that the short run replaces: sources, burst timing, probes
 REPLACED = re.compile(r"(?i)^(venable|vdrive|vgate_en|[vx]bl\d|\.tran|\.control|set |run$|wrdata|\.endc)")
+PATH_PROBES = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)"]
+
+
+def path_pattern():
+    """The victim's bits: PRBS7 with runs of one to six bits of both values."""
+    return prbs.prbs7(PATH_BITS, PATH_STATE)
 
 
 def path_deck(corner, loads):
     """The lane with codes at mid-scale and a short read after a shorter static time: the victim
-    toggles with the strobe from its first preamble edge on, so both pads settle alike."""
+    carries PRBS7 from the strobe's first preamble edge on, the neighbours stay quiet."""
     vdd, high = corner.vdd, corner.params["vddq"]
     codes = {"vdd": vdd, "vddq": high, "bit": MID, "strobe": MID, "qdly": MID, "rx_trim": 0, "dqs_trim": 0,
              "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": loads}
@@ -304,6 +308,7 @@ def path_deck(corner, loads):
     preamble = PATH_SETTLE
     edges = [preamble + index * UI for index in range(PATH_BITS + 2)]
     strobe = [high * (index % 2 == 0) for index in range(len(edges))]
+    data = [high * bit for bit in path_pattern()]
     stop = preamble + PATH_BITS * UI + PATH_TAIL
     kept += [
         "",
@@ -311,49 +316,81 @@ def path_deck(corner, loads):
         "Venable drive_en 0 {vdd}",
         "Vdrive0 source0 0 0",
         "Vdrive2 source2 0 0",
-        f"Vdrive1 source1 0 PWL({lane.pwl(edges[:PATH_BITS], [0.0] + strobe[:PATH_BITS])})",
+        f"Vdrive1 source1 0 PWL({lane.pwl(edges[:PATH_BITS], [0.0] + data)})",
         f"Vdrivet sourcet 0 PWL({lane.pwl(edges, [0.0] + strobe)})",
         f"Vdrivec sourcec 0 PWL({lane.pwl(edges, [high] + [high - level for level in strobe])})",
         "",
-        "* gate opened in the static preamble; a 32-bit burst keeps it open past the record",
+        "* gate opened in the static preamble; a 64-bit burst keeps it open past the record",
         f"Vgate_en gate_en 0 PWL({lane.pwl([preamble - 0.6e-9], [0.0, vdd])})",
-        *lane.logic_inputs([f"bl{bit}" for bit in range(4)], lane.code_bits(3, 4), vdd),
+        *lane.logic_inputs([f"bl{bit}" for bit in range(4)], lane.code_bits(7, 4), vdd),
         ".ic v(vmid)={vdd/2}",
         f".tran 1p {stop * 1e9:.3f}n 0 5p uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
-        "wrdata path.txt v(pad1) v(vref) v(padp) v(padn) v(dq_d) v(dq_db) v(clk_e)", ".endc",
+        f"wrdata path.txt {' '.join(PATH_PROBES)}", ".endc",
     ]
     return "\n".join(kept), preamble
 
 
-def path_lags(wave, vdd, start, skipped=PATH_SKIPPED, measured=PATH_MEASURED):
-    """clk_e's mean lag behind dq_d over `measured` transitions after the first `skipped`, and the
-    same less the strobe pads' mean lag behind the data pad.
+def strobe_delays(time, pads, clk_e, clk_eb, vdd, start, skipped=PATH_SKIPPED, tau=0.0):
+    """Mean delay from a rising crossing of the strobe pads' first-order response of `tau` to
+    rising clk_e, and from a falling one to rising clk_eb. Crossings from `start` on pair in
+    order with the clock's rising edges after the first of them; the first `skipped` of both
+    senses are left out."""
+    crossing, sense = measure.crossings(time, measure.first_order(time, pads, tau), 0.0)
+    chosen = crossing >= start
+    crossing, sense = crossing[chosen], sense[chosen]
+    if crossing.size < skipped + 8:
+        raise ValueError(f"{crossing.size} strobe pad crossings from the first preamble edge on")
+    found = {}
+    for name, clock, direction in (("strobe_delay_rise_ps", clk_e, 1), ("strobe_delay_fall_ps", clk_eb, -1)):
+        pad_times = crossing[sense == direction]
+        edges, _ = measure.crossings(time, clock, vdd / 2, direction=1)
+        edges = edges[edges > pad_times[0]]
+        count = min(pad_times.size, edges.size)
+        delays = (edges[:count] - pad_times[:count])[skipped // 2:]
+        if delays.size < 4:
+            raise ValueError(f"{delays.size} clock edges for {name}, need 4")
+        if np.ptp(delays) > UI / 4:
+            raise ValueError(f"{name} spreads over {np.ptp(delays) * 1e12:.1f} ps, so the clock edges do not"
+                             " follow the pad crossings one for one")
+        found[name] = float(np.mean(delays)) * 1e12
+    return found
 
-    After the static low the pads' mean level, and with it the receivers' delays, take several
-    UI to settle: at tt the rising edges among the first five read up to 1.6 ps late, and
-    0.1 ps is left after six. The last two are left out as well, because they came out 0.3 ps
-    off the same transitions of a longer record.
+
+def path_figures(wave, vdd, start, skipped=PATH_SKIPPED):
+    """The receiver's first-order time constant and the pad-to-clock delays at mid codes.
+
+    dq_d's crossings are paired one for one with the data pad's crossings from the first preamble
+    edge on. The time constant is the one whose response at the pad best explains dq_d's timing;
+    the delays then run from that response's vref crossing to dq_d, by direction. rx_dqs takes
+    the same time constant, since the strobe's clock pattern has no intersymbol interference to
+    fit its own from.
     """
     time = wave["time"]
-    _, inside = measure.eye_width(time, wave["v(dq_d)"], wave["v(dq_db)"], time, wave["v(clk_e)"], vdd / 2, UI, start)
-    _, pads = measure.eye_width(time, wave["v(pad1)"], wave["v(vref)"], time, wave["v(padp)"] - wave["v(padn)"],
-                                0.0, UI, start)
-    if inside.size != pads.size:
-        raise ValueError(f"{inside.size} crossings at dq_d against {pads.size} at the pad")
-    if measured % 2 or inside.size < skipped + measured + 1:
-        raise ValueError(f"{inside.size} transitions, too few to leave out {skipped} and measure {measured}")
-    inside, pads = inside[skipped:skipped + measured], pads[skipped:skipped + measured]
-    return -float(np.mean(inside)), float(np.mean(pads) - np.mean(inside))
+    outputs, senses = measure.crossings(time, wave["v(dq_d)"] - wave["v(dq_db)"], 0.0)
+    chosen = outputs >= start
+    outputs, senses = outputs[chosen], senses[chosen]
+    transitions = int(np.count_nonzero(np.diff(np.concatenate([[0], path_pattern()]))))
+    if outputs.size != transitions:
+        raise ValueError(f"{outputs.size} dq_d crossings for {transitions} transitions of the pattern")
+    tau, rise, fall, residual = measure.fit_first_order(time, wave["v(pad1)"], wave["v(vref)"], outputs, senses,
+                                                        PATH_TAUS, skipped, after=start)
+    return {"rx_tau_ps": tau * 1e12, "data_delay_rise_ps": rise * 1e12, "data_delay_fall_ps": fall * 1e12,
+            "path_residual_ps": residual * 1e12,
+            **strobe_delays(time, wave["v(padp)"] - wave["v(padn)"], wave["v(clk_e)"], wave["v(clk_eb)"], vdd,
+                            start, skipped, tau)}
 
 
-def path_offset(corner, loads):
+def delay_tables(corner):
+    mean, rise, fall = lane.delay_table(corner)
+    return {"dly_table_ps": mean, "dly_rise_table_ps": rise, "dly_fall_table_ps": fall}
+
+
+def pad_paths(corner, loads):
     deck, start = path_deck(corner, loads)
-    ngspice.run(corner, "path_short", deck)
-    names = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)", "v(clk_e)"]
-    wave = measure.read_wrdata(corner.folder / "path_short" / "path.txt", names)
-    launched, padded = path_lags(wave, corner.vdd, start)
-    return {"path_offset_ps": padded, "path_offset_launch_ps": launched}
+    ngspice.run(corner, "path", deck)
+    wave = measure.read_wrdata(corner.folder / "path" / "path.txt", PATH_PROBES)
+    return path_figures(wave, corner.vdd, start)
 
 
 # the whole file
@@ -374,8 +411,8 @@ def run_blocks(corner):
     jobs = {
         "rx": lambda: receivers(corner),
         "sampler": lambda: sampler(corner),
-        "dly": lambda: {"dly_table_ps": lane.delay_table(corner)},
-        "path": lambda: path_offset(corner, loads),
+        "dly": lambda: delay_tables(corner),
+        "path": lambda: pad_paths(corner, loads),
         "qdly": lambda: quadrature_table(corner),
         "pulses": lambda: pulses(corner),
         **mismatch.jobs(corner),
@@ -420,13 +457,14 @@ def write_results(corner, results, seed=None, draws=mismatch.DRAWS, notes=()):
     values["rx_trim_mv"] = oriented(values["rx_trim_mv"], sensitivities["lawdq_rx_dq"].trim_direction)
     values["dqs_trim_mv"] = oriented(values["dqs_trim_mv"], sensitivities["lawdq_rx_dqs"].trim_direction)
     values["sa_trim_mv"] = oriented(values["sa_trim_mv"], sensitivities["lawdq_sa"].trim_direction)
-    byte = mismatch.draw_byte(sensitivities, values["sa_slope_v_per_ps"], corner.seed if seed is None else seed, draws)
+    byte = mismatch.draw_byte(sensitivities, values["sa_slope_v_per_ps"], corner.seed if seed is None else seed, draws,
+                              timing=mismatch.timings(results))
     values |= byte.rows | {"draws": draws}
     notes = [*notes, f"lawdq model parameters at {corner.name}",
              "trims are threshold shifts in mV, positive raising the threshold; codes between those the"
              " benches measure are interpolated",
-             f"path_offset_ps at simultaneous pad crossings; {results['path']['path_offset_launch_ps']:.3f} ps"
-             " at simultaneous launch",
+             f"data and strobe delays at codes {MID}, from the pad-to-clock run; rx_tau_ps fitted to dq_d's"
+             f" timing there, largest residual {results['path']['path_residual_ps']:.2f} ps",
              f"qdly copy output slope {results['qdly']['clock_slope_v_per_ps'] * 1e3:.4g} mV/ps"
              f" against sa_slope_v_per_ps {values['sa_slope_v_per_ps'] * 1e3:.4g} mV/ps"]
     notes += [f"{cell}: {', '.join(f'{device} {slope:+.3f}' for device, slope in zip(found.devices, found.mv_per_mv))}"

@@ -132,14 +132,17 @@ def dvt_parameters(prefix, shifts, level):
     """Subcircuit parameters that carry a mismatch draw's ΔVt (V) to one block's devices.
 
     ngspice takes an instance parameter that its subcircuit lacks without a word, so every name
-    is checked against the level cell's own list.
+    is checked against the level cell's own list, and the cell must hand it on to the device.
     """
-    declared = set(re.findall(r"(?m)\b(\w+)=0\b", (ROOT / "spice" / f"{level}.sp").read_text().split(".ends")[0]))
+    text = (ROOT / "spice" / f"{level}.sp").read_text().split(".ends")[0]
+    declared = set(re.findall(r"(?m)\b(\w+)=0\b", text))
     found = []
     for device, value in sorted(shifts.items()):
         name = f"{prefix}_{device.removeprefix('dvt_')}"
         if name not in declared:
             raise ValueError(f"{level} has no parameter {name} for the mismatch draw")
+        if f"{device}={{{name}}}" not in text:
+            raise ValueError(f"{level} does not hand {name} on to {device}")
         found.append(f"{name}={value:.6g}")
     return " ".join(found)
 
@@ -148,7 +151,8 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
     """The lane at one corner: drivers, channel, pads, the strobe slice, the bit slice and seven dummy bits.
 
     streams and skews are the lower neighbour's, the victim's and the upper neighbour's; draw maps
-    rx_dq, sa_q, sa_qb, sa_e, sa_eb and rx_dqs to the ΔVt of their devices.
+    rx_dq, sa_q, sa_qb, sa_e, sa_eb, and on the strobe slice rx_dqs, dqs_gate, dly, dlyb, clkbuf,
+    clkbufb and qdly, to the ΔVt of their devices.
     """
     draw = draw or {}
     stop = bursts(lengths)[-1]["end"] + TAIL
@@ -202,7 +206,9 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
     bit_draw = " ".join(dvt_parameters(prefix, draw[block], "lawdq_bit") for prefix, block in
                         (("rx", "rx_dq"), ("q", "sa_q"), ("qb", "sa_qb"), ("e", "sa_e"), ("eb", "sa_eb"))
                         if block in draw)
-    strobe_draw = dvt_parameters("dqs", draw["rx_dqs"], "lawdq_strobe") if "rx_dqs" in draw else ""
+    strobe_draw = " ".join(dvt_parameters(prefix, draw[block], "lawdq_strobe") for prefix, block in
+                           (("dqs", "rx_dqs"), ("gate", "dqs_gate"), ("dly", "dly"), ("dlyb", "dlyb"),
+                            ("buf", "clkbuf"), ("bufb", "clkbufb"), ("qdly", "qdly")) if block in draw)
     lines += [
         "* the IP",
         "Xvmid vmid vdd_reference vss lawdq_vmid",
@@ -249,16 +255,20 @@ def bench_body(name):
 
 
 def delay_table(corner):
-    """Delay against code of lawdq_dly, from the dly bench's table file."""
+    """Delay against code of lawdq_dly from the dly bench's table file: the mean of both edges,
+    the rising and the falling delays."""
     ngspice.run(corner, "dly", bench_body("dly"))
     found = {}
     for line in (corner.folder / "dly" / "dly_table.txt").read_text().splitlines():
-        match = re.match(r"dly_code_(\d+)_ps = (\S+)", line)
+        match = re.match(r"dly_code_(\d+)(_rise|_fall|)_ps = (\S+)", line)
         if match:
-            found[int(match[1])] = float(match[2])
-    if sorted(found) != list(range(64)):
-        raise ngspice.SimulationError(f"the dly block run wrote {len(found)} of 64 table entries")
-    return np.array([found[code] for code in range(64)])
+            found[int(match[1]), match[2]] = float(match[3])
+    tables = []
+    for edge in ("", "_rise", "_fall"):
+        if sorted(code for code, kind in found if kind == edge) != list(range(64)):
+            raise ngspice.SimulationError(f"the dly block run wrote an incomplete table dly_code_*{edge}_ps")
+        tables.append(np.array([found[code, edge] for code in range(64)]))
+    return tuple(tables)
 
 
 def quadrature_code(corner):
@@ -378,13 +388,15 @@ def framed_bits(rows, bits):
 
 
 def burst_offsets(wave, edges, data, vdd):
-    """Every dq_d crossing of a burst's data transitions, timed against the nearest clk_e edge (ps).
+    """Every dq_d crossing of a burst's data transitions, timed against the nearest sampling edge
+    (rising clk_e or rising clk_eb) in ps.
 
     A transition without its crossing fails, because the eye would then leave it out.
     """
     first_bit = edges[4]
-    _, found = measure.eye_width(wave["time"], wave["v(dq_d)"], wave["v(dq_db)"], wave["time"], wave["v(clk_e)"],
-                                 vdd / 2, UI, first_bit + UI / 2, first_bit + (len(data) - 0.5) * UI)
+    _, found = measure.sampling_eye(wave["time"], wave["v(dq_d)"], wave["v(dq_db)"],
+                                    [wave["v(clk_e)"], wave["v(clk_eb)"]], vdd / 2, UI,
+                                    first_bit + UI / 2, first_bit + (len(data) - 0.5) * UI)
     expected = int(np.count_nonzero(np.diff(data)))
     if found.size != expected:
         raise ValueError(f"{found.size} dq_d crossings for {expected} transitions of the burst")
@@ -462,6 +474,15 @@ def lane_bit(parameters, draw):
     return int(np.argmax(skews)), skews
 
 
+def stimulus(skews, bit):
+    """The lane bit between its two neighbours, each with its own PRBS, and their skews in s; the
+    second burst starts from another PRBS7 state."""
+    streams = [prbs(9, sum(BITS), 0x1FF), np.concatenate([prbs(7, BITS[0], SEEDS[0]), prbs(7, BITS[1], SEEDS[1])]),
+               prbs(11, sum(BITS), 0x5A5)]
+    around = [skews[bit - 1] if bit > 0 else 0.0, skews[bit], skews[bit + 1] if bit < len(skews) - 1 else 0.0]
+    return streams, [skew * 1e-12 for skew in around]
+
+
 def main():
     corner = ngspice.Corner()
     started = os.times()
@@ -477,12 +498,8 @@ def main():
     devices = mismatch.matched_devices(corner.netlist.read_text())
     draw = mismatch.lane_draw(devices, corner.seed, chosen["draw"], bit)
 
-    # the lane bit between its two neighbours, each with its own PRBS; the second burst starts
-    # from another PRBS7 state
-    streams = [prbs(9, sum(BITS), 0x1FF), np.concatenate([prbs(7, BITS[0], SEEDS[0]), prbs(7, BITS[1], SEEDS[1])]),
-               prbs(11, sum(BITS), 0x5A5)]
-    around = [skews[bit - 1] if bit > 0 else 0.0, skews[bit], skews[bit + 1] if bit < len(skews) - 1 else 0.0]
-    deck, stop = lane_deck(codes, streams, [skew * 1e-12 for skew in around], draw=draw)
+    streams, around = stimulus(skews, bit)
+    deck, stop = lane_deck(codes, streams, around, draw=draw)
     ngspice.run(corner, "lane", deck)
     wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
     found = analyse(wave, streams[1], corner.vdd, corner.folder / "lane", SEEDS)

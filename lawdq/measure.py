@@ -158,6 +158,109 @@ def eye_width(time, data, ref, clock_time, clock_value, clock_level, ui,
     return (ui - spread) * 1e12, offsets * 1e12
 
 
+def sampling_eye(time, data, ref, clocks, level, ui, start, stop):
+    """Eye width in ps against the sampling edges: the rising edges of every clock in `clocks`.
+
+    The edge samplers of a bit clock on rising clk_e and rising clk_eb, so a falling clk_e edge
+    samples nothing and must not set the eye. Each crossing of `ref` by `data` in [start, stop]
+    is timed against the nearest rising edge of any of the clocks. Returns (eye_ps, offsets_ps).
+    """
+    ui = _number("ui", ui)
+    if ui <= 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    time = _time_axis("time", time)
+    first, last = _number("start", start), _number("stop", stop)
+    if first >= last:
+        raise ValueError(f"start {first} is not before stop {last}")
+    data_times, _ = crossings(time, data, ref)
+    data_times = data_times[(data_times >= first) & (data_times <= last)]
+    if data_times.size < 2:
+        raise ValueError(f"{data_times.size} data crossing(s) in the window, need at least 2")
+    if not clocks:
+        raise ValueError("no clock given")
+    edges = np.sort(np.concatenate([crossings(time, clock, level, direction=1)[0] for clock in clocks]))
+    if edges.size == 0:
+        raise ValueError("the clocks have no rising edge")
+
+    following = np.searchsorted(edges, data_times)
+    right = np.minimum(following, edges.size - 1)
+    left = np.maximum(following - 1, 0)
+    to_left = data_times - edges[left]
+    to_right = data_times - edges[right]
+    offsets = np.where(np.abs(to_left) <= np.abs(to_right), to_left, to_right)
+    stray = np.abs(offsets) > ui
+    if np.any(stray):
+        raise ValueError(f"no sampling edge within one UI of the data crossing at {data_times[stray][0]:.6g} s")
+    return (ui - np.ptp(offsets)) * 1e12, offsets * 1e12
+
+
+def first_order(time, value, tau):
+    """Response of y' = (value - y) / tau, exact for a value linear between time points, y
+    starting at the first value. The model's receiver takes the same response."""
+    time = _time_axis("time", time)
+    value = _matching("value", value, time)
+    tau = _number("tau", tau)
+    if tau < 0:
+        raise ValueError(f"tau must not be negative, got {tau}")
+    if tau == 0:
+        return value.copy()
+    step = np.diff(time)
+    decay = np.exp(-step / tau)
+    slope = np.diff(value) / step
+    output = np.empty_like(value)
+    output[0] = value[0]
+    for m in range(1, value.size):
+        output[m] = (decay[m - 1] * output[m - 1] + (1 - decay[m - 1]) * value[m - 1]
+                     + slope[m - 1] * (step[m - 1] - tau * (1 - decay[m - 1])))
+    return output
+
+
+def fit_first_order(time, value, ref, outputs, senses, taus, skipped=0, after=None):
+    """The time constant of a first-order input response that best explains an output's timing.
+
+    `outputs` and `senses` are an output's crossing times and directions, one for each crossing
+    of `ref` by `value` in order, from the first crossing after `after` on. For each tau of `taus` the input's
+    response crosses `ref` at times t; the output's delay behind t is split by direction, and
+    the tau with the least spread of the delays about their direction's mean is taken, the
+    first `skipped` crossings left out because the input's mean level still settles. Returns
+    (tau, mean rising delay, mean falling delay, largest deviation from those means), in the
+    units of `time`. A best tau at either end of `taus` fails, since the fit did not close.
+    """
+    outputs = _series("outputs", outputs, minimum=4)
+    senses = np.asarray(senses)
+    if senses.shape != outputs.shape or not np.all(np.abs(senses) == 1):
+        raise ValueError("senses must be +1 or -1, one for each output crossing")
+    skipped = _count("skipped", skipped)
+    if skipped < 0 or outputs.size - skipped < 4:
+        raise ValueError(f"{outputs.size} crossings leave too few after skipping {skipped}")
+    kept = np.arange(outputs.size) >= skipped
+    if not (np.any(senses[kept] > 0) and np.any(senses[kept] < 0)):
+        raise ValueError("the output needs rising and falling crossings")
+    taus = _series("taus", taus, minimum=3)
+    found = []
+    for tau in taus:
+        inputs, directions = crossings(time, first_order(time, value, tau), ref)
+        if after is not None:
+            inputs, directions = inputs[inputs >= after], directions[inputs >= after]
+        if inputs.size < outputs.size:
+            found.append((np.inf, tau, 0.0, 0.0, 0.0))
+            continue
+        inputs, directions = inputs[:outputs.size], directions[:outputs.size]
+        if np.any(directions != senses):
+            raise ValueError(f"at tau {tau:.4g} the input and output crossings differ in direction")
+        delays = (outputs - inputs)[kept]
+        rising = senses[kept] > 0
+        rise, fall = delays[rising].mean(), delays[~rising].mean()
+        residual = delays - np.where(rising, rise, fall)
+        found.append((float(np.sum(residual ** 2)), tau, rise, fall, float(np.max(np.abs(residual)))))
+    best = min(range(len(found)), key=lambda index: found[index][0])
+    if not np.isfinite(found[best][0]):
+        raise ValueError("the input's response lost crossings at every tau")
+    if best in (0, len(found) - 1):
+        raise ValueError(f"the best tau {found[best][1]:.4g} lies at the end of the range tried")
+    return found[best][1:]
+
+
 def energy_pj_per_bit(time, current, volts, start, stop, bits):
     """Supply energy over [start, stop] divided by `bits`, in pJ.
 

@@ -4,6 +4,7 @@ import argparse
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 from . import lane, measure
 
@@ -12,19 +13,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 
 def eye(folder, path):
+    """dq_d - dq_db of both bursts folded about the sampling edges, rising clk_e and rising clk_eb."""
     wave = measure.read_wrdata(folder / "lane" / "lane.txt", lane.PROBES)
-    time, data = wave["time"], wave["v(dq_d)"]
+    time, data = wave["time"], wave["v(dq_d)"] - wave["v(dq_db)"]
     vdd = float(wave["v(clk_e)"].max())
-    edges, _ = measure.crossings(time, wave["v(clk_e)"], vdd / 2)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    clocks = lane.burst_edges(wave, vdd)
-    for burst, found in zip(lane.bursts(), clocks):
-        for edge in found[5:-5]:
+    for found in lane.burst_edges(wave, vdd):
+        first, last = found[5], found[-5]
+        edges = np.concatenate([measure.crossings(time, wave[clock], vdd / 2, direction=1)[0]
+                                for clock in ("v(clk_e)", "v(clk_eb)")])
+        for edge in np.sort(edges[(edges >= first) & (edges <= last)]):
             window = (time > edge - lane.UI) & (time < edge + lane.UI)
-            axes.plot((time[window] - edge) * 1e12, data[window] - wave["v(dq_db)"][window], color="tab:blue",
-                      lw=0.4, alpha=0.5)
+            axes.plot((time[window] - edge) * 1e12, data[window], color="tab:blue", lw=0.4, alpha=0.5)
     axes.axhline(0.0, color="k", lw=0.6, ls="--")
-    axes.set_xlabel("time from the nearest clk_e edge (ps)")
+    axes.set_xlabel("time from the nearest sampling edge, clk_e or clk_eb rising (ps)")
     axes.set_ylabel("dq_d − dq_db (V)")
     axes.set_title("dq_d − dq_db at the sampler input, transistor lane", fontsize=9)
     axes.grid(alpha=0.3)

@@ -41,15 +41,17 @@ def parse(log):
     return figures, table
 
 
-def train_draw(binary, parameters, draw, folder):
+def train_draw(binary, parameters, draw, folder, options=(), name=None):
     """One draw's training; a run that prints no verdict is a failed run, not a result."""
-    done = subprocess.run([str(binary), str(parameters), str(draw)], cwd=folder, capture_output=True, text=True)
+    done = subprocess.run([str(binary), str(parameters), str(draw), *options], cwd=folder, capture_output=True,
+                          text=True)
     log = done.stdout + done.stderr
-    (folder / f"train_draw{draw}.log").write_text(log)
+    name = name or f"train_draw{draw}"
+    (folder / f"{name}.log").write_text(log)
     figures, table = parse(log)
     if "assertions_failed" not in figures:
         raise TrainingError(f"draw {draw}: the training run ended without its verdict (exit {done.returncode});"
-                            f" see {folder / f'train_draw{draw}.log'}")
+                            f" see {folder / f'{name}.log'}")
     errors = [line.strip() for line in log.splitlines() if line.startswith(("training error", "assertion failed"))]
     return {"draw": draw, "figures": figures, "table": table, "errors": errors, "status": done.returncode}
 
@@ -73,6 +75,28 @@ def front(corner, draws=DRAWS):
     folder.mkdir(parents=True, exist_ok=True)
     binary = build_model(folder / "model")
     return parameters, [train_draw(binary, parameters, draw, folder) for draw in range(draws)]
+
+
+# the delay line's range case: draw 0 with one bit 23 ps late
+LATE_BIT = 0
+
+
+def range_case(corner):
+    """Training of draw 0 with bit LATE_BIT 23 ps late (15 ps of skew and 8 ps of path mismatch)."""
+    folder = corner.folder / "train"
+    return train_draw(folder / "model" / "lawdq_train", corner.folder / blocks.PARAMETERS, 0, folder,
+                      ["--late-bit", str(LATE_BIT)], "range_case")
+
+
+def report_range_case(result):
+    """Print the range case's figures; a failed training or a code at a rail fails it."""
+    figures = result["figures"]
+    failed = bool(result["status"] or result["errors"])
+    print(f"range_case: bit {LATE_BIT} at {figures.get('late_bit_skew_ps', float('nan')):g} ps, code "
+          f"{figures.get(f'bit{LATE_BIT}_code', float('nan')):g}, "
+          + ("; ".join(result["errors"]) or ("failed, exit " + str(result["status"]) if failed else "trained")))
+    print(f"range_case_failed = {int(failed)}")
+    return not failed
 
 
 def worst(results):
@@ -113,6 +137,7 @@ def main():
     started = os.times()
     _, results = front(corner)
     passed = report(results)
+    passed &= report_range_case(range_case(corner))
     spent = os.times()
     print(f"cpu_s = {sum(spent[:4]) - sum(started[:4]):.1f}")
     if not passed:

@@ -239,7 +239,7 @@ module lawdq_analog
     data_crossings(start_ps, skews, vref_v);
     dq_count[i] = crossing_count;
     for (int n = 0; n < crossing_count; n++) begin
-      dq_ps[i][n] = rx_dq_out(crossing_ps[n], crossing_slope[n], threshold) + dly_table_ps[bit_code[i]];
+      dq_ps[i][n] = rx_dq_out(crossing_ps[n], crossing_slope[n], threshold, bit_code[i]);
       dq_rising[i][n] = crossing_slope[n] > 0.0;
     end
   endfunction
@@ -284,8 +284,8 @@ module lawdq_analog
     if (first > 0) warn("the gate opened after the first preamble edge");
     for (int n = first; n < strobe_edges && passed < total; n++) begin
       passed++;
-      clk_e_ps[passed] = strobe_rise_ps[n] + strobe_path_ps(strobe_code) + clock_error_ps[0];
-      clk_eb_ps[passed] = strobe_fall_ps[n] + strobe_path_ps(strobe_code) + clock_error_ps[1];
+      clk_e_ps[passed] = strobe_rise_ps[n] + strobe_path_ps(1'b1, strobe_code) + clock_error_ps[0];
+      clk_eb_ps[passed] = strobe_fall_ps[n] + strobe_path_ps(1'b0, strobe_code) + clock_error_ps[1];
       clk_q_ps[passed] = clk_e_ps[passed] + qdly_table_ps[qdly_code] + qdly_error_ps[2];
       clk_qb_ps[passed] = clk_eb_ps[passed] + qdly_table_ps[qdly_code] + qdly_error_ps[2];
     end
@@ -555,22 +555,24 @@ module lawdq_analog
   endfunction
 
   // Set the rx_dqs offset that gives a duty error of duty_ps at zero trim. The high time
-  // shrinks by theta / s at each edge, so theta = -duty * s / 2 with s the mean strobe slope.
+  // shrinks by theta / s at each edge, so theta = -duty * s / 2 with s the mean strobe slope,
+  // less the duty error that the two clock paths already give.
   function automatic void model_set_strobe_duty_ps(input real duty_ps);
     real slope = 0.0;
     strobe_slots(16);
     strobe_crossings(0.0);
     for (int n = 0; n < crossing_count; n++) slope += crossing_slope[n] > 0.0 ? crossing_slope[n] : -crossing_slope[n];
     slope /= real'(crossing_count);
-    dqs_offset_mv = -1e3 * duty_ps * slope / 2.0;
+    dqs_offset_mv = -1e3 * (duty_ps - (strobe_delay_fall_ps - strobe_delay_rise_ps + clock_error_ps[1] - clock_error_ps[0]))
+                    * slope / 2.0;
   endfunction
 
   // Eye at bit i's dq_d for the lane's record: a 128-bit and a 16-bit burst with a tri-stated
   // gap, the victim PRBS7 from 0x7F and then from 0x35 in the second burst, the neighbours
   // PRBS9 from 0x1FF and PRBS11 from 0x5A5, which run on through the gap. As in the lane, only transitions between two
   // bits of one burst count (bits 1 to 127 of the first, 1 to 15 of the second), not those
-  // from or to the idle level, and each is timed against the nearest clk_e edge, rising or
-  // falling.
+  // from or to the idle level, and each is timed against the nearest sampling edge, rising
+  // clk_e or rising clk_eb.
   localparam int LANE_FIRST = 128;
   localparam int LANE_SECOND = 16;
   localparam int LANE_GAP = 2 * POSTAMBLE + 6 + 32 + 2 * PREAMBLE;
@@ -608,7 +610,8 @@ module lawdq_analog
     theta_dqs = 1e-3 * dqs_offset_mv + dqs_trim_v(dqs_trim);
     for (int n = 0; n < crossing_count && edge_count < $size(edges); n++)
       edges[edge_count++] = rx_dqs_out(crossing_ps[n], crossing_slope[n], theta_dqs)
-                            + strobe_path_ps(strobe_code) + clock_error_ps[0];
+                            + strobe_path_ps(crossing_slope[n] > 0.0, strobe_code)
+                            + clock_error_ps[crossing_slope[n] > 0.0 ? 0 : 1];
 
     // data: three lines, idle low between the bursts
     slot_count = data_slots;
@@ -646,7 +649,7 @@ module lawdq_analog
     latest = -NEVER;
     for (int n = 0; n < crossing_count; n++) begin
       if (!counted[n]) continue;
-      crossing = rx_dq_out(crossing_ps[n], crossing_slope[n], threshold) + dly_table_ps[bit_code[i]];
+      crossing = rx_dq_out(crossing_ps[n], crossing_slope[n], threshold, bit_code[i]);
       nearest = NEVER;
       for (int e = 0; e < edge_count; e++)
         if ((edges[e] - crossing) ** 2 < (nearest - crossing) ** 2) nearest = edges[e];

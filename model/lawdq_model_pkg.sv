@@ -5,6 +5,7 @@ package lawdq_model_pkg;
   import lawdq_params::*;
 
   localparam real UI_PS = 100.0;
+  localparam int MID_CODE = 32;
   localparam int SLOTS_MAX = 512;
   localparam int CROSSINGS_MAX = 1024;
 
@@ -109,10 +110,13 @@ package lawdq_model_pkg;
     find_crossings(start_ps + line_skew_ps[VICTIM], level);
   endfunction
 
-  // Strobe: padp - padn = sum_k s_k p(t - t_k), s_k = +1 high, -1 low, 0 tri-stated
+  // Strobe: padp - padn = sum_k s_k p(t - t_k), s_k = +1 high, -1 low, 0 tri-stated. rx_dqs
+  // is rx_dq's input stage made differential, so it takes rx_dq's time constant; a clock
+  // pattern has no intersymbol interference from which to fit its own.
   function automatic void strobe_crossings(real start_ps);
     clear_wave();
     add_line(0, 2, 0.0);
+    receiver_response(rx_tau_ps);
     find_crossings(start_ps, 0.0);
   endfunction
 
@@ -197,22 +201,26 @@ package lawdq_model_pkg;
     return 1e-3 * sa_trim_mv[signed_code5(code) + 15];
   endfunction
 
-  // Receiver: the threshold vref + offset + trim moves the crossing of its input response by
-  // (offset + trim) / slope. rx_delay is measured from the pad crossing on a bench edge,
-  // which the response already follows by tau, so tau is taken off it.
-  function automatic real rx_dq_out(real input_ps, real slope_v_per_ps, real threshold_v);
-    return input_ps + threshold_v / slope_v_per_ps - rx_tau_ps
-           + (slope_v_per_ps > 0.0 ? rx_delay_rise_ps : rx_delay_fall_ps);
+  // Data path: the receiver's threshold vref + offset + trim moves the crossing of its input
+  // response by (offset + trim) / slope, and the path to dq_d adds its delay at mid code for the
+  // edge's direction, moved by the delay line's table for that direction. The delay line passes
+  // a rising data edge as a rising edge.
+  function automatic real rx_dq_out(real input_ps, real slope_v_per_ps, real threshold_v, logic [5:0] code);
+    return input_ps + threshold_v / slope_v_per_ps
+           + (slope_v_per_ps > 0.0 ? data_delay_rise_ps + dly_rise_table_ps[code] - dly_rise_table_ps[MID_CODE]
+                                   : data_delay_fall_ps + dly_fall_table_ps[code] - dly_fall_table_ps[MID_CODE]);
   endfunction
 
+  // rx_dqs's output, which the gate sees: its threshold turns into duty-cycle error
   function automatic real rx_dqs_out(real pad_ps, real slope_v_per_ps, real threshold_v);
     return pad_ps + threshold_v / slope_v_per_ps + (slope_v_per_ps > 0.0 ? dqs_delay_rise_ps : dqs_delay_fall_ps);
   endfunction
 
-  // Strobe path after rx_dqs: gate, replica line at the strobe code, byte buffer. At equal
-  // codes and simultaneous rising pad crossings clk_e lags dq_d by path_offset_ps.
-  function automatic real strobe_path_ps(logic [5:0] strobe_code);
-    return dly_table_ps[strobe_code] + path_offset_ps + rx_delay_rise_ps - dqs_delay_rise_ps;
+  // Strobe path after rx_dqs: a rising pad crossing gives rising clk_e and a falling one rising
+  // clk_eb, each through its own replica line, which then passes a rising edge.
+  function automatic real strobe_path_ps(bit rising, logic [5:0] strobe_code);
+    return (rising ? strobe_delay_rise_ps - dqs_delay_rise_ps : strobe_delay_fall_ps - dqs_delay_fall_ps)
+           + dly_rise_table_ps[strobe_code] - dly_rise_table_ps[MID_CODE];
   endfunction
 
   // Sampler: for a data crossing at t and a clock at c it reads the new value when

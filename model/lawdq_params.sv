@@ -8,7 +8,7 @@ package lawdq_params;
   localparam int SA_TRIMS = 31;
   localparam int SAMPLERS = 4;
   localparam int PULSE_MAX = 16384;
-  localparam int NAMES = 31;
+  localparam int NAMES = 34;
 
   // corner
   string corner;
@@ -22,16 +22,18 @@ package lawdq_params;
   real pulse_xtalk_v [PULSE_MAX];
   real pulse_strobe_v [PULSE_MAX];
 
-  // receivers
-  real rx_delay_rise_ps, rx_delay_fall_ps;
+  // receivers and the pad-to-clock paths at mid codes
   real rx_tau_ps;
+  real data_delay_rise_ps, data_delay_fall_ps;
   real rx_trim_mv [RX_TRIMS];
   real dqs_delay_rise_ps, dqs_delay_fall_ps;
+  real strobe_delay_rise_ps, strobe_delay_fall_ps;
   real dqs_trim_mv [RX_TRIMS];
 
-  // delays
-  real path_offset_ps;
+  // delay lines
   real dly_table_ps [CODES];
+  real dly_rise_table_ps [CODES];
+  real dly_fall_table_ps [CODES];
   real qdly_table_ps [CODES];
 
   // samplers
@@ -99,13 +101,14 @@ package lawdq_params;
   // Count of values a name takes; 0 for the pulses, whose length is free, and -1 for an unknown name.
   function automatic int expected(string name);
     case (name)
-      "corner", "vdd_v", "pulse_step_ps", "vref_v", "rx_delay_rise_ps", "rx_delay_fall_ps", "rx_tau_ps",
-      "dqs_delay_rise_ps", "dqs_delay_fall_ps", "path_offset_ps", "sa_aperture_rise_ps",
+      "corner", "vdd_v", "pulse_step_ps", "vref_v", "rx_tau_ps", "data_delay_rise_ps", "data_delay_fall_ps",
+      "dqs_delay_rise_ps", "dqs_delay_fall_ps", "strobe_delay_rise_ps", "strobe_delay_fall_ps",
+      "sa_aperture_rise_ps",
       "sa_aperture_fall_ps", "sa_slope_v_per_ps", "sa_resolve_ps", "jitter_ps", "draws",
       "draw_dqs_offset_mv", "draw_pd_offset_ps": return 1;
       "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v": return 0;
       "rx_trim_mv", "dqs_trim_mv": return RX_TRIMS;
-      "dly_table_ps", "qdly_table_ps": return CODES;
+      "dly_table_ps", "dly_rise_table_ps", "dly_fall_table_ps", "qdly_table_ps": return CODES;
       "sa_trim_mv": return SA_TRIMS;
       "draw_skew_ps", "draw_rx_offset_mv": return BITS;
       "draw_sa_offset_mv": return BITS * SAMPLERS;
@@ -129,12 +132,13 @@ package lawdq_params;
       "vdd_v": vdd_v = values[0];
       "pulse_step_ps": pulse_step_ps = values[0];
       "vref_v": vref_v = values[0];
-      "rx_delay_rise_ps": rx_delay_rise_ps = values[0];
-      "rx_delay_fall_ps": rx_delay_fall_ps = values[0];
       "rx_tau_ps": rx_tau_ps = values[0];
+      "data_delay_rise_ps": data_delay_rise_ps = values[0];
+      "data_delay_fall_ps": data_delay_fall_ps = values[0];
       "dqs_delay_rise_ps": dqs_delay_rise_ps = values[0];
       "dqs_delay_fall_ps": dqs_delay_fall_ps = values[0];
-      "path_offset_ps": path_offset_ps = values[0];
+      "strobe_delay_rise_ps": strobe_delay_rise_ps = values[0];
+      "strobe_delay_fall_ps": strobe_delay_fall_ps = values[0];
       "sa_aperture_rise_ps": sa_aperture_rise_ps = values[0];
       "sa_aperture_fall_ps": sa_aperture_fall_ps = values[0];
       "sa_slope_v_per_ps": sa_slope_v_per_ps = values[0];
@@ -143,6 +147,8 @@ package lawdq_params;
       "rx_trim_mv": foreach (rx_trim_mv[i]) rx_trim_mv[i] = values[i];
       "dqs_trim_mv": foreach (dqs_trim_mv[i]) dqs_trim_mv[i] = values[i];
       "dly_table_ps": foreach (dly_table_ps[i]) dly_table_ps[i] = values[i];
+      "dly_rise_table_ps": foreach (dly_rise_table_ps[i]) dly_rise_table_ps[i] = values[i];
+      "dly_fall_table_ps": foreach (dly_fall_table_ps[i]) dly_fall_table_ps[i] = values[i];
       "qdly_table_ps": foreach (qdly_table_ps[i]) qdly_table_ps[i] = values[i];
       "sa_trim_mv": foreach (sa_trim_mv[i]) sa_trim_mv[i] = values[i];
       "draw_skew_ps": foreach (skew_ps[i]) skew_ps[i] = values[i];
@@ -229,8 +235,10 @@ package lawdq_params;
   function automatic string name_at(int index);
     string names [NAMES] = '{
       "corner", "vdd_v", "pulse_step_ps", "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v",
-      "vref_v", "rx_delay_rise_ps", "rx_delay_fall_ps", "rx_tau_ps", "rx_trim_mv", "dqs_delay_rise_ps",
-      "dqs_delay_fall_ps", "dqs_trim_mv", "path_offset_ps", "dly_table_ps", "qdly_table_ps",
+      "vref_v", "rx_tau_ps", "data_delay_rise_ps", "data_delay_fall_ps", "rx_trim_mv",
+      "dqs_delay_rise_ps", "dqs_delay_fall_ps", "strobe_delay_rise_ps", "strobe_delay_fall_ps", "dqs_trim_mv",
+      "dly_table_ps", "dly_rise_table_ps",
+      "dly_fall_table_ps", "qdly_table_ps",
       "sa_aperture_rise_ps", "sa_aperture_fall_ps", "sa_slope_v_per_ps", "sa_trim_mv",
       "sa_resolve_ps", "jitter_ps", "draws", "draw_skew_ps", "draw_rx_offset_mv",
       "draw_dqs_offset_mv", "draw_sa_offset_mv", "draw_pd_offset_ps", "draw_qdly_error_ps",

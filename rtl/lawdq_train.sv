@@ -109,6 +109,11 @@ module lawdq_train
   mode_t mode;
   logic resuming;
   logic strobe_alone;
+  logic dqs_retrim;
+  logic rx_track;
+  logic track_left;
+  logic recoarse;
+  localparam int RX_FAR = 16;
   logic [7:0] windows;
   logic [4:0] wait_count;
   logic [2:0] search_bit;
@@ -125,6 +130,10 @@ module lawdq_train
 
   function automatic logic [5:0] sm6(logic signed [6:0] value);
     return value < 0 ? {1'b1, 5'(-value)} : {1'b0, value[4:0]};
+  endfunction
+
+  function automatic logic signed [6:0] trim_value(logic [5:0] code);
+    return code[5] ? -7'(code[4:0]) : 7'(code[4:0]);
   endfunction
 
   // clamps and limits
@@ -209,6 +218,7 @@ module lawdq_train
   logic [BITS-1:0] rx_all_late;
   logic [BITS-1:0] bit_split;
   logic dqs_increase;
+  logic [18:0] dqs_distance;
   logic [BITS-1:0] no_transitions;
   logic no_phase_transitions;
 
@@ -216,6 +226,7 @@ module lawdq_train
   logic signed [18:0] phase_sum_eb;
   logic [18:0] transition_sum_e;
   logic [18:0] transition_sum_eb;
+  logic signed [19:0] dqs_lead;
 
   always_comb begin
     phase_sum_e = '0;
@@ -228,6 +239,7 @@ module lawdq_train
       transition_sum_e += 19'(transitions_e[b]);
       transition_sum_eb += 19'(transitions_eb[b]);
     end
+    dqs_lead = 20'(phase_sum_eb) - 20'(phase_sum_e);
   end
 
   // The multiplying tests take one bit a cycle, then the byte, to keep the logic small.
@@ -309,6 +321,7 @@ module lawdq_train
       rx_all_late <= '0;
       bit_split <= '0;
       dqs_increase <= 1'b0;
+      dqs_distance <= '0;
       no_transitions <= '0;
       no_phase_transitions <= 1'b0;
     end else if (mode == MODE_PRODUCT) begin
@@ -329,6 +342,9 @@ module lawdq_train
         strobe_outside <= 32'(mean_magnitude) * 32'(transitions_sum) > (32'(dead_band) << (FRACTION + 3));
         dqs_increase <= 40'(phase_sum_e) * 40'($signed({1'b0, transition_sum_eb}))
                         < 40'(phase_sum_eb) * 40'($signed({1'b0, transition_sum_e}));
+        // Near the balance both phases see about as many transitions, so the count
+        // difference serves to pick the closer of the search's last two trials.
+        dqs_distance <= 19'(dqs_lead < 0 ? -dqs_lead : dqs_lead);
         no_phase_transitions <= transition_sum_e == '0 || transition_sum_eb == '0;
       end
     end
@@ -339,6 +355,9 @@ module lawdq_train
   logic [4:0] pd_search;
   logic [5:0] qdly_search;
   logic [5:0] dqs_search;
+  logic [5:0] dqs_base;
+  logic [18:0] dqs_below;
+  logic [18:0] dqs_above;
   logic [BITS-1:0][5:0] rx_search;
 
   // strobe loop
@@ -364,10 +383,26 @@ module lawdq_train
   // relock direction, 1 = down
   logic relock_started;
   logic relock_down;
+  logic relock_fine;
 
   // samples per sampler in the window
   logic [16:0] samples;
   assign samples = {window_words[13:0], 3'b000};
+
+  // Receiver trim direction. Far from its trim a receiver narrows one level's pulses by more
+  // than the edge samplers can place, so its rising and falling counts may point the wrong way;
+  // the share of ones over all four samplers then shows the side. Within an eighth of a half
+  // share the split early and late counts decide.
+  logic [BITS-1:0] rx_up;
+  always_comb begin
+    for (int b = 0; b < BITS; b++) begin
+      logic [19:0] ones_all;
+      ones_all = 20'(ones_q[b]) + 20'(ones_qb[b]) + 20'(ones_e[b]) + 20'(ones_eb[b]);
+      if ({ones_all, 2'b00} >= 22'(samples) * 22'd9) rx_up[b] = 1'b1;
+      else if ({ones_all, 2'b00} <= 22'(samples) * 22'd7) rx_up[b] = 1'b0;
+      else rx_up[b] = rx_increase[b];
+    end
+  end
 
   // the code sum for the recentre shift
   logic [8:0] code_sum;
@@ -425,6 +460,9 @@ module lawdq_train
     logic [BITS*SAMPLERS-1:0][4:0] sa_found;
     logic [4:0] pd_found;
     logic [5:0] code_found;
+    logic closer_below;
+    logic [BITS-1:0] far;
+    logic [5:0] second_base;
 
     // block temporaries, assigned before use on every path
     next_window = 1'b0;
@@ -449,12 +487,21 @@ module lawdq_train
     sa_found = '0;
     pd_found = '0;
     code_found = '0;
+    closer_below = 1'b0;
+    far = '0;
+    // the second rx_dqs search looks 8 codes either side of the first result
+    second_base = trim_value(dqs_trim) + 7'sd23 < 7'sd0 ? 6'd0
+                  : trim_value(dqs_trim) + 7'sd23 > 7'sd47 ? 6'd47 : 6'(trim_value(dqs_trim) + 7'sd23);
 
     if (!rst_n) begin
       mode <= MODE_IDLE;
       step <= STEP_IDLE;
       resuming <= 1'b0;
+      recoarse <= 1'b0;
       strobe_alone <= 1'b0;
+      dqs_retrim <= 1'b0;
+      rx_track <= 1'b0;
+      track_left <= 1'b0;
       windows <= '0;
       wait_count <= '0;
       search_bit <= '0;
@@ -494,6 +541,9 @@ module lawdq_train
       pd_search <= '0;
       qdly_search <= '0;
       dqs_search <= '0;
+      dqs_base <= '0;
+      dqs_below <= '0;
+      dqs_above <= '0;
       rx_search <= '0;
       strobe_sign <= '0;
       strobe_last_code <= '0;
@@ -506,6 +556,7 @@ module lawdq_train
       bit_last_magnitude <= '0;
       relock_started <= 1'b0;
       relock_down <= 1'b0;
+      relock_fine <= 1'b0;
       busy <= 1'b0;
       done <= 1'b0;
       error <= 1'b0;
@@ -660,10 +711,12 @@ module lawdq_train
               pd_trim <= sm5(6'({1'b0, pd_search} | (6'd1 << search_bit)) - 6'sd16);
             end
             STEP_QDLY_LOCK: qdly_code <= qdly_search | (6'd1 << search_bit);
-            STEP_DQS_TRIM: dqs_trim <= sm6(7'({1'b0, dqs_search} | (7'd1 << search_bit)) - 7'sd32);
+            STEP_DQS_TRIM: dqs_trim <= sm6(7'(dqs_base) + 7'({1'b0, dqs_search} | (7'd1 << search_bit)) - 7'sd32);
             STEP_RX_TRIM: begin
-              for (int b = 0; b < BITS; b++) begin
-                rx_trim[b] <= sm6(7'({1'b0, rx_search[b]} | (7'd1 << search_bit)) - 7'sd32);
+              if (!rx_track) begin
+                for (int b = 0; b < BITS; b++) begin
+                  rx_trim[b] <= sm6(7'({1'b0, rx_search[b]} | (7'd1 << search_bit)) - 7'sd32);
+                end
               end
             end
             default: ;
@@ -769,7 +822,12 @@ module lawdq_train
                 fail = 1'b1;
                 fail_kind = KIND_NO_TRANSITIONS;
               end else begin
-                if (dqs_increase) dqs_search <= dqs_search | mask6;
+                if (dqs_increase) begin
+                  dqs_search <= dqs_search | mask6;
+                  dqs_below <= dqs_distance;
+                end else begin
+                  dqs_above <= dqs_distance;
+                end
                 if (search_bit != 3'd0) begin
                   search_bit <= search_bit - 3'd1;
                   next_window = 1'b1;
@@ -781,7 +839,13 @@ module lawdq_train
 
             STEP_QDLY_RELOCK: begin
               pd_high = {pd_ones, 1'b0} > {1'b0, pd_samples};
-              if (relock_started && pd_high != relock_down) begin
+              if (relock_started && pd_high != relock_down && !relock_fine) begin
+                // The walk goes 4 codes a window until pd toggles, then back one code a window,
+                // since a duty-cycle trim can move the lock by 20 codes.
+                relock_fine <= 1'b1;
+                relock_started <= 1'b0;
+                next_window = 1'b1;
+              end else if (relock_started && pd_high != relock_down) begin
                 // toggled: keep the code of the pair with pd low
                 if (!relock_down) qdly_code <= qdly_code - 6'd1;
                 mode <= MODE_IDLE;
@@ -794,7 +858,9 @@ module lawdq_train
               end else begin
                 relock_started <= 1'b1;
                 relock_down <= pd_high;
-                qdly_code <= pd_high ? qdly_code - 6'd1 : qdly_code + 6'd1;
+                if (relock_fine) qdly_code <= pd_high ? qdly_code - 6'd1 : qdly_code + 6'd1;
+                else if (pd_high) qdly_code <= qdly_code > 6'd4 ? qdly_code - 6'd4 : 6'd0;
+                else qdly_code <= qdly_code < 6'(CODE_MAX - 4) ? qdly_code + 6'd4 : 6'(CODE_MAX);
                 next_window = 1'b1;
               end
             end
@@ -843,9 +909,21 @@ module lawdq_train
                   end else begin
                     next_window = 1'b1;
                   end
+                end else if (rx_track) begin
+                  // after the second rx_dqs trim each trim follows its bit by one code a window
+                  for (int b = 0; b < BITS; b++) begin
+                    if (rx_up[b] && trim_value(rx_trim[b]) < 7'sd31) rx_trim[b] <= sm6(trim_value(rx_trim[b]) + 7'sd1);
+                    if (!rx_up[b] && trim_value(rx_trim[b]) > -7'sd31) rx_trim[b] <= sm6(trim_value(rx_trim[b]) - 7'sd1);
+                  end
+                  if (track_left) begin
+                    track_left <= 1'b0;
+                    next_window = 1'b1;
+                  end else begin
+                    mode <= MODE_IDLE;
+                  end
                 end else begin
                   for (int b = 0; b < BITS; b++) begin
-                    if (rx_increase[b]) rx_search[b] <= rx_search[b] | mask6;
+                    if (rx_up[b]) rx_search[b] <= rx_search[b] | mask6;
                   end
                   if (search_bit != 3'd0) begin
                     search_bit <= search_bit - 3'd1;
@@ -1011,50 +1089,82 @@ module lawdq_train
                 qdly_code <= code_found;
                 if (code_found == 6'd0 || code_found == 6'(CODE_MAX)) warnings[WARN_LOCK_RAIL] <= 1'b1;
                 step <= STEP_DQS_TRIM;
+                dqs_retrim <= 1'b0;
+                rx_track <= 1'b0;
                 search_bit <= 3'd5;
                 dqs_search <= '0;
+                dqs_base <= '0;
                 next_window = 1'b1;
               end
 
+              // The search ends between its last trial with increase and its last without,
+              // one code apart, and we keep the one whose imbalances came closer.
               STEP_DQS_TRIM: begin
                 code_found = dqs_search;
                 if (dqs_increase) code_found = code_found | 6'd1;
+                code_found = code_found + dqs_base;
+                closer_below = code_found > 6'd1
+                               && (dqs_increase ? dqs_distance < dqs_above : dqs_below < dqs_distance);
                 if (code_found == 6'd0) dqs_trim <= sm6(-7'sd31);
                 else if (code_found == 6'd63) dqs_trim <= sm6(7'sd31);
-                else dqs_trim <= sm6(7'(code_found) - 7'sd31);
+                else dqs_trim <= sm6(7'(code_found) - (closer_below ? 7'sd32 : 7'sd31));
                 if (code_found == 6'd0 || code_found == 6'd63) begin
                   fail = 1'b1;
                   fail_kind = KIND_CODE_RAIL;
                 end else begin
                   step <= STEP_QDLY_RELOCK;
                   relock_started <= 1'b0;
+                  // the second relock follows a small trim change, one code a window
+                  relock_fine <= dqs_retrim;
                   next_window = 1'b1;
                 end
               end
 
               STEP_QDLY_RELOCK: begin
-                step <= STEP_COARSE;
-                strobe_alone <= 1'b1;
-                strobe_sign <= '0;
-                strobe_last_valid <= 1'b0;
-                bit_sign <= '0;
-                bit_turned <= '0;
+                if (!dqs_retrim) begin
+                  step <= STEP_COARSE;
+                  strobe_alone <= 1'b1;
+                  recoarse <= 1'b0;
+                  strobe_sign <= '0;
+                  strobe_last_valid <= 1'b0;
+                  bit_sign <= '0;
+                  bit_turned <= '0;
+                end else begin
+                  step <= STEP_RX_TRIM;
+                  rx_track <= 1'b1;
+                  track_left <= 1'b1;
+                end
                 next_window = 1'b1;
               end
 
               STEP_COARSE: begin
-                step <= STEP_RX_TRIM;
-                search_bit <= 3'd5;
-                rx_search <= '0;
-                bit_sign <= '0;
-                bit_turned <= '0;
+                if (recoarse) begin
+                  step <= STEP_DQS_TRIM;
+                  dqs_retrim <= 1'b1;
+                  search_bit <= 3'd3;
+                  dqs_search <= '0;
+                  dqs_base <= second_base;
+                end else begin
+                  step <= STEP_RX_TRIM;
+                  search_bit <= 3'd5;
+                  rx_search <= '0;
+                  bit_sign <= '0;
+                  bit_turned <= '0;
+                end
                 next_window = 1'b1;
               end
 
-              STEP_RX_TRIM: begin
+              STEP_RX_TRIM: if (rx_track) begin
+                step <= STEP_FINE;
+                bit_sign <= '0;
+                bit_frozen <= '0;
+                strobe_sign <= '0;
+                strobe_last_valid <= 1'b0;
+                next_window = 1'b1;
+              end else begin
                 for (int b = BITS - 1; b >= 0; b--) begin
                   code_found = rx_search[b];
-                  if (rx_increase[b]) code_found = code_found | 6'd1;
+                  if (rx_up[b]) code_found = code_found | 6'd1;
                   if (code_found == 6'd0) rx_trim[b] <= sm6(-7'sd31);
                   else if (code_found == 6'd63) rx_trim[b] <= sm6(7'sd31);
                   else rx_trim[b] <= sm6(7'(code_found) - 7'sd31);
@@ -1064,12 +1174,37 @@ module lawdq_train
                     fail_bit = 3'(b);
                   end
                 end
-                if (!fail) begin
-                  step <= STEP_FINE;
+                // A bit that needed a large trim was placed by coarse deskew while its rising and
+                // falling transitions lay far apart, so its code is not to be trusted: it starts
+                // again from mid-scale in a second coarse pass.
+                //
+                // The first rx_dqs trim ran at reset codes, where most bits count all late, or
+                // rising early and falling late. Such a bit adds a constant to each phase's
+                // imbalance in proportion to that phase's share of its transitions, which can
+                // leave half of the duty error. We search the trim again on centred bits with
+                // trimmed receivers, and relock the qdly after it.
+                far = '0;
+                for (int b = 0; b < BITS; b++) begin
+                  code_found = rx_search[b];
+                  if (rx_up[b]) code_found = code_found | 6'd1;
+                  far[b] = code_found < 6'(31 - RX_FAR) || code_found > 6'(31 + RX_FAR);
+                end
+                if (fail) begin
+                end else if (far != '0 && !recoarse) begin
+                  recoarse <= 1'b1;
+                  step <= STEP_COARSE;
+                  for (int b = 0; b < BITS; b++) if (far[b]) bit_code[b] <= 6'(CODE_MID);
                   bit_sign <= '0;
-                  bit_frozen <= '0;
+                  bit_turned <= '0;
                   strobe_sign <= '0;
                   strobe_last_valid <= 1'b0;
+                  next_window = 1'b1;
+                end else begin
+                  step <= STEP_DQS_TRIM;
+                  dqs_retrim <= 1'b1;
+                  search_bit <= 3'd3;
+                  dqs_search <= '0;
+                  dqs_base <= second_base;
                   next_window = 1'b1;
                 end
               end

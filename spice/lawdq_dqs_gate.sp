@@ -1,5 +1,6 @@
 * lawdq_dqs_gate: strobe gate that closes itself after the burst
 .subckt lawdq_dqs_gate in inb gate bl0 bl1 bl2 bl3 out outb vdd vss
++ dvt_na1=0 dvt_na2=0 dvt_pa1=0 dvt_nb1=0 dvt_pb1=0 dvt_nc1=0 dvt_pc1=0 dvt_nd1=0 dvt_nd2=0 dvt_pd1=0
 
 * The enable en is a latch that is open only while in is low, so the gate opens and closes
 * between strobe pulses. A counter on the rising edges of in, cleared while gate is low, sets
@@ -47,20 +48,20 @@ Cw_k2p k2p vss {cwire*cscale}
 
 * pass paths, the same two gates in swapped order so that out and outb match
 * 3 fins in series: fall time of na matches that of ib
-Nna1 na in na1 vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-Nna2 na1 en vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-Npa1 na in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Npa2 na en vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nna1 na in na1 vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 delvtrand={dvt_na1}
+Nna2 na1 en vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 delvtrand={dvt_na2}
+Npa1 na in vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dvt_pa1}
+Npa2 na en vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ off while the gate passes the strobe, so no draw
 * 3 fins: the replica delay line input and wire
-Nnb1 out na vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-Npb1 out na vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-Nnc1 ib inb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Npc1 ib inb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nnb1 out na vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 delvtrand={dvt_nb1}
+Npb1 out na vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 delvtrand={dvt_pb1}
+Nnc1 ib inb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 delvtrand={dvt_nc1}
+Npc1 ib inb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 delvtrand={dvt_pc1}
 * 6 fins in series: same pull-down as the 3-fin inverter on out
-Nnd1 outb ib nd1 vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07
-Nnd2 nd1 en vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07
-Npd1 outb ib vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-Npd2 outb en vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nnd1 outb ib nd1 vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07 delvtrand={dvt_nd1}
+Nnd2 nd1 en vss vss nmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07 delvtrand={dvt_nd2}
+Npd1 outb ib vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 delvtrand={dvt_pd1}
+Npd2 outb en vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ off, as Npa2
 
 * equal taps, so in and inb see the same load
 Nns1 sn in vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07

@@ -1,5 +1,7 @@
 * lawdq_qdly: coded quadrature delay, one line a rail
 .subckt lawdq_qdly in inb c0 c1 c2 c3 c4 c5 out outb vdd vss
++ dvt_drive1_n=0 dvt_drive1_p=0 dvt_drive2_n=0 dvt_drive2_p=0 dvt_predrive_n=0 dvt_predrive_p=0 dvt_output_n=0 dvt_output_p=0
++ dvt_drive1b_n=0 dvt_drive1b_p=0 dvt_drive2b_n=0 dvt_drive2b_p=0 dvt_predriveb_n=0 dvt_predriveb_p=0 dvt_outputb_n=0 dvt_outputb_p=0
 
 * code complements
 Ncode0_n c0b c0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ static
@@ -20,15 +22,18 @@ Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 * Code c puts ceil(c/2) load units on fine1 and floor(c/2) on fine2, so each step adds
 * one unit to one node and the line is monotonic by construction.
 
+* The four stages of each rail carry a draw (dvt_*). The switched loads carry none: at tt and
+* code 63 the largest moves the delay by about 0.004 ps/mV, against up to 0.05 for a stage.
+
 * in to out
-Ndrive1_n fine1 in vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ 8 fins: about 0.6 ps a load unit at tt
-Ndrive1_p fine1 in vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Ndrive2_n fine2 fine1 vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ same as drive1, so a unit adds the same on either node
-Ndrive2_p fine2 fine1 vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Npredrive_n pre fine2 vss vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
-Npredrive_p pre fine2 vdd vdd pmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
-Noutput_n out pre vss vss nmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 $ 14 fins: the byte buffer's edge into 15 fF, so a copy driven by a copy sees the edge that clk_e has
-Noutput_p out pre vdd vdd pmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07
+Ndrive1_n fine1 in vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1_n} $ 8 fins: about 0.6 ps a load unit at tt
+Ndrive1_p fine1 in vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1_p}
+Ndrive2_n fine2 fine1 vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2_n} $ same as drive1, so a unit adds the same on either node
+Ndrive2_p fine2 fine1 vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2_p}
+Npredrive_n pre fine2 vss vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predrive_n}
+Npredrive_p pre fine2 vdd vdd pmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predrive_p}
+Noutput_n out pre vss vss nmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_output_n} $ 14 fins: the byte buffer's edge into 15 fF, so a copy driven by a copy sees the edge that clk_e has
+Noutput_p out pre vdd vdd pmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_output_p}
 Nswitch0_1_n fine1 c0 load0_1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one unit
 Nswitch0_1_p fine1 c0b load0_1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nload0_1_n vss load0_1 vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -75,14 +80,14 @@ Nload5_2_n vss load5_2 vss vss nmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-
 Nload5_2_p vdd load5_2 vdd vdd pmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
 
 * inb to outb
-Ndrive1b_n fine1b inb vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Ndrive1b_p fine1b inb vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Ndrive2b_n fine2b fine1b vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Ndrive2b_p fine2b fine1b vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Npredriveb_n preb fine2b vss vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
-Npredriveb_p preb fine2b vdd vdd pmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07
-Noutputb_n outb preb vss vss nmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07
-Noutputb_p outb preb vdd vdd pmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07
+Ndrive1b_n fine1b inb vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1b_n}
+Ndrive1b_p fine1b inb vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1b_p}
+Ndrive2b_n fine2b fine1b vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2b_n}
+Ndrive2b_p fine2b fine1b vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2b_p}
+Npredriveb_n preb fine2b vss vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predriveb_n}
+Npredriveb_p preb fine2b vdd vdd pmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predriveb_p}
+Noutputb_n outb preb vss vss nmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_outputb_n}
+Noutputb_p outb preb vdd vdd pmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_outputb_p}
 Nswitch0_1b_n fine1b c0 load0_1b vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nswitch0_1b_p fine1b c0b load0_1b vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nload0_1b_n vss load0_1b vss vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07

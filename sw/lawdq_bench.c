@@ -128,33 +128,56 @@ static int mean_code(void) {
     return pass;
 }
 
-/* One bit 23 ps behind the others: its code must end 23 ps of delay below theirs */
+/* One bit 23 ps behind the others: its code must end 23 ps of delay below theirs, and below where
+ * it trains without the skew. We read its lag after a first training, because at reset codes dq_d
+ * sits about 20 ps behind the edge samplers and a late bit's crossings would be timed against the
+ * wrong edge. */
+static void read_offsets(double *offsets) {
+    lawdq_seed_from_dram();
+    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
+    wait_cycles(60);
+    for (int bit = 0; bit < LAWDQ_BITS; bit++) offsets[bit] = bench_bit_offset_ps(bit);
+}
+
 static int late_bit(void) {
     struct lawdq_config config;
-    struct lawdq_state state;
+    struct lawdq_state aligned, state;
+    double before[LAWDQ_BITS], after[LAWDQ_BITS];
     const int late = 3;
     lawdq_default_config(&config);
     harness_open(parameter_file, 0, SEED);
-    for (int bit = 0; bit < LAWDQ_BITS; bit++) bench_set_skew_ps(bit, bit == late ? 23.0 : 0.0);
-    lawdq_configure(&config);
+    for (int bit = 0; bit < LAWDQ_BITS; bit++) bench_set_skew_ps(bit, 0.0);
+    int pass = trained_clean(&aligned, train_on(&config, &aligned));
 
-    // the model's own offsets at reset codes must show the 23 ps
-    lawdq_seed_from_dram();
-    lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &state);
-    double behind = bench_bit_offset_ps(late);
+    // the model's own offsets at the trained codes must show the 23 ps
+    read_offsets(before);
+    bench_set_skew_ps(late, 23.0);
+    read_offsets(after);
+    double behind = after[late] - before[late];
     for (int bit = 0; bit < LAWDQ_BITS; bit++)
-        if (bit != late) behind -= bench_bit_offset_ps(bit) / (LAWDQ_BITS - 1);
-    printf("  before training bit %d lags the others' mean by %.2f ps at the edge samplers\n", late, behind);
-    int known = check(fabs(behind - 23.0) <= 3.0, "the model shows the bit 23 +- 3 ps late before training");
+        if (bit != late) behind -= (after[bit] - before[bit]) / (LAWDQ_BITS - 1);
+    printf("  at trained codes bit %d lags the others' mean by %.2f ps more with the skew\n", late, behind);
+    pass &= check(fabs(behind - 23.0) <= 3.0, "the model shows the bit 23 +- 3 ps late at trained codes");
 
-    lawdq_seed_from_dram();
-    int pass = known & trained_clean(&state, lawdq_command(LAWDQ_CTRL_START, train_timeout(&config), &state));
-    double others = 0.0;
-    for (int bit = 0; bit < LAWDQ_BITS; bit++)
-        if (bit != late) others += bench_dly_ps((int)state.bit_code[bit]) / (LAWDQ_BITS - 1);
-    double pulled = others - bench_dly_ps((int)state.bit_code[late]);
-    printf("  bit %d code %u, others' mean delay less its delay %.2f ps\n", late, state.bit_code[late], pulled);
-    pass &= check(fabs(pulled - 23.0) <= 3.0, "the late bit gets 23 +- 3 ps less delay");
+    // from START, so from reset codes and trims
+    pass &= trained_clean(&state, train_on(&config, &state));
+    double pulled = 0.0;
+    double apart = 0.0;
+    for (int bit = 0; bit < LAWDQ_BITS; bit++) {
+        double less = bench_dly_ps((int)aligned.bit_code[bit]) - bench_dly_ps((int)state.bit_code[bit]);
+        if (bit == late) {
+            pulled += less;
+        } else {
+            pulled -= less / (LAWDQ_BITS - 1);
+            apart += bench_dly_ps((int)state.bit_code[bit]) / (LAWDQ_BITS - 1);
+        }
+    }
+    apart -= bench_dly_ps((int)state.bit_code[late]);
+    printf("  bit %d code %u (%u without the skew), rx_trim %+d, %.2f ps less delay than without the skew"
+           " against the others, %.2f ps below the others' mean\n",
+           late, state.bit_code[late], aligned.bit_code[late], state.rx_trim[late], pulled, apart);
+    pass &= check(fabs(pulled - 23.0) <= 3.0, "the late bit gets 23 +- 3 ps less delay than without the skew");
+    pass &= check(fabs(apart - 23.0) <= 3.0, "the late bit ends 23 +- 3 ps of delay below the others' mean");
     return pass;
 }
 
@@ -287,7 +310,7 @@ static int refused(const char *name, const char *from, const char *to, int draw)
 
 static int params_garbled(void) { return refused("garbled", "vref_v ", "vref_v 0.1S\n", 0); }
 static int params_unknown(void) { return refused("unknown", "vref_v ", "vref_v 0.15\nvref_mv 150\n", 0); }
-static int params_missing(void) { return refused("missing", "path_offset_ps ", "", 0); }
+static int params_missing(void) { return refused("missing", "data_delay_fall_ps ", "", 0); }
 static int params_short(void) { return refused("short", "dly_table_ps ", "dly_table_ps 78 79.4 80.8\n", 0); }
 static int params_draw(void) { return refused("draw", "# ", "# \n", 99); }
 

@@ -71,10 +71,10 @@ enum lawdq_step {
   LAWDQ_STEP_WAKE = 1,        /* rx_en, 19 cycles (30 ns) */
   LAWDQ_STEP_SA_TRIM = 2,     /* cal = 1, 5 windows */
   LAWDQ_STEP_QDLY_LOCK = 3,   /* search on pd, 6 windows, a rail is a warning */
-  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows */
-  LAWDQ_STEP_QDLY_RELOCK = 5, /* by one code until pd toggles, a rail is an error */
+  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows; runs twice, the second time after the rx_dq trims */
+  LAWDQ_STEP_QDLY_RELOCK = 5, /* by one code until pd toggles, a rail is an error; after each rx_dqs trim */
   LAWDQ_STEP_COARSE = 6,      /* strobe loop, then bits by 4 codes */
-  LAWDQ_STEP_RX_TRIM = 7,     /* rising against falling, 6 windows plus rejects and moves */
+  LAWDQ_STEP_RX_TRIM = 7,     /* rising against falling or the share of ones, 6 windows plus rejects and moves, then 2 tracking windows */
   LAWDQ_STEP_FINE = 8,        /* bits by 1 code with the strobe loop */
   LAWDQ_STEP_RECENTRE = 9,    /* mean bit code to 32, strobe loop */
   LAWDQ_STEP_CHECK = 10,      /* 64 words of seeded PRBS7, or one burst after RESUME */

@@ -14,6 +14,9 @@
 #define RESUME_TIMEOUT_CYCLES 1250u
 #define READ_CYCLES 60u
 
+// the range case of the delay line: 15 ps of skew and 8 ps of path mismatch on one bit
+#define LATE_BIT_PS 23.0
+
 static int failures;
 
 static void assertion(int holds, const char *what) {
@@ -25,7 +28,7 @@ static void assertion(int holds, const char *what) {
 
 static void usage(void) {
     fprintf(stderr, "usage: lawdq_train PARAMETER_FILE DRAW [--eye-bit N] [--seed N] [--bl 16|128] [--gap N]"
-                    " [--window N] [--latency N]\n");
+                    " [--window N] [--latency N] [--late-bit N]\n");
     exit(2);
 }
 
@@ -33,6 +36,7 @@ int main(int argc, char **argv) {
     struct lawdq_config config;
     struct lawdq_state trained, resumed;
     int eye_bit = -1;
+    int late_bit = -1;
     int seed = 1;
     char *end;
 
@@ -53,6 +57,7 @@ int main(int argc, char **argv) {
         else if (!strcmp(argv[i], "--gap") && value < 256) config.read_gap = (unsigned)value;
         else if (!strcmp(argv[i], "--window") && value > 0 && value < 256) config.window = (unsigned)value;
         else if (!strcmp(argv[i], "--latency") && value > 0 && value < 256) config.read_latency = (unsigned)value;
+        else if (!strcmp(argv[i], "--late-bit") && value < LAWDQ_BITS) late_bit = (int)value;
         else usage();
         i++;
     }
@@ -60,6 +65,11 @@ int main(int argc, char **argv) {
     harness_open(argv[1], (int)draw, seed);
     printf("corner %s\n", bench_corner());
     printf("draw = %ld\n", draw);
+    if (late_bit >= 0) {
+        bench_set_skew_ps(late_bit, LATE_BIT_PS);
+        printf("late_bit = %d\n", late_bit);
+        printf("late_bit_skew_ps = %.3f\n", bench_skew_ps(late_bit));
+    }
 
     // train
     lawdq_configure(&config);

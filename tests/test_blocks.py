@@ -66,8 +66,8 @@ def test_bad_files_fail(tmp_path, change):
 
 def test_format_needs_every_name():
     sent = values()
-    del sent["path_offset_ps"]
-    with pytest.raises(ValueError, match="path_offset_ps"):
+    del sent["data_delay_rise_ps"]
+    with pytest.raises(ValueError, match="data_delay_rise_ps"):
         blocks.format_parameters(sent)
 
 
@@ -162,34 +162,52 @@ def test_qdly_delays_missing_edge_fails():
         blocks.qdly_delays(grid, clock, clock, 0.7, period)
 
 
-# clk_e lag behind dq_d
+# pad-to-clock paths
 
-def test_path_lags_known_answer():
-    ui = 100e-12
-    grid = np.arange(0, 4e-9, 0.5e-12)
-    start = 1e-9
-    launches = [start + index * ui for index in range(16)]
-    senses = [1 if index % 2 == 0 else -1 for index in range(16)]
-    strobe_launches = [start + index * ui for index in range(18)]
-    strobe_senses = [1 if index % 2 == 0 else -1 for index in range(18)]
-    # the strobe pad crosses 3 ps after the data pad and its path is 10 ps faster inside; the
-    # first six dq_d edges are still settling and the last two are off as well
-    settling = [max(6 - index, 0) * 1e-12 for index in range(16)]
-    settling[14:] = [4e-12, -4e-12]
-    wave = {"time": grid,
-            "v(pad1)": edge_wave([at + 200e-12 for at in launches], senses, grid, vdd=0.3),
-            "v(vref)": np.full(grid.size, 0.15),
-            "v(padp)": edge_wave([at + 203e-12 for at in strobe_launches], strobe_senses, grid, vdd=0.3),
-            "v(padn)": edge_wave([at + 203e-12 for at in strobe_launches], [-s for s in strobe_senses], grid,
-                                 vdd=0.3, start=0.3),
-            "v(dq_d)": edge_wave([at + 500e-12 + late for at, late in zip(launches, settling)], senses, grid),
-            "v(clk_e)": edge_wave([at + 493e-12 for at in strobe_launches], strobe_senses, grid)}
+def test_path_figures_known_answer():
+    # dq_d follows the data pad through a 30 ps first-order response, 250 ps after its crossing
+    # when rising and 256 ps when falling; clk_e rises 240 ps after a rising strobe pad crossing
+    # and clk_eb 246 ps after a falling one
+    ui = blocks.UI
+    grid = np.arange(0, 7e-9, 0.5e-12)
+    start = blocks.PATH_SETTLE
+    bits = blocks.path_pattern()
+    levels = np.concatenate([[0], bits])
+    data_times = [start + 200e-12 + index * ui for index in range(bits.size) if levels[index + 1] != levels[index]]
+    data_senses = [1 if levels[index + 1] else -1 for index in range(bits.size) if levels[index + 1] != levels[index]]
+    pad = edge_wave(data_times, data_senses, grid, vdd=0.3, width=30e-12)
+    from lawdq import measure
+    inputs, senses = measure.crossings(grid, measure.first_order(grid, pad, 30e-12), 0.15)
+    outputs = inputs + np.where(senses > 0, 250e-12, 256e-12)
+    strobe = [start + 203e-12 + index * ui for index in range(bits.size + 2)]
+    strobe_senses = [1 if index % 2 == 0 else -1 for index in range(len(strobe))]
+    wave = {"time": grid, "v(pad1)": pad, "v(vref)": np.full(grid.size, 0.15),
+            "v(padp)": edge_wave(strobe, strobe_senses, grid, vdd=0.3),
+            "v(padn)": edge_wave(strobe, [-sense for sense in strobe_senses], grid, vdd=0.3, start=0.3),
+            "v(dq_d)": edge_wave(outputs, senses, grid, width=10e-12),
+            }
+    # the clocks follow the strobe pads' response through the same 30 ps
+    pads = wave["v(padp)"] - wave["v(padn)"]
+    strobe_at, strobe_sense = measure.crossings(grid, measure.first_order(grid, pads, 30e-12), 0.0)
+    strobe_sense = strobe_sense[strobe_at > start]
+    strobe_at = strobe_at[strobe_at > start]
+    wave["v(clk_e)"] = edge_wave([at + 240e-12 for at in strobe_at], strobe_sense, grid, width=10e-12)
+    wave["v(clk_eb)"] = edge_wave([at + 246e-12 for at in strobe_at], -strobe_sense, grid, width=10e-12, start=0.7)
     wave["v(dq_db)"] = 0.7 - wave["v(dq_d)"]
-    launched, padded = blocks.path_lags(wave, 0.7, start)
-    assert launched == pytest.approx(-7.0, abs=0.05)
-    assert padded == pytest.approx(-10.0, abs=0.05)
-    with pytest.raises(ValueError, match="too few"):
-        blocks.path_lags(wave, 0.7, start, measured=10)
+    found = blocks.path_figures(wave, 0.7, start)
+    assert found["rx_tau_ps"] == pytest.approx(30.0, abs=1.0)
+    assert found["data_delay_rise_ps"] == pytest.approx(250.0, abs=0.5)
+    assert found["data_delay_fall_ps"] == pytest.approx(256.0, abs=0.5)
+    assert found["strobe_delay_rise_ps"] == pytest.approx(240.0, abs=0.5)
+    assert found["strobe_delay_fall_ps"] == pytest.approx(246.0, abs=0.5)
+
+
+def test_path_figures_missing_crossing_fails():
+    grid = np.arange(0, 7e-9, 0.5e-12)
+    wave = {name: np.zeros(grid.size) for name in blocks.PATH_PROBES}
+    wave["time"] = grid
+    with pytest.raises(ValueError, match="crossings"):
+        blocks.path_figures(wave, 0.7, blocks.PATH_SETTLE)
 
 
 def test_write_parameters_from_block_results(tmp_path, monkeypatch):
@@ -198,20 +216,29 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     def sensitivity(cell, direction):
         return mismatch.Sensitivity(cell, ["dvt_a", "dvt_b"], np.array([1.0, -0.5]), -1.0, direction)
 
+    def timing(cell, devices, rails):
+        rise = {output: {device: -0.02 for device in measured} for output, measured in rails.items()}
+        return mismatch.Timing(cell, devices, rise, rise, {output: 50.0 for output in rails},
+                               {output: 50.0 for output in rails})
+
     sent = values()
     results = {
-        "dly": {"dly_table_ps": sent["dly_table_ps"]},
-        "rx": {name: sent[name] for name in ("rx_delay_rise_ps", "rx_delay_fall_ps", "rx_tau_ps", "dqs_delay_rise_ps",
-                                             "dqs_delay_fall_ps")} | {"rx_trim_mv": np.arange(-31, 32) * 3.0,
-                                                                     "dqs_trim_mv": np.arange(-31, 32) * 3.0},
+        "dly": {name: sent[name] for name in ("dly_table_ps", "dly_rise_table_ps", "dly_fall_table_ps")},
+        "rx": {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0, "rx_trim_mv": np.arange(-31, 32) * 3.0,
+               "dqs_trim_mv": np.arange(-31, 32) * 3.0},
         "sampler": {"sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 1.0, "sa_slope_v_per_ps": 0.03,
                     "sa_resolve_ps": 40.0, "sa_trim_mv": np.arange(-15, 16) * 6.0},
-        "path": {"path_offset_ps": -5.7, "path_offset_launch_ps": -5.6},
+        "path": {"rx_tau_ps": 30.0, "data_delay_rise_ps": 250.0, "data_delay_fall_ps": 256.0,
+                 "strobe_delay_rise_ps": 240.0, "strobe_delay_fall_ps": 246.0, "path_residual_ps": 1.5},
         "qdly": {"qdly_table_ps": sent["qdly_table_ps"], "clock_slope_v_per_ps": 0.033},
         "pulses": {name: sent[name] for name in ("pulse_step_ps", "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v")},
         "sensitivity_lawdq_rx_dq": sensitivity("lawdq_rx_dq", 1.0),
         "sensitivity_lawdq_rx_dqs": sensitivity("lawdq_rx_dqs", 1.0),
         "sensitivity_lawdq_sa": sensitivity("lawdq_sa", -1.0),
+        "timing_gate": timing(mismatch.GATE, sum(mismatch.GATE_RAILS.values(), []), mismatch.GATE_RAILS),
+        "timing_rail": {mismatch.LINE: timing(mismatch.LINE, mismatch.line_devices(), {"out": mismatch.line_measured()}),
+                        mismatch.BUFFER: timing(mismatch.BUFFER, mismatch.BUFFER_RAILS["out"], mismatch.BUFFER_RAILS)},
+        "timing_qdly": timing(mismatch.QUADRATURE, sum(mismatch.QDLY_RAILS.values(), []), mismatch.QDLY_RAILS),
     }
     monkeypatch.setattr(blocks, "run_blocks", lambda corner: results)
 
@@ -220,22 +247,23 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
 
     read = blocks.read_parameters(blocks.write_parameters(Corner(), draws=3))
     assert read["corner"] == "ss_hot" and read["draws"] == 3
-    assert read["path_offset_ps"] == -5.7
+    assert read["data_delay_fall_ps"] == 256.0 and read["strobe_delay_rise_ps"] == 240.0
     assert read["rx_trim_mv"][-1] == pytest.approx(93.0)
     # this sampler's positive codes lower its threshold, so its table turns over
     assert read["sa_trim_mv"][-1] == pytest.approx(-90.0)
     assert read["draw_sa_offset_mv"].shape == (3, 32)
-    assert read["draw_qdly_error_ps"] == pytest.approx(np.zeros((3, 3)))
+    assert read["draw_qdly_error_ps"].shape == (3, 3) and np.all(read["draw_qdly_error_ps"] != 0)
+    assert read["draw_clock_error_ps"].shape == (3, 2) and np.all(read["draw_clock_error_ps"] != 0)
 
 
-def test_receiver_time_constant_from_the_output_edge():
+def test_receiver_figures_take_trims_and_strobe_delays():
     found = {"dq_delay_rise_ps": 31.0, "dq_delay_fall_ps": 32.0, "dqs_delay_rise_ps": 29.0,
              "dqs_delay_fall_ps": 28.0, "dq_edge_ps": 6.0}
     found |= {f"{side}_trim_{sign}{code}_mv": (1 if sign == "p" else -1) * code * 4.0
               for side in ("dq", "dqs") for sign in "pm" for code in (1, 31)}
     figures = blocks.receiver_figures(found)
-    assert figures["rx_tau_ps"] == pytest.approx(6.0 / np.log(4), rel=1e-9)
-    assert figures["rx_delay_fall_ps"] == 32.0
-    del found["dq_edge_ps"]
+    assert figures["dqs_delay_fall_ps"] == 28.0 and figures["dqs_delay_rise_ps"] == 29.0
+    assert figures["rx_trim_mv"][-1] == pytest.approx(124.0)
+    del found["dqs_delay_fall_ps"]
     with pytest.raises(Exception):
         blocks.receiver_figures(found)

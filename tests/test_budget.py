@@ -52,10 +52,12 @@ def test_figures_read_and_garbled(tmp_path):
 def synthetic(tmp_path, qdly_errors):
     values = {"corner": "ss_hot", "vdd_v": 0.665, "pulse_step_ps": 1.0, "vref_v": 0.15, "jitter_ps": 1.0,
               "draws": 2, "pulse_victim_v": trapezoid(0.3), "pulse_xtalk_v": trapezoid(0.03),
-              "pulse_strobe_v": trapezoid(0.3), "rx_delay_rise_ps": 34.0, "rx_delay_fall_ps": 33.0, "rx_tau_ps": 4.4,
-              "rx_trim_mv": np.arange(-31, 32) * 3.2, "dqs_delay_rise_ps": 31.0, "dqs_delay_fall_ps": 30.0,
-              "dqs_trim_mv": np.arange(-31, 32) * 3.0, "path_offset_ps": -6.5,
-              "dly_table_ps": 80 + 1.5 * np.arange(64), "qdly_table_ps": 30 + 0.8 * np.arange(64),
+              "pulse_strobe_v": trapezoid(0.3), "rx_tau_ps": 24.0, "data_delay_rise_ps": 250.0,
+              "data_delay_fall_ps": 254.0, "rx_trim_mv": np.arange(-31, 32) * 3.2, "dqs_delay_rise_ps": 31.0,
+              "dqs_delay_fall_ps": 30.0, "strobe_delay_rise_ps": 244.0, "strobe_delay_fall_ps": 245.0,
+              "dqs_trim_mv": np.arange(-31, 32) * 3.0, "dly_table_ps": 80 + 1.5 * np.arange(64),
+              "dly_rise_table_ps": 79 + 1.5 * np.arange(64), "dly_fall_table_ps": 81 + 1.5 * np.arange(64),
+              "qdly_table_ps": 30 + 0.8 * np.arange(64),
               "sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 0.5, "sa_slope_v_per_ps": 0.03,
               "sa_trim_mv": np.arange(-15, 16) * 6.0, "sa_resolve_ps": 40.0}
     for name, width in blocks.DRAWN.items():

@@ -92,7 +92,7 @@ def _burst_wave(data, skip=None, currents=(1e-3, 8e-3, 8e-3), vdd=0.7):
             continue
         level = np.where(time >= edges[4 + index] + 10e-12, bit * vdd, level)
     dq_d = np.convolve(level, np.ones(9) / 9, mode="same")
-    wave = {"time": time, "v(clk_e)": clock, "v(dq_d)": dq_d, "v(dq_db)": vdd - dq_d}
+    wave = {"time": time, "v(clk_e)": clock, "v(clk_eb)": vdd - clock, "v(dq_d)": dq_d, "v(dq_db)": vdd - dq_d}
     for (probe, _), current in zip(lane.SHARES, currents):
         wave[probe] = np.full(time.size, -current)
     return wave, edges
@@ -104,6 +104,20 @@ def test_burst_offsets_every_transition():
     found = lane.burst_offsets(wave, edges, data, 0.7)
     assert found.size == 5
     assert np.allclose(found, 10.0, atol=1.05)
+
+
+def test_burst_offsets_against_the_sampling_edges():
+    # clk_eb rises 6 ps late: crossings after a falling clk_e edge read against it, and a late
+    # falling clk_e edge, which no sampler uses, changes nothing
+    data = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=np.int8)
+    wave, edges = _burst_wave(data)
+    time = wave["time"]
+    wave["v(clk_eb)"] = np.interp(time - 6e-12, time, wave["v(clk_eb)"])
+    found = lane.burst_offsets(wave, edges, data, 0.7)
+    on_clk_eb = [index % 2 == 1 for index in np.flatnonzero(np.diff(data)) + 1]
+    assert np.allclose(found, np.where(on_clk_eb, 4.0, 10.0), atol=1.05)
+    wave["v(clk_e)"] = np.interp(time - 8e-12 * (wave["v(clk_e)"] < 0.35), time, wave["v(clk_e)"])
+    assert np.allclose(lane.burst_offsets(wave, edges, data, 0.7), found, atol=0.05)
 
 
 def test_burst_offsets_missing_crossing_fails():

@@ -403,3 +403,58 @@ def test_interleave_bad_words():
         measure.interleave([16], [0])
     with pytest.raises(ValueError):
         measure.interleave([], [])
+
+
+# eye against the sampling edges
+
+def test_sampling_eye_takes_rising_edges_of_both_clocks():
+    time = np.arange(0, 2e-9, 1e-12)
+    clk_e = np.where((time % (200 * PS)) < 100 * PS, 0.7, 0.0)
+    # clk_eb rises 5 ps after clk_e falls; clk_e's own falling edge samples nothing
+    clk_eb = np.where(((time - 5 * PS) % (200 * PS)) < 100 * PS, 0.0, 0.7)
+    data = np.where(((time - 312 * PS) % (200 * PS)) < 100 * PS, 0.7, 0.0)
+    data[time < 300 * PS] = 0.0
+    eye, offsets = measure.sampling_eye(time, data, 0.35, [clk_e, clk_eb], 0.35, 100 * PS, 0.25e-9, 1.9e-9)
+    # square waves on a 1 ps grid: each crossing is known to within a picosecond
+    assert offsets.size > 6
+    assert np.allclose(offsets[0::2], 7.0, atol=1.05)
+    assert np.allclose(offsets[1::2], 12.0, atol=1.05)
+    assert eye == pytest.approx(95.0, abs=2.1)
+    with pytest.raises(ValueError):
+        measure.sampling_eye(time, data, 0.35, [], 0.35, 100 * PS, 0.25e-9, 1.9e-9)
+    with pytest.raises(ValueError):
+        measure.sampling_eye(time, data, 0.35, [np.zeros(time.size)], 0.35, 100 * PS, 0.25e-9, 1.9e-9)
+
+
+# first-order response and its fit
+
+def test_first_order_step_known_answer():
+    time = np.arange(0, 200e-12, 0.5e-12)
+    step = np.where(time >= 10e-12, 1.0, 0.0)
+    response = measure.first_order(time, step, 20e-12)
+    at = np.searchsorted(time, 30.25e-12)
+    assert response[at] == pytest.approx(1 - np.exp(-1), abs=0.02)
+    assert np.array_equal(measure.first_order(time, step, 0.0), step)
+    with pytest.raises(ValueError):
+        measure.first_order(time, step, -1e-12)
+
+
+def test_fit_first_order_finds_the_time_constant():
+    time = np.arange(0, 3e-9, 0.5e-12)
+    bits = [0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 0, 1, 1, 0, 1, 1, 0, 0, 1, 0]
+    value = np.zeros(time.size)
+    for index, bit in enumerate(bits):
+        value[time >= 200e-12 + index * 100e-12] = 0.3 * bit
+    inputs, senses = measure.crossings(time, measure.first_order(time, value, 25e-12), 0.15)
+    outputs = inputs + np.where(senses > 0, 200e-12, 207e-12)
+    tau, rise, fall, residual = measure.fit_first_order(time, value, 0.15, outputs, senses,
+                                                        np.arange(0, 60.5, 0.5) * 1e-12, skipped=2)
+    assert tau == pytest.approx(25e-12, abs=0.6e-12)
+    assert rise == pytest.approx(200e-12, abs=0.3e-12)
+    assert fall == pytest.approx(207e-12, abs=0.3e-12)
+    assert residual < 0.3e-12
+    # a range that stops short of the answer does not close
+    with pytest.raises(ValueError, match="end of the range"):
+        measure.fit_first_order(time, value, 0.15, outputs, senses, np.arange(0, 10.5, 0.5) * 1e-12)
+    with pytest.raises(ValueError):
+        measure.fit_first_order(time, value, 0.15, outputs, -senses, np.arange(0, 60.5, 0.5) * 1e-12)

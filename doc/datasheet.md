@@ -73,9 +73,12 @@ above.
 ## Training on the model
 
 At each corner the train bench runs the blocks (channel pulses, the dly, rx and sampler
-benches, the qdly table, the path offset and one sensitivity run a matched device) and writes
-the model's parameter file. It then draws ΔVt with σ = 15 mV a device for the whole byte (8
-receivers, 32 samplers, rx_dqs and the detector) and skews uniform in ±15 ps about their mean,
+benches, the qdly table, a short lane run at codes 32 that fits the path from the pads to
+dq_d and the clocks, one sensitivity run a matched device, and three delay sensitivity runs of
+the strobe slice) and writes the model's parameter file. It then draws ΔVt with σ = 15 mV a
+device for the whole byte (8 receivers, 32 samplers, rx_dqs, the detector, the gate, both
+replica delay lines, both byte clock buffers and the qdly copies) and skews uniform in ±15 ps
+about their mean,
 16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
 in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 398933e:
@@ -96,7 +99,7 @@ the aperture of the transition's polarity, shifted by the sampler's offset and t
 dq_d slope), from one BL128 read after training.
 
 The logic bench (`make logic`) closes the loop around the model on tests/cases/lawdq_model_tt.txt,
-a typical parameter file written from the first lane's figures rather than from block runs, and
+a parameter file that lawdq/blocks.py wrote from the block runs of a tt train bench run, and
 runs 17 cases: normal
 training, BL16 and BL128 reads back to back and gapped, mixed check reads, the mean code within
 one step of 32 over eight draws, a bit 23 ps late, a strobe duty error of 12 ps before its
@@ -174,9 +177,9 @@ no-burst error, and every stepping stage stops at its step limit.
 | 2 sampler trims | cal = 1, binary search of every sampler's and the detector's trim on its ones count | an edge-sampler trim rails (a data-sampler or detector rail is a warning) |
 | 3 qdly lock | largest master code with pd low, by binary search | (a rail is a warning) |
 | 4 rx_dqs trim | binary search on e_rise against e_fall across the byte | the trim rails |
-| 5 qdly relock | one code at a time until pd toggles, on the trimmed strobe | the code rails |
+| 5 qdly relock | 4 codes a window until pd toggles, then back one code a window, on the trimmed strobe (one code a window when it runs again) | the code rails |
 | 6 coarse deskew | strobe loop on the sign of the byte's mean imbalance, then bits in steps of 4 | a bit shows no transitions or rails |
-| 7 rx_dq trims | per bit, binary search on rising against falling imbalance; saturated counts move the bit's code instead of deciding | a bit rails, or stays saturated to the step limit |
+| 7 rx_dq trims | per bit, binary search on rising against falling imbalance, or on the share of ones when it is off one half by an eighth or more; saturated counts move the bit's code instead of deciding; a bit whose trim ends 16 codes or more from zero goes back to code 32 for a second coarse pass; then step 4 again on the centred bits (8 codes either side of its first result), step 5 again, and two windows in which every rx_dq trim follows its bit by one code | a bit rails, or stays saturated to the step limit |
 | 8 fine deskew | bits in steps of 1 toward |c_i − c̄| inside the dead band, strobe loop alongside | a bit rails or shows no transitions |
 | 9 recentre | every bit code moves by −round(mean code − 32), the strobe loop takes up the common part | |
 | 10 check | PRBS7 against each bit's seeded stream, 64 error-free words | any error |
@@ -262,7 +265,5 @@ supply, which no bench prints yet, so they show "no figure".
 ## What is not built yet
 
 The logic's stock OpenROAD flow, the four planted faults and the study of doubled wire loads on
-the delay line and samplers are not built. The quadrature delay copies, the delay lines and the
-strobe clock rails carry no mismatch parameters, so their delay errors are drawn as zero. The
-lane with a 3 sigma receiver draw at a slow corner has not been run. Each of these stands on
-signoff/pending, with every figure that is not met.
+the delay line and samplers are not built. Each of these stands on signoff/pending, with every
+figure that is not met.

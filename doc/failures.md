@@ -273,15 +273,81 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   newly switched loads start from their old level. Three edges a code, the first not measured.
 - **The path offset from a static low was 0.9 ps off**, because the receivers were still
   settling. The data toggles from the first preamble edge, and transitions 7 to 14 are measured.
+  The pad-to-clock run that replaced it keeps the first six transitions out of its fit for the
+  same reason.
+- **The delay sensitivity runs of the clock rails shared one kit inverter per code bit** among
+  27 delay lines and 14 load copies of lawdq_qdly. The copies' edges coupled into the code
+  nets, moved the nominal rail delay by 6 ps and some sensitivities by up to twice, and made
+  the qdly's two identical rails differ by up to 30 %. Every copy now has its own code
+  inverters, as in the lane, and a 27-copy and a 40-copy run agree to four digits.
+- **The operating point of the timing runs failed** (NaN and "timestep too small" in the gate
+  run, no convergence after 10 CPU minutes in the rail run). They start from `uic` and let the
+  cells settle for 250 to 350 ps before the first edge.
+- **The timing draws follow the transistors only to about 1.5 ps.** One strobe slice with the
+  draw of seed 1, draw 0 on its timing blocks, simulated at code 32, moved clk_e by −2.33 ps at
+  tt (−2.46 predicted) and clk_eb by +2.20 ps (+1.24 predicted); at ss_cold −3.61 (−4.10) and
+  +3.63 (+2.12). The sensitivities are linear, and this draw has devices at 2 to 2.6 sigma,
+  where the mux enables curve; the gate's outb rail and the byte buffer's change of clk_e's
+  slope, which the qdly copy then sees, add the rest.
 
 ## Model agreement
 
-- **Open: the model's eye is 20 to 30 ps wider than the transistors' at tt and the slow
-  corners.** The first model had no receiver bandwidth at all. A first-order response at the
-  receiver's input, its time constant taken as rx_dq's 20-80 % output edge over ln 4 (about 4 ps
-  at tt), was the first attempt, and it moved the model's eye by little: in the CI run of
-  398933e the difference is 31.6 % at tt, 52.9 % at ss_hot and 61.1 % at ss_cold, against the
-  20 % limit, and 5 % at the fast corners. The same run shows the edge samplers leaning late at
-  the trained codes. The intersymbol interference that the receiver, the gate dummy, the delay
-  line and the DQ buffer add must be measured in a block run (the crossing spread behind a
-  receiver driven by the channel's PRBS) and given to the model; that is the next attempt.
+- **The model's eye was 20 to 30 ps wider than the transistors' at tt and the slow corners.**
+  The first model had no receiver bandwidth at all. A first-order response at the receiver's
+  input, its time constant taken as rx_dq's 20-80 % output edge over ln 4 (about 4 ps at tt),
+  was the first attempt, and it moved the model's eye by little: in the CI run of 398933e the
+  difference was 31.6 % at tt, 52.9 % at ss_hot and 61.1 % at ss_cold, against the 20 % limit,
+  and 5 % at the fast corners.
+- **The lane's eye was timed against an edge that no sampler uses.** The lane measured every
+  dq_d crossing against the nearest clk_e edge, rising or falling, but the edge samplers clock
+  on rising clk_e and rising clk_eb, and clk_e's falling edge comes through its own rail's
+  delay line, which delays a falling edge 6 to 10 ps more than a rising one. The ss_hot lane
+  of that run read 56.9 ps against clk_e's edges and 67.6 ps against the sampling edges. The
+  lane and the eye plot now time each crossing against the nearest rising clk_e or clk_eb edge.
+- **Second attempt: the pad-to-dq_d path measured in one short lane run.** The crossings of
+  dq_d in the ss_hot lane, paired with the data pad's, showed 8 to 10 ps of data-dependent
+  delay (a transition after one UI came early, after four UI late) and falling edges about
+  6 ps behind rising ones. A first-order response of about 30 ps applied to the pad waveform
+  explained every crossing to within 1 ps. The pad-to-clock run of the block runs (lawdq/blocks.py)
+  now drives the lane at codes 32 with 48 bits of PRBS7 and fits that time constant to dq_d's
+  timing (19.5 ps at tt, 28.5 ps at ss_hot, 24 ps at ss_cold, largest residual 0.7 to 1.0 ps),
+  and gives the model the data and strobe delays by edge direction and the delay line's rising
+  and falling tables. At tt the model's eye came within 16.0 % of the transistors' (76.5 ps
+  against 66.0 ps) and the edge samplers' early and late counts within the dead band (35 / 37),
+  in a lane bench run of the working tree outside CI.
+- **The slower model receiver exposed a training failure at ss_hot.** With the fitted time
+  constant the slope at the receiver's threshold is about 2.3 mV/ps at ss_hot, so a receiver
+  offset of 75 to 105 mV (2 to 3 sigma of the drawn offsets, which spread by about 36 mV) pulls
+  rising and falling edges 65 to 90 ps apart before its trim. Two of 16 draws failed their
+  check read. A transistor run at ss_hot confirmed the slope: four trim codes (19 mV) moved
+  dq_d's rising and falling edges by 9.4 and 8.0 ps, and 55 mV lost 6 of 25 transitions. In
+  one failed draw the rx_dq trim search read rising edges early and falling edges late at its
+  first trial, because both had moved past half a UI, and went the wrong way. In the other it
+  found the right trim, but coarse deskew had placed the bit while its edges lay far apart,
+  and fine deskew then ran its code to the rail. The trim search now takes its direction from
+  the share of ones over the bit's four samplers when that share is off one half by an eighth
+  or more, since a high threshold narrows the ones at every sampling phase, and a bit whose
+  trim ends 16 codes or more from zero goes back to mid-scale for a second coarse pass. On the
+  ss_hot, ss_cold and tt parameter files of those runs every draw then trains (model only).
+- **The model's strobe duty was 9 ps off the transistors' at ss_hot.** With dqs_trim +11 the
+  model put clk_eb 101.5 ps after clk_e and the transistor lane 92.5 ps, and that lane lost 69
+  of 144 bits because the qb demux's last slot changed within 21 ps of the write edge. rx_dqs
+  is rx_dq's input stage made differential, but the model applied its threshold over the
+  strobe pads' raw slope. rx_dqs now takes rx_dq's fitted time constant, since the strobe's
+  clock pattern has none of the intersymbol interference from which to fit its own, and the
+  strobe delays are measured from that response. The ss_hot lane bench of the next tree read
+  0 errors of 144.
+- **Open: the model's eye is still about 20 ps wider than the transistors' at ss_hot.** In
+  that lane bench run (worst draw 14, bit 6, rx_trim −14) the transistors gave 57.1 ps and the
+  model 76.9 ps (34.7 %), and the edge samplers leaned late (25 / 47). The lane bit's receiver
+  carries a large ΔVt, and the 3 sigma run below shows that such a draw adds duty-cycle
+  distortion on transistors that the model's receiver does not carry.
+- **Open: a 3 sigma receiver draw leaves 23 ps of duty-cycle distortion on transistors.** In
+  the recorded lane run with the lane bit's rx_dq ΔVt at +3 sigma of its offset (ss_hot,
+  working tree of 04:50 UTC), the model's trims cancelled the receiver's static threshold to
+  2.5 mV on transistors, but dq_d still carried −23.3 ps of distortion and the eye fell to
+  40.7 ps. A ΔVt of that size also skews the receiver's rising against falling delay, which the
+  model's receiver, an offset over a slope, does not carry. The receiver's offset sensitivities
+  are linear as well: the lane bit's own draw read −78.0 mV on transistors against −60.2 mV
+  from the sensitivities, and the 3 sigma vector +106.0 against +114.5 mV. Rising and falling
+  delay sensitivities of the receiver, like those of the clock rails, are the next step.

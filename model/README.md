@@ -10,8 +10,8 @@ one corner, then plays the burst's edges and words out at their times.
 
 The figures come from the model parameter file (one corner, block runs at that corner, and
 the mismatch draws). Every name of the file is required and an unknown name, a garbled number
-or a row of the wrong length stops the model. tests/cases/lawdq_model_tt.txt is a typical
-file for the logic bench, written from the first lane's figures rather than from block runs.
+or a row of the wrong length stops the model. tests/cases/lawdq_model_tt.txt, the logic bench's input, is a
+file that lawdq/blocks.py wrote from the block runs of a tt train bench run.
 
 ## Equations
 
@@ -23,14 +23,21 @@ Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), 
 | channel | v(t) = Σ b_k p(t − t_k) over the victim's bits, plus Σ b'_k x(t − t'_k) over both neighbours, each launched with its own skew; every crossing of vref is kept with its slope |
 | strobe pads | padp − padn = Σ s_k p_s(t − t_k), s_k = +1 high, −1 low, 0 tri-stated |
 | rx_dq input | y' = (v − y) / τ with τ = rx_tau_ps, and s is the slope of y at its crossing of vref |
-| rx_dq | t_out = t_y + θ_rx / s − τ + rx_delay_rise or rx_delay_fall |
-| data path | t_dq_d = t_out + dly(bit code) |
-| rx_dqs | t_out = t_pad + θ_dqs / s + dqs_delay_rise or dqs_delay_fall, so θ_dqs turns into duty-cycle error |
-| strobe path | t_clk_e = t_out(rising) + dly(strobe code) + path_offset + rx_delay_rise − dqs_delay_rise + clock error e, and clk_eb alike from the falling edge |
+| data path | t_dq_d = t_y + θ_rx / s + D_r + dly_r(bit code) − dly_r(32) for a rising edge, D_f and dly_f for a falling one |
+| rx_dqs | t_out = t_pad + θ_dqs / s + dqs_delay_rise or dqs_delay_fall, which times the gate |
+| strobe path | t_clk_e = t_pad(rising) + θ_dqs / s + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_pad(falling) + θ_dqs / s + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs turns into duty-cycle error |
 | quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike |
 | phase detector | pd = 1 when t_clk_e + 2 qdly(code) + both master errors − t_clk_eb − θ_pd / s_sa + n > 0, θ_pd = pd_offset · s_sa + pd trim |
 | sampler | reads the new value of a transition when t_x + θ_sa / s_sa − A_rise < t_clock + n (rising), t_x − θ_sa / s_sa − A_fall < t_clock + n (falling) |
 | cal | a sampler (and pd) reads 1 when −θ + n_v > 0 |
+
+D_r and D_f (data_delay_rise_ps, data_delay_fall_ps) and S_r and S_f (strobe_delay_rise_ps,
+strobe_delay_fall_ps) are measured in one short run of the lane at codes 32 with PRBS7 on the
+victim, and τ is the time constant that best explains dq_d's timing in that run. The receiver,
+the gate dummy, the delay line and the DQ buffer behave together like a first-order response of
+about 20 to 30 ps, which sets most of the eye's data-dependent jitter. dly_r and dly_f are the
+delay line's rising and falling tables, because the line delays a falling edge by a few
+picoseconds more. Both strobe rails pass rising edges to their samplers, so both take dly_r.
 
 n is Gaussian timing noise of jitter_ps rms at every sampler decision and n_v 1 mV rms of
 input noise in cal. Both come from one generator seeded by the seed and the draw, so a run
@@ -80,12 +87,12 @@ to 15 of the second, which is 64 + 8 = 72 transitions of the victim. The transit
 lane's window leaves them out. lawdq_train prints the count as eye_crossings.
 
 The receiver's bandwidth enters as a first-order response of the pad voltage before the vref
-crossing, so a crossing after a long run lands later than one after a single bit. rx_delay
-is measured on a bench edge, on which the response lags the pad by τ, so τ is taken off it
-again and only the receiver's ISI is added. The typical file of tests/cases takes τ = 4.4 ps from the
-6.0 ps 20-80 % output edge of rx_dq (τ = 6.0 ps / ln 4). Note that the output edge is that
-of the receiver's CMOS output stage, so the parameter runs may find a longer τ from the
-receiver's step response at its input pair.
+crossing, so a crossing after a long run lands later than one after a single bit. τ and the
+delays D_r, D_f, S_r and S_f are fitted together in the block runs' short lane run, so the
+response is that of the whole path from the pad to dq_d: about 20 ps at tt and 28 ps at ss_hot.
+A receiver offset moves a crossing by θ / s with s the slope of the filtered response, which a
+transistor run at ss_hot confirmed (four trim codes, 19 mV, moved dq_d's rising and falling
+edges by 9.4 and 8.0 ps against 8.3 ps predicted).
 
 ## Building and running
 
@@ -107,7 +114,7 @@ of 8 bursts. lawdq_bench runs each case in its own process and ends with `failur
 | bursts_* | training with BL128 and BL16 reads, back to back (gap 0) and with a 40-cycle gap |
 | bursts_mixed_reads | check reads of BL16 and BL128 in turn, with and without a gap, all clean |
 | mean_code_over_draws | draws 1 to 8 train and the mean bit code is within one step of 32 |
-| bit_23ps_late | the model shows the bit 23 ± 3 ps late first, and training gives it 23 ± 3 ps less delay |
+| bit_23ps_late | after a first training at zero skew the bit reads 23 ± 3 ps later once skewed, and training again from reset gives it 23 ± 3 ps less delay |
 | strobe_duty_12ps | a duty error of 12 ± 2 ps before the trim is within 2 ps after it, clk_q within 3 ps of centre |
 | rx_offset_3sigma | draw 0 with bit 4 at +100 mV and bit 1 at −100 mV of receiver offset trains clean, and each trim leaves less than 15 mV |
 | fail_no_transitions | a stuck bit ends with the no-transitions error on that bit inside the step's time-out |

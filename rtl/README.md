@@ -80,6 +80,31 @@ repeated at the same trial trims while that bit's code moves toward its edge sam
 this way ends with error 0x73, and a bit that is still saturated at the step limit with 0x75.
 Windows with a polarity missing are repeated the same way, without a move.
 
+Far from its trim a slow receiver pulls a bit's rising and falling edges more than a UI
+apart. At ss_hot the receiver's threshold sees a slope of about 2.3 mV/ps, so 75 mV of offset
+moves each edge by about 33 ps, and the polarity counts of a trial may then point the wrong
+way. The search therefore takes its direction from the share of ones over the bit's four
+samplers whenever that share is off one half by an eighth or more: a high threshold narrows
+the ones at every sampling phase, whatever the bit's code. Only within that band do the
+rising and falling counts decide. A bit whose trim ends 16 codes or more from zero was placed
+by coarse deskew while its edges lay far apart, so its code goes back to 32 and a second
+coarse pass runs before the rest of training.
+
+The first rx_dqs trim runs before any deskew, where most bits count all late or split. Such a
+bit adds a constant to each phase's imbalance in proportion to that phase's share of its
+transitions, which left up to half of a 12 ps duty error. After the rx_dq trims the rx_dqs
+trim is searched again on centred bits with trimmed receivers, 8 codes either side of the
+first result in four windows, the qdly is relocked, and the rx_dq trims then follow their bits
+by one code a window for two windows, because the duty correction moves their rising against
+falling balance. Both rx_dqs searches keep whichever of their last two trial codes read the
+smaller difference of the phase imbalances. The first relock walks 4 codes a window until pd
+toggles and then back one code a window, because the first rx_dqs trim can move the lock by 20
+codes; the second walks one code a window.
+
+The sequence is thus: sampler and detector trims in cal, qdly lock, rx_dqs trim, qdly relock,
+coarse deskew, rx_dq trims (with a second coarse pass if needed), rx_dqs trim again, qdly
+relock again, two rx_dq tracking windows, fine deskew, recentring and the check.
+
 The PRBS7 checkers load SEED_BIT at the first burst after START or RESUME and carry their
 state through every burst after it, so SEED_BIT must hold the DRAM's state for that burst.
 

@@ -196,9 +196,10 @@ repeated on a clean clone. Each finding below has the bench, test or run that co
      - high
      - The real-number model takes each sampler's aperture per polarity from the sampler bench
        at the corner; the Python model is retired.
-     - Bench ``lane`` prints early and late at the trained code. In the CI run of 398933e they
-       lean late (24 / 48 at tt, imbalance −0.11 to −0.33 over the corners, against a dead
-       band of ±0.06), which stands on the pending list with the model's eye.
+     - Bench ``lane`` prints early and late at the trained code. In the CI run of 815e2fb they
+       sit inside the dead band of ±0.06 at ff_cold (37 / 35) and outside it at the other four
+       corners (imbalance −0.31 to +0.53), which stands on the pending list with the model's
+       eye.
    * - L6 receiver trim
      - The rx_dq trim reached only +90.4 mV at ss_cold, following an ideal bias resistor.
      - high

@@ -26,7 +26,7 @@ def eye(folder, path):
             window = (time > edge - lane.UI) & (time < edge + lane.UI)
             axes.plot((time[window] - edge) * 1e12, data[window], color="tab:blue", lw=0.4, alpha=0.5)
     axes.axhline(0.0, color="k", lw=0.6, ls="--")
-    axes.set_xlabel("time from the nearest sampling edge, clk_e or clk_eb rising (ps)")
+    axes.set_xlabel("time from the nearest rising clk_e or clk_eb edge (ps)")
     axes.set_ylabel("dq_d − dq_db (V)")
     axes.set_title("dq_d − dq_db at the sampler input, transistor lane", fontsize=9)
     axes.grid(alpha=0.3)

@@ -23,51 +23,53 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 398933e with an
-empty HOME, on this machine's 8 cores. It took 39 minutes (33 of them in `signoff run`) and
-ended SIGNOFF OPEN with exit code 0: 16 of the 22 locked rows were met, and the six that were
-not (model agreement, and the five rows of the logic's flow, which is not built) stand on the
-pending list. Lane figures are from the transistor schematic, with the codes and trims that the
-logic trained on the real-number model at the same corner, for the bit with the largest skew of
-the draw with the largest residual skew, and that draw's mismatch on the bit and strobe slice;
-144 bits (a 128-bit and a 16-bit PRBS7 burst with a tri-stated gap) were compared at each
-corner through the retimer and PRBS7 checker RTL. A short run proves no low error rate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 815e2fb with an
+empty HOME, on this machine's 8 cores. It took 40 minutes (29 of them in the sign-off's spec
+stage) and ended SIGNOFF OPEN with exit code 0: 16 of the 22 locked rows were met, and the six
+that were not (model agreement, missed at ss_hot and ff_hot, and the five rows of the logic's
+flow, which is not built) stand on the pending list. Lane figures are from the transistor
+schematic, with the codes and trims that the logic trained on the real-number model at the
+same corner, for the bit with the largest skew of the draw with the largest residual skew, and
+that draw's mismatch on the bit and on the strobe slice; 144 bits (a 128-bit and a 16-bit PRBS7
+burst with a tri-stated gap) were compared at each corner through the retimer and PRBS7
+checker RTL. A short run proves no low error rate.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 |
-| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 62.2 | 56.9 | 50.5 | 80.8 | 82.4 |
-| eye width, same patterns, ps (model) |  | 81.8 | 87.0 | 81.4 | 85.1 | 86.6 |
-| model against schematic, eye, % | ≤ 20 | 31.6 | 52.9 | 61.1 | 5.4 | 5.1 |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.092 | 0.070 | 0.070 | 0.124 | 0.122 |
-| early / late edge samples at the trained codes (schematic) |  | 24 / 48 | 32 / 40 | 29 / 43 | 41 / 31 | 31 / 41 |
-| lane draw, bit, skew in ps |  | 0, 5, +11.6 | 3, 5, +14.8 | 0, 5, +11.6 | 15, 4, +12.8 | 15, 4, +12.8 |
-| bit / strobe / qdly code, rx / dqs trim |  | 24 / 43 / 33, −4 / −5 | 24 / 44 / 5, +5 / −6 | 26 / 42 / 20, −5 / −6 | 21 / 46 / 39, −6 / +7 | 21 / 44 / 52, −8 / +9 |
-| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.18 | 2.99 | 2.70 | 2.11 | 2.29 |
-| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 3.88 | 3.72 | 3.72 | 4.19 | 3.90 |
-| resume with the kept codes, ns (model) | stretch 50 | 40.0 | 40.1 | 40.0 | 40.0 | 40.0 |
+| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 73.7 | 57.1 | 76.1 | 67.4 | 82.7 |
+| eye width, same patterns, ps (model) |  | 83.8 | 76.9 | 81.8 | 82.5 | 84.4 |
+| model against schematic, eye, % | ≤ 20 | 13.7 | 34.7 | 7.6 | 22.4 | 2.0 |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.091 | 0.071 | 0.069 | 0.125 | 0.124 |
+| early / late edge samples at the trained codes (schematic) |  | 46 / 26 | 25 / 47 | 55 / 17 | 45 / 27 | 37 / 35 |
+| lane draw, bit, skew in ps |  | 6, 1, +14.4 | 14, 6, +15.0 | 3, 5, +14.8 | 0, 5, +11.6 | 14, 6, +15.0 |
+| bit / strobe / qdly code, rx / dqs trim |  | 22 / 46 / 27, −3 / +1 | 24 / 47 / 4, −14 / +6 | 23 / 44 / 13, +6 / −9 | 22 / 48 / 41, −2 / +3 | 18 / 47 / 51, −18 / +7 |
+| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.67 | 3.20 | 3.62 | 2.45 | 2.76 |
+| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 4.59 | 4.59 | 4.28 | 4.64 | 4.66 |
+| resume with the kept codes, ns (model) | stretch 50 | 40.1 | 40.2 | 40.1 | 40.0 | 40.0 |
 | delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
 | delay-line largest step, ps (schematic) | ≤ 3 | 1.71 | 2.52 | 2.13 | 1.39 | 1.20 |
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
 | quadrature delay at the lock code, ps (schematic) | 40 to 60 | 50.9 | 51.2 | 51.0 | 50.5 | 50.3 |
 | sampler resolve, 30 mV, later of both outputs, ps (schematic) | ≤ 45 at ss |  | 39.3 | 38.4 |  |  |
 | channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
-| lane bench CPU, s |  | 1612 | 1539 | 1600 | 1626 | 1798 |
+| lane bench CPU, s |  | 1511 | 1418 | 1461 | 1474 | 1632 |
 
-The logic bench (17 cases closed around the model) and the Icarus reset test ran once in the
-same run: 0 failures and no output left unknown after reset. The channel's pulse error was
-1.00 % at tt. The train bench costs 825 to 959 CPU seconds a corner, most of it in its block
-runs, and the lane bench 26 to 30 CPU minutes, of which the transistor lane itself takes 11 to 16
-and the rest repeats the block runs and the training.
+The logic bench (17 cases closed around the model, on a parameter file that the block runs
+wrote at tt) and the Icarus reset test ran once in the same run: 0 failures and no output left
+unknown after reset. The channel's pulse error was 1.00 % at tt. The lane bench costs 24 to 27
+CPU minutes a corner, most of it the transistor lane and the block runs that it repeats.
 
-The model's eye is 20 to 30 ps wider than the transistors' at tt and the slow corners, and the
-edge samplers at the trained codes lean late (imbalance −0.11 to −0.33 where the training's dead
-band is ±0.06), so the model places the codes a few picoseconds off what the transistors want.
-Its receiver carries only a first-order time constant taken from rx_dq's output edge, which
-leaves out most of the intersymbol interference of the receiver, the gate dummy, the delay
-line and the DQ buffer. This row stands on the pending list. The transistor eye at ss_cold
-(50.5 ps) is narrower than the first lane's 69.3 ps, which compared dq_d with a static vmid
-with every trim at zero and no mismatch; the cause of the difference has not been traced.
+The eye is timed against the sampling edges, rising clk_e and rising clk_eb, and the model's
+receiver is a first-order response fitted to the whole path from the pad to dq_d in a short
+lane run, with the data and clock delays by edge direction. This brought the model within 20 %
+of the transistors at tt, ss_cold and ff_cold. At ss_hot and ff_hot it is still 15 to 20 ps
+optimistic, and the edge samplers at the trained codes lean outside the training's dead band
+of ±0.06 at four corners (imbalance −0.31 to +0.53), so the model places the codes a few
+picoseconds off what the transistors want. At ss_hot the lane bit's receiver carries a large
+draw (rx trim −14 codes), and a 3 sigma receiver run showed that such a draw adds duty-cycle
+distortion on transistors that the model's receiver does not carry; at ff_hot the cause has not
+been traced. Both rows stand on the pending list.
 
 ## Using it
 
@@ -81,7 +83,8 @@ Two commands do all the set-up on a fresh clone:
 Other targets: `make train` prints the per-bit table of the training at tt, `make logic` runs
 the logic bench, `make extra` the rx and edge benches at the five corners, `make capture` the
 capture bench at the five corners, `make crossed` every block bench at the four crossed
-corners, and `make plots` redraws the PNGs in doc/ from the last lane run. `.ci/run` installs
+corners, `make lane-rx3sigma` the lane with a 3 sigma receiver draw on its bit (ss_hot unless
+CORNER is given), and `make plots` redraws the PNGs in doc/ from the last lane run. `.ci/run` installs
 what the build uses (a Python virtual environment in build/venv with numpy, scipy, scikit-rf,
 matplotlib and pytest from PyPI, and Debian's python3-venv if it is missing), checks that the
 tools below are on the path, and calls `make test`.
@@ -116,6 +119,5 @@ parameters, and train 16 fixed-seed mismatch draws through the C training code a
 Verilator harness. The lane then runs on transistors with the worst draw's codes and trims and
 that draw's mismatch on its bit and strobe slice, and its bits are compared through the
 retimer and PRBS7 checker RTL at the alignment that the design fixes. Not built yet: the
-logic's stock OpenROAD flow, the four planted faults, the doubled-wire-load study, and the
-mismatch of the quadrature delay copies and the strobe clock rails. Those, and every figure
+logic's stock OpenROAD flow, the four planted faults and the doubled-wire-load study. Those, and every figure
 not met, stand on signoff/pending with their reasons.

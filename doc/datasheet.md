@@ -43,30 +43,31 @@ tri-stated gap between them, through the bench DRAM driver, the coupled channel 
 into the bit with the largest skew of the training's worst draw; both neighbours carry their
 own PRBS (orders 9 and 11) at their own skews. The strobe path drives seven dummy bits' clock
 loads as well as the lane bit. The codes and trims are those that the logic found on the model
-at the same corner, and the bit's receiver and samplers and the strobe slice's receiver carry
-that draw's ΔVt. The demux words are read on every write-clock edge of the open gate and at the
+at the same corner, and the bit's receiver and samplers and the strobe slice (receiver, gate,
+both replica lines, both clock buffers and the qdly) carry that draw's ΔVt. The demux words are read on every write-clock edge of the open gate and at the
 gate's close, with 40 ps of settled output required each side, and go through lawdq_retimer
 and lawdq_prbs7_chk in Icarus, seeded with each burst's start state, at the one alignment that
-the design fixes. Schematic, from the clean-clone CI run of commit 398933e.
+the design fixes. Schematic, from the clean-clone CI run of commit 815e2fb.
 
 | corner | errors / bits | eye, ps | model eye, ps | difference, % | energy, pJ/bit | early / late | dq_d − clk_e, ps | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 62.2 | 81.8 | 31.6 | 0.092 | 24 / 48 | 4.8 | 1612 |
-| ss_hot | 0 / 144 | 56.9 | 87.0 | 52.9 | 0.070 | 32 / 40 | 0.8 | 1539 |
-| ss_cold | 0 / 144 | 50.5 | 81.4 | 61.1 | 0.070 | 29 / 43 | 7.1 | 1600 |
-| ff_hot | 0 / 144 | 80.8 | 85.1 | 5.4 | 0.124 | 41 / 31 | 0.3 | 1626 |
-| ff_cold | 0 / 144 | 82.4 | 86.6 | 5.1 | 0.122 | 31 / 41 | 2.9 | 1798 |
+| tt | 0 / 144 | 73.7 | 83.8 | 13.7 | 0.091 | 46 / 26 | 3.7 | 1511 |
+| ss_hot | 0 / 144 | 57.1 | 76.9 | 34.7 | 0.071 | 25 / 47 | 9.4 | 1418 |
+| ss_cold | 0 / 144 | 76.1 | 81.8 | 7.6 | 0.069 | 55 / 17 | 4.1 | 1461 |
+| ff_hot | 0 / 144 | 67.4 | 82.5 | 22.4 | 0.125 | 45 / 27 | 2.1 | 1474 |
+| ff_cold | 0 / 144 | 82.7 | 84.4 | 2.0 | 0.124 | 37 / 35 | 5.2 | 1632 |
 
 The eye is the UI less the peak-to-peak spread of every dq_d crossing of dq_db in both bursts,
-each timed against the nearest clk_e edge; the count of crossings must equal the count of
-transitions (72). dq_d − clk_e is the mean of those offsets. The model's eye is the same figure
-for the same patterns. The model is too optimistic at tt and at the slow corners, and the edge
-samplers lean late at the trained codes (imbalance −0.11 to −0.33 against a dead band of
-±0.06), so the eye_model_match row stands on the pending list.
+each timed against the nearest sampling edge, a rising edge of clk_e or of clk_eb, since the
+edge samplers clock on those; the count of crossings must equal the count of transitions (72). dq_d − clk_e is the mean of those offsets. The model's eye is the same figure
+for the same patterns. The model is within the 20 % of eye_model_match at tt, ss_cold and
+ff_cold and too optimistic at ss_hot and ff_hot, and the edge samplers lean outside the
+training's dead band of ±0.06 at four corners (imbalance −0.31 to +0.53), so both stand on the
+pending list.
 
 ![eye](lane_eye_tt.png)
 
-The eye plot folds dq_d − dq_db of both bursts of the tt lane about the nearest clk_e edge. It
+The eye plot folds dq_d − dq_db of both bursts of the tt lane about the nearest sampling edge. It
 was drawn by `lawdq.plots` (the script behind `make plots`) from the tt lane of the CI run
 above.
 
@@ -81,15 +82,36 @@ replica delay lines, both byte clock buffers and the qdly copies) and skews unif
 about their mean,
 16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
-in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 398933e:
+in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 815e2fb:
 
-| corner | residual skew, ps | training time, µs | resume, ns | railed trims | failed draws | bench CPU, s |
+| corner | residual skew, ps | training time, µs | resume, ns | railed trims | failed draws | range case |
 |---|---|---|---|---|---|---|
-| tt | 2.18 | 3.88 | 40.0 | 0 | 0 of 16 | 942 |
-| ss_hot | 2.98 | 3.72 | 40.1 | 0 | 0 of 16 | 906 |
-| ss_cold | 2.70 | 3.72 | 40.0 | 0 | 0 of 16 | 959 |
-| ff_hot | 2.10 | 4.19 | 40.0 | 0 | 0 of 16 | 825 |
-| ff_cold | 2.29 | 3.90 | 40.0 | 0 | 0 of 16 | 863 |
+| tt | 2.67 | 4.59 | 40.1 | 0 | 0 of 16 | trained |
+| ss_hot | 3.20 | 4.59 | 40.2 | 0 | 0 of 16 | trained |
+| ss_cold | 3.62 | 4.28 | 40.1 | 0 | 0 of 16 | trained |
+| ff_hot | 2.45 | 4.64 | 40.0 | 0 | 0 of 16 | trained |
+| ff_cold | 2.76 | 4.66 | 40.0 | 0 | 0 of 16 | trained |
+
+The range case trains draw 0 once more with bit 0 at +23 ps (15 ps of skew and 8 ps of path
+mismatch, review finding R4) and fails the bench if it errs or rails.
+
+The timing draws come from delay sensitivities (ps per mV of ΔVt, rising edges, since the
+samplers, the detector and the divider clock on rising edges) of every device on the clock
+rails' paths: the gate's pass path, the replica line at code 32 into the byte buffer, and each
+qdly copy's four stages at codes 0 and 63, interpolated to 50 ps. The three runs take about
+170 CPU seconds a corner. From one `python -m lawdq.blocks` run at tt and one at ss_cold, made when
+these draws were built (seed 1, 16 draws), in ps:
+
+| | tt | ss_cold |
+|---|---|---|
+| clock rail, one sigma | 1.95 | 2.90 |
+| clk_eb − clk_e over the draws, one sigma (the rx_dqs trim takes it up) | 2.50 | 3.83 |
+| clk_e and clk_eb in common, one sigma (the strobe loop takes it up) | 1.28 | 1.96 |
+| one qdly copy rail, one sigma | 1.22 | 1.30 |
+| working copy less the lock's masters, one sigma / largest | 0.77 / 1.50 | 0.80 / 1.51 |
+
+In this kit's BSIM-CMG model a positive delvtrand lowers |Vt|, so a driving device's delay
+sensitivity is negative; the offset draws use the same sign, so the model and the lane agree.
 
 The limits are 4 ps of residual skew and 5 µs of training; the stretch rows ask for 2 µs of
 training, which is not met (about 50 windows of about 50 ns and the check), and 50 ns to
@@ -192,7 +214,8 @@ rail. RESUME wakes the receivers with the kept codes and trims and does one chec
 
 ## Block figures
 
-Schematic. The rows marked CI come from the clean-clone CI run of commit 398933e; the others
+Schematic. The rows marked CI come from the clean-clone CI run of commit 398933e, whose blocks
+the CI run of 815e2fb repeated with the same delay-line, qdly and sampler figures; the others
 from plain ngspice runs of the committed benches at each corner while designing, with the
 corner's header built as sign-off builds it (the sampler and edge rows of those runs loaded the
 sampler with the earlier demux).
@@ -251,8 +274,8 @@ except the edge runs marked).
 Energy is the supply charge of the bit slice, plus an eighth of the strobe slice's and of the
 shared vmid reference's, from the first preamble edge to the last postamble edge of each
 burst, divided by the 144 bits. The termination is on the bench's own supply. In the CI run
-above it is 0.092 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit budget,
-and 0.070 to 0.124 pJ/bit over the corners. The receiver draws 364 µW at tt (rx bench while
+of 815e2fb it is 0.091 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit budget,
+and 0.069 to 0.125 pJ/bit over the corners. The receiver draws 364 µW at tt (rx bench while
 designing), about 0.036 pJ/bit, and each sampler about 38 µW (sampler bench, CI run, ss
 corners), its resistor DAC included.
 

@@ -337,11 +337,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   clock pattern has none of the intersymbol interference from which to fit its own, and the
   strobe delays are measured from that response. The ss_hot lane bench of the next tree read
   0 errors of 144.
-- **Open: the model's eye is still about 20 ps wider than the transistors' at ss_hot.** In
-  that lane bench run (worst draw 14, bit 6, rx_trim −14) the transistors gave 57.1 ps and the
-  model 76.9 ps (34.7 %), and the edge samplers leaned late (25 / 47). The lane bit's receiver
-  carries a large ΔVt, and the 3 sigma run below shows that such a draw adds duty-cycle
-  distortion on transistors that the model's receiver does not carry.
+- **Open: the model's eye is still 15 to 20 ps wider than the transistors' at ss_hot and
+  ff_hot.** In the clean-clone CI run of 815e2fb the difference is 13.7 % at tt, 34.7 % at
+  ss_hot, 7.6 % at ss_cold, 22.4 % at ff_hot and 2.0 % at ff_cold, against 31.6, 52.9, 61.1, 5.4
+  and 5.1 % before this attempt. At ss_hot the lane runs draw 14, bit 6, whose receiver carries
+  a large ΔVt (rx trim −14), and the 3 sigma run below shows that such a draw adds duty-cycle
+  distortion on transistors that the model's receiver does not carry. At ff_hot the lane bit's
+  trim is small (−2) and the cause has not been traced. The edge samplers lean outside the dead
+  band at four corners (imbalance −0.31 to +0.53).
 - **Open: a 3 sigma receiver draw leaves 23 ps of duty-cycle distortion on transistors.** In
   the recorded lane run with the lane bit's rx_dq ΔVt at +3 sigma of its offset (ss_hot,
   working tree of 04:50 UTC), the model's trims cancelled the receiver's static threshold to

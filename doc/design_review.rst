@@ -47,8 +47,11 @@ logic bench's from its run on tests/cases/lawdq_model_tt.txt.
        duty-cycle distortion stayed at dq_d, because a 3 sigma ΔVt also skews the receiver's
        rising against falling delay, which the model does not carry. The ordinary lane of the
        same tree and draw showed the same 69 errors (all words read near their write edge) and
-       a 58.0 ps eye, so that tree's errors are not the receiver's; that finding stands on the
-       pending list.
+       a 58.0 ps eye, so that tree's errors are not the receiver's. A second run, on commit
+       815e2fb at ss_hot, retrained the worst draw (14) with bit 6 at +3 sigma clean (rx trim
+       −20), but the lane's analysis stopped: clk_e showed 137 edges in the first burst's window
+       where 136 belong, with no interval under 77 ps, so neither errors nor eye were measured.
+       Both runs stand on the pending list.
    * - R3
      - The strobe replica drives eight bits' clocks where dq_d drives four sampler inputs, so
        clk_e arrives 10 to 28 ps late and bang-bang counts saturate.

@@ -353,4 +353,8 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   model's receiver, an offset over a slope, does not carry. The receiver's offset sensitivities
   are linear as well: the lane bit's own draw read −78.0 mV on transistors against −60.2 mV
   from the sensitivities, and the 3 sigma vector +106.0 against +114.5 mV. Rising and falling
-  delay sensitivities of the receiver, like those of the clock rails, are the next step.
+  delay sensitivities of the receiver, like those of the clock rails, are the next step. A
+  second run on commit 815e2fb retrained clean with the 3 sigma offset (rx trim −20), but the
+  lane's analysis stopped on 137 clk_e edges in the first burst's window where 136 belong; no
+  clk_e interval was under 77 ps, which points at the window's end rather than a glitch. Not
+  traced.

@@ -147,7 +147,10 @@ simulated for them at the time.
      - The sequencer runs the strobe loop and a coarse deskew before the rx_dq trims and the
        fine deskew after them, rejects a trim decision on saturated counts and moves the bit's
        code toward its edge samplers while its counts stay saturated.
-     - Logic bench cases ``bit_23ps_late`` and ``rx_offset_3sigma``.
+     - Logic bench cases ``bit_23ps_late`` (the lag read at trained codes after a first
+       training, then a second training from reset; 23.01 ps read and 22.96 ps less delay on
+       the block-run tt file of the logic bench) and ``rx_offset_3sigma``; bench ``train``
+       runs the same bit at every corner (range case).
 
 Review of the first lane
 ------------------------
@@ -231,9 +234,11 @@ Review of the changed plan
      - An untrimmed strobe duty error moves the first qdly lock to 50 + D/2 ps and can rail it.
      - high
      - Samplers and detector trimmed, first lock (a rail is a warning), rx_dqs trim, second lock
-       (a rail is an error).
-     - Logic bench case ``strobe_duty_12ps`` (13.3 ps before the trim, 0.001 ps after while
-       designing); bench ``train`` prints each draw's strobe duty and lock error in its logs.
+       (a rail is an error); after the rx_dq trims the rx_dqs trim is searched again on
+       centred bits and the qdly relocked.
+     - Logic bench case ``strobe_duty_12ps`` (11.66 ps before the trim, 1.43 ps after, on the
+       block-run tt file of the logic bench, run while designing); bench ``train`` prints each
+       draw's strobe duty and lock error in its logs.
    * - C2 stale word
      - A self-synchronising checker passes any 16 PRBS7 bits, so a stale word or a common slip
        read 0 errors.

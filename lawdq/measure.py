@@ -107,6 +107,21 @@ def crossings(time, value, level, direction=0):
     return times, directions
 
 
+def _nearest_offsets(data_times, edges, ui, kind):
+    """Each crossing less its nearest edge on either side. A crossing with no edge within one UI
+    lies outside the clocked part of the record and fails."""
+    following = np.searchsorted(edges, data_times)
+    right = np.minimum(following, edges.size - 1)
+    left = np.maximum(following - 1, 0)
+    to_left = data_times - edges[left]
+    to_right = data_times - edges[right]
+    offsets = np.where(np.abs(to_left) <= np.abs(to_right), to_left, to_right)
+    stray = np.abs(offsets) > ui
+    if np.any(stray):
+        raise ValueError(f"no {kind} within one UI of the data crossing at {data_times[stray][0]:.6g} s")
+    return offsets
+
+
 def eye_width(time, data, ref, clock_time, clock_value, clock_level, ui,
               start=None, stop=None):
     """Eye width in ps: the UI less the peak-to-peak spread of the data crossings.
@@ -140,19 +155,7 @@ def eye_width(time, data, ref, clock_time, clock_value, clock_level, ui,
     if edges.size == 0:
         raise ValueError("the clock has no edge")
 
-    # nearest edge on either side
-    following = np.searchsorted(edges, data_times)
-    right = np.minimum(following, edges.size - 1)
-    left = np.maximum(following - 1, 0)
-    to_left = data_times - edges[left]
-    to_right = data_times - edges[right]
-    offsets = np.where(np.abs(to_left) <= np.abs(to_right), to_left, to_right)
-
-    # A crossing with no edge within one UI lies outside the clocked part of the record.
-    stray = np.abs(offsets) > ui
-    if np.any(stray):
-        raise ValueError(f"no clock edge within one UI of the data crossing at "
-                         f"{data_times[stray][0]:.6g} s")
+    offsets = _nearest_offsets(data_times, edges, ui, "clock edge")
 
     spread = offsets.max() - offsets.min()
     return (ui - spread) * 1e12, offsets * 1e12
@@ -182,15 +185,7 @@ def sampling_eye(time, data, ref, clocks, level, ui, start, stop):
     if edges.size == 0:
         raise ValueError("the clocks have no rising edge")
 
-    following = np.searchsorted(edges, data_times)
-    right = np.minimum(following, edges.size - 1)
-    left = np.maximum(following - 1, 0)
-    to_left = data_times - edges[left]
-    to_right = data_times - edges[right]
-    offsets = np.where(np.abs(to_left) <= np.abs(to_right), to_left, to_right)
-    stray = np.abs(offsets) > ui
-    if np.any(stray):
-        raise ValueError(f"no sampling edge within one UI of the data crossing at {data_times[stray][0]:.6g} s")
+    offsets = _nearest_offsets(data_times, edges, ui, "sampling edge")
     return (ui - np.ptp(offsets)) * 1e12, offsets * 1e12
 
 

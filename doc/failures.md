@@ -248,6 +248,27 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   synchroniser, and read data is valid the cycle after reg_re. The harness waits 8 cycles after
   reset and reads after one tick.
 
+- **The rx_dqs trim left 7.5 of 11.8 ps of duty error** on the block-run tt file. The search
+  ran at reset codes, where bits that count all late, or split by their receiver offset, add a
+  constant to each phase's imbalance in proportion to that phase's share of their transitions.
+  The trim is searched again on centred bits with trimmed receivers, the qdly relocked, and the
+  search keeps the closer of its last two trial codes: 1.4 ps left.
+- **bit_23ps_late's set-up check read −25 ps.** At reset codes dq_d sits about 20 ps behind the
+  edge samplers, so the late bit was timed against the other edge. The lag is read at trained
+  codes after a first training, and the case then trains again from reset.
+- **Synthesis did not finish with a cross-multiplied distance** for the closer-code rule (ABC
+  ran over 20 minutes on a 40-bit product difference). Near balance both phases carry about
+  equal transitions, so the plain count difference picks the closer trial.
+- **Training time rose to 5.49 µs at ff_cold** (limit 5) with the second rx_dqs search and the
+  timing draws: the first qdly relock walked up to 20 codes one window at a time. It now walks
+  4 codes a window and back by one, the second rx_dqs search covers 8 codes either side of the
+  first in four windows, and the second relock walks by one: 4.28 to 4.66 µs in the CI run of
+  815e2fb.
+- **Residual skew reached 4.26 and 4.57 ps at ss_hot** (limit 4) once the rx_dqs trim ran
+  twice, because the rx_dq trims had been decided at the first trim's leftover duty error. Two
+  windows in which every rx_dq trim follows its bit by one code, after the second relock, bring
+  it back: 3.20 ps in the CI run of 815e2fb.
+
 ## Benches and lane
 
 - **The sampler bench took over six times as long with the new demux.** With the Sparse solver

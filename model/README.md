@@ -39,6 +39,11 @@ about 20 to 30 ps, which sets most of the eye's data-dependent jitter. dly_r and
 delay line's rising and falling tables, because the line delays a falling edge by a few
 picoseconds more. Both strobe rails pass rising edges to their samplers, so both take dly_r.
 
+The offsets in θ_rx and θ_dqs are each receiver's threshold as drawn, simulated in the block
+runs with the draw's ΔVt on every matched device, and not a linear sum of sensitivities, which
+is off by up to 30 mV at 15 mV a device. e_e and e_eb, the clock rails' delay errors of the
+draw, are those of the replica lines' path at code 32.
+
 n is Gaussian timing noise of jitter_ps rms at every sampler decision and n_v 1 mV rms of
 input noise in cal. Both come from one generator seeded by the seed and the draw, so a run
 repeats exactly.
@@ -73,7 +78,7 @@ burst passes with its gate closed, or when reads overlap at the DRAM.
 | figure | how it is computed |
 |---|---|
 | residual_skew_ps | one read after training: for every dq_d transition of a bit, its time less the balance point of the edge sampler nearest to it (clock time plus aperture, shifted by the sampler's offset and trim over s_sa); the mean over the bit's transitions gives the bit's offset, and the figure is the peak-to-peak of the eight offsets |
-| eye_ps | the lane's record on the bit with the draw's largest skew, its neighbours at their own skews (0 beside bits 0 and 7), at the trained codes and trims: UI less the peak-to-peak of the dq_d crossings, each against the nearest clk_e edge, rising or falling; noise is left out |
+| eye_ps | the lane's record on the bit with the draw's largest skew, its neighbours at their own skews (0 beside bits 0 and 7), at the trained codes and trims: UI less the peak-to-peak of the dq_d crossings, each against the nearest sampling edge (rising clk_e or rising clk_eb); noise is left out |
 | train_us | TRAIN_CYCLES after START, 1.6 ns a cycle |
 | resume_ns | from the RESUME write to the write edge of the check read's first word |
 

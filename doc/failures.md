@@ -176,6 +176,22 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Gate, divider and demux
 
+- **The strobe gate never closed itself on transistors.** After the static low, rx_dqs's first
+  preamble pulse reaches the gate's counter clock only 70 ps wide at ss_hot, in a 190 ps first
+  period. The counter flip-flop's output, a NOR with single-fin series PMOS, was still below
+  mid-rail when that pulse ended, and the quad bit behind its select gate missed the second
+  edge, so the count ran two edges short and done never rose. The gate then stayed open until
+  gate_en fell 0.43 ns after the burst, when the pads already floated. In the 3 sigma lane run
+  on 815e2fb the floating receiver's output rose 11 ps before gate fell, the enable latch
+  (open only while in is low) held en high, and clk_e and clk_q carried one more pulse after
+  the burst, which stopped the lane's analysis. The ordinary lanes escaped by 17 ps. The quad
+  counter is now a twisted ring (each flop takes the other's output, no select gate in the
+  loop); the ring alone still left the count one edge short, and with 2-fin series PMOS in the
+  flops' output it counts every edge at all five corners (cut-down strobe-slice runs of the lane
+  decks, BL128 at ss_hot and BL16 at every corner, outside CI). The counter now clears two
+  inverters behind gateb, so done can never drop while gate still lets en rise. The pass path
+  is unchanged (pass delays at tt equal to 0.1 fs); the capture bench's strobe stand-in gives a
+  full first pulse, which is why it passed with the broken counter.
 - **Words off by one cycle.** The first demux took its word index from the divider's clk_d2
   and clk_d4 on its own capture edge, 73 ps after clk fell, before the divider had settled
   (78 ps). A delay chain of the divider's delay plus about 25 ps mended it for a while. The

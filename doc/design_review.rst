@@ -54,9 +54,9 @@ logic bench's from its run on tests/cases/lawdq_model_tt.txt.
        more pulse (17.68 to 18.12 ns) after the burst: the strobe gate's counter had missed the
        short first preamble pulse, so the gate never closed itself and closed on gate_en while
        the pads floated (design failures, gate). The gate is mended; the 3 sigma lane has not
-       been run again. The drawn receiver thresholds now in the model (design failures, model agreement)
-       put the ff_hot lane bit's receiver at 21.1 mV where the sensitivities gave 11.0 mV. Both
-       runs stand on the pending list.
+       been run again. Simulated alone with its draw, the ff_hot lane bit's receiver read 21.1 mV
+       where the sensitivities gave 11.0 mV (design failures, model agreement). Both runs stand
+       on the pending list.
    * - R3
      - The strobe replica drives eight bits' clocks where dq_d drives four sampler inputs, so
        clk_e arrives 10 to 28 ps late and bang-bang counts saturate.
@@ -270,7 +270,8 @@ Review of the changed plan
        1.5 ps of the linear prediction at code 32 (design failures, model parameters). At ss_hot
        and strobe code 47 a draw's rails moved the duty by −10.2 ps on transistors against
        −6.8 ps predicted at that code and −4.7 ps at code 32, which the model takes (design
-       failures, model agreement). The receivers' thresholds are simulated for each drawn
-       receiver, because their sensitivities are not linear at 15 mV a device. The working
-       copy's row is the mean of its two rails; it and the code-32 rails stand on the pending
-       list.
+       failures, model agreement). The receivers' thresholds are not linear at 15 mV a device
+       (a drawn rx_dq read 21.1 mV against 11.0 mV); simulating every drawn receiver was tried
+       and taken out again, since training then failed at three corners. The working
+       copy's row is the mean of its two rails; it, the code-32 rails and the linear receiver
+       offsets stand on the pending list.

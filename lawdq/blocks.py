@@ -458,7 +458,7 @@ def write_results(corner, results, seed=None, draws=mismatch.DRAWS, notes=()):
     values["dqs_trim_mv"] = oriented(values["dqs_trim_mv"], sensitivities["lawdq_rx_dqs"].trim_direction)
     values["sa_trim_mv"] = oriented(values["sa_trim_mv"], sensitivities["lawdq_sa"].trim_direction)
     byte = mismatch.draw_byte(sensitivities, values["sa_slope_v_per_ps"], corner.seed if seed is None else seed, draws,
-                              timing=mismatch.timings(results), drawn=mismatch.drawn(results))
+                              timing=mismatch.timings(results))
     values |= byte.rows | {"draws": draws}
     notes = [*notes, f"lawdq model parameters at {corner.name}",
              "trims are threshold shifts in mV, positive raising the threshold; codes between those the"

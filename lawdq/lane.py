@@ -28,11 +28,6 @@ LAST_EDGE = 0.8e-9
 TAIL = 1.2e-9
 EDGE = 30e-12
 
-# pads: the package and pad capacitance at both ends of a line, and the IP's ODT, a resistor of the
-# kit that follows the corner's resistor scale
-PAD_CAP = "200f"
-ODT = "{60*rscale}"
-
 # retimer write side: word j on write edge j + WR_FIRST, read with this much settled around it
 WR_FIRST = 2
 WORD_SETUP = 40e-12
@@ -178,7 +173,7 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
     for name, wave in sources.items():
         lines += [f"Vdrive{name} source{name} 0 PWL({wave})",
                   f"Sdrive{name} source{name} dram{name} drive_en 0 driver",
-                  f"Cdram{name} dram{name} 0 {PAD_CAP}"]
+                  f"Cdram{name} dram{name} 0 200f"]
     lines += [
         "",
         "* channel and receiver pads; ODT is the IP's own resistor",
@@ -187,7 +182,7 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
         "Xstrobe_c dramc padn 0 lawdq_ch1",
     ]
     for pad in ("pad0", "pad1", "pad2", "padp", "padn"):
-        lines += [f"Cpad_{pad} {pad} 0 {PAD_CAP}", f"Rodt_{pad} {pad} 0 {ODT}"]
+        lines += [f"Cpad_{pad} {pad} 0 200f", f"Rodt_{pad} {pad} 0 {{60*rscale}}"]
     lines += ["Vvref vref_source 0 {vref}", "Rvref vref_source vref 200", ""]
 
     vdd = codes["vdd"]
@@ -284,8 +279,7 @@ def quadrature_code(corner):
 
 
 def channel_pulses(corner, step=0.5e-12, length=3e-9):
-    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch, with the
-    lane's pad capacitance and its ODT at the corner's resistor scale."""
+    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch."""
     launch = 100e-12
     pulse = pwl([launch, launch + UI], [0.0, corner.params["vddq"], 0.0])
     lines = [
@@ -299,7 +293,7 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
         "Xstrobe dram_s pad_s 0 lawdq_ch1",
     ]
     for node in ("a0", "a1", "a2", "b0", "b1", "b2", "s"):
-        lines += [f"Cdram_{node} dram_{node} 0 {PAD_CAP}", f"Cpad_{node} pad_{node} 0 {PAD_CAP}", f"Rodt_{node} pad_{node} 0 {ODT}"]
+        lines += [f"Cdram_{node} dram_{node} 0 200f", f"Cpad_{node} pad_{node} 0 200f", f"Rodt_{node} pad_{node} 0 60"]
     lines += [f".tran {step * 1e12:g}p {(launch + length) * 1e9:g}n 0 {step * 1e12:g}p", ".control",
               "set wr_singlescale", "set wr_vecnames", "run",
               "linearize v(pad_a1) v(pad_b1) v(pad_s)",

@@ -105,10 +105,9 @@ def copies(devices):
 
 # receivers
 
-def receiver_deck(text, cell, vref, runs=None, sweep_mv=SWEEP_MV, ramp=RAMP):
-    """The triangle deck of a receiver's copies, by default those of its sensitivity run."""
+def receiver_deck(text, cell, vref):
     ports, devices = subckt(text, cell)
-    runs = copies(devices) if runs is None else runs
+    runs = copies(devices)
     lines = [
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
         "Rsweep sweep pad 40",
@@ -123,10 +122,10 @@ def receiver_deck(text, cell, vref, runs=None, sweep_mv=SWEEP_MV, ramp=RAMP):
         nets |= trim_ports(ports, code)
         lines.append(instance(f"copy{index}", cell, ports, nets, parameters))
         outputs.append(f"v(out{index})")
-    low, high = vref - sweep_mv * 1e-3, vref + sweep_mv * 1e-3
+    low, high = vref - SWEEP_MV * 1e-3, vref + SWEEP_MV * 1e-3
     lines += [
-        f"Vsweep sweep 0 PWL(0 {low:.6g} {ramp * 1e9:g}n {high:.6g} {2 * ramp * 1e9:g}n {low:.6g})",
-        f".tran {RAMP_STEP * 1e12:g}p {2 * ramp * 1e9:g}n",
+        f"Vsweep sweep 0 PWL(0 {low:.6g} {RAMP * 1e9:g}n {high:.6g} {2 * RAMP * 1e9:g}n {low:.6g})",
+        f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata sweep.txt v(pad) v(vref) " + " ".join(outputs),
         ".endc",
@@ -151,70 +150,6 @@ def receiver_sensitivity(corner, cell):
     thresholds = [threshold_mv(wave["time"], wave["v(pad)"] - wave["v(vref)"], wave[name], corner.vdd / 2)
                   for name in outputs]
     return sensitivity(cell, runs, thresholds)
-
-
-# The receivers' thresholds are not linear in ΔVt at 15 mV a device (the output stage's weak latch
-# and the cross-coupled loads): at ff_hot a drawn rx_dq read 21.1 mV against 11.0 mV from the
-# sensitivities, and half of that draw 8.6 mV. So every receiver of the byte's draws is also
-# simulated as drawn, and the model takes those thresholds. Their triangle spans the pad's whole
-# swing about vref (a drawn rx_dq at ss_hot sat beyond 60 mV), at about the sensitivity run's
-# slope (0.25 against 0.2 mV/ps).
-DRAWN_COPIES = 32
-DRAWN_SWEEP_MV = 150.0
-DRAWN_RAMP = 1.2e-9
-
-
-def receiver_units(cell):
-    return [f"bit{bit}.rx_dq" for bit in range(BITS)] if cell == "lawdq_rx_dq" else ["strobe.rx_dqs"]
-
-
-def drawn_runs(devices, seed, draws, units):
-    """One copy for each unit of each draw, code 0, its devices at their drawn ΔVt in V."""
-    return [(f"{unit}.draw{draw}", 0, dict(zip(devices, threshold_shifts(devices, seed, draw, unit) * 1e-3)))
-            for draw in range(draws) for unit in units]
-
-
-@dataclass
-class Drawn:
-    """Thresholds in mV of a cell's copies as drawn, by copy name, from one seed."""
-    cell: str
-    seed: int
-    thresholds: dict
-
-
-def drawn_receivers(corner, cell, part, seed, draws=DRAWS):
-    """Thresholds of one part (DRAWN_COPIES copies) of a receiver cell's drawn copies."""
-    text = corner.netlist.read_text()
-    _, devices = subckt(text, cell)
-    runs = drawn_runs(devices, seed, draws, receiver_units(cell))[part * DRAWN_COPIES:(part + 1) * DRAWN_COPIES]
-    if not runs:
-        raise ValueError(f"{cell}: no drawn copies in part {part}")
-    deck, runs, outputs = receiver_deck(text, cell, corner.params["vref"], runs, DRAWN_SWEEP_MV, DRAWN_RAMP)
-    folder = f"drawn_{cell}_{part}"
-    ngspice.run(corner, folder, deck)
-    wave = measure.read_wrdata(corner.folder / folder / "sweep.txt", ["v(pad)", "v(vref)", *outputs])
-    thresholds = {}
-    for (name, _, _), output in zip(runs, outputs):
-        try:
-            thresholds[name] = threshold_mv(wave["time"], wave["v(pad)"] - wave["v(vref)"], wave[output], corner.vdd / 2)
-        except ValueError as error:
-            raise ValueError(f"{cell} copy {name}, its threshold beyond +-{DRAWN_SWEEP_MV:g} mV: {error}") from None
-    return Drawn(cell, seed, thresholds)
-
-
-def drawn_parts(cell, draws=DRAWS):
-    return -(-draws * len(receiver_units(cell)) // DRAWN_COPIES)
-
-
-def merged(parts):
-    """One cell's Drawn from its parts; the parts must share the cell and the seed."""
-    parts = list(parts)
-    if not parts or len({(part.cell, part.seed) for part in parts}) != 1:
-        raise ValueError("drawn parts of different cells or seeds")
-    thresholds = {}
-    for part in parts:
-        thresholds |= part.thresholds
-    return Drawn(parts[0].cell, parts[0].seed, thresholds)
 
 
 def sensitivity(cell, runs, thresholds):
@@ -665,9 +600,6 @@ def jobs(corner):
         raise ngspice.SimulationError(f"{', '.join(missing)} has no dvt_* parameters")
     found = {f"sensitivity_{cell}": (lambda cell=cell: receiver_sensitivity(corner, cell)) for cell in RECEIVERS}
     found[f"sensitivity_{SAMPLER}"] = lambda: sampler_sensitivity(corner)
-    for cell in RECEIVERS:
-        found |= {f"drawn_{cell}_{part}": (lambda cell=cell, part=part: drawn_receivers(corner, cell, part, corner.seed))
-                  for part in range(drawn_parts(cell))}
     found["timing_gate"] = lambda: gate_timing(corner)
     found["timing_rail"] = lambda: rail_timing(corner)
     found["timing_qdly"] = lambda: quadrature_timing(corner)
@@ -676,11 +608,6 @@ def jobs(corner):
 
 def sensitivities(results):
     return {cell: results[f"sensitivity_{cell}"] for cell in (*RECEIVERS, SAMPLER)}
-
-
-def drawn(results):
-    """Every receiver cell's drawn thresholds, from its parts among the block results."""
-    return {cell: merged(results[f"drawn_{cell}_{part}"] for part in range(drawn_parts(cell))) for cell in RECEIVERS}
 
 
 def timings(results):
@@ -781,35 +708,21 @@ def timing_notes(timing):
     return notes
 
 
-def draw_byte(found, slope_v_per_ps, seed, draws=DRAWS, timing=None, drawn=None):
+def draw_byte(found, slope_v_per_ps, seed, draws=DRAWS, timing=None):
     """The draw_* rows of the parameter file.
 
-    The receivers' offsets are their drawn copies' thresholds when `drawn` is given, else the
-    sensitivities' linear sum. The detector's offset is turned into time with the sampler's input
-    slope, the figure the model uses to turn it back, so its cal sign and trim see the offset in
-    mV that was drawn.
+    The detector's offset is turned into time with the sampler's input slope, the figure the
+    model uses to turn it back, so its cal sign and trim see the offset in mV that was drawn.
     """
     if not slope_v_per_ps > 0:
         raise ValueError("the slope must be positive")
     if timing is None or any(cell not in timing for cell in TIMED):
         raise ValueError(f"the draws need the delay sensitivities of {', '.join(TIMED)}")
-    drawn = drawn or {}
-    for cell, copies_found in drawn.items():
-        if copies_found.seed != seed:
-            raise ValueError(f"{cell}: drawn with seed {copies_found.seed}, the byte with seed {seed}")
     rows = {name: [] for name in ("draw_skew_ps", "draw_rx_offset_mv", "draw_dqs_offset_mv", "draw_sa_offset_mv",
                                   "draw_pd_offset_ps", "draw_qdly_error_ps", "draw_clock_error_ps")}
-    linear = []
     for draw in range(draws):
         def offset(unit, cell):
-            predicted = offset_mv(found[cell], threshold_shifts(found[cell].devices, seed, draw, unit))
-            if cell not in drawn:
-                return predicted
-            name = f"{unit}.draw{draw}"
-            if name not in drawn[cell].thresholds:
-                raise ValueError(f"{cell}: no drawn copy {name}")
-            linear.append((drawn[cell].thresholds[name] - predicted, name))
-            return drawn[cell].thresholds[name]
+            return offset_mv(found[cell], threshold_shifts(found[cell].devices, seed, draw, unit))
         rows["draw_skew_ps"].append(skews(seed, draw))
         rows["draw_rx_offset_mv"].append([offset(f"bit{bit}.rx_dq", "lawdq_rx_dq") for bit in range(BITS)])
         rows["draw_dqs_offset_mv"].append([offset("strobe.rx_dqs", "lawdq_rx_dqs")])
@@ -827,10 +740,6 @@ def draw_byte(found, slope_v_per_ps, seed, draws=DRAWS, timing=None, drawn=None)
         "draw_pd_offset_ps is the detector's offset over sa_slope_v_per_ps",
         *timing_notes(timing),
     ]
-    if drawn:
-        worst = max(linear, key=lambda item: abs(item[0]))
-        notes.append(f"receiver offsets: {', '.join(drawn)} simulated as drawn; the sensitivities' linear sum is"
-                     f" off by up to {worst[0]:+.1f} mV ({worst[1]}), rms {np.sqrt(np.mean(np.square([item[0] for item in linear]))):.1f} mV")
     return Byte({name: np.array(value) for name, value in rows.items()}, notes)
 
 

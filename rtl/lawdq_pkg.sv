@@ -90,7 +90,7 @@ package lawdq_pkg;
   //   5     rx_trim decisions on saturated or one-polarity counts repeated to the limit (per bit)
   //   6     PRBS7 errors in the check
   //   7     the strobe code, the relocked qdly code or dqs_trim reached a rail, or the
-  //         second rx_dqs search ended at an end of its 16 codes
+  //         second rx_dqs search still at an end of its 16 codes after three moves
   //   15    aborted by CTRL[2]
   localparam logic [3:0] KIND_STEP_LIMIT = 4'd1;
   localparam logic [3:0] KIND_NO_BURST = 4'd2;

@@ -89,7 +89,7 @@ enum lawdq_error_kind {
   LAWDQ_KIND_NO_TRANSITIONS = 4, /* a bit without transitions in a window */
   LAWDQ_KIND_SATURATED = 5,      /* rx_trim decisions on saturated counts rejected to the limit */
   LAWDQ_KIND_CHECK = 6,          /* PRBS7 errors in the check */
-  LAWDQ_KIND_CODE_RAIL = 7,      /* strobe, qdly or dqs code at a rail, or the second dqs search at an end of its range */
+  LAWDQ_KIND_CODE_RAIL = 7,      /* strobe, qdly or dqs code at a rail, or the second dqs search at an end after three moves */
   LAWDQ_KIND_ABORT = 15          /* CTRL ABORT while busy */
 };
 

@@ -240,12 +240,6 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
                         mismatch.BUFFER: timing(mismatch.BUFFER, mismatch.BUFFER_RAILS["out"], mismatch.BUFFER_RAILS)},
         "timing_qdly": timing(mismatch.QUADRATURE, sum(mismatch.QDLY_RAILS.values(), []), mismatch.QDLY_RAILS),
     }
-    for cell in mismatch.RECEIVERS:
-        names = [name for name, _, _ in mismatch.drawn_runs(["dvt_a", "dvt_b"], 1, mismatch.DRAWS,
-                                                            mismatch.receiver_units(cell))]
-        for part in range(mismatch.drawn_parts(cell)):
-            chunk = range(part * mismatch.DRAWN_COPIES, min((part + 1) * mismatch.DRAWN_COPIES, len(names)))
-            results[f"drawn_{cell}_{part}"] = mismatch.Drawn(cell, 1, {names[index]: float(index) for index in chunk})
     monkeypatch.setattr(blocks, "run_blocks", lambda corner: results)
 
     class Corner:
@@ -258,7 +252,6 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     # this sampler's positive codes lower its threshold, so its table turns over
     assert read["sa_trim_mv"][-1] == pytest.approx(-90.0)
     assert read["draw_sa_offset_mv"].shape == (3, 32)
-    assert read["draw_rx_offset_mv"][2][5] == 21.0 and read["draw_dqs_offset_mv"][1][0] == 1.0
     assert read["draw_qdly_error_ps"].shape == (3, 3) and np.all(read["draw_qdly_error_ps"] != 0)
     assert read["draw_clock_error_ps"].shape == (3, 2) and np.all(read["draw_clock_error_ps"] != 0)
 

@@ -174,31 +174,3 @@ def test_gate_windows_pair_each_burst():
         lane.gate_windows({"time": time, "v(gate)": still_open}, 0.7, (128, 16))
     with pytest.raises(ValueError):
         lane.gate_windows({"time": time, "v(gate)": gate}, 0.7, (128,))
-
-
-def test_channel_pulses_see_the_lane_pads(tmp_path, monkeypatch):
-    decks = {}
-
-    def run(corner, name, body):
-        decks[name] = body
-        step = np.arange(0, 3.2e-9, 0.5e-12)
-        folder = tmp_path / name
-        folder.mkdir()
-        rows = "\n".join(f"{t:.6e} 0 {t:.6e} 0 {t:.6e} 0" for t in step)
-        (folder / "pulses.txt").write_text("time v(pad_a1) time v(pad_b1) time v(pad_s)\n" + rows + "\n")
-
-    class Corner:
-        folder = tmp_path
-        params = {"vddq": 0.5}
-
-    monkeypatch.setattr(lane.ngspice, "run", run)
-    lane.channel_pulses(Corner())
-    deck, _ = lane.lane_deck({"vdd": 0.7, "vddq": 0.5, "bit": 32, "strobe": 32, "qdly": 32, "rx_trim": 0, "dqs_trim": 0,
-                              "tq": 0, "tqb": 0, "te": 0, "teb": 0,
-                              "loads": {"clock_n": 1, "clock_p": 1, "load_n": 1, "load_p": 1}},
-                             [np.zeros(16, dtype=int)] * 3, [0.0] * 3, (16,))
-    for text in (decks["pulses"], deck):
-        terminations = [line.split()[-1] for line in text.splitlines() if line.startswith("Rodt_")]
-        capacitors = [line.split()[-1] for line in text.splitlines() if line.startswith(("Cpad_", "Cdram"))]
-        assert terminations and set(terminations) == {"{60*rscale}"}
-        assert capacitors and set(capacitors) == {"200f"}

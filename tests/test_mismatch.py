@@ -110,48 +110,6 @@ def test_draws_have_the_stated_spread():
     assert offsets.std() == pytest.approx(mismatch.SIGMA_MV * np.sqrt(2), rel=0.07)
 
 
-def drawn_thresholds(devices, seed, draws, value):
-    return {cell: mismatch.Drawn(cell, seed, {name: value(name) for name, _, _ in
-                                              mismatch.drawn_runs(devices, seed, draws, mismatch.receiver_units(cell))})
-            for cell in mismatch.RECEIVERS}
-
-
-def test_drawn_copies_carry_the_lane_draw():
-    runs = mismatch.drawn_runs(["dvt_p1", "dvt_p2"], 5, 3, mismatch.receiver_units("lawdq_rx_dq"))
-    assert len(runs) == 24 and runs[8 * 2 + 6][0] == "bit6.rx_dq.draw2"
-    lane = mismatch.lane_draw({"lawdq_rx_dq": ["dvt_p1", "dvt_p2"], "lawdq_rx_dqs": ["dvt_p1"], mismatch.SAMPLER: [],
-                               **{cell: [] for cell in mismatch.TIMED}}, seed=5, draw=2, bit=6)
-    assert runs[8 * 2 + 6][2] == lane["rx_dq"] and runs[8 * 2 + 6][1] == 0
-    assert mismatch.drawn_parts("lawdq_rx_dq") == 4 and mismatch.drawn_parts("lawdq_rx_dqs") == 1
-
-
-def test_drawn_thresholds_replace_the_linear_sum():
-    def value(name):
-        unit, draw = name.rsplit(".draw", 1)
-        return 100.0 * int(draw) + (int(unit[3]) if unit.startswith("bit") else -7.0)
-    drawn = drawn_thresholds(["dvt_p1", "dvt_p2"], 1, 3, value)
-    byte = mismatch.draw_byte(byte_sensitivities(), 0.03, seed=1, draws=3, timing=byte_timing(), drawn=drawn)
-    assert byte.rows["draw_rx_offset_mv"][2][5] == 205.0 and byte.rows["draw_rx_offset_mv"][0][3] == 3.0
-    assert byte.rows["draw_dqs_offset_mv"][1][0] == 93.0
-    linear = mismatch.draw_byte(byte_sensitivities(), 0.03, seed=1, draws=3, timing=byte_timing())
-    assert np.array_equal(byte.rows["draw_sa_offset_mv"], linear.rows["draw_sa_offset_mv"])
-    assert any("simulated as drawn" in note for note in byte.notes)
-    with pytest.raises(ValueError, match="seed"):
-        mismatch.draw_byte(byte_sensitivities(), 0.03, seed=2, draws=3, timing=byte_timing(), drawn=drawn)
-    with pytest.raises(ValueError, match="draw3"):
-        mismatch.draw_byte(byte_sensitivities(), 0.03, seed=1, draws=4, timing=byte_timing(), drawn=drawn)
-
-
-def test_drawn_parts_merge_only_alike():
-    first = mismatch.Drawn("lawdq_rx_dq", 1, {"a": 1.0})
-    second = mismatch.Drawn("lawdq_rx_dq", 1, {"b": 2.0})
-    assert mismatch.merged([first, second]).thresholds == {"a": 1.0, "b": 2.0}
-    with pytest.raises(ValueError):
-        mismatch.merged([first, mismatch.Drawn("lawdq_rx_dq", 2, {"b": 2.0})])
-    with pytest.raises(ValueError):
-        mismatch.merged([])
-
-
 def test_skews_inside_the_range_and_centred():
     for draw in range(50):
         skews = mismatch.skews(1, draw)

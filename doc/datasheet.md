@@ -76,13 +76,11 @@ above.
 At each corner the train bench runs the blocks (channel pulses, the dly, rx and sampler
 benches, the qdly table, a short lane run at codes 32 that fits the path from the pads to
 dq_d and the clocks, one sensitivity run a matched device, and three delay sensitivity runs of
-the strobe slice) and writes the model's parameter file. It draws ΔVt with σ = 15 mV a device
-for the whole byte (8 receivers, 32 samplers, rx_dqs, the detector, the gate, both replica
-delay lines, both byte clock buffers and the qdly copies) and skews uniform in ±15 ps about
-their mean, 16 draws from seed 1. The receivers' thresholds are not linear in ΔVt at that
-spread, so each of the 144 drawn receivers (128 rx_dq, 16 rx_dqs) is also simulated with its
-draw, in five runs of about two minutes, and the model takes those thresholds. The bench then
-runs the logic and the C training on the model for each draw. The
+the strobe slice) and writes the model's parameter file. It then draws ΔVt with σ = 15 mV a
+device for the whole byte (8 receivers, 32 samplers, rx_dqs, the detector, the gate, both
+replica delay lines, both byte clock buffers and the qdly copies) and skews uniform in ±15 ps
+about their mean,
+16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
 in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 815e2fb:
 
@@ -200,7 +198,7 @@ no-burst error, and every stepping stage stops at its step limit.
 | 1 wake | receiver bias on, 30 ns | |
 | 2 sampler trims | cal = 1, binary search of every sampler's and the detector's trim on its ones count | an edge-sampler trim rails (a data-sampler or detector rail is a warning) |
 | 3 qdly lock | largest master code with pd low, by binary search | (a rail is a warning) |
-| 4 rx_dqs trim | binary search on e_rise against e_fall across the byte | the trim rails, or its second run ends at either end of its 16 codes |
+| 4 rx_dqs trim | binary search on e_rise against e_fall across the byte | the trim rails, or its second run (16 codes, started again about an end it reaches, up to three times) still ends at an end |
 | 5 qdly relock | 4 codes a window until pd toggles, then back one code a window, on the trimmed strobe (one code a window when it runs again) | the code rails |
 | 6 coarse deskew | strobe loop on the sign of the byte's mean imbalance, then bits in steps of 4 | a bit shows no transitions or rails |
 | 7 rx_dq trims | per bit, binary search on rising against falling imbalance, or on the share of ones when it is off one half by an eighth or more; a bit whose counts are late, or early, for all but an eighth of each polarity's transitions has its code moved instead; a bit whose trim ends 16 codes or more from zero goes back to code 32 for a second coarse pass; then step 4 again on the centred bits (8 codes either side of its first result), step 5 again, and two windows in which every rx_dq trim follows its bit by one code | a bit or its rx trim rails, also in the two tracking windows, or a bit stays saturated to the step limit |
@@ -210,8 +208,8 @@ no-burst error, and every stepping stage stops at its step limit.
 
 The error code is {step, kind}: kind 1 step limit, 2 no burst, 3 a bit's code or trim at a
 rail, 4 no transitions, 5 rx trim saturated to the limit, 6 PRBS7 errors in the check, 7 the
-strobe code, relocked qdly code or dqs trim at a rail, or the second rx_dqs search at an
-end of its range, 15 aborted. Warnings: bit 0 a
+strobe code, relocked qdly code or dqs trim at a rail, or the second rx_dqs search still at an
+end of its range after three moves, 15 aborted. Warnings: bit 0 a
 data-sampler trim at its rail, bit 1 the first lock at a rail, bit 2 the detector trim at its
 rail. RESUME wakes the receivers with the kept codes and trims and does one check read.
 

@@ -300,6 +300,12 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   inside a burst, and a stray word slipped every checker (all 64 check words failed at another
   seed); the reset now waits for the burst to end. The rail case sometimes stopped at −28 on
   count noise with one-burst windows and now uses four-burst windows.
+- **The narrowed second rx_dqs search ended at its range's end on a tt file.** With simulated
+  receiver offsets (see model agreement) draw 0's answer on centred bits lay 14 codes from the
+  first search's, outside the 8 codes either side that the second search spans, and training
+  ended with 0x47. The second search now starts again on the 16 codes about an end it
+  reaches, up to three times (RTL bench: an 8 ps duty move found after one move, 25 ps ends in
+  0x47).
 
 ## Benches and lane
 
@@ -397,22 +403,33 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   the model superposes were simulated with a 60 ohm termination, while the lane's ODT is the
   IP's resistor at the corner's scale (69 ohm at the slow corners, 51 ohm at the fast ones).
   The pad's levels then sat about 8 mV off vref in the model, and at ss_hot its rising
-  crossings came 6.8 ps after its falling ones where the lane's came 2.0 ps before. The
-  pulses now see the lane's pad capacitance and ODT (lawdq/lane.py), and the model's pad
-  crossings then agreed with the lane's to within 1 ps by direction. Second, the receivers'
+  crossings came 6.8 ps after its falling ones where the lane's came 2.0 ps before. With the
+  pulses taken at the lane's pad capacitance and ODT, the model's pad crossings agreed with the
+  lane's to within 1 ps by direction. Second, the receivers'
   offsets are not linear in ΔVt. The ff_hot lane bit's rx_dq, simulated alone with its draw,
   read 21.1 mV against 11.0 mV from the sensitivities (half of that draw read 8.6 mV), and on
   dq_d its rising and falling edges moved 18.7 ps apart, which its trim of −2 did not cancel.
   Given the lane's own pad and clocks, a first-order receiver with per-edge delays put every
   crossing within 2 to 5 ps of the transistors' eye at every corner, so the rest of the gap was
-  the draw. Every receiver of the 16 draws (128 rx_dq and 16 rx_dqs copies) is now simulated
+  the draw. Every receiver of the 16 draws (128 rx_dq and 16 rx_dqs copies) was then simulated
   as drawn in the sensitivity run's triangle, widened to ±150 mV, in five runs of about two
-  minutes a corner, and the model takes those thresholds. At ss_hot the linear sum was off by
-  up to 25 mV on rx_dq and 30 mV on rx_dqs (rms 6.4 mV).
+  minutes a corner, and the model took those thresholds. At ss_hot the linear sum was off by
+  up to 25 mV on rx_dq and 30 mV on rx_dqs (rms 6.4 mV). With both changes and the trim rule
+  below, the ss_hot lane bench (outside CI) read 0 errors of 144 and a 61.0 ps eye against
+  the model's 72.8 ps, 19.3 % (57.1 against 76.9 ps, 34.7 %, before), with early / late 43 / 29.
+- **The third attempt broke training at three corners and was taken out.** In a clean-clone CI
+  run of commit e3b254e (stopped before its lanes ended), the train benches on the new
+  parameter files failed at three corners: at ff_cold draw 8 ran bit 5's code to a rail in
+  coarse deskew (0x63), at ff_hot training took 5.76 µs (limit 5), and at ss_cold the residual
+  skew was 4.10 ps (limit 4). Only the tt and ss_hot files had been tried on the model
+  beforehand. The pulses at the lane's ODT and the drawn receiver thresholds are therefore not
+  in the model; the training rules below, which were tried on the old parameter files as well,
+  are kept. Which of the two changes upsets training at those corners has not been found.
 - **The rx_dq trim search followed counts that said nothing.** With the drawn offsets the
   ss_hot lane bit (draw 14, bit 6, 73.6 mV) trained to a trim of −18 on the model, which left
   its eye at 47.1 ps there, and the transistor lane lost 49 of 144 bits (eye 21.8 ps), in a
-  lane bench run at ss_hot outside CI on the working tree with the two changes above. The bit sat late by more than its edge samplers' range
+  lane bench run at ss_hot outside CI on the working tree with the two changes above. The bit
+  sat late by more than its edge samplers' range
   when the search began: at the trial trim −16, 30 of 30 rising and 29 of 30 falling
   transitions counted late, and the one early falling count kept the rule for a bit outside
   its samplers (move the code, repeat the window) from firing, so the trim followed the split

@@ -39,11 +39,6 @@ about 20 to 30 ps, which sets most of the eye's data-dependent jitter. dly_r and
 delay line's rising and falling tables, because the line delays a falling edge by a few
 picoseconds more. Both strobe rails pass rising edges to their samplers, so both take dly_r.
 
-The offsets in θ_rx and θ_dqs are each receiver's threshold as drawn, simulated in the block
-runs with the draw's ΔVt on every matched device, and not a linear sum of sensitivities, which
-is off by up to 30 mV at 15 mV a device. e_e and e_eb, the clock rails' delay errors of the
-draw, are those of the replica lines' path at code 32.
-
 n is Gaussian timing noise of jitter_ps rms at every sampler decision and n_v 1 mV rms of
 input noise in cal. Both come from one generator seeded by the seed and the draw, so a run
 repeats exactly.

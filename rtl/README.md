@@ -99,8 +99,10 @@ first result in four windows, the qdly is relocked, and the rx_dq trims then fol
 by one code a window for two windows, because the duty correction moves their rising against
 falling balance. Both rx_dqs searches keep whichever of their last two trial codes read the
 smaller difference of the phase imbalances. The second search cannot see past its 16 codes, so
-an answer at either end of them ends training with error 0x47, the code of a dqs_trim at its
-rail, and DQS_TRIM then holds that end rather than ±31. A tracking window that would take an
+an answer at either end of them starts it again on the 16 codes about that end, up to three
+times; the first draw of a tt parameter file with simulated receiver offsets needed that, its
+answer lying 14 codes from the first search's. An answer still at an end after that, or at
+the trim's rail, ends training with error 0x47, the code of a dqs_trim at its rail. A tracking window that would take an
 rx_dq trim to ±31 ends training with 0x73 on that bit, as the search does. The first relock
 walks 4 codes a window until pd toggles and then back one code a window, because the first
 rx_dqs trim can move the lock by 20 codes; the second walks one code a window.

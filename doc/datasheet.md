@@ -82,15 +82,15 @@ replica delay lines, both byte clock buffers and the qdly copies) and skews unif
 about their mean,
 16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
-in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 815e2fb:
+in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 605d6b9:
 
 | corner | residual skew, ps | training time, µs | resume, ns | railed trims | failed draws | range case |
 |---|---|---|---|---|---|---|
-| tt | 2.67 | 4.59 | 40.1 | 0 | 0 of 16 | trained |
-| ss_hot | 3.20 | 4.59 | 40.2 | 0 | 0 of 16 | trained |
-| ss_cold | 3.62 | 4.28 | 40.1 | 0 | 0 of 16 | trained |
-| ff_hot | 2.45 | 4.64 | 40.0 | 0 | 0 of 16 | trained |
-| ff_cold | 2.76 | 4.66 | 40.0 | 0 | 0 of 16 | trained |
+| tt | 3.29 | 4.64 | 40.1 | 0 | 0 of 16 | RC_tt |
+| ss_hot | 3.69 | 4.80 | 40.2 | 0 | 0 of 16 | RC_ss_hot |
+| ss_cold | 3.36 | 4.37 | 40.1 | 0 | 0 of 16 | RC_ss_cold |
+| ff_hot | 2.87 | 4.59 | 40.0 | 0 | 0 of 16 | RC_ff_hot |
+| ff_cold | 2.21 | 4.57 | 40.0 | 0 | 0 of 16 | RC_ff_cold |
 
 The range case trains draw 0 once more with bit 0 at +23 ps (15 ps of skew and 8 ps of path
 mismatch, review finding R4) and fails the bench if it errs or rails.

@@ -311,17 +311,10 @@ def burst_edges(wave, vdd, lengths=BITS):
     return measure.edges_in(wave["time"], wave["v(clk_e)"], vdd / 2, windows)
 
 
-# The lane starts from every node at 0 V (uic), and the bench's inverters that drive gate settle
-# within about 10 ps; with a light load on gate that start can pulse it past mid-rail.
-START_SETTLE = 0.2e-9
-
-
 def gate_windows(wave, vdd, lengths=BITS):
-    """When the gate opened and closed for each burst, from the gate signal of the logic, after the
-    bench's start."""
+    """When the gate opened and closed for each burst, from the gate signal of the logic."""
     rises, _ = measure.crossings(wave["time"], wave["v(gate)"], vdd / 2, +1)
     falls, _ = measure.crossings(wave["time"], wave["v(gate)"], vdd / 2, -1)
-    rises, falls = rises[rises > START_SETTLE], falls[falls > START_SETTLE]
     if rises.size != len(lengths) or falls.size != len(lengths) or np.any(falls <= rises):
         raise ValueError(f"the gate opened {rises.size} and closed {falls.size} times for {len(lengths)} bursts")
     return list(zip(rises, falls))

@@ -51,11 +51,11 @@ package lawdq_pkg;
   //   1     WAKE          rx_en, wait WAKE_CYCLES (30 ns)                   0
   //   2     SA_TRIM       cal = 1, search of 32 sampler trims and pd_trim   5
   //   3     QDLY_LOCK     search of qdly_code on pd, a rail is a warning    6
-  //   4     DQS_TRIM      search of dqs_trim, e_rise against e_fall         6 (4 when run again)
+  //   4     DQS_TRIM      search of dqs_trim, e_rise against e_fall         6
   //   5     QDLY_RELOCK   qdly_code by one until pd toggles                 up to limit
   //   6     COARSE        strobe loop alone, then bits in steps of 4        up to limit each
   //   7     RX_TRIM       search of rx_trim, rising against falling,        6 plus rejects
-  //                       a bit saturated one way (all but an eighth) moved toward its edges
+  //                       a bit saturated one way moved toward its edges
   //   8     FINE          bits in steps of 1 with the strobe loop           up to limit
   //   9     RECENTRE      shift bit codes to a mean of 32, strobe loop      up to limit
   //   10    CHECK         64 byte words of seeded PRBS7 without error
@@ -89,8 +89,7 @@ package lawdq_pkg;
   //   4     a bit showed no transitions in a window (per bit)
   //   5     rx_trim decisions on saturated or one-polarity counts repeated to the limit (per bit)
   //   6     PRBS7 errors in the check
-  //   7     the strobe code, the relocked qdly code or dqs_trim reached a rail, or the
-  //         second rx_dqs search still at an end of its 16 codes after three moves
+  //   7     the strobe code, the relocked qdly code or dqs_trim reached a rail
   //   15    aborted by CTRL[2]
   localparam logic [3:0] KIND_STEP_LIMIT = 4'd1;
   localparam logic [3:0] KIND_NO_BURST = 4'd2;

@@ -166,6 +166,7 @@ module lawdq_train
   assign in_window = word_valid && burst_distance < window_size;
   assign window_closes = word_valid && (in_window ? (word_last && burst_distance == window_size - 8'd1)
                                                   : !burst_distance[7]);
+  assign count_enable = mode == MODE_WINDOW && in_window;
 
   // per-bit totals
   logic [BITS-1:0][16:0] early;
@@ -274,11 +275,8 @@ module lawdq_train
       bit_magnitude_next[b] = deviation[b] < 0 ? 12'(-deviation[b]) : 12'(deviation[b]);
       bit_positive_next[b] = deviation[b] > 0;
       no_transitions_next[b] = transitions[b] == '0;
-      // all but an eighth of each polarity's transitions
-      rx_all_early_next[b] = {late_rise[b], 3'b000} <= 19'(early_rise[b]) + 19'(late_rise[b])
-                             && {late_fall[b], 3'b000} <= 19'(early_fall[b]) + 19'(late_fall[b]) && early[b] != '0;
-      rx_all_late_next[b] = {early_rise[b], 3'b000} <= 19'(early_rise[b]) + 19'(late_rise[b])
-                            && {early_fall[b], 3'b000} <= 19'(early_fall[b]) + 19'(late_fall[b]) && late[b] != '0;
+      rx_all_early_next[b] = late_rise[b] == '0 && late_fall[b] == '0 && early[b] != '0;
+      rx_all_late_next[b] = early_rise[b] == '0 && early_fall[b] == '0 && late[b] != '0;
       rx_saturated_next[b] = rx_all_early_next[b] || rx_all_late_next[b]
                              || early_rise[b] + late_rise[b] == '0
                              || early_fall[b] + late_fall[b] == '0;
@@ -358,7 +356,6 @@ module lawdq_train
   logic [5:0] qdly_search;
   logic [5:0] dqs_search;
   logic [5:0] dqs_base;
-  logic [1:0] dqs_moves;
   logic [18:0] dqs_below;
   logic [18:0] dqs_above;
   logic [BITS-1:0][5:0] rx_search;
@@ -429,15 +426,6 @@ module lawdq_train
   assign check_distance = word_burst - check_target;
   assign check_self_sync = live && !busy;
 
-  // The edge counters also count the words of a check read while busy, so after training or
-  // a resume they hold the counts at the kept codes rather than at the last window's trial.
-  logic [6:0] check_counted;
-  logic check_counts;
-
-  assign check_counts = busy && check_counting && word_valid && !check_distance[7]
-                        && (check_single ? check_distance == 8'd0 : check_counted < 7'(CHECK_WORDS));
-  assign count_enable = (mode == MODE_WINDOW && in_window) || check_counts;
-
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       check_word_in <= 1'b0;
@@ -475,10 +463,6 @@ module lawdq_train
     logic closer_below;
     logic [BITS-1:0] far;
     logic [5:0] second_base;
-    logic range_end;
-    logic [5:0] moved_base;
-    logic dqs_again;
-    logic check_begins;
 
     // block temporaries, assigned before use on every path
     next_window = 1'b0;
@@ -505,10 +489,6 @@ module lawdq_train
     code_found = '0;
     closer_below = 1'b0;
     far = '0;
-    range_end = 1'b0;
-    moved_base = '0;
-    dqs_again = 1'b0;
-    check_begins = 1'b0;
     // the second rx_dqs search looks 8 codes either side of the first result
     second_base = trim_value(dqs_trim) + 7'sd23 < 7'sd0 ? 6'd0
                   : trim_value(dqs_trim) + 7'sd23 > 7'sd47 ? 6'd47 : 6'(trim_value(dqs_trim) + 7'sd23);
@@ -542,7 +522,6 @@ module lawdq_train
       check_arm <= 1'b0;
       check_arm_burst <= '0;
       check_counting <= 1'b0;
-      check_counted <= '0;
       check_single <= 1'b0;
       check_target <= '0;
       check_words <= '0;
@@ -563,7 +542,6 @@ module lawdq_train
       qdly_search <= '0;
       dqs_search <= '0;
       dqs_base <= '0;
-      dqs_moves <= '0;
       dqs_below <= '0;
       dqs_above <= '0;
       rx_search <= '0;
@@ -594,7 +572,6 @@ module lawdq_train
       live_last <= live;
 
       if (busy) train_cycles <= train_cycles + 32'd1;
-      if (check_counts) check_counted <= check_counted + 7'd1;
 
       // check counters
       if (check_counting && check_word_in && |checked) begin
@@ -692,9 +669,7 @@ module lawdq_train
           // receiver bias settles.
           if (resuming && wait_count == resume_read_at) begin
             read_run <= 1'b1;
-            count_clear <= 1'b1;
             check_counting <= 1'b1;
-            check_counted <= '0;
             check_single <= 1'b1;
             check_target <= opened_count;
             check_words <= '0;
@@ -906,11 +881,10 @@ module lawdq_train
                   rejected_bit = 3'(b);
                 end
 
-                // A bit whose rising and falling transitions count early, or late, all but an
-                // eighth of them, sits outside its edge samplers' range, and no trim can tell:
-                // a stray count of the other side is no decision. We move its code toward
-                // them, by 4 codes and by 1 once the side has turned, and repeat the window at
-                // the same trial trims.
+                // A bit whose rising and falling transitions all count early, or all late,
+                // sits outside its edge samplers' range, and no trim can tell. We move its
+                // code toward them, by 4 codes and by 1 once the side has turned, and repeat
+                // the window at the same trial trims.
                 if (rx_all_early[b] || rx_all_late[b]) begin
                   turned = bit_turned[b] || (bit_sign[b] != 2'd0 && bit_sign[b] != (rx_all_early[b] ? 2'd1 : 2'd2));
                   bit_turned[b] <= turned;
@@ -937,16 +911,11 @@ module lawdq_train
                   end
                 end else if (rx_track) begin
                   // after the second rx_dqs trim each trim follows its bit by one code a window
-                  for (int b = BITS - 1; b >= 0; b--) begin
-                    if (rx_up[b] ? trim_value(rx_trim[b]) >= 7'sd30 : trim_value(rx_trim[b]) <= -7'sd30) begin
-                      fail = 1'b1;
-                      fail_kind = KIND_BIT_RAIL;
-                      fail_bit = 3'(b);
-                    end
-                    rx_trim[b] <= sm6(trim_value(rx_trim[b]) + (rx_up[b] ? 7'sd1 : -7'sd1));
+                  for (int b = 0; b < BITS; b++) begin
+                    if (rx_up[b] && trim_value(rx_trim[b]) < 7'sd31) rx_trim[b] <= sm6(trim_value(rx_trim[b]) + 7'sd1);
+                    if (!rx_up[b] && trim_value(rx_trim[b]) > -7'sd31) rx_trim[b] <= sm6(trim_value(rx_trim[b]) - 7'sd1);
                   end
-                  if (fail) begin
-                  end else if (track_left) begin
+                  if (track_left) begin
                     track_left <= 1'b0;
                     next_window = 1'b1;
                   end else begin
@@ -1133,27 +1102,15 @@ module lawdq_train
               STEP_DQS_TRIM: begin
                 code_found = dqs_search;
                 if (dqs_increase) code_found = code_found | 6'd1;
-                // The second search spans only 16 codes, so an answer at either end of it
-                // may lie beyond. The search then runs again on 16 codes about that end, up to
-                // three times, and an end after that is taken as a rail.
-                range_end = dqs_retrim && (code_found == 6'd0 || code_found == 6'd15);
                 code_found = code_found + dqs_base;
-                moved_base = code_found < 6'd8 ? 6'd0 : code_found > 6'd55 ? 6'd47 : code_found - 6'd8;
                 closer_below = code_found > 6'd1
                                && (dqs_increase ? dqs_distance < dqs_above : dqs_below < dqs_distance);
                 if (code_found == 6'd0) dqs_trim <= sm6(-7'sd31);
                 else if (code_found == 6'd63) dqs_trim <= sm6(7'sd31);
                 else dqs_trim <= sm6(7'(code_found) - (closer_below ? 7'sd32 : 7'sd31));
-                if (code_found == 6'd0 || code_found == 6'd63
-                    || (range_end && (dqs_moves == 2'd3 || moved_base == dqs_base))) begin
+                if (code_found == 6'd0 || code_found == 6'd63) begin
                   fail = 1'b1;
                   fail_kind = KIND_CODE_RAIL;
-                end else if (range_end) begin
-                  dqs_moves <= dqs_moves + 2'd1;
-                  dqs_base <= moved_base;
-                  search_bit <= 3'd3;
-                  dqs_search <= '0;
-                  next_window = 1'b1;
                 end else begin
                   step <= STEP_QDLY_RELOCK;
                   relock_started <= 1'b0;
@@ -1182,15 +1139,19 @@ module lawdq_train
 
               STEP_COARSE: begin
                 if (recoarse) begin
-                  dqs_again = 1'b1;
+                  step <= STEP_DQS_TRIM;
+                  dqs_retrim <= 1'b1;
+                  search_bit <= 3'd3;
+                  dqs_search <= '0;
+                  dqs_base <= second_base;
                 end else begin
                   step <= STEP_RX_TRIM;
                   search_bit <= 3'd5;
                   rx_search <= '0;
                   bit_sign <= '0;
                   bit_turned <= '0;
-                  next_window = 1'b1;
                 end
+                next_window = 1'b1;
               end
 
               STEP_RX_TRIM: if (rx_track) begin
@@ -1239,7 +1200,12 @@ module lawdq_train
                   strobe_last_valid <= 1'b0;
                   next_window = 1'b1;
                 end else begin
-                  dqs_again = 1'b1;
+                  step <= STEP_DQS_TRIM;
+                  dqs_retrim <= 1'b1;
+                  search_bit <= 3'd3;
+                  dqs_search <= '0;
+                  dqs_base <= second_base;
+                  next_window = 1'b1;
                 end
               end
 
@@ -1257,7 +1223,15 @@ module lawdq_train
                 end
                 if (!fail) begin
                   if (recentre_shift == '0) begin
-                    check_begins = 1'b1;
+                    step <= STEP_CHECK;
+                    mode <= MODE_CHECK;
+                    check_counting <= 1'b1;
+                    check_single <= 1'b0;
+                    check_target <= opened_count;
+                    check_words <= '0;
+                    check_error_words <= '0;
+                    bit_errors <= '0;
+                    window_cycles <= '0;
                   end else begin
                     strobe_sign <= '0;
                     strobe_last_valid <= 1'b0;
@@ -1267,7 +1241,15 @@ module lawdq_train
               end
 
               STEP_RECENTRE: begin
-                check_begins = 1'b1;
+                step <= STEP_CHECK;
+                mode <= MODE_CHECK;
+                check_counting <= 1'b1;
+                check_single <= 1'b0;
+                check_target <= opened_count;
+                check_words <= '0;
+                check_error_words <= '0;
+                bit_errors <= '0;
+                window_cycles <= '0;
               end
 
               default: begin
@@ -1276,32 +1258,6 @@ module lawdq_train
               end
 
             endcase
-
-            // the second rx_dqs search, 8 codes either side of the first result
-            if (dqs_again) begin
-              step <= STEP_DQS_TRIM;
-              dqs_retrim <= 1'b1;
-              search_bit <= 3'd3;
-              dqs_search <= '0;
-              dqs_base <= second_base;
-              dqs_moves <= '0;
-              next_window = 1'b1;
-            end
-
-            // the seeded check at the kept codes
-            if (check_begins) begin
-              step <= STEP_CHECK;
-              mode <= MODE_CHECK;
-              count_clear <= 1'b1;
-              check_counting <= 1'b1;
-              check_counted <= '0;
-              check_single <= 1'b0;
-              check_target <= opened_count;
-              check_words <= '0;
-              check_error_words <= '0;
-              bit_errors <= '0;
-              window_cycles <= '0;
-            end
           end
         end
 

@@ -26,10 +26,8 @@ Nnt2 mb ck s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07
 Npt2 mb ckb s vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nno1 q s vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nno2 q r vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* 2 fins in series: q must settle inside the first preamble pulse (70 ps at ss_hot), or the
-* slave's keeper holds it near mid-rail
-Npo1 q s po1 vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Npo2 po1 r vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npo1 q s po1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npo2 po1 r vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk2a s ckb k2n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk2b k2n q vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk2a s ck k2p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -80,12 +78,6 @@ Nps4 spp spb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76
 * clear
 Nng1 gateb gate vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npg1 gateb gate vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* The counter clears two stages after gateb, so done drops only once gateb holds ld low. Cleared
-* first, done would let ld and en rise again while in sits low. 2 fins: clear pins of 8 flops
-Nnc2 clearb gateb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Npc2 clearb gateb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nnc3 clear clearb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Npc3 clear clearb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 
 * burst length
 Nnl0 bl0b bl0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -107,17 +99,19 @@ Npz3 pz3 bl3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22
 Nnz4 blnz blz vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npz4 blnz blz vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* cycle within a quad, a twisted ring (00, 10, 11, 01). Each flop takes the other's output
-* directly, since a select gate in the loop does not settle within the first preamble period
-* (190 ps) at ss_hot
-Xp0 p1b spp spb clearb clear p0 p0b vdd vss dqs_gate_flop
-Xp1 p0 spp spb clearb clear p1 p1b vdd vss dqs_gate_flop
+* cycle within a quad
+Xp0 p0b spp spb gate gateb p0 p0b vdd vss dqs_gate_flop
+Nnx1 p1d p0 p1b vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npx1 p1d p0b p1b vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnx2 p1d p0b p1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npx2 p1d p0 p1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Xp1 p1d spp spb gate gateb p1 p1b vdd vss dqs_gate_flop
 
 * quads, a ripple count with 600 ps to settle before it is compared
-Xq0 q0b p1b p1 clearb clear q0 q0b vdd vss dqs_gate_flop
-Xq1 q1b q0b q0 clearb clear q1 q1b vdd vss dqs_gate_flop
-Xq2 q2b q1b q1 clearb clear q2 q2b vdd vss dqs_gate_flop
-Xq3 q3b q2b q2 clearb clear q3 q3b vdd vss dqs_gate_flop
+Xq0 q0b p1b p1 gate gateb q0 q0b vdd vss dqs_gate_flop
+Xq1 q1b q0b q0 gate gateb q1 q1b vdd vss dqs_gate_flop
+Xq2 q2b q1b q1 gate gateb q2 q2b vdd vss dqs_gate_flop
+Xq3 q3b q2b q2 gate gateb q3 q3b vdd vss dqs_gate_flop
 
 * quad count against bl
 Nne0 x0 bl0 q0b vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -145,31 +139,31 @@ Npm1 pm1 x1 pm2 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Npm2 pm2 x2 pm3 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npm3 pm3 x3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* last quad, set on edge 4(bl+1), when the ring reads 01
+* last quad, set on edge 4(bl+1)
 Nnh0 fdb fl vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnh1 fdb p0b nh1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnh1 fdb p0 nh1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnh2 nh1 p1 nh2 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnh3 nh2 qeq vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nph0 ph0 fl vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nph1 fdb p0b ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nph1 fdb p0 ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nph2 fdb p1 ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nph3 fdb qeq ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnh4 fd fdb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nph4 fd fdb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xfl fd spp spb clearb clear fl flb vdd vss dqs_gate_flop
+Xfl fd spp spb gate gateb fl flb vdd vss dqs_gate_flop
 
 * done, set on edge 4(bl+2)
 Nnj0 ddb done vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnj1 ddb fl nj1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnj2 nj1 p0b nj2 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnj2 nj1 p0 nj2 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnj3 nj2 p1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npj0 pj0 done vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npj1 ddb fl pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npj2 ddb p0b pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npj2 ddb p0 pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npj3 ddb p1 pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnj4 dd ddb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npj4 dd ddb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xdn dd spp spb clearb clear done doneb vdd vss dqs_gate_flop
+Xdn dd spp spb gate gateb done doneb vdd vss dqs_gate_flop
 
 * enable latch
 Nnk0 ld gateb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -202,8 +196,6 @@ Cw_sp sp vss {cwire*cscale}
 Cw_spb spb vss {cwire*cscale}
 Cw_spp spp vss {cwire*cscale}
 Cw_gateb gateb vss {cwire*cscale}
-Cw_clearb clearb vss {cwire*cscale}
-Cw_clear clear vss {cwire*cscale}
 Cw_bl0b bl0b vss {cwire*cscale}
 Cw_bl1b bl1b vss {cwire*cscale}
 Cw_bl2b bl2b vss {cwire*cscale}
@@ -215,6 +207,7 @@ Cw_pz3 pz3 vss {cwire*cscale}
 Cw_blnz blnz vss {cwire*cscale}
 Cw_p0b p0b vss {cwire*cscale}
 Cw_p0 p0 vss {cwire*cscale}
+Cw_p1d p1d vss {cwire*cscale}
 Cw_p1b p1b vss {cwire*cscale}
 Cw_p1 p1 vss {cwire*cscale}
 Cw_q0b q0b vss {cwire*cscale}

@@ -71,7 +71,7 @@ enum lawdq_step {
   LAWDQ_STEP_WAKE = 1,        /* rx_en, 19 cycles (30 ns) */
   LAWDQ_STEP_SA_TRIM = 2,     /* cal = 1, 5 windows */
   LAWDQ_STEP_QDLY_LOCK = 3,   /* search on pd, 6 windows, a rail is a warning */
-  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows; again after the rx_dq trims, 4 windows within 8 codes of the first */
+  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows; runs twice, the second time after the rx_dq trims */
   LAWDQ_STEP_QDLY_RELOCK = 5, /* by one code until pd toggles, a rail is an error; after each rx_dqs trim */
   LAWDQ_STEP_COARSE = 6,      /* strobe loop, then bits by 4 codes */
   LAWDQ_STEP_RX_TRIM = 7,     /* rising against falling or the share of ones, 6 windows plus rejects and moves, then 2 tracking windows */
@@ -89,7 +89,7 @@ enum lawdq_error_kind {
   LAWDQ_KIND_NO_TRANSITIONS = 4, /* a bit without transitions in a window */
   LAWDQ_KIND_SATURATED = 5,      /* rx_trim decisions on saturated counts rejected to the limit */
   LAWDQ_KIND_CHECK = 6,          /* PRBS7 errors in the check */
-  LAWDQ_KIND_CODE_RAIL = 7,      /* strobe, qdly or dqs code at a rail, or the second dqs search at an end after three moves */
+  LAWDQ_KIND_CODE_RAIL = 7,      /* strobe, qdly or dqs code at a rail */
   LAWDQ_KIND_ABORT = 15          /* CTRL ABORT while busy */
 };
 

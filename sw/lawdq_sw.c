@@ -118,7 +118,7 @@ int lawdq_railed_trims(const struct lawdq_state *state) {
     return railed;
 }
 
-/* c = (early - late) / transitions, counted in the check read after training at the kept codes */
+/* c = (early - late) / transitions of the last window */
 double lawdq_imbalance(const struct lawdq_state *state, int bit) {
     unsigned transitions = state->early[bit] + state->late[bit];
     if (transitions == 0) return 0.0;

@@ -174,9 +174,3 @@ def test_gate_windows_pair_each_burst():
         lane.gate_windows({"time": time, "v(gate)": still_open}, 0.7, (128, 16))
     with pytest.raises(ValueError):
         lane.gate_windows({"time": time, "v(gate)": gate}, 0.7, (128,))
-    # a pulse in the bench's first picoseconds is its start; one later is a third window
-    started = np.where((time > 2e-12) & (time < 5e-12), 0.7, gate)
-    assert len(lane.gate_windows({"time": time, "v(gate)": started}, 0.7, (128, 16))) == 2
-    late = np.where((time > 7e-9) & (time < 7.1e-9), 0.7, gate)
-    with pytest.raises(ValueError):
-        lane.gate_windows({"time": time, "v(gate)": late}, 0.7, (128, 16))

@@ -82,15 +82,15 @@ replica delay lines, both byte clock buffers and the qdly copies) and skews unif
 about their mean,
 16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
-in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 605d6b9:
+in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 815e2fb:
 
 | corner | residual skew, ps | training time, µs | resume, ns | railed trims | failed draws | range case |
 |---|---|---|---|---|---|---|
-| tt | 3.29 | 4.64 | 40.1 | 0 | 0 of 16 | RC_tt |
-| ss_hot | 3.69 | 4.80 | 40.2 | 0 | 0 of 16 | RC_ss_hot |
-| ss_cold | 3.36 | 4.37 | 40.1 | 0 | 0 of 16 | RC_ss_cold |
-| ff_hot | 2.87 | 4.59 | 40.0 | 0 | 0 of 16 | RC_ff_hot |
-| ff_cold | 2.21 | 4.57 | 40.0 | 0 | 0 of 16 | RC_ff_cold |
+| tt | 2.67 | 4.59 | 40.1 | 0 | 0 of 16 | trained |
+| ss_hot | 3.20 | 4.59 | 40.2 | 0 | 0 of 16 | trained |
+| ss_cold | 3.62 | 4.28 | 40.1 | 0 | 0 of 16 | trained |
+| ff_hot | 2.45 | 4.64 | 40.0 | 0 | 0 of 16 | trained |
+| ff_cold | 2.76 | 4.66 | 40.0 | 0 | 0 of 16 | trained |
 
 The range case trains draw 0 once more with bit 0 at +23 ps (15 ps of skew and 8 ps of path
 mismatch, review finding R4) and fails the bench if it errs or rails.
@@ -178,7 +178,7 @@ e[k] = d[k−1] late.
 | 0x1B | PD_TRIM | RW | [4:0] phase detector trim, sign-magnitude |
 | 0x20–0x27 | RX_TRIM[i] | RW | [5:0] rx_dq trim, sign-magnitude |
 | 0x28–0x2F | SA_TRIM[i] | RW | [4:0] clk_q, [12:8] clk_qb, [20:16] clk_e, [28:24] clk_eb sampler trims |
-| 0x30–0x37 | EDGE_RISE[i] | R | rising transitions of the last training window, or of the check read once training or a resume is done (the kept codes): [15:0] early, [31:16] late; idle READ and LIVE reads leave them |
+| 0x30–0x37 | EDGE_RISE[i] | R | last window, rising transitions: [15:0] early, [31:16] late |
 | 0x38–0x3F | EDGE_FALL[i] | R | the same for falling transitions |
 | 0x40–0x47 | EDGE_PHASE[i] | R | early minus late at the clk_e samplers [15:0] and the clk_eb samplers [31:16], signed |
 | 0x48–0x4F | ERRORS[i] | R | PRBS7 bit errors of bit i in the last check |
@@ -198,18 +198,17 @@ no-burst error, and every stepping stage stops at its step limit.
 | 1 wake | receiver bias on, 30 ns | |
 | 2 sampler trims | cal = 1, binary search of every sampler's and the detector's trim on its ones count | an edge-sampler trim rails (a data-sampler or detector rail is a warning) |
 | 3 qdly lock | largest master code with pd low, by binary search | (a rail is a warning) |
-| 4 rx_dqs trim | binary search on e_rise against e_fall across the byte | the trim rails, or its second run (16 codes, started again about an end it reaches, up to three times) still ends at an end |
+| 4 rx_dqs trim | binary search on e_rise against e_fall across the byte | the trim rails |
 | 5 qdly relock | 4 codes a window until pd toggles, then back one code a window, on the trimmed strobe (one code a window when it runs again) | the code rails |
 | 6 coarse deskew | strobe loop on the sign of the byte's mean imbalance, then bits in steps of 4 | a bit shows no transitions or rails |
-| 7 rx_dq trims | per bit, binary search on rising against falling imbalance, or on the share of ones when it is off one half by an eighth or more; a bit whose counts are late, or early, for all but an eighth of each polarity's transitions has its code moved instead; a bit whose trim ends 16 codes or more from zero goes back to code 32 for a second coarse pass; then step 4 again on the centred bits (8 codes either side of its first result), step 5 again, and two windows in which every rx_dq trim follows its bit by one code | a bit or its rx trim rails, also in the two tracking windows, or a bit stays saturated to the step limit |
+| 7 rx_dq trims | per bit, binary search on rising against falling imbalance, or on the share of ones when it is off one half by an eighth or more; saturated counts move the bit's code instead of deciding; a bit whose trim ends 16 codes or more from zero goes back to code 32 for a second coarse pass; then step 4 again on the centred bits (8 codes either side of its first result), step 5 again, and two windows in which every rx_dq trim follows its bit by one code | a bit rails, or stays saturated to the step limit |
 | 8 fine deskew | bits in steps of 1 toward |c_i − c̄| inside the dead band, strobe loop alongside | a bit rails or shows no transitions |
 | 9 recentre | every bit code moves by −round(mean code − 32), the strobe loop takes up the common part | |
 | 10 check | PRBS7 against each bit's seeded stream, 64 error-free words | any error |
 
 The error code is {step, kind}: kind 1 step limit, 2 no burst, 3 a bit's code or trim at a
 rail, 4 no transitions, 5 rx trim saturated to the limit, 6 PRBS7 errors in the check, 7 the
-strobe code, relocked qdly code or dqs trim at a rail, or the second rx_dqs search still at an
-end of its range after three moves, 15 aborted. Warnings: bit 0 a
+strobe code, relocked qdly code or dqs trim at a rail, 15 aborted. Warnings: bit 0 a
 data-sampler trim at its rail, bit 1 the first lock at a rail, bit 2 the detector trim at its
 rail. RESUME wakes the receivers with the kept codes and trims and does one check read.
 

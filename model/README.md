@@ -73,7 +73,7 @@ burst passes with its gate closed, or when reads overlap at the DRAM.
 | figure | how it is computed |
 |---|---|
 | residual_skew_ps | one read after training: for every dq_d transition of a bit, its time less the balance point of the edge sampler nearest to it (clock time plus aperture, shifted by the sampler's offset and trim over s_sa); the mean over the bit's transitions gives the bit's offset, and the figure is the peak-to-peak of the eight offsets |
-| eye_ps | the lane's record on the bit with the draw's largest skew, its neighbours at their own skews (0 beside bits 0 and 7), at the trained codes and trims: UI less the peak-to-peak of the dq_d crossings, each against the nearest sampling edge (rising clk_e or rising clk_eb); noise is left out |
+| eye_ps | the lane's record on the bit with the draw's largest skew, its neighbours at their own skews (0 beside bits 0 and 7), at the trained codes and trims: UI less the peak-to-peak of the dq_d crossings, each against the nearest clk_e edge, rising or falling; noise is left out |
 | train_us | TRAIN_CYCLES after START, 1.6 ns a cycle |
 | resume_ns | from the RESUME write to the write edge of the check read's first word |
 

@@ -73,9 +73,8 @@ places it.
 
 The rx_dq trim is a binary search on rising against falling imbalance, which keeps its sign
 while the two polarities are saturated in opposite directions. A bit whose rising and falling
-transitions count early, or late, all but an eighth of each, gives no decision, and this
-happens once a trial trim has removed the split of a bit that coarse deskew could not centre
-(one stray early count of thirty once sent such a bit's trim six codes the wrong way). The window is then
+transitions all count early, or all late, gives no decision, and this happens once a trial
+trim has removed the split of a bit that coarse deskew could not centre. The window is then
 repeated at the same trial trims while that bit's code moves toward its edge samplers by
 4 codes, or by 1 once the side it saturates on has turned. A bit whose code reaches a rail in
 this way ends with error 0x73, and a bit that is still saturated at the step limit with 0x75.
@@ -98,14 +97,9 @@ trim is searched again on centred bits with trimmed receivers, 8 codes either si
 first result in four windows, the qdly is relocked, and the rx_dq trims then follow their bits
 by one code a window for two windows, because the duty correction moves their rising against
 falling balance. Both rx_dqs searches keep whichever of their last two trial codes read the
-smaller difference of the phase imbalances. The second search cannot see past its 16 codes, so
-an answer at either end of them starts it again on the 16 codes about that end, up to three
-times; the first draw of a tt parameter file with simulated receiver offsets needed that, its
-answer lying 14 codes from the first search's. An answer still at an end after that, or at
-the trim's rail, ends training with error 0x47, the code of a dqs_trim at its rail. A tracking window that would take an
-rx_dq trim to ±31 ends training with 0x73 on that bit, as the search does. The first relock
-walks 4 codes a window until pd toggles and then back one code a window, because the first
-rx_dqs trim can move the lock by 20 codes; the second walks one code a window.
+smaller difference of the phase imbalances. The first relock walks 4 codes a window until pd
+toggles and then back one code a window, because the first rx_dqs trim can move the lock by 20
+codes; the second walks one code a window.
 
 The sequence is thus: sampler and detector trims in cal, qdly lock, rx_dqs trim, qdly relock,
 coarse deskew, rx_dq trims (with a second coarse pass if needed), rx_dqs trim again, qdly
@@ -113,14 +107,6 @@ relock again, two rx_dq tracking windows, fine deskew, recentring and the check.
 
 The PRBS7 checkers load SEED_BIT at the first burst after START or RESUME and carry their
 state through every burst after it, so SEED_BIT must hold the DRAM's state for that burst.
-
-The edge counters are cleared at the start of the check read and count its checked words
-(64, or the one burst after RESUME) as a window would. EDGE_RISE, EDGE_FALL and EDGE_PHASE
-therefore hold the counts at the kept codes once training or a resume is done, and not those
-of the last window, which may have run a code away. A READ or LIVE read while idle leaves them alone.
-On the model, over 16 draws at each of the five corners, every bit's imbalance at the kept
-codes lies within ±0.27 and each byte's mean within ±0.18, where the last window read up to
-+0.53 at ss_hot.
 
 Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/lawdq_regs.h.
 
@@ -131,7 +117,7 @@ Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/law
 | `make -C rtl lint` | Verilator lint of the byte, -Wall |
 | `make -C rtl reset` | reset test in Icarus, prints `reset_x` |
 | `make -C rtl units` | edge counter, PRBS7 checker, retimer bursts and gate control |
-| `make -C rtl train` | training against a coarse behavioural byte, a receiver far off its trim, a strobe duty that moves, and four cases that must end in an error |
+| `make -C rtl train` | training against a coarse behavioural byte, a stuck bit and a bit out of range |
 | `make -C rtl replay-cases` | replay bench on the cases in tests/cases |
 | `make -C rtl replay WORDS=file SEED=7f REPLAY_ARGS='+seed1=35 +bl1=16'` | replay of one lane file |
 | `make -C rtl synth` | Yosys synthesis and cell count |
@@ -146,28 +132,20 @@ word in place of the second burst.
 
 These figures come from `make -C rtl all synth` with Icarus 13, Verilator 5.046 and Yosys 0.69.
 The training figures are from the coarse byte of tb/lawdq_train_tb.sv (1.2 ps delay steps,
-±8 ps uniform crossing spread, 1 ps rms jitter, data samplers a quarter period after the edge
-samplers, BL128 reads, window of one burst unless a row says otherwise), which checks the
-sequencer and is not the project's model. Its drift cases move an offset when the sequencer
-reaches a given step, so the second rx_dqs search and the tracking windows meet an answer that
-the steps before them did not see.
+±8 ps uniform crossing spread, 1 ps rms jitter, BL128 reads, window of one burst), which checks
+the sequencer and is not the project's model.
 
 | check | result |
 |---|---|
 | Verilator lint, -Wall | no warnings |
 | reset test | reset_x = 0 |
 | unit checks | 21 cases, failures = 0 |
-| training, skews −12 to +15 ps | done in 2310 cycles (3.7 µs), residual skew 1.2 ps, 64 clean words |
-| edge counts after training | 512 transitions on every bit, the check's 8 bursts |
-| resume with kept codes | done in 36 cycles, one clean BL128 burst, 64 transitions on every bit |
-| stuck bit 5 | error 0x64 (coarse deskew, no transitions), bit 5, after 735 cycles |
-| bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 1380 cycles |
-| bit 4 with 120 ps of duty error, 2.5 ps an edge a trim code | share of ones against the counts in 1 window, trim −24, second coarse pass from code 32, done in 2381 cycles, residual skew 1.8 ps |
-| strobe duty 2.4 ps higher after the first rx_dqs search, windows of 4 bursts | dqs_trim −9, then −14 in 4 windows, qdly 26, then 28, duty 0.0 ps, done in 5095 cycles |
-| strobe duty 8 ps higher after the first rx_dqs search | error 0x47 (end of the second search), dqs_trim −8, then −1, after 1625 cycles |
-| bit 4 trimmed near −30, its duty error 20 ps higher from the second rx_dqs search, windows of 4 bursts | error 0x73 (tracked trim at the rail), bit 4, trim −31, after 4210 cycles |
+| training, skews −12 to +15 ps | done in 1875 cycles (3.0 µs), residual skew 2.4 ps, 64 clean words |
+| resume with kept codes | done in 35 cycles, one clean BL128 burst |
+| stuck bit 5 | error 0x64 (coarse deskew, no transitions), bit 5, after 707 cycles |
+| bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 1477 cycles |
 | replay, clean case | 9 words, 144 bits, 0 errors |
 | replay, odd phase late, every phase late, stale word | 32, 73 and 10 errors |
-| Yosys synth of lawdq_top | 68,709 generic cells, of which 5,318 flip-flops |
+| Yosys synth of lawdq_top | 64,729 generic cells, of which 4,994 flip-flops |
 
 The same unit and training benches give the same results under Verilator (--binary --timing).

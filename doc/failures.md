@@ -366,6 +366,26 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   distortion on transistors that the model's receiver does not carry. At ff_hot the lane bit's
   trim is small (−2) and the cause has not been traced. The edge samplers lean outside the dead
   band at four corners (imbalance −0.31 to +0.53).
+- **Third attempt, not kept: the model's pad and receivers as the lane has them.** The lane
+  waveforms of the CI run of f10cab7 showed two causes. The model's channel pulses are taken
+  with a 60 ohm ODT where the lane's is 60*rscale, so at ss_hot the model's pad crossings lean
+  6.8 ps rising-late where the lane's lean 2.0 ps the other way; and the receivers' thresholds
+  are not linear in ΔVt (the ff_hot lane bit's rx_dq, simulated with its draw, read 21.1 mV
+  against 11.0 mV from the sensitivities, and its dq_d edges moved 18.7 ps apart). With pulses
+  at the lane's ODT and every drawn receiver simulated, the ss_hot lane bench (outside CI) read
+  0 errors of 144 and 19.3 % (61.0 against 72.8 ps), but in a clean-clone CI run of e3b254e the
+  train benches failed at ff_cold (draw 8 railed a bit in coarse deskew, 0x63), ff_hot
+  (5.76 µs) and ss_cold (4.10 ps). The changes are on branch gate-and-training with their
+  write-up, not on main.
+- **Open: the strobe gate does not close itself at ss_hot.** rx_dqs's first preamble pulse
+  reaches the gate's counter only about 70 ps wide, the counter flop's output (a NOR with
+  1-fin series PMOS) does not settle, and the quad bit behind its select gate misses an edge,
+  so the gate closes on gate_en after the pads float (cut-down strobe-slice runs of the lane,
+  outside CI). In the 3 sigma lane of 815e2fb the floating receiver's output rose just before
+  gate fell and one more pulse reached clk_e and clk_q. A twisted-ring counter with 2-fin
+  series PMOS counts every edge at five corners in those runs; it is on branch
+  gate-and-training, whose CI run (605d6b9) stopped on a start-up pulse on the lighter gate
+  input and, re-analysed, gave a 37.9 ps eye at ss_cold, not traced.
 - **Open: a 3 sigma receiver draw leaves 23 ps of duty-cycle distortion on transistors.** In
   the recorded lane run with the lane bit's rx_dq ΔVt at +3 sigma of its offset (ss_hot,
   working tree of 04:50 UTC), the model's trims cancelled the receiver's static threshold to

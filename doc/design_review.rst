@@ -50,7 +50,9 @@ logic bench's from its run on tests/cases/lawdq_model_tt.txt.
        a 58.0 ps eye, so that tree's errors are not the receiver's. A second run, on commit
        815e2fb at ss_hot, retrained the worst draw (14) with bit 6 at +3 sigma clean (rx trim
        −20), but the lane's analysis stopped: clk_e showed 137 edges in the first burst's window
-       where 136 belong, with no interval under 77 ps, so neither errors nor eye were measured.
+       where 136 belong, so neither errors nor eye were measured: the strobe gate had not closed
+       itself (its counter misses the short first preamble pulse at ss_hot, design failures,
+       lane) and let one more pulse through after the pads floated.
        Both runs stand on the pending list.
    * - R3
      - The strobe replica drives eight bits' clocks where dq_d drives four sampler inputs, so

@@ -397,5 +397,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   delay sensitivities of the receiver, like those of the clock rails, are the next step. A
   second run on commit 815e2fb retrained clean with the 3 sigma offset (rx trim −20), but the
   lane's analysis stopped on 137 clk_e edges in the first burst's window where 136 belong; no
-  clk_e interval was under 77 ps, which points at the window's end rather than a glitch. Not
-  traced.
+  clk_e interval was under 77 ps; the gate had not closed itself (see the open gate entry
+  above).

@@ -9,12 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, mismatch, ngspice, prbs
+from . import decks, measure, mismatch, ngspice, prbs
 
 PARAMETERS = "parameters.txt"
 WORKERS = 3
 JITTER_PS = 1.0
-UI = 100e-12
+UI = decks.UI
 MID = 32
 
 # values a line: a count, "word", or None for a record of any length
@@ -154,7 +154,7 @@ def figures(found, names, bench):
 
 
 def bench(corner, name):
-    return ngspice.values(ngspice.run(corner, name, lane.bench_body(name)))
+    return ngspice.values(ngspice.run(corner, name, decks.bench_body(name)))
 
 
 def receivers(corner):
@@ -211,7 +211,7 @@ def qdly_deck(vdd):
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
         "",
         "* strobe from a kit inverter and the byte buffer; the copy's other rail is held",
-        f"Vstrobe strobe_n 0 PWL({lane.pwl(strobe_times, [vdd - level for level in strobe_levels])})",
+        f"Vstrobe strobe_n 0 PWL({decks.pwl(strobe_times, [vdd - level for level in strobe_levels])})",
         "Xstrobe vss vdd strobe_n strobe INVx1_ASAP7_75t_R",
         "Xbuffer strobe clk_e vdd vss lawdq_clkbuf",
         "Vhold hold_n 0 {vdd}",
@@ -221,7 +221,7 @@ def qdly_deck(vdd):
         "* code bits through kit inverters",
     ]
     for bit in range(6):
-        lines += [f"Vcode{bit} code{bit}_n 0 PWL({lane.pwl(code_times, code_levels[bit])})",
+        lines += [f"Vcode{bit} code{bit}_n 0 PWL({decks.pwl(code_times, code_levels[bit])})",
                   f"Xcode{bit} vss vdd code{bit}_n c{bit} INVx1_ASAP7_75t_R"]
     lines += [
         "",
@@ -273,6 +273,52 @@ def quadrature_table(corner):
     return {"qdly_table_ps": table, "clock_slope_v_per_ps": slope}
 
 
+# delay line and channel
+
+def delay_table(corner):
+    """Delay against code of lawdq_dly from the dly bench's table file: the mean of both edges,
+    the rising and the falling delays."""
+    ngspice.run(corner, "dly", decks.bench_body("dly"))
+    found = {}
+    for line in (corner.folder / "dly" / "dly_table.txt").read_text().splitlines():
+        match = re.match(r"dly_code_(\d+)(_rise|_fall|)_ps = (\S+)", line)
+        if match:
+            found[int(match[1]), match[2]] = float(match[3])
+    tables = []
+    for edge in ("", "_rise", "_fall"):
+        if sorted(code for code, kind in found if kind == edge) != list(range(64)):
+            raise ngspice.SimulationError(f"the dly block run wrote an incomplete table dly_code_*{edge}_ps")
+        tables.append(np.array([found[code, edge] for code in range(64)]))
+    return tuple(tables)
+
+
+def channel_pulses(corner, step=0.5e-12, length=3e-9):
+    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch."""
+    launch = 100e-12
+    pulse = decks.pwl([launch, launch + UI], [0.0, corner.params["vddq"], 0.0])
+    lines = [
+        f".include {decks.ROOT}/channel/lawdq_channel.sp",
+        "Vpulse pulse 0 PWL(" + pulse + ")", "Vquiet quiet 0 0",
+        "Rdrive_a1 pulse dram_a1 40", "Rdrive_a0 quiet dram_a0 40", "Rdrive_a2 quiet dram_a2 40",
+        "Rdrive_b1 quiet dram_b1 40", "Rdrive_b0 pulse dram_b0 40", "Rdrive_b2 quiet dram_b2 40",
+        "Rdrive_s pulse dram_s 40",
+        "Xvictim dram_a0 dram_a1 dram_a2 pad_a0 pad_a1 pad_a2 0 lawdq_ch3",
+        "Xneighbour dram_b0 dram_b1 dram_b2 pad_b0 pad_b1 pad_b2 0 lawdq_ch3",
+        "Xstrobe dram_s pad_s 0 lawdq_ch1",
+    ]
+    for node in ("a0", "a1", "a2", "b0", "b1", "b2", "s"):
+        lines += [f"Cdram_{node} dram_{node} 0 200f", f"Cpad_{node} pad_{node} 0 200f", f"Rodt_{node} pad_{node} 0 60"]
+    lines += [f".tran {step * 1e12:g}p {(launch + length) * 1e9:g}n 0 {step * 1e12:g}p", ".control",
+              "set wr_singlescale", "set wr_vecnames", "run",
+              "linearize v(pad_a1) v(pad_b1) v(pad_s)",
+              "wrdata pulses.txt v(pad_a1) v(pad_b1) v(pad_s)", ".endc"]
+    ngspice.run(corner, "pulses", "\n".join(lines))
+    wave = measure.read_wrdata(corner.folder / "pulses" / "pulses.txt", ["v(pad_a1)", "v(pad_b1)", "v(pad_s)"])
+    grid = launch + np.arange(0, length, step)
+    sample = {name: np.interp(grid, wave["time"], wave[name]) for name in ("v(pad_a1)", "v(pad_b1)", "v(pad_s)")}
+    return sample["v(pad_a1)"], sample["v(pad_b1)"], sample["v(pad_s)"], step * 1e12
+
+
 # pad-to-clock paths at mid codes
 
 PATH_SETTLE = 1.2e-9
@@ -299,7 +345,7 @@ def path_deck(corner, loads):
     codes = {"vdd": vdd, "vddq": high, "bit": MID, "strobe": MID, "qdly": MID, "rx_trim": 0, "dqs_trim": 0,
              "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": loads}
     quiet = np.zeros(16, dtype=int)
-    text, _ = lane.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0], (16,))
+    text, _ = decks.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0], (16,))
     kept = [line for line in text.splitlines() if not REPLACED.match(line)]
     for name in ("Xbit ", "Xstrobe ", "Xdata ", "Sdrive1 ", "Sdrivet ", "Sdrivec "):
         if not any(line.startswith(name) for line in kept):
@@ -316,13 +362,13 @@ def path_deck(corner, loads):
         "Venable drive_en 0 {vdd}",
         "Vdrive0 source0 0 0",
         "Vdrive2 source2 0 0",
-        f"Vdrive1 source1 0 PWL({lane.pwl(edges[:PATH_BITS], [0.0] + data)})",
-        f"Vdrivet sourcet 0 PWL({lane.pwl(edges, [0.0] + strobe)})",
-        f"Vdrivec sourcec 0 PWL({lane.pwl(edges, [high] + [high - level for level in strobe])})",
+        f"Vdrive1 source1 0 PWL({decks.pwl(edges[:PATH_BITS], [0.0] + data)})",
+        f"Vdrivet sourcet 0 PWL({decks.pwl(edges, [0.0] + strobe)})",
+        f"Vdrivec sourcec 0 PWL({decks.pwl(edges, [high] + [high - level for level in strobe])})",
         "",
         "* gate opened in the static preamble; a 64-bit burst keeps it open past the record",
-        f"Vgate_en gate_en 0 PWL({lane.pwl([preamble - 0.6e-9], [0.0, vdd])})",
-        *lane.logic_inputs([f"bl{bit}" for bit in range(4)], lane.code_bits(7, 4), vdd),
+        f"Vgate_en gate_en 0 PWL({decks.pwl([preamble - 0.6e-9], [0.0, vdd])})",
+        *decks.logic_inputs([f"bl{bit}" for bit in range(4)], decks.code_bits(7, 4), vdd),
         ".ic v(vmid)={vdd/2}",
         f".tran 1p {stop * 1e9:.3f}n 0 5p uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -382,7 +428,7 @@ def path_figures(wave, vdd, start, skipped=PATH_SKIPPED):
 
 
 def delay_tables(corner):
-    mean, rise, fall = lane.delay_table(corner)
+    mean, rise, fall = delay_table(corner)
     return {"dly_table_ps": mean, "dly_rise_table_ps": rise, "dly_fall_table_ps": fall}
 
 
@@ -396,7 +442,7 @@ def pad_paths(corner, loads):
 # the whole file
 
 def pulses(corner):
-    victim, xtalk, strobe, step = lane.channel_pulses(corner)
+    victim, xtalk, strobe, step = channel_pulses(corner)
     return {"pulse_step_ps": step, "pulse_victim_v": victim, "pulse_xtalk_v": xtalk, "pulse_strobe_v": strobe}
 
 
@@ -406,7 +452,7 @@ WALL_S = {}
 
 def run_blocks(corner):
     """Every block run of the corner, at most WORKERS at once; the first failure raises."""
-    loads = lane.fanout_loads(corner)
+    loads = decks.fanout_loads(corner)
     # longest first
     jobs = {
         "rx": lambda: receivers(corner),

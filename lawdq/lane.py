@@ -2,307 +2,21 @@
 
 import json
 import os
-import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, mismatch, netlist, ngspice, train
+from . import blocks, measure, mismatch, ngspice, train
+from .decks import (BITS, LAST_EDGE, PHASES, PROBES, ROOT, SEEDS, UI, bursts, fanout_loads,
+                    lane_deck)
 from .prbs import prbs
-
-ROOT = Path(__file__).resolve().parents[1]
-UI = 100e-12
-STROBE = 2 * UI
-BITS = (128, 16)
-SEEDS = (0x7F, 0x35)
-
-# read timing (s): static low, two preamble cycles, the burst, two postamble cycles, tri-state
-FIRST_PREAMBLE = 3.4e-9
-GAP_STATIC = 3.2e-9
-TRISTATE = 0.6e-9
-
-# the last strobe edge reaches clk_e 0.33 to 0.42 ns after its burst, inside a 1.2 ns tail
-LAST_EDGE = 0.8e-9
-TAIL = 1.2e-9
-EDGE = 30e-12
 
 # retimer write side: word j on write edge j + WR_FIRST, read with this much settled around it
 WR_FIRST = 2
 WORD_SETUP = 40e-12
 WORD_HOLD = 40e-12
 CLOSE_AFTER_EDGE = 2e-12
-
-
-def bursts(lengths=BITS):
-    """Start of each burst's first preamble edge and of its data."""
-    found, start = [], FIRST_PREAMBLE
-    for length in lengths:
-        data = start + 2 * STROBE
-        end = data + length * UI + 2 * STROBE
-        found.append({"preamble": start, "data": data, "bits": length, "end": end})
-        start = end + TRISTATE + GAP_STATIC
-    return found
-
-
-def pwl(times, levels):
-    """PWL text of a level list that switches at the given times with linear edges."""
-    points = [(0.0, levels[0])]
-    for at, level in zip(times, levels[1:]):
-        if level != points[-1][1]:
-            points += [(at - EDGE / 2, points[-1][1]), (at + EDGE / 2, level)]
-    return " ".join(f"{t * 1e12:.3f}p {v:.4g}" for t, v in points)
-
-
-def data_wave(stream, skew, high, lengths=BITS):
-    """The DRAM's data drive: low in the preambles and postambles, bits in the bursts."""
-    times, levels, used = [], [0.0], 0
-    for burst in bursts(lengths):
-        for index in range(burst["bits"]):
-            times.append(burst["data"] + index * UI + skew)
-            levels.append(high * stream[used])
-            used += 1
-        times.append(burst["data"] + burst["bits"] * UI + skew)
-        levels.append(0.0)
-    return pwl(times, levels)
-
-
-def strobe_wave(high, inverted, lengths=BITS):
-    """RDQS_t (or _c): static low, then toggling from the first preamble edge to the last postamble edge."""
-    times, levels = [], [high if inverted else 0.0]
-    for burst in bursts(lengths):
-        cycles = 2 + burst["bits"] // 2 + 2
-        for edge in range(2 * cycles):
-            times.append(burst["preamble"] + edge * UI)
-            rising = edge % 2 == 0
-            levels.append(high * (rising != inverted))
-    return pwl(times, levels)
-
-
-def enable_wave(vdd, lengths=BITS):
-    """Driver enable: on from the start of each static-low time to the tri-state."""
-    times, levels = [], [vdd]
-    for index, burst in enumerate(bursts(lengths)):
-        if index:
-            times.append(burst["preamble"] - GAP_STATIC)
-            levels.append(vdd)
-        times.append(burst["end"])
-        levels.append(0.0)
-    return pwl(times, levels)
-
-
-def gate_wave(vdd, lengths=BITS):
-    """gate_en from the logic, high within each static-low time and dropped after each burst."""
-    times, levels = [], [0.0]
-    for burst in bursts(lengths):
-        times += [burst["preamble"] - 1.2e-9, burst["end"] + 0.4e-9]
-        levels += [vdd, 0.0]
-    return pwl(times, levels)
-
-
-def burst_length_wave(bit, vdd, lengths=BITS):
-    """Inverted bl[bit] for a kit inverter: the gate control sets bl = BL/8 - 1 before each gate opening."""
-    times, levels = [], []
-    for burst in bursts(lengths):
-        value = ((burst["bits"] // 8 - 1) >> bit) & 1
-        times.append(burst["preamble"] - 2.0e-9)
-        levels.append(0.0 if value else vdd)
-    return pwl(times[1:], levels)
-
-
-def logic_inputs(names, bits, vdd):
-    """Static logic inputs through kit inverters, so they arrive as the logic would drive them."""
-    lines = []
-    for name, bit in zip(names, bits):
-        lines += [f"V{name} {name}_n 0 {0.0 if bit else vdd}", f"X{name} vss vbench {name}_n {name} INVx1_ASAP7_75t_R"]
-    return lines
-
-
-def code_bits(code, width):
-    return [(code >> index) & 1 for index in range(width)]
-
-
-def magnitude_bits(trim, width):
-    """Sign-magnitude: low bits magnitude, top bit sign."""
-    return code_bits(abs(trim), width - 1) + [int(trim < 0)]
-
-
-def dvt_parameters(prefix, shifts, level):
-    """Subcircuit parameters that carry a mismatch draw's ΔVt (V) to one block's devices.
-
-    ngspice takes an instance parameter that its subcircuit lacks without a word, so every name
-    is checked against the level cell's own list, and the cell must hand it on to the device.
-    """
-    text = (ROOT / "spice" / f"{level}.sp").read_text().split(".ends")[0]
-    declared = set(re.findall(r"(?m)\b(\w+)=0\b", text))
-    found = []
-    for device, value in sorted(shifts.items()):
-        name = f"{prefix}_{device.removeprefix('dvt_')}"
-        if name not in declared:
-            raise ValueError(f"{level} has no parameter {name} for the mismatch draw")
-        if f"{device}={{{name}}}" not in text:
-            raise ValueError(f"{level} does not hand {name} on to {device}")
-        found.append(f"{name}={value:.6g}")
-    return " ".join(found)
-
-
-def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
-    """The lane at one corner: drivers, channel, pads, the strobe slice, the bit slice and seven dummy bits.
-
-    streams and skews are the lower neighbour's, the victim's and the upper neighbour's; draw maps
-    rx_dq, sa_q, sa_qb, sa_e, sa_eb, and on the strobe slice rx_dqs, dqs_gate, dly, dlyb, clkbuf,
-    clkbufb and qdly, to the ΔVt of their devices.
-    """
-    draw = draw or {}
-    stop = bursts(lengths)[-1]["end"] + TAIL
-    lines = [
-        f".include {ROOT}/channel/lawdq_channel.sp",
-        *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload")),
-        "* supplies: the bit slice, the strobe slice, the shared reference, dummy bits, bench logic",
-        "Vbit vdd_bit 0 {vdd}", "Vstrobe vdd_strobe 0 {vdd}", "Vreference vdd_reference 0 {vdd}",
-        "Vdummy vdd_dummy 0 {vdd}", "Vbench vbench 0 {vdd}", "Vground vss 0 0",
-        "",
-        "* bench DRAM drivers: 40 ohm when enabled, tri-state between bursts",
-        ".model driver sw vt={vdd/2} vh=0.05 ron=40 roff=1e9",
-        f"Venable drive_en 0 PWL({enable_wave(codes['vdd'], lengths)})",
-    ]
-    high = codes["vddq"]
-    sources = {str(line): data_wave(stream, skew, high, lengths) for line, (stream, skew) in enumerate(zip(streams, skews))}
-    sources |= {"t": strobe_wave(high, False, lengths), "c": strobe_wave(high, True, lengths)}
-    for name, wave in sources.items():
-        lines += [f"Vdrive{name} source{name} 0 PWL({wave})",
-                  f"Sdrive{name} source{name} dram{name} drive_en 0 driver",
-                  f"Cdram{name} dram{name} 0 200f"]
-    lines += [
-        "",
-        "* channel and receiver pads; ODT is the IP's own resistor",
-        "Xdata dram0 dram1 dram2 pad0 pad1 pad2 0 lawdq_ch3",
-        "Xstrobe_t dramt padp 0 lawdq_ch1",
-        "Xstrobe_c dramc padn 0 lawdq_ch1",
-    ]
-    for pad in ("pad0", "pad1", "pad2", "padp", "padn"):
-        lines += [f"Cpad_{pad} {pad} 0 200f", f"Rodt_{pad} {pad} 0 {{60*rscale}}"]
-    lines += ["Vvref vref_source 0 {vref}", "Rvref vref_source vref 200", ""]
-
-    vdd = codes["vdd"]
-    lines += ["* logic inputs through kit inverters"]
-    lines += logic_inputs(["en"], [1], vdd)
-    lines += logic_inputs([f"rt{i}" for i in range(6)], magnitude_bits(codes["rx_trim"], 6), vdd)
-    lines += logic_inputs([f"st{i}" for i in range(6)], magnitude_bits(codes["dqs_trim"], 6), vdd)
-    lines += logic_inputs([f"c{i}" for i in range(6)], code_bits(codes["bit"], 6), vdd)
-    lines += logic_inputs([f"sc{i}" for i in range(6)], code_bits(codes["strobe"], 6), vdd)
-    lines += logic_inputs([f"qc{i}" for i in range(6)], code_bits(codes["qdly"], 6), vdd)
-    for index in range(4):
-        lines += [f"Vbl{index} bl{index}_n 0 PWL({burst_length_wave(index, vdd, lengths)})",
-                  f"Xbl{index} vss vbench bl{index}_n bl{index} INVx1_ASAP7_75t_R"]
-    lines += logic_inputs(["cal"], [0], vdd)
-    for sampler in ("tq", "tqb", "te", "teb"):
-        lines += logic_inputs([f"{sampler}{i}" for i in range(5)], magnitude_bits(codes[sampler], 5), vdd)
-    lines += [f"Vgate_en gate_en 0 PWL({gate_wave(vdd, lengths)})",
-              "Xgate_n vss vbench gate_en gate_en_n INVx1_ASAP7_75t_R",
-              "Xgate vss vbench gate_en_n gate INVx1_ASAP7_75t_R",
-              "Xrst vss vbench gate_en rst INVx1_ASAP7_75t_R", ""]
-    bit_draw = " ".join(dvt_parameters(prefix, draw[block], "lawdq_bit") for prefix, block in
-                        (("rx", "rx_dq"), ("q", "sa_q"), ("qb", "sa_qb"), ("e", "sa_e"), ("eb", "sa_eb"))
-                        if block in draw)
-    strobe_draw = " ".join(dvt_parameters(prefix, draw[block], "lawdq_strobe") for prefix, block in
-                           (("dqs", "rx_dqs"), ("gate", "dqs_gate"), ("dly", "dly"), ("dlyb", "dlyb"),
-                            ("buf", "clkbuf"), ("bufb", "clkbufb"), ("qdly", "qdly")) if block in draw)
-    lines += [
-        "* the IP",
-        "Xvmid vmid vdd_reference vss lawdq_vmid",
-        "Xstrobe padp padn en st0 st1 st2 st3 st4 st5 gate bl0 bl1 bl2 bl3 sc0 sc1 sc2 sc3 sc4 sc5"
-        " qc0 qc1 qc2 qc3 qc4 qc5 rst clk_e clk_eb clk_q clk_qb clk_d2 clk_d4 vdd_strobe vss lawdq_strobe",
-        "Xbit pad1 vref en rt0 rt1 rt2 rt3 rt4 rt5 c0 c1 c2 c3 c4 c5 cal"
-        " tq0 tq1 tq2 tq3 tq4 tqb0 tqb1 tqb2 tqb3 tqb4 te0 te1 te2 te3 te4 teb0 teb1 teb2 teb3 teb4"
-        " clk_q clk_qb clk_e clk_eb rst vmid " + " ".join(OUTPUTS) + " dq_d dq_db vdd_bit vss lawdq_bit",
-    ]
-    lines[-2] += (" " + strobe_draw) if strobe_draw else ""
-    lines[-1] += " load_n={load_n} load_p={load_p}".format(**codes["loads"]) + ((" " + bit_draw) if bit_draw else "")
-    lines += [f"Xdummy{index} clk_q clk_qb clk_e clk_eb vdd_dummy vss lawdq_bitload"
-              " clock_n={clock_n} clock_p={clock_p}".format(**codes["loads"]) for index in range(1, 8)]
-    lines += ["", "* the retimer's inputs, and its write clock from clk_d4"]
-    lines += [f"Xload_{name} vss vbench {name} load_{name} INVx1_ASAP7_75t_R" for name in OUTPUTS]
-    lines += ["Xclk_wr vss vbench clk_d4 clk_wr INVx1_ASAP7_75t_R"]
-    lines += [
-        "",
-        "* At -40 C the off devices leave stacked and dynamic nodes with almost no conductance, and",
-        "* Newton then takes about four times the iterations. At ff_cold the kit inverters' extracted",
-        "* nodes, behind resistors of 0.03 to 15 ohm and with no capacitance of their own, stop the",
-        "* run with 'timestep too small'. 100 Gohm and 0.01 fF on every node cure both; they add",
-        "* about 1 % to the path delays.",
-        ".options klu rshunt=1e11 cshunt=1e-17",
-        f".tran 1p {stop * 1e9:.3f}n 0 5p uic",
-        ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        "run",
-        "wrdata lane.txt " + " ".join(PROBES),
-        ".endc",
-    ]
-    return "\n".join(lines), stop
-
-
-OUTPUTS = [f"{group}{index}" for group in ("q", "qb", "e", "eb") for index in range(4)]
-
-
-# block runs at the corner, each in its own folder
-
-def bench_body(name):
-    """A bench deck of benches/ without its title line and .end, for a block run of our own."""
-    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()[1:]
-    return "\n".join(line for line in lines if line.strip().lower() != ".end")
-
-
-def delay_table(corner):
-    """Delay against code of lawdq_dly from the dly bench's table file: the mean of both edges,
-    the rising and the falling delays."""
-    ngspice.run(corner, "dly", bench_body("dly"))
-    found = {}
-    for line in (corner.folder / "dly" / "dly_table.txt").read_text().splitlines():
-        match = re.match(r"dly_code_(\d+)(_rise|_fall|)_ps = (\S+)", line)
-        if match:
-            found[int(match[1]), match[2]] = float(match[3])
-    tables = []
-    for edge in ("", "_rise", "_fall"):
-        if sorted(code for code, kind in found if kind == edge) != list(range(64)):
-            raise ngspice.SimulationError(f"the dly block run wrote an incomplete table dly_code_*{edge}_ps")
-        tables.append(np.array([found[code, edge] for code in range(64)]))
-    return tuple(tables)
-
-
-def quadrature_code(corner):
-    found = ngspice.values(ngspice.run(corner, "qdly", bench_body("qdly")))
-    if "lock_code" not in found:
-        raise ngspice.SimulationError("the qdly block run found no lock code")
-    return int(found["lock_code"]), found.get("delay_ps", float("nan"))
-
-
-def channel_pulses(corner, step=0.5e-12, length=3e-9):
-    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch."""
-    launch = 100e-12
-    pulse = pwl([launch, launch + UI], [0.0, corner.params["vddq"], 0.0])
-    lines = [
-        f".include {ROOT}/channel/lawdq_channel.sp",
-        "Vpulse pulse 0 PWL(" + pulse + ")", "Vquiet quiet 0 0",
-        "Rdrive_a1 pulse dram_a1 40", "Rdrive_a0 quiet dram_a0 40", "Rdrive_a2 quiet dram_a2 40",
-        "Rdrive_b1 quiet dram_b1 40", "Rdrive_b0 pulse dram_b0 40", "Rdrive_b2 quiet dram_b2 40",
-        "Rdrive_s pulse dram_s 40",
-        "Xvictim dram_a0 dram_a1 dram_a2 pad_a0 pad_a1 pad_a2 0 lawdq_ch3",
-        "Xneighbour dram_b0 dram_b1 dram_b2 pad_b0 pad_b1 pad_b2 0 lawdq_ch3",
-        "Xstrobe dram_s pad_s 0 lawdq_ch1",
-    ]
-    for node in ("a0", "a1", "a2", "b0", "b1", "b2", "s"):
-        lines += [f"Cdram_{node} dram_{node} 0 200f", f"Cpad_{node} pad_{node} 0 200f", f"Rodt_{node} pad_{node} 0 60"]
-    lines += [f".tran {step * 1e12:g}p {(launch + length) * 1e9:g}n 0 {step * 1e12:g}p", ".control",
-              "set wr_singlescale", "set wr_vecnames", "run",
-              "linearize v(pad_a1) v(pad_b1) v(pad_s)",
-              "wrdata pulses.txt v(pad_a1) v(pad_b1) v(pad_s)", ".endc"]
-    ngspice.run(corner, "pulses", "\n".join(lines))
-    wave = measure.read_wrdata(corner.folder / "pulses" / "pulses.txt", ["v(pad_a1)", "v(pad_b1)", "v(pad_s)"])
-    grid = launch + np.arange(0, length, step)
-    sample = {name: np.interp(grid, wave["time"], wave[name]) for name in ("v(pad_a1)", "v(pad_b1)", "v(pad_s)")}
-    return sample["v(pad_a1)"], sample["v(pad_b1)"], sample["v(pad_s)"], step * 1e12
 
 
 def burst_edges(wave, vdd, lengths=BITS):
@@ -455,19 +169,6 @@ def analyse(wave, sent, vdd, folder, seeds, lengths=BITS):
             "early": early, "late": late, "transitions": transitions}
 
 
-def fanout_loads(corner):
-    """Gate fins that a byte hangs on each sampler clock, for the dummy bits and the DQ path's buffer copy."""
-    text = corner.netlist.read_text()
-    sampler = netlist.gate_fins(text, "lawdq_sa", "clk")
-    demux = netlist.gate_fins(text, "lawdq_demux4", "clk")
-    clock = {side: sampler[side] + demux[side] for side in "np"}
-    if not clock["n"] or not clock["p"]:
-        raise ngspice.SimulationError("no gate load found on the sampler and demux clocks")
-    # clk_e carries eight bits' clocks; dq_d carries four sampler inputs, about one pair gate each
-    return {"clock_n": int(clock["n"]), "clock_p": int(clock["p"]),
-            "load_n": int(max(8 * clock["n"] - 4 * 8, 1)), "load_p": int(8 * clock["p"])}
-
-
 def lane_bit(parameters, draw):
     """The bit with the largest skew in a draw, and the skews of every bit (ps)."""
     skews = np.array(blocks.read_parameters(parameters)["draw_skew_ps"][draw], dtype=float)
@@ -528,11 +229,6 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-
-
-PHASES = ("q", "qb", "e", "eb")
-PROBES = ["v(pad1)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_q)", "v(clk_wr)", "v(gate)",
-          *(f"v({name})" for name in OUTPUTS), "i(vbit)", "i(vstrobe)", "i(vreference)"]
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, lane, measure, mismatch, ngspice, train
+from . import blocks, decks, lane, measure, mismatch, ngspice, train
 
 SIGMAS = 3.0
 RECEIVER = "lawdq_rx_dq"
@@ -72,10 +72,10 @@ def duty_distortion_ps(offsets, rising):
     return float(np.mean(offsets[rising]) - np.mean(offsets[~rising]))
 
 
-def lane_duty_distortion(wave, sent, vdd, lengths=lane.BITS):
+def lane_duty_distortion(wave, sent, vdd, lengths=decks.BITS):
     """dq_d's duty distortion over the lane's bursts, each transition timed as the lane's eye times it."""
     offsets, rising, used = [], [], 0
-    for burst, edges in zip(lane.bursts(lengths), lane.burst_edges(wave, vdd, lengths)):
+    for burst, edges in zip(decks.bursts(lengths), lane.burst_edges(wave, vdd, lengths)):
         bits = np.asarray(sent[used:used + burst["bits"]], dtype=np.int8)
         used += burst["bits"]
         offsets += list(lane.burst_offsets(wave, edges, bits, vdd))
@@ -84,26 +84,26 @@ def lane_duty_distortion(wave, sent, vdd, lengths=lane.BITS):
     return duty_distortion_ps(offsets, np.array(rising, dtype=bool))
 
 
-def burst_crossings(wave, sent, vdd, lengths=lane.BITS):
+def burst_crossings(wave, sent, vdd, lengths=decks.BITS):
     """dq_d's crossings inside the bursts' data and the data's transitions there, summed over the lane."""
     times, _ = measure.crossings(wave["time"], wave["v(dq_d)"], wave["v(dq_db)"])
     crossed = transitions = used = 0
-    for burst, edges in zip(lane.bursts(lengths), lane.burst_edges(wave, vdd, lengths)):
+    for burst, edges in zip(decks.bursts(lengths), lane.burst_edges(wave, vdd, lengths)):
         bits = np.asarray(sent[used:used + burst["bits"]], dtype=np.int8)
         used += burst["bits"]
         first = edges[4]
-        crossed += int(np.count_nonzero((times >= first + lane.UI / 2) & (times <= first + (bits.size - 0.5) * lane.UI)))
+        crossed += int(np.count_nonzero((times >= first + decks.UI / 2) & (times <= first + (bits.size - 0.5) * decks.UI)))
         transitions += int(np.count_nonzero(np.diff(bits)))
     return crossed, transitions
 
 
-def checked_bits(wave, sent, vdd, folder, lengths=lane.BITS):
+def checked_bits(wave, sent, vdd, folder, lengths=decks.BITS):
     """Errors through the retimer and checker alone, for a lane whose eye cannot be measured."""
     frames = lane.demux_words(wave, vdd, lengths)
     words = folder / "replay_words.txt"
     lane.replay_file(words, frames)
-    checked = lane.replay(folder, words, lane.SEEDS, lengths)
-    unsettled = sum(lane.framed_bits(rows, burst["bits"])[2] for rows, burst in zip(frames, lane.bursts(lengths)))
+    checked = lane.replay(folder, words, decks.SEEDS, lengths)
+    unsettled = sum(lane.framed_bits(rows, burst["bits"])[2] for rows, burst in zip(frames, decks.bursts(lengths)))
     crossed, transitions = burst_crossings(wave, sent, vdd, lengths)
     return lane.bit_errors(checked, unsettled, lengths) | {"words": checked["words"], "unsettled_words": unsettled,
                                                            "dq_d_crossings": crossed, "transitions": transitions}
@@ -112,7 +112,7 @@ def checked_bits(wave, sent, vdd, folder, lengths=lane.BITS):
 def lane_figures(wave, sent, vdd, folder):
     """The lane's figures and dq_d's duty distortion; where dq_d misses a transition, the checker's alone."""
     try:
-        found = lane.analyse(wave, sent, vdd, folder, lane.SEEDS)
+        found = lane.analyse(wave, sent, vdd, folder, decks.SEEDS)
     except ValueError as error:
         print(f"lane eye not measured: {error}")
         return checked_bits(wave, sent, vdd, folder), False
@@ -164,7 +164,7 @@ def main():
     for error in retrained["errors"] or ([f"exit {retrained['status']}"] if failed else []):
         print(f"retrained draw {draw} failed: {error}")
     codes = train.codes(retrained, bit) | {"vdd": corner.vdd, "vddq": corner.params["vddq"],
-                                           "loads": lane.fanout_loads(corner)}
+                                           "loads": decks.fanout_loads(corner)}
 
     # transistor lane with the draw, its receiver replaced by the 3-sigma shifts (V)
     devices = mismatch.matched_devices(corner.netlist.read_text())
@@ -174,9 +174,9 @@ def main():
     draw_shifts["rx_dq"] = {device: shift * 1e-3 for device, shift in zip(found.devices, shifts)}
 
     streams, around = lane.stimulus(skews, bit)
-    deck, _ = lane.lane_deck(codes, streams, around, draw=draw_shifts)
+    deck, _ = decks.lane_deck(codes, streams, around, draw=draw_shifts)
     ngspice.run(corner, "lane", deck)
-    wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", lane.PROBES)
+    wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", decks.PROBES)
     result, measured = lane_figures(wave, streams[1], corner.vdd, corner.folder / "lane")
 
     model = retrained["figures"]

@@ -3,9 +3,10 @@ import shutil
 import numpy as np
 import pytest
 
-from lawdq import lane
+from lawdq import decks, lane
+from lawdq.prbs import prbs
 
-CASES = lane.ROOT / "tests" / "cases"
+CASES = decks.ROOT / "tests" / "cases"
 
 
 # bit comparison through the retimer and the seeded PRBS7 checker
@@ -17,7 +18,7 @@ def replayed(tmp_path_factory):
     found = {}
     for case in ("good", "odd_slip", "all_slip", "stale"):
         folder = tmp_path_factory.mktemp(case)
-        found[case] = lane.replay(folder, CASES / f"replay_{case}.txt", lane.SEEDS)
+        found[case] = lane.replay(folder, CASES / f"replay_{case}.txt", decks.SEEDS)
     return found
 
 
@@ -35,9 +36,9 @@ def test_replay_garbled_file_fails(tmp_path):
     words = tmp_path / "garbled.txt"
     words.write_text("5000 1 5 f a\n")
     with pytest.raises(RuntimeError):
-        lane.replay(tmp_path, words, lane.SEEDS)
+        lane.replay(tmp_path, words, decks.SEEDS)
     with pytest.raises(RuntimeError):
-        lane.replay(tmp_path, tmp_path / "missing.txt", lane.SEEDS)
+        lane.replay(tmp_path, tmp_path / "missing.txt", decks.SEEDS)
 
 
 def test_replay_files_match_the_lane_streams():
@@ -49,8 +50,8 @@ def test_replay_files_match_the_lane_streams():
 # word framing
 
 def _row(time, open_, words, held=True):
-    return {"time": time, "open": open_, "words": dict(zip(lane.PHASES, words)),
-            "held": {phase: held for phase in lane.PHASES}}
+    return {"time": time, "open": open_, "words": dict(zip(decks.PHASES, words)),
+            "held": {phase: held for phase in decks.PHASES}}
 
 
 def test_framed_bits_fixed_alignment_and_close():
@@ -81,8 +82,8 @@ def test_framed_bits_lost_word_fails():
 def _burst_wave(data, skip=None, currents=(1e-3, 8e-3, 8e-3), vdd=0.7):
     """clk_e toggling from 1 ns, data bits from its fifth edge, dq_d crossing 10 ps after each edge."""
     step = 1e-12
-    time = np.arange(0, 1e-9 + (len(data) + 8) * lane.UI, step)
-    edges = 1e-9 + lane.UI * np.arange(len(data) + 8)
+    time = np.arange(0, 1e-9 + (len(data) + 8) * decks.UI, step)
+    edges = 1e-9 + decks.UI * np.arange(len(data) + 8)
     clock = np.zeros_like(time)
     for index, at in enumerate(edges):
         clock = np.where(time >= at, vdd * (index % 2 == 0), clock)
@@ -140,7 +141,7 @@ def test_burst_energy_shares():
 
 
 def test_lane_stream_second_burst_transitions():
-    second = lane.prbs(7, lane.BITS[1], lane.SEEDS[1])
+    second = prbs(7, decks.BITS[1], decks.SEEDS[1])
     assert np.count_nonzero(np.diff(second)) >= 8
 
 
@@ -153,14 +154,14 @@ def test_bit_errors_counts_lost_and_unsettled_bits():
 
 
 def test_dvt_parameters_reach_the_level_cells():
-    text = lane.dvt_parameters("rx", {"dvt_p1": 0.012, "dvt_n2": -0.003}, "lawdq_bit")
+    text = decks.dvt_parameters("rx", {"dvt_p1": 0.012, "dvt_n2": -0.003}, "lawdq_bit")
     assert text == "rx_n2=-0.003 rx_p1=0.012"
-    assert lane.dvt_parameters("eb", {"dvt_inp": 0.01}, "lawdq_bit") == "eb_inp=0.01"
-    assert lane.dvt_parameters("dqs", {"dvt_t4": 0.001}, "lawdq_strobe") == "dqs_t4=0.001"
+    assert decks.dvt_parameters("eb", {"dvt_inp": 0.01}, "lawdq_bit") == "eb_inp=0.01"
+    assert decks.dvt_parameters("dqs", {"dvt_t4": 0.001}, "lawdq_strobe") == "dqs_t4=0.001"
     with pytest.raises(ValueError, match="no parameter"):
-        lane.dvt_parameters("rx", {"dvt_nothing": 0.01}, "lawdq_bit")
+        decks.dvt_parameters("rx", {"dvt_nothing": 0.01}, "lawdq_bit")
     with pytest.raises(ValueError, match="no parameter"):
-        lane.dvt_parameters("q", {"dvt_p1": 0.01}, "lawdq_bit")
+        decks.dvt_parameters("q", {"dvt_p1": 0.01}, "lawdq_bit")
 
 
 def test_gate_windows_pair_each_burst():

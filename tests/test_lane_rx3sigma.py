@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lawdq import blocks, lane, mismatch
+from lawdq import blocks, decks, lane, mismatch
 from lawdq.lane_rx3sigma import (burst_crossings, duty_distortion_ps, lane_duty_distortion, offset_spread_mv,
                                  receiver_shifts, shifted_parameters)
 
@@ -114,13 +114,13 @@ def lane_wave(sent, lengths, late_ps, vdd=0.7):
     """clk_e and clk_eb as the lane times them; dq_d crosses 10 ps after its edge, rising late_ps
     later and falling late_ps earlier."""
     step = 1e-12
-    stop = lane.bursts(lengths)[-1]["end"] + lane.TAIL
+    stop = decks.bursts(lengths)[-1]["end"] + decks.TAIL
     time = np.arange(0, stop, step)
     clock = np.zeros_like(time)
     level = np.zeros_like(time)
     used = 0
-    for burst in lane.bursts(lengths):
-        edges = burst["preamble"] + 50e-12 + lane.UI * np.arange(8 + burst["bits"])
+    for burst in decks.bursts(lengths):
+        edges = burst["preamble"] + 50e-12 + decks.UI * np.arange(8 + burst["bits"])
         for index, at in enumerate(edges):
             clock = np.where(time >= at, vdd * (index % 2 == 0), clock)
         previous = 0

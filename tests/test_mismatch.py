@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lawdq import mismatch
+from lawdq import decks, mismatch
 
 NETLIST = """* two cells
 .subckt lawdq_sa inp inn clk cal t0 t1 t2 t3 t4 outp outn vdd vss
@@ -392,9 +392,9 @@ def test_strobe_slice_hands_on_every_timing_draw():
         assert handed == {device: f"{prefix}_{device[4:]}" for device in cell_devices(cell)}
     from lawdq import lane
     shifts = {device: 0.001 for device in cell_devices(mismatch.QUADRATURE)}
-    assert "qdly_drive1b_p=0.001" in lane.dvt_parameters("qdly", shifts, "lawdq_strobe")
+    assert "qdly_drive1b_p=0.001" in decks.dvt_parameters("qdly", shifts, "lawdq_strobe")
     with pytest.raises(ValueError, match="qdly_tail"):
-        lane.dvt_parameters("qdly", {"dvt_tail": 0.001}, "lawdq_strobe")
+        decks.dvt_parameters("qdly", {"dvt_tail": 0.001}, "lawdq_strobe")
 
 
 def test_timing_decks_step_one_device_a_rail():

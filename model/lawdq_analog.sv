@@ -36,11 +36,24 @@ module lawdq_analog
   localparam int  PREAMBLE = 2;
   localparam int  POSTAMBLE = 2;
 
-  // block timing the parameter file does not carry
+  // Block timing that no block run measures. Each of these places an event inside a window
+  // hundreds of ps wide, so its value moves no decision of the model.
+  //
+  // GATE_DELAY_PS runs from gate_en to gate_open and from the last postamble fall at rx_dqs to
+  // the gate's close. The gate opens inside the 3.2 ns static low, so the first edge it passes
+  // does not depend on it, and it closes roughly 100 ps after the last write edge at the slow
+  // corners (the strobe path from the gate to clk_e is 150 to 210 ps). The capture bench's
+  // gate_close_ps measures the close.
   localparam real GATE_DELAY_PS = 30.0;
+
+  // clk_e to clk_wr through the divider. Every word is put out 400 ps ahead of its write edge,
+  // so this only adds itself to resume_ns, as long as the last write edge stays ahead of the
+  // gate's close.
   localparam real DIVIDER_DELAY_PS = 25.0;
-  localparam real DEMUX_CAPTURE_PS = 100.0;
-  localparam real RX_WAKE_PS = 20000.0;
+
+  // The demux captures the sampler's latch half a strobe period after its clock. This times
+  // only a word that has no write edge in its burst.
+  localparam real DEMUX_CAPTURE_PS = UI_PS;
 
   localparam int BL_MAX = 128;
   localparam int LINES = BITS + 2;
@@ -93,6 +106,7 @@ module lawdq_analog
   int  event_value [EVENTS_MAX];
   int  events;
   bit  playing;
+  real play_start_ps;
   real cut_ps;
 
   // figures of the last full burst
@@ -172,7 +186,9 @@ module lawdq_analog
   always @(posedge rx_en) rx_on_ps = $realtime;
   always @(negedge rx_en) rx_on_ps = NEVER;
 
-  // sampler decision on bit i's dq_d with a clock at clock_ps
+  // Sampler decision on bit i's dq_d with a clock at clock_ps. jitter_ps is an assumed figure
+  // (no bench simulates noise, and the transistor lane has none): it dithers the counts of an
+  // edge sampler that sits within a few ps of its transitions, and leaves the data samplers alone.
   function automatic bit sample(int i, int sampler, real clock_ps);
     real theta = 1e-3 * sa_offset_mv[i][sampler] + sa_trim_v(sa_trim[i][sampler]);
     real clock = clock_ps + jitter_ps * gauss();
@@ -272,7 +288,7 @@ module lawdq_analog
     bits = read_bits[slot];
     launch = read_launch_ps[slot];
     total = PREAMBLE + bits / 2 + POSTAMBLE;
-    awake = rx_on_ps < NEVER && open_ps - rx_on_ps >= RX_WAKE_PS;
+    awake = rx_on_ps < NEVER && open_ps - rx_on_ps >= 1e3 * rx_wake_ns;
     if (!awake) return;
 
     // strobe through rx_dqs and the gate
@@ -400,6 +416,7 @@ module lawdq_analog
   // burst player
   always @(posedge gate_en) begin
     playing = 1'b1;
+    play_start_ps = $realtime;
     cut_ps = NEVER;
     plan_burst($realtime + GATE_DELAY_PS);
     for (int n = 0; n < events; n++) begin
@@ -427,7 +444,10 @@ module lawdq_analog
     playing = 1'b0;
   end
 
-  always @(posedge gate_en) if (playing) warn("gate_en rose while the last burst was still in flight");
+  // Both processes wake on the same edge in either order, so a burst that started at this very
+  // edge is not one in flight.
+  always @(posedge gate_en)
+    if (playing && play_start_ps < $realtime) warn("gate_en rose while the last burst was still in flight");
 
   // gate_en falling before the gate closed itself cuts the burst; the divider is reset
   always @(negedge gate_en) begin

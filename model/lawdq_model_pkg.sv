@@ -25,7 +25,9 @@ package lawdq_model_pkg;
   localparam int PRBS9_TAP = 5;
   localparam int PRBS11_TAP = 9;
 
-  // Input noise of a sampler in cal mode. Timing noise does not apply with the inputs tied.
+  // Input noise of a sampler in cal mode, an assumed figure since no bench simulates noise. It
+  // only dithers a trim whose threshold lies within a few mV of zero. Timing noise does not
+  // apply with the inputs tied.
   localparam real CAL_NOISE_MV = 1.0;
 
   // a channel run's drive, one level a UI slot

@@ -8,7 +8,7 @@ package lawdq_params;
   localparam int SA_TRIMS = 31;
   localparam int SAMPLERS = 4;
   localparam int PULSE_MAX = 16384;
-  localparam int NAMES = 34;
+  localparam int NAMES = 35;
 
   // corner
   string corner;
@@ -29,6 +29,7 @@ package lawdq_params;
   real dqs_delay_rise_ps, dqs_delay_fall_ps;
   real strobe_delay_rise_ps, strobe_delay_fall_ps;
   real dqs_trim_mv [RX_TRIMS];
+  real rx_wake_ns;
 
   // delay lines
   real dly_table_ps [CODES];
@@ -103,7 +104,7 @@ package lawdq_params;
     case (name)
       "corner", "vdd_v", "pulse_step_ps", "vref_v", "rx_tau_ps", "data_delay_rise_ps", "data_delay_fall_ps",
       "dqs_delay_rise_ps", "dqs_delay_fall_ps", "strobe_delay_rise_ps", "strobe_delay_fall_ps",
-      "sa_aperture_rise_ps",
+      "rx_wake_ns", "sa_aperture_rise_ps",
       "sa_aperture_fall_ps", "sa_slope_v_per_ps", "sa_resolve_ps", "jitter_ps", "draws",
       "draw_dqs_offset_mv", "draw_pd_offset_ps": return 1;
       "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v": return 0;
@@ -139,6 +140,7 @@ package lawdq_params;
       "dqs_delay_fall_ps": dqs_delay_fall_ps = values[0];
       "strobe_delay_rise_ps": strobe_delay_rise_ps = values[0];
       "strobe_delay_fall_ps": strobe_delay_fall_ps = values[0];
+      "rx_wake_ns": rx_wake_ns = values[0];
       "sa_aperture_rise_ps": sa_aperture_rise_ps = values[0];
       "sa_aperture_fall_ps": sa_aperture_fall_ps = values[0];
       "sa_slope_v_per_ps": sa_slope_v_per_ps = values[0];
@@ -230,6 +232,7 @@ package lawdq_params;
     if (sa_slope_v_per_ps <= 0.0) fail(file, line_number, "sa_slope_v_per_ps must be positive");
     if (jitter_ps < 0.0) fail(file, line_number, "jitter_ps must not be negative");
     if (rx_tau_ps < 0.0) fail(file, line_number, "rx_tau_ps must not be negative");
+    if (rx_wake_ns < 0.0) fail(file, line_number, "rx_wake_ns must not be negative");
   endfunction
 
   function automatic string name_at(int index);
@@ -237,7 +240,7 @@ package lawdq_params;
       "corner", "vdd_v", "pulse_step_ps", "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v",
       "vref_v", "rx_tau_ps", "data_delay_rise_ps", "data_delay_fall_ps", "rx_trim_mv",
       "dqs_delay_rise_ps", "dqs_delay_fall_ps", "strobe_delay_rise_ps", "strobe_delay_fall_ps", "dqs_trim_mv",
-      "dly_table_ps", "dly_rise_table_ps",
+      "rx_wake_ns", "dly_table_ps", "dly_rise_table_ps",
       "dly_fall_table_ps", "qdly_table_ps",
       "sa_aperture_rise_ps", "sa_aperture_fall_ps", "sa_slope_v_per_ps", "sa_trim_mv",
       "sa_resolve_ps", "jitter_ps", "draws", "draw_skew_ps", "draw_rx_offset_mv",

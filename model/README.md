@@ -23,9 +23,10 @@ Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), 
 | channel | v(t) = Σ b_k p(t − t_k) over the victim's bits, plus Σ b'_k x(t − t'_k) over both neighbours, each launched with its own skew; every crossing of vref is kept with its slope |
 | strobe pads | padp − padn = Σ s_k p_s(t − t_k), s_k = +1 high, −1 low, 0 tri-stated |
 | rx_dq input | y' = (v − y) / τ with τ = rx_tau_ps, and s is the slope of y at its crossing of vref |
+| rx_dqs input | the same response with the same τ on padp − padn, and s is its slope at its crossing of 0 V |
 | data path | t_dq_d = t_y + θ_rx / s + D_r + dly_r(bit code) − dly_r(32) for a rising edge, D_f and dly_f for a falling one |
-| rx_dqs | t_out = t_pad + θ_dqs / s + dqs_delay_rise or dqs_delay_fall, which times the gate |
-| strobe path | t_clk_e = t_pad(rising) + θ_dqs / s + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_pad(falling) + θ_dqs / s + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs turns into duty-cycle error |
+| rx_dqs | t_out = t_y + θ_dqs / s + dqs_delay_rise or dqs_delay_fall, which times the gate |
+| strobe path | t_clk_e = t_y(rising) + θ_dqs / s + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_y(falling) + θ_dqs / s + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs turns into duty-cycle error |
 | quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike |
 | phase detector | pd = 1 when t_clk_e + 2 qdly(code) + both master errors − t_clk_eb − θ_pd / s_sa + n > 0, θ_pd = pd_offset · s_sa + pd trim |
 | sampler | reads the new value of a transition when t_x + θ_sa / s_sa − A_rise < t_clock + n (rising), t_x − θ_sa / s_sa − A_fall < t_clock + n (falling) |
@@ -41,7 +42,10 @@ picoseconds more. Both strobe rails pass rising edges to their samplers, so both
 
 n is Gaussian timing noise of jitter_ps rms at every sampler decision and n_v 1 mV rms of
 input noise in cal. Both come from one generator seeded by the seed and the draw, so a run
-repeats exactly.
+repeats exactly. Neither is measured, because no bench simulates noise (the transistor lane has
+none). The block runs write jitter_ps as 1 ps, and both figures only dither decisions taken
+within a few ps or mV of a balance point, which is where the edge samplers and the trim
+searches end.
 
 The strobe is counted through the gate from the first rising edge after gate_open. Rises 1 and
 2 are the preamble, and rise 3 + 4j + m fills slot m of word j: e_rise at clk_e, d_even at clk_q,
@@ -60,8 +64,16 @@ or read, because the logic's checker follows the stream from the first burst aft
 | read_cmd to the first preamble edge at the DRAM | 13.6 ns |
 | static low before the preamble | 3.2 ns |
 | preamble and postamble | 2 strobe cycles each, then tri-state |
-| gate_en to gate_open, clk_e to clk_wr | 30 ps, 25 ps |
-| receiver bias settling after rx_en | 20 ns |
+
+A gate that opens less than rx_wake_ns (from the parameter file) after rx_en rose passes no
+strobe, as the receivers are still settling. Three timings of the byte come from no block run
+and stand in lawdq_analog.sv as assumptions:
+
+| item | value | what it moves |
+|---|---|---|
+| gate_en to gate_open, last postamble fall at rx_dqs to the gate's close | 30 ps | the gate opens inside the static low and closes roughly 100 ps after the last write edge, so no edge count or word depends on it |
+| clk_e to clk_wr | 25 ps | resume_ns, by its own value; every word is put out 400 ps ahead of its write edge |
+| the demux's capture after its clock | 100 ps, half a strobe period | only a word with no write edge in its burst |
 
 With these figures a READ_LATENCY of 8 (the reset value) or 9 opens the gate in the static low.
 
@@ -123,8 +135,12 @@ of 8 bursts. lawdq_bench runs each case in its own process and ends with `failur
 
 ## What the model leaves out
 
-rx_dqs adds delay but no bandwidth, which on a clock pattern is a constant lag already in
-dqs_delay, except on the first preamble edges. The tail of one burst's pulses into the next is dropped, and so is any timing of the
+rx_dqs is filtered with rx_dq's time constant, because a clock pattern has no intersymbol
+interference from which to fit its own. The strobe delays S_r and S_f are fitted from that
+filtered crossing to clk_e and clk_eb, so the clocks carry the filter's lag once. dqs_delay
+comes from the rx bench, timed from an unfiltered 30 ps pad ramp, and is added to the filtered
+crossing as well, so the gate sees rx_dqs about τ later than the transistors would (about 20
+ps at tt). That moves only the gate's close. The tail of one burst's pulses into the next is dropped, and so is any timing of the
 demux itself (its words are simply valid around their write edges, and sa_resolve_ps only times
 pd and a final word put out after the gate closed). Supply noise, VREF noise and sampler
 metastability are not modelled.

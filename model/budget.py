@@ -94,6 +94,20 @@ def largest_step(table, around, width=4):
 
 # budgets
 
+def copy_mismatch_ps(errors):
+    """3 sigma over the draws of the working qdly copy's error against the lock, None when nothing is drawn.
+
+    The lock puts the two master copies in series from clk_e onto clk_eb, so 2 qdly + e0 + e1 is half
+    a strobe period and clk_q lands at a quarter period plus e2 - (e0 + e1) / 2.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 2 or errors.shape[1] != 3:
+        raise ValueError(f"draw_qdly_error_ps needs 3 values a draw, got shape {errors.shape}")
+    if not np.any(errors):
+        return None
+    return 3 * float(np.std(errors[:, 2] - (errors[:, 0] + errors[:, 1]) / 2))
+
+
 def timing(values, figures):
     """Rows of (item, budget, figure or None, note)."""
     rows = []
@@ -120,8 +134,7 @@ def timing(values, figures):
     dqs_step = largest_step(values["dqs_trim_mv"], len(values["dqs_trim_mv"]) // 2, 1)
     strobe_slope = 2 * pad_slope_v_per_ps(values["pulse_strobe_v"], values["pulse_step_ps"], values["vref_v"])
     dcd = dqs_step * 1e-3 / strobe_slope
-    qdly_errors = values["draw_qdly_error_ps"]
-    copies = None if not np.any(qdly_errors) else 3 * float(np.std(qdly_errors[:, 2]))
+    copies = copy_mismatch_ps(values["draw_qdly_error_ps"])
     parts = [("strobe code, one step", strobe_step), ("qdly lock, one step", qdly_step),
              ("strobe DCD after the rx_dqs trim, one step", dcd), ("qdly copy mismatch, 3 sigma", copies)]
     for name, value in parts:

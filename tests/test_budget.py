@@ -73,7 +73,8 @@ def rows_by_item(rows):
 
 
 def test_timing_items_known_answers(tmp_path):
-    values = synthetic(tmp_path, [[0.0, 0.0, 1.0], [0.0, 0.0, -1.0]])
+    # working copy +-2 ps against masters whose mean is +-1 ps: the lock takes back half of it
+    values = synthetic(tmp_path, [[0.5, 1.5, 2.0], [-0.5, -1.5, -2.0]])
     rows = rows_by_item(budget.timing(values, {"eye_ps": 60.0, "residual_skew_ps": 2.0}))
     assert rows["strobe code, one step"][0] == pytest.approx(1.5)
     assert rows["qdly lock, one step"][0] == pytest.approx(0.8)
@@ -87,6 +88,24 @@ def test_timing_items_known_answers(tmp_path):
     margins = [value for item, _, value, note in budget.timing(values, {"eye_ps": 60.0, "residual_skew_ps": 2.0})
                if item.startswith("margin")]
     assert margins == pytest.approx([22.5 - 1.0 - 5.4 - 1.6, 30.0 - 1.0 - 5.4 - 1.6])
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ([[0.0, 0.0, 1.0], [0.0, 0.0, -1.0]], 3.0),
+    ([[1.0, 1.0, 0.0], [-1.0, -1.0, 0.0]], 3.0),
+    ([[2.0, 0.0, 0.0], [-2.0, 0.0, 0.0]], 3.0),
+    ([[0.0, 2.0, 0.0], [0.0, -2.0, 0.0]], 3.0),
+    ([[1.0, 1.0, 1.0], [-1.0, -1.0, -1.0]], 0.0),
+    ([[1.0, 1.0, -1.0], [-1.0, -1.0, 1.0]], 6.0),
+])
+def test_copy_mismatch_counts_the_masters(errors, expected):
+    assert budget.copy_mismatch_ps(errors) == pytest.approx(expected)
+
+
+def test_copy_mismatch_needs_three_copies():
+    assert budget.copy_mismatch_ps(np.zeros((2, 3))) is None
+    with pytest.raises(ValueError):
+        budget.copy_mismatch_ps([[1.0, -1.0], [-1.0, 1.0]])
 
 
 def test_missing_figures_are_not_zero(tmp_path):

@@ -14,7 +14,7 @@ CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rc_low ff_cold_rc_high
 CROSSED_BENCHES := dly qdly sampler edge rx capture
 
-.PHONY: all venv channel rtl model blocks train lane lane-rx3sigma logic extra capture crossed pytest signoff test plots clean
+.PHONY: all venv channel regs rtl model blocks train lane lane-rx3sigma logic extra capture crossed pytest signoff test plots clean
 
 all: test
 
@@ -30,6 +30,12 @@ channel: venv
 	mkdir -p build/channel
 	$(PYTHON) channel/gen_channel.py --out build/channel/lawdq_channel.sp
 	diff -u channel/lawdq_channel.sp build/channel/lawdq_channel.sp
+
+# The committed C register map must be what its generator writes now from the logic's package.
+regs: venv
+	mkdir -p build/regs
+	$(PYTHON) sw/gen_regs.py --out build/regs/lawdq_regs.h
+	diff -u sw/lawdq_regs.h build/regs/lawdq_regs.h
 
 # lint, reset test, unit checks and replay cases of the logic
 rtl:
@@ -79,7 +85,7 @@ pytest: venv
 signoff: venv
 	$(SIGNOFF) run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: channel rtl model pytest signoff
+test: channel regs rtl model pytest signoff
 
 LANE_RUN := build/signoff/lawdq.sim.lane/spec/lane/tt
 

@@ -28,7 +28,14 @@ HEADERS := $(wildcard $(ROOT)/sw/*.h) $(ROOT)/model/lawdq_harness.h
 
 # never -march=native: gcc 12 miscompiles under it on some hosts
 CFLAGS := -O2 -g -std=c11 -Wall -Wextra -I$(ROOT)/model -I$(ROOT)/sw
-VERILATOR_FLAGS := --cc --timing --top-module lawdq_bench_top --timescale-override 1ps/1ps -O3 \
+
+# Unrolled, the burst planner's sampler loops inline a sample call into each of 128 copies in
+# one 4 MB function. Kept as loops the model builds in half the CPU and trains no slower. The
+# Slow files only read the parameter file and set up, so they build unoptimised.
+VERILATOR_OPT := -O3 --unroll-count 1
+OPT_FAST := -O2
+OPT_SLOW := -O0
+VERILATOR_FLAGS := --cc --timing --top-module lawdq_bench_top --timescale-override 1ps/1ps $(VERILATOR_OPT) \
                    -Wno-fatal -Wno-DECLFILENAME -CFLAGS -I$(ROOT)/model -Mdir $(OBJ)
 LIBS := $(OBJ)/lawdq_harness.o $(OBJ)/lib$(TOP).a $(OBJ)/libverilated.a -pthread -latomic -lm
 
@@ -42,11 +49,13 @@ tools:
 	@test -f $(ROOT)/sw/lawdq_regs.h || { echo "lawdq build: sw/lawdq_regs.h is missing" >&2; exit 1; }
 	@mkdir -p $(OUT)
 
-$(OBJ)/lib$(TOP).a: $(RTL_SOURCES) $(MODEL_SOURCES) $(ROOT)/model/lawdq_harness.cpp $(ROOT)/model/lawdq_harness.h | tools
+$(OBJ)/lib$(TOP).a: $(RTL_SOURCES) $(MODEL_SOURCES) $(ROOT)/model/lawdq_harness.cpp $(ROOT)/model/lawdq_harness.h \
+                     $(ROOT)/model/Makefile | tools
 	rm -rf $(OBJ)
 	$(VERILATOR) $(VERILATOR_FLAGS) $(RTL_SOURCES) $(MODEL_SOURCES)
 	cp $(ROOT)/model/lawdq_harness.cpp $(OBJ)/
-	$(MAKE) -C $(OBJ) -f $(TOP).mk OPT_FAST=-O2 OPT_SLOW=-O1 lib$(TOP).a libverilated.a lawdq_harness.o
+	$(MAKE) -C $(OBJ) -f $(TOP).mk CXX=$(CXX) OPT_FAST=$(OPT_FAST) OPT_SLOW=$(OPT_SLOW) \
+	  lib$(TOP).a libverilated.a lawdq_harness.o
 
 $(OUT)/%.o: $(ROOT)/sw/%.c $(HEADERS) | tools
 	$(CC) $(CFLAGS) -c -o $@ $<

@@ -399,3 +399,20 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   lane's analysis stopped on 137 clk_e edges in the first burst's window where 136 belong; no
   clk_e interval was under 77 ps; the gate had not closed itself (see the open gate entry
   above).
+
+## Model constants, budget and build
+
+- **The in-flight warning depended on the order of two processes.** Both woke on gate_en's
+  rising edge; the burst player set `playing` and the other process warned when it saw it
+  set. The -O3 build ran the check first. Built with Verilator -O0 the order flipped, every
+  burst warned (202 warnings on draw 0 of the tt file) and the training failed its no-warning
+  assertion with the same codes. A burst that started at the same instant is no longer
+  counted as in flight.
+- **The budget left the qdly master copies out.** The lock puts two master copies in series
+  from clk_e onto clk_eb, so their mismatch moves the locked code, and the working copy lands
+  at a quarter period plus e2 − (e0 + e1) / 2, which is σ√1.5 for equal copies. On the
+  committed tt parameter file the item is 2.24 ps at 3 sigma where 2.11 ps was counted.
+- **Verilator unrolled the samplers into one 4 MB function.** The burst planner's 8 × 4
+  sampler loop was unrolled and every sample call inlined with its noise generator, 128 copies
+  in the burst player's coroutine, and g++ spent 22 of the build's 85 CPU s on that file.
+  `--unroll-count 1` keeps the loops, and the Slow (set-up) files build at -O0.

@@ -114,8 +114,12 @@ make -f model/Makefile OUT=/tmp/lawdq-model
 /tmp/lawdq-model/lawdq_bench tests/cases/lawdq_model_tt.txt
 ```
 
-The build takes about 50 s on four cores, a training run about 3 s and the bench about a
-minute. lawdq_train prints a table of the bits and `name = value` lines (bit3_code = 31 and
+Both programs build in about 41 CPU s (21 s on two cores), a training run takes 6 to 9 CPU s
+and the bench 150 CPU s. These were measured on the sources of commit 818bb3d and the tt file
+with rx_wake_ns 20 added, on a busy 8-core host. Verilator keeps the model's loops
+(`--unroll-count 1`) and the set-up code is compiled unoptimised, so the build takes half the
+CPU it took with Verilator's default unrolling and -O1 set-up code (84 CPU s), and a training
+run about 8 % less, with the same output on draws 0 to 3. lawdq_train prints a table of the bits and `name = value` lines (bit3_code = 31 and
 so on), and exits non-zero when an assertion fails: an error from the logic, a code or trim at
 a rail, a failed check or a model warning. BL16 reads want `--bl 16`, which also sets a window
 of 8 bursts. lawdq_bench runs each case in its own process and ends with `failures = N`.

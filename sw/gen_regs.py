@@ -63,7 +63,8 @@ def literal(text, width, where):
 def read_package(text, name="package"):
     """Every localparam of the package in order, with the comment block above its group.
 
-    Inside the package a line is blank, a comment or a one-line localparam; any other line fails.
+    Inside the package a line is blank, a comment or a one-line localparam, which may end in a
+    comment; any other line fails.
     """
     constants = []
     comment = []
@@ -86,7 +87,7 @@ def read_package(text, name="package"):
         if line.startswith("//"):
             comment.append(line[2:].rstrip())
             continue
-        match = LOCALPARAM.match(line)
+        match = LOCALPARAM.match(re.sub(r"\s*//.*$", "", line))
         if not match:
             raise PackageError(f"{where}: cannot read {line!r}")
         width = None if match[1] == "int" else int(match[2]) + 1

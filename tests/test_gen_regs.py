@@ -84,7 +84,9 @@ def test_committed_header_is_generated():
     ("localparam int CTRL_SLEEP = 5;", "localparam integer CTRL_SLEEP = 5;"),
     ("localparam logic [3:0] STEP_WAKE = 4'd1;", "localparam logic [3:0] STEP_WAKE = 4'hG;"),
     ("localparam logic [3:0] STEP_WAKE = 4'd1;", "localparam logic [3:0] STEP_WAKE = 5'd17;"),
-    ("localparam logic [3:0] STEP_WAKE = 4'd1;", "localparam logic [3:0] STEP_WAKE = 4'd1; // wake"),
+    ("localparam logic [3:0] STEP_WAKE = 4'd1;", "localparam logic [3:0] STEP_WAKE = 4'd1; 4'd2;"),
+    ("localparam logic [3:0] STEP_WAKE = 4'd1;", "localparam logic [3:0] STEP_WAKE = 4'd1, STEP_SLEEP = 4'd2;"),
+    ("localparam logic [3:0] STEP_WAKE = 4'd1;", "localparam logic [3:0] STEP_WAKE =\n    4'd1;"),
     ("  // steps\n", "  typedef enum logic [3:0] {IDLE, WAKE} step_t;\n"),
     ("localparam int CTRL_SLEEP = 5;", "localparam int CTRL_SLEEP = 0;"),
     ("localparam int CTRL_SLEEP = 5;", "localparam int CTRL_SLEEP = 32;"),
@@ -96,6 +98,11 @@ def test_a_line_it_cannot_read_fails(old, new):
     assert old in PACKAGE
     with pytest.raises(gen_regs.PackageError):
         gen_regs.header(PACKAGE.replace(old, new), DECODE)
+
+
+def test_a_trailing_comment_is_read():
+    text = gen_regs.header(PACKAGE.replace("CTRL_SLEEP = 5;", "CTRL_SLEEP = 5;  // receivers off"), DECODE)
+    assert "#define LAWDQ_CTRL_SLEEP (1u << 5)" in text.splitlines()
 
 
 def test_decode_without_width_or_with_unknown_register_fails():

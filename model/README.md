@@ -144,7 +144,8 @@ interference from which to fit its own. The strobe delays S_r and S_f are fitted
 filtered crossing to clk_e and clk_eb, so the clocks carry the filter's lag once. dqs_delay
 comes from the rx bench, timed from an unfiltered 30 ps pad ramp, and is added to the filtered
 crossing as well, so the gate sees rx_dqs about τ later than the transistors would (about 20
-ps at tt). That moves only the gate's close. The tail of one burst's pulses into the next is dropped, and so is any timing of the
+ps at tt). That moves only the gate's close and the check that it opened before the first
+preamble edge. The tail of one burst's pulses into the next is dropped, and so is any timing of the
 demux itself (its words are simply valid around their write edges, and sa_resolve_ps only times
 pd and a final word put out after the gate closed). Supply noise, VREF noise and sampler
 metastability are not modelled.

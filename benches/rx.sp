@@ -36,8 +36,10 @@ Vtrim trim 0 0
 Vsweep sweep 0 PWL(0 0 1n 0)
 Vsweeps sweep_strobe 0 PWL(0 0 1n 0)
 
-* control pins through kit inverters, so every source below holds the inverted level
-Ven en_n 0 0
+* control pins through kit inverters, so every source below holds the inverted level; the wake run
+* steps en with Vwake
+Ven en_n wake_n 0
+Vwake wake_n 0 PWL(0 0 1n 0)
 Xien vss vdd en_n en INVx1_ASAP7_75t_R
 Vqt0 qt0_n 0 PWL(0 {vdd} 1n {vdd})
 Vqt1 qt1_n 0 PWL(0 {vdd} 1n {vdd})
@@ -58,6 +60,8 @@ Xrxload vss vdd out out_load INVx1_ASAP7_75t_R
 Xrs padp padn en qt0 qt1 qt2 qt3 qt4 qt5 sout soutb vdd_dqs vss lawdq_rx_dqs
 Xrsload vss vdd sout sout_load INVx1_ASAP7_75t_R
 Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
+
+.options klu
 
 .control
 tran 1p 3.2n
@@ -127,6 +131,89 @@ echo "dq_dqs_mismatch_ps = $&mismatch_ps"
 echo "dq_power_uw = $&pdq_uw"
 echo "dqs_power_uw = $&pdqs_uw"
 
+* Wake: en rises at 0.3 ns while both pads toggle every 100 ps. A receiver is awake from the first
+* output edge whose delay, and that of every later edge, lies within 1 ps of the last delay of its
+* sense; the wake time runs from en's rise to that edge. The run fails if the delays still move at its end.
+alter @vdrv[pwl] = [ 0 0 35p 0 65p $vq 135p $vq 165p 0 200p 0 ]
+alter @vwake[pwl] = [ 0 $vdd_v 290p $vdd_v 310p 0 ]
+tran 1p 2.2n
+alter @vwake[pwl] = [ 0 0 1n 0 ]
+meas tran t_en when v(en)=$vh_v rise=1
+let dpad = v(pad) - v(vref)
+let dstrobe = v(padp) - v(padn)
+* pad crossing k comes at about (k - 0.5)*100 ps; from the first after en to the 21st, which leaves
+* room for the slowest delay
+let first = ceil((t_en - 50p)/100p) + 1
+let count = 22 - first
+if count < 12
+  echo "rx: too few pad edges after en for the wake time"
+  quit 1
+end
+foreach receiver 1 2
+  let delay = vector(count)
+  let edge = vector(count)
+  let i = 0
+  while i < count
+    let k = first + i
+    let sense = k - 2*floor(k/2)
+    let tin = 1
+    let tout = 1
+    if $receiver = 1
+      meas tran tin when dpad=0 cross=$&k
+      if sense > 0.5
+        meas tran tout when v(out)=$vh_v rise=1 td=$&tin
+      else
+        meas tran tout when v(out)=$vh_v fall=1 td=$&tin
+      end
+    else
+      meas tran tin when dstrobe=0 cross=$&k
+      if sense > 0.5
+        meas tran tout when v(sout)=$vh_v rise=1 td=$&tin
+      else
+        meas tran tout when v(sout)=$vh_v fall=1 td=$&tin
+      end
+    end
+    if tout > 0.5 or tin > 0.5
+      echo "rx: no output edge of receiver $receiver after pad edge $&k in the wake run"
+      quit 1
+    end
+    let delay[i] = tout - tin
+    let edge[i] = tout
+    let i = i + 1
+  end
+  let last = delay[count - 1]
+  let other = delay[count - 2]
+  if abs(delay[count - 3] - last) > 0.2p or abs(delay[count - 4] - other) > 0.2p
+    echo "rx: receiver $receiver delays still move at the end of the wake run"
+    quit 1
+  end
+  let awake = count - 1
+  let i = count - 1
+  let going = 1
+  while i >= 0 and going > 0.5
+    let settled = last
+    if (count - 1 - i) - 2*floor((count - 1 - i)/2) > 0.5
+      let settled = other
+    end
+    if abs(delay[i] - settled) <= 1p
+      let awake = i
+    else
+      let going = 0
+    end
+    let i = i - 1
+  end
+  if awake > count - 5
+    echo "rx: receiver $receiver settles within 1 ps only in the last edges of the wake run"
+    quit 1
+  end
+  let wake_ns = (edge[awake] - t_en)*1e9
+  if $receiver = 1
+    echo "rx_wake_ns = $&wake_ns"
+  else
+    echo "dqs_wake_ns = $&wake_ns"
+  end
+end
+
 * disabled with the pads driven to the on-state levels that would set out high
 alter @vdrv[pwl] = [ 0 $vq 1n $vq ]
 alter @vdrvp[pwl] = [ 0 $vq 1n $vq ]
@@ -165,7 +252,7 @@ set settle = 0.1n
 foreach pass 1 2
   if $pass = 1
     set codes = ( 0 16 24 31 -16 -24 -31 )
-    set ramp = 0.7n
+    set ramp = 0.4n
     set window = 0.15
   else
     set codes = ( 0 1 2 3 4 7 8 15 16 23 24 30 31 -1 -2 -3 -4 -7 -8 -15 -16 -23 -24 -30 -31 )
@@ -264,7 +351,7 @@ foreach pass 1 2
   alter @vsweep[pwl] = [ $ramp_dq ]
   alter @vsweeps[pwl] = [ $ramp_dqs ]
   let stop = i*$segment
-  tran 2p $&stop
+  tran 3p $&stop
 
   * thresholds in volts, by segment
   let count = i

@@ -113,8 +113,10 @@ Xtrim_p15 tp_p15 tn_p15 vmid clk_tr vss vdd vdd vdd vdd vss out_p15 outb_p15 vdd
 * The operating point of several samplers does not converge at -40 C, so every run
 * starts from zero. Precharge is complete well before the first clock edge.
 * The Sparse solver took over six times as long once the demuxes' rings ran; KLU does not.
+* A 1 ps step limit here gives the figures of 0.5 ps to within 0.01 ps and 0.1 %. The search keeps
+* 1 ps: at 2 ps its apertures moved by 0.07 ps, which changed the trained codes of a draw.
 .options klu
-.tran 0.5p 600p uic
+.tran 1p 600p uic
 
 .control
 run

@@ -12,7 +12,13 @@ import numpy as np
 from . import decks, measure, mismatch, ngspice, prbs
 
 PARAMETERS = "parameters.txt"
+
+# block runs side by side, each one ngspice thread in its own folder
 WORKERS = 3
+
+# the longest runs start first, so that the short ones fill in at the end
+LONGEST_FIRST = ("path", "sampler", "rx", "timing_rail", "dly", "qdly", "sensitivity_lawdq_sa")
+
 JITTER_PS = 1.0
 UI = decks.UI
 MID = 32
@@ -26,7 +32,7 @@ NAMES = {
     "dqs_trim_mv": 63,
     "dly_table_ps": 64, "dly_rise_table_ps": 64, "dly_fall_table_ps": 64, "qdly_table_ps": 64,
     "sa_aperture_rise_ps": 1, "sa_aperture_fall_ps": 1, "sa_slope_v_per_ps": 1,
-    "sa_trim_mv": 31, "sa_resolve_ps": 1, "jitter_ps": 1, "draws": 1,
+    "sa_trim_mv": 31, "sa_resolve_ps": 1, "rx_wake_ns": 1, "jitter_ps": 1, "draws": 1,
 }
 
 # one line a draw
@@ -162,10 +168,13 @@ def receivers(corner):
 
 
 def receiver_figures(found):
-    """The receivers' trims, and rx_dqs's output delays, which time the gate. The data and clock
-    paths' delays and the receiver's bandwidth come from the pad-to-clock run."""
-    delays = figures(found, ["dqs_delay_rise_ps", "dqs_delay_fall_ps"], "rx")
-    return delays | {"rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
+    """The receivers' trims, rx_dqs's output delays, which time the gate, and the later of the two
+    receivers' wake times. The data and clock paths' delays and the receiver's bandwidth come from
+    the pad-to-clock run."""
+    named = figures(found, ["dqs_delay_rise_ps", "dqs_delay_fall_ps", "rx_wake_ns", "dqs_wake_ns"], "rx")
+    return {"dqs_delay_rise_ps": named["dqs_delay_rise_ps"], "dqs_delay_fall_ps": named["dqs_delay_fall_ps"],
+            "rx_wake_ns": max(named["rx_wake_ns"], named["dqs_wake_ns"]),
+            "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
 
 
 def sampler(corner):
@@ -446,14 +455,17 @@ def pulses(corner):
     return {"pulse_step_ps": step, "pulse_victim_v": victim, "pulse_xtalk_v": xtalk, "pulse_strobe_v": strobe}
 
 
-# wall time of each block run, one ngspice process each, so close to its CPU time
-WALL_S = {}
+# CPU seconds of each block run: its ngspice process and its own Python thread
+CPU_S = {}
+
+
+def report(line):
+    print(line, flush=True)
 
 
 def run_blocks(corner):
     """Every block run of the corner, at most WORKERS at once; the first failure raises."""
     loads = decks.fanout_loads(corner)
-    # longest first
     jobs = {
         "rx": lambda: receivers(corner),
         "sampler": lambda: sampler(corner),
@@ -463,15 +475,21 @@ def run_blocks(corner):
         "pulses": lambda: pulses(corner),
         **mismatch.jobs(corner),
     }
+    rank = {name: position for position, name in enumerate(LONGEST_FIRST)}
+    jobs = dict(sorted(jobs.items(), key=lambda item: rank.get(item[0], len(rank))))
     values = {}
 
     def timed(name, job):
-        started = time.monotonic()
+        report(f"block run {name} started")
+        spice, python = ngspice.thread_cpu_s(), time.thread_time()
         found = job()
-        WALL_S[name] = time.monotonic() - started
+        spice, python = ngspice.thread_cpu_s() - spice, time.thread_time() - python
+        CPU_S[name] = spice + python
+        report(f"block run {name} done, {spice + python:.1f} s CPU (ngspice {spice:.1f} s, Python {python:.1f} s)")
         return found
 
     # after a failure the runs not yet started are dropped; those running are let finish
+    started = os.times()
     failures = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {pool.submit(timed, name, job): name for name, job in jobs.items()}
@@ -481,9 +499,13 @@ def run_blocks(corner):
             try:
                 values[futures[future]] = future.result()
             except (ngspice.SimulationError, ValueError, OSError) as error:
+                report(f"block run {futures[future]} failed")
                 failures.append(f"{futures[future]}: {error}")
                 for other in futures:
                     other.cancel()
+    spent = os.times()
+    total = sum(spent[:4]) - sum(started[:4])
+    report(f"block runs: {total:.1f} s CPU in all ({sum(CPU_S.values()):.1f} s in the runs themselves)")
     if failures:
         raise ngspice.SimulationError("; ".join(failures))
     return values
@@ -523,14 +545,10 @@ def write_results(corner, results, seed=None, draws=mismatch.DRAWS, notes=()):
 
 def main():
     corner = ngspice.Corner()
-    started = os.times()
     path = write_parameters(corner)
-    spent = os.times()
-    cpu = sum(spent[:4]) - sum(started[:4])
     print(f"parameters = {path}")
-    print(f"block_cpu_s = {cpu:.1f}")
-    for name, wall in WALL_S.items():
-        print(f"{name}_wall_s = {wall:.1f}")
+    for name, seconds in CPU_S.items():
+        print(f"{name}_cpu_s = {seconds:.1f}")
 
 
 if __name__ == "__main__":

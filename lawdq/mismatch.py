@@ -34,6 +34,9 @@ SEARCH_STEPS = 10
 SEARCH_STOP = 300e-12
 SEARCH_STEP = 3e-12
 
+# KLU takes about half the time of the default solver on the many-copy decks
+KLU = ".options klu"
+
 # a small trim code shows which way the trim moves the threshold and stays inside both searches
 TRIM_CODE = 3
 
@@ -125,7 +128,7 @@ def receiver_deck(text, cell, vref):
     low, high = vref - SWEEP_MV * 1e-3, vref + SWEEP_MV * 1e-3
     lines += [
         f"Vsweep sweep 0 PWL(0 {low:.6g} {RAMP * 1e9:g}n {high:.6g} {2 * RAMP * 1e9:g}n {low:.6g})",
-        f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
+        KLU, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata sweep.txt v(pad) v(vref) " + " ".join(outputs),
         ".endc",
@@ -194,7 +197,7 @@ def sampler_deck(text, vdd):
                   f"Xloadn{index} vss vdd outn{index} loadn{index} INVx1_ASAP7_75t_R"]
 
     # bisection on every copy at once; outp high means the input lies above the threshold
-    lines += [".control", f"let half = {vdd / 2:.6g}", "let unresolved = 0"]
+    lines += [KLU, ".control", f"let half = {vdd / 2:.6g}", "let unresolved = 0"]
     lines += [f"let low{index} = {-SEARCH_MV * 1e-3}\nlet high{index} = {SEARCH_MV * 1e-3}" for index in range(count)]
     lines.append(f"repeat {SEARCH_STEPS}")
     for index in range(count):
@@ -422,8 +425,8 @@ def analysis_s(log):
 
 # Every run starts from zero (uic) and lets the cells settle before its first edge, because the
 # operating point failed on the gate's latches and took minutes on the rail deck's copies.
-GATE_EDGES = [250e-12, 350e-12]
-GATE_STOP = 470e-12
+GATE_EDGES = [100e-12, 200e-12]
+GATE_STOP = 320e-12
 
 
 def gate_deck(text, vdd):
@@ -448,7 +451,7 @@ def gate_deck(text, vdd):
             load = {"in": f"{output}{index}", "out": f"{output}_line{index}", "vdd": "vdd", "vss": "vss"}
             lines.append(instance(f"{output}_line{index}", LINE, line_ports, load | code_nets))
         probes += [f"v(in{index})", f"v(inb{index})", f"v(out{index})", f"v(outb{index})"]
-    lines += [f".tran {TIME_STEP * 1e12:g}p {GATE_STOP * 1e12:g}p uic", *control(probes, "gate")]
+    lines += [KLU, f".tran {TIME_STEP * 1e12:g}p {GATE_STOP * 1e12:g}p uic", *control(probes, "gate")]
     return "\n".join(lines), runs, devices, probes
 
 
@@ -499,7 +502,7 @@ def rail_deck(text, vdd):
         lines += [*codes, instance(f"quadrature{index}", QUADRATURE, quadrature_ports, nets | code_nets)]
     if len(runs) % 2:
         lines.append("Xspare vss vdd strobeb_n spare INVx1_ASAP7_75t_R")
-    lines += [f".tran {TIME_STEP * 1e12:g}p {RAIL_STOP * 1e12:g}p uic", *control(probes, "rail")]
+    lines += [KLU, f".tran {TIME_STEP * 1e12:g}p {RAIL_STOP * 1e12:g}p uic", *control(probes, "rail")]
     return "\n".join(lines), runs, (line_declared, buffer_declared), probes
 
 
@@ -520,7 +523,7 @@ def rail_timing(corner):
 QDLY_SPACING = 150e-12
 QDLY_SETTLE = 40e-12
 QDLY_PERIOD = 3 * QDLY_SPACING + QDLY_SETTLE
-QDLY_START = 200e-12
+QDLY_START = 100e-12
 
 
 def quadrature_deck(text, vdd):
@@ -546,7 +549,7 @@ def quadrature_deck(text, vdd):
                                    {key: value * 1e-3 for key, value in run.get(QUADRATURE, {}).items()})]
         probes += [f"v(clock{index})", f"v(clockb{index})", f"v(q{index})", f"v(qb{index})"]
     stop = QDLY_START + len(LOCK_CODES) * QDLY_PERIOD
-    lines += [f".tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p uic", *control(probes, "quadrature")]
+    lines += [KLU, f".tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p uic", *control(probes, "quadrature")]
     return "\n".join(lines), runs, devices, probes
 
 

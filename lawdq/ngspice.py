@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/netlist/asap7sc7p5t_28_R.sp"
@@ -10,6 +11,11 @@ INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
                    r"^\s*undefined parameter|unable to open|too (few|many) parameters|no such command")
+
+
+# CPU seconds (user and system) of each run's ngspice process, by run folder, and by thread
+CPU_S = {}
+_THREAD = threading.local()
 
 
 class SimulationError(RuntimeError):
@@ -63,14 +69,25 @@ def run(corner, name, body):
     named = sorted(set(re.findall(r"(?i)\b(\w+_ASAP7_75t_R)\b", body)) | {"INVx1_ASAP7_75t_R"})
     deck.write_text("\n".join([f"* {name} at {corner.name}", corner.header.read_text(), cells,
                                kit_cells(named, cells), body, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    path = folder / f"{name}.log"
+    with open(path, "w") as output:
+        child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                 stdin=subprocess.DEVNULL, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        # wait4 on the child's own pid gives its rusage alone, even with other runs in other threads
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    CPU_S[name] = usage.ru_utime + usage.ru_stime
+    _THREAD.cpu_s = thread_cpu_s() + CPU_S[name]
+    log = path.read_text(errors="replace")
     bad = [line.strip() for line in log.splitlines() if FATAL.search(line)]
-    if done.returncode or bad:
-        raise SimulationError(f"ngspice failed in {folder / name}.log: {(bad or [done.returncode])[:3]}")
+    if child.returncode or bad:
+        raise SimulationError(f"ngspice failed in {path}: {(bad or [child.returncode])[:3]}")
     return log
+
+
+def thread_cpu_s():
+    """CPU seconds of the ngspice runs made so far by the calling thread."""
+    return getattr(_THREAD, "cpu_s", 0.0)
 
 
 def values(log):

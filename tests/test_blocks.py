@@ -224,7 +224,7 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     sent = values()
     results = {
         "dly": {name: sent[name] for name in ("dly_table_ps", "dly_rise_table_ps", "dly_fall_table_ps")},
-        "rx": {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0, "rx_trim_mv": np.arange(-31, 32) * 3.0,
+        "rx": {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0, "rx_wake_ns": 0.2, "rx_trim_mv": np.arange(-31, 32) * 3.0,
                "dqs_trim_mv": np.arange(-31, 32) * 3.0},
         "sampler": {"sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 1.0, "sa_slope_v_per_ps": 0.03,
                     "sa_resolve_ps": 40.0, "sa_trim_mv": np.arange(-15, 16) * 6.0},
@@ -248,6 +248,7 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     read = blocks.read_parameters(blocks.write_parameters(Corner(), draws=3))
     assert read["corner"] == "ss_hot" and read["draws"] == 3
     assert read["data_delay_fall_ps"] == 256.0 and read["strobe_delay_rise_ps"] == 240.0
+    assert read["rx_wake_ns"] == 0.2
     assert read["rx_trim_mv"][-1] == pytest.approx(93.0)
     # this sampler's positive codes lower its threshold, so its table turns over
     assert read["sa_trim_mv"][-1] == pytest.approx(-90.0)
@@ -258,12 +259,22 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
 
 def test_receiver_figures_take_trims_and_strobe_delays():
     found = {"dq_delay_rise_ps": 31.0, "dq_delay_fall_ps": 32.0, "dqs_delay_rise_ps": 29.0,
-             "dqs_delay_fall_ps": 28.0, "dq_edge_ps": 6.0}
+             "dqs_delay_fall_ps": 28.0, "dq_edge_ps": 6.0, "rx_wake_ns": 0.18, "dqs_wake_ns": 0.25}
     found |= {f"{side}_trim_{sign}{code}_mv": (1 if sign == "p" else -1) * code * 4.0
               for side in ("dq", "dqs") for sign in "pm" for code in (1, 31)}
     figures = blocks.receiver_figures(found)
     assert figures["dqs_delay_fall_ps"] == 28.0 and figures["dqs_delay_rise_ps"] == 29.0
     assert figures["rx_trim_mv"][-1] == pytest.approx(124.0)
+    assert figures["rx_wake_ns"] == 0.25
     del found["dqs_delay_fall_ps"]
     with pytest.raises(Exception):
         blocks.receiver_figures(found)
+
+
+def test_wake_is_the_later_receiver_in_either_order():
+    found = {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0}
+    found |= {f"{side}_trim_{sign}31_mv": (1 if sign == "p" else -1) * 120.0 for side in ("dq", "dqs") for sign in "pm"}
+    assert blocks.receiver_figures(found | {"rx_wake_ns": 0.4, "dqs_wake_ns": 0.1})["rx_wake_ns"] == 0.4
+    assert blocks.receiver_figures(found | {"rx_wake_ns": 0.1, "dqs_wake_ns": 0.4})["rx_wake_ns"] == 0.4
+    with pytest.raises(Exception, match="dqs_wake_ns"):
+        blocks.receiver_figures(found | {"rx_wake_ns": 0.1})

@@ -59,7 +59,7 @@ def synthetic(tmp_path, qdly_errors):
               "dly_rise_table_ps": 79 + 1.5 * np.arange(64), "dly_fall_table_ps": 81 + 1.5 * np.arange(64),
               "qdly_table_ps": 30 + 0.8 * np.arange(64),
               "sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 0.5, "sa_slope_v_per_ps": 0.03,
-              "sa_trim_mv": np.arange(-15, 16) * 6.0, "sa_resolve_ps": 40.0}
+              "sa_trim_mv": np.arange(-15, 16) * 6.0, "sa_resolve_ps": 40.0, "rx_wake_ns": 0.2}
     for name, width in blocks.DRAWN.items():
         values[name] = np.zeros((2, width))
     values["draw_qdly_error_ps"] = np.array(qdly_errors)

@@ -425,8 +425,8 @@ def analysis_s(log):
 
 # Every run starts from zero (uic) and lets the cells settle before its first edge, because the
 # operating point failed on the gate's latches and took minutes on the rail deck's copies.
-GATE_EDGES = [100e-12, 200e-12]
-GATE_STOP = 320e-12
+GATE_EDGES = [150e-12, 250e-12]
+GATE_STOP = 370e-12
 
 
 def gate_deck(text, vdd):

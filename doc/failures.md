@@ -399,3 +399,81 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   lane's analysis stopped on 137 clk_e edges in the first burst's window where 136 belong; no
   clk_e interval was under 77 ps; the gate had not closed itself (see the open gate entry
   above).
+
+## CPU time of the block runs
+
+- **The block runs took about 12 CPU minutes a corner against a budget of 3.** Both command
+  benches redo them at every corner, and the pad-to-clock run, the sampler bench, the rail
+  timing run and the rx bench took two thirds of the time. The cuts below went in because they
+  leave the parameter file as it was. The others stayed out, because the baseline's worst draw
+  then trained to different codes. The block runs now take about 10 CPU minutes a corner, so
+  the budget is still missed.
+
+  CPU seconds (ngspice and Python) of each block run, before (commit 0e2363f) and after (commit
+  d18dea9 at ss_hot, and at tt 6bbb66a, whose gate run started at 100 ps). Each pair ran side by
+  side on the shared machine, one run at a time, with the corner's signoff environment. The
+  before column is ngspice alone, since that code does not time Python, which adds under 1 s a
+  run. Runs with the same deck on both sides differ by up to 25 %, which is the machine's noise.
+
+  | Block run | Cut | tt before | tt after | ss_hot before | ss_hot after |
+  |---|---|---|---|---|---|
+  | path (pad to clock) | none | 157.7 | 172.7 | 162.7 | 163.9 |
+  | sampler bench | 1 ps step limit in the first run (was 0.5 ps) | 172.8 | 138.1 | 136.5 | 115.6 |
+  | rx bench | 3 ps step limit and 0.4 ns locating ramps in the trim sweeps, KLU; wake run added | 82.6 | 59.2 | 82.8 | 61.2 |
+  | timing_rail | KLU | 96.8 | 53.6 | 92.8 | 52.8 |
+  | dly bench | none | 44.6 | 43.7 | 40.9 | 50.7 |
+  | qdly table | none | 39.7 | 39.8 | 44.5 | 46.0 |
+  | sensitivity of lawdq_sa | KLU | 27.1 | 25.3 | 24.9 | 24.5 |
+  | sensitivity of lawdq_rx_dq, lawdq_rx_dqs | KLU | 42.2 | 32.7 | 39.7 | 32.5 |
+  | timing_gate | first edge at 150 ps (was 250 ps), KLU | 27.7 | 18.0 (100 ps start) | 28.9 | 24.4 |
+  | timing_qdly | first code at 100 ps (was 200 ps), KLU | 22.6 | 17.5 | 22.4 | 20.9 |
+  | pulses | none | 2.3 | 2.4 | 2.4 | 2.3 |
+  | all | | 717.0 | 604.0 | 679.6 | 594.8 |
+
+  Largest difference of each group of the parameter file, after against the lane bench's
+  parameter file of commit 3b9f0ee (whose block runs are those of 0e2363f), in the group's
+  unit. Groups not listed (channel pulses, rx_tau and the data and strobe delays, dly and qdly
+  tables, draw_skew_ps, draw_rx_offset_mv, draw_dqs_offset_mv, draw_sa_offset_mv and
+  draw_qdly_error_ps) are equal.
+
+  | Group | tt | ss_hot |
+  |---|---|---|
+  | rx, dqs and sa trims (mV) | 0.020 | 0.031 |
+  | sa aperture and resolve (ps) | 0.008 | 0.002 |
+  | sa slope (mV/ps) | 0.026 | 0.021 |
+  | draw_pd_offset_ps (ps) | 0.001 | 0.003 |
+  | draw_clock_error_ps (ps) | 0 | 0.014 |
+
+  The baseline's worst draw trained on both files with the model of commit d18dea9
+  (`lawdq_train`; the rx_wake_ns line is left out, since this model does not read it yet):
+
+  | Corner, draw, lane bit | Codes and trims of the lane bit | Model eye (ps) | Residual skew (ps) |
+  |---|---|---|---|
+  | tt, draw 6, bit 1 | code 22 to 21, trims equal; strobe, qdly, dqs and pd codes equal | 83.75 to 83.88 | 2.667 to 3.144 |
+  | ss_hot, draw 14, bit 6 | all equal | 76.92 to 76.92 | 3.198 to 3.198 |
+
+  The tt move comes from the rx trims alone, which differ by 0.02 mV.
+
+- **Cuts that stayed out.** Each moved the worst draw's training past one code step, 1 ps of
+  eye or 0.5 ps of residual skew (ss_hot, draw 14, unless named). They were block runs of the
+  working tree with the cut, compared with the same baseline, and their CPU times are from
+  single runs at tt.
+
+  | Cut | CPU | Largest parameter move | Training |
+  |---|---|---|---|
+  | qdly table at 16 codes, the rest interpolated | 44 to 14 s | 0.16 ps | eye +2.7 ps, skew −1.4 ps, a code by 2 |
+  | dly table at 32 codes from the dly bench's deck | 48 to 29 s | 0.30 ps | skew −1.6 ps |
+  | sampler search at a 2 ps step limit | 111 s against 138 s | aperture 0.07 ps | skew −1.2 ps |
+  | receiver sensitivity ramps of 0.3 ns (was 0.6 ns) | 24 to 14 s each | offsets 3.8 mV | tt draw 6: skew −1.0 ps, a trim by 2 |
+  | gate timing from 100 ps | 28 to 18 s | clock-rail draws 2.0 ps | eye +2.4 ps, skew −1.3 ps, the qdly code by 2 |
+  | rail timing from 200 ps | about 10 s, within the noise | clock-rail draws 0.11 ps | skew −0.3 ps; left out for so small a saving |
+  | pad-to-clock run with 32 bits, or 0.8 ns of settling, or a 10 ps step limit | none measurable | delays up to 0.8 ps, residual 5.9 ps | not trained |
+
+- **Open: one draw's training is not a smooth function of the parameters.** Moving the ss_hot
+  baseline's sa_aperture_rise_ps by −0.005 ps moves draw 14's residual skew from 3.198 to 2.753
+  ps, and by +0.05 ps to 1.644 ps. With the qdly, dly, sampler-search and rail cuts at once,
+  single draws moved by up to 4 ps of eye, while over the 16 draws the smallest eye went from
+  72.56 to 72.83 ps and the largest residual skew from 3.20 to 3.15 ps. A rule on the worst draw
+  alone therefore keeps out any cut that moves a delay table or aperture by a few hundredths of
+  a picosecond. Reaching 3 CPU minutes takes cuts of that kind (fewer codes in the delay tables,
+  a shorter search, fewer bits in the pad-to-clock run), judged over all draws.

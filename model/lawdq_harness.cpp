@@ -16,6 +16,7 @@ namespace {
 VerilatedContext *context = nullptr;
 Vlawdq_bench_top *top = nullptr;
 svScope model_scope = nullptr;
+svScope top_scope = nullptr;
 uint64_t now_ps = 0;
 
 // Run the model's own events up to `until_ps`, then stop there.
@@ -68,7 +69,8 @@ void harness_open(const char *parameter_file, int draw, int seed) {
     context->fatalOnError(true);
     top = new Vlawdq_bench_top{context};
     model_scope = svGetScopeFromName("TOP.lawdq_bench_top.analog");
-    if (!model_scope) {
+    top_scope = svGetScopeFromName("TOP.lawdq_bench_top");
+    if (!model_scope || !top_scope) {
         std::fprintf(stderr, "harness: no model scope TOP.lawdq_bench_top.analog\n");
         std::exit(1);
     }
@@ -125,9 +127,20 @@ void wait_cycles(unsigned cycles) {
 int harness_busy(void) { return top->busy; }
 int harness_done(void) { return top->done; }
 int harness_error(void) { return top->error; }
+int harness_rx_en(void) { return top->rx_en; }
 
 void bench_set_skew_ps(int bit, double ps) { use_model(); model_set_skew_ps(bit, ps); }
 double bench_skew_ps(int bit) { use_model(); return model_skew_ps(bit); }
+void bench_miss_reads(int after, int count) {
+    use_model();
+    svSetScope(top_scope);
+    bench_top_miss_reads(after, count);
+}
+int bench_empty_gates(void) {
+    use_model();
+    svSetScope(top_scope);
+    return bench_top_empty_gates();
+}
 void bench_stick_bit(int bit, int level) { use_model(); model_stick_bit(bit, level); }
 void bench_set_rx_offset_mv(int bit, double mv) { use_model(); model_set_rx_offset_mv(bit, mv); }
 double bench_rx_trim_mv(int code) { use_model(); return model_rx_trim_mv(code); }

@@ -24,11 +24,15 @@ void wait_cycles(unsigned cycles);
 int harness_busy(void);
 int harness_done(void);
 int harness_error(void);
+int harness_rx_en(void);
 
 /* bench DRAM and mismatch overrides */
 void bench_set_skew_ps(int bit, double ps);
 double bench_skew_ps(int bit);
 void bench_stick_bit(int bit, int level);
+/* the bench DRAM lets `after` reads pass, then misses `count`: their gates open with no data */
+void bench_miss_reads(int after, int count);
+int bench_empty_gates(void);
 void bench_set_rx_offset_mv(int bit, double mv);
 double bench_rx_trim_mv(int code);
 void bench_set_dqs_offset_mv(double mv);

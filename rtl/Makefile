@@ -3,7 +3,7 @@
 BUILD ?= $(CURDIR)/../build/rtl
 CASES := $(CURDIR)/../tests/cases
 
-SOURCES := $(addprefix $(CURDIR)/,lawdq_pkg.sv lawdq_sync.sv lawdq_retimer.sv lawdq_gate_ctrl.sv \
+SOURCES := $(addprefix $(CURDIR)/,lawdq_pkg.sv lawdq_sync.sv lawdq_retimer.sv lawdq_gate_ctrl.sv lawdq_decide.sv \
 	lawdq_edge_cnt.sv lawdq_prbs7_chk.sv lawdq_train.sv lawdq_regs.sv lawdq_top.sv)
 
 IVERILOG := iverilog -g2012

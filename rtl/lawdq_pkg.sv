@@ -34,37 +34,59 @@ package lawdq_pkg;
   localparam int CTRL_ABORT = 2;
   localparam int CTRL_READ = 3;
   localparam int CTRL_LIVE = 4;
+  localparam int CTRL_TRACK = 5;
 
   // reset values
   localparam logic [3:0] DEFAULT_BURST_LEN = 4'd15;
   localparam logic [7:0] DEFAULT_READ_LATENCY = 8'd8;
-  localparam logic [7:0] DEFAULT_READ_GAP = 8'd2;
+  localparam logic [7:0] DEFAULT_READ_GAP = 8'd6;
   localparam logic [7:0] DEFAULT_WINDOW = 8'd1;
   localparam logic [7:0] DEFAULT_DEAD_BAND = 8'd4;
   localparam logic [7:0] DEFAULT_STEP_LIMIT = 8'd40;
   localparam logic [6:0] DEFAULT_SEED = 7'h7F;
 
-  // Training steps, STATUS[7:4]. The step stays at the failing one after an error.
+  // Training steps, STATUS[7:4]. The step stays at the failing one after an error, and
+  // STATUS[19] says which pass of a repeated step it was (0 the first, 1 the second).
   //
   //   step  name          what it does                                     windows
   //   0     IDLE
-  //   1     WAKE          rx_en, wait WAKE_CYCLES (30 ns)                   0
+  //   1     WAKE          rx_en, wait WAKE_CYCLES                           0
   //   2     SA_TRIM       cal = 1, search of 32 sampler trims and pd_trim   5
   //   3     QDLY_LOCK     search of qdly_code on pd, a rail is a warning    6
-  //   4     DQS_TRIM      search of dqs_trim, e_rise against e_fall         6
-  //   5     QDLY_RELOCK   qdly_code by one until pd toggles                 up to limit
-  //   6     COARSE        strobe loop alone, then bits in steps of 4        up to limit each
-  //   7     RX_TRIM       search of rx_trim, rising against falling,        6 plus rejects
-  //                       a bit saturated one way moved toward its edges
-  //   8     FINE          bits in steps of 1 with the strobe loop           up to limit
+  //   4     DQS_TRIM      pass 0: search of dqs_trim, e_rise against        6
+  //                       e_fall; pass 1: 16 codes about the first result   4
+  //   5     QDLY_RELOCK   qdly_code walked until pd toggles, after each     up to limit
+  //                       DQS_TRIM pass
+  //   6     COARSE        pass 0: strobe loop alone, then bits in steps     up to limit each
+  //                       of 4; pass 1: again for far-trimmed bits
+  //   7     RX_TRIM       pass 0: search of rx_trim, rising against         6 plus rejects
+  //                       falling; pass 1: two tracking windows             2
+  //   8     FINE          pass 0: bits in steps of 1 with the strobe loop;  up to limit
+  //                       pass 1: one tracking window after CTRL[5]         1
   //   9     RECENTRE      shift bit codes to a mean of 32, strobe loop      up to limit
   //   10    CHECK         64 byte words of seeded PRBS7 without error
   //   11    DONE
   //
-  // A window is the data of WINDOW[7:0] read bursts whose gate opened after the
-  // codes changed. Every step that moves a code may take at most WINDOW[23:16]
-  // windows (40 by default); the search steps take their fixed count, and the
-  // check has CHECK_TIMEOUT cycles.
+  // A window is the data of WINDOW[7:0] read bursts whose gate opened after the codes
+  // changed. Bursts are numbered at their synchronised gate opening, so a gate that opens
+  // without data only leaves a number unused. Every step that moves a code may take at
+  // most WINDOW[23:16] windows (40 by default); the search steps take their fixed count,
+  // and the check has CHECK_TIMEOUT cycles.
+  //
+  // Deskew decisions use the window's pooled sums: bit i is outside the dead band when
+  // |(E_i - L_i) * sum T - sum (E - L) * T_i| * 64 > WINDOW[15:8] * T_i * sum T, that is
+  // |c_i - c| > WINDOW[15:8] / 64 with c = sum (E - L) / sum T, and the strobe when
+  // |c| > WINDOW[15:8] / 64. The default of 4 is 1/16.
+  //
+  // The decisions come two cycles after a window's last word. Training reads leave
+  // READ_GAP cycles between gates, and with a gap of 6 or more the next read's gate opens
+  // after the decision, so a window of one BL128 burst takes one read period (18 cycles at
+  // the reset values); with a shorter gap it takes two.
+  //
+  // CTRL[0] START trains from reset codes, CTRL[1] RESUME wakes the receivers and reads one
+  // checked burst at the kept codes, and CTRL[5] TRACK wakes them for one fine-deskew window
+  // at the kept codes. After each command the receivers sleep (rx_en low) unless CTRL[4]
+  // LIVE is set, which keeps them awake with reads running and the self-synchronising check.
   localparam logic [3:0] STEP_IDLE = 4'd0;
   localparam logic [3:0] STEP_WAKE = 4'd1;
   localparam logic [3:0] STEP_SA_TRIM = 4'd2;
@@ -85,11 +107,12 @@ package lawdq_pkg;
   //   1     the step took more than its window limit
   //   2     a window saw no burst within WINDOW_TIMEOUT cycles
   //   3     a bit code, rx trim or edge-sampler trim reached a rail (per bit), also
-  //         a bit code moved to a rail in RX_TRIM
+  //         a bit code moved to a rail in RX_TRIM and a tracked rx trim at +-31
   //   4     a bit showed no transitions in a window (per bit)
   //   5     rx_trim decisions on saturated or one-polarity counts repeated to the limit (per bit)
   //   6     PRBS7 errors in the check
-  //   7     the strobe code, the relocked qdly code or dqs_trim reached a rail
+  //   7     the strobe code, the relocked qdly code or dqs_trim reached a rail, or the
+  //         second DQS_TRIM search ended at an end of its 16 codes
   //   15    aborted by CTRL[2]
   localparam logic [3:0] KIND_STEP_LIMIT = 4'd1;
   localparam logic [3:0] KIND_NO_BURST = 4'd2;
@@ -112,14 +135,12 @@ package lawdq_pkg;
 
   // time-outs in clk cycles
   //
-  //   WAKE_CYCLES      19, 30 ns of receiver bias before the first read
+  //   WAKE_CYCLES      19 (30.4 ns) of receiver bias before the first read; a resume
+  //                    read's gate opens 2 cycles after it (33.6 ns after rx_en)
   //   WINDOW_TIMEOUT   (window + 2) * (latency + BL/16 + 4 + gap + 8) + 32
   //   CHECK_TIMEOUT    step limit * WINDOW_TIMEOUT
   localparam int WAKE_CYCLES = 19;
   localparam int CHECK_WORDS = 64;
   localparam int WINDOW_SLACK = 32;
-
-  // imbalance fraction bits, c = (early - late) / transitions in Q10
-  localparam int FRACTION = 10;
 
 endpackage

@@ -17,6 +17,7 @@ module lawdq_regs
   // control and configuration
   output logic                      start,
   output logic                      resume,
+  output logic                      track,
   output logic                      abort,
   output logic                      read_now,
   output logic                      live,
@@ -36,6 +37,7 @@ module lawdq_regs
   input  logic                      done,
   input  logic                      error,
   input  logic [3:0]                step,
+  input  logic                      pass,
   input  logic [7:0]                error_code,
   input  logic [2:0]                error_bit,
   input  logic [7:0]                warnings,
@@ -65,6 +67,7 @@ module lawdq_regs
     if (!rst_n) begin
       start <= 1'b0;
       resume <= 1'b0;
+      track <= 1'b0;
       abort <= 1'b0;
       read_now <= 1'b0;
       live <= 1'b0;
@@ -82,6 +85,7 @@ module lawdq_regs
     end else begin
       start <= 1'b0;
       resume <= 1'b0;
+      track <= 1'b0;
       abort <= 1'b0;
       read_now <= 1'b0;
       code_we <= 1'b0;
@@ -91,6 +95,7 @@ module lawdq_regs
           ADDR_CTRL: begin
             start <= reg_wdata[CTRL_START];
             resume <= reg_wdata[CTRL_RESUME];
+            track <= reg_wdata[CTRL_TRACK];
             abort <= reg_wdata[CTRL_ABORT];
             read_now <= reg_wdata[CTRL_READ];
             live <= reg_wdata[CTRL_LIVE];
@@ -134,7 +139,7 @@ module lawdq_regs
     read_value = '0;
     case (reg_addr)
       ADDR_CTRL: read_value[CTRL_LIVE] = live;
-      ADDR_STATUS: read_value = {warnings, 5'd0, error_bit, error_code, step, 1'b0, error, done, busy};
+      ADDR_STATUS: read_value = {warnings, 4'd0, pass, error_bit, error_code, step, 1'b0, error, done, busy};
       ADDR_CONFIG: read_value = {12'd0, read_gap, read_latency, burst_len};
       ADDR_WINDOW: read_value = {8'd0, step_limit, dead_band, window_bursts};
       ADDR_TRAIN_CYCLES: read_value = train_cycles;

@@ -3,7 +3,9 @@
 // 8-bit groups into an 8-entry FIFO, from entry 0 and with a new epoch each burst.
 // The read side takes a word once both its entries have toggled through synchronisers.
 // It is never reset by the gate and realigns to entry 0 when a new epoch's first group
-// arrives after the old burst has drained.
+// arrives after the old burst has drained. Bursts are numbered at the synchronised gate
+// opening, and each first word carries the number of the latest opening, so a gate that
+// opens without data uses up its number and shifts no later burst.
 `timescale 1ps / 1ps
 
 module lawdq_retimer #(
@@ -132,6 +134,7 @@ module lawdq_retimer #(
   logic [SLOT_INDEX-1:0] slot;
   logic [1:0] read_epoch;
   logic [7:0] burst_index;
+  logic [7:0] opening;
 
   lawdq_sync #(.WIDTH(ENTRIES)) toggle_sync (
     .clk(clk), .rst_n(rst_n), .d(wr_toggle), .q(toggle_seen)
@@ -198,12 +201,16 @@ module lawdq_retimer #(
     end
   end
 
+  // A burst's first word comes at least a clk_wr period after its gate opening, through
+  // synchronisers of the same depth, so the latest opening is always the burst's own.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gate_seen_last <= 1'b0;
       close_pending <= 1'b0;
+      opening <= 8'hFF;
     end else begin
       gate_seen_last <= gate_seen;
+      if (gate_seen && !gate_seen_last) opening <= opening + 8'd1;
       if (gate_seen_last && !gate_seen) close_pending <= 1'b1;
       else if (realign || final_from_inputs || !current_complete) close_pending <= 1'b0;
     end
@@ -237,12 +244,8 @@ module lawdq_retimer #(
         word_valid <= 1'b1;
         word_first <= entry_group[low] == 4'd0;
         word_last <= entry_last[high];
-        if (entry_group[low] == 4'd0) begin
-          burst_index <= burst_index + 8'd1;
-          word_burst <= burst_index + 8'd1;
-        end else begin
-          word_burst <= burst_index;
-        end
+        if (entry_group[low] == 4'd0) burst_index <= opening;
+        word_burst <= entry_group[low] == 4'd0 ? opening : burst_index;
         for (int b = 0; b < BITS; b++) begin
           word_data[b] <= {payload[high][b*16 +: 8], payload[low][b*16 +: 8]};
           word_edge[b] <= {payload[high][b*16 + 8 +: 8], payload[low][b*16 + 8 +: 8]};
@@ -253,12 +256,8 @@ module lawdq_retimer #(
         word_valid <= 1'b1;
         word_first <= entry_group[current_low] == 4'd0;
         word_last <= 1'b1;
-        if (entry_group[current_low] == 4'd0) begin
-          burst_index <= burst_index + 8'd1;
-          word_burst <= burst_index + 8'd1;
-        end else begin
-          word_burst <= burst_index;
-        end
+        if (entry_group[current_low] == 4'd0) burst_index <= opening;
+        word_burst <= entry_group[current_low] == 4'd0 ? opening : burst_index;
         for (int b = 0; b < BITS; b++) begin
           word_data[b] <= {close_group[read_epoch[0]][b*16 +: 8], payload[current_low][b*16 +: 8]};
           word_edge[b] <= {close_group[read_epoch[0]][b*16 + 8 +: 8],

@@ -56,6 +56,7 @@ module lawdq_top
   // registers
   logic start;
   logic resume;
+  logic track;
   logic abort;
   logic read_now;
   logic live;
@@ -71,6 +72,7 @@ module lawdq_top
   logic [31:0] code_wdata;
 
   logic [3:0] step;
+  logic pass;
   logic [7:0] error_code;
   logic [2:0] error_bit;
   logic [7:0] warnings;
@@ -96,12 +98,12 @@ module lawdq_top
     .clk(clk), .rst_n(reset_n),
     .reg_we(reg_we), .reg_re(reg_re), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata),
-    .start(start), .resume(resume), .abort(abort), .read_now(read_now), .live(live),
+    .start(start), .resume(resume), .track(track), .abort(abort), .read_now(read_now), .live(live),
     .burst_len(burst_len_cfg), .read_latency(read_latency), .read_gap(read_gap),
     .window_bursts(window_bursts), .dead_band(dead_band), .step_limit(step_limit),
     .seed_bit(seed_bit),
     .code_we(code_we), .code_addr(code_addr), .code_wdata(code_wdata),
-    .busy(busy), .done(done), .error(error), .step(step), .error_code(error_code),
+    .busy(busy), .done(done), .error(error), .step(step), .pass(pass), .error_code(error_code),
     .error_bit(error_bit), .warnings(warnings), .train_cycles(train_cycles),
     .check_words(check_words), .check_error_words(check_error_words), .bit_errors(bit_errors),
     .bit_code(bit_code), .strobe_code(strobe_code), .qdly_code(qdly_code),
@@ -181,7 +183,7 @@ module lawdq_top
   // training
   lawdq_train #(.BITS(BITS)) train (
     .clk(clk), .rst_n(reset_n),
-    .start(start), .resume(resume), .abort(abort), .read_now(read_now), .live(live),
+    .start(start), .resume(resume), .track(track), .abort(abort), .read_now(read_now), .live(live),
     .burst_len(burst_len_cfg), .read_latency(read_latency), .read_gap(read_gap),
     .window_bursts(window_bursts), .dead_band(dead_band), .step_limit(step_limit),
     .code_we(code_we), .code_addr(code_addr), .code_wdata(code_wdata),
@@ -199,7 +201,7 @@ module lawdq_top
     .rx_en(rx_en), .cal(cal), .bit_code(bit_code), .strobe_code(strobe_code),
     .qdly_code(qdly_code), .rx_trim(rx_trim), .dqs_trim(dqs_trim), .sa_trim(sa_trim),
     .pd_trim(pd_trim),
-    .busy(busy), .done(done), .error(error), .step(step), .error_code(error_code),
+    .busy(busy), .done(done), .error(error), .step(step), .pass(pass), .error_code(error_code),
     .error_bit(error_bit), .warnings(warnings), .train_cycles(train_cycles)
   );
 

@@ -14,7 +14,6 @@
 
 #define TRAIN_TIMEOUT_CYCLES 12500u
 #define TRAIN_TIMEOUT_WINDOWS 100u
-#define RESUME_TIMEOUT_CYCLES 1250u
 #define MEAN_DRAWS 8
 #define SEED 1
 
@@ -51,8 +50,10 @@ static int trained_clean(const struct lawdq_state *state, int ok) {
                       LAWDQ_CHECK_ERROR_WORDS(state->check) == 0,
                   "64 checked words without error");
     pass &= check(bench_warnings() == 0, "no model warnings");
-    if (state->error)
-        printf("  error code 0x%02x at step %u, bit %u\n", state->error_code, state->step, state->error_bit);
+    if (state->error) {
+        printf("  ");
+        lawdq_print_error(stdout, state);
+    }
     return pass;
 }
 
@@ -99,7 +100,7 @@ static int mixed_reads(void) {
         config.read_gap = gaps[read];
         lawdq_configure(&config);
         lawdq_seed_from_dram();
-        int ok = lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &state);
+        int ok = lawdq_command(LAWDQ_CTRL_RESUME, LAWDQ_RESUME_TIMEOUT_CYCLES, &state);
         printf("  resume read %u: BL%u, gap %u, checked words %u, words with errors %u\n", read, lengths[read],
                gaps[read], LAWDQ_CHECK_WORDS(state.check), LAWDQ_CHECK_ERROR_WORDS(state.check));
         pass &= check(ok && LAWDQ_CHECK_WORDS(state.check) > 0 && LAWDQ_CHECK_ERROR_WORDS(state.check) == 0,
@@ -117,9 +118,8 @@ static int mean_code(void) {
     for (int draw = 1; draw <= MEAN_DRAWS; draw++) {
         int ok = trained_clean(&state, train(draw, &config, &state));
         double mean = lawdq_mean_code(&state);
-        lawdq_seed_from_dram();
-        reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
-        wait_cycles(60);
+        struct lawdq_state read;
+        ok &= check(lawdq_read_at_kept_codes(&read), "the read at the trained codes ends clean");
         printf("  draw %d: mean code %.3f, strobe code %u, residual skew %.3f ps\n", draw, mean, state.strobe_code,
                bench_residual_skew_ps());
         pass &= ok && check(fabs(mean - 32.0) <= 1.0, "mean bit code within one step of 32");
@@ -133,9 +133,8 @@ static int mean_code(void) {
  * sits about 20 ps behind the edge samplers and a late bit's crossings would be timed against the
  * wrong edge. */
 static void read_offsets(double *offsets) {
-    lawdq_seed_from_dram();
-    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
-    wait_cycles(60);
+    struct lawdq_state read;
+    lawdq_read_at_kept_codes(&read);
     for (int bit = 0; bit < LAWDQ_BITS; bit++) offsets[bit] = bench_bit_offset_ps(bit);
 }
 
@@ -191,14 +190,12 @@ static int strobe_duty(void) {
     lawdq_configure(&config);
 
     // one read at reset codes shows the duty error before the trim
-    lawdq_seed_from_dram();
-    lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &state);
+    lawdq_read_at_kept_codes(&state);
     double before = bench_strobe_duty_ps();
     lawdq_seed_from_dram();
     int pass = trained_clean(&state, lawdq_command(LAWDQ_CTRL_START, train_timeout(&config), &state));
-    lawdq_seed_from_dram();
-    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
-    wait_cycles(60);
+    struct lawdq_state read;
+    pass &= check(lawdq_read_at_kept_codes(&read), "the read at the trained codes ends clean");
     double after = bench_strobe_duty_ps();
     double quadrature = bench_quadrature_error_ps();
     printf("  duty error before %.3f ps, after %.3f ps (dqs_trim %+d), quadrature error %.3f ps, qdly code %u\n",
@@ -270,6 +267,135 @@ static int skew_out_of_range(void) {
     return must_fail(kinds, 2, 2, &state);
 }
 
+/* A seeded check read at the kept codes after training, which must read clean */
+static int checked_after(void) {
+    struct lawdq_state read;
+    int ok = lawdq_read_at_kept_codes(&read);
+    printf("  check read after training: %u words, %u with errors\n", LAWDQ_CHECK_WORDS(read.check),
+           LAWDQ_CHECK_ERROR_WORDS(read.check));
+    return check(ok && LAWDQ_CHECK_WORDS(read.check) > 0 && LAWDQ_CHECK_ERROR_WORDS(read.check) == 0,
+                 "the seeded check after training reads 0 errors");
+}
+
+/* A READ before START that the DRAM misses: its gate opens with no data while START arms the
+ * checker, and it must not shift the numbers of the training bursts */
+static int empty_gate_before_start(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    harness_open(parameter_file, 0, SEED);
+    lawdq_configure(&config);
+    bench_miss_reads(0, 1);
+    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
+    wait_cycles(2);
+    lawdq_seed_from_dram();
+    int pass = trained_clean(&state, lawdq_command(LAWDQ_CTRL_START, train_timeout(&config), &state));
+    printf("  train_us = %.4f, gates opened with no data %d\n", state.train_cycles * LAWDQ_CLK_NS / 1000.0,
+           bench_empty_gates());
+    pass &= check(bench_empty_gates() == 1, "one gate opened with no data");
+    pass &= checked_after();
+    return pass;
+}
+
+/* The 31st and 32nd training reads, about a third of the way through training, missed by the DRAM: their
+ * gates open with no data and the windows take the next bursts that carry data */
+static int empty_gate_between_windows(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    harness_open(parameter_file, 0, SEED);
+    bench_miss_reads(30, 2);
+    int pass = trained_clean(&state, train_on(&config, &state));
+    printf("  train_us = %.4f, gates opened with no data %d\n", state.train_cycles * LAWDQ_CLK_NS / 1000.0,
+           bench_empty_gates());
+    pass &= check(bench_empty_gates() == 2, "two gates opened with no data");
+    pass &= checked_after();
+    return pass;
+}
+
+/* Dead band. After training, bit DEAD_BAND_BIT is skewed until one tracking window (CTRL TRACK)
+ * reads its imbalance just inside the band, (band - 1) / 64 < |c_i - c| <= band / 64, or just
+ * outside it, band / 64 < |c_i - c| <= (band + 1) / 64, with c the pooled imbalance of the
+ * byte. The bit must then hold its code inside and move one code toward the byte outside,
+ * as the rule gives on the window's own counts, which we read back. */
+#define DEAD_BAND_BIT 5
+#define DEAD_BAND_TRIES 60
+
+struct band_window {
+    double excess; /* 64 |c_i - c| - band */
+    int outside;   /* by the rule on the read-back counts */
+    int moved;     /* -1, 0 or +1 codes */
+    int toward;    /* +1 when the rule asks for more delay (the bit early) */
+};
+
+static int band_window(const struct lawdq_config *config, const struct lawdq_state *trained, double skew,
+                       struct band_window *window) {
+    struct lawdq_state after;
+    long long balance_sum = 0, transition_sum = 0;
+    for (int bit = 0; bit < LAWDQ_BITS; bit++) reg_write(LAWDQ_BIT_CODE(bit), trained->bit_code[bit]);
+    reg_write(LAWDQ_STROBE_CODE, trained->strobe_code);
+    bench_set_skew_ps(DEAD_BAND_BIT, skew);
+    lawdq_seed_from_dram();
+    if (!lawdq_command(LAWDQ_CTRL_TRACK, lawdq_window_timeout(config) + LAWDQ_WAKE_CYCLES + 64, &after))
+        return check(0, "the tracking window ends done without error");
+    for (int bit = 0; bit < LAWDQ_BITS; bit++) {
+        balance_sum += (long long)after.early[bit] - after.late[bit];
+        transition_sum += after.early[bit] + after.late[bit];
+    }
+    long long balance = (long long)after.early[DEAD_BAND_BIT] - after.late[DEAD_BAND_BIT];
+    long long transitions = after.early[DEAD_BAND_BIT] + after.late[DEAD_BAND_BIT];
+    long long numerator = balance * transition_sum - balance_sum * transitions;
+    long long magnitude = numerator < 0 ? -numerator : numerator;
+    if (transitions == 0 || transition_sum == 0) return check(0, "the window counts transitions");
+    window->outside = magnitude * LAWDQ_DEAD_BAND_UNIT > (long long)config->dead_band * transitions * transition_sum;
+    window->excess = (double)magnitude * LAWDQ_DEAD_BAND_UNIT / ((double)transitions * transition_sum) - config->dead_band;
+    window->moved = (int)after.bit_code[DEAD_BAND_BIT] - (int)trained->bit_code[DEAD_BAND_BIT];
+    window->toward = numerator > 0 ? 1 : -1;
+    return 1;
+}
+
+static int dead_band(unsigned length, int inside) {
+    struct lawdq_config config;
+    struct lawdq_state trained;
+    struct band_window window;
+    lawdq_default_config(&config);
+    config.burst_len = length / 8 - 1;
+    config.window = 128 / length;
+    harness_open(parameter_file, 0, SEED);
+    int pass = trained_clean(&trained, train_on(&config, &trained));
+    if (!pass) return 0;
+    double skew = bench_skew_ps(DEAD_BAND_BIT);
+    double step = 0.5;
+    double last_excess = 0.0;
+    int placed = 0;
+
+    // walk the bit late until its window lands in the interval, halving the step at each overshoot
+    for (int tries = 0; tries < DEAD_BAND_TRIES && !placed; tries++) {
+        if (!band_window(&config, &trained, skew, &window)) return 0;
+        placed = inside ? window.excess > -1.0 && window.excess <= 0.0 : window.excess > 0.0 && window.excess <= 1.0;
+        if (placed) break;
+        double target = inside ? -0.5 : 0.5;
+        if (tries > 0 && (window.excess - target) * (last_excess - target) < 0.0) step /= 2.0;
+        skew += window.excess < target ? step : -step;
+        last_excess = window.excess;
+    }
+    printf("  BL%u, window %u, band %u/64: bit %d at %+.3f ps skew reads 64|c_i - c| - band = %+.3f, %s by the rule,"
+           " code moved %+d\n", length, config.window, config.dead_band, DEAD_BAND_BIT, skew, window.excess,
+           window.outside ? "outside" : "inside", window.moved);
+    pass &= check(placed, inside ? "a window just inside the band" : "a window just outside the band");
+    pass &= check(window.outside == !inside, "the rule on the read-back counts agrees with the placement");
+    if (window.outside)
+        pass &= check(window.moved == window.toward, "outside the band the bit moves one code toward the byte");
+    else
+        pass &= check(window.moved == 0, "inside the band the bit holds its code");
+    return pass;
+}
+
+static int dead_band_bl128_inside(void) { return dead_band(128, 1); }
+static int dead_band_bl128_outside(void) { return dead_band(128, 0); }
+static int dead_band_bl16_inside(void) { return dead_band(16, 1); }
+static int dead_band_bl16_outside(void) { return dead_band(16, 0); }
+
 // parameter files the model must refuse
 
 static int refused(const char *name, const char *from, const char *to, int draw) {
@@ -332,6 +458,12 @@ static const struct bench_case cases[] = {
     {"bit_23ps_late", late_bit},
     {"strobe_duty_12ps", strobe_duty},
     {"rx_offset_3sigma", receiver_offsets},
+    {"empty_gate_before_start", empty_gate_before_start},
+    {"empty_gate_between_windows", empty_gate_between_windows},
+    {"dead_band_bl128_inside", dead_band_bl128_inside},
+    {"dead_band_bl128_outside", dead_band_bl128_outside},
+    {"dead_band_bl16_inside", dead_band_bl16_inside},
+    {"dead_band_bl16_outside", dead_band_bl16_outside},
     {"fail_no_transitions", no_transitions},
     {"fail_skew_out_of_range", skew_out_of_range},
     {"params_garbled_number", params_garbled},

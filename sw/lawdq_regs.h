@@ -31,6 +31,7 @@
 #define LAWDQ_CTRL_ABORT  (1u << 2)
 #define LAWDQ_CTRL_READ   (1u << 3)
 #define LAWDQ_CTRL_LIVE   (1u << 4)
+#define LAWDQ_CTRL_TRACK  (1u << 5)
 
 /* STATUS */
 #define LAWDQ_STATUS_BUSY        (1u << 0)
@@ -39,6 +40,7 @@
 #define LAWDQ_STATUS_STEP(s)     (((s) >> 4) & 0xFu)
 #define LAWDQ_STATUS_CODE(s)     (((s) >> 8) & 0xFFu)
 #define LAWDQ_STATUS_BIT(s)      (((s) >> 16) & 0x7u)
+#define LAWDQ_STATUS_PASS(s)     (((s) >> 19) & 0x1u)
 #define LAWDQ_STATUS_WARNINGS(s) (((s) >> 24) & 0xFFu)
 
 /* CONFIG and WINDOW fields, and their reset values */
@@ -48,7 +50,7 @@
   (((bursts) & 0xFFu) | (((dead_band) & 0xFFu) << 8) | (((step_limit) & 0xFFu) << 16))
 #define LAWDQ_DEFAULT_BURST_LEN    15u
 #define LAWDQ_DEFAULT_READ_LATENCY 8u
-#define LAWDQ_DEFAULT_READ_GAP     2u
+#define LAWDQ_DEFAULT_READ_GAP     6u
 #define LAWDQ_DEFAULT_WINDOW       1u
 #define LAWDQ_DEFAULT_DEAD_BAND    4u
 #define LAWDQ_DEFAULT_STEP_LIMIT   40u
@@ -71,11 +73,11 @@ enum lawdq_step {
   LAWDQ_STEP_WAKE = 1,        /* rx_en, 19 cycles (30 ns) */
   LAWDQ_STEP_SA_TRIM = 2,     /* cal = 1, 5 windows */
   LAWDQ_STEP_QDLY_LOCK = 3,   /* search on pd, 6 windows, a rail is a warning */
-  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows; runs twice, the second time after the rx_dq trims */
-  LAWDQ_STEP_QDLY_RELOCK = 5, /* by one code until pd toggles, a rail is an error; after each rx_dqs trim */
-  LAWDQ_STEP_COARSE = 6,      /* strobe loop, then bits by 4 codes */
-  LAWDQ_STEP_RX_TRIM = 7,     /* rising against falling or the share of ones, 6 windows plus rejects and moves, then 2 tracking windows */
-  LAWDQ_STEP_FINE = 8,        /* bits by 1 code with the strobe loop */
+  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows; pass 1 after the rx_dq trims, 4 windows */
+  LAWDQ_STEP_QDLY_RELOCK = 5, /* walk until pd toggles, a rail is an error; after each rx_dqs pass */
+  LAWDQ_STEP_COARSE = 6,      /* strobe loop, then bits by 4 codes; pass 1 for far-trimmed bits */
+  LAWDQ_STEP_RX_TRIM = 7,     /* rising against falling or the share of ones, 6 windows plus rejects and moves; pass 1: 2 tracking windows */
+  LAWDQ_STEP_FINE = 8,        /* bits by 1 code with the strobe loop; pass 1: one window after CTRL TRACK */
   LAWDQ_STEP_RECENTRE = 9,    /* mean bit code to 32, strobe loop */
   LAWDQ_STEP_CHECK = 10,      /* 64 words of seeded PRBS7, or one burst after RESUME */
   LAWDQ_STEP_DONE = 11
@@ -85,11 +87,11 @@ enum lawdq_step {
 enum lawdq_error_kind {
   LAWDQ_KIND_STEP_LIMIT = 1,     /* more windows than WINDOW[23:16] */
   LAWDQ_KIND_NO_BURST = 2,       /* no burst within the window time-out */
-  LAWDQ_KIND_BIT_RAIL = 3,       /* bit code or trim at a rail, STATUS[18:16] the bit */
+  LAWDQ_KIND_BIT_RAIL = 3,       /* bit code or trim at a rail, a tracked rx trim at +-31, STATUS[18:16] the bit */
   LAWDQ_KIND_NO_TRANSITIONS = 4, /* a bit without transitions in a window */
   LAWDQ_KIND_SATURATED = 5,      /* rx_trim decisions on saturated counts rejected to the limit */
   LAWDQ_KIND_CHECK = 6,          /* PRBS7 errors in the check */
-  LAWDQ_KIND_CODE_RAIL = 7,      /* strobe, qdly or dqs code at a rail */
+  LAWDQ_KIND_CODE_RAIL = 7,      /* strobe, qdly or dqs code at a rail, or the second dqs search at an end of its range */
   LAWDQ_KIND_ABORT = 15          /* CTRL ABORT while busy */
 };
 
@@ -99,6 +101,9 @@ enum lawdq_error_kind {
 #define LAWDQ_WARN_SA_RAIL   (1u << 0) /* a data sampler (q, qb) trim at its rail */
 #define LAWDQ_WARN_LOCK_RAIL (1u << 1) /* the first qdly lock at a rail */
 #define LAWDQ_WARN_PD_RAIL   (1u << 2) /* the phase detector trim at its rail */
+
+/* deskew dead band, WINDOW[15:8], in 1/64 of the imbalance (early - late) / transitions */
+#define LAWDQ_DEAD_BAND_UNIT 64
 
 /* time-outs in 625 MHz cycles; the logic takes a window of 0 as 1 and above 127 as 127,
    and a latency or gap of 0 as 1 */

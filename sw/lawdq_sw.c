@@ -44,6 +44,7 @@ static void read_status(struct lawdq_state *state) {
     state->step = LAWDQ_STATUS_STEP(state->status);
     state->error_code = LAWDQ_STATUS_CODE(state->status);
     state->error_bit = LAWDQ_STATUS_BIT(state->status);
+    state->pass = LAWDQ_STATUS_PASS(state->status);
     state->warnings = LAWDQ_STATUS_WARNINGS(state->status);
 }
 
@@ -88,10 +89,31 @@ void lawdq_read_back(struct lawdq_state *state) {
         state->rx_trim[bit] = LAWDQ_TRIM6(reg_read(LAWDQ_RX_TRIM(bit)));
         for (int sampler = 0; sampler < LAWDQ_SAMPLERS; sampler++)
             state->sa_trim[bit][sampler] = LAWDQ_TRIM5(LAWDQ_SA_FIELD(trims, sampler));
-        state->early[bit] = (rise & 0xFFFFu) + (fall & 0xFFFFu);
-        state->late[bit] = (rise >> 16) + (fall >> 16);
+        state->early_rise[bit] = rise & 0xFFFFu;
+        state->late_rise[bit] = rise >> 16;
+        state->early_fall[bit] = fall & 0xFFFFu;
+        state->late_fall[bit] = fall >> 16;
+        state->early[bit] = state->early_rise[bit] + state->early_fall[bit];
+        state->late[bit] = state->late_rise[bit] + state->late_fall[bit];
         state->bit_errors[bit] = reg_read(LAWDQ_ERRORS(bit));
     }
+}
+
+/* The receivers sleep between commands, so a read at the kept codes is a RESUME: wake, one
+   checked burst, sleep again */
+int lawdq_read_at_kept_codes(struct lawdq_state *state) {
+    lawdq_seed_from_dram();
+    return lawdq_command(LAWDQ_CTRL_RESUME, LAWDQ_RESUME_TIMEOUT_CYCLES, state);
+}
+
+static const char *step_names[] = {"idle", "wake", "sa_trim", "qdly_lock", "dqs_trim", "qdly_relock",
+                                   "coarse", "rx_trim", "fine", "recentre", "check", "done"};
+
+void lawdq_print_error(FILE *out, const struct lawdq_state *state) {
+    unsigned step = state->error_code >> 4;
+    fprintf(out, "training error code 0x%02x at step %u (%s, pass %u), bit %u\n", state->error_code, step,
+            step < sizeof step_names / sizeof step_names[0] ? step_names[step] : "unknown", state->pass,
+            state->error_bit);
 }
 
 /* A code at 0 or 63 is a failure of the training, never a result */

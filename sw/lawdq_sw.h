@@ -12,6 +12,7 @@
 #define LAWDQ_RX_TRIM_MAX 31
 #define LAWDQ_SA_TRIM_MAX 15
 #define LAWDQ_CLK_NS 1.6
+#define LAWDQ_RESUME_TIMEOUT_CYCLES 1250u
 
 struct lawdq_config {
     unsigned burst_len;    /* BL/8 - 1 */
@@ -25,7 +26,7 @@ struct lawdq_config {
 struct lawdq_state {
     uint32_t status;
     int done, error;
-    unsigned step, error_code, error_bit, warnings;
+    unsigned step, pass, error_code, error_bit, warnings;
     uint32_t train_cycles;
     uint32_t step_cycles; /* from the poll that first saw the last step, 16-cycle resolution */
     int timed_out;
@@ -35,6 +36,7 @@ struct lawdq_state {
     unsigned strobe_code, qdly_code;
     int dqs_trim, pd_trim;
     unsigned early[LAWDQ_BITS], late[LAWDQ_BITS];
+    unsigned early_rise[LAWDQ_BITS], late_rise[LAWDQ_BITS], early_fall[LAWDQ_BITS], late_fall[LAWDQ_BITS];
     uint32_t check;
     unsigned bit_errors[LAWDQ_BITS];
 };
@@ -47,6 +49,8 @@ uint32_t lawdq_step_timeout(const struct lawdq_config *config);
 void lawdq_seed_from_dram(void);
 int lawdq_command(uint32_t ctrl, uint32_t timeout_cycles, struct lawdq_state *state);
 void lawdq_read_back(struct lawdq_state *state);
+int lawdq_read_at_kept_codes(struct lawdq_state *state);
+void lawdq_print_error(FILE *out, const struct lawdq_state *state);
 
 int lawdq_railed_codes(const struct lawdq_state *state);
 int lawdq_railed_trims(const struct lawdq_state *state);

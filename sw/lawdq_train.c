@@ -11,8 +11,6 @@
  * make a window long, whatever the logic's own time-outs say */
 #define TRAIN_TIMEOUT_CYCLES 12500u
 #define TRAIN_TIMEOUT_WINDOWS 100u
-#define RESUME_TIMEOUT_CYCLES 1250u
-#define READ_CYCLES 60u
 
 // the range case of the delay line: 15 ps of skew and 8 ps of path mismatch on one bit
 #define LATE_BIT_PS 23.0
@@ -34,7 +32,7 @@ static void usage(void) {
 
 int main(int argc, char **argv) {
     struct lawdq_config config;
-    struct lawdq_state trained, resumed;
+    struct lawdq_state trained, read, resumed;
     int eye_bit = -1;
     int late_bit = -1;
     int seed = 1;
@@ -79,8 +77,7 @@ int main(int argc, char **argv) {
     int ok = lawdq_command(LAWDQ_CTRL_START, timeout, &trained);
     lawdq_print_table(stdout, &trained);
     if (trained.timed_out) assertion(0, "training ended inside its time-out");
-    if (trained.error)
-        printf("training error code 0x%02x at step %u, bit %u\n", trained.error_code, trained.step, trained.error_bit);
+    if (trained.error) lawdq_print_error(stdout, &trained);
     assertion(ok, "training ended done without error");
     assertion(lawdq_railed_codes(&trained) == 0, "no code at a rail");
     assertion(lawdq_railed_trims(&trained) == 0, "no trim at a rail");
@@ -95,9 +92,8 @@ int main(int argc, char **argv) {
     lawdq_print_codes(stdout, &trained);
 
     // one read at the trained codes for the model's figures
-    lawdq_seed_from_dram();
-    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_READ);
-    wait_cycles(READ_CYCLES);
+    assertion(!harness_rx_en(), "the receivers sleep after training");
+    assertion(lawdq_read_at_kept_codes(&read), "the read at the trained codes ended done without error");
     double residual = bench_residual_skew_ps();
     assertion(residual >= 0.0, "the model saw a full burst after training");
     printf("residual_skew_ps = %.3f\n", residual);
@@ -118,10 +114,13 @@ int main(int argc, char **argv) {
     printf("eye_ps = %.3f\n", eye);
     printf("eye_crossings = %d\n", bench_eye_crossings());
 
-    // resume with the kept codes: from RESUME to the write edge of the check read's first word
+    // resume from sleep with the kept codes: from RESUME to the write edge of the check read's first word
+    int asleep = !harness_rx_en();
+    assertion(asleep, "the receivers sleep before RESUME");
+    printf("rx_asleep_before_resume = %d\n", asleep);
     lawdq_seed_from_dram();
     uint64_t resume_ps = harness_time_ps();
-    int resumed_ok = lawdq_command(LAWDQ_CTRL_RESUME, RESUME_TIMEOUT_CYCLES, &resumed);
+    int resumed_ok = lawdq_command(LAWDQ_CTRL_RESUME, LAWDQ_RESUME_TIMEOUT_CYCLES, &resumed);
     assertion(resumed_ok, "resume ended done without error");
     assertion(LAWDQ_CHECK_WORDS(resumed.check) > 0 && LAWDQ_CHECK_ERROR_WORDS(resumed.check) == 0,
               "resume's check read without error");

@@ -103,7 +103,7 @@ module lawdq_decide
   // stage 1: products and count tests
   logic signed [39:0] product_first [BITS];
   logic signed [39:0] product_second [BITS];
-  logic [38:0] product_span [BITS];
+  logic [17:0] held_transitions [BITS];
   logic [BITS-1:0] share_high;
   logic [BITS-1:0] share_low;
   logic signed [20:0] held_balance_sum;
@@ -118,7 +118,7 @@ module lawdq_decide
       for (int b = 0; b < BITS; b++) begin
         product_first[b] <= '0;
         product_second[b] <= '0;
-        product_span[b] <= '0;
+        held_transitions[b] <= '0;
       end
       share_high <= '0;
       share_low <= '0;
@@ -149,7 +149,7 @@ module lawdq_decide
           product_first[b] <= 40'(balance[b]) * 40'($signed({1'b0, transition_sum}));
           product_second[b] <= 40'(balance_sum) * 40'($signed({1'b0, transitions[b]}));
         end
-        product_span[b] <= 39'(transitions[b]) * 39'(transition_sum);
+        held_transitions[b] <= transitions[b];
 
         no_transitions[b] <= transitions[b] == '0;
         all_early[b] <= late_rise[b] == '0 && late_fall[b] == '0 && transitions[b] != '0;
@@ -165,13 +165,13 @@ module lawdq_decide
         fall_magnitude = fall_balance[b] < 0 ? 18'(-fall_balance[b]) : 18'(fall_balance[b]);
         split[b] <= rise_balance[b] != '0 && fall_balance[b] != '0
                     && (rise_balance[b] < 0) != (fall_balance[b] < 0)
-                    && ({rise_magnitude, 2'b00} >= 20'(rise_count[b]) * 20'd3
-                        || {fall_magnitude, 2'b00} >= 20'(fall_count[b]) * 20'd3);
+                    && ({rise_magnitude, 2'b00} >= {2'b00, rise_count[b], 1'b0} + 20'(rise_count[b])
+                        || {fall_magnitude, 2'b00} >= {2'b00, fall_count[b], 1'b0} + 20'(fall_count[b]));
 
         // share of ones over the four samplers, off one half by an eighth or more
         ones_all = 20'(ones_q[b]) + 20'(ones_qb[b]) + 20'(ones_e[b]) + 20'(ones_eb[b]);
-        share_high[b] <= {ones_all, 2'b00} >= 22'(samples) * 22'd9;
-        share_low[b] <= {ones_all, 2'b00} <= 22'(samples) * 22'd7;
+        share_high[b] <= {ones_all, 2'b00} >= {2'b00, samples, 3'b000} + 22'(samples);
+        share_low[b] <= {ones_all, 2'b00} <= {2'b00, samples, 3'b000} - 22'(samples);
 
         ones_high[b*4 +: 4] <= {{ones_eb[b], 1'b0} > samples, {ones_e[b], 1'b0} > samples,
                          {ones_qb[b], 1'b0} > samples, {ones_q[b], 1'b0} > samples};
@@ -216,7 +216,7 @@ module lawdq_decide
           logic [40:0] distance;
           difference = 41'(product_first[b]) - 41'(product_second[b]);
           distance = difference < 0 ? 41'(-difference) : 41'(difference);
-          outside[b] <= 47'(distance) << BAND_SHIFT > 47'(product_span[b]) * 47'(dead_band);
+          outside[b] <= 47'(distance) << BAND_SHIFT > 47'(held_transitions[b]) * 47'(band_span);
           positive[b] <= difference > 0;
           magnitude[b] <= distance > 41'(32'hFFFF_FFFF) ? 32'hFFFF_FFFF : 32'(distance);
           rx_up[b] <= share_high[b] || (!share_low[b] && difference > 0);

@@ -304,7 +304,8 @@ module lawdq_train_tb;
     expect_that("train: 64 checked words without error", value[15:0] == 64 && value[31:16] == 0);
     expect_that("train: residual skew within 4 ps", residual_skew() <= 4.0);
     expect_that("train: mean code within one step of 32", code_sum >= 248 && code_sum <= 264);
-    expect_that("train: under 5 us", cycles < 3125);
+    expect_that("train: under 3 us", cycles < 1875);
+    expect_that("idle: receivers asleep after training", !rx_en);
 
     // resume with the kept codes: one checked read
     run_control(32'h2, status, cycles);
@@ -313,6 +314,7 @@ module lawdq_train_tb;
              value[15:0], value[31:16]);
     expect_that("resume: done after one clean read", status[1] && !status[2] && value[15:0] == 8
                 && value[31:16] == 0);
+    expect_that("idle: receivers asleep after resume", !rx_en);
 
     // one seeded read while idle, then live reads checked on the fly
     for (int b = 0; b < BITS; b++) write_register(8'h08 + 8'(b), {25'd0, lane_state[b]});
@@ -322,6 +324,7 @@ module lawdq_train_tb;
     expect_that("idle read: one burst checked clean", value[15:0] == 8 && value[31:16] == 0);
     write_register(8'h00, 32'h10);
     repeat (300) @(negedge clk);
+    expect_that("live: receivers awake", rx_en);
     write_register(8'h00, 32'h0);
     repeat (60) @(negedge clk);
     read_register(8'h06, value);

@@ -354,6 +354,15 @@ module lawdq_units_tb;
     #(low_ps);
   endtask
 
+  // a gate that opens with no data uses up a burst number
+  task automatic empty_gate(input int low_ps);
+    bursts_played++;
+    gate_open = 1'b1;
+    #3000;
+    gate_open = 1'b0;
+    #(low_ps);
+  endtask
+
   task automatic test_retimer();
     int mismatches;
     int flags;
@@ -374,6 +383,13 @@ module lawdq_units_tb;
     play_burst(128, 1'b0, 200, 20000);
     play_burst(128, 1'b0, 1300, 20000, 4);
     play_burst(128, 1'b1, 600, 40000);
+
+    // empty gates, one alone and two in a row, between bursts
+    empty_gate(20000);
+    play_burst(128, 1'b0, 400, 20000);
+    empty_gate(9000);
+    empty_gate(9000);
+    play_burst(128, 1'b1, 900, 40000);
 
     // BL16 back to back, then one after a gap, some without their final edge
     burst_len = 4'd1;

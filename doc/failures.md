@@ -399,3 +399,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   lane's analysis stopped on 137 clk_e edges in the first burst's window where 136 belong; no
   clk_e interval was under 77 ps; the gate had not closed itself (see the open gate entry
   above).
+
+## Training logic
+
+- **The first rx_dqs search read the burst's data pattern.** With decisions two cycles after a
+  window, the first window after a code change is the very next burst, and the first rx_dqs
+  search, which runs before deskew while most bits count split or one way, then settled at
+  +10 or +11 codes where every other burst gave +0 or +1 for the same trials (ss_hot draw 0
+  of the baseline's block-run file). The first relock then railed (0x57), and draw 8 railed a
+  bit in fine deskew (0x83); two more draws ended at 4.1 ps of residual skew. Leaving the
+  one-way bits out of the phase sums changed nothing for draw 0. The first search now takes
+  windows of twice the bursts, and the 16 draws train clean at five corners.
+- **An empty gate shifted every later burst.** The retimer counted first words while gate_ctrl
+  counted gate openings, so a read before START or a read the DRAM missed put the retimer a
+  burst behind for good, and the seeded check then failed (0xA6). Bursts are now numbered at
+  the synchronised gate opening in the retimer. With the old retimer the new unit case reads
+  38 wrong burst flags in 82 words and both empty-gate cases of the logic bench end in 0xA6.

@@ -13,6 +13,7 @@ Icarus and Verilator.
 | lawdq_edge_cnt | per bit: early and late by polarity and phase, sampler ones counts |
 | lawdq_prbs7_chk | per bit: seeded or self-synchronising PRBS7 check |
 | lawdq_train | training sequencer, owner of every code and trim |
+| lawdq_decide | decisions of a window for the whole byte, shared by every step |
 | lawdq_regs | register bus |
 | lawdq_sync | two-flop synchroniser, used at every crossing |
 | lawdq_pkg | register addresses, steps, error codes, time-outs |
@@ -37,31 +38,55 @@ straight from the demux outputs one cycle after the synchronised gate close. At 
 read spacing the next burst changes those outputs about 9 ns after the gate closes, and the
 capture comes 4.8 to 6.4 ns after it.
 
-Words leave in sample order (bit 0 earliest) with first and last flags and a burst index,
-which counts bursts from reset. gate_ctrl counts gate openings the same way, so a window or a
-check can ask for "the bursts whose gate opened after this cycle".
+Words leave in sample order (bit 0 earliest) with first and last flags and a burst number.
+Bursts are numbered at one event, the synchronised gate opening: the read side counts rising
+edges of its synchronised gate flag, and each first word carries the number of the latest
+opening. A gate that opens without data (a read before START, a read the DRAM missed) uses up
+its number and no later burst moves. The first word of a burst reaches the read side at least
+a clk_wr period after its gate opened, through synchronisers of the same depth, so the latest
+opening is always the burst's own. gate_ctrl counts the same openings as it raises gate_en, so
+its count is the number the next opening will carry, and a window or a check asks for "the
+bursts whose gate opened after this cycle" with it.
 
 ## Reads
 
 gate_en rises exactly READ_LATENCY cycles after the read_cmd cycle and stays high for
 BL/16 + 4 cycles, which covers up to two cycles of static preamble, the burst and the
-postamble. The next gate window starts the gap after the previous one ends, so continuous
-BL128 reads come every 14 cycles and BL16 reads every 7 with the reset values.
+postamble. The next gate window starts the gap after the previous one ends, so with the reset
+gap of 6 cycles BL128 reads come every 18 cycles and BL16 reads every 11.
 
 ## Training
 
-Every step applies its codes, waits for WINDOW[7:0] bursts whose gate opened afterwards and
-decides on their counts. The trims and the first qdly lock are binary searches that assume a
-positive trim code moves a threshold up: fewer ones from a sampler in cal mode, later rising
-data from rx_dq, a later clk_e rising edge from rx_dqs. The first lock finds the largest
-qdly code with pd low, and the relock moves the code by one until pd toggles and keeps the
-code with pd low.
+Every step applies its codes, waits for WINDOW[7:0] bursts with data whose gate opened
+afterwards and acts on lawdq_decide's verdicts for the byte. The trims and the first qdly lock
+are binary searches that assume a positive trim code moves a threshold up: fewer ones from a
+sampler in cal mode, later rising data from rx_dq, a later clk_e rising edge from rx_dqs. The
+first lock finds the largest qdly code with pd low, and the relock moves the code by one until
+pd toggles and keeps the code with pd low.
 
-For deskew the imbalance c_i = (early − late) / transitions is divided out in Q10 over 11
-cycles. A bit is outside the dead band when |c_i − c̄| · T_i exceeds the dead band in counts,
-and the strobe when |c̄| · T̄ does, so the default of 4 counts is 1/16 of a BL128 burst's
-transitions. The strobe code steps against the sign of c̄, first alone and then beside the
-bit loops, and settles inside the dead band or on a one-code dither, keeping the better code.
+lawdq_decide takes the window's counts the cycle after its last word, registers its products
+in the next cycle and its compares in the one after, so the sequencer acts three cycles after
+the last word. For deskew a bit is outside the dead band when
+
+    |(E_i − L_i)·ΣT − Σ(E − L)·T_i| · 64 > band · T_i · ΣT
+
+which is |c_i − c| > band/64 with c_i = (E_i − L_i)/T_i and c = Σ(E − L)/ΣT the pooled
+imbalance of the byte, and the strobe is outside when |c| > band/64. The band is WINDOW[15:8],
+so the default of 4 holds a bit whose imbalance is within 1/16 of the byte's, whatever the
+burst length or window. In a BL128 window of one burst a bit has about 64 transitions, so it
+moves once it is more than 4 counts off the byte. The same products serve the rx_dq trim,
+where they compare rising against falling imbalance.
+
+A BL128 burst's last word comes about 14 cycles after its gate_en rose, so with a gap of 6 the
+next read's gate opens after the new codes and a one-burst window takes one read period of 18
+cycles. With a gap below 6 each window waits for a second burst. The first rx_dqs search runs
+before any deskew, where most bits count split or one way, and its phase balance then follows
+each burst's data as much as the strobe's duty, so its windows take twice the bursts.
+
+The strobe code steps against the sign of c, first alone and then beside the bit loops, and
+settles inside the dead band or on a one-code dither, keeping the better code. Between two
+windows of a pair the transition counts agree to a few percent, so "better" compares the
+numerators |(E_i − L_i)·ΣT − Σ(E − L)·T_i| and |Σ(E − L)| directly.
 A large receiver offset shows up at the edge samplers as duty-cycle error. At −65.7 mV and
 the pad's 3.5 mV/ps, for example, every rising transition of the bit comes about 19 ps early and
 every falling one 19 ps late, so all the rising ones count early and all the falling ones late.
@@ -96,17 +121,33 @@ transitions, which left up to half of a 12 ps duty error. After the rx_dq trims 
 trim is searched again on centred bits with trimmed receivers, 8 codes either side of the
 first result in four windows, the qdly is relocked, and the rx_dq trims then follow their bits
 by one code a window for two windows, because the duty correction moves their rising against
-falling balance. Both rx_dqs searches keep whichever of their last two trial codes read the
-smaller difference of the phase imbalances. The first relock walks 4 codes a window until pd
-toggles and then back one code a window, because the first rx_dqs trim can move the lock by 20
-codes; the second walks one code a window.
+falling balance. A second search that ends at either end of its 16 codes stops with 0x47, and
+a tracked trim that reaches ±31 with 0x73. Both rx_dqs searches keep whichever of their last
+two trial codes read the smaller difference of the phase imbalances. The first relock walks 4
+codes a window until pd toggles and then back one code a window, because the first rx_dqs
+trim can move the lock by 20 codes; the second walks one code a window.
 
 The sequence is thus: sampler and detector trims in cal, qdly lock, rx_dqs trim, qdly relock,
 coarse deskew, rx_dq trims (with a second coarse pass if needed), rx_dqs trim again, qdly
-relock again, two rx_dq tracking windows, fine deskew, recentring and the check.
+relock again, two rx_dq tracking windows, fine deskew, recentring and the check. STATUS[19]
+gives the pass of a repeated step at an error: 0 for the first rx_dqs search, relock, coarse
+pass and the rx_dq search, 1 for their second passes and the tracking windows.
 
 The PRBS7 checkers load SEED_BIT at the first burst after START or RESUME and carry their
 state through every burst after it, so SEED_BIT must hold the DRAM's state for that burst.
+
+## Idle, resume and tracking
+
+After every command the receivers sleep (rx_en low), unless CTRL[4] LIVE is set, which keeps
+them awake with reads running and the self-synchronising check counting. Codes and trims stay
+in the sequencer's registers while the receivers sleep. RESUME raises rx_en, sends one read a
+read latency before the wake wait ends so that its gate opens 2 cycles after it, checks that
+burst against SEED_BIT and sleeps again. The wake wait is WAKE_CYCLES = 19 cycles (30.4 ns), so
+the resume read's gate opens 33.6 ns after rx_en. A receiver whose bias needs up to 33.6 ns is
+awake for it; on the model a 34 ns wake fails the resume and 33 ns passes. TRACK (CTRL[5])
+wakes the receivers for one window of fine deskew at the kept codes: every bit outside the dead
+band moves one code toward the byte and the strobe one code against c, then it sleeps. A READ
+while the receivers sleep reads nothing, so a read at the kept codes is a RESUME.
 
 Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/lawdq_regs.h.
 

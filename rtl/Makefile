@@ -53,8 +53,8 @@ replay-cases: $(BUILD)/replay.vvp
 	grep -H '^errors' $(BUILD)/replay_*.log
 
 synth: | $(BUILD)
-	yosys -l $(BUILD)/synth.log -p "read_slang $(SOURCES) --top lawdq_top; synth -top lawdq_top; stat" > /dev/null
-	grep -E '^ +[0-9]+ +(cells|.._DFF.*)$$' $(BUILD)/synth.log | tail -6
+	yosys -l $(BUILD)/synth.log -p "read_slang $(SOURCES) --top lawdq_top; synth -top lawdq_top -booth; stat" > /dev/null
+	grep -E '^ +[0-9]+ +(cells|.._DFF.*)$$' $(BUILD)/synth.log | tail -7
 
 clean:
 	rm -rf $(BUILD)

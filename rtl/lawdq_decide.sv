@@ -57,15 +57,16 @@ module lawdq_decide
 
   localparam int BAND_SHIFT = 6;
 
-  // operands
-  logic signed [17:0] balance [BITS];
-  logic [17:0] transitions [BITS];
-  logic signed [17:0] rise_balance [BITS];
-  logic signed [17:0] fall_balance [BITS];
-  logic [16:0] rise_count [BITS];
-  logic [16:0] fall_count [BITS];
-  logic signed [20:0] balance_sum;
-  logic [20:0] transition_sum;
+  // A window holds at most 127 BL128 bursts, 16,256 bits a lane, so a bit's counts fit 15
+  // bits and the byte's sums 18, and the products are sized for that.
+  logic signed [15:0] balance [BITS];
+  logic [14:0] transitions [BITS];
+  logic signed [15:0] rise_balance [BITS];
+  logic signed [15:0] fall_balance [BITS];
+  logic [14:0] rise_count [BITS];
+  logic [14:0] fall_count [BITS];
+  logic signed [18:0] balance_sum;
+  logic [17:0] transition_sum;
   logic signed [18:0] phase_sum_e;
   logic signed [18:0] phase_sum_eb;
   logic [18:0] transition_sum_e;
@@ -80,38 +81,34 @@ module lawdq_decide
     transition_sum_e = '0;
     transition_sum_eb = '0;
     for (int b = 0; b < BITS; b++) begin
-      rise_count[b] = 17'(early_rise[b]) + 17'(late_rise[b]);
-      fall_count[b] = 17'(early_fall[b]) + 17'(late_fall[b]);
-      rise_balance[b] = 18'(early_rise[b]) - 18'(late_rise[b]);
-      fall_balance[b] = 18'(early_fall[b]) - 18'(late_fall[b]);
+      rise_count[b] = 15'(early_rise[b]) + 15'(late_rise[b]);
+      fall_count[b] = 15'(early_fall[b]) + 15'(late_fall[b]);
+      rise_balance[b] = 16'(early_rise[b]) - 16'(late_rise[b]);
+      fall_balance[b] = 16'(early_fall[b]) - 16'(late_fall[b]);
       balance[b] = rise_balance[b] + fall_balance[b];
-      transitions[b] = 18'(rise_count[b]) + 18'(fall_count[b]);
-      balance_sum += 21'(balance[b]);
-      transition_sum += 21'(transitions[b]);
-      // A bit that counts only early or only late carries no phase, and its share of each
-      // phase's transitions, which follows the burst's data, would shift the balance.
-      if (balance[b] != $signed(transitions[b]) && balance[b] != -$signed(transitions[b])) begin
-        phase_sum_e += 19'($signed(phase_e[b]));
-        phase_sum_eb += 19'($signed(phase_eb[b]));
-        transition_sum_e += 19'(transitions_e[b]);
-        transition_sum_eb += 19'(transitions_eb[b]);
-      end
+      transitions[b] = rise_count[b] + fall_count[b];
+      balance_sum += 19'(balance[b]);
+      transition_sum += 18'(transitions[b]);
+      phase_sum_e += 19'($signed(phase_e[b]));
+      phase_sum_eb += 19'($signed(phase_eb[b]));
+      transition_sum_e += 19'(transitions_e[b]);
+      transition_sum_eb += 19'(transitions_eb[b]);
     end
     samples = {words, 3'b000};
   end
 
   // stage 1: products and count tests
-  logic signed [39:0] product_first [BITS];
-  logic signed [39:0] product_second [BITS];
-  logic [17:0] held_transitions [BITS];
+  logic signed [34:0] product_first [BITS];
+  logic signed [34:0] product_second [BITS];
+  logic [14:0] held_transitions [BITS];
   logic [BITS-1:0] share_high;
   logic [BITS-1:0] share_low;
-  logic signed [20:0] held_balance_sum;
-  logic [28:0] band_span;
+  logic signed [18:0] held_balance_sum;
+  logic [25:0] band_span;
   logic signed [39:0] dqs_first;
   logic signed [39:0] dqs_second;
   logic stage;
-  logic [20:0] balance_magnitude;
+  logic [18:0] balance_magnitude;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -138,16 +135,16 @@ module lawdq_decide
     end else if (start) begin
       for (int b = 0; b < BITS; b++) begin
         logic [19:0] ones_all;
-        logic [17:0] rise_magnitude;
-        logic [17:0] fall_magnitude;
+        logic [15:0] rise_magnitude;
+        logic [15:0] fall_magnitude;
 
         // rising against falling for the rx_dq trim, or the bit against the pooled byte
         if (by_polarity) begin
-          product_first[b] <= 40'(rise_balance[b]) * 40'($signed({1'b0, fall_count[b]}));
-          product_second[b] <= 40'(fall_balance[b]) * 40'($signed({1'b0, rise_count[b]}));
+          product_first[b] <= 35'(rise_balance[b]) * 35'($signed({1'b0, fall_count[b]}));
+          product_second[b] <= 35'(fall_balance[b]) * 35'($signed({1'b0, rise_count[b]}));
         end else begin
-          product_first[b] <= 40'(balance[b]) * 40'($signed({1'b0, transition_sum}));
-          product_second[b] <= 40'(balance_sum) * 40'($signed({1'b0, transitions[b]}));
+          product_first[b] <= 35'(balance[b]) * 35'($signed({1'b0, transition_sum}));
+          product_second[b] <= 35'(balance_sum) * 35'($signed({1'b0, transitions[b]}));
         end
         held_transitions[b] <= transitions[b];
 
@@ -161,12 +158,12 @@ module lawdq_decide
         // Split: rising and falling lean opposite ways and one polarity is at least three
         // quarters saturated. The pooled imbalance of such a bit follows its receiver offset
         // and not its phase, so coarse deskew leaves it to the rx_dq trim.
-        rise_magnitude = rise_balance[b] < 0 ? 18'(-rise_balance[b]) : 18'(rise_balance[b]);
-        fall_magnitude = fall_balance[b] < 0 ? 18'(-fall_balance[b]) : 18'(fall_balance[b]);
+        rise_magnitude = rise_balance[b] < 0 ? 16'(-rise_balance[b]) : 16'(rise_balance[b]);
+        fall_magnitude = fall_balance[b] < 0 ? 16'(-fall_balance[b]) : 16'(fall_balance[b]);
         split[b] <= rise_balance[b] != '0 && fall_balance[b] != '0
                     && (rise_balance[b] < 0) != (fall_balance[b] < 0)
-                    && ({rise_magnitude, 2'b00} >= {2'b00, rise_count[b], 1'b0} + 20'(rise_count[b])
-                        || {fall_magnitude, 2'b00} >= {2'b00, fall_count[b], 1'b0} + 20'(fall_count[b]));
+                    && ({rise_magnitude, 2'b00} >= {2'b00, rise_count[b], 1'b0} + 18'(rise_count[b])
+                        || {fall_magnitude, 2'b00} >= {2'b00, fall_count[b], 1'b0} + 18'(fall_count[b]));
 
         // share of ones over the four samplers, off one half by an eighth or more
         ones_all = 20'(ones_q[b]) + 20'(ones_qb[b]) + 20'(ones_e[b]) + 20'(ones_eb[b]);
@@ -178,7 +175,7 @@ module lawdq_decide
       end
 
       held_balance_sum <= balance_sum;
-      band_span <= 29'(dead_band) * 29'(transition_sum);
+      band_span <= 26'(dead_band) * 26'(transition_sum);
 
       // phase against phase for the rx_dqs trim
       dqs_first <= 40'(phase_sum_e) * 40'($signed({1'b0, transition_sum_eb}));
@@ -193,7 +190,7 @@ module lawdq_decide
   end
 
   // stage 2: compares
-  assign balance_magnitude = held_balance_sum < 0 ? 21'(-held_balance_sum) : 21'(held_balance_sum);
+  assign balance_magnitude = held_balance_sum < 0 ? 19'(-held_balance_sum) : 19'(held_balance_sum);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -212,18 +209,18 @@ module lawdq_decide
       ready <= stage;
       if (stage) begin
         for (int b = 0; b < BITS; b++) begin
-          logic signed [40:0] difference;
-          logic [40:0] distance;
-          difference = 41'(product_first[b]) - 41'(product_second[b]);
-          distance = difference < 0 ? 41'(-difference) : 41'(difference);
-          outside[b] <= 47'(distance) << BAND_SHIFT > 47'(held_transitions[b]) * 47'(band_span);
+          logic signed [35:0] difference;
+          logic [35:0] distance;
+          difference = 36'(product_first[b]) - 36'(product_second[b]);
+          distance = difference < 0 ? 36'(-difference) : 36'(difference);
+          outside[b] <= 42'(distance) << BAND_SHIFT > 42'(held_transitions[b]) * 42'(band_span);
           positive[b] <= difference > 0;
-          magnitude[b] <= distance > 41'(32'hFFFF_FFFF) ? 32'hFFFF_FFFF : 32'(distance);
+          magnitude[b] <= distance > 36'(32'hFFFF_FFFF) ? 32'hFFFF_FFFF : 32'(distance);
           rx_up[b] <= share_high[b] || (!share_low[b] && difference > 0);
         end
         strobe_positive <= held_balance_sum > 0;
-        strobe_magnitude <= balance_magnitude;
-        strobe_outside <= 30'(balance_magnitude) << BAND_SHIFT > 30'(band_span);
+        strobe_magnitude <= 21'(balance_magnitude);
+        strobe_outside <= 27'(balance_magnitude) << BAND_SHIFT > 27'(band_span);
         dqs_increase <= dqs_first < dqs_second;
       end
     end

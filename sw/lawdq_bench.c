@@ -236,8 +236,8 @@ static int must_fail(const unsigned *kinds, unsigned count, int bit, struct lawd
     int ok = lawdq_command(LAWDQ_CTRL_START, train_timeout(&config), state);
     uint32_t timeout = lawdq_step_timeout(&config);
     lawdq_print_table(stdout, state);
-    printf("  status 0x%08x: error code 0x%02x at step %u, bit %u, %u cycles in the step (time-out %u)\n",
-           state->status, state->error_code, state->step, state->error_bit, state->step_cycles, timeout);
+    printf("  status 0x%08x: error code 0x%02x at step %u pass %u, bit %u, %u cycles in the step (time-out %u)\n",
+           state->status, state->error_code, state->step, state->pass, state->error_bit, state->step_cycles, timeout);
     for (unsigned index = 0; index < count; index++) kind_met |= lawdq_error_kind(state) == kinds[index];
     int pass = check(!ok && state->error && !state->timed_out, "training ends with an error");
     pass &= check(kind_met, "the expected error kind");

@@ -408,8 +408,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   +10 or +11 codes where every other burst gave +0 or +1 for the same trials (ss_hot draw 0
   of the baseline's block-run file). The first relock then railed (0x57), and draw 8 railed a
   bit in fine deskew (0x83); two more draws ended at 4.1 ps of residual skew. Leaving the
-  one-way bits out of the phase sums changed nothing for draw 0. The first search now takes
-  windows of twice the bursts, and the 16 draws train clean at five corners.
+  one-way bits out of the phase sums changed nothing for draw 0, so that was taken out again.
+  The first search now takes windows of twice the bursts, and the 16 draws train clean at
+  five corners.
+- **The decision datapath did not synthesise in reasonable time.** With 40-bit operands on
+  every product and array multipliers, Yosys's ABC pass ran for over 25 minutes without
+  finishing. The operands are now sized for the largest window (127 BL128 bursts, 16,256 bits
+  a lane), the band is applied to the pooled transitions once, and synthesis uses Booth
+  multipliers: 1 min 50 s for 129,807 generic cells.
 - **An empty gate shifted every later burst.** The retimer counted first words while gate_ctrl
   counted gate openings, so a read before START or a read the DRAM missed put the retimer a
   burst behind for good, and the seeded check then failed (0xA6). Bursts are now numbered at

@@ -87,6 +87,7 @@ The strobe code steps against the sign of c, first alone and then beside the bit
 settles inside the dead band or on a one-code dither, keeping the better code. Between two
 windows of a pair the transition counts agree to a few percent, so "better" compares the
 numerators |(E_i − L_i)·ΣT − Σ(E − L)·T_i| and |Σ(E − L)| directly.
+
 A large receiver offset shows up at the edge samplers as duty-cycle error. At −65.7 mV and
 the pad's 3.5 mV/ps, for example, every rising transition of the bit comes about 19 ps early and
 every falling one 19 ps late, so all the rising ones count early and all the falling ones late.
@@ -144,10 +145,15 @@ in the sequencer's registers while the receivers sleep. RESUME raises rx_en, sen
 read latency before the wake wait ends so that its gate opens 2 cycles after it, checks that
 burst against SEED_BIT and sleeps again. The wake wait is WAKE_CYCLES = 19 cycles (30.4 ns), so
 the resume read's gate opens 33.6 ns after rx_en. A receiver whose bias needs up to 33.6 ns is
-awake for it; on the model a 34 ns wake fails the resume and 33 ns passes. TRACK (CTRL[5])
-wakes the receivers for one window of fine deskew at the kept codes: every bit outside the dead
-band moves one code toward the byte and the strobe one code against c, then it sleeps. A READ
-while the receivers sleep reads nothing, so a read at the kept codes is a RESUME.
+awake for it. With the model's receiver wake time set to 33 ns the tt draw 3 resumes clean,
+and with 34 ns its resume read comes back empty (commit f781b81 with that one constant
+changed).
+
+TRACK (CTRL[5]) wakes the receivers for one window of fine deskew at the kept codes: every bit
+outside the dead band moves one code toward the byte and the strobe one code against c, then
+they sleep again. A READ while the receivers sleep reads nothing, so a read at the kept codes
+is a RESUME. The logic bench's dead-band cases use TRACK to show single decisions on the
+model.
 
 Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/lawdq_regs.h.
 
@@ -171,22 +177,39 @@ word in place of the second burst.
 
 ## Results
 
-These figures come from `make -C rtl all synth` with Icarus 13, Verilator 5.046 and Yosys 0.69.
-The training figures are from the coarse byte of tb/lawdq_train_tb.sv (1.2 ps delay steps,
-±8 ps uniform crossing spread, 1 ps rms jitter, BL128 reads, window of one burst), which checks
-the sequencer and is not the project's model.
+These figures come from `make -C rtl all synth` on commit e70e649 with Icarus 13, Verilator
+5.046 and Yosys 0.69. The training figures are from the coarse byte of tb/lawdq_train_tb.sv
+(1.2 ps delay steps, ±8 ps uniform crossing spread, 1 ps rms jitter, BL128 reads, window of one
+burst), which checks the sequencer and is not the project's model.
 
 | check | result |
 |---|---|
 | Verilator lint, -Wall | no warnings |
 | reset test | reset_x = 0 |
 | unit checks | 21 cases, failures = 0 |
-| training, skews −12 to +15 ps | done in 1875 cycles (3.0 µs), residual skew 2.4 ps, 64 clean words |
-| resume with kept codes | done in 35 cycles, one clean BL128 burst |
-| stuck bit 5 | error 0x64 (coarse deskew, no transitions), bit 5, after 707 cycles |
-| bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 1477 cycles |
+| training, skews −12 to +15 ps | done in 1537 cycles (2.46 µs), residual skew 2.2 ps, 64 clean words, receivers asleep after |
+| resume with kept codes | done in 35 cycles, one clean BL128 burst, receivers asleep after |
+| stuck bit 5 | error 0x64 (coarse deskew, no transitions), bit 5, after 548 cycles |
+| bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 872 cycles |
 | replay, clean case | 9 words, 144 bits, 0 errors |
 | replay, odd phase late, every phase late, stale word | 32, 73 and 10 errors |
-| Yosys synth of lawdq_top | 64,729 generic cells, of which 4,994 flip-flops |
+| Yosys synth of lawdq_top, Booth multipliers | 129,807 generic cells, of which 6,089 flip-flops |
 
 The same unit and training benches give the same results under Verilator (--binary --timing).
+
+On the model, the training program (model/Makefile, `lawdq_train PARAMETERS DRAW`) built from
+commit e70e649 trained all 16 draws of five block-run parameter files clean, with the range
+case (draw 0, `--late-bit 0`) trained at each. Training time and residual skew are the worst of
+the 16 draws, and resume_ns runs from RESUME with the receivers asleep to the write edge of the
+check read's first word.
+
+| corner | training time | residual skew | failed draws | range case | resume_ns |
+|---|---|---|---|---|---|
+| tt | 2.69 µs | 2.61 ps | 0 | trained, 1.47 ps | 40.07 |
+| ss_hot | 2.57 µs | 3.71 ps | 0 | trained, 2.18 ps | 40.15 |
+| ss_cold | 2.52 µs | 3.10 ps | 0 | trained, 2.09 ps | 40.11 |
+| ff_hot | 2.69 µs | 2.01 ps | 0 | trained, 1.54 ps | 40.03 |
+| ff_cold | 2.63 µs | 2.63 ps | 0 | trained, 1.04 ps | 40.01 |
+
+The same program with BL16 reads in windows of 8 bursts (`--bl 16`, tt draw 0) takes 11.0 µs,
+because every read then leaves the 6-cycle gap that only the last read of a window needs.

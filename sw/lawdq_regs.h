@@ -102,9 +102,6 @@ enum lawdq_error_kind {
 #define LAWDQ_WARN_LOCK_RAIL (1u << 1) /* the first qdly lock at a rail */
 #define LAWDQ_WARN_PD_RAIL   (1u << 2) /* the phase detector trim at its rail */
 
-/* deskew dead band, WINDOW[15:8], in 1/64 of the imbalance (early - late) / transitions */
-#define LAWDQ_DEAD_BAND_UNIT 64
-
 /* time-outs in 625 MHz cycles; the logic takes a window of 0 as 1 and above 127 as 127,
    and a latency or gap of 0 as 1 */
 #define LAWDQ_WAKE_CYCLES 19u

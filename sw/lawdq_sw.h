@@ -13,13 +13,15 @@
 #define LAWDQ_SA_TRIM_MAX 15
 #define LAWDQ_CLK_NS 1.6
 #define LAWDQ_RESUME_TIMEOUT_CYCLES 1250u
+/* the deskew dead band, WINDOW[15:8], counts 1/64 of the imbalance (early - late) / transitions */
+#define LAWDQ_DEAD_BAND_UNIT 64
 
 struct lawdq_config {
     unsigned burst_len;    /* BL/8 - 1 */
     unsigned read_latency; /* clk cycles */
     unsigned read_gap;     /* clk cycles */
     unsigned window;       /* bursts */
-    unsigned dead_band;    /* counts */
+    unsigned dead_band;    /* 1/64 of the imbalance */
     unsigned step_limit;   /* windows a step */
 };
 

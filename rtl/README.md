@@ -211,5 +211,7 @@ check read's first word.
 | ff_hot | 2.69 µs | 2.01 ps | 0 | trained, 1.54 ps | 40.03 |
 | ff_cold | 2.63 µs | 2.63 ps | 0 | trained, 1.04 ps | 40.01 |
 
-The same program with BL16 reads in windows of 8 bursts (`--bl 16`, tt draw 0) takes 11.0 µs,
-because every read then leaves the 6-cycle gap that only the last read of a window needs.
+The decisions land with one cycle to spare: with a gap of 5 the tt draw 0 still takes one read
+period a window (2.30 µs), with a gap of 4 two (3.83 µs). BL16 reads in windows of 8 bursts
+(`--bl 16`, tt draw 0) take 11.0 µs at the reset gap, because every read then leaves the
+6-cycle gap that only the last read of a window needs, and 8.76 µs with `--gap 2`.

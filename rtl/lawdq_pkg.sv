@@ -53,8 +53,8 @@ package lawdq_pkg;
   //   1     WAKE          rx_en, wait WAKE_CYCLES                           0
   //   2     SA_TRIM       cal = 1, search of 32 sampler trims and pd_trim   5
   //   3     QDLY_LOCK     search of qdly_code on pd, a rail is a warning    6
-  //   4     DQS_TRIM      pass 0: search of dqs_trim, e_rise against        6
-  //                       e_fall; pass 1: 16 codes about the first result   4
+  //   4     DQS_TRIM      pass 0: search of dqs_trim, e_rise against        6 of twice the
+  //                       e_fall; pass 1: 16 codes about the first result   bursts, then 4
   //   5     QDLY_RELOCK   qdly_code walked until pd toggles, after each     up to limit
   //                       DQS_TRIM pass
   //   6     COARSE        pass 0: strobe loop alone, then bits in steps     up to limit each
@@ -67,8 +67,8 @@ package lawdq_pkg;
   //   10    CHECK         64 byte words of seeded PRBS7 without error
   //   11    DONE
   //
-  // A window is the data of WINDOW[7:0] read bursts whose gate opened after the codes
-  // changed. Bursts are numbered at their synchronised gate opening, so a gate that opens
+  // A window is the data of WINDOW[7:0] read bursts that carry data and whose gate opened
+  // after the codes changed. Bursts are numbered at their synchronised gate opening, so a gate that opens
   // without data only leaves a number unused. Every step that moves a code may take at
   // most WINDOW[23:16] windows (40 by default); the search steps take their fixed count,
   // and the check has CHECK_TIMEOUT cycles.
@@ -78,10 +78,10 @@ package lawdq_pkg;
   // |c_i - c| > WINDOW[15:8] / 64 with c = sum (E - L) / sum T, and the strobe when
   // |c| > WINDOW[15:8] / 64. The default of 4 is 1/16.
   //
-  // The decisions come two cycles after a window's last word. Training reads leave
-  // READ_GAP cycles between gates, and with a gap of 6 or more the next read's gate opens
-  // after the decision, so a window of one BL128 burst takes one read period (18 cycles at
-  // the reset values); with a shorter gap it takes two.
+  // The sequencer acts on a window three cycles after its last word. Training reads leave
+  // READ_GAP cycles between gates, and at the reset gap of 6 the next read's gate opens a
+  // cycle after the new codes, so a window of one BL128 burst takes one read period (18
+  // cycles); at a gap of 4 or less it takes two.
   //
   // CTRL[0] START trains from reset codes, CTRL[1] RESUME wakes the receivers and reads one
   // checked burst at the kept codes, and CTRL[5] TRACK wakes them for one fine-deskew window
@@ -137,7 +137,8 @@ package lawdq_pkg;
   //
   //   WAKE_CYCLES      19 (30.4 ns) of receiver bias before the first read; a resume
   //                    read's gate opens 2 cycles after it (33.6 ns after rx_en)
-  //   WINDOW_TIMEOUT   (window + 2) * (latency + BL/16 + 4 + gap + 8) + 32
+  //   WINDOW_TIMEOUT   (window + 2) * (latency + BL/16 + 4 + gap + 8) + 32, with the
+  //                    window doubled in the first DQS_TRIM pass
   //   CHECK_TIMEOUT    step limit * WINDOW_TIMEOUT
   localparam int WAKE_CYCLES = 19;
   localparam int CHECK_WORDS = 64;

@@ -1002,8 +1002,6 @@ module lawdq_train
         read_run <= 1'b0;
         cal <= 1'b0;
         check_counting <= 1'b0;
-      end else if (mode == MODE_DECIDE && decide_ready && !open_window && !enter && !finish) begin
-        mode <= MODE_IDLE;
       end
     end
   end

@@ -73,7 +73,7 @@ enum lawdq_step {
   LAWDQ_STEP_WAKE = 1,        /* rx_en, 19 cycles (30 ns) */
   LAWDQ_STEP_SA_TRIM = 2,     /* cal = 1, 5 windows */
   LAWDQ_STEP_QDLY_LOCK = 3,   /* search on pd, 6 windows, a rail is a warning */
-  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows; pass 1 after the rx_dq trims, 4 windows */
+  LAWDQ_STEP_DQS_TRIM = 4,    /* e_rise against e_fall, 6 windows of twice the bursts; pass 1 after the rx_dq trims, 4 windows */
   LAWDQ_STEP_QDLY_RELOCK = 5, /* walk until pd toggles, a rail is an error; after each rx_dqs pass */
   LAWDQ_STEP_COARSE = 6,      /* strobe loop, then bits by 4 codes; pass 1 for far-trimmed bits */
   LAWDQ_STEP_RX_TRIM = 7,     /* rising against falling or the share of ones, 6 windows plus rejects and moves; pass 1: 2 tracking windows */

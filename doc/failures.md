@@ -415,7 +415,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   every product and array multipliers, Yosys's ABC pass ran for over 25 minutes without
   finishing. The operands are now sized for the largest window (127 BL128 bursts, 16,256 bits
   a lane), the band is applied to the pooled transitions once, and synthesis uses Booth
-  multipliers: 1 min 50 s for 129,807 generic cells.
+  multipliers: about 2 minutes for 130,158 generic cells (commit b857a35).
 - **An empty gate shifted every later burst.** The retimer counted first words while gate_ctrl
   counted gate openings, so a read before START or a read the DRAM missed put the retimer a
   burst behind for good, and the seeded check then failed (0xA6). Bursts are now numbered at

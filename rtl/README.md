@@ -177,7 +177,7 @@ word in place of the second burst.
 
 ## Results
 
-These figures come from `make -C rtl all synth` on commit e70e649 with Icarus 13, Verilator
+These figures come from `make -C rtl all synth` on commit b857a35 with Icarus 13, Verilator
 5.046 and Yosys 0.69. The training figures are from the coarse byte of tb/lawdq_train_tb.sv
 (1.2 ps delay steps, ±8 ps uniform crossing spread, 1 ps rms jitter, BL128 reads, window of one
 burst), which checks the sequencer and is not the project's model.
@@ -193,7 +193,7 @@ burst), which checks the sequencer and is not the project's model.
 | bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 872 cycles |
 | replay, clean case | 9 words, 144 bits, 0 errors |
 | replay, odd phase late, every phase late, stale word | 32, 73 and 10 errors |
-| Yosys synth of lawdq_top, Booth multipliers | 129,807 generic cells, of which 6,089 flip-flops |
+| Yosys synth of lawdq_top, Booth multipliers | 130,158 generic cells, of which 6,089 flip-flops |
 
 The same unit and training benches give the same results under Verilator (--binary --timing).
 

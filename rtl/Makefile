@@ -3,7 +3,7 @@
 BUILD ?= $(CURDIR)/../build/rtl
 CASES := $(CURDIR)/../tests/cases
 
-SOURCES := $(addprefix $(CURDIR)/,lawdq_pkg.sv lawdq_sync.sv lawdq_retimer.sv lawdq_gate_ctrl.sv \
+SOURCES := $(addprefix $(CURDIR)/,lawdq_pkg.sv lawdq_sync.sv lawdq_retimer.sv lawdq_gate_ctrl.sv lawdq_decide.sv \
 	lawdq_edge_cnt.sv lawdq_prbs7_chk.sv lawdq_train.sv lawdq_regs.sv lawdq_top.sv)
 
 IVERILOG := iverilog -g2012
@@ -53,8 +53,8 @@ replay-cases: $(BUILD)/replay.vvp
 	grep -H '^errors' $(BUILD)/replay_*.log
 
 synth: | $(BUILD)
-	yosys -l $(BUILD)/synth.log -p "read_slang $(SOURCES) --top lawdq_top; synth -top lawdq_top; stat" > /dev/null
-	grep -E '^ +[0-9]+ +(cells|.._DFF.*)$$' $(BUILD)/synth.log | tail -6
+	yosys -l $(BUILD)/synth.log -p "read_slang $(SOURCES) --top lawdq_top; synth -top lawdq_top -booth; stat" > /dev/null
+	grep -E '^ +[0-9]+ +(cells|.._DFF.*)$$' $(BUILD)/synth.log | tail -7
 
 clean:
 	rm -rf $(BUILD)

@@ -201,6 +201,7 @@ def header(package_text, decode_text, package_name="rtl/lawdq_pkg.sv", decode_na
         "#define LAWDQ_STATUS_STEP(s)     (((s) >> 4) & 0xFu)",
         "#define LAWDQ_STATUS_CODE(s)     (((s) >> 8) & 0xFFu)",
         "#define LAWDQ_STATUS_BIT(s)      (((s) >> 16) & 0x7u)",
+        "#define LAWDQ_STATUS_PASS(s)     (((s) >> 19) & 0x1u)",
         "#define LAWDQ_STATUS_WARNINGS(s) (((s) >> 24) & 0xFFu)",
         "",
         "/* CONFIG and WINDOW fields, and their reset values */",

@@ -33,6 +33,7 @@
 #define LAWDQ_CTRL_ABORT  (1u << 2)
 #define LAWDQ_CTRL_READ   (1u << 3)
 #define LAWDQ_CTRL_LIVE   (1u << 4)
+#define LAWDQ_CTRL_TRACK  (1u << 5)
 
 /* STATUS */
 #define LAWDQ_STATUS_BUSY        (1u << 0)
@@ -41,6 +42,7 @@
 #define LAWDQ_STATUS_STEP(s)     (((s) >> 4) & 0xFu)
 #define LAWDQ_STATUS_CODE(s)     (((s) >> 8) & 0xFFu)
 #define LAWDQ_STATUS_BIT(s)      (((s) >> 16) & 0x7u)
+#define LAWDQ_STATUS_PASS(s)     (((s) >> 19) & 0x1u)
 #define LAWDQ_STATUS_WARNINGS(s) (((s) >> 24) & 0xFFu)
 
 /* CONFIG and WINDOW fields, and their reset values */
@@ -50,7 +52,7 @@
   (((bursts) & 0xFFu) | (((dead_band) & 0xFFu) << 8) | (((step_limit) & 0xFFu) << 16))
 #define LAWDQ_DEFAULT_BURST_LEN    15u
 #define LAWDQ_DEFAULT_READ_LATENCY 8u
-#define LAWDQ_DEFAULT_READ_GAP     2u
+#define LAWDQ_DEFAULT_READ_GAP     6u
 #define LAWDQ_DEFAULT_WINDOW       1u
 #define LAWDQ_DEFAULT_DEAD_BAND    4u
 #define LAWDQ_DEFAULT_STEP_LIMIT   40u
@@ -67,27 +69,48 @@
 #define LAWDQ_TRIM6(v) (((v) & 0x20u) ? -(int)((v) & 0x1Fu) : (int)((v) & 0x1Fu))
 #define LAWDQ_TRIM5(v) (((v) & 0x10u) ? -(int)((v) & 0x0Fu) : (int)((v) & 0x0Fu))
 
-/* Training steps, STATUS[7:4]. The step stays at the failing one after an error.
+/* Training steps, STATUS[7:4]. The step stays at the failing one after an error, and
+ * STATUS[19] says which pass of a repeated step it was (0 the first, 1 the second).
  *
  *   step  name          what it does                                     windows
  *   0     IDLE
- *   1     WAKE          rx_en, wait WAKE_CYCLES (30 ns)                   0
+ *   1     WAKE          rx_en, wait WAKE_CYCLES                           0
  *   2     SA_TRIM       cal = 1, search of 32 sampler trims and pd_trim   5
  *   3     QDLY_LOCK     search of qdly_code on pd, a rail is a warning    6
- *   4     DQS_TRIM      search of dqs_trim, e_rise against e_fall         6
- *   5     QDLY_RELOCK   qdly_code by one until pd toggles                 up to limit
- *   6     COARSE        strobe loop alone, then bits in steps of 4        up to limit each
- *   7     RX_TRIM       search of rx_trim, rising against falling,        6 plus rejects
- *                       a bit saturated one way moved toward its edges
- *   8     FINE          bits in steps of 1 with the strobe loop           up to limit
+ *   4     DQS_TRIM      pass 0: search of dqs_trim, e_rise against        6 of twice the
+ *                       e_fall; pass 1: 16 codes about the first result   bursts, then 4
+ *   5     QDLY_RELOCK   qdly_code walked until pd toggles, after each     up to limit
+ *                       DQS_TRIM pass
+ *   6     COARSE        pass 0: strobe loop alone, then bits in steps     up to limit each
+ *                       of 4; pass 1: again for far-trimmed bits
+ *   7     RX_TRIM       pass 0: search of rx_trim, rising against         6 plus rejects
+ *                       falling; pass 1: two tracking windows             2
+ *   8     FINE          pass 0: bits in steps of 1 with the strobe loop;  up to limit
+ *                       pass 1: one tracking window after CTRL[5]         1
  *   9     RECENTRE      shift bit codes to a mean of 32, strobe loop      up to limit
  *   10    CHECK         64 byte words of seeded PRBS7 without error
  *   11    DONE
  *
- * A window is the data of WINDOW[7:0] read bursts whose gate opened after the
- * codes changed. Every step that moves a code may take at most WINDOW[23:16]
- * windows (40 by default); the search steps take their fixed count, and the
- * check has CHECK_TIMEOUT cycles.
+ * A window is the data of WINDOW[7:0] read bursts that carry data and whose gate opened
+ * after the codes changed. Bursts are numbered at their synchronised gate opening, so a gate that opens
+ * without data only leaves a number unused. Every step that moves a code may take at
+ * most WINDOW[23:16] windows (40 by default); the search steps take their fixed count,
+ * and the check has CHECK_TIMEOUT cycles.
+ *
+ * Deskew decisions use the window's pooled sums: bit i is outside the dead band when
+ * |(E_i - L_i) * sum T - sum (E - L) * T_i| * 64 > WINDOW[15:8] * T_i * sum T, that is
+ * |c_i - c| > WINDOW[15:8] / 64 with c = sum (E - L) / sum T, and the strobe when
+ * |c| > WINDOW[15:8] / 64. The default of 4 is 1/16.
+ *
+ * The sequencer acts on a window three cycles after its last word. Training reads leave
+ * READ_GAP cycles between gates, and at the reset gap of 6 the next read's gate opens a
+ * cycle after the new codes, so a window of one BL128 burst takes one read period (18
+ * cycles); at a gap of 4 or less it takes two.
+ *
+ * CTRL[0] START trains from reset codes, CTRL[1] RESUME wakes the receivers and reads one
+ * checked burst at the kept codes, and CTRL[5] TRACK wakes them for one fine-deskew window
+ * at the kept codes. After each command the receivers sleep (rx_en low) unless CTRL[4]
+ * LIVE is set, which keeps them awake with reads running and the self-synchronising check.
  */
 enum lawdq_step {
   LAWDQ_STEP_IDLE = 0,
@@ -111,11 +134,12 @@ enum lawdq_step {
  *   1     the step took more than its window limit
  *   2     a window saw no burst within WINDOW_TIMEOUT cycles
  *   3     a bit code, rx trim or edge-sampler trim reached a rail (per bit), also
- *         a bit code moved to a rail in RX_TRIM
+ *         a bit code moved to a rail in RX_TRIM and a tracked rx trim at +-31
  *   4     a bit showed no transitions in a window (per bit)
  *   5     rx_trim decisions on saturated or one-polarity counts repeated to the limit (per bit)
  *   6     PRBS7 errors in the check
- *   7     the strobe code, the relocked qdly code or dqs_trim reached a rail
+ *   7     the strobe code, the relocked qdly code or dqs_trim reached a rail, or the
+ *         second DQS_TRIM search ended at an end of its 16 codes
  *   15    aborted by CTRL[2]
  */
 enum lawdq_error_kind {
@@ -144,16 +168,15 @@ enum lawdq_error_kind {
 
 /* time-outs in clk cycles
  *
- *   WAKE_CYCLES      19, 30 ns of receiver bias before the first read
- *   WINDOW_TIMEOUT   (window + 2) * (latency + BL/16 + 4 + gap + 8) + 32
+ *   WAKE_CYCLES      19 (30.4 ns) of receiver bias before the first read; a resume
+ *                    read's gate opens 2 cycles after it (33.6 ns after rx_en)
+ *   WINDOW_TIMEOUT   (window + 2) * (latency + BL/16 + 4 + gap + 8) + 32, with the
+ *                    window doubled in the first DQS_TRIM pass
  *   CHECK_TIMEOUT    step limit * WINDOW_TIMEOUT
  */
 #define LAWDQ_WAKE_CYCLES 19u
 #define LAWDQ_CHECK_WORDS_NEEDED 64u
 #define LAWDQ_WINDOW_SLACK 32u
-
-/* imbalance fraction bits, c = (early - late) / transitions in Q10 */
-#define LAWDQ_FRACTION 10u
 
 /* the logic takes a window of 0 as 1 and above 127 as 127, and a latency or gap of 0 as 1 */
 #define LAWDQ_WINDOW_TIMEOUT(window, latency, burst_len, gap) \

@@ -36,6 +36,50 @@ package lawdq_pkg;
   localparam int CTRL_LIVE = 4;
   localparam int CTRL_TRACK = 5;
 
+  // STATUS bits, and its fields as position and width
+  localparam int STATUS_BUSY = 0;
+  localparam int STATUS_DONE = 1;
+  localparam int STATUS_ERROR = 2;
+  localparam int STATUS_STEP_LSB = 4;
+  localparam int STATUS_STEP_WIDTH = 4;
+  localparam int STATUS_CODE_LSB = 8;
+  localparam int STATUS_CODE_WIDTH = 8;
+  localparam int STATUS_BIT_LSB = 16;
+  localparam int STATUS_BIT_WIDTH = 3;
+  localparam int STATUS_PASS_LSB = 19;
+  localparam int STATUS_PASS_WIDTH = 1;
+  localparam int STATUS_WARNINGS_LSB = 24;
+  localparam int STATUS_WARNINGS_WIDTH = 8;
+
+  // CONFIG fields
+  localparam int CONFIG_BURST_LEN_LSB = 0;
+  localparam int CONFIG_BURST_LEN_WIDTH = 4;
+  localparam int CONFIG_LATENCY_LSB = 4;
+  localparam int CONFIG_LATENCY_WIDTH = 8;
+  localparam int CONFIG_GAP_LSB = 12;
+  localparam int CONFIG_GAP_WIDTH = 8;
+
+  // WINDOW fields
+  localparam int WINDOW_BURSTS_LSB = 0;
+  localparam int WINDOW_BURSTS_WIDTH = 8;
+  localparam int WINDOW_DEAD_BAND_LSB = 8;
+  localparam int WINDOW_DEAD_BAND_WIDTH = 8;
+  localparam int WINDOW_STEP_LIMIT_LSB = 16;
+  localparam int WINDOW_STEP_LIMIT_WIDTH = 8;
+
+  // CHECK fields
+  localparam int CHECK_WORDS_LSB = 0;
+  localparam int CHECK_WORDS_WIDTH = 16;
+  localparam int CHECK_ERROR_WORDS_LSB = 16;
+  localparam int CHECK_ERROR_WORDS_WIDTH = 16;
+
+  // Sign-magnitude codes, whose top bit is the sign (1 negative). rx_trim and dqs_trim take
+  // TRIM_WIDTH bits, pd_trim and the sampler trims SA_TRIM_WIDTH. SA_TRIM holds the trims of
+  // samplers q, qb, e and eb from bit 0, one every SA_TRIM_STRIDE bits.
+  localparam int TRIM_WIDTH = 6;
+  localparam int SA_TRIM_WIDTH = 5;
+  localparam int SA_TRIM_STRIDE = 8;
+
   // reset values
   localparam logic [3:0] DEFAULT_BURST_LEN = 4'd15;
   localparam logic [7:0] DEFAULT_READ_LATENCY = 8'd8;
@@ -143,5 +187,15 @@ package lawdq_pkg;
   localparam int WAKE_CYCLES = 19;
   localparam int CHECK_WORDS = 64;
   localparam int WINDOW_SLACK = 32;
+
+  // the logic takes a window of 0 as 1 and above 127 as 127, and a latency or gap of 0 as 1
+  function automatic int unsigned window_timeout(int unsigned window, int unsigned latency,
+                                                 int unsigned burst_len, int unsigned gap);
+    return (window + 2) * (latency + ((burst_len + 1) >> 1) + 4 + gap + 8) + WINDOW_SLACK;
+  endfunction
+
+  function automatic int unsigned check_timeout(int unsigned step_limit, int unsigned window_cycles);
+    return step_limit * window_cycles;
+  endfunction
 
 endpackage

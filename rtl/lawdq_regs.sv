@@ -101,14 +101,14 @@ module lawdq_regs
             live <= reg_wdata[CTRL_LIVE];
           end
           ADDR_CONFIG: begin
-            burst_len <= reg_wdata[3:0];
-            read_latency <= reg_wdata[11:4];
-            read_gap <= reg_wdata[19:12];
+            burst_len <= reg_wdata[CONFIG_BURST_LEN_LSB +: CONFIG_BURST_LEN_WIDTH];
+            read_latency <= reg_wdata[CONFIG_LATENCY_LSB +: CONFIG_LATENCY_WIDTH];
+            read_gap <= reg_wdata[CONFIG_GAP_LSB +: CONFIG_GAP_WIDTH];
           end
           ADDR_WINDOW: begin
-            window_bursts <= reg_wdata[7:0];
-            dead_band <= reg_wdata[15:8];
-            step_limit <= reg_wdata[23:16];
+            window_bursts <= reg_wdata[WINDOW_BURSTS_LSB +: WINDOW_BURSTS_WIDTH];
+            dead_band <= reg_wdata[WINDOW_DEAD_BAND_LSB +: WINDOW_DEAD_BAND_WIDTH];
+            step_limit <= reg_wdata[WINDOW_STEP_LIMIT_LSB +: WINDOW_STEP_LIMIT_WIDTH];
           end
           ADDR_SEED: begin
             seed <= reg_wdata[6:0];
@@ -139,12 +139,32 @@ module lawdq_regs
     read_value = '0;
     case (reg_addr)
       ADDR_CTRL: read_value[CTRL_LIVE] = live;
-      ADDR_STATUS: read_value = {warnings, 4'd0, pass, error_bit, error_code, step, 1'b0, error, done, busy};
-      ADDR_CONFIG: read_value = {12'd0, read_gap, read_latency, burst_len};
-      ADDR_WINDOW: read_value = {8'd0, step_limit, dead_band, window_bursts};
+      ADDR_STATUS: begin
+        read_value[STATUS_BUSY] = busy;
+        read_value[STATUS_DONE] = done;
+        read_value[STATUS_ERROR] = error;
+        read_value[STATUS_STEP_LSB +: STATUS_STEP_WIDTH] = step;
+        read_value[STATUS_CODE_LSB +: STATUS_CODE_WIDTH] = error_code;
+        read_value[STATUS_BIT_LSB +: STATUS_BIT_WIDTH] = error_bit;
+        read_value[STATUS_PASS_LSB +: STATUS_PASS_WIDTH] = pass;
+        read_value[STATUS_WARNINGS_LSB +: STATUS_WARNINGS_WIDTH] = warnings;
+      end
+      ADDR_CONFIG: begin
+        read_value[CONFIG_BURST_LEN_LSB +: CONFIG_BURST_LEN_WIDTH] = burst_len;
+        read_value[CONFIG_LATENCY_LSB +: CONFIG_LATENCY_WIDTH] = read_latency;
+        read_value[CONFIG_GAP_LSB +: CONFIG_GAP_WIDTH] = read_gap;
+      end
+      ADDR_WINDOW: begin
+        read_value[WINDOW_BURSTS_LSB +: WINDOW_BURSTS_WIDTH] = window_bursts;
+        read_value[WINDOW_DEAD_BAND_LSB +: WINDOW_DEAD_BAND_WIDTH] = dead_band;
+        read_value[WINDOW_STEP_LIMIT_LSB +: WINDOW_STEP_LIMIT_WIDTH] = step_limit;
+      end
       ADDR_TRAIN_CYCLES: read_value = train_cycles;
       ADDR_SEED: read_value = {25'd0, seed};
-      ADDR_CHECK: read_value = {check_error_words, check_words};
+      ADDR_CHECK: begin
+        read_value[CHECK_WORDS_LSB +: CHECK_WORDS_WIDTH] = check_words;
+        read_value[CHECK_ERROR_WORDS_LSB +: CHECK_ERROR_WORDS_WIDTH] = check_error_words;
+      end
       ADDR_STROBE_CODE: read_value = {26'd0, strobe_code};
       ADDR_QDLY_CODE: read_value = {26'd0, qdly_code};
       ADDR_DQS_TRIM: read_value = {26'd0, dqs_trim};
@@ -156,8 +176,8 @@ module lawdq_regs
       if (reg_addr == ADDR_BIT_CODE + 8'(b)) read_value = {26'd0, bit_code[b]};
       if (reg_addr == ADDR_RX_TRIM + 8'(b)) read_value = {26'd0, rx_trim[b]};
       if (reg_addr == ADDR_SA_TRIM + 8'(b)) begin
-        read_value = {3'd0, sa_flat[b*4 + 3], 3'd0, sa_flat[b*4 + 2],
-                      3'd0, sa_flat[b*4 + 1], 3'd0, sa_flat[b*4]};
+        read_value = '0;
+        for (int s = 0; s < 4; s++) read_value[s*SA_TRIM_STRIDE +: SA_TRIM_WIDTH] = sa_flat[b*4 + s];
       end
       if (reg_addr == ADDR_EDGE_RISE + 8'(b)) read_value = {late_rise[b], early_rise[b]};
       if (reg_addr == ADDR_EDGE_FALL + 8'(b)) read_value = {late_fall[b], early_fall[b]};

@@ -130,7 +130,7 @@ module lawdq_train
   endfunction
 
   function automatic logic signed [6:0] trim_value(logic [5:0] code);
-    return code[5] ? -7'(code[4:0]) : 7'(code[4:0]);
+    return code[TRIM_WIDTH-1] ? -7'(code[TRIM_WIDTH-2:0]) : 7'(code[TRIM_WIDTH-2:0]);
   endfunction
 
   function automatic logic [5:0] clamp_code(logic signed [7:0] value);
@@ -150,10 +150,8 @@ module lawdq_train
   logic [7:0] window_size;
   logic [7:0] latency;
   logic [7:0] gap;
-  logic [9:0] read_period;
-  logic [31:0] window_timeout;
-  logic [31:0] check_timeout;
-  logic [4:0] burst_words;
+  logic [31:0] window_limit;
+  logic [31:0] check_limit;
 
   // The first rx_dqs search runs before deskew, where its phase balance follows each burst's
   // data as much as the strobe's duty, so it takes windows of twice the bursts.
@@ -164,10 +162,8 @@ module lawdq_train
                        : window_bursts_used > 8'd63 ? 8'd127 : {window_bursts_used[6:0], 1'b0};
   assign latency = (read_latency == 8'd0) ? 8'd1 : read_latency;
   assign gap = (read_gap == 8'd0) ? 8'd1 : read_gap;
-  assign burst_words = ({1'b0, burst_len} + 5'd1) >> 1;
-  assign read_period = {2'b00, latency} + 10'(burst_words) + 10'd4 + {2'b00, gap} + 10'd8;
-  assign window_timeout = 32'({1'b0, window_size} + 9'd2) * 32'(read_period) + 32'(WINDOW_SLACK);
-  assign check_timeout = 32'(step_limit) * window_timeout;
+  assign window_limit = window_timeout(32'(window_size), 32'(latency), 32'(burst_len), 32'(gap));
+  assign check_limit = check_timeout(32'(step_limit), window_limit);
 
   // receiver wake, counted while rx_en is high
   logic [4:0] awake_count;
@@ -458,18 +454,15 @@ module lawdq_train
           if (code_we && !busy) begin
             for (int b = 0; b < BITS; b++) begin
               if (code_addr == ADDR_BIT_CODE + 8'(b)) bit_code[b] <= code_wdata[5:0];
-              if (code_addr == ADDR_RX_TRIM + 8'(b)) rx_trim[b] <= code_wdata[5:0];
+              if (code_addr == ADDR_RX_TRIM + 8'(b)) rx_trim[b] <= code_wdata[TRIM_WIDTH-1:0];
               if (code_addr == ADDR_SA_TRIM + 8'(b)) begin
-                sa_code[b*SAMPLERS + 0] <= code_wdata[4:0];
-                sa_code[b*SAMPLERS + 1] <= code_wdata[12:8];
-                sa_code[b*SAMPLERS + 2] <= code_wdata[20:16];
-                sa_code[b*SAMPLERS + 3] <= code_wdata[28:24];
+                for (int s = 0; s < SAMPLERS; s++) sa_code[b*SAMPLERS + s] <= code_wdata[s*SA_TRIM_STRIDE +: SA_TRIM_WIDTH];
               end
             end
             if (code_addr == ADDR_STROBE_CODE) strobe_code <= code_wdata[5:0];
             if (code_addr == ADDR_QDLY_CODE) qdly_code <= code_wdata[5:0];
-            if (code_addr == ADDR_DQS_TRIM) dqs_trim <= code_wdata[5:0];
-            if (code_addr == ADDR_PD_TRIM) pd_trim <= code_wdata[4:0];
+            if (code_addr == ADDR_DQS_TRIM) dqs_trim <= code_wdata[TRIM_WIDTH-1:0];
+            if (code_addr == ADDR_PD_TRIM) pd_trim <= code_wdata[SA_TRIM_WIDTH-1:0];
           end
 
           // Between commands the receivers sleep unless live reads are asked for, and
@@ -551,7 +544,7 @@ module lawdq_train
           if (window_closes) begin
             mode <= MODE_DECIDE;
             decide_start <= 1'b1;
-          end else if (window_cycles >= window_timeout) begin
+          end else if (window_cycles >= window_limit) begin
             fail = 1'b1;
             fail_kind = KIND_NO_BURST;
           end
@@ -884,7 +877,7 @@ module lawdq_train
             end else begin
               finish = 1'b1;
             end
-          end else if (window_cycles >= check_timeout) begin
+          end else if (window_cycles >= check_limit) begin
             fail = 1'b1;
             fail_kind = KIND_STEP_LIMIT;
           end

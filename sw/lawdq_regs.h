@@ -39,11 +39,11 @@
 #define LAWDQ_STATUS_BUSY        (1u << 0)
 #define LAWDQ_STATUS_DONE        (1u << 1)
 #define LAWDQ_STATUS_ERROR       (1u << 2)
-#define LAWDQ_STATUS_STEP(s)     (((s) >> 4) & 0xFu)
-#define LAWDQ_STATUS_CODE(s)     (((s) >> 8) & 0xFFu)
-#define LAWDQ_STATUS_BIT(s)      (((s) >> 16) & 0x7u)
-#define LAWDQ_STATUS_PASS(s)     (((s) >> 19) & 0x1u)
-#define LAWDQ_STATUS_WARNINGS(s) (((s) >> 24) & 0xFFu)
+#define LAWDQ_STATUS_STEP(v)     (((v) >> 4) & 0xFu)
+#define LAWDQ_STATUS_CODE(v)     (((v) >> 8) & 0xFFu)
+#define LAWDQ_STATUS_BIT(v)      (((v) >> 16) & 0x7u)
+#define LAWDQ_STATUS_PASS(v)     (((v) >> 19) & 0x1u)
+#define LAWDQ_STATUS_WARNINGS(v) (((v) >> 24) & 0xFFu)
 
 /* CONFIG and WINDOW fields, and their reset values */
 #define LAWDQ_CONFIG_VALUE(burst_len, latency, gap) \
@@ -59,8 +59,8 @@
 #define LAWDQ_DEFAULT_SEED         0x7Fu
 
 /* CHECK */
-#define LAWDQ_CHECK_WORDS(v)        ((v) & 0xFFFFu)
-#define LAWDQ_CHECK_ERROR_WORDS(v)  (((v) >> 16) & 0xFFFFu)
+#define LAWDQ_CHECK_WORDS(v)       ((v) & 0xFFFFu)
+#define LAWDQ_CHECK_ERROR_WORDS(v) (((v) >> 16) & 0xFFFFu)
 
 /* SA_TRIM fields, samplers q, qb, e, eb */
 #define LAWDQ_SA_FIELD(v, sampler)  (((v) >> (8 * (sampler))) & 0x1Fu)
@@ -180,7 +180,8 @@ enum lawdq_error_kind {
 
 /* the logic takes a window of 0 as 1 and above 127 as 127, and a latency or gap of 0 as 1 */
 #define LAWDQ_WINDOW_TIMEOUT(window, latency, burst_len, gap) \
-  (((window) + 2u) * ((latency) + ((burst_len) + 1u) / 2u + 4u + (gap) + 8u) + LAWDQ_WINDOW_SLACK)
-#define LAWDQ_CHECK_TIMEOUT(step_limit, window_timeout) ((step_limit) * (window_timeout))
+  (((window) + 2u) * ((latency) + (((burst_len) + 1u) >> 1u) + 4u + (gap) + 8u) + LAWDQ_WINDOW_SLACK)
+#define LAWDQ_CHECK_TIMEOUT(step_limit, window_cycles) \
+  ((step_limit) * (window_cycles))
 
 #endif

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import pytest
@@ -15,12 +16,43 @@ package small_pkg;
 
   // register word addresses
   localparam logic [7:0] ADDR_CTRL = 8'h00;
+  localparam logic [7:0] ADDR_STATUS = 8'h01;
+  localparam logic [7:0] ADDR_CONFIG = 8'h02;
+  localparam logic [7:0] ADDR_WINDOW = 8'h03;
+  localparam logic [7:0] ADDR_CHECK = 8'h06;
   localparam logic [7:0] ADDR_BIT_CODE = 8'h10;
   localparam logic [7:0] ADDR_PD_TRIM = 8'h1B;
 
   // CTRL bits
   localparam int CTRL_START = 0;
   localparam int CTRL_SLEEP = 5;
+
+  // STATUS
+  localparam int STATUS_BUSY = 0;
+  localparam int STATUS_ERROR = 3;
+  localparam int STATUS_STEP_LSB = 4;
+  localparam int STATUS_STEP_WIDTH = 4;
+  localparam int STATUS_PASS_LSB = 21;
+  localparam int STATUS_PASS_WIDTH = 1;
+
+  // fields
+  localparam int CONFIG_BURST_LEN_LSB = 0;
+  localparam int CONFIG_BURST_LEN_WIDTH = 4;
+  localparam int CONFIG_GAP_LSB = 12;
+  localparam int CONFIG_GAP_WIDTH = 8;
+  localparam int WINDOW_BURSTS_LSB = 8;
+  localparam int WINDOW_BURSTS_WIDTH = 6;
+  localparam int WINDOW_DEAD_BAND_LSB = 0;
+  localparam int WINDOW_DEAD_BAND_WIDTH = 8;
+  localparam int CHECK_WORDS_LSB = 0;
+  localparam int CHECK_WORDS_WIDTH = 12;
+  localparam int CHECK_ERROR_WORDS_LSB = 16;
+  localparam int CHECK_ERROR_WORDS_WIDTH = 16;
+
+  // trims
+  localparam int TRIM_WIDTH = 7;
+  localparam int SA_TRIM_WIDTH = 4;
+  localparam int SA_TRIM_STRIDE = 6;
 
   localparam logic [3:0] DEFAULT_BURST_LEN = 4'd15;
   localparam logic [6:0] DEFAULT_SEED = 7'h7F;
@@ -40,6 +72,16 @@ package small_pkg;
   localparam int CHECK_WORDS = 64;
   localparam int WINDOW_SLACK = 32;
   localparam int CODE_MAX = 63;
+
+  // window time-out
+  function automatic int unsigned window_timeout(int unsigned window,
+                                                 int unsigned gap);
+    return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK;
+  endfunction
+
+  function automatic int unsigned check_timeout(int unsigned step_limit, int unsigned window_cycles);
+    return step_limit * window_cycles - 1;
+  endfunction
 
 endpackage
 """
@@ -71,6 +113,43 @@ def test_known_answer():
     assert "LAWDQ_CODE_MAX" not in text
     assert "/* steps */" in lines
 
+    # STATUS bits before its fields, a one-bit field read out as a value
+    assert "#define LAWDQ_STATUS_BUSY    (1u << 0)" in lines
+    assert "#define LAWDQ_STATUS_ERROR   (1u << 3)" in lines
+    assert "#define LAWDQ_STATUS_STEP(v) (((v) >> 4) & 0xFu)" in lines
+    assert "#define LAWDQ_STATUS_PASS(v) (((v) >> 21) & 0x1u)" in lines
+
+    # CONFIG and WINDOW packed in the package's order, the others taken apart
+    assert "#define LAWDQ_CONFIG_VALUE(burst_len, gap) \\" in lines
+    assert "  (((burst_len) & 0xFu) | (((gap) & 0xFFu) << 12))" in lines
+    assert "#define LAWDQ_WINDOW_VALUE(bursts, dead_band) \\" in lines
+    assert "  ((((bursts) & 0x3Fu) << 8) | ((dead_band) & 0xFFu))" in lines
+    assert "#define LAWDQ_CHECK_WORDS(v)       ((v) & 0xFFFu)" in lines
+    assert "#define LAWDQ_CHECK_ERROR_WORDS(v) (((v) >> 16) & 0xFFFFu)" in lines
+    assert "LAWDQ_CONFIG_GAP(" not in text
+
+    # sampler fields and sign-magnitude codes from their widths
+    assert "#define LAWDQ_SA_FIELD(v, sampler)  (((v) >> (6 * (sampler))) & 0xFu)" in lines
+    assert "/* sign-magnitude codes: [6] or [3] is the sign, 1 negative */" in lines
+    assert "#define LAWDQ_TRIM7(v) (((v) & 0x40u) ? -(int)((v) & 0x3Fu) : (int)((v) & 0x3Fu))" in lines
+    assert "#define LAWDQ_TRIM4(v) (((v) & 0x08u) ? -(int)((v) & 0x07u) : (int)((v) & 0x07u))" in lines
+
+    # functions in C, a constant left out of the header by its value
+    assert "/* window time-out */" in lines
+    assert "#define LAWDQ_WINDOW_TIMEOUT(window, gap) \\" in lines
+    assert "  (((window) + 3u) * ((gap) + 63u) >> 1u + LAWDQ_WINDOW_SLACK)" in lines
+    assert "#define LAWDQ_CHECK_TIMEOUT(step_limit, window_cycles) \\" in lines
+    assert "  ((step_limit) * (window_cycles) - 1u)" in lines
+
+
+def test_c_time_outs_match_the_package_formula():
+    text = (ROOT / "sw" / "lawdq_regs.h").read_text()
+    macro = text.split("#define LAWDQ_WINDOW_TIMEOUT(window, latency, burst_len, gap) \\\n")[1].splitlines()[0]
+    expression = re.sub(r"(\d+)u", r"\1", macro.replace("LAWDQ_WINDOW_SLACK", "32"))
+    # reset configuration: window 1, latency 8, BL128, gap 6, so 3 * 34 + 32
+    assert eval(expression, {}, {"window": 1, "latency": 8, "burst_len": 15, "gap": 6}) == 134
+    assert eval(expression, {}, {"window": 127, "latency": 1, "burst_len": 0, "gap": 255}) == 129 * 268 + 32
+
 
 def test_committed_header_is_generated():
     package = (ROOT / "rtl" / "lawdq_pkg.sv").read_text()
@@ -93,6 +172,51 @@ def test_committed_header_is_generated():
     ("localparam logic [7:0] ADDR_PD_TRIM = 8'h1B;", "localparam logic [7:0] ADDR_PD_TRIM = 8'h14;"),
     ("localparam int WARN_PD_RAIL = 2;", "localparam int WARN_SA_RAIL = 2;"),
     ("endpackage", ""),
+    # fields
+    ("localparam int STATUS_PASS_WIDTH = 1;", ""),
+    ("localparam int STATUS_PASS_LSB = 21;", "localparam int STATUS_PASS = 21;"),
+    ("localparam int STATUS_PASS_LSB = 21;", "localparam int STATUS_PASS_LSB = 7;"),
+    ("localparam int STATUS_PASS_LSB = 21;", "localparam int STATUS_PASS_LSB = 31 + 1;"),
+    ("localparam int STATUS_PASS_LSB = 21;", "localparam int STATUS_PASS_LSB = 32;"),
+    ("localparam int STATUS_ERROR = 3;", "localparam int STATUS_ERROR = 5;"),
+    ("localparam int CHECK_WORDS_WIDTH = 12;", "localparam int CHECK_WORDS_WIDTH = 17;"),
+    ("localparam int CHECK_WORDS_WIDTH = 12;", "localparam int CHECK_WORDS_WIDTH = 0;"),
+    ("localparam int CONFIG_GAP_LSB = 12;", "localparam int CONFIG_GAP_LSB = 30;"),
+    ("localparam int CONFIG_GAP_LSB = 12;\n  localparam int CONFIG_GAP_WIDTH = 8;",
+     "localparam int SPARE_GAP_LSB = 12;\n  localparam int SPARE_GAP_WIDTH = 8;"),
+    ("  localparam int WINDOW_BURSTS_LSB = 8;\n  localparam int WINDOW_BURSTS_WIDTH = 6;\n"
+     "  localparam int WINDOW_DEAD_BAND_LSB = 0;\n  localparam int WINDOW_DEAD_BAND_WIDTH = 8;\n", ""),
+    ("localparam int SA_TRIM_STRIDE = 6;", ""),
+    ("localparam int SA_TRIM_STRIDE = 6;", "localparam int SA_TRIM_STRIDE = 9;"),
+    ("localparam int SA_TRIM_STRIDE = 6;", "localparam int SA_TRIM_STRIDE = 3;"),
+    ("localparam int SA_TRIM_STRIDE = 6;", "localparam int SA_TRIM_STRIDE = 6;\n  localparam int RX_TRIM_STRIDE = 6;"),
+    ("localparam int TRIM_WIDTH = 7;", "localparam int TRIM_WIDTH = 4;"),
+    ("localparam int TRIM_WIDTH = 7;", "localparam int TRIM_WIDTH = 1;"),
+    ("localparam int TRIM_WIDTH = 7;", ""),
+    # functions
+    ("function automatic int unsigned window_timeout(int unsigned window,",
+     "function automatic logic [31:0] window_timeout(int unsigned window,"),
+    ("int unsigned gap);", "int gap);"),
+    ("int unsigned gap);", "logic [7:0] gap);"),
+    ("int unsigned gap);", "int unsigned gap)"),
+    ("function automatic int unsigned window_timeout(", "function int unsigned window_timeout("),
+    ("return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK;",
+     "return (window + 3) * (gap + CODE_MAX) / 2 + WINDOW_SLACK;"),
+    ("return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK;",
+     "return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK"),
+    ("return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK;",
+     "return (window + 3) * (latency + CODE_MAX) >> 1 + WINDOW_SLACK;"),
+    ("return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK;",
+     "return (window + 3) * (gap + 8'd63) >> 1 + WINDOW_SLACK;"),
+    ("return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK;",
+     "return (window + 3) * (gap + CODE_MAX) >> 1 + WINDOW_SLACK;\n    // slack"),
+    ("return step_limit * window_cycles - 1;", "int cycles = step_limit * window_cycles;"),
+    ("return step_limit * window_cycles - 1;", "begin return step_limit * window_cycles - 1; end"),
+    ("    return step_limit * window_cycles - 1;\n  endfunction\n", "    return step_limit * window_cycles - 1;\n"),
+    ("  function automatic int unsigned check_timeout(int unsigned step_limit, int unsigned window_cycles);\n"
+     "    return step_limit * window_cycles - 1;\n  endfunction\n", ""),
+    ("function automatic int unsigned check_timeout(int unsigned step_limit, int unsigned window_cycles);",
+     "function automatic int unsigned check_cycles(int unsigned step_limit, int unsigned window_cycles);"),
 ])
 def test_a_line_it_cannot_read_fails(old, new):
     assert old in PACKAGE

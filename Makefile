@@ -10,11 +10,12 @@ CROSSED := benches/crossed.toml
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 BLOCK_BENCHES := channel dly sampler qdly
+BLOCK_RUNS := $(addprefix block-,$(BLOCK_BENCHES))
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 CROSSED_CORNERS := ss_cold_high ff_hot_low ss_hot_rc_low ff_cold_rc_high
 CROSSED_BENCHES := dly qdly sampler edge rx capture
 
-.PHONY: all venv channel rtl model blocks train lane lane-rx3sigma logic extra capture crossed pytest signoff test plots clean
+.PHONY: all venv channel rtl model blocks $(BLOCK_RUNS) train lane lane-rx3sigma logic extra capture crossed pytest signoff test plots clean
 
 all: test
 
@@ -39,18 +40,32 @@ rtl:
 model:
 	$(MAKE) -f model/Makefile OUT=$(CURDIR)/build/model -j4
 
+# The block benches are independent, so they run side by side, each in its own run folder with
+# one ngspice thread. Output is grouped by recipe line, so a bench's figures come out together.
 blocks: venv
-	for bench in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@echo "$$(date -u +%T) blocks at tt: start"
+	@$(MAKE) --no-print-directory -j$(words $(BLOCK_BENCHES)) -Oline $(BLOCK_RUNS); status=$$?; \
+	    echo "$$(date -u +%T) blocks at tt: end, exit $$status"; exit $$status
+
+$(BLOCK_RUNS): block-%: venv
+	@echo "$$(date -u +%T) $* at tt: start"
+	@$(SIGNOFF) sim $(CONFIG) $* --corner tt; status=$$?; \
+	    echo "$$(date -u +%T) $* at tt: end, exit $$status"; exit $$status
 
 # block runs, then training of every mismatch draw on the model, with the per-bit table
 TRAIN_RUN := build/signoff/lawdq.sim.train/spec/train/tt
 
 train: channel venv
-	$(SIGNOFF) sim $(CONFIG) train --corner tt; status=$$?; \
-	    sed -n '/^per-bit table/,/^strobe_code/p' $(TRAIN_RUN)/command.log; exit $$status
+	@echo "$$(date -u +%T) train at tt: start"
+	@$(SIGNOFF) sim $(CONFIG) train --corner tt; status=$$?; \
+	    sed -n '/^per-bit table/,/^strobe_code/p' $(TRAIN_RUN)/command.log; \
+	    echo "$$(date -u +%T) train at tt: end, exit $$status"; exit $$status
 
+# The lane bench prints a line as each of its stages starts and ends, with its CPU seconds.
 lane: channel blocks
-	$(SIGNOFF) sim $(CONFIG) lane --corner tt
+	@echo "$$(date -u +%T) lane at tt: start"
+	@$(SIGNOFF) sim $(CONFIG) lane --corner tt; status=$$?; \
+	    echo "$$(date -u +%T) lane at tt: end, exit $$status"; exit $$status
 
 logic: venv
 	$(SIGNOFF) sim $(CONFIG) logic

@@ -1,16 +1,16 @@
 """Bench lane: block runs and training on the model, then the transistor lane on the trained codes."""
 
 import json
-import os
 import subprocess
 import sys
 
 import numpy as np
 
-from . import blocks, measure, mismatch, ngspice, train
+from . import measure, mismatch, ngspice, train
 from .decks import (BITS, LAST_EDGE, PHASES, PROBES, ROOT, SEEDS, UI, bursts, fanout_loads,
                     lane_deck)
 from .prbs import prbs
+from .train import lane_bit, stage
 
 # retimer write side: word j on write edge j + WR_FIRST, read with this much settled around it
 WR_FIRST = 2
@@ -169,12 +169,6 @@ def analyse(wave, sent, vdd, folder, seeds, lengths=BITS):
             "early": early, "late": late, "transitions": transitions}
 
 
-def lane_bit(parameters, draw):
-    """The bit with the largest skew in a draw, and the skews of every bit (ps)."""
-    skews = np.array(blocks.read_parameters(parameters)["draw_skew_ps"][draw], dtype=float)
-    return int(np.argmax(skews)), skews
-
-
 def stimulus(skews, bit):
     """The lane bit between its two neighbours, each with its own PRBS, and their skews in s; the
     second burst starts from another PRBS7 state."""
@@ -186,7 +180,7 @@ def stimulus(skews, bit):
 
 def main():
     corner = ngspice.Corner()
-    started = os.times()
+    started = train.cpu_s()
 
     # training on the model with this corner's block runs, then the worst draw's codes
     parameters, results = train.front(corner)
@@ -194,6 +188,9 @@ def main():
         raise RuntimeError("training failed on the model, so the lane has no codes to run")
     chosen = train.worst(results)
     bit, skews = lane_bit(parameters, chosen["draw"])
+    model_eye = chosen["figures"].get("eye_ps")
+    if model_eye is None or int(chosen["figures"].get("eye_bit", -1)) != bit:
+        raise RuntimeError("the model printed no eye for the lane bit")
     codes = train.codes(chosen, bit) | {"vdd": corner.vdd, "vddq": corner.params["vddq"],
                                         "loads": fanout_loads(corner)}
     devices = mismatch.matched_devices(corner.netlist.read_text())
@@ -201,19 +198,19 @@ def main():
 
     streams, around = stimulus(skews, bit)
     deck, stop = lane_deck(codes, streams, around, draw=draw)
-    ngspice.run(corner, "lane", deck)
-    wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
-    found = analyse(wave, streams[1], corner.vdd, corner.folder / "lane", SEEDS)
+    lane_started = train.cpu_s()
+    with stage("transistor lane"):
+        ngspice.run(corner, "lane", deck)
+    with stage("analysis"):
+        wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
+        found = analyse(wave, streams[1], corner.vdd, corner.folder / "lane", SEEDS)
+    lane_cpu = train.cpu_s() - lane_started
 
-    model_eye = chosen["figures"].get("eye_ps")
-    if model_eye is None or int(chosen["figures"].get("eye_bit", -1)) != bit:
-        raise RuntimeError("the model printed no eye for the lane bit")
     record = {"corner": corner.name, "draw": chosen["draw"], "lane_bit": bit, "skews_ps": list(map(float, skews)),
               "codes": {key: value for key, value in codes.items() if key != "loads"}, "figures": found,
               "model_eye_ps": model_eye, "training_table": chosen["table"]}
     (corner.folder / "lane.json").write_text(json.dumps(record, indent=1, default=float))
 
-    spent = os.times()
     figures = {
         "errors": found["errors"], "bits": found["bits"], "missing_bits": found["missing_bits"],
         "words": found["words"],
@@ -225,7 +222,8 @@ def main():
         "lane_draw": chosen["draw"], "lane_bit": bit, "lane_skew_ps": float(skews[bit]),
         "bit_code": codes["bit"], "strobe_code": codes["strobe"], "qdly_code": codes["qdly"],
         "rx_trim": codes["rx_trim"], "dqs_trim": codes["dqs_trim"],
-        "cpu_s": sum(spent[:4]) - sum(started[:4]),
+        "lane_cpu_s": lane_cpu, "lane_cpu_s_per_bit": lane_cpu / sum(BITS),
+        "cpu_s": train.cpu_s() - started,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -144,7 +144,7 @@ def main():
         raise RuntimeError("training failed on the model, so the lane has no draw to run")
     chosen = train.worst(results)
     draw = chosen["draw"]
-    bit, skews = lane.lane_bit(parameters, draw)
+    bit, skews = train.lane_bit(parameters, draw)
     drawn_codes = train.codes(chosen, bit)
 
     # the 3-sigma receiver on the lane bit
@@ -156,7 +156,8 @@ def main():
 
     # retrain that draw on the copy
     folder = corner.folder / "train"
-    retrained = train.train_draw(folder / "model" / "lawdq_train", copy, draw, folder, name=f"rx3sigma_draw{draw}")
+    retrained = train.train_draw(folder / "model" / "lawdq_train", copy, draw, folder, ["--eye-bit", str(bit)],
+                                 name=f"rx3sigma_draw{draw}")
     print(f"per-bit table of draw {draw} with the {SIGMAS:g}-sigma receiver on bit {bit}:")
     for line in retrained["table"]:
         print(line)

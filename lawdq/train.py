@@ -4,7 +4,10 @@ import os
 import re
 import subprocess
 import sys
+from contextlib import contextmanager
 from pathlib import Path
+
+import numpy as np
 
 from . import blocks, ngspice
 
@@ -16,6 +19,29 @@ SUMMARY = ("train_us", "residual_skew_ps", "resume_ns", "eye_ps", "railed_trims"
 
 class TrainingError(RuntimeError):
     pass
+
+
+def cpu_s():
+    """CPU seconds of this process and of every child it has waited for."""
+    spent = os.times()
+    return spent.user + spent.system + spent.children_user + spent.children_system
+
+
+@contextmanager
+def stage(name):
+    """Print a stage's start and its end with the CPU seconds it took, children included."""
+    print(f"stage {name}: start", flush=True)
+    before = cpu_s()
+    yield
+    print(f"stage {name}: end, {cpu_s() - before:.1f} CPU s", flush=True)
+
+
+def lane_bit(parameters, draw):
+    """The bit whose skew is largest in magnitude in a draw, and the skews of every bit (ps)."""
+    skews = np.array(blocks.read_parameters(parameters)["draw_skew_ps"][draw], dtype=float)
+    if skews.size == 0 or not np.all(np.isfinite(skews)):
+        raise ValueError(f"draw {draw} has no finite skew for every bit")
+    return int(np.argmax(np.abs(skews))), skews
 
 
 def build_model(folder, program="lawdq_train"):
@@ -69,32 +95,62 @@ def codes(result, bit):
 
 
 def front(corner, draws=DRAWS):
-    """Parameters from this corner's block runs, then training of every draw; returns (parameters, results)."""
-    parameters = blocks.write_parameters(corner, draws=draws)
+    """Parameters from this corner's block runs, then training of every draw; returns (parameters, results).
+
+    Each draw's model eye is taken on the bit that the lane would run for that draw.
+    """
+    with stage("block runs"):
+        parameters = blocks.write_parameters(corner, draws=draws)
     folder = corner.folder / "train"
     folder.mkdir(parents=True, exist_ok=True)
-    binary = build_model(folder / "model")
-    return parameters, [train_draw(binary, parameters, draw, folder) for draw in range(draws)]
+    with stage("model build"):
+        binary = build_model(folder / "model")
+    with stage(f"training of {draws} draws"):
+        results = [train_draw(binary, parameters, draw, folder, ["--eye-bit", str(lane_bit(parameters, draw)[0])])
+                   for draw in range(draws)]
+    return parameters, results
 
 
-# the delay line's range case: draw 0 with one bit 23 ps late
+# the delay line's range case: draw 0 with one bit 23 ps after the mean of the byte
 LATE_BIT = 0
+LATE_BIT_PS = 23.0
+# the training program prints skews to 1 fs
+PLACED_WITHIN_PS = 0.005
 
 
 def range_case(corner):
-    """Training of draw 0 with bit LATE_BIT 23 ps late (15 ps of skew and 8 ps of path mismatch)."""
+    """Training of draw 0 with bit LATE_BIT placed LATE_BIT_PS after the byte's mean skew (15 ps of
+    skew and 8 ps of path mismatch)."""
     folder = corner.folder / "train"
     return train_draw(folder / "model" / "lawdq_train", corner.folder / blocks.PARAMETERS, 0, folder,
                       ["--late-bit", str(LATE_BIT)], "range_case")
 
 
-def report_range_case(result):
-    """Print the range case's figures; a failed training or a code at a rail fails it."""
+def range_case_distance(parameters, result):
+    """The late bit's skew less the mean of all eight after placing it (ps), from the draw's skews in
+    the parameter file and the skew that the training program gave the bit."""
+    placed = result["figures"].get("late_bit_skew_ps")
+    if placed is None:
+        raise TrainingError("the range case printed no late_bit_skew_ps")
+    skews = np.array(blocks.read_parameters(parameters)["draw_skew_ps"][result["draw"]], dtype=float)
+    skews[LATE_BIT] = placed
+    return float(placed - skews.mean())
+
+
+def report_range_case(parameters, result):
+    """Print the range case's figures; a failed training, a code at a rail or a misplaced bit fails it."""
     figures = result["figures"]
-    failed = bool(result["status"] or result["errors"])
-    print(f"range_case: bit {LATE_BIT} at {figures.get('late_bit_skew_ps', float('nan')):g} ps, code "
+    distance = range_case_distance(parameters, result)
+    printed = figures.get("late_bit_distance_ps", float("nan"))
+    misplaced = not (abs(distance - LATE_BIT_PS) <= PLACED_WITHIN_PS and abs(printed - distance) <= PLACED_WITHIN_PS)
+    failed = bool(result["status"] or result["errors"]) or misplaced
+    notes = result["errors"] + ([f"placed {distance:.3f} ps from the mean (program: {printed:.3f} ps)"]
+                                if misplaced else [])
+    print(f"range_case: bit {LATE_BIT} at {figures['late_bit_skew_ps']:g} ps, code "
           f"{figures.get(f'bit{LATE_BIT}_code', float('nan')):g}, "
-          + ("; ".join(result["errors"]) or ("failed, exit " + str(result["status"]) if failed else "trained")))
+          + ("; ".join(notes) or ("failed, exit " + str(result["status"]) if failed else "trained")))
+    print(f"range_case_distance_ps = {distance:.3f}")
+    print(f"range_case_bit_code = {figures.get(f'bit{LATE_BIT}_code', float('nan')):g}")
     print(f"range_case_failed = {int(failed)}")
     return not failed
 
@@ -134,12 +190,13 @@ def report(results):
 
 def main():
     corner = ngspice.Corner()
-    started = os.times()
-    _, results = front(corner)
+    started = cpu_s()
+    parameters, results = front(corner)
     passed = report(results)
-    passed &= report_range_case(range_case(corner))
-    spent = os.times()
-    print(f"cpu_s = {sum(spent[:4]) - sum(started[:4]):.1f}")
+    with stage("range case"):
+        result = range_case(corner)
+    passed &= report_range_case(parameters, result)
+    print(f"cpu_s = {cpu_s() - started:.1f}")
     if not passed:
         sys.exit(1)
 

@@ -66,9 +66,18 @@ int main(int argc, char **argv) {
     printf("corner %s\n", bench_corner());
     printf("draw = %ld\n", draw);
     if (late_bit >= 0) {
-        bench_set_skew_ps(late_bit, LATE_BIT_PS);
+        // s_late - (s_late + others) / 8 = LATE_BIT_PS, the bit itself counted in the mean
+        double others = 0.0;
+        for (int bit = 0; bit < LAWDQ_BITS; bit++)
+            if (bit != late_bit) others += bench_skew_ps(bit);
+        bench_set_skew_ps(late_bit, (LAWDQ_BITS * LATE_BIT_PS + others) / (LAWDQ_BITS - 1));
+
+        double mean = 0.0;
+        for (int bit = 0; bit < LAWDQ_BITS; bit++) mean += bench_skew_ps(bit);
+        mean /= LAWDQ_BITS;
         printf("late_bit = %d\n", late_bit);
         printf("late_bit_skew_ps = %.3f\n", bench_skew_ps(late_bit));
+        printf("late_bit_distance_ps = %.3f\n", bench_skew_ps(late_bit) - mean);
     }
 
     // train

@@ -1,0 +1,112 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lawdq import train
+
+CASES = Path(__file__).parent / "cases"
+
+
+def with_skews(tmp_path, skews):
+    """The model case's parameter file with draw 0's skews replaced."""
+    lines = (CASES / "lawdq_model_tt.txt").read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith("draw_skew_ps "))
+    lines[first] = "draw_skew_ps " + " ".join(f"{skew:g}" for skew in skews)
+    path = tmp_path / "parameters.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_lane_bit_takes_the_largest_magnitude(tmp_path):
+    skews = [3.0, -14.0, 12.5, 0.5, -2.0, 9.0, -7.5, 1.0]
+    bit, found = train.lane_bit(with_skews(tmp_path, skews), 0)
+    assert bit == 1
+    assert found[bit] == -14.0
+
+
+def test_lane_bit_in_reverse_order(tmp_path):
+    skews = [3.0, -14.0, 12.5, 0.5, -2.0, 9.0, -7.5, 1.0][::-1]
+    bit, found = train.lane_bit(with_skews(tmp_path, skews), 0)
+    assert bit == 6
+    assert found[bit] == -14.0
+
+
+def test_lane_bit_positive_largest(tmp_path):
+    skews = [-11.0, 2.0, 14.0, -13.5, 0.0, 1.0, 5.0, -3.0]
+    assert train.lane_bit(with_skews(tmp_path, skews), 0)[0] == 2
+
+
+def test_lane_bit_of_the_model_case():
+    # draw 0: bit 0 at -14.80 ps, bit 5 the latest at +11.64 ps
+    bit, skews = train.lane_bit(CASES / "lawdq_model_tt.txt", 0)
+    assert bit == 0
+    assert skews[0] == pytest.approx(-14.7959)
+
+
+def test_lane_bit_garbled_skew_fails(tmp_path):
+    path = with_skews(tmp_path, [3.0, -14.0, 12.5, 0.5, -2.0, 9.0, -7.5, 1.0])
+    path.write_text(path.read_text().replace("-14 ", "-14x ", 1))
+    with pytest.raises(ValueError):
+        train.lane_bit(path, 0)
+
+
+def placed(skews, bit=train.LATE_BIT, distance=train.LATE_BIT_PS):
+    others = sum(skews) - skews[bit]
+    return (len(skews) * distance + others) / (len(skews) - 1)
+
+
+def range_result(skew, **more):
+    return {"draw": 0, "figures": {"late_bit_skew_ps": skew, **more}, "errors": [], "status": 0}
+
+
+def test_range_case_distance_from_the_mean():
+    # draw 0 of the model case: the others sum to +14.80 ps, so bit 0 goes to +28.40 ps
+    path = CASES / "lawdq_model_tt.txt"
+    skews = list(train.lane_bit(path, 0)[1])
+    skew = placed(skews)
+    assert skew == pytest.approx(28.3994, abs=1e-3)
+    assert train.range_case_distance(path, range_result(skew)) == pytest.approx(23.0, abs=1e-9)
+
+
+def test_range_case_at_23_ps_absolute_fails(capsys):
+    # +23 ps absolute leaves bit 0 at 18.28 ps from the mean of draw 0
+    path = CASES / "lawdq_model_tt.txt"
+    distance = train.range_case_distance(path, range_result(23.0))
+    assert distance == pytest.approx(18.2755, abs=1e-3)
+    assert not train.report_range_case(path, range_result(23.0, late_bit_distance_ps=distance, bit0_code=20))
+    assert "range_case_failed = 1" in capsys.readouterr().out
+
+
+def test_range_case_report(capsys):
+    path = CASES / "lawdq_model_tt.txt"
+    skew = placed(list(train.lane_bit(path, 0)[1]))
+    assert train.report_range_case(path, range_result(round(skew, 3), late_bit_distance_ps=23.0, bit0_code=17))
+    out = capsys.readouterr().out
+    assert "range_case_distance_ps = 23.000" in out
+    assert "range_case_bit_code = 17" in out
+    assert "range_case_failed = 0" in out
+
+
+def test_range_case_without_the_program_distance_fails(capsys):
+    path = CASES / "lawdq_model_tt.txt"
+    skew = placed(list(train.lane_bit(path, 0)[1]))
+    assert not train.report_range_case(path, range_result(skew, bit0_code=17))
+    assert "range_case_failed = 1" in capsys.readouterr().out
+
+
+def test_range_case_without_the_skew_fails():
+    with pytest.raises(train.TrainingError):
+        train.range_case_distance(CASES / "lawdq_model_tt.txt", {"draw": 0, "figures": {}})
+
+
+def test_stage_counts_child_cpu(capsys):
+    with train.stage("child"):
+        subprocess.run([sys.executable, "-c", "sum(range(30_000_000))"], check=True)
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "stage child: start"
+    spent = float(lines[1].removeprefix("stage child: end, ").removesuffix(" CPU s"))
+    assert spent >= 0.2
+    assert np.isfinite(spent)

@@ -61,10 +61,14 @@ train: channel venv
 	    sed -n '/^per-bit table/,/^strobe_code/p' $(TRAIN_RUN)/command.log; \
 	    echo "$$(date -u +%T) train at tt: end, exit $$status"; exit $$status
 
-# The lane bench prints a line as each of its stages starts and ends, with its CPU seconds.
+# The lane bench prints a line as each of its stages starts and ends, with its CPU seconds. Here
+# it has the machine to itself, so its block runs, model build and trainings run wider than in
+# sign-off.
+LANE_JOBS := LAWDQ_BLOCK_WORKERS=6 LAWDQ_BUILD_JOBS=8 LAWDQ_TRAIN_JOBS=8
+
 lane: channel blocks
 	@echo "$$(date -u +%T) lane at tt: start"
-	@$(SIGNOFF) sim $(CONFIG) lane --corner tt; status=$$?; \
+	@$(LANE_JOBS) $(SIGNOFF) sim $(CONFIG) lane --corner tt; status=$$?; \
 	    echo "$$(date -u +%T) lane at tt: end, exit $$status"; exit $$status
 
 logic: venv

@@ -222,6 +222,7 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
         f".tran 1p {stop * 1e9:.3f}n 0 5p uic",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
+        *NEWTON,
         "run",
         "wrdata lane.txt " + " ".join(PROBES),
         ".endc",
@@ -231,9 +232,13 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
 
 OUTPUTS = [f"{group}{index}" for group in ("q", "qb", "e", "eb") for index in range(4)]
 
+# Newton tolerances of the lane's transient: 100 uV and 1 nA instead of 1 uV and 1 pA cut the
+# iterations by about a tenth and move no crossing by more than 0.2 ps. They are set in the
+# control section, which the pad-to-clock block run leaves out, so that run keeps its own.
+NEWTON = ["set vntol=1e-4", "set abstol=1e-9"]
 
 PHASES = ("q", "qb", "e", "eb")
-PROBES = ["v(pad1)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_q)", "v(clk_wr)", "v(gate)",
+PROBES = ["v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_wr)", "v(gate)",
           *(f"v({name})" for name in OUTPUTS), "i(vbit)", "i(vstrobe)", "i(vreference)"]
 
 

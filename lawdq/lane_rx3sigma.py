@@ -136,7 +136,7 @@ def main():
     corner = ngspice.Corner()
     started = os.times()
     # Two ngspice runs at once where the machine is shared; sign-off's own benches keep three.
-    blocks.WORKERS = int(os.environ.get("LAWDQ_BLOCK_WORKERS", blocks.WORKERS))
+    train.block_workers()
 
     # the lane's front part: block runs, training of every draw, the draw and bit that the lane runs
     parameters, results = train.front(corner)

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
@@ -13,6 +14,8 @@ from . import blocks, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWS = 16
+# Sign-off runs one training at a time; make lane runs several, each a process of its own.
+JOBS = int(os.environ.get("LAWDQ_TRAIN_JOBS", "1"))
 VALUE = re.compile(r"^([a-z_][a-z0-9_]*) = (-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 SUMMARY = ("train_us", "residual_skew_ps", "resume_ns", "eye_ps", "railed_trims", "railed_codes", "mean_code")
 
@@ -105,9 +108,11 @@ def front(corner, draws=DRAWS):
     folder.mkdir(parents=True, exist_ok=True)
     with stage("model build"):
         binary = build_model(folder / "model")
-    with stage(f"training of {draws} draws"):
-        results = [train_draw(binary, parameters, draw, folder, ["--eye-bit", str(lane_bit(parameters, draw)[0])])
-                   for draw in range(draws)]
+    def one(draw):
+        return train_draw(binary, parameters, draw, folder, ["--eye-bit", str(lane_bit(parameters, draw)[0])])
+
+    with stage(f"training of {draws} draws"), ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(one, range(draws)))
     return parameters, results
 
 
@@ -188,9 +193,15 @@ def report(results):
     return not failed
 
 
+def block_workers():
+    """Block runs at once: blocks.WORKERS unless LAWDQ_BLOCK_WORKERS says otherwise."""
+    blocks.WORKERS = int(os.environ.get("LAWDQ_BLOCK_WORKERS", blocks.WORKERS))
+
+
 def main():
     corner = ngspice.Corner()
     started = cpu_s()
+    block_workers()
     parameters, results = front(corner)
     passed = report(results)
     with stage("range case"):

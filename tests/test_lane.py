@@ -175,3 +175,40 @@ def test_gate_windows_pair_each_burst():
         lane.gate_windows({"time": time, "v(gate)": still_open}, 0.7, (128, 16))
     with pytest.raises(ValueError):
         lane.gate_windows({"time": time, "v(gate)": gate}, 0.7, (128,))
+
+
+# transient settings of the lane deck
+
+def lane_text():
+    codes = {"vdd": 0.7, "vddq": 0.5, "bit": 20, "strobe": 30, "qdly": 10, "rx_trim": -3, "dqs_trim": 1,
+             "tq": 0, "tqb": 0, "te": 0, "teb": 0,
+             "loads": {"clock_n": 22, "clock_p": 8, "load_n": 144, "load_p": 64}}
+    quiet = np.zeros(sum(decks.BITS), dtype=int)
+    text, _ = decks.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0])
+    return text.splitlines()
+
+
+def test_lane_deck_keeps_the_shunts_and_step():
+    lines = lane_text()
+    assert ".options klu rshunt=1e11 cshunt=1e-17" in lines
+    tran = [line for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1 and tran[0].endswith(" 0 5p uic")
+
+
+def test_lane_newton_settings_before_run_and_out_of_the_path_run():
+    from lawdq import blocks
+
+    lines = lane_text()
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert control.index("run") > max(control.index(line) for line in decks.NEWTON)
+    assert "set vntol=1e-4" in control and "set abstol=1e-9" in control
+    # the pad-to-clock block run drops these lines with the rest of the control section
+    assert all(blocks.REPLACED.match(line) for line in decks.NEWTON)
+
+
+def test_lane_writes_what_the_analysis_reads():
+    wrdata = next(line for line in lane_text() if line.startswith("wrdata "))
+    assert wrdata.split()[2:] == decks.PROBES
+    for name in ("v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_wr)", "v(gate)", "i(vbit)", "i(vstrobe)",
+                 "i(vreference)", *(f"v({name})" for name in decks.OUTPUTS)):
+        assert name in decks.PROBES

@@ -232,9 +232,10 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
 
 OUTPUTS = [f"{group}{index}" for group in ("q", "qb", "e", "eb") for index in range(4)]
 
-# Newton tolerances of the lane's transient: 100 uV and 1 nA instead of 1 uV and 1 pA cut the
-# iterations by about a tenth and move no crossing by more than 0.2 ps. They are set in the
-# control section, which the pad-to-clock block run leaves out, so that run keeps its own.
+# Newton tolerances of the lane's transient: 100 uV and 1 nA instead of 1 uV and 1 pA take a
+# seventh of the iterations out of the tt lane and move no crossing by more than 0.2 ps. They
+# are set in the control section, which the pad-to-clock block run leaves out, so that run
+# keeps its own.
 NEWTON = ["set vntol=1e-4", "set abstol=1e-9"]
 
 PHASES = ("q", "qb", "e", "eb")

@@ -108,6 +108,7 @@ def front(corner, draws=DRAWS):
     folder.mkdir(parents=True, exist_ok=True)
     with stage("model build"):
         binary = build_model(folder / "model")
+
     def one(draw):
         return train_draw(binary, parameters, draw, folder, ["--eye-bit", str(lane_bit(parameters, draw)[0])])
 

@@ -110,3 +110,29 @@ def test_stage_counts_child_cpu(capsys):
     spent = float(lines[1].removeprefix("stage child: end, ").removesuffix(" CPU s"))
     assert spent >= 0.2
     assert np.isfinite(spent)
+
+
+def test_front_keeps_draw_order_and_eye_bits(tmp_path, monkeypatch, capsys):
+    path = CASES / "lawdq_model_tt.txt"
+    seen = []
+
+    def trained(binary, parameters, draw, folder, options=(), name=None):
+        seen.append((draw, list(options)))
+        return {"draw": draw, "figures": {}, "table": [], "errors": [], "status": 0}
+
+    class Corner:
+        folder = tmp_path
+
+    monkeypatch.setattr(train.blocks, "write_parameters", lambda corner, draws: path)
+    monkeypatch.setattr(train, "build_model", lambda folder: folder / "lawdq_train")
+    monkeypatch.setattr(train, "train_draw", trained)
+    monkeypatch.setattr(train, "JOBS", 4)
+    parameters, results = train.front(Corner(), draws=16)
+    assert parameters == path
+    assert [result["draw"] for result in results] == list(range(16))
+    # every draw's eye on the bit that the lane would run for it
+    assert sorted(seen) == [(draw, ["--eye-bit", str(train.lane_bit(path, draw)[0])]) for draw in range(16)]
+    assert dict(seen)[0] == ["--eye-bit", "0"]
+    out = capsys.readouterr().out
+    for name in ("block runs", "model build", "training of 16 draws"):
+        assert f"stage {name}: start" in out and f"stage {name}: end, " in out

@@ -433,7 +433,11 @@ deck took 107 s). Saving only the probed vectors took the run's memory from 670 
 error: at 5 ps the clock edges sit 2 to 3 ps from where a 3 ps step puts them.
 
 A whole tt run with reltol 2e-3 moved the eye by 1.7 ps (75.41 against 73.68 ps), so it was
-kept out. The lane now runs with abstol 1 nA and vntol 100 µV, set in its own control section.
+kept out. Whole runs with the five bench sources as B sources took 37 % fewer iterations than
+the unchanged decks (20,276 at tt, 17,775 at ss_hot) and kept errors, energy (within 0.1 %) and
+offset (within 0.3 ps), but moved the tt eye by 1.5 ps (75.21 ps), so they were kept out too.
+Note that a B source's pwl() carries its last segment on past its last point, so such a source
+needs a flat point at the end. The lane now runs with abstol 1 nA and vntol 100 µV, set in its own control section.
 The pad-to-clock block run builds its deck from the lane's but drops the control section, so it
 keeps its settings. A `.save` card would survive into that run and leave it without its own
 probes, so the lane saves every vector and writes only those that the analysis reads.
@@ -462,6 +466,6 @@ ran through with the new settings in 726 CPU s on a busy machine (27 ms an itera
 bit, 26,509 iterations, 0 errors of 144, eye 71.16 ps).
 
 Open: a cut of 12 to 14 % leaves no margin under 5 CPU s a bit on a loaded machine. Every
-setting that moves the step pattern moves the eye by 1 to 2 ps, so the next cut has to come
-from the breakpoints, for example by driving the bench sources without them, and the eye would
-then be judged with its numerical error stated.
+setting that moves the step pattern moves the eye by 1 to 2 ps, which is about the lane's own
+numerical error, so a larger cut (the breakpoints are the largest share) needs the eye judged
+with that error stated.

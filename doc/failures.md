@@ -437,7 +437,8 @@ kept out. Whole runs with the five bench sources as B sources took 37 % fewer it
 the unchanged decks (20,276 at tt, 17,775 at ss_hot) and kept errors, energy (within 0.1 %) and
 offset (within 0.3 ps), but moved the tt eye by 1.5 ps (75.21 ps), so they were kept out too.
 Note that a B source's pwl() carries its last segment on past its last point, so such a source
-needs a flat point at the end. The lane now runs with abstol 1 nA and vntol 100 µV, set in its own control section.
+needs a flat point at the end; those two runs lacked it, so their figures after the last data
+bit are not exact. The lane now runs with abstol 1 nA and vntol 100 µV, set in its own control section.
 The pad-to-clock block run builds its deck from the lane's but drops the control section, so it
 keeps its settings. A `.save` card would survive into that run and leave it without its own
 probes, so the lane saves every vector and writes only those that the analysis reads.

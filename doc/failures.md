@@ -464,7 +464,11 @@ rerun with ngspice for the CPU; the after columns are the same decks with the se
 the iteration counts are the firmer measure: 14 % fewer at tt and 12 % fewer at ss_hot. A lane
 deck built by the lane's deck code at the ss_cold header (draw 14, bit 6 and the ss_hot codes)
 ran through with the new settings in 726 CPU s on a busy machine (27 ms an iteration, 5.04 s a
-bit, 26,509 iterations, 0 errors of 144, eye 71.16 ps).
+bit, 26,509 iterations, 0 errors of 144, eye 71.16 ps). The whole lane bench of commit 1d3676f
+at tt (outside CI, two block runs at once) read the after column's figures, and its stage lines
+gave 700.6 CPU s for the block runs, 73.9 s for the model build, 90.0 s for the 16 trainings,
+528.3 s for the transistor lane (3.67 s a bit on a quieter machine) and 0.1 s for the analysis,
+1393 s in all.
 
 Open: a cut of 12 to 14 % leaves no margin under 5 CPU s a bit on a loaded machine. Every
 setting that moves the step pattern moves the eye by 1 to 2 ps, which is about the lane's own

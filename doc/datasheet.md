@@ -132,20 +132,38 @@ output unknown.
 
 ## Logic
 
-The logic runs on the 625 MHz word clock and is written in SystemVerilog under rtl/ (lawdq_top
-for the byte, lawdq_retimer, lawdq_gate_ctrl, lawdq_edge_cnt, lawdq_prbs7_chk, lawdq_train,
-lawdq_regs, lawdq_sync). The retimer's write side takes each bit's demux words on the rising
-edge of clk_wr (clk_d4 inverted). Word j of a burst (bits 8j to 8j+7) is written on write edge
-j + 2 after the gate opens, and a burst's final word that no edge wrote is taken from the demux
-outputs on the synchronised gate-close flag. Words leave in sample order, bit 0 earliest, and
-edge sample e[k] is judged on the triple (d[k−1], e[k], d[k]): e[k] = d[k] counts early and
-e[k] = d[k−1] late.
+The logic runs on the 625 MHz word clock and is written in SystemVerilog under rtl/. lawdq_top
+is the byte. It contains the retimer (lawdq_retimer), the read scheduler with the gate enable
+(lawdq_gate_ctrl), an edge counter and a PRBS7 checker for every bit (lawdq_edge_cnt,
+lawdq_prbs7_chk), the training sequencer (lawdq_train) with its decision datapath
+(lawdq_decide), the register block (lawdq_regs) and the two-flop synchroniser used at every
+crossing (lawdq_sync). The package lawdq_pkg holds the register addresses, field positions and
+widths, reset values, steps, error codes and time-outs. The C register map sw/lawdq_regs.h is
+generated from the package and the per-bit decode of lawdq_regs by sw/gen_regs.py, and `make regs` fails when the committed header
+differs from a fresh one.
+
+The retimer's write side counts rising edges of clk_wr (clk_d4 inverted) from each gate
+opening and writes group j of a burst (bits 8j to 8j+7) on edge j + 2 into an 8-entry FIFO.
+The final group of a burst may have no clk_wr edge after it, so it is captured from the demux
+outputs as gate_open falls and read a cycle after the synchronised close. Words leave in sample
+order, bit 0 earliest, and edge sample e[k] is judged on the triple (d[k−1], e[k], d[k]):
+e[k] = d[k] counts early and e[k] = d[k−1] late. Bursts are numbered at their synchronised
+gate opening. A gate that opens without data (a read the DRAM missed) uses up its number and
+moves no later burst, so a training window always takes bursts whose gate opened after its
+codes were set.
+
+gate_en rises a read latency (CONFIG[11:4]) after the read_cmd cycle and stays high for
+BL/16 + 4 cycles, which covers up to two cycles of static preamble, the burst and the
+postamble. Reads leave the gap (CONFIG[19:12]) between the end of one gate window and the start
+of the next, so at the reset values BL128 reads come every 18 cycles and BL16 reads every 11.
 
 ### Ports of lawdq_top
 
+The parameters are BITS = 8 and WR_FIRST = 2, the clk_wr edge that writes group 0.
+
 | port | direction | width | function |
 |---|---|---|---|
-| clk, rst_n | in | 1 each | 625 MHz word clock, asynchronous reset (active low) |
+| clk, rst_n | in | 1 each | 625 MHz word clock, reset (active low, asserted asynchronously, released on clk through a synchroniser, and taken directly by the retimer's write side) |
 | reg_we, reg_re, reg_addr, reg_wdata | in | 1, 1, 8, 32 | register bus, one clk cycle a strobe |
 | reg_rdata | out | 32 | read data, valid the cycle after reg_re |
 | clk_wr, gate_open | in | 1 each | write clock (clk_d4 inverted) and the strobe gate's open state |
@@ -155,62 +173,175 @@ e[k] = d[k−1] late.
 | rx_en, cal | out | 1 each | receiver bias, samplers tied to vmid |
 | bit_code, strobe_code, qdly_code | out | 8 × 6, 6, 6 | delay codes |
 | rx_trim, dqs_trim, sa_trim, pd_trim | out | 8 × 6, 6, 8 × 4 × 5, 5 | sign-magnitude trims, the top bit the sign |
-| busy, done, error | out | 1 each | training status |
+| busy, done, error | out | 1 each | command status |
 
 ### Registers
 
-32-bit registers, word addresses.
+The registers are 32 bits wide at word addresses. Read data comes the cycle after reg_re, and
+addresses and bits not listed read 0.
 
-| address | name | access | fields |
-|---|---|---|---|
-| 0x00 | CTRL | W | [0] START: wake and train, [1] RESUME: wake with the kept codes and trims and one check read, [2] ABORT, [3] READ: one read while idle, [4] LIVE: continuous reads |
-| 0x01 | STATUS | R | [0] busy, [1] done, [2] error, [7:4] step, [15:8] error code, [18:16] error bit, [31:24] warnings |
-| 0x02 | CONFIG | RW | [3:0] BL/8 − 1 (15), [11:4] read latency in clk cycles (8), [19:12] gap between training reads (2) |
-| 0x03 | WINDOW | RW | [7:0] window in bursts (1), [15:8] dead band in counts (4), [23:16] step limit of a stage (40) |
-| 0x04 | TRAIN_CYCLES | R | clk cycles from START or RESUME to done or error |
-| 0x05 | SEED | RW | [6:0] PRBS7 state of the first checked burst, written to every bit |
-| 0x06 | CHECK | R | [15:0] words checked, [31:16] words with errors, of the last check |
-| 0x08–0x0F | SEED_BIT[i] | RW | [6:0] the same for bit i |
-| 0x10–0x17 | BIT_CODE[i] | RW | [5:0] delay code of bit i |
-| 0x18 | STROBE_CODE | RW | [5:0] strobe replica code |
-| 0x19 | QDLY_CODE | RW | [5:0] quadrature delay code |
-| 0x1A | DQS_TRIM | RW | [5:0] rx_dqs trim, sign-magnitude |
-| 0x1B | PD_TRIM | RW | [4:0] phase detector trim, sign-magnitude |
-| 0x20–0x27 | RX_TRIM[i] | RW | [5:0] rx_dq trim, sign-magnitude |
-| 0x28–0x2F | SA_TRIM[i] | RW | [4:0] clk_q, [12:8] clk_qb, [20:16] clk_e, [28:24] clk_eb sampler trims |
-| 0x30–0x37 | EDGE_RISE[i] | R | last window, rising transitions: [15:0] early, [31:16] late |
-| 0x38–0x3F | EDGE_FALL[i] | R | the same for falling transitions |
-| 0x40–0x47 | EDGE_PHASE[i] | R | early minus late at the clk_e samplers [15:0] and the clk_eb samplers [31:16], signed |
-| 0x48–0x4F | ERRORS[i] | R | PRBS7 bit errors of bit i in the last check |
+| address | register | bits | field | access | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | [0] | START | W | 0 | wake the receivers and train from reset codes and trims |
+| | | [1] | RESUME | W | 0 | wake the receivers and check one read at the kept codes and trims |
+| | | [2] | ABORT | W | 0 | end the running command with error kind 15 |
+| | | [3] | READ | W | 0 | one read while idle, checked against SEED_BIT |
+| | | [4] | LIVE | RW | 0 | keep the receivers awake while idle, with reads running and the self-synchronising check counting |
+| | | [5] | TRACK | W | 0 | wake the receivers for one fine-deskew window at the kept codes |
+| 0x01 | STATUS | [0] | busy | R | 0 | a command runs |
+| | | [1] | done | R | 0 | the last command ended without error |
+| | | [2] | error | R | 0 | the last command ended with an error |
+| | | [7:4] | step | R | 0 | training step, the failing one after an error, 11 after done |
+| | | [15:8] | error code | R | 0 | {step, kind} |
+| | | [18:16] | error bit | R | 0 | the bit of a per-bit error |
+| | | [19] | pass | R | 0 | the pass of a repeated step, 0 the first and 1 the second |
+| | | [31:24] | warnings | R | 0 | warning flags |
+| 0x02 | CONFIG | [3:0] | burst length | RW | 15 | BL/8 − 1 (15 for BL128, 1 for BL16) |
+| | | [11:4] | read latency | RW | 8 | clk cycles from read_cmd to gate_en, 0 taken as 1 |
+| | | [19:12] | read gap | RW | 6 | clk cycles between two gate windows, 0 taken as 1 |
+| 0x03 | WINDOW | [7:0] | window | RW | 1 | bursts a window, 0 taken as 1 and more than 127 as 127 |
+| | | [15:8] | dead band | RW | 4 | in 1/64 of the imbalance (4 = 1/16) |
+| | | [23:16] | step limit | RW | 40 | windows a stepping step may take |
+| 0x04 | TRAIN_CYCLES | [31:0] | | R | 0 | clk cycles of the last START, RESUME or TRACK until done or error |
+| 0x05 | SEED | [6:0] | | RW | 0x7F | PRBS7 state of the first checked burst, written to every SEED_BIT |
+| 0x06 | CHECK | [15:0] | words | R | 0 | words checked in the last check, or since LIVE was set |
+| | | [31:16] | error words | R | 0 | of those, words with errors |
+| 0x08–0x0F | SEED_BIT[i] | [6:0] | | RW | 0x7F | the same for bit i |
+| 0x10–0x17 | BIT_CODE[i] | [5:0] | | RW | 32 | delay code of bit i |
+| 0x18 | STROBE_CODE | [5:0] | | RW | 32 | strobe replica code |
+| 0x19 | QDLY_CODE | [5:0] | | RW | 32 | quadrature delay code |
+| 0x1A | DQS_TRIM | [5:0] | | RW | 0 | rx_dqs trim |
+| 0x1B | PD_TRIM | [4:0] | | RW | 0 | phase detector trim |
+| 0x20–0x27 | RX_TRIM[i] | [5:0] | | RW | 0 | rx_dq trim of bit i |
+| 0x28–0x2F | SA_TRIM[i] | [4:0], [12:8], [20:16], [28:24] | q, qb, e, eb | RW | 0 | trims of the samplers on clk_q, clk_qb, clk_e and clk_eb |
+| 0x30–0x37 | EDGE_RISE[i] | [15:0], [31:16] | early, late | R | 0 | rising transitions of bit i in the last window |
+| 0x38–0x3F | EDGE_FALL[i] | [15:0], [31:16] | early, late | R | 0 | the same for falling transitions |
+| 0x40–0x47 | EDGE_PHASE[i] | [15:0], [31:16] | e, eb | R | 0 | early minus late at the clk_e and at the clk_eb edge samplers, signed |
+| 0x48–0x4F | ERRORS[i] | [15:0] | | R | 0 | PRBS7 bit errors of bit i in the last check, or since LIVE was set |
 
-Reset values are in parentheses. Codes and trims written while training is busy are ignored.
-A positive trim code raises the decision threshold of its receiver or sampler.
+START, RESUME, TRACK and READ act only while idle (busy low), and ABORT only while busy. When
+one write sets more than one command, START goes before RESUME and RESUME before TRACK. READ is
+ignored while LIVE is set. Every write to CTRL sets LIVE to its bit 4, so a command written
+alone clears it.
+
+Codes and trims can be written only while idle, and START sets them back to their reset
+values. The trims are sign-magnitude with the sign in the top bit (1 negative), and a positive
+trim raises the decision threshold of its receiver or sampler. The counts saturate, ERRORS[i]
+near 0xFFFF.
 
 ### Training
 
-START runs the steps below. Every step applies its codes, waits for a window of bursts whose
-gate opened afterwards and decides on their counts. A window that sees no burst within
-(window + 2) · (latency + BL/16 + 4 + gap + 8) + 32 cycles ends training with that step's
-no-burst error, and every stepping stage stops at its step limit.
+START wakes the receivers and runs the steps below from reset codes and trims. Every step
+applies its codes and then takes a window, the data of WINDOW[7:0] read bursts that carry data
+and whose gate opened after the codes changed. lawdq_decide decides for all eight bits at once
+from the window's counts, with one cycle of registered products and one of compares, and the
+sequencer acts three cycles after the window's last word. At the reset gap of 6 cycles the next
+read's gate opens a cycle after the new codes, so a window of one BL128 burst takes one read
+period of 18 cycles. At a gap of 4 or less it takes two.
 
-| step | what it does | ends with an error when |
-|---|---|---|
-| 1 wake | receiver bias on, 30 ns | |
-| 2 sampler trims | cal = 1, binary search of every sampler's and the detector's trim on its ones count | an edge-sampler trim rails (a data-sampler or detector rail is a warning) |
-| 3 qdly lock | largest master code with pd low, by binary search | (a rail is a warning) |
-| 4 rx_dqs trim | binary search on e_rise against e_fall across the byte | the trim rails |
-| 5 qdly relock | 4 codes a window until pd toggles, then back one code a window, on the trimmed strobe (one code a window when it runs again) | the code rails |
-| 6 coarse deskew | strobe loop on the sign of the byte's mean imbalance, then bits in steps of 4 | a bit shows no transitions or rails |
-| 7 rx_dq trims | per bit, binary search on rising against falling imbalance, or on the share of ones when it is off one half by an eighth or more; saturated counts move the bit's code instead of deciding; a bit whose trim ends 16 codes or more from zero goes back to code 32 for a second coarse pass; then step 4 again on the centred bits (8 codes either side of its first result), step 5 again, and two windows in which every rx_dq trim follows its bit by one code | a bit rails, or stays saturated to the step limit |
-| 8 fine deskew | bits in steps of 1 toward |c_i − c̄| inside the dead band, strobe loop alongside | a bit rails or shows no transitions |
-| 9 recentre | every bit code moves by −round(mean code − 32), the strobe loop takes up the common part | |
-| 10 check | PRBS7 against each bit's seeded stream, 64 error-free words | any error |
+The steps run in this order. The first two columns are what STATUS shows.
 
-The error code is {step, kind}: kind 1 step limit, 2 no burst, 3 a bit's code or trim at a
-rail, 4 no transitions, 5 rx trim saturated to the limit, 6 PRBS7 errors in the check, 7 the
-strobe code, relocked qdly code or dqs trim at a rail, 15 aborted. Warnings: bit 0 a
-data-sampler trim at its rail, bit 1 the first lock at a rail, bit 2 the detector trim at its
-rail. RESUME wakes the receivers with the kept codes and trims and does one check read.
+| step | pass | what it does | windows | errors |
+|---|---|---|---|---|
+| 1 WAKE | 0 | rx_en high for WAKE_CYCLES = 19 cycles (30.4 ns) before the first read | none | |
+| 2 SA_TRIM | 0 | cal = 1, binary search of the 32 sampler trims and pd_trim, each on its own ones count (pd_trim on pd) | 5 | 0x23 (an edge-sampler trim at a rail) |
+| 3 QDLY_LOCK | 0 | cal = 0, binary search from code 32 for the largest qdly code with pd low | 6 | |
+| 4 DQS_TRIM | 0 | binary search of dqs_trim on the imbalance at the clk_e edge samplers against that at the clk_eb ones, over the byte | 6, each of twice WINDOW[7:0] bursts (at most 127) | 0x44 (no transitions at one phase), 0x47 (a rail) |
+| 5 QDLY_RELOCK | 0 | qdly code walked 4 codes a window until pd toggles, then back one code a window | up to the limit | 0x51, 0x57 (a rail) |
+| 6 COARSE | 0 | strobe loop alone until it settles, then every bit in steps of 4 codes toward the byte beside the strobe loop | up to the limit, each phase | 0x61, 0x63 (a bit code at a rail), 0x64 (a bit with no transitions), 0x67 (the strobe code at a rail) |
+| 7 RX_TRIM | 0 | binary search of every rx_trim on rising against falling imbalance | 6, and repeated windows | 0x73 (a trim, or a code moved by the step, at a rail), 0x74 (a bit with no transitions), 0x75 (saturated to the limit) |
+| 6 COARSE | 1 | only when a trim ended more than 16 codes from zero: those bits go back to code 32 and the bit loops run again beside the strobe loop | up to the limit | as in pass 0 |
+| 4 DQS_TRIM | 1 | binary search over 16 codes, 8 either side of the first result | 4 | as in pass 0, and 0x47 at either end of the 16 codes |
+| 5 QDLY_RELOCK | 1 | one code a window until pd toggles | up to the limit | as in pass 0 |
+| 7 RX_TRIM | 1 | every rx_trim follows its bit by one code a window | 2, and repeated windows | 0x73 (a trim at ±31), 0x74, 0x75 |
+| 8 FINE | 0 | every bit in steps of 1 code toward the byte beside the strobe loop, then every bit code moves by −round(mean code − 32) | up to the limit | 0x81, 0x83, 0x84, 0x87 |
+| 9 RECENTRE | 0 | only when that shift is not zero: the strobe loop alone takes up the common part | up to the limit | 0x91, 0x94, 0x97 |
+| 10 CHECK | 0 | seeded PRBS7 check of 64 byte words | CHECK_TIMEOUT | 0xA1 (time-out), 0xA6 (errors) |
+
+STATUS then shows step 11 and done. A window that sees no burst ends its step with kind 2, and
+ABORT ends any step with kind 15. The time-outs are, in clk cycles:
+
+    WINDOW_TIMEOUT = (window + 2) · (latency + BL/16 + 4 + gap + 8) + 32
+    CHECK_TIMEOUT  = step limit · WINDOW_TIMEOUT
+
+with the window, latency and gap as the logic takes them (after the clamps in the register
+table, and twice the window in the first DQS_TRIM pass). At the reset values a window times out
+after 134 cycles (214.4 ns), 168 in the first DQS_TRIM pass, and the check after 5360 cycles
+(8.58 µs). A stepping step that has not settled in its step-limit window ends with kind 1.
+
+The error code in STATUS[15:8] is {step, kind}, and STATUS[18:16] names the bit where the kind
+is per bit.
+
+| kind | meaning |
+|---|---|
+| 1 | the step did not settle within the step limit, or the check ran past CHECK_TIMEOUT |
+| 2 | a window saw no burst within WINDOW_TIMEOUT |
+| 3 | a bit code, rx trim or edge-sampler trim at a rail (per bit) |
+| 4 | a bit with no transitions in a window (per bit), or in DQS_TRIM no transitions at one phase over the byte |
+| 5 | rx trim windows with saturated or one-polarity counts repeated to the step limit (per bit) |
+| 6 | PRBS7 errors in the check |
+| 7 | the strobe code, a relocked qdly code or dqs_trim at a rail, or the second DQS_TRIM search at an end of its 16 codes |
+| 15 | aborted |
+
+The warnings in STATUS[31:24] do not stop training: bit 0 a data-sampler trim (q or qb) at its
+rail, bit 1 the first qdly lock at a rail, bit 2 the phase detector trim at its rail.
+
+#### Decisions
+
+Let E_i and L_i be bit i's early and late counts over both polarities in a window, and
+T_i = E_i + L_i its transitions. Deskew compares every bit with the pooled imbalance of the
+byte, c = Σ(E − L)/ΣT. Bit i is outside the dead band when
+
+    |(E_i − L_i)·ΣT − Σ(E − L)·T_i| · 64 > band · T_i · ΣT
+
+which is |c_i − c| > band/64 with c_i = (E_i − L_i)/T_i, and the strobe is outside when
+|c| > band/64. The band is WINDOW[15:8], and the default of 4 holds a bit whose imbalance is
+within 1/16 of the byte's, whatever the burst length or window. In a window of one BL128 burst
+a bit has about 64 transitions, so it moves once it is more than 4 counts off the byte. A bit
+earlier than the byte gets more delay, and an early byte gets less strobe delay.
+
+The strobe loop steps one code a window and settles inside the dead band or on a one-code
+dither, where it keeps the code with the smaller |Σ(E − L)|. In coarse deskew a bit steps 4
+codes a window until its sign turns. A split bit, whose rising and falling imbalances have
+opposite signs and one of them at least three quarters of that polarity's transitions, is left
+to the rx_dq trim. In fine deskew a bit steps one code a window until it is inside the band or
+its sign turns, and then keeps whichever of the last two codes had the smaller numerator
+|(E_i − L_i)·ΣT − Σ(E − L)·T_i|.
+
+The rx_dq trim compares (E_r − L_r)·T_f with (E_f − L_f)·T_r, where E_r, L_r and T_r are the
+bit's early, late and total counts of rising transitions and E_f, L_f and T_f those of falling
+ones. It raises the trim when the rising transitions lean more early than the falling ones.
+When the share of ones over the bit's four samplers is 9/16 or more it raises the trim, and at
+7/16 or less it lowers it, whatever the edge counts. A window in which a bit counts all early,
+all late or has no transitions of one polarity gives no decision. It is repeated at the same
+trial trims, and a bit that counts all early or all late moves its code toward its edge
+samplers by 4 codes, or by 1 once the side it saturates on has turned.
+
+Both rx_dqs searches compare the phase imbalances of the byte at the clk_e and clk_eb edge
+samplers in the same cross-multiplied way, and keep whichever of their last two trial codes
+read the smaller difference of the phase sums.
+
+#### Idle, resume and tracking
+
+After every command the receivers sleep (rx_en low) unless LIVE is set. Codes and trims stay in
+the sequencer while the receivers sleep. The PRBS7 checkers load SEED_BIT at the first burst
+whose gate opens after START, RESUME, TRACK or READ, and run their own generator across every
+burst after it, so SEED_BIT must hold the DRAM's state for that burst.
+
+RESUME raises rx_en and starts reads a read latency before the wake wait ends, so that the
+first gate opens 2 cycles after it, 33.6 ns after rx_en at a latency below 19 cycles. That
+burst is checked (STATUS step 10), and the reads stop and the receivers sleep once its last
+word is in. An error in it ends RESUME with 0xA6, and no burst within CHECK_TIMEOUT with 0xA1.
+
+TRACK wakes the receivers, waits the same 19 cycles and runs one fine-deskew window at the kept
+codes (step 8, pass 1). Every bit outside the dead band moves one code toward the byte and the
+strobe one code against c when it is outside, and the receivers sleep again. No recentring and
+no check follow. The logic bench's dead-band cases use TRACK to read single decisions.
+
+LIVE keeps the receivers awake while idle, starts reads once they have been awake for 19
+cycles and counts the words in CHECK and ERRORS[i] with the self-synchronising check from the
+cycle LIVE is set. The check of START and RESUME ends only while LIVE is clear, so LIVE set
+together with either of them runs the check into its time-out (0xA1).
 
 ## Block figures
 

@@ -7,7 +7,7 @@ Icarus and Verilator.
 
 | module | function |
 |---|---|
-| lawdq_top | the byte; its ports and registers are tabled in doc/datasheet.md |
+| lawdq_top | the byte, whose ports and registers are tabled in the datasheet (Logic, Ports of lawdq_top and Registers) |
 | lawdq_retimer | write side on clk_wr into an 8-entry FIFO, read side on clk |
 | lawdq_gate_ctrl | read_cmd, gate_en and the read schedule |
 | lawdq_edge_cnt | per bit: early and late by polarity and phase, sampler ones counts |
@@ -16,7 +16,7 @@ Icarus and Verilator.
 | lawdq_decide | decisions of a window for the whole byte, shared by every step |
 | lawdq_regs | register bus |
 | lawdq_sync | two-flop synchroniser, used at every crossing |
-| lawdq_pkg | register addresses, steps, error codes, time-outs |
+| lawdq_pkg | register addresses and fields, reset values, steps, error codes, time-outs |
 
 ## Retimer
 
@@ -33,10 +33,11 @@ Besides the old burst at a realign, the read side drops a partial word once the 
 and nothing else is left, and any entry whose epoch is neither the current nor the next one.
 Only an abnormal burst (a reset or a strobe stop in mid-burst) leaves such entries.
 
-When a burst ends with no clk_wr edge after its final group, the read side takes that group
-straight from the demux outputs one cycle after the synchronised gate close. At the shortest
-read spacing the next burst changes those outputs about 9 ns after the gate closes, and the
-capture comes 4.8 to 6.4 ns after it.
+When a burst ends with no clk_wr edge after its final group, that group is captured from the
+demux outputs as gate_open falls and the read side takes it one cycle after the synchronised
+gate close. The demux outputs hold it only until the next burst's strobe, which can come before
+the synchronised close, and there is one capture register for each epoch parity because a short
+next burst can close before this one's final word is read.
 
 Words leave in sample order (bit 0 earliest) with first and last flags and a burst number.
 Bursts are numbered at one event, the synchronised gate opening: the read side counts rising
@@ -61,8 +62,8 @@ Every step applies its codes, waits for WINDOW[7:0] bursts with data whose gate 
 afterwards and acts on lawdq_decide's verdicts for the byte. The trims and the first qdly lock
 are binary searches that assume a positive trim code moves a threshold up: fewer ones from a
 sampler in cal mode, later rising data from rx_dq, a later clk_e rising edge from rx_dqs. The
-first lock finds the largest qdly code with pd low, and the relock moves the code by one until
-pd toggles and keeps the code with pd low.
+first lock finds the largest qdly code with pd low, and the relocks walk the code until pd
+toggles and keep the code of the pair with pd low.
 
 lawdq_decide takes the window's counts the cycle after its last word, registers its products
 in the next cycle and its compares in the one after, so the sequencer acts three cycles after
@@ -78,10 +79,11 @@ moves once it is more than 4 counts off the byte. The same products serve the rx
 where they compare rising against falling imbalance.
 
 A BL128 burst's last word comes about 14 cycles after its gate_en rose, so with a gap of 6 the
-next read's gate opens after the new codes and a one-burst window takes one read period of 18
-cycles. With a gap below 6 each window waits for a second burst. The first rx_dqs search runs
-before any deskew, where most bits count split or one way, and its phase balance then follows
-each burst's data as much as the strobe's duty, so its windows take twice the bursts.
+next read's gate opens a cycle after the new codes and a one-burst window takes one read period
+of 18 cycles. At a gap of 4 or less each window waits for a second burst. The first rx_dqs
+search runs before any deskew, where most bits count split or one way, and its phase balance
+then follows each burst's data as much as the strobe's duty, so its windows take twice the
+bursts.
 
 The strobe code steps against the sign of c, first alone and then beside the bit loops, and
 settles inside the dead band or on a one-code dither, keeping the better code. Between two
@@ -91,8 +93,9 @@ numerators |(E_i − L_i)·ΣT − Σ(E − L)·T_i| and |Σ(E − L)| directly.
 A large receiver offset shows up at the edge samplers as duty-cycle error. At −65.7 mV and
 the pad's 3.5 mV/ps, for example, every rising transition of the bit comes about 19 ps early and
 every falling one 19 ps late, so all the rising ones count early and all the falling ones late.
-We call a bit split when its rising and falling transitions lean opposite ways and three
-quarters of either polarity count the same way. Its pooled imbalance then reads about zero
+We call a bit split when its rising and falling transitions lean opposite ways and the
+imbalance of either polarity is at least three quarters of its transitions, that is seven
+eighths or more of them count the same way. Its pooled imbalance then reads about zero
 wherever its code sits, and once its transitions pass half a UI from the edge sampler it
 even points the wrong way. Coarse deskew leaves a split bit's code alone, and the rx_dq trim
 places it.
@@ -110,11 +113,11 @@ Far from its trim a slow receiver pulls a bit's rising and falling edges more th
 apart. At ss_hot the receiver's threshold sees a slope of about 2.3 mV/ps, so 75 mV of offset
 moves each edge by about 33 ps, and the polarity counts of a trial may then point the wrong
 way. The search therefore takes its direction from the share of ones over the bit's four
-samplers whenever that share is off one half by an eighth or more: a high threshold narrows
-the ones at every sampling phase, whatever the bit's code. Only within that band do the
-rising and falling counts decide. A bit whose trim ends 16 codes or more from zero was placed
-by coarse deskew while its edges lay far apart, so its code goes back to 32 and a second
-coarse pass runs before the rest of training.
+samplers whenever that share is 9/16 or more (trim up) or 7/16 or less (trim down): a high
+threshold narrows the ones at every sampling phase, whatever the bit's code. Only within that
+band do the rising and falling counts decide. A bit whose trim ends more than 16 codes from
+zero was placed by coarse deskew while its edges lay far apart, so its code goes back to 32
+and a second coarse pass runs before the rest of training.
 
 The first rx_dqs trim runs before any deskew, where most bits count all late or split. Such a
 bit adds a constant to each phase's imbalance in proportion to that phase's share of its
@@ -132,19 +135,22 @@ The sequence is thus: sampler and detector trims in cal, qdly lock, rx_dqs trim,
 coarse deskew, rx_dq trims (with a second coarse pass if needed), rx_dqs trim again, qdly
 relock again, two rx_dq tracking windows, fine deskew, recentring and the check. STATUS[19]
 gives the pass of a repeated step at an error: 0 for the first rx_dqs search, relock, coarse
-pass and the rx_dq search, 1 for their second passes and the tracking windows.
+pass and the rx_dq search, 1 for their second passes, the tracking windows and the TRACK
+window.
 
-The PRBS7 checkers load SEED_BIT at the first burst after START or RESUME and carry their
-state through every burst after it, so SEED_BIT must hold the DRAM's state for that burst.
+The PRBS7 checkers load SEED_BIT at the first burst whose gate opens after START, RESUME,
+TRACK or READ and carry their state through every burst after it, so SEED_BIT must hold the
+DRAM's state for that burst.
 
 ## Idle, resume and tracking
 
 After every command the receivers sleep (rx_en low), unless CTRL[4] LIVE is set, which keeps
 them awake with reads running and the self-synchronising check counting. Codes and trims stay
-in the sequencer's registers while the receivers sleep. RESUME raises rx_en, sends one read a
-read latency before the wake wait ends so that its gate opens 2 cycles after it, checks that
-burst against SEED_BIT and sleeps again. The wake wait is WAKE_CYCLES = 19 cycles (30.4 ns), so
-the resume read's gate opens 33.6 ns after rx_en. A receiver whose bias needs up to 33.6 ns is
+in the sequencer's registers while the receivers sleep. RESUME raises rx_en and starts reads a
+read latency before the wake wait ends, so that the first gate opens 2 cycles after it. That
+burst is checked against SEED_BIT, and the reads stop and the receivers sleep once its last
+word is in. The wake wait is WAKE_CYCLES = 19 cycles (30.4 ns), so the resume read's gate
+opens 33.6 ns after rx_en. A receiver whose bias needs up to 33.6 ns is
 awake for it. With the model's receiver wake time set to 33 ns the tt draw 3 resumes clean,
 and with 34 ns its resume read comes back empty (commit f781b81 with that one constant
 changed).
@@ -154,6 +160,10 @@ outside the dead band moves one code toward the byte and the strobe one code aga
 they sleep again. A READ while the receivers sleep reads nothing, so a read at the kept codes
 is a RESUME. The logic bench's dead-band cases use TRACK to show single decisions on the
 model.
+
+Every write to CTRL sets LIVE to its bit 4. The check at the end of START and RESUME finishes
+only while LIVE is clear, so START or RESUME written together with LIVE runs the check into its
+time-out and ends with 0xA1.
 
 Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/lawdq_regs.h.
 
@@ -177,10 +187,11 @@ word in place of the second burst.
 
 ## Results
 
-These figures come from `make -C rtl all synth` on commit b857a35 with Icarus 13, Verilator
-5.046 and Yosys 0.69. The training figures are from the coarse byte of tb/lawdq_train_tb.sv
-(1.2 ps delay steps, ±8 ps uniform crossing spread, 1 ps rms jitter, BL128 reads, window of one
-burst), which checks the sequencer and is not the project's model.
+These figures come from `make -C rtl all synth` on commit 60f635e with Icarus 13, Verilator
+5.046 and Yosys 0.69, which took about 120 CPU seconds, nearly all of it in synthesis. The
+training figures are from the coarse byte of tb/lawdq_train_tb.sv (1.2 ps delay steps, ±8 ps
+uniform crossing spread, 1 ps rms jitter, BL128 reads, window of one burst), which checks the
+sequencer and is not the project's model.
 
 | check | result |
 |---|---|
@@ -193,9 +204,10 @@ burst), which checks the sequencer and is not the project's model.
 | bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 872 cycles |
 | replay, clean case | 9 words, 144 bits, 0 errors |
 | replay, odd phase late, every phase late, stale word | 32, 73 and 10 errors |
-| Yosys synth of lawdq_top, Booth multipliers | 130,158 generic cells, of which 6,089 flip-flops |
+| Yosys synth of lawdq_top, Booth multipliers | 130,457 generic cells, of which 6,089 flip-flops |
 
-The same unit and training benches give the same results under Verilator (--binary --timing).
+On commit b857a35 the same unit and training benches gave the same results under Verilator
+(--binary --timing). That run was not repeated on 60f635e.
 
 On the model, the training program (model/Makefile, `lawdq_train PARAMETERS DRAW`) built from
 commit e70e649 trained all 16 draws of five block-run parameter files clean, with the range

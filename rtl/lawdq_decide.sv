@@ -165,7 +165,7 @@ module lawdq_decide
                     && ({rise_magnitude, 2'b00} >= {2'b00, rise_count[b], 1'b0} + 18'(rise_count[b])
                         || {fall_magnitude, 2'b00} >= {2'b00, fall_count[b], 1'b0} + 18'(fall_count[b]));
 
-        // share of ones over the four samplers, off one half by an eighth or more
+        // share of ones over the four samplers, at least 9/16 or at most 7/16
         ones_all = 20'(ones_q[b]) + 20'(ones_qb[b]) + 20'(ones_e[b]) + 20'(ones_eb[b]);
         share_high[b] <= {ones_all, 2'b00} >= {2'b00, samples, 3'b000} + 22'(samples);
         share_low[b] <= {ones_all, 2'b00} <= {2'b00, samples, 3'b000} - 22'(samples);

@@ -346,9 +346,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   first trial, because both had moved past half a UI, and went the wrong way. In the other it
   found the right trim, but coarse deskew had placed the bit while its edges lay far apart,
   and fine deskew then ran its code to the rail. The trim search now takes its direction from
-  the share of ones over the bit's four samplers when that share is off one half by an eighth
-  or more, since a high threshold narrows the ones at every sampling phase, and a bit whose
-  trim ends 16 codes or more from zero goes back to mid-scale for a second coarse pass. On the
+  the share of ones over the bit's four samplers when that share is at least 9/16 or at most 7/16
+  of the samples, since a high threshold narrows the ones at every sampling phase, and a bit whose
+  trim ends more than 16 codes from zero goes back to mid-scale for a second coarse pass. On the
   ss_hot, ss_cold and tt parameter files of those runs every draw then trains (model only).
 - **The model's strobe duty was 9 ps off the transistors' at ss_hot.** With dqs_trim +11 the
   model put clk_eb 101.5 ps after clk_e and the transistor lane 92.5 ps, and that lane lost 69

@@ -152,33 +152,35 @@ meas tran rd_upper when v(rd)=upper rise=1 td=50p
 let slope = 0.2*supply/(rd_upper - rd_lower)*1e-12
 echo "slope_v_per_ps = $&slope"
 
-* aperture and trim bisection
+* Aperture and trim bisection. Each search starts from a quarter of the full range (data shifts
+* of -40 to +40 ps, offsets of -150 to +150 mV) around where its answer lies, with its ends on
+* the full range's grid, so eight runs end on the same 0.078 ps and 0.29 mV cells as ten.
 set half = "$&half"
-set rlo = -40e-12
-set rhi = 40e-12
-set flo = -40e-12
-set fhi = 40e-12
-set lo_m15 = -0.15
-set hi_m15 = 0.15
-set lo_m8 = -0.15
-set hi_m8 = 0.15
-set lo_m7 = -0.15
-set hi_m7 = 0.15
-set lo_m1 = -0.15
-set hi_m1 = 0.15
-set lo_m0 = -0.15
-set hi_m0 = 0.15
-set lo_p0 = -0.15
-set hi_p0 = 0.15
-set lo_p1 = -0.15
-set hi_p1 = 0.15
-set lo_p7 = -0.15
-set hi_p7 = 0.15
-set lo_p8 = -0.15
-set hi_p8 = 0.15
-set lo_p15 = -0.15
-set hi_p15 = 0.15
-repeat 10
+set rlo = -20e-12
+set rhi = 0
+set flo = -20e-12
+set fhi = 0
+set lo_m15 = -0.14736328125
+set hi_m15 = -0.07236328125
+set lo_m8 = -0.1095703125
+set hi_m8 = -0.0345703125
+set lo_m7 = -0.1037109375
+set hi_m7 = -0.0287109375
+set lo_m1 = -0.0509765625
+set hi_m1 = 0.0240234375
+set lo_m0 = -0.0404296875
+set hi_m0 = 0.0345703125
+set lo_p0 = -0.0345703125
+set hi_p0 = 0.0404296875
+set lo_p1 = -0.0240234375
+set hi_p1 = 0.0509765625
+set lo_p7 = 0.02783203125
+set hi_p7 = 0.10283203125
+set lo_p8 = 0.03369140625
+set hi_p8 = 0.10869140625
+set lo_p15 = 0.07177734375
+set hi_p15 = 0.14677734375
+repeat 8
   let middle = ($rlo + $rhi)/2
   set rmid = "$&middle"
   let middle = ($flo + $fhi)/2
@@ -298,6 +300,23 @@ repeat 10
   else
     set lo_p15 = $mid_p15
   end
+end
+
+* a search that never turned ran into its starting bracket
+let stuck = ($rlo eq -20e-12) + ($rhi eq 0) + ($flo eq -20e-12) + ($fhi eq 0)
+let stuck = stuck + ($lo_m15 eq -0.14736328125) + ($hi_m15 eq -0.07236328125)
+let stuck = stuck + ($lo_m8 eq -0.1095703125) + ($hi_m8 eq -0.0345703125)
+let stuck = stuck + ($lo_m7 eq -0.1037109375) + ($hi_m7 eq -0.0287109375)
+let stuck = stuck + ($lo_m1 eq -0.0509765625) + ($hi_m1 eq 0.0240234375)
+let stuck = stuck + ($lo_m0 eq -0.0404296875) + ($hi_m0 eq 0.0345703125)
+let stuck = stuck + ($lo_p0 eq -0.0345703125) + ($hi_p0 eq 0.0404296875)
+let stuck = stuck + ($lo_p1 eq -0.0240234375) + ($hi_p1 eq 0.0509765625)
+let stuck = stuck + ($lo_p7 eq 0.02783203125) + ($hi_p7 eq 0.10283203125)
+let stuck = stuck + ($lo_p8 eq 0.03369140625) + ($hi_p8 eq 0.10869140625)
+let stuck = stuck + ($lo_p15 eq 0.07177734375) + ($hi_p15 eq 0.14677734375)
+if stuck > 0
+  echo "sampler: $&stuck searches ended on an end of their starting bracket"
+  quit 1
 end
 
 let aperture_rise = ($rar_lo + $rar_hi)/2*1e12

@@ -50,6 +50,8 @@ Xdetect late clk_eb zero clk_eb zero zero zero zero zero zero short long vdd vss
 * in steps of 1 until it turns again. The lock code is the lowest code whose two copies reach
 * the second rising edge of clk_eb (at 400 ps), decided by the sampler 70 ps later.
 set curplot = const
+let delays = vector(64)
+let measured = vector(64) * 0
 let code = 32
 let direction = 0
 let previous = 0
@@ -77,6 +79,9 @@ while locked < 0.5
   let runs = runs + 1
   let half = v(vdd)[0] / 2
   meas tran detector find v(short) at=470p
+  meas tran copy_delay trig v(clk_e) val=$&half rise=2 targ v(clk_q) val=$&half rise=2
+  let const.delays[code] = copy_delay * 1e12
+  let const.measured[code] = 1
   let short_now = detector gt half
   if first < 0
     let first = short_now
@@ -105,30 +110,34 @@ while locked < 0.5
   end
 end
 
-* settle on the long side of the boundary and measure one copy there
+* Settle on the long side of the boundary and take one copy's delay there. The search has
+* usually run that code already, so only a code it skipped is run again.
 if short_now > 0.5
   let code = code + 1
 end
 if code > 63
   let code = 63
 end
-destroy all
-reset
-let bit = 0
-while bit < 6
-  let level = floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))
-  set source = "vcode$&bit"
-  if level > 0.5
-    alter $source dc = 0
-  else
-    alter $source dc = 0.8
+if measured[code] < 0.5
+  destroy all
+  reset
+  let bit = 0
+  while bit < 6
+    let level = floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1))
+    set source = "vcode$&bit"
+    if level > 0.5
+      alter $source dc = 0
+    else
+      alter $source dc = 0.8
+    end
+    let bit = bit + 1
   end
-  let bit = bit + 1
+  run
+  let half = v(vdd)[0] / 2
+  meas tran copy_delay trig v(clk_e) val=$&half rise=2 targ v(clk_q) val=$&half rise=2
+  let const.delays[code] = copy_delay * 1e12
 end
-run
-let half = v(vdd)[0] / 2
-meas tran copy_delay trig v(clk_e) val=$&half rise=2 targ v(clk_q) val=$&half rise=2
-let delay = copy_delay * 1e12
+let delay = delays[code]
 echo "lock_code = $&code"
 echo "lock_runs = $&runs"
 echo "delay_ps = $&delay"

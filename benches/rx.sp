@@ -62,11 +62,12 @@ Xrsload vss vdd sout sout_load INVx1_ASAP7_75t_R
 Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
 
 * A 1 nA current and 100 uV voltage tolerance saves a sixth of the Newton iterations and moves
-* the delays by up to 0.03 ps and the trims by 0.01 mV.
+* the delays by up to 0.03 ps and the trims by 0.01 mV. The delay and wake runs take a 2 ps step
+* limit, which moves the delays by up to 0.13 ps and the wake times by 0.2 ps.
 .options klu abstol=1n vntol=100u
 
 .control
-tran 1p 3.2n
+tran 2p 3.2n
 let vddv = v(vdd)[0]
 let vh = vddv/2
 set vdd_v = "$&vddv"
@@ -138,7 +139,7 @@ echo "dqs_power_uw = $&pdqs_uw"
 * sense; the wake time runs from en's rise to that edge. The run fails if the delays still move at its end.
 alter @vdrv[pwl] = [ 0 0 35p 0 65p $vq 135p $vq 165p 0 200p 0 ]
 alter @vwake[pwl] = [ 0 $vdd_v 290p $vdd_v 310p 0 ]
-tran 1p 2.2n
+tran 2p 2.2n
 alter @vwake[pwl] = [ 0 0 1n 0 ]
 meas tran t_en when v(en)=$vh_v rise=1
 let dpad = v(pad) - v(vref)

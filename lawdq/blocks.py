@@ -190,10 +190,24 @@ def sampler_figures(found):
 
 # quadrature delay against code
 
-QDLY_SPACING = 150e-12
 QDLY_SETTLE = 40e-12
-
 QDLY_CODES = list(range(64))
+
+# strobe edge spacing at codes 0 and 63
+QDLY_SPACING = (105e-12, 150e-12)
+
+
+def qdly_spacing(code):
+    """Edge spacing at a code. It grows with the code as the delay does at ss_hot, the slowest
+    corner, so that every code keeps the margin that code 63 has there (57 ps from clk_q's edge
+    to the next clk_e edge, 17 ps from the last one to the next code)."""
+    low, high = QDLY_SPACING
+    return low + (high - low) * code / 63
+
+
+def qdly_starts(codes=QDLY_CODES):
+    """Start of each code's period, and the end of the last."""
+    return np.concatenate([[0.0], np.cumsum([3 * qdly_spacing(code) + QDLY_SETTLE for code in codes])])
 
 
 def qdly_deck(vdd):
@@ -202,20 +216,20 @@ def qdly_deck(vdd):
     A code's newly switched loads start from wherever they were left, so the first edge after
     a code change only brings them to their cycle and is not measured.
     """
-    period = 3 * QDLY_SPACING + QDLY_SETTLE
+    starts = qdly_starts()
     strobe_times, strobe_levels = [], [0.0]
     code_times, code_levels = [], {bit: [vdd] for bit in range(6)}
     for position, code in enumerate(QDLY_CODES):
-        start = position * period
+        start = starts[position]
         code_times.append(start)
         for bit in range(6):
             code_levels[bit].append(0.0 if (code >> bit) & 1 else vdd)
         level = strobe_levels[-1]
         for edge in range(3):
             level = vdd - level
-            strobe_times.append(start + QDLY_SETTLE + edge * QDLY_SPACING)
+            strobe_times.append(start + QDLY_SETTLE + edge * qdly_spacing(code))
             strobe_levels.append(level)
-    stop = len(QDLY_CODES) * period
+    stop = starts[-1]
     lines = [
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
         "",
@@ -242,18 +256,18 @@ def qdly_deck(vdd):
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata qdly_table.txt v(clk_e) v(clk_q)", ".endc",
     ]
-    return "\n".join(lines), period
+    return "\n".join(lines), starts
 
 
-def qdly_delays(time, clock, delayed, vdd, period, codes=QDLY_CODES):
+def qdly_delays(time, clock, delayed, vdd, starts, codes=QDLY_CODES):
     """Mean of the rising and falling delays at each code, from the last two edges of each code's
-    period, and the delayed clock's slope at mid-rail in V/ps."""
+    period (from starts[n] to starts[n + 1]), and the delayed clock's slope at mid-rail in V/ps."""
     half = vdd / 2
     inputs, senses = measure.crossings(time, clock, half)
     outputs, output_senses = measure.crossings(time, delayed, half)
     table = np.zeros(len(codes))
     for position, code in enumerate(codes):
-        start, stop = position * period, (position + 1) * period
+        start, stop = starts[position], starts[position + 1]
         chosen = np.flatnonzero((inputs > start) & (inputs < stop))
         if chosen.size != 3:
             raise ValueError(f"code {code}: {chosen.size} strobe edges in its period, expected 3")
@@ -275,10 +289,10 @@ def qdly_delays(time, clock, delayed, vdd, period, codes=QDLY_CODES):
 
 
 def quadrature_table(corner):
-    deck, period = qdly_deck(corner.vdd)
+    deck, starts = qdly_deck(corner.vdd)
     ngspice.run(corner, "qdly_table", deck)
     wave = measure.read_wrdata(corner.folder / "qdly_table" / "qdly_table.txt", ["v(clk_e)", "v(clk_q)"])
-    table, slope = qdly_delays(wave["time"], wave["v(clk_e)"], wave["v(clk_q)"], corner.vdd, period)
+    table, slope = qdly_delays(wave["time"], wave["v(clk_e)"], wave["v(clk_q)"], corner.vdd, starts)
     return {"qdly_table_ps": table, "clock_slope_v_per_ps": slope}
 
 

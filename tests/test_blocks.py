@@ -120,15 +120,28 @@ def edge_wave(times, senses, grid, vdd=0.7, width=20e-12, start=0.0):
     return level
 
 
+def qdly_edges():
+    """Every strobe edge of the qdly table's run, by code."""
+    starts = blocks.qdly_starts()
+    return starts, [[start + blocks.QDLY_SETTLE + edge * blocks.qdly_spacing(code) for edge in range(3)]
+                    for start, code in zip(starts, blocks.QDLY_CODES)]
+
+
+def test_qdly_spacing_grows_with_the_code():
+    assert blocks.qdly_spacing(0) == pytest.approx(105e-12)
+    assert blocks.qdly_spacing(63) == pytest.approx(150e-12)
+    starts = blocks.qdly_starts()
+    assert starts.size == 65 and np.all(np.diff(np.diff(starts)) > 0)
+    assert starts[-1] == pytest.approx(64 * 40e-12 + 3 * 64 * 127.5e-12)
+
+
 def test_qdly_delays_known_answer():
-    period = 3 * blocks.QDLY_SPACING + blocks.QDLY_SETTLE
-    codes = blocks.QDLY_CODES
-    grid = np.arange(0, len(codes) * period, 0.5e-12)
+    starts, edges = qdly_edges()
+    grid = np.arange(0, starts[-1], 0.5e-12)
     clock_times, delayed_times, senses = [], [], []
     sense = 1
-    for position, code in enumerate(codes):
-        for edge in range(3):
-            at = position * period + blocks.QDLY_SETTLE + edge * blocks.QDLY_SPACING
+    for code, times in zip(blocks.QDLY_CODES, edges):
+        for edge, at in enumerate(times):
             clock_times.append(at)
             # rising 30 ps + 0.6 ps a code, falling 2 ps longer; the unmeasured first edge is off by 5 ps
             delay = 30e-12 + 0.6e-12 * code + (2e-12 if sense < 0 else 0.0) + (5e-12 if edge == 0 else 0.0)
@@ -137,29 +150,28 @@ def test_qdly_delays_known_answer():
             sense = -sense
     clock = edge_wave(clock_times, senses, grid)
     delayed = edge_wave(delayed_times, senses, grid)
-    table, slope = blocks.qdly_delays(grid, clock, delayed, 0.7, period)
+    table, slope = blocks.qdly_delays(grid, clock, delayed, 0.7, starts)
     assert table == pytest.approx(31.0 + 0.6 * np.arange(64), abs=0.02)
     assert slope == pytest.approx(0.7 / 20, rel=0.02)
 
 
 def test_qdly_delay_longer_than_the_spacing_fails():
-    period = 3 * blocks.QDLY_SPACING + blocks.QDLY_SETTLE
-    grid = np.arange(0, len(blocks.QDLY_CODES) * period, 1e-12)
-    times = [position * period + blocks.QDLY_SETTLE + edge * blocks.QDLY_SPACING
-             for position in range(len(blocks.QDLY_CODES)) for edge in range(3)]
+    starts, edges = qdly_edges()
+    grid = np.arange(0, starts[-1], 1e-12)
+    times = sum(edges, [])
     senses = [1 if index % 2 == 0 else -1 for index in range(len(times))]
     clock = edge_wave(times, senses, grid)
-    delayed = edge_wave([at + blocks.QDLY_SPACING + 10e-12 for at in times], senses, grid)
+    delayed = edge_wave([at + 150e-12 for at in times], senses, grid)
     with pytest.raises(ValueError, match="other sense"):
-        blocks.qdly_delays(grid, clock, delayed, 0.7, period)
+        blocks.qdly_delays(grid, clock, delayed, 0.7, starts)
 
 
 def test_qdly_delays_missing_edge_fails():
-    period = 3 * blocks.QDLY_SPACING + blocks.QDLY_SETTLE
-    grid = np.arange(0, len(blocks.QDLY_CODES) * period, 1e-12)
+    starts, _ = qdly_edges()
+    grid = np.arange(0, starts[-1], 1e-12)
     clock = edge_wave([blocks.QDLY_SETTLE], [1], grid)
     with pytest.raises(ValueError):
-        blocks.qdly_delays(grid, clock, clock, 0.7, period)
+        blocks.qdly_delays(grid, clock, clock, 0.7, starts)
 
 
 # pad-to-clock paths

@@ -113,8 +113,8 @@ Xtrim_p15 tp_p15 tn_p15 vmid clk_tr vss vdd vdd vdd vdd vss out_p15 outb_p15 vdd
 * The operating point of several samplers does not converge at -40 C, so every run
 * starts from zero. Precharge is complete well before the first clock edge.
 * The Sparse solver took over six times as long once the demuxes' rings ran; KLU does not.
-* A 2 ps step limit here gives the figures of 1 ps to within 0.02 ps and 0.5 %. The search runs
-* at 1.5 ps, which moves the apertures by up to 0.05 ps and a trim by one 0.29 mV cell. At 2 ps a
+* A 2 ps step limit here gives the figures of 1 ps to within 0.1 ps and 0.5 %. The search runs
+* at 1.5 ps, which moves the apertures by up to 0.06 ps and a trim by one 0.29 mV cell. At 2 ps a
 * trim moved by two cells at ss_hot.
 .options klu
 .tran 2p 600p uic

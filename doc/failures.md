@@ -494,3 +494,103 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   alone therefore keeps out any cut that moves a delay table or aperture by a few hundredths of
   a picosecond. Reaching 3 CPU minutes takes cuts of that kind (fewer codes in the delay tables,
   a shorter search, fewer bits in the pad-to-clock run), judged over all draws.
+
+### Sampler, rx, dly and qdly runs
+
+- **These runs took 260 to 300 CPU s a corner and now take about 170.** The aim was about 150,
+  so these runs still miss their share of the budget by about 20 s a corner. Nothing in the
+  parameter file moved by more than its tolerance, and the sign-off figures of the dly, sampler
+  and qdly benches kept their values to within the same tolerances.
+
+  A cut stays in when two things hold. Every group of the parameter file must move by less
+  than a tolerance that is small against what it feeds: 0.1 ps at every code for the dly and
+  qdly tables, 0.5 mV at every code for the rx, dqs and sa trim curves, 0.2 ps for the
+  apertures, the data and strobe delays and rx_tau, 0.5 ps for sa_resolve_ps, 2 % for the
+  sampler slope, 10 % for rx_wake_ns, and 0.3 mV or 0.1 ps for each entry of a draw row. Then
+  all 16 draws at tt and at ss_hot are trained, with one model build of the current tree, on
+  the parameter file before and after the cut. No draw may fail, the worst residual skew may
+  move by at most 0.5 ps, and the model eye of the draw with the largest residual skew may move
+  by at most 1 ps. A single draw's code that moves by a step does not keep a cut out by itself.
+
+  What each run spends, before (commit dd45545) and after (commit 2b7519b), from the block
+  runner's own ngspice CPU time and the Newton iterations of all its transients (ngspice
+  `rusage` after each one). Each run had the corner's signoff environment and one ngspice
+  thread, with up to three runs side by side on the shared machine, whose CPU times vary by up
+  to 25 %.
+
+  | Run | Transients before / after | tt CPU s | tt iterations | ss_hot CPU s | ss_hot iterations |
+  |---|---|---|---|---|---|
+  | sampler bench | 11 / 9 | 143.8 to 71.0 | 10457 to 6041 | 116.8 to 62.6 | 8909 to 5331 |
+  | rx bench | 5 / 5 | 66.0 to 39.9 | 47301 to 32235 | 63.8 to 39.0 | 46933 to 32381 |
+  | dly bench | 64 / 64 | 47.6 to 32.1 | 56899 to 44532 | 40.5 to 32.7 | 54886 to 45813 |
+  | qdly table | 1 / 1 | 41.3 to 33.1 | 50928 to 46394 | 40.4 to 32.3 | 51475 to 45622 |
+  | all four | | 298.7 to 176.1 | | 261.5 to 166.6 | |
+  | qdly bench (sign-off only) | 4 / 3 at tt, 10 / 9 at ss_hot | 8.0 to 4.8 | 3804 to 2850 | 15.8 to 13.4 | 8772 to 7892 |
+
+  The cuts, by run:
+
+  | Run | Cut | Effect |
+  |---|---|---|
+  | sampler | the ten search runs over ±40 ps and ±150 mV become eight from brackets a quarter as wide, centred on each search's answer and with their ends on the full search's grid | the same 0.078 ps and 0.29 mV cells; a search that ends on an end of its bracket fails the run |
+  | sampler | search runs at a 1.5 ps step limit (was 1 ps), the first run at 2 ps (was 1 ps) | a quarter of the search's iterations and two fifths of the first run's |
+  | rx | abstol 1 nA and vntol 100 µV; 2 ps step limit in the delay and wake runs (was 1 ps) | about a third of the iterations |
+  | dly | each code's run ends 50 ps after its falling output edge is due, from the previous code's delay, and fails if it ends first; abstol 1 nA and vntol 100 µV | a fifth of the iterations |
+  | qdly table | strobe edges spaced from 105 ps at code 0 to 150 ps at code 63, so that each code keeps the margin that code 63 has at ss_hot | a tenth of the iterations |
+  | qdly bench | the lock code's delay is taken from its search run, which is run again only if the search skipped it | one run fewer, figures equal |
+
+  Largest move of each group of the parameter file, the after run against the before run of
+  the same corner (groups not listed are equal):
+
+  | Group | Tolerance | tt | ss_hot |
+  |---|---|---|---|
+  | dly_table_ps, rise and fall tables | 0.1 ps | 0.008, 0.018, 0.013 | 0.006, 0.011, 0.005 |
+  | qdly_table_ps | 0.1 ps | 0.006 | 0.050 |
+  | rx_trim_mv, dqs_trim_mv | 0.5 mV | 0.006, 0.005 | 0.003, 0.003 |
+  | sa_trim_mv | 0.5 mV | 0.293 | 0.001 |
+  | sa_aperture_rise_ps, sa_aperture_fall_ps | 0.2 ps | 0.044, 0.025 | 0.032, 0.038 |
+  | dqs_delay_rise_ps, dqs_delay_fall_ps | 0.2 ps | 0.116, 0.129 | 0.120, 0.084 |
+  | sa_resolve_ps | 0.5 ps | 0.015 | 0.026 |
+  | sa_slope_v_per_ps | 2 % | 0.49 % | 0.21 % |
+  | rx_wake_ns | 10 % | 0.07 % | 0.08 % |
+  | draw_pd_offset_ps (through the slope) | 0.1 ps | 0.010 | 0.007 |
+
+  Training of all 16 draws with the model of commit dd45545 (`lawdq_train`), on the lane
+  benches' parameter files of commit 3b9f0ee (with `rx_wake_ns 0.18`) whose dly, rx, sampler
+  and qdly groups were replaced by those of the before and the after runs. No draw failed on
+  either file.
+
+  | Corner | Worst residual skew (ps), draw | Model eye of that draw (ps) | Smallest eye (ps) |
+  |---|---|---|---|
+  | tt | 3.144, draw 6, to 3.145, draw 6 | 83.88 to 83.87 | 78.16 to 78.16 |
+  | ss_hot | 3.198, draw 14, to 3.375, draw 9 | 76.92 to 77.68 | 72.55 to 72.73 |
+
+  Single draws moved more, as they did for the earlier cuts: at ss_hot 11 of the 16 draws
+  trained to other codes, with residual skews moving by up to 0.66 ps and eyes by up to 4.6 ps.
+
+  Sign-off figures of the three benches at the five corners, before and after, from the same
+  runs (ss_cold, ff_hot and ff_cold with headers in sign-off's form from the corner table):
+
+  | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+  |---|---|---|---|---|---|
+  | dly range_ps | 90.876 / 90.876 | 127.458 / 127.459 | 112.232 / 112.235 | 75.868 / 75.861 | 66.294 / 66.296 |
+  | dly max_step_ps | 1.706 / 1.700 | 2.520 / 2.522 | 2.131 / 2.133 | 1.390 / 1.391 | 1.204 / 1.203 |
+  | dly nonmonotonic | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+  | sampler resolve_ps | 29.360 / 29.345 | 39.310 / 39.284 | 38.443 / 38.417 | 23.779 / 23.812 | 21.726 / 21.807 |
+  | sampler aperture rise / fall, ps | 4.70 / 5.27 to 4.75 / 5.30 | 5.72 / 6.89 to 5.68 / 6.85 | 6.73 / 7.04 to 6.70 / 7.00 | 3.00 / 3.79 to 3.04 / 3.82 | 3.54 / 3.91 to 3.59 / 3.96 |
+  | qdly lock_code, delay_ps | 29, 50.912 / equal | 5, 51.246 / equal | 16, 51.039 / equal | 40, 50.533 / equal | 54, 50.339 / equal |
+
+- **Cuts that stayed out.** Each was run at the corner named against the before run.
+
+  | Cut | Result |
+  |---|---|
+  | dly input's falling edge 50 ps earlier (pulse of 80 ps) | the falling delay of code 8 moved by 1.6 ps at tt |
+  | rx second trim pass through windows of ±17.5 mV at the same 200 mV/ns | code 23 gave no falling crossing at tt. The output's hysteresis and lag reach 21 mV at tt and 27 mV at ss_hot, so the ±35 mV windows cannot narrow |
+  | sampler search at a 2 ps step limit | one trim moved by two cells (0.59 mV) at ss_hot |
+  | qdly table with two edges a code and 80 ps settling | code 32, where the largest load is switched in for the first time since the zero start, moved by 0.43 ps at ss_hot |
+  | qdly table with all edges 120 ps apart | at ss_hot the third edge of code 44 ends outside its period, since clk_e lags the strobe by about 40 ps |
+  | abstol and vntol on the qdly table | 1 % fewer iterations |
+  | KLU on the dly deck | no fewer iterations and no measurable time |
+
+  The rest of the way to 150 s would come from the sampler's search, whose runs now take four
+  fifths of the sampler bench. Its data and trim clock edges could come 20 ps sooner, which
+  saves about a tenth of each search run and was not tried.

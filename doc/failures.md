@@ -590,7 +590,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   | qdly table with all edges 120 ps apart | at ss_hot the third edge of code 44 ends outside its period, since clk_e lags the strobe by about 40 ps |
   | abstol and vntol on the qdly table | 1 % fewer iterations |
   | KLU on the dly deck | no fewer iterations and no measurable time |
+  | sampler's data and clock edges 20 ps sooner, search runs of 170 ps | the samplers have not settled from the zero start: at ss_hot the rising aperture moved by 0.46 ps and a trim by 2.1 mV, at ss_cold a trim by 5.6 mV |
 
-  The rest of the way to 150 s would come from the sampler's search, whose runs now take four
-  fifths of the sampler bench. Its data and trim clock edges could come 20 ps sooner, which
-  saves about a tenth of each search run and was not tried.
+  The rest of the way to 150 s would have to come from the sampler's search, whose runs now
+  take four fifths of the sampler bench and carry the resolve sampler and its demuxes as well.

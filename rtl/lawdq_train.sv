@@ -284,7 +284,7 @@ module lawdq_train
   logic check_word_in;
   logic [7:0] check_distance;
   logic check_last_word;
-  logic live_last;
+  logic check_live;
 
   assign check_distance = word_burst - check_target;
   assign check_self_sync = live && !busy;
@@ -294,7 +294,8 @@ module lawdq_train
       check_word_in <= 1'b0;
       check_last_word <= 1'b0;
     end else begin
-      check_word_in <= word_valid && !check_distance[7];
+      // Live reads run on past the 256 burst numbers, so the live count takes every word.
+      check_word_in <= word_valid && (check_live || !check_distance[7]);
       check_last_word <= word_valid && word_last && check_distance == 8'd0;
     end
   end
@@ -386,7 +387,7 @@ module lawdq_train
       check_words <= '0;
       check_error_words <= '0;
       bit_errors <= '0;
-      live_last <= 1'b0;
+      check_live <= 1'b0;
       rx_en <= 1'b0;
       cal <= 1'b0;
       bit_code <= {BITS{6'(CODE_MID)}};
@@ -429,7 +430,6 @@ module lawdq_train
       check_arm <= 1'b0;
       read_one <= 1'b0;
       decide_start <= 1'b0;
-      live_last <= live;
 
       if (busy) train_cycles <= train_cycles + 32'd1;
 
@@ -441,7 +441,7 @@ module lawdq_train
         end
         if (check_words != 16'hFFFF) check_words <= check_words + 16'd1;
         if (any_error && check_error_words != 16'hFFFF) check_error_words <= check_error_words + 16'd1;
-        if (!live && (check_single ? check_last_word : check_words == 16'(CHECK_WORDS - 1))) begin
+        if (!check_live && (check_single ? check_last_word : check_words == 16'(CHECK_WORDS - 1))) begin
           check_counting <= 1'b0;
           finish_check = 1'b1;
           finish_bad = any_error || check_error_words != '0;
@@ -466,9 +466,15 @@ module lawdq_train
           end
 
           // Between commands the receivers sleep unless live reads are asked for, and
-          // live reads start once the receivers are awake.
+          // live reads start once the receivers are awake. The live count begins whenever
+          // LIVE is set and none runs, so also after a command written with LIVE, and it
+          // stops as LIVE clears.
           rx_en <= live;
           read_run <= live && awake;
+          if (!live && check_live) begin
+            check_live <= 1'b0;
+            check_counting <= 1'b0;
+          end
 
           if (start || resume || track) begin
             mode <= MODE_WAKE;
@@ -487,6 +493,7 @@ module lawdq_train
             cal <= 1'b0;
             read_run <= 1'b0;
             check_counting <= 1'b0;
+            check_live <= 1'b0;
             // the checker follows the DRAM's stream from the first burst after wake
             check_arm <= 1'b1;
             check_arm_burst <= opened_count;
@@ -499,8 +506,9 @@ module lawdq_train
               sa_code <= '0;
               pd_trim <= '0;
             end
-          end else if (live && !live_last) begin
+          end else if (live && !check_live) begin
             check_begin = 1'b1;
+            check_live <= 1'b1;
           end else if (read_now && !live) begin
             read_one <= 1'b1;
             check_arm <= 1'b1;

@@ -313,6 +313,96 @@ static int empty_gate_between_windows(void) {
     return pass;
 }
 
+/* After a command that ends with LIVE set the reads keep running and the self-synchronising
+ * check counts them, and clearing LIVE puts the receivers to sleep and stops the count */
+#define LIVE_CYCLES 600u
+#define LIVE_WORDS_MIN 200u
+
+static int live_reads_after(void) {
+    wait_cycles(LIVE_CYCLES);
+    uint32_t first = reg_read(LAWDQ_CHECK);
+    wait_cycles(LIVE_CYCLES);
+    uint32_t later = reg_read(LAWDQ_CHECK);
+    int awake = harness_rx_en();
+    reg_write(LAWDQ_CTRL, 0);
+    wait_cycles(64);
+    uint32_t cleared = reg_read(LAWDQ_CHECK);
+    wait_cycles(LIVE_CYCLES);
+    uint32_t stopped = reg_read(LAWDQ_CHECK);
+    printf("  live reads: %u then %u words, %u with errors; %u words once LIVE is cleared, %u later\n",
+           LAWDQ_CHECK_WORDS(first), LAWDQ_CHECK_WORDS(later), LAWDQ_CHECK_ERROR_WORDS(later),
+           LAWDQ_CHECK_WORDS(cleared), LAWDQ_CHECK_WORDS(stopped));
+    int pass = check(awake, "the receivers stay awake while LIVE is set");
+    pass &= check(LAWDQ_CHECK_WORDS(first) > 0 && LAWDQ_CHECK_WORDS(later) >= LAWDQ_CHECK_WORDS(first) + LIVE_WORDS_MIN &&
+                      LAWDQ_CHECK_ERROR_WORDS(later) == 0,
+                  "the live check counts the reads clean");
+    pass &= check(!harness_rx_en(), "the receivers sleep once LIVE is cleared");
+    pass &= check(stopped == cleared, "the live count stops with LIVE");
+    return pass;
+}
+
+static int start_with_live(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    harness_open(parameter_file, 0, SEED);
+    lawdq_configure(&config);
+    lawdq_seed_from_dram();
+    int ok = lawdq_command(LAWDQ_CTRL_START | LAWDQ_CTRL_LIVE, train_timeout(&config), &state);
+    printf("  START with LIVE: status 0x%08x, train_us = %.4f\n", state.status,
+           state.train_cycles * LAWDQ_CLK_NS / 1000.0);
+    int pass = check(ok, "START with LIVE ends done without error");
+    if (state.error) {
+        printf("  ");
+        lawdq_print_error(stdout, &state);
+    }
+    pass &= check(lawdq_railed_codes(&state) == 0 && lawdq_railed_trims(&state) == 0, "no code or trim at a rail");
+    pass &= live_reads_after();
+    pass &= check(bench_warnings() == 0, "no model warnings");
+    return pass;
+}
+
+static int resume_with_live(void) {
+    struct lawdq_config config;
+    struct lawdq_state state, read;
+    lawdq_default_config(&config);
+    int pass = trained_clean(&state, train(0, &config, &state));
+    lawdq_seed_from_dram();
+    int ok = lawdq_command(LAWDQ_CTRL_RESUME | LAWDQ_CTRL_LIVE, LAWDQ_RESUME_TIMEOUT_CYCLES, &read);
+    printf("  RESUME with LIVE: status 0x%08x, %u cycles\n", read.status, read.train_cycles);
+    pass &= check(ok, "RESUME with LIVE ends done without error");
+    if (read.error) {
+        printf("  ");
+        lawdq_print_error(stdout, &read);
+    }
+    pass &= live_reads_after();
+    pass &= check(bench_warnings() == 0, "no model warnings");
+    return pass;
+}
+
+/* Live reads run on past the 256 numbers of the burst count, and every burst is counted. At
+ * the reset read settings a BL128 read takes 18 cycles, so 3000 cycles give about 165 bursts. */
+#define LIVE_LONG_CYCLES 3000u
+#define LIVE_LONG_WORDS_MIN (8u * 128u + LIVE_WORDS_MIN)
+
+static int live_past_128_bursts(void) {
+    struct lawdq_config config;
+    struct lawdq_state state;
+    lawdq_default_config(&config);
+    int pass = trained_clean(&state, train(0, &config, &state));
+    reg_write(LAWDQ_CTRL, LAWDQ_CTRL_LIVE);
+    wait_cycles(LIVE_LONG_CYCLES);
+    reg_write(LAWDQ_CTRL, 0);
+    wait_cycles(64);
+    uint32_t counted = reg_read(LAWDQ_CHECK);
+    printf("  %u cycles of live reads: %u words, %u with errors\n", LIVE_LONG_CYCLES, LAWDQ_CHECK_WORDS(counted),
+           LAWDQ_CHECK_ERROR_WORDS(counted));
+    pass &= check(LAWDQ_CHECK_WORDS(counted) >= LIVE_LONG_WORDS_MIN && LAWDQ_CHECK_ERROR_WORDS(counted) == 0,
+                  "the live check counts every burst past the 128th clean");
+    pass &= check(bench_warnings() == 0, "no model warnings");
+    return pass;
+}
+
 /* Dead band. After training, bit DEAD_BAND_BIT is skewed until one tracking window (CTRL TRACK)
  * reads its imbalance just inside the band, (band - 1) / 64 < |c_i - c| <= band / 64, or just
  * outside it, band / 64 < |c_i - c| <= (band + 1) / 64, with c the pooled imbalance of the
@@ -460,6 +550,9 @@ static const struct bench_case cases[] = {
     {"rx_offset_3sigma", receiver_offsets},
     {"empty_gate_before_start", empty_gate_before_start},
     {"empty_gate_between_windows", empty_gate_between_windows},
+    {"start_with_live", start_with_live},
+    {"resume_with_live", resume_with_live},
+    {"live_past_128_bursts", live_past_128_bursts},
     {"dead_band_bl128_inside", dead_band_bl128_inside},
     {"dead_band_bl128_outside", dead_band_bl128_outside},
     {"dead_band_bl16_inside", dead_band_bl16_inside},

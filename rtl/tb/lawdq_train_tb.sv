@@ -1,6 +1,7 @@
 // Sequencer check of lawdq_top against a coarse behavioural byte: timing by code with a
 // uniform crossing spread, sampler offsets against trims, a phase detector, and the
-// demux framing of the write side. It runs training on one skew set, then two cases that must end in an error.
+// demux framing of the write side. It runs training on one skew set, two cases that must end
+// in an error, then START and RESUME with LIVE set and a long run of live reads.
 `timescale 1ps / 1ps
 
 module lawdq_train_tb;
@@ -244,6 +245,30 @@ module lawdq_train_tb;
     cycles = value;
   endtask
 
+  // After a command that ends with LIVE set: reads keep running and the live check counts
+  // them clean, and clearing LIVE puts the receivers to sleep and stops the count.
+  task automatic live_after_command(input string name, input int bursts_before);
+    logic [31:0] first;
+    logic [31:0] value;
+    logic [31:0] stopped;
+    repeat (300) @(negedge clk);
+    read_register(8'h06, first);
+    repeat (300) @(negedge clk);
+    read_register(8'h06, value);
+    $display("  %s: %0d then %0d words, %0d with errors, %0d bursts after the command", name, first[15:0],
+             value[15:0], value[31:16], burst_count - bursts_before);
+    expect_that({name, ": receivers awake after"}, rx_en);
+    expect_that({name, ": live check counts clean"},
+                value[15:0] >= first[15:0] + 100 && first[15:0] > 0 && value[31:16] == 0);
+    write_register(8'h00, 32'h0);
+    repeat (60) @(negedge clk);
+    read_register(8'h06, value);
+    repeat (200) @(negedge clk);
+    read_register(8'h06, stopped);
+    expect_that({name, ": asleep once LIVE is cleared"}, !rx_en);
+    expect_that({name, ": live count stops with LIVE"}, stopped == value);
+  endtask
+
   function automatic real residual_skew();
     real low;
     real high;
@@ -263,6 +288,7 @@ module lawdq_train_tb;
     logic [31:0] value;
     int cycles;
     int code_sum;
+    int bursts;
 
     seed = 3;
     burst_count = 0;
@@ -346,6 +372,30 @@ module lawdq_train_tb;
     $display("status %08x, %0d cycles", status, cycles);
     expect_that("out of range: rail error on bit 2",
                 status[2] && status[11:8] == 4'd3 && status[18:16] == 3'd2);
+
+    // START and RESUME written with LIVE: the seeded check ends the command, then live reads follow
+    reset_byte();
+    skew_ps[2] = 5.0;
+    run_control(32'h11, status, cycles);
+    $display("status %08x, %0d cycles", status, cycles);
+    expect_that("start with live: done without error", status[1] && !status[2]);
+    live_after_command("start with live", burst_count);
+    run_control(32'h12, status, cycles);
+    $display("status %08x, %0d cycles", status, cycles);
+    expect_that("resume with live: done without error", status[1] && !status[2]);
+    live_after_command("resume with live", burst_count);
+
+    // live reads past the 8-bit burst count, about 170 BL128 bursts
+    bursts = burst_count;
+    write_register(8'h00, 32'h10);
+    repeat (3000) @(negedge clk);
+    write_register(8'h00, 32'h0);
+    repeat (60) @(negedge clk);
+    read_register(8'h06, value);
+    bursts = burst_count - bursts;
+    $display("  long live: %0d words, %0d with errors, %0d bursts", value[15:0], value[31:16], bursts);
+    expect_that("long live: every burst past 128 counted", bursts > 128 && value[15:0] + 16 >= 8 * bursts
+                && value[31:16] == 0);
 
     $display("failures = %0d", failures);
     $finish;

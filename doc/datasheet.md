@@ -204,7 +204,7 @@ addresses and bits not listed read 0.
 | | | [23:16] | step limit | RW | 40 | windows a stepping step may take |
 | 0x04 | TRAIN_CYCLES | [31:0] | | R | 0 | clk cycles of the last START, RESUME or TRACK until done or error |
 | 0x05 | SEED | [6:0] | | RW | 0x7F | PRBS7 state of the first checked burst, written to every SEED_BIT |
-| 0x06 | CHECK | [15:0] | words | R | 0 | words checked in the last check, or since LIVE was set |
+| 0x06 | CHECK | [15:0] | words | R | 0 | words checked in the last check, or by the live check so far |
 | | | [31:16] | error words | R | 0 | of those, words with errors |
 | 0x08–0x0F | SEED_BIT[i] | [6:0] | | RW | 0x7F | the same for bit i |
 | 0x10–0x17 | BIT_CODE[i] | [5:0] | | RW | 32 | delay code of bit i |
@@ -217,7 +217,7 @@ addresses and bits not listed read 0.
 | 0x30–0x37 | EDGE_RISE[i] | [15:0], [31:16] | early, late | R | 0 | rising transitions of bit i in the last window |
 | 0x38–0x3F | EDGE_FALL[i] | [15:0], [31:16] | early, late | R | 0 | the same for falling transitions |
 | 0x40–0x47 | EDGE_PHASE[i] | [15:0], [31:16] | e, eb | R | 0 | early minus late at the clk_e and at the clk_eb edge samplers, signed |
-| 0x48–0x4F | ERRORS[i] | [15:0] | | R | 0 | PRBS7 bit errors of bit i in the last check, or since LIVE was set |
+| 0x48–0x4F | ERRORS[i] | [15:0] | | R | 0 | PRBS7 bit errors of bit i in the last check, or in the live check so far |
 
 START, RESUME, TRACK and READ act only while idle (busy low), and ABORT only while busy. When
 one write sets more than one command, START goes before RESUME and RESUME before TRACK. READ is
@@ -339,9 +339,12 @@ strobe one code against c when it is outside, and the receivers sleep again. No 
 no check follow. The logic bench's dead-band cases use TRACK to read single decisions.
 
 LIVE keeps the receivers awake while idle, starts reads once they have been awake for 19
-cycles and counts the words in CHECK and ERRORS[i] with the self-synchronising check from the
-cycle LIVE is set. The check of START and RESUME ends only while LIVE is clear, so LIVE set
-together with either of them runs the check into its time-out (0xA1).
+cycles and counts every word in CHECK and ERRORS[i] with the self-synchronising check. This
+live check starts from zero in the cycle LIVE is set while idle, or as a command ends with LIVE
+set. A command's own seeded check ends it whatever LIVE is, so START or RESUME written with LIVE
+ends done, or in error 0xA6, and live reads follow at once. STATUS then holds the command's
+result while CHECK and ERRORS[i] count the live reads. Clearing LIVE stops the count and puts
+the receivers to sleep, and the words of a read still in flight are not counted.
 
 ## Block figures
 

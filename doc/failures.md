@@ -515,6 +515,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   burst behind for good, and the seeded check then failed (0xA6). Bursts are now numbered at
   the synchronised gate opening in the retimer. With the old retimer the new unit case reads
   38 wrong burst flags in 82 words and both empty-gate cases of the logic bench end in 0xA6.
+- **START or RESUME written with LIVE ended in 0xA1.** The seeded check finished only while
+  LIVE was clear, and the live check began only on a rising edge of LIVE, which the command had
+  taken (it also dropped bursts more than 128 past its first). The command's check now ends
+  whatever LIVE is, and the live check takes every word whenever LIVE is set with the sequencer
+  idle (train bench and logic bench on the tt model file, commit 4d897e8).
 
 ## CPU cuts of the transistor lane
 

@@ -161,9 +161,12 @@ they sleep again. A READ while the receivers sleep reads nothing, so a read at t
 is a RESUME. The logic bench's dead-band cases use TRACK to show single decisions on the
 model.
 
-Every write to CTRL sets LIVE to its bit 4. The check at the end of START and RESUME finishes
-only while LIVE is clear, so START or RESUME written together with LIVE runs the check into its
-time-out and ends with 0xA1.
+Every write to CTRL sets LIVE to its bit 4. The live check starts from zero whenever LIVE is
+set and the sequencer is idle without one running, which covers both a write of LIVE alone and
+a command that ends with LIVE set. It counts every word, since live reads run on past the 256
+burst numbers, and it stops as LIVE clears. The seeded check of START and RESUME ends the
+command whatever LIVE is, so START or RESUME written together with LIVE ends done (or 0xA6)
+and live reads follow.
 
 Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/lawdq_regs.h.
 
@@ -174,7 +177,7 @@ Steps, error codes, warnings and time-outs are tabled in lawdq_pkg.sv and sw/law
 | `make -C rtl lint` | Verilator lint of the byte, -Wall |
 | `make -C rtl reset` | reset test in Icarus, prints `reset_x` |
 | `make -C rtl units` | edge counter, PRBS7 checker, retimer bursts and gate control |
-| `make -C rtl train` | training against a coarse behavioural byte, a stuck bit and a bit out of range |
+| `make -C rtl train` | training against a coarse behavioural byte, a stuck bit, a bit out of range, START and RESUME with LIVE, and a long run of live reads |
 | `make -C rtl replay-cases` | replay bench on the cases in tests/cases |
 | `make -C rtl replay WORDS=file SEED=7f REPLAY_ARGS='+seed1=35 +bl1=16'` | replay of one lane file |
 | `make -C rtl synth` | Yosys synthesis and cell count |
@@ -200,11 +203,19 @@ sequencer and is not the project's model.
 | unit checks | 21 cases, failures = 0 |
 | training, skews −12 to +15 ps | done in 1537 cycles (2.46 µs), residual skew 2.2 ps, 64 clean words, receivers asleep after |
 | resume with kept codes | done in 35 cycles, one clean BL128 burst, receivers asleep after |
+| START with LIVE, then live reads | done in 1609 cycles, then 132 live words clean in the second 300 cycles, count stopped and receivers asleep once LIVE is cleared |
+| RESUME with LIVE, then live reads | done in 36 cycles, then the same with 133 live words |
+| 3000 cycles of live reads | 166 BL128 bursts, 1319 words counted, 0 errors |
 | stuck bit 5 | error 0x64 (coarse deskew, no transitions), bit 5, after 548 cycles |
 | bit 2 at −60 ps | error 0x63 (coarse deskew, rail), bit 2, after 872 cycles |
 | replay, clean case | 9 words, 144 bits, 0 errors |
 | replay, odd phase late, every phase late, stale word | 32, 73 and 10 errors |
 | Yosys synth of lawdq_top, Booth multipliers | 130,457 generic cells, of which 6,089 flip-flops |
+
+The three LIVE rows come from `make rtl` on commit 4d897e8 (synthesis was not run), where every
+other row but synthesis read the same. On the logic before it, START and RESUME with LIVE ended
+in 0xA1 after 6827 and 5380 cycles with no live count after, and the long run counted 1023
+words.
 
 On commit b857a35 the same unit and training benches gave the same results under Verilator
 (--binary --timing). That run was not repeated on 60f635e.

@@ -133,6 +133,12 @@ of 8 bursts. lawdq_bench runs each case in its own process and ends with `failur
 | bit_23ps_late | after a first training at zero skew the bit reads 23 ± 3 ps later once skewed, and training again from reset gives it 23 ± 3 ps less delay |
 | strobe_duty_12ps | a duty error of 12 ± 2 ps before the trim is within 2 ps after it, clk_q within 3 ps of centre |
 | rx_offset_3sigma | draw 0 with bit 4 at +100 mV and bit 1 at −100 mV of receiver offset trains clean, and each trim leaves less than 15 mV |
+| empty_gate_before_start | a gate opened with no data before START leaves training clean, and a seeded check after it reads 0 errors |
+| empty_gate_between_windows | the same with a gate opened with no data between two training windows |
+| dead_band_bl128_inside, dead_band_bl16_inside | after training, one tracking window (CTRL TRACK) with a bit skewed to read just inside the dead band, (band − 1)/64 < \|c_i − c\| ≤ band/64, holds its code |
+| dead_band_bl128_outside, dead_band_bl16_outside | the same just outside the band, band/64 < \|c_i − c\| ≤ (band + 1)/64, moves its code one step toward the byte |
+| start_with_live, resume_with_live | START or RESUME written with LIVE ends done, the receivers stay awake with a clean self-synchronising count, and sleep once LIVE is cleared |
+| live_past_128_bursts | live reads keep counting clean words past 128 bursts |
 | fail_no_transitions | a stuck bit ends with the no-transitions error on that bit inside the step's time-out |
 | fail_skew_out_of_range | a bit 48 ps late ends with a rail on it, or with check errors on it |
 | params_* | the model refuses a garbled number, an unknown or missing name, a short row, a draw out of range |

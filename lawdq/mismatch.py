@@ -18,9 +18,12 @@ SAMPLER = "lawdq_sa"
 SAMPLERS = ("q", "qb", "e", "eb")
 
 # receivers: a slow triangle on the pad; the output stage has a weak latch, so a threshold is
-# the mean of the rising and falling crossings, which also takes out the receiver's delay
-SWEEP_MV = 60.0
-RAMP = 0.6e-9
+# the mean of the rising and falling crossings, which also takes out the receiver's delay.
+# The triangle's slope (0.2 mV/ps) sets the thresholds, and a span of +-40 mV holds every
+# copy's threshold with room for the output's delay. From +-30 mV the start moved the draws'
+# offsets by up to 0.36 mV.
+SWEEP_MV = 40.0
+RAMP = 0.4e-9
 RAMP_STEP = 5e-12
 
 # samplers: a bisection on the input, one clock edge a step
@@ -34,8 +37,11 @@ SEARCH_STEPS = 10
 SEARCH_STOP = 300e-12
 SEARCH_STEP = 3e-12
 
-# KLU takes about half the time of the default solver on the many-copy decks
+# KLU takes about half the time of the default solver on the many-copy decks. The looser
+# abstol and vntol save 5 to 9 % of the Newton iterations. The sampler run keeps the defaults,
+# because any change to it tips one of its decisions at ss_hot by a step of 0.12 mV.
 KLU = ".options klu"
+LOOSE = ".options klu abstol=1n vntol=100u"
 
 # a small trim code shows which way the trim moves the threshold and stays inside both searches
 TRIM_CODE = 3
@@ -128,7 +134,7 @@ def receiver_deck(text, cell, vref):
     low, high = vref - SWEEP_MV * 1e-3, vref + SWEEP_MV * 1e-3
     lines += [
         f"Vsweep sweep 0 PWL(0 {low:.6g} {RAMP * 1e9:g}n {high:.6g} {2 * RAMP * 1e9:g}n {low:.6g})",
-        KLU, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
+        LOOSE, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata sweep.txt v(pad) v(vref) " + " ".join(outputs),
         ".endc",
@@ -425,8 +431,9 @@ def analysis_s(log):
 
 # Every run starts from zero (uic) and lets the cells settle before its first edge, because the
 # operating point failed on the gate's latches and took minutes on the rail deck's copies.
+# Each stop leaves at least 50 ps after the last output edge at ss_hot, the slowest corner.
 GATE_EDGES = [150e-12, 250e-12]
-GATE_STOP = 370e-12
+GATE_STOP = 320e-12
 
 
 def gate_deck(text, vdd):
@@ -451,7 +458,7 @@ def gate_deck(text, vdd):
             load = {"in": f"{output}{index}", "out": f"{output}_line{index}", "vdd": "vdd", "vss": "vss"}
             lines.append(instance(f"{output}_line{index}", LINE, line_ports, load | code_nets))
         probes += [f"v(in{index})", f"v(inb{index})", f"v(out{index})", f"v(outb{index})"]
-    lines += [KLU, f".tran {TIME_STEP * 1e12:g}p {GATE_STOP * 1e12:g}p uic", *control(probes, "gate")]
+    lines += [LOOSE, f".tran {TIME_STEP * 1e12:g}p {GATE_STOP * 1e12:g}p uic", *control(probes, "gate")]
     return "\n".join(lines), runs, devices, probes
 
 
@@ -468,7 +475,7 @@ def gate_timing(corner):
 # clock rail: replica line at mid code into the byte buffer, loaded as clk_e is
 
 RAIL_EDGES = [350e-12]
-RAIL_STOP = 700e-12
+RAIL_STOP = 640e-12
 
 
 def rail_deck(text, vdd):
@@ -502,7 +509,7 @@ def rail_deck(text, vdd):
         lines += [*codes, instance(f"quadrature{index}", QUADRATURE, quadrature_ports, nets | code_nets)]
     if len(runs) % 2:
         lines.append("Xspare vss vdd strobeb_n spare INVx1_ASAP7_75t_R")
-    lines += [KLU, f".tran {TIME_STEP * 1e12:g}p {RAIL_STOP * 1e12:g}p uic", *control(probes, "rail")]
+    lines += [LOOSE, f".tran {TIME_STEP * 1e12:g}p {RAIL_STOP * 1e12:g}p uic", *control(probes, "rail")]
     return "\n".join(lines), runs, (line_declared, buffer_declared), probes
 
 
@@ -549,7 +556,7 @@ def quadrature_deck(text, vdd):
                                    {key: value * 1e-3 for key, value in run.get(QUADRATURE, {}).items()})]
         probes += [f"v(clock{index})", f"v(clockb{index})", f"v(q{index})", f"v(qb{index})"]
     stop = QDLY_START + len(LOCK_CODES) * QDLY_PERIOD
-    lines += [KLU, f".tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p uic", *control(probes, "quadrature")]
+    lines += [LOOSE, f".tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p uic", *control(probes, "quadrature")]
     return "\n".join(lines), runs, devices, probes
 
 

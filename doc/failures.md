@@ -494,3 +494,109 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   alone therefore keeps out any cut that moves a delay table or aperture by a few hundredths of
   a picosecond. Reaching 3 CPU minutes takes cuts of that kind (fewer codes in the delay tables,
   a shorter search, fewer bits in the pad-to-clock run), judged over all draws.
+
+### Pad-to-clock run and mismatch runs
+
+The pad-to-clock run simulates the whole lane for 6.6 ns (1.2 ns of settling from zero, 48
+bits, 0.6 ns of tail) and takes about half the CPU of these runs. At tt it made 1772 time points
+and 8566 Newton iterations. Almost every step sits at the run's 5 ps limit, and the local
+truncation error would not allow much more, since a 20 ps limit still gave steps of about 6 ps,
+twice the iterations and a lost dq_d crossing. Each PWL corner of the sources (two a bit, shared
+by the data and both strobe pads) restarts the step at 0.5 ps and adds about 8 points a bit. The
+settling costs about 2 iterations a point against 4 to 5 in the record, so it holds about 7 % of
+the iterations. The sensitivity decks hold these copies.
+
+| Run | Copies in the deck | Transients |
+|---|---|---|
+| sensitivity of lawdq_rx_dq, lawdq_rx_dqs | 21 each (as drawn, 19 devices, trim code 3) | 1 each |
+| sensitivity of lawdq_sa | 10 (as drawn, 8 devices, trim code 3) | 10, one a bisection step |
+| timing_gate | 6 gates, each with two replica lines as load | 1 |
+| timing_rail | 27 lines with their byte buffers, 14 qdly copies as load | 1 |
+| timing_qdly | 9 copies, each with two byte buffers | 1, at codes 0 and 63 |
+
+A cut stays in when two things hold. First, every group of the parameter file moves by less
+than its tolerance: 0.1 ps at every code of the dly and qdly tables, 0.5 mV at every code of the
+rx, dqs and sa trim curves, 0.2 ps for the apertures, the data and strobe delays and rx_tau,
+0.5 ps for sa_resolve_ps, 2 % for the sa slope, 10 % for rx_wake_ns, and 0.3 mV or 0.1 ps for
+each entry of a draw row. Second, all 16 draws at tt and at ss_hot are trained with one model
+build of the current tree on the parameter file before and after, no draw fails, the worst
+residual skew moves by at most 0.5 ps, and the model eye of the draw with the largest residual
+skew moves by at most 1 ps. A single draw's code moving by a step does not by itself keep a cut
+out.
+
+These cuts went in (commit e686391). The tolerances are 1 nA and 100 µV (abstol, vntol) in the
+pad-to-clock run and in every mismatch run except the sampler's. The pad-to-clock run saves only
+its probes. The receiver triangles span ±40 mV in 0.4 ns (was ±60 mV in 0.6 ns), so their slope
+at the threshold is unchanged. The gate run stops at 320 ps (was 370 ps) and the rail run at
+640 ps (was 700 ps), which leaves at least 50 ps after the last output edge at ss_hot.
+
+CPU seconds of ngspice and Newton iterations of each run, before (commit dd45545) and after
+(commit e686391). Each corner's runs were made by a driver that sets the corner's signoff
+environment and calls the block runner's own functions, at most three at once on the shared
+machine. At tt the before figures come from a run of the mismatch jobs and a separate run of
+the pad-to-clock deck, because the first run of that commit counted no iterations.
+
+| Run | tt CPU | tt iterations | ss_hot CPU | ss_hot iterations |
+|---|---|---|---|---|
+| path | 150.4 to 117.0 | 8566 to 6975 | 166.2 to 102.4 | 8119 to 6035 |
+| sensitivity of lawdq_rx_dq | 13.1 to 9.3 | 845 to 550 | 14.8 to 11.2 | 820 to 535 |
+| sensitivity of lawdq_rx_dqs | 13.6 to 9.7 | 860 to 570 | 15.0 to 11.3 | 830 to 544 |
+| sensitivity of lawdq_sa | 20.6 to 20.7 | 4469 to 4469 | 22.2 to 19.1 | 4274 to 4274 |
+| timing_gate | 17.9 to 13.0 | 769 to 617 | 17.8 to 12.0 | 759 to 560 |
+| timing_rail | 50.4 to 38.2 | 1093 to 973 | 52.6 to 38.7 | 1131 to 977 |
+| timing_qdly | 16.8 to 14.2 | 1778 to 1667 | 20.3 to 13.4 | 1780 to 1719 |
+| all | 282.8 to 222.1 | 18380 to 15821 | 308.9 to 208.1 | 17713 to 14644 |
+
+These runs still take 210 to 220 CPU s a corner, against an aim of 150 s. The sampler sensitivity
+run took no cut (see below).
+
+Largest move of each group that these runs feed, after against before, in the group's unit. The
+other groups come from runs that did not change, and the sa trim direction and the sa offsets
+are equal.
+
+| Group | tt | ss_hot |
+|---|---|---|
+| rx_tau_ps | 0 | 0 |
+| data delays, rise and fall | 0.029 | 0.001 |
+| strobe delays, rise and fall | 0.030 | 0.005 |
+| draw_rx_offset_mv | 0.035 | 0.066 |
+| draw_dqs_offset_mv | 0.029 | 0.046 |
+| draw_qdly_error_ps | 0.001 | 0.001 |
+| draw_clock_error_ps | 0.020 | 0.005 |
+
+Training with `lawdq_train` built from commit dd45545, on the lane bench's parameter files of
+commit 3b9f0ee with rx_wake_ns 0.18 added and the groups above replaced by the block runs'
+results before and after:
+
+| Corner | Worst draw | Residual skew (ps) | Its model eye (ps) | Smallest eye (ps) | Failed draws |
+|---|---|---|---|---|---|
+| tt | draw 6 | 2.667 to 3.143 | 83.75 to 83.90 | 78.16 to 79.38 | 0 |
+| ss_hot | draw 14 | 3.198 to 3.197 | 76.92 to 76.96 | 72.56 to 72.56 | 0 |
+
+The tt move is the step of draw 6 that the rx trims' 0.02 mV also gave (see above).
+
+- **Cuts that stayed out.** CPU and iterations are from single runs of the working tree.
+
+  | Cut | Saving | Parameter move | Training |
+  |---|---|---|---|
+  | pad-to-clock sources without corners (tanh edges of the same 20 to 80 % time, or the ramps' corners rounded over 4 ps) | points 22 %, iterations 15 to 21 % | delays 0.4 to 2.1 ps, rx_tau by one or two grid steps | not trained |
+  | pad-to-clock run with a 20 ps step limit | none, iterations doubled | one dq_d crossing lost, the run fails | not trained |
+  | pad-to-clock settling of 0.9 ns (was 1.2 ns) | iterations 1.7 % | delays 0.04 ps | not trained, the saving is within the noise |
+  | receiver runs with a 10 ps step limit | points 46 %, but 15 % more iterations | offsets 2.2 mV | not trained |
+  | receiver triangles of ±30 mV in 0.3 ns | iterations 43 % | offsets 0.36 mV | not trained |
+  | sampler search from ±30 mV in 9 steps, trim copy at code 1 | one transient of 10 | sa offsets 0.51 mV at ss_hot | not trained alone |
+  | sampler run with abstol 1 nA and vntol 100 µV | iterations 5 to 9 % | sa offsets 0.51 mV at ss_hot | not trained |
+  | rail run's edge at 250 ps (was 350 ps) | iterations 10 % | clock draws 0.085 ps at ss_hot | ss_hot, with the cuts that went in: draw 12 becomes the worst, eye 72.82 ps against 76.92 ps |
+  | rail run's edge at 200 ps | iterations 16 % | clock draws 0.11 ps at ss_hot | not trained |
+
+- **Open: the sampler sensitivity run resolves 0.12 mV, and one step of it is 0.5 mV of draw.**
+  The bisection's last step is 0.117 mV. At ss_hot the threshold of the copy with dvt_inp
+  stepped lies on a step boundary (−6.27 or −6.15 mV), so any change to the deck (the
+  tolerances, or another copy's inputs through the shared clock driver) moves it by a step. That
+  moves its slope by 0.012 mV/mV and the draws' sa offsets by up to 0.51 mV, past the 0.3 mV
+  tolerance. A cut to this run therefore needs a finer last step, which costs one more
+  transient.
+
+- **The rule on the worst draw is sharper than the parameter tolerances.** The rail cut at 250
+  ps kept every clock draw within 0.085 ps, inside the 0.1 ps tolerance, and still made draw 12
+  the worst at ss_hot, with a model eye 4.1 ps below that of draw 14.

@@ -494,108 +494,6 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   alone therefore keeps out any cut that moves a delay table or aperture by a few hundredths of
   a picosecond. Reaching 3 CPU minutes takes cuts of that kind (fewer codes in the delay tables,
   a shorter search, fewer bits in the pad-to-clock run), judged over all draws.
-## Training logic
-
-- **The first rx_dqs search read the burst's data pattern.** With decisions two cycles after a
-  window, the first window after a code change is the very next burst, and the first rx_dqs
-  search, which runs before deskew while most bits count split or one way, then settled at
-  +10 or +11 codes where every other burst gave +0 or +1 for the same trials (ss_hot draw 0
-  of the baseline's block-run file). The first relock then railed (0x57), and draw 8 railed a
-  bit in fine deskew (0x83); two more draws ended at 4.1 ps of residual skew. Leaving the
-  one-way bits out of the phase sums changed nothing for draw 0, so that was taken out again.
-  The first search now takes windows of twice the bursts, and the 16 draws train clean at
-  five corners.
-- **The decision datapath did not synthesise in reasonable time.** With 40-bit operands on
-  every product and array multipliers, Yosys's ABC pass ran for over 25 minutes without
-  finishing. The operands are now sized for the largest window (127 BL128 bursts, 16,256 bits
-  a lane), the band is applied to the pooled transitions once, and synthesis uses Booth
-  multipliers: about 2 minutes for 130,158 generic cells (commit b857a35).
-- **An empty gate shifted every later burst.** The retimer counted first words while gate_ctrl
-  counted gate openings, so a read before START or a read the DRAM missed put the retimer a
-  burst behind for good, and the seeded check then failed (0xA6). Bursts are now numbered at
-  the synchronised gate opening in the retimer. With the old retimer the new unit case reads
-  38 wrong burst flags in 82 words and both empty-gate cases of the logic bench end in 0xA6.
-- **START or RESUME written with LIVE ended in 0xA1.** The seeded check finished only while
-  LIVE was clear, and the live check began only on a rising edge of LIVE, which the command had
-  taken (it also dropped bursts more than 128 past its first). The command's check now ends
-  whatever LIVE is, and the live check takes every word whenever LIVE is set with the sequencer
-  idle (train bench and logic bench on the tt model file, commit 4d897e8).
-
-## CPU cuts of the transistor lane
-
-The lane run is about 9,800 equations with 2,384 BSIM-CMG devices, and evaluating those devices
-takes 88 % of its CPU, 20 to 27 ms a Newton iteration depending on how busy the machine is. At
-tt it takes about 7,600 time points and 3.7 iterations a point. Two things set the step in the
-bursts. The 5 ps limit holds for about a third of the points, and every corner of the five
-bench PWL sources (about five a UI) is a breakpoint, after which ngspice cuts the step to a
-tenth of the gap and doubles it back, so 45 % of the burst's points follow a source corner.
-
-We tried the settings below on 5.5 ns of the tt lane deck of commit 3b9f0ee (static time and
-the first 2.1 ns of the 128-bit burst), comparing every crossing of dq_d − dq_db, clk_e, clk_eb,
-clk_wr and four demux outputs after 3.6 ns with the unchanged deck's.
-
-| Setting | Newton iterations | Largest crossing shift |
-|---|---|---|
-| unchanged (abstol 1 pA, vntol 1 µV, reltol 1e-3, trtol 7, 5 ps) | 4,827 | |
-| abstol 0.1 nA, vntol 10 µV | 4,377 | 0.04 ps |
-| abstol 1 nA, vntol 100 µV (kept) | 4,251 | 0.18 ps |
-| abstol 10 nA, vntol 1 mV | 4,056 | 0.55 ps |
-| reltol 2e-3 | 4,385 | 1.27 ps |
-| reltol 2e-3 with trtol 3.5, abstol 1 nA, vntol 100 µV | 4,202 | 0.07 ps |
-| trtol 10, abstol 0.1 nA, vntol 10 µV | 4,218 | 1.06 ps |
-| largest step 10 ps | 5,725 | 5.5 ps |
-| largest step 4 ps, abstol 1 nA, vntol 100 µV | 4,711 | 2.3 ps |
-| largest step 3 ps, abstol 1 nA, vntol 100 µV | 5,793 | 3.3 ps |
-| bench sources as B sources, so no breakpoints | 3,625 | 2.2 ps |
-
-Gear integration was slower than the trapezoidal rule (stopped at 165 CPU s where the unchanged
-deck took 107 s). Saving only the probed vectors took the run's memory from 670 MB to about
-60 MB but only 2.5 % of its CPU. Note that the largest-step rows bound the lane's own numerical
-error: at 5 ps the clock edges sit 2 to 3 ps from where a 3 ps step puts them.
-
-A whole tt run with reltol 2e-3 moved the eye by 1.7 ps (75.41 against 73.68 ps), so it was
-kept out. Whole runs with the five bench sources as B sources took 37 % fewer iterations than
-the unchanged decks (20,276 at tt, 17,775 at ss_hot) and kept errors, energy (within 0.1 %) and
-offset (within 0.3 ps), but moved the tt eye by 1.5 ps (75.21 ps), so they were kept out too.
-Note that a B source's pwl() carries its last segment on past its last point, so such a source
-needs a flat point at the end; those two runs lacked it, so their figures after the last data
-bit are not exact. The lane now runs with abstol 1 nA and vntol 100 µV, set in its own control section.
-The pad-to-clock block run builds its deck from the lane's but drops the control section, so it
-keeps its settings. A `.save` card would survive into that run and leave it without its own
-probes, so the lane saves every vector and writes only those that the analysis reads.
-
-On the same decks (codes, trims, draw 6 bit 1 at tt, draw 14 bit 6 at ss_hot), each pair run
-with ngspice alone at the same time on the 8-core machine:
-
-| | tt before | tt after | ss_hot before | ss_hot after |
-|---|---|---|---|---|
-| CPU s a bit (simulation and analysis) | 5.37 | 4.73 | 3.88 | 3.48 |
-| Newton iterations | 32,464 | 27,942 | 28,388 | 24,967 |
-| time points | 7,664 | 7,604 | 7,524 | 7,497 |
-| errors / bits | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 |
-| eye (ps) | 73.68 | 73.69 | 57.09 | 57.09 |
-| energy (pJ a bit) | 0.09092 | 0.09092 | 0.07135 | 0.07135 |
-| dq_clk_offset (ps) | 3.742 | 3.730 | 9.380 | 9.379 |
-| early / late | 46 / 26 | 46 / 26 | 25 / 47 | 25 / 47 |
-
-The before columns are the lane bench runs of commit 3b9f0ee at tt and ss_hot, whose decks were
-rerun with ngspice for the CPU; the after columns are the same decks with the settings of commit
-0f278d6. The analysis takes about 0.2 CPU s of the totals. The CPU a Newton iteration went from
-20 to 27 ms with the machine's load (the tt pair ran at 24 ms, the ss_hot pair at 20 ms), so
-the iteration counts are the firmer measure: 14 % fewer at tt and 12 % fewer at ss_hot. A lane
-deck built by the lane's deck code at the ss_cold header (draw 14, bit 6 and the ss_hot codes)
-ran through with the new settings in 726 CPU s on a busy machine (27 ms an iteration, 5.04 s a
-bit, 26,509 iterations, 0 errors of 144, eye 71.16 ps). The whole lane bench of commit 1d3676f
-at tt (outside CI, two block runs at once) read the after column's figures, and its stage lines
-gave 700.6 CPU s for the block runs, 73.9 s for the model build, 90.0 s for the 16 trainings,
-528.3 s for the transistor lane (3.67 s a bit on a quieter machine) and 0.1 s for the analysis,
-1393 s in all.
-
-Open: a cut of 12 to 14 % leaves no margin under 5 CPU s a bit on a loaded machine. Every
-setting that moves the step pattern moves the eye by 1 to 2 ps, which is about the lane's own
-numerical error, so a larger cut (the breakpoints are the largest share) needs the eye judged
-with that error stated.
-
 
 ### Sampler, rx, dly and qdly runs
 
@@ -803,3 +701,105 @@ The tt move is the step of draw 6 that the rx trims' 0.02 mV also gave (see abov
 - **The rule on the worst draw is sharper than the parameter tolerances.** The rail cut at 250
   ps kept every clock draw within 0.085 ps, inside the 0.1 ps tolerance, and still made draw 12
   the worst at ss_hot, with a model eye 4.1 ps below that of draw 14.
+
+## CPU cuts of the transistor lane
+
+The lane run is about 9,800 equations with 2,384 BSIM-CMG devices, and evaluating those devices
+takes 88 % of its CPU, 20 to 27 ms a Newton iteration depending on how busy the machine is. At
+tt it takes about 7,600 time points and 3.7 iterations a point. Two things set the step in the
+bursts. The 5 ps limit holds for about a third of the points, and every corner of the five
+bench PWL sources (about five a UI) is a breakpoint, after which ngspice cuts the step to a
+tenth of the gap and doubles it back, so 45 % of the burst's points follow a source corner.
+
+We tried the settings below on 5.5 ns of the tt lane deck of commit 3b9f0ee (static time and
+the first 2.1 ns of the 128-bit burst), comparing every crossing of dq_d − dq_db, clk_e, clk_eb,
+clk_wr and four demux outputs after 3.6 ns with the unchanged deck's.
+
+| Setting | Newton iterations | Largest crossing shift |
+|---|---|---|
+| unchanged (abstol 1 pA, vntol 1 µV, reltol 1e-3, trtol 7, 5 ps) | 4,827 | |
+| abstol 0.1 nA, vntol 10 µV | 4,377 | 0.04 ps |
+| abstol 1 nA, vntol 100 µV (kept) | 4,251 | 0.18 ps |
+| abstol 10 nA, vntol 1 mV | 4,056 | 0.55 ps |
+| reltol 2e-3 | 4,385 | 1.27 ps |
+| reltol 2e-3 with trtol 3.5, abstol 1 nA, vntol 100 µV | 4,202 | 0.07 ps |
+| trtol 10, abstol 0.1 nA, vntol 10 µV | 4,218 | 1.06 ps |
+| largest step 10 ps | 5,725 | 5.5 ps |
+| largest step 4 ps, abstol 1 nA, vntol 100 µV | 4,711 | 2.3 ps |
+| largest step 3 ps, abstol 1 nA, vntol 100 µV | 5,793 | 3.3 ps |
+| bench sources as B sources, so no breakpoints | 3,625 | 2.2 ps |
+
+Gear integration was slower than the trapezoidal rule (stopped at 165 CPU s where the unchanged
+deck took 107 s). Saving only the probed vectors took the run's memory from 670 MB to about
+60 MB but only 2.5 % of its CPU. Note that the largest-step rows bound the lane's own numerical
+error: at 5 ps the clock edges sit 2 to 3 ps from where a 3 ps step puts them.
+
+A whole tt run with reltol 2e-3 moved the eye by 1.7 ps (75.41 against 73.68 ps), so it was
+kept out. Whole runs with the five bench sources as B sources took 37 % fewer iterations than
+the unchanged decks (20,276 at tt, 17,775 at ss_hot) and kept errors, energy (within 0.1 %) and
+offset (within 0.3 ps), but moved the tt eye by 1.5 ps (75.21 ps), so they were kept out too.
+Note that a B source's pwl() carries its last segment on past its last point, so such a source
+needs a flat point at the end; those two runs lacked it, so their figures after the last data
+bit are not exact. The lane now runs with abstol 1 nA and vntol 100 µV, set in its own control section.
+The pad-to-clock block run builds its deck from the lane's but drops the control section, so it
+keeps its settings. A `.save` card would survive into that run and leave it without its own
+probes, so the lane saves every vector and writes only those that the analysis reads.
+
+On the same decks (codes, trims, draw 6 bit 1 at tt, draw 14 bit 6 at ss_hot), each pair run
+with ngspice alone at the same time on the 8-core machine:
+
+| | tt before | tt after | ss_hot before | ss_hot after |
+|---|---|---|---|---|
+| CPU s a bit (simulation and analysis) | 5.37 | 4.73 | 3.88 | 3.48 |
+| Newton iterations | 32,464 | 27,942 | 28,388 | 24,967 |
+| time points | 7,664 | 7,604 | 7,524 | 7,497 |
+| errors / bits | 0 / 144 | 0 / 144 | 0 / 144 | 0 / 144 |
+| eye (ps) | 73.68 | 73.69 | 57.09 | 57.09 |
+| energy (pJ a bit) | 0.09092 | 0.09092 | 0.07135 | 0.07135 |
+| dq_clk_offset (ps) | 3.742 | 3.730 | 9.380 | 9.379 |
+| early / late | 46 / 26 | 46 / 26 | 25 / 47 | 25 / 47 |
+
+The before columns are the lane bench runs of commit 3b9f0ee at tt and ss_hot, whose decks were
+rerun with ngspice for the CPU; the after columns are the same decks with the settings of commit
+0f278d6. The analysis takes about 0.2 CPU s of the totals. The CPU a Newton iteration went from
+20 to 27 ms with the machine's load (the tt pair ran at 24 ms, the ss_hot pair at 20 ms), so
+the iteration counts are the firmer measure: 14 % fewer at tt and 12 % fewer at ss_hot. A lane
+deck built by the lane's deck code at the ss_cold header (draw 14, bit 6 and the ss_hot codes)
+ran through with the new settings in 726 CPU s on a busy machine (27 ms an iteration, 5.04 s a
+bit, 26,509 iterations, 0 errors of 144, eye 71.16 ps). The whole lane bench of commit 1d3676f
+at tt (outside CI, two block runs at once) read the after column's figures, and its stage lines
+gave 700.6 CPU s for the block runs, 73.9 s for the model build, 90.0 s for the 16 trainings,
+528.3 s for the transistor lane (3.67 s a bit on a quieter machine) and 0.1 s for the analysis,
+1393 s in all.
+
+Open: a cut of 12 to 14 % leaves no margin under 5 CPU s a bit on a loaded machine. Every
+setting that moves the step pattern moves the eye by 1 to 2 ps, which is about the lane's own
+numerical error, so a larger cut (the breakpoints are the largest share) needs the eye judged
+with that error stated.
+
+## Training logic
+
+- **The first rx_dqs search read the burst's data pattern.** With decisions two cycles after a
+  window, the first window after a code change is the very next burst, and the first rx_dqs
+  search, which runs before deskew while most bits count split or one way, then settled at
+  +10 or +11 codes where every other burst gave +0 or +1 for the same trials (ss_hot draw 0
+  of the baseline's block-run file). The first relock then railed (0x57), and draw 8 railed a
+  bit in fine deskew (0x83); two more draws ended at 4.1 ps of residual skew. Leaving the
+  one-way bits out of the phase sums changed nothing for draw 0, so that was taken out again.
+  The first search now takes windows of twice the bursts, and the 16 draws train clean at
+  five corners.
+- **The decision datapath did not synthesise in reasonable time.** With 40-bit operands on
+  every product and array multipliers, Yosys's ABC pass ran for over 25 minutes without
+  finishing. The operands are now sized for the largest window (127 BL128 bursts, 16,256 bits
+  a lane), the band is applied to the pooled transitions once, and synthesis uses Booth
+  multipliers: about 2 minutes for 130,158 generic cells (commit b857a35).
+- **An empty gate shifted every later burst.** The retimer counted first words while gate_ctrl
+  counted gate openings, so a read before START or a read the DRAM missed put the retimer a
+  burst behind for good, and the seeded check then failed (0xA6). Bursts are now numbered at
+  the synchronised gate opening in the retimer. With the old retimer the new unit case reads
+  38 wrong burst flags in 82 words and both empty-gate cases of the logic bench end in 0xA6.
+- **START or RESUME written with LIVE ended in 0xA1.** The seeded check finished only while
+  LIVE was clear, and the live check began only on a rising edge of LIVE, which the command had
+  taken (it also dropped bursts more than 128 past its first). The command's check now ends
+  whatever LIVE is, and the live check takes every word whenever LIVE is set with the sequencer
+  idle (train bench and logic bench on the tt model file, commit 4d897e8).

@@ -266,3 +266,90 @@ Review of the changed plan
        slice with a draw's ΔVt on transistors at tt and ss_cold moved clk_e and clk_eb within
        1.5 ps of the linear prediction (design failures, model parameters). The working copy's row is the mean of
        its two rails, which stands on the pending list.
+
+Review of the trained lane
+--------------------------
+
+The landed trained lane was read as netlists, benches, logic, model and training code, and its
+CI run was repeated on a clean clone. The four findings in the circuits (T1 gate count, T2 trim
+imbalance, T3 receiver offset and range, T4 clock load and qdly range) and three of the review
+of the plan after it (U1 trim through VREF, U2 trim step over corners, U4 doubled wires and the
+delay step) belong to the circuit repairs, which are not built yet; each stands on the pending
+list (gate_self_close, rx_trim_imbalance, rx_offset_range, clock_load_benches,
+vref_trim_network, rx_trim_step, doubled_wire_loads). The rows below are the logic and bench
+findings. Figures named CI come from the clean-clone CI run of commit 01a1603.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T5 burst count
+     - The gate control counted gate openings and the retimer counted first words, so a gate
+       that opened with no data shifted every later burst's number and START ended in 0xA6.
+     - high
+     - Bursts are numbered at the synchronised gate opening, and each first word carries the
+       number.
+     - Logic bench cases ``empty_gate_before_start`` and ``empty_gate_between_windows``
+       (training clean, a seeded check after them 0 errors; both ended in 0xA6 on the old
+       retimer while designing); the retimer's unit check with empty gates (``make rtl``).
+   * - T6 idle
+     - rx_en was set by START or RESUME and cleared only by reset, so resume was measured on
+       receivers that never slept, against a wake time that no block run measured.
+     - high
+     - The receivers sleep after every command unless LIVE is set, and RESUME wakes them; the
+       rx bench measures the receivers' wake time and the model takes it as rx_wake_ns.
+     - The rx block run prints rx_wake_ns at the five corners (0.068 to 0.183 ns in CI, the ff corners already settled at the first edge after en); bench
+       ``train`` prints resume_ns from idle (40.0 to 40.2 ns in CI, worst of 16 draws, the receivers asleep before RESUME); the RTL
+       training bench and the logic bench cases ``start_with_live``, ``resume_with_live`` and
+       ``live_past_128_bursts``.
+   * - T7 lane bit
+     - The lane took the largest signed skew, so it always ran the latest bit.
+     - medium
+     - The bit whose skew is largest in magnitude.
+     - Bench ``lane`` prints lane_skew_ps and bit_code (in CI the early side ran at three corners: bit 0 at −14.8 ps at tt, bit 1 at −15.0 ps at ss_cold and at −13.6 ps at ff_cold); tests/test_train.py
+       picks from unequal skews in both orders, a negative largest among them.
+   * - T8 range case
+     - The range case set its bit to +23 ps absolute, 18.3 ps from the byte's mean in draw 0.
+     - medium
+     - The bit is placed 23 ps after the mean of the eight bits.
+     - Bench ``train`` prints range_case_distance_ps (23.000 at the five corners in CI) and the
+       bit's code; tests/test_train.py.
+   * - T9 training time
+     - 4.28 to 4.66 µs against 5 µs, about half of each window in serial divide and product.
+     - medium
+     - Cross-multiplied tests against the pooled sums for the eight bits at once in one
+       decision datapath (lawdq_decide), which every step shares.
+     - Bench ``train`` at the five corners: 2.60 to 2.69 µs (CI, worst of 16 draws at each corner, 0 failed draws, residual skew 2.36 to 3.71 ps), against the
+       design target of 3 µs.
+
+Review of the plan as changed after the trained lane
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U3 dead band
+     - The cross-multiplied test as first written, with band·ΣT on its right-hand side, made
+       the band depend on the bit's transitions (about ±3.4 ps in BL16 windows).
+     - medium
+     - Right-hand side band·T_i·ΣT, so the test is |c_i − c̄| > band.
+     - Logic bench cases ``dead_band_bl128_inside``, ``dead_band_bl128_outside``,
+       ``dead_band_bl16_inside`` and ``dead_band_bl16_outside``: a bit just inside the band
+       holds its code and one just outside moves, in both window sizes.
+   * - U5 CPU caps
+     - The planned caps added up to over 200 CPU minutes before the flow and faults.
+     - high
+     - The whole CI run is held to 180 CPU minutes and 30 minutes on 8 cores, and each bench
+       prints the CPU of its stages.
+     - .ci/run prints its own CPU time; CI took {CI_CPU} (the datasheet's CPU table).

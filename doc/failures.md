@@ -423,8 +423,11 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   benches redo them at every corner, and the pad-to-clock run, the sampler bench, the rail
   timing run and the rx bench took two thirds of the time. The cuts below went in because they
   leave the parameter file as it was. The others stayed out, because the baseline's worst draw
-  then trained to different codes. The block runs now take about 10 CPU minutes a corner, so
-  the budget is still missed.
+  then trained to different codes. After this first pass the block runs took about 10 CPU
+  minutes a corner. Two later passes (the sub-sections below) judged a cut over all 16 draws
+  and by each parameter group's tolerance instead, and took the block runs to 391 to 448 CPU s
+  a corner in the clean-clone CI run of 01a1603 (lane bench, stage lines), still over the 3
+  minutes of the plan's split; the whole CI run holds its budget (datasheet, CPU cost).
 
   CPU seconds (ngspice and Python) of each block run, before (commit 0e2363f) and after (commit
   d18dea9 at ss_hot, and at tt 6bbb66a, whose gate run started at 100 ps). Each pair ran side by
@@ -803,3 +806,10 @@ with that error stated.
   taken (it also dropped bursts more than 128 past its first). The command's check now ends
   whatever LIVE is, and the live check takes every word whenever LIVE is set with the sequencer
   idle (train bench and logic bench on the tt model file, commit 4d897e8).
+
+## Continuous integration
+
+- **.ci/run printed 0.0 CPU minutes.** Its exit trap piped `times` into awk, so `times` ran in
+  the pipeline's subshell, which has no children of its own to count; the clean-clone run of
+  01a1603 printed 0.0 CPU minutes after 18.9 minutes of work. `times` now writes to a file in
+  the script's own shell, which is then read.

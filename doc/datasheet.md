@@ -417,12 +417,14 @@ except the edge runs marked).
 ## CPU cost
 
 The whole of `.ci/run` must stay within 180 CPU minutes and 30 minutes on 8 cores, and it
-prints its own CPU time at the end. The clean-clone run of commit {FINAL} took {CI_USER} CPU
-minutes of user time and {CI_SYS} of system time, and {CI_WALL} minutes on 8 cores, with the
-same figures as the run of 01a1603 above (that run's CPU line read 0.0, because the script read
-its CPU in a subshell; the line was mended before the later run). Benches share no results,
-so the train and lane benches each do the corner's block runs, build the model and train the
-16 draws. Each bench prints every stage's start and end with its CPU time. From the lane bench
+prints its own CPU time at the end. The clean-clone run of commit c431c5a took 166.0 CPU
+minutes of user time and 1.0 of system time, and 24.6 minutes on 8 cores, with the same figures
+as the run of 01a1603 above, whose tree differs only in documents and in that line (it read 0.0,
+because the script read its CPU in a subshell). The two runs' command benches did the same work
+but took 9,130 and 6,899 CPU s in all, so a CPU second on this shared machine varies by about a
+third with its load, and the budget's margin (13 minutes in the later run) is smaller than that
+spread. Benches share no results, so the train and lane benches each do the corner's block
+runs, build the model and train the 16 draws. Each bench prints every stage's start and end with its CPU time. From the lane bench
 of the CI run of 01a1603, in CPU seconds:
 
 | stage or block run | tt | ss_hot |

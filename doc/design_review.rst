@@ -70,8 +70,9 @@ logic bench's from its run on tests/cases/lawdq_model_tt.txt.
      - high
      - Range at least 52 ps at the fast corners, step about 1.15 ps at tt, time-outs for 40 steps.
      - Bench ``dly`` rows (range, step, monotonic) at all five corners; bench ``train`` trains
-       draw 0 with bit 0 at +23 ps (15 ps of skew and 8 ps of path mismatch) at every corner
-       and prints range_case_failed, which the bench fails on.
+       draw 0 with bit 0 placed 23 ps after the byte's mean (15 ps of skew and 8 ps of path
+       mismatch) at every corner and prints range_case_distance_ps and range_case_failed, which
+       the bench fails on (23.000 ps and trained at the five corners in the CI run of 01a1603).
    * - R5
      - Scaling every ideal R and C also scales the channel ladder, so the loss leaves its
        5.0 to 5.5 dB window at four corners.
@@ -204,10 +205,10 @@ repeated on a clean clone. Each finding below has the bench, test or run that co
      - high
      - The real-number model takes each sampler's aperture per polarity from the sampler bench
        at the corner; the Python model is retired.
-     - Bench ``lane`` prints early and late at the trained code. In the CI run of 815e2fb they
-       sit inside the dead band of ±0.06 at ff_cold (37 / 35) and outside it at the other four
-       corners (imbalance −0.31 to +0.53), which stands on the pending list with the model's
-       eye.
+     - Bench ``lane`` prints early and late at the trained code. In the CI run of 01a1603 they
+       sit inside the dead band of ±1/16 at ss_hot (34 / 38) and ff_hot (38 / 34) and outside
+       it at tt, ss_cold and ff_cold (imbalance −0.17 to +0.64), which stands on the pending
+       list with the model's eye.
    * - L6 receiver trim
      - The rx_dq trim reached only +90.4 mV at ss_cold, following an ideal bias resistor.
      - high
@@ -303,16 +304,18 @@ findings. Figures named CI come from the clean-clone CI run of commit 01a1603.
      - high
      - The receivers sleep after every command unless LIVE is set, and RESUME wakes them; the
        rx bench measures the receivers' wake time and the model takes it as rx_wake_ns.
-     - The rx block run prints rx_wake_ns at the five corners (0.068 to 0.183 ns in CI, the ff corners already settled at the first edge after en); bench
-       ``train`` prints resume_ns from idle (40.0 to 40.2 ns in CI, worst of 16 draws, the receivers asleep before RESUME); the RTL
-       training bench and the logic bench cases ``start_with_live``, ``resume_with_live`` and
-       ``live_past_128_bursts``.
+     - The rx block run prints rx_wake_ns at the five corners (0.068 to 0.183 ns in CI, the
+       ff corners already settled at the first edge after en); bench ``train`` prints
+       resume_ns from idle (40.0 to 40.2 ns in CI, worst of 16 draws, the receivers asleep
+       before RESUME); the RTL training bench and the logic bench cases ``start_with_live``,
+       ``resume_with_live`` and ``live_past_128_bursts``.
    * - T7 lane bit
      - The lane took the largest signed skew, so it always ran the latest bit.
      - medium
      - The bit whose skew is largest in magnitude.
-     - Bench ``lane`` prints lane_skew_ps and bit_code (in CI the early side ran at three corners: bit 0 at −14.8 ps at tt, bit 1 at −15.0 ps at ss_cold and at −13.6 ps at ff_cold); tests/test_train.py
-       picks from unequal skews in both orders, a negative largest among them.
+     - Bench ``lane`` prints lane_skew_ps and bit_code (in CI the early side ran at three corners:
+       bit 0 at −14.8 ps at tt, bit 1 at −15.0 ps at ss_cold and at −13.6 ps at ff_cold);
+       tests/test_train.py picks from unequal skews in both orders, a negative largest among them.
    * - T8 range case
      - The range case set its bit to +23 ps absolute, 18.3 ps from the byte's mean in draw 0.
      - medium
@@ -324,8 +327,8 @@ findings. Figures named CI come from the clean-clone CI run of commit 01a1603.
      - medium
      - Cross-multiplied tests against the pooled sums for the eight bits at once in one
        decision datapath (lawdq_decide), which every step shares.
-     - Bench ``train`` at the five corners: 2.60 to 2.69 µs (CI, worst of 16 draws at each corner, 0 failed draws, residual skew 2.36 to 3.71 ps), against the
-       design target of 3 µs.
+     - Bench ``train`` at the five corners: 2.60 to 2.69 µs (CI, worst of 16 draws at each corner, 0
+       failed draws, residual skew 2.36 to 3.71 ps), against the design target of 3 µs.
 
 Review of the plan as changed after the trained lane
 ----------------------------------------------------
@@ -352,4 +355,5 @@ Review of the plan as changed after the trained lane
      - high
      - The whole CI run is held to 180 CPU minutes and 30 minutes on 8 cores, and each bench
        prints the CPU of its stages.
-     - .ci/run prints its own CPU time; the clean-clone run of c431c5a took 167 CPU minutes (166.0 user, 1.0 system) and 24.6 minutes on 8 cores (the datasheet's CPU cost).
+     - .ci/run prints its own CPU time; the clean-clone run of c431c5a took 167 CPU minutes (166.0
+       user, 1.0 system) and 24.6 minutes on 8 cores (the datasheet's CPU cost).

@@ -13,8 +13,8 @@ from . import decks, measure, mismatch, ngspice, prbs
 
 PARAMETERS = "parameters.txt"
 
-# block runs side by side, each one ngspice thread in its own folder
-WORKERS = 3
+# block runs side by side, each one ngspice thread in its own folder; make lane runs more
+WORKERS = int(os.environ.get("LAWDQ_BLOCK_WORKERS", "3"))
 
 # the longest runs start first, so that the short ones fill in at the end
 LONGEST_FIRST = ("path", "sampler", "rx", "timing_rail", "dly", "qdly", "sensitivity_lawdq_sa")

@@ -181,7 +181,6 @@ def stimulus(skews, bit):
 def main():
     corner = ngspice.Corner()
     started = train.cpu_s()
-    train.block_workers()
 
     # training on the model with this corner's block runs, then the worst draw's codes
     parameters, results = train.front(corner)

@@ -135,8 +135,6 @@ def receiver_sensitivity(corner, parameters, draw, bit):
 def main():
     corner = ngspice.Corner()
     started = os.times()
-    # Two ngspice runs at once where the machine is shared; sign-off's own benches keep three.
-    train.block_workers()
 
     # the lane's front part: block runs, training of every draw, the draw and bit that the lane runs
     parameters, results = train.front(corner)

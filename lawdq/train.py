@@ -194,15 +194,9 @@ def report(results):
     return not failed
 
 
-def block_workers():
-    """Block runs at once: blocks.WORKERS unless LAWDQ_BLOCK_WORKERS says otherwise."""
-    blocks.WORKERS = int(os.environ.get("LAWDQ_BLOCK_WORKERS", blocks.WORKERS))
-
-
 def main():
     corner = ngspice.Corner()
     started = cpu_s()
-    block_workers()
     parameters, results = front(corner)
     passed = report(results)
     with stage("range case"):

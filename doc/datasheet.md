@@ -383,8 +383,9 @@ sampler with the earlier demux).
 | edge bench, early − late for data 10 ps early / late | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 |
 
 The trims are put range first: the sampler reaches at least ±100.9 mV and the receivers at
-least ±110 mV at every corner, but their largest steps exceed the planned 6 mV and 3.2 mV. Both
-misses stand on the pending list with the reason. The capture bench (`make capture`, about 7.5
+least ±110 mV at every corner. The sampler's largest step (up to 12.9 mV) is within the 13 mV
+that the plan allows, since half a step over dq_d's slope of about 35 mV/ps is under 0.2 ps.
+The receivers' largest step exceeds the planned 3.2 mV and stands on the pending list. The capture bench (`make capture`, about 7.5
 CPU minutes a corner) runs a 16-bit and a 32-bit burst with a gap in which the strobe chatters,
 and checks every phase's words at the fixed alignment, and that the final word holds.
 

@@ -355,5 +355,5 @@ Review of the plan as changed after the trained lane
      - high
      - The whole CI run is held to 180 CPU minutes and 30 minutes on 8 cores, and each bench
        prints the CPU of its stages.
-     - .ci/run prints its own CPU time; the clean-clone run of c431c5a took 167 CPU minutes (166.0
-       user, 1.0 system) and 24.6 minutes on 8 cores (the datasheet's CPU cost).
+     - .ci/run prints its own CPU time; the clean-clone run of 867424c took 157 CPU minutes (156.4
+       user, 0.9 system) and 23.0 minutes on 8 cores (the datasheet's CPU cost).

@@ -60,10 +60,11 @@ error rate.
 The logic bench (26 cases closed around the model, on a parameter file that the block runs
 wrote at tt) and the Icarus reset test ran once in the same run: 0 failures and no output left
 unknown after reset. The channel's pulse error was 1.00 % at tt. The range case placed its bit
-23.000 ps after the byte's mean at every corner and trained. A second clean-clone run, of
-commit c431c5a (documents and .ci/run's CPU line changed), gave the same figures and took 167
-CPU minutes (166.0 user, 1.0 system) and 24.6 minutes on 8 cores; the datasheet gives the CPU
-cost stage by stage.
+23.000 ps after the byte's mean at every corner and trained. Later clean-clone runs of
+commits c431c5a and 867424c (documents, .ci/run's CPU line and the block runs' worker setting
+changed) gave the same figures. The run of 867424c, on the tree of this README but for its
+documents, took 157 CPU minutes (156.4 user, 0.9 system) and 23.0 minutes on 8 cores, against
+the budget of 180 CPU minutes and 30 minutes; the datasheet gives the CPU cost stage by stage.
 
 The model now agrees with the transistors within 20 % at four corners. At ss_hot it is still
 about 19 ps optimistic, for a reason not traced in this run. The design review names two

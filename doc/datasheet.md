@@ -418,13 +418,15 @@ except the edge runs marked).
 ## CPU cost
 
 The whole of `.ci/run` must stay within 180 CPU minutes and 30 minutes on 8 cores, and it
-prints its own CPU time at the end. The clean-clone run of commit c431c5a took 166.0 CPU
-minutes of user time and 1.0 of system time, and 24.6 minutes on 8 cores, with the same figures
-as the run of 01a1603 above, whose tree differs only in documents and in that line (it read 0.0,
-because the script read its CPU in a subshell). The two runs' command benches did the same work
-but took 9,130 and 6,899 CPU s in all, so a CPU second on this shared machine varies by about a
-third with its load, and the budget's margin (13 minutes in the later run) is smaller than that
-spread. Benches share no results, so the train and lane benches each do the corner's block
+prints its own CPU time at the end. The clean-clone run of commit 867424c took 156.4 CPU
+minutes of user time and 0.9 of system time, and 23.0 minutes on 8 cores, and the run of
+c431c5a 166.0 and 1.0 CPU minutes and 24.6 minutes, both with the same figures as the run of
+01a1603 above. Those trees differ from 01a1603 only in documents, in the CPU line (which read
+0.0 in 01a1603's run, because the script read its CPU in a subshell) and in where the block
+runs' worker count is set. The command benches did the same work in each run but took 6,899 CPU
+s in the run of 01a1603 and 9,130 in that of c431c5a, so a CPU second on this shared machine
+varies by about a third with its load, and the budget's margin (23 minutes in the run of
+867424c) is about that spread. Benches share no results, so the train and lane benches each do the corner's block
 runs, build the model and train the 16 draws. Each bench prints every stage's start and end with its CPU time. From the lane bench
 of the CI run of 01a1603, in CPU seconds:
 

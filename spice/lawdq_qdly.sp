@@ -20,19 +20,21 @@ Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 * Super-low-Vt rails: the lock takes out the process, and the smaller spread over
 * corners keeps 50 ps inside the code range from ss_hot to ff_cold.
 * Code c puts ceil(c/2) load units on fine1 and floor(c/2) on fine2, so each step adds
-* one unit to one node and the line is monotonic by construction.
+* one unit to one node. The switches of the two largest units are kept small, because every
+* off switch's junction sits on a fine node and sets the code-0 delay; their loads are sized
+* up for the switch's resistance until every step is positive at ss_hot, where it bites most.
 
 * The four stages of each rail carry a draw (dvt_*). The switched loads carry none: at tt and
 * code 63 the largest moves the delay by about 0.004 ps/mV, against up to 0.05 for a stage.
 
 * in to out
-Ndrive1_n fine1 in vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1_n} $ 8 fins: about 0.6 ps a load unit at tt
-Ndrive1_p fine1 in vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1_p}
-Ndrive2_n fine2 fine1 vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2_n} $ same as drive1, so a unit adds the same on either node
-Ndrive2_p fine2 fine1 vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2_p}
-Npredrive_n pre fine2 vss vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predrive_n}
-Npredrive_p pre fine2 vdd vdd pmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predrive_p}
-Noutput_n out pre vss vss nmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_output_n} $ 14 fins: the byte buffer's edge into 15 fF, so a copy driven by a copy sees the edge that clk_e has
+Ndrive1_n fine1 in vss vss nmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive1_n} $ 7 fins: 0.65 ps a load unit at tt, 0.83 at ss_hot, so 50 ps locks 10 codes from the bottom there
+Ndrive1_p fine1 in vdd vdd pmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive1_p}
+Ndrive2_n fine2 fine1 vss vss nmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive2_n} $ same as drive1, so a unit adds the same on either node
+Ndrive2_p fine2 fine1 vdd vdd pmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive2_p}
+Npredrive_n pre fine2 vss vss nmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07 delvtrand={dvt_predrive_n} $ 12 fins: a faster edge into the output trims the code-0 delay
+Npredrive_p pre fine2 vdd vdd pmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07 delvtrand={dvt_predrive_p}
+Noutput_n out pre vss vss nmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_output_n} $ 14 fins: the byte buffer's edge into a byte's clock load, so a copy driven by a copy sees the edge that clk_e has
 Noutput_p out pre vdd vdd pmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_output_p}
 Nswitch0_1_n fine1 c0 load0_1 vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ one unit
 Nswitch0_1_p fine1 c0b load0_1 vdd pmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -62,30 +64,30 @@ Nswitch3_2_n fine2 c3 load3_2 vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59
 Nswitch3_2_p fine2 c3b load3_2 vdd pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
 Nload3_2_n vss load3_2 vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
 Nload3_2_p vdd load3_2 vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Nswitch4_1_n fine1 c4 load4_1 vss nmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07 $ eight units
-Nswitch4_1_p fine1 c4b load4_1 vdd pmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07
-Nload4_1_n vss load4_1 vss vss nmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nload4_1_p vdd load4_1 vdd vdd pmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nswitch4_2_n fine2 c4 load4_2 vss nmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07
-Nswitch4_2_p fine2 c4b load4_2 vdd pmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07
-Nload4_2_n vss load4_2 vss vss nmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nload4_2_p vdd load4_2 vdd vdd pmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nswitch5_1_n fine1 c5 load5_1 vss nmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06 $ sixteen units
-Nswitch5_1_p fine1 c5b load5_1 vdd pmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06
-Nload5_1_n vss load5_1 vss vss nmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
-Nload5_1_p vdd load5_1 vdd vdd pmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
-Nswitch5_2_n fine2 c5 load5_2 vss nmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06
-Nswitch5_2_p fine2 c5b load5_2 vdd pmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06
-Nload5_2_n vss load5_2 vss vss nmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
-Nload5_2_p vdd load5_2 vdd vdd pmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
+Nswitch4_1_n fine1 c4 load4_1 vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 $ eight units, the switch halved against the load
+Nswitch4_1_p fine1 c4b load4_1 vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nload4_1_n vss load4_1 vss vss nmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nload4_1_p vdd load4_1 vdd vdd pmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nswitch4_2_n fine2 c4 load4_2 vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nswitch4_2_p fine2 c4b load4_2 vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nload4_2_n vss load4_2 vss vss nmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nload4_2_p vdd load4_2 vdd vdd pmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nswitch5_1_n fine1 c5 load5_1 vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07 $ sixteen units, likewise
+Nswitch5_1_p fine1 c5b load5_1 vdd pmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07
+Nload5_1_n vss load5_1 vss vss nmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
+Nload5_1_p vdd load5_1 vdd vdd pmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
+Nswitch5_2_n fine2 c5 load5_2 vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07
+Nswitch5_2_p fine2 c5b load5_2 vdd pmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07
+Nload5_2_n vss load5_2 vss vss nmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
+Nload5_2_p vdd load5_2 vdd vdd pmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
 
 * inb to outb
-Ndrive1b_n fine1b inb vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1b_n}
-Ndrive1b_p fine1b inb vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive1b_p}
-Ndrive2b_n fine2b fine1b vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2b_n}
-Ndrive2b_p fine2b fine1b vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_drive2b_p}
-Npredriveb_n preb fine2b vss vss nmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predriveb_n}
-Npredriveb_p preb fine2b vdd vdd pmos_slvt l=20n nfin=10 asej=9.18e-15 adej=9.18e-15 psej=6.08e-07 pdej=6.08e-07 delvtrand={dvt_predriveb_p}
+Ndrive1b_n fine1b inb vss vss nmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive1b_n}
+Ndrive1b_p fine1b inb vdd vdd pmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive1b_p}
+Ndrive2b_n fine2b fine1b vss vss nmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive2b_n}
+Ndrive2b_p fine2b fine1b vdd vdd pmos_slvt l=20n nfin=7 asej=6.43e-15 adej=6.43e-15 psej=4.46e-07 pdej=4.46e-07 delvtrand={dvt_drive2b_p}
+Npredriveb_n preb fine2b vss vss nmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07 delvtrand={dvt_predriveb_n}
+Npredriveb_p preb fine2b vdd vdd pmos_slvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07 delvtrand={dvt_predriveb_p}
 Noutputb_n outb preb vss vss nmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_outputb_n}
 Noutputb_p outb preb vdd vdd pmos_slvt l=20n nfin=14 asej=1.29e-14 adej=1.29e-14 psej=8.24e-07 pdej=8.24e-07 delvtrand={dvt_outputb_p}
 Nswitch0_1b_n fine1b c0 load0_1b vss nmos_slvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -116,22 +118,22 @@ Nswitch3_2b_n fine2b c3 load3_2b vss nmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4
 Nswitch3_2b_p fine2b c3b load3_2b vdd pmos_slvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
 Nload3_2b_n vss load3_2b vss vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
 Nload3_2b_p vdd load3_2b vdd vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
-Nswitch4_1b_n fine1b c4 load4_1b vss nmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07
-Nswitch4_1b_p fine1b c4b load4_1b vdd pmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07
-Nload4_1b_n vss load4_1b vss vss nmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nload4_1b_p vdd load4_1b vdd vdd pmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nswitch4_2b_n fine2b c4 load4_2b vss nmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07
-Nswitch4_2b_p fine2b c4b load4_2b vdd pmos_slvt l=20n nfin=11 asej=1.01e-14 adej=1.01e-14 psej=6.62e-07 pdej=6.62e-07
-Nload4_2b_n vss load4_2b vss vss nmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nload4_2b_p vdd load4_2b vdd vdd pmos_slvt l=20n nfin=17 asej=1.56e-14 adej=1.56e-14 psej=9.86e-07 pdej=9.86e-07
-Nswitch5_1b_n fine1b c5 load5_1b vss nmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06
-Nswitch5_1b_p fine1b c5b load5_1b vdd pmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06
-Nload5_1b_n vss load5_1b vss vss nmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
-Nload5_1b_p vdd load5_1b vdd vdd pmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
-Nswitch5_2b_n fine2b c5 load5_2b vss nmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06
-Nswitch5_2b_p fine2b c5b load5_2b vdd pmos_slvt l=20n nfin=23 asej=2.11e-14 adej=2.11e-14 psej=1.31e-06 pdej=1.31e-06
-Nload5_2b_n vss load5_2b vss vss nmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
-Nload5_2b_p vdd load5_2b vdd vdd pmos_slvt l=20n nfin=35 asej=3.21e-14 adej=3.21e-14 psej=1.96e-06 pdej=1.96e-06
+Nswitch4_1b_n fine1b c4 load4_1b vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nswitch4_1b_p fine1b c4b load4_1b vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nload4_1b_n vss load4_1b vss vss nmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nload4_1b_p vdd load4_1b vdd vdd pmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nswitch4_2b_n fine2b c4 load4_2b vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nswitch4_2b_p fine2b c4b load4_2b vdd pmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nload4_2b_n vss load4_2b vss vss nmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nload4_2b_p vdd load4_2b vdd vdd pmos_slvt l=20n nfin=22 asej=2.02e-14 adej=2.02e-14 psej=1.26e-06 pdej=1.26e-06
+Nswitch5_1b_n fine1b c5 load5_1b vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07
+Nswitch5_1b_p fine1b c5b load5_1b vdd pmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07
+Nload5_1b_n vss load5_1b vss vss nmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
+Nload5_1b_p vdd load5_1b vdd vdd pmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
+Nswitch5_2b_n fine2b c5 load5_2b vss nmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07
+Nswitch5_2b_p fine2b c5b load5_2b vdd pmos_slvt l=20n nfin=16 asej=1.47e-14 adej=1.47e-14 psej=9.32e-07 pdej=9.32e-07
+Nload5_2b_n vss load5_2b vss vss nmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
+Nload5_2b_p vdd load5_2b vdd vdd pmos_slvt l=20n nfin=47 asej=4.31e-14 adej=4.31e-14 psej=2.61e-06 pdej=2.61e-06
 
 * wire load
 Cw1 c0b vss {cwire*cscale}

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import measure, mismatch, ngspice, train
+from . import blocks, measure, mismatch, ngspice, train
 from .decks import (BITS, LAST_EDGE, PHASES, PROBES, ROOT, SEEDS, UI, bursts, fanout_loads,
                     lane_deck)
 from .prbs import prbs
@@ -23,6 +23,27 @@ def burst_edges(wave, vdd, lengths=BITS):
     """clk_e's edges of each burst, from its first preamble edge on, two for every strobe cycle."""
     windows = [(burst["preamble"], burst["end"] + LAST_EDGE, 2 * (4 + burst["bits"] // 2)) for burst in bursts(lengths)]
     return measure.edges_in(wave["time"], wave["v(clk_e)"], vdd / 2, windows)
+
+
+def quadrature_ps(wave, vdd, lengths=BITS):
+    """clk_q less clk_e in ps: every rising clk_e edge of the bursts at mid-rail against the first
+    rising clk_q edge after it, the mean over the bursts. A clk_e edge whose clk_q edge does not
+    come before the next rising clk_e fails, as would a burst with no edge."""
+    time = wave["time"]
+    clock, _ = measure.crossings(time, wave["v(clk_e)"], vdd / 2, +1)
+    delayed, _ = measure.crossings(time, wave["v(clk_q)"], vdd / 2, +1)
+    found = []
+    for burst in bursts(lengths):
+        edges = clock[(clock > burst["preamble"]) & (clock < burst["end"] + LAST_EDGE)]
+        if edges.size == 0:
+            raise ValueError(f"no rising clk_e edge in the burst from {burst['preamble']:.4g} s")
+        for index, edge in enumerate(edges):
+            following = delayed[delayed > edge]
+            limit = edges[index + 1] if index + 1 < edges.size else np.inf
+            if following.size == 0 or following[0] >= limit:
+                raise ValueError(f"no rising clk_q edge between the clk_e edges at {edge:.4g} s and {limit:.4g} s")
+            found.append(following[0] - edge)
+    return float(np.mean(found)) * 1e12
 
 
 def gate_windows(wave, vdd, lengths=BITS):
@@ -204,7 +225,12 @@ def main():
     with stage("analysis"):
         wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
         found = analyse(wave, streams[1], corner.vdd, corner.folder / "lane", SEEDS)
+        quadrature = quadrature_ps(wave, corner.vdd)
     lane_cpu = train.cpu_s() - lane_started
+
+    # the model's clk_q less clk_e at the trained code, with the working copy's draw that the lane carries
+    values = blocks.read_parameters(parameters)
+    model_quadrature = float(values["qdly_table_ps"][codes["qdly"]] + values["draw_qdly_error_ps"][chosen["draw"]][2])
 
     record = {"corner": corner.name, "draw": chosen["draw"], "lane_bit": bit, "skews_ps": list(map(float, skews)),
               "codes": {key: value for key, value in codes.items() if key != "loads"}, "figures": found,
@@ -221,6 +247,8 @@ def main():
         "edge_imbalance": measure.imbalance(found["early"], found["late"], found["transitions"]),
         "lane_draw": chosen["draw"], "lane_bit": bit, "lane_skew_ps": float(skews[bit]),
         "bit_code": codes["bit"], "strobe_code": codes["strobe"], "qdly_code": codes["qdly"],
+        "quadrature_ps": quadrature, "model_quadrature_ps": model_quadrature,
+        "quadrature_error_ps": quadrature - model_quadrature,
         "rx_trim": codes["rx_trim"], "dqs_trim": codes["dqs_trim"],
         "lane_cpu_s": lane_cpu, "lane_cpu_s_per_bit": lane_cpu / sum(BITS),
         "cpu_s": train.cpu_s() - started,

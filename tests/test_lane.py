@@ -212,3 +212,41 @@ def test_lane_writes_what_the_analysis_reads():
     for name in ("v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_wr)", "v(gate)", "i(vbit)", "i(vstrobe)",
                  "i(vreference)", *(f"v({name})" for name in decks.OUTPUTS)):
         assert name in decks.PROBES
+
+
+# clk_q less clk_e
+
+def clock_pair(delay, lengths=(16, 8), step=0.5e-12, drop=None):
+    """clk_e toggling every UI through each burst's window and clk_q a copy delayed by `delay`, with
+    20 ps linear edges; `drop` removes the clk_q edge that follows that clk_e rising edge."""
+    last = decks.bursts(lengths)[-1]["end"] + decks.LAST_EDGE
+    time = np.arange(0.0, last + 0.5e-9, step)
+    rising = []
+    for burst in decks.bursts(lengths):
+        cycles = 4 + burst["bits"] // 2
+        rising += [burst["preamble"] + 0.3e-9 + cycle * 2 * decks.UI for cycle in range(cycles)]
+
+    def wave(shift, skipped=()):
+        level = np.zeros_like(time)
+        for index, at in enumerate(rising):
+            if index in skipped:
+                continue
+            up = np.clip((time - (at + shift)) / 20e-12 + 0.5, 0.0, 1.0)
+            down = np.clip((time - (at + shift + decks.UI)) / 20e-12 + 0.5, 0.0, 1.0)
+            level = np.maximum(level, 0.7 * (up - down))
+        return level
+
+    return {"time": time, "v(clk_e)": wave(0.0), "v(clk_q)": wave(delay, () if drop is None else (drop,))}
+
+
+def test_quadrature_mean_of_rising_edges():
+    assert lane.quadrature_ps(clock_pair(47.3e-12), 0.7, (16, 8)) == pytest.approx(47.3, abs=0.01)
+
+
+def test_quadrature_missing_clk_q_edge_fails():
+    with pytest.raises(ValueError, match="no rising clk_q edge"):
+        lane.quadrature_ps(clock_pair(47.3e-12, drop=5), 0.7, (16, 8))
+
+
+def test_lane_probes_the_quadrature_clock():
+    assert "v(clk_q)" in decks.PROBES and "v(clk_qb)" in decks.PROBES

@@ -11,9 +11,17 @@ Xstrobeb vss vdd strobe strobe_inb INVx1_ASAP7_75t_R
 Xbuffer strobe_in clk_e vdd vss lawdq_clkbuf
 Xbufferb strobe_inb clk_eb vdd vss lawdq_clkbuf
 
-* the other clock pins of the byte on each strobe rail
-Cpins_e clk_e 0 13f
-Cpins_eb clk_eb 0 13f
+* each rail's load in the strobe slice: eight bits' sampler and demux clock pins (22 n and 8 p
+* fins a bit) and their wires, and the working copy's input; clk_e also clocks the divider
+.include spice/lawdq_clockload.sp
+Xpins_e clk_e vdd vss lawdq_clockload clock_n=22 clock_p=8
+Xpins_eb clk_eb vdd vss lawdq_clockload clock_n=22 clock_p=8
+Nworking_n vss clk_e vss vss nmos_slvt l=20n nfin=7
+Nworking_p vdd clk_e vdd vdd pmos_slvt l=20n nfin=7
+Nworkingb_n vss clk_eb vss vss nmos_slvt l=20n nfin=7
+Nworkingb_p vdd clk_eb vdd vdd pmos_slvt l=20n nfin=7
+Ndivider_n vss clk_e vss vss nmos_rvt l=20n nfin=2
+Ndivider_p vdd clk_e vdd vdd pmos_rvt l=20n nfin=2
 
 * lock code, each bit through a kit inverter, so a source at 0 sets the bit
 Vcode0 code0b 0 {vdd}
@@ -32,10 +40,16 @@ Xcode5 vss vdd code5b c5 INVx1_ASAP7_75t_R
 * master: two copies in series from clk_e; the first one's outputs stand for clk_q, clk_qb
 Xfirst clk_e clk_eb c0 c1 c2 c3 c4 c5 clk_q clk_qb vdd vss lawdq_qdly
 Xsecond clk_q clk_qb c0 c1 c2 c3 c4 c5 late lateb vdd vss lawdq_qdly
-Cpins_q clk_q 0 13f
-Cpins_qb clk_qb 0 13f
-Cpins_late late 0 13f
-Cpins_lateb lateb 0 13f
+
+* every copy's outputs carry a byte's clock load and one copy's input, real or dummy
+Xpins_q clk_q vdd vss lawdq_clockload clock_n=22 clock_p=8
+Xpins_qb clk_qb vdd vss lawdq_clockload clock_n=22 clock_p=8
+Xpins_late late vdd vss lawdq_clockload clock_n=22 clock_p=8
+Xpins_lateb lateb vdd vss lawdq_clockload clock_n=22 clock_p=8
+Nnext_n vss late vss vss nmos_slvt l=20n nfin=7
+Nnext_p vdd late vdd vdd pmos_slvt l=20n nfin=7
+Nnextb_n vss lateb vss vss nmos_slvt l=20n nfin=7
+Nnextb_p vdd lateb vdd vdd pmos_slvt l=20n nfin=7
 
 * phase detector: a sampler clocked by clk_eb races late against clk_eb itself, so its own
 * aperture delay falls on both inputs alike; outp=1 while late arrives first

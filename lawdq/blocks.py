@@ -210,8 +210,9 @@ def qdly_starts(codes=QDLY_CODES):
     return np.concatenate([[0.0], np.cumsum([3 * qdly_spacing(code) + QDLY_SETTLE for code in codes])])
 
 
-def qdly_deck(vdd):
-    """One lawdq_qdly copy stepped through QDLY_CODES in one run, with three strobe edges a code.
+def qdly_deck(vdd, loads):
+    """One lawdq_qdly copy stepped through QDLY_CODES in one run, with three strobe edges a code,
+    its input and outputs loaded as the strobe slice loads the working copy's.
 
     A code's newly switched loads start from wherever they were left, so the first edge after
     a code change only brings them to their cycle and is not measured.
@@ -239,7 +240,10 @@ def qdly_deck(vdd):
         "Xbuffer strobe clk_e vdd vss lawdq_clkbuf",
         "Vhold hold_n 0 {vdd}",
         "Xhold vss vdd hold_n hold INVx1_ASAP7_75t_R",
-        "Cpins_e clk_e 0 13f",
+        "",
+        "* clk_e's load in the strobe slice: the bits, the master's first copy and the divider",
+        decks.CLOCK_LOAD,
+        *decks.rail_load("pins_e", "clk_e", loads, copies=1, divider=True),
         "",
         "* code bits through kit inverters",
     ]
@@ -249,8 +253,8 @@ def qdly_deck(vdd):
     lines += [
         "",
         "Xcopy clk_e hold c0 c1 c2 c3 c4 c5 clk_q clk_qb vdd vss lawdq_qdly",
-        "Cpins_q clk_q 0 13f",
-        "Cpins_qb clk_qb 0 13f",
+        *decks.rail_load("pins_q", "clk_q", loads, copies=1),
+        *decks.rail_load("pins_qb", "clk_qb", loads, copies=1),
         ".save v(clk_e) v(clk_q)",
         f".tran 2p {stop * 1e9:.4f}n uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -260,8 +264,11 @@ def qdly_deck(vdd):
 
 
 def qdly_delays(time, clock, delayed, vdd, starts, codes=QDLY_CODES):
-    """Mean of the rising and falling delays at each code, from the last two edges of each code's
-    period (from starts[n] to starts[n + 1]), and the delayed clock's slope at mid-rail in V/ps."""
+    """Rising delay at each code, from the rising edge among the last two of each code's period
+    (from starts[n] to starts[n + 1]), and the delayed clock's slope at mid-rail in V/ps.
+
+    The model times clk_q and clk_qb from rising clk_e and clk_eb, and the lock races rising edges,
+    so the table takes the rising edge alone."""
     half = vdd / 2
     inputs, senses = measure.crossings(time, clock, half)
     outputs, output_senses = measure.crossings(time, delayed, half)
@@ -282,14 +289,14 @@ def qdly_delays(time, clock, delayed, vdd, starts, codes=QDLY_CODES):
             delays.append(outputs[later[0]] - inputs[index])
         if set(senses[chosen[1:]]) != {-1, 1}:
             raise ValueError(f"code {code}: the measured edges are not one rising and one falling")
-        table[position] = np.mean(delays) * 1e12
+        table[position] = delays[int(np.flatnonzero(senses[chosen[1:]] > 0)[0])] * 1e12
     slope = np.gradient(delayed, time)
     at = np.searchsorted(time, outputs)
     return table, float(np.median(np.abs(slope[np.clip(at, 0, time.size - 1)]))) * 1e-12
 
 
 def quadrature_table(corner):
-    deck, starts = qdly_deck(corner.vdd)
+    deck, starts = qdly_deck(corner.vdd, decks.fanout_loads(corner))
     ngspice.run(corner, "qdly_table", deck)
     wave = measure.read_wrdata(corner.folder / "qdly_table" / "qdly_table.txt", ["v(clk_e)", "v(clk_q)"])
     table, slope = qdly_delays(wave["time"], wave["v(clk_e)"], wave["v(clk_q)"], corner.vdd, starts)

@@ -138,13 +138,13 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
 
     streams and skews are the lower neighbour's, the victim's and the upper neighbour's; draw maps
     rx_dq, sa_q, sa_qb, sa_e, sa_eb, and on the strobe slice rx_dqs, dqs_gate, dly, dlyb, clkbuf,
-    clkbufb and qdly, to the ΔVt of their devices.
+    clkbufb, qdly and the master's copies master1 and master2, to the ΔVt of their devices.
     """
     draw = draw or {}
     stop = bursts(lengths)[-1]["end"] + TAIL
     lines = [
         f".include {ROOT}/channel/lawdq_channel.sp",
-        *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload")),
+        *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload", "lawdq_clockload")),
         "* supplies: the bit slice, the strobe slice, the shared reference, dummy bits, bench logic",
         "Vbit vdd_bit 0 {vdd}", "Vstrobe vdd_strobe 0 {vdd}", "Vreference vdd_reference 0 {vdd}",
         "Vdummy vdd_dummy 0 {vdd}", "Vbench vbench 0 {vdd}", "Vground vss 0 0",
@@ -194,7 +194,8 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
                         if block in draw)
     strobe_draw = " ".join(dvt_parameters(prefix, draw[block], "lawdq_strobe") for prefix, block in
                            (("dqs", "rx_dqs"), ("gate", "dqs_gate"), ("dly", "dly"), ("dlyb", "dlyb"),
-                            ("buf", "clkbuf"), ("bufb", "clkbufb"), ("qdly", "qdly")) if block in draw)
+                            ("buf", "clkbuf"), ("bufb", "clkbufb"), ("qdly", "qdly"), ("master1", "master1"),
+                            ("master2", "master2")) if block in draw)
     lines += [
         "* the IP",
         "Xvmid vmid vdd_reference vss lawdq_vmid",
@@ -204,7 +205,7 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
         " tq0 tq1 tq2 tq3 tq4 tqb0 tqb1 tqb2 tqb3 tqb4 te0 te1 te2 te3 te4 teb0 teb1 teb2 teb3 teb4"
         " clk_q clk_qb clk_e clk_eb rst vmid " + " ".join(OUTPUTS) + " dq_d dq_db vdd_bit vss lawdq_bit",
     ]
-    lines[-2] += (" " + strobe_draw) if strobe_draw else ""
+    lines[-2] += " clock_n={clock_n} clock_p={clock_p}".format(**codes["loads"]) + ((" " + strobe_draw) if strobe_draw else "")
     lines[-1] += " load_n={load_n} load_p={load_p}".format(**codes["loads"]) + ((" " + bit_draw) if bit_draw else "")
     lines += [f"Xdummy{index} clk_q clk_qb clk_e clk_eb vdd_dummy vss lawdq_bitload"
               " clock_n={clock_n} clock_p={clock_p}".format(**codes["loads"]) for index in range(1, 8)]
@@ -239,7 +240,7 @@ OUTPUTS = [f"{group}{index}" for group in ("q", "qb", "e", "eb") for index in ra
 NEWTON = ["set vntol=1e-4", "set abstol=1e-9"]
 
 PHASES = ("q", "qb", "e", "eb")
-PROBES = ["v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_wr)", "v(gate)",
+PROBES = ["v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_q)", "v(clk_qb)", "v(clk_wr)", "v(gate)",
           *(f"v({name})" for name in OUTPUTS), "i(vbit)", "i(vstrobe)", "i(vreference)"]
 
 
@@ -251,12 +252,43 @@ def bench_body(name):
 
 def fanout_loads(corner):
     """Gate fins that a byte hangs on each sampler clock, for the dummy bits and the DQ path's buffer copy."""
-    text = corner.netlist.read_text()
+    return clock_fins(corner.netlist.read_text())
+
+
+def clock_fins(text):
+    """One bit's sampler and demux clock fins, the dq_d load, and the fins of a qdly copy's input, the
+    divider's clock and a sampler's clock (the qdly detector), from a netlist text."""
     sampler = netlist.gate_fins(text, "lawdq_sa", "clk")
     demux = netlist.gate_fins(text, "lawdq_demux4", "clk")
     clock = {side: sampler[side] + demux[side] for side in "np"}
     if not clock["n"] or not clock["p"]:
         raise ngspice.SimulationError("no gate load found on the sampler and demux clocks")
+    copy = netlist.gate_fins(text, "lawdq_qdly", "in")
+    divider = netlist.gate_fins(text, "lawdq_div4", "clk")
     # clk_e carries eight bits' clocks; dq_d carries four sampler inputs, about one pair gate each
     return {"clock_n": int(clock["n"]), "clock_p": int(clock["p"]),
-            "load_n": int(max(8 * clock["n"] - 4 * 8, 1)), "load_p": int(8 * clock["p"])}
+            "load_n": int(max(8 * clock["n"] - 4 * 8, 1)), "load_p": int(8 * clock["p"]),
+            "copy_n": int(copy["n"]), "copy_p": int(copy["p"]), "divider_n": int(divider["n"]),
+            "divider_p": int(divider["p"]), "detector_n": int(sampler["n"]), "detector_p": int(sampler["p"])}
+
+
+# device flavours of the pins that rail_load stands in for
+RAIL_PINS = {"copy": ("nmos_slvt", "pmos_slvt"), "divider": ("nmos_rvt", "pmos_rvt"),
+             "detector": ("nmos_lvt", "pmos_lvt")}
+
+
+def rail_load(name, net, loads, copies=0, divider=False, detector=False):
+    """A strobe-slice clock rail's load for a deck with no bits: a byte's clock pins and wires
+    (lawdq_clockload), and as gate fins the qdly copy inputs, the divider's clock and the detector's
+    clock that the deck leaves out. The deck includes spice/lawdq_clockload.sp."""
+    lines = [f"X{name} {net} vdd vss lawdq_clockload clock_n={loads['clock_n']} clock_p={loads['clock_p']}"]
+    pins = [("copy", index) for index in range(copies)] + [("divider", 0)] * divider + [("detector", 0)] * detector
+    for kind, index in pins:
+        nmos, pmos = RAIL_PINS[kind]
+        tag = f"{name}_{kind}{index if kind == 'copy' else ''}"
+        lines += [f"N{tag}_n vss {net} vss vss {nmos} l=20n nfin={loads[kind + '_n']}",
+                  f"N{tag}_p vdd {net} vdd vdd {pmos} l=20n nfin={loads[kind + '_p']}"]
+    return lines
+
+
+CLOCK_LOAD = f".include {ROOT}/spice/lawdq_clockload.sp"

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import measure, ngspice
+from . import decks, measure, ngspice
 
 SIGMA_MV = 15.0
 DRAWS = 16
@@ -253,7 +253,6 @@ TIMED = (GATE, LINE, BUFFER, QUADRATURE)
 # negative delay sensitivity.
 DELAY_STEP_MV = 10.0
 MID = 32
-PINS_F = 13e-15
 EDGE = 20e-12
 TIME_STEP = 2e-12
 
@@ -478,7 +477,7 @@ RAIL_EDGES = [350e-12]
 RAIL_STOP = 640e-12
 
 
-def rail_deck(text, vdd):
+def rail_deck(text, vdd, loads):
     line_ports, line_declared = subckt(text, LINE)
     buffer_ports, buffer_declared = subckt(text, BUFFER)
     quadrature_ports, _ = subckt(text, QUADRATURE)
@@ -486,7 +485,8 @@ def rail_deck(text, vdd):
     check_devices(BUFFER, buffer_declared, BUFFER_RAILS["out"])
     runs = [{}] + [{LINE: {device: DELAY_STEP_MV}} for device in line_measured()]
     runs += [{BUFFER: {device: DELAY_STEP_MV}} for device in BUFFER_RAILS["out"]]
-    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *strobe_sources(vdd, RAIL_EDGES), *code_sources(MID, vdd)]
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", decks.CLOCK_LOAD, *strobe_sources(vdd, RAIL_EDGES),
+             *code_sources(MID, vdd)]
     probes = []
     for index, run in enumerate(runs):
         line = {"in": f"in{index}", "out": f"line{index}", "vdd": "vdd", "vss": "vss"}
@@ -497,10 +497,11 @@ def rail_deck(text, vdd):
                   instance(f"line{index}", LINE, line_ports, line, {key: value * 1e-3 for key, value in run.get(LINE, {}).items()}),
                   instance(f"buffer{index}", BUFFER, buffer_ports, buffer,
                            {key: value * 1e-3 for key, value in run.get(BUFFER, {}).items()}),
-                  f"Cpins{index} clock{index} 0 {PINS_F:g}"]
+                  *decks.rail_load(f"pins{index}", f"clock{index}", loads, copies=1, divider=True)]
         probes += [f"v(in{index})", f"v(clock{index})"]
 
-    # the qdly working copy hangs on clk_e and clk_eb, one copy for two rails here
+    # clk_e's load: the bits, the master's first copy and the divider above, and the working copy
+    # here, one copy for two rails
     for index in range(0, len(runs), 2):
         other = f"clock{index + 1}" if index + 1 < len(runs) else "spare"
         nets = {"in": f"clock{index}", "inb": other, "out": f"quadrature{index}", "outb": f"quadratureb{index}",
@@ -514,7 +515,8 @@ def rail_deck(text, vdd):
 
 
 def rail_timing(corner):
-    deck, runs, (line_declared, buffer_declared), probes = rail_deck(corner.netlist.read_text(), corner.vdd)
+    deck, runs, (line_declared, buffer_declared), probes = rail_deck(corner.netlist.read_text(), corner.vdd,
+                                                                     decks.fanout_loads(corner))
     log = ngspice.run(corner, "timing_rail", deck)
     wave = measure.read_wrdata(corner.folder / "timing_rail" / "rail.txt", probes)
     delays = [{"out": edge_delays(wave["time"], wave[f"v(in{index})"], wave[f"v(clock{index})"], corner.vdd / 2,
@@ -533,22 +535,25 @@ QDLY_PERIOD = 3 * QDLY_SPACING + QDLY_SETTLE
 QDLY_START = 100e-12
 
 
-def quadrature_deck(text, vdd):
+def quadrature_deck(text, vdd, loads):
     ports, devices = subckt(text, QUADRATURE)
     buffer_ports, _ = subckt(text, BUFFER)
     check_devices(QUADRATURE, devices, [device for rail in QDLY_RAILS.values() for device in rail])
     runs = stepped(QUADRATURE, QDLY_RAILS)
     starts = [QDLY_START + position * QDLY_PERIOD for position in range(len(LOCK_CODES))]
     edges = [start + QDLY_SETTLE + edge * QDLY_SPACING for start in starts for edge in range(3)]
-    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", *strobe_sources(vdd, edges), *code_sources(LOCK_CODES, vdd, starts)]
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", decks.CLOCK_LOAD, *strobe_sources(vdd, edges),
+             *code_sources(LOCK_CODES, vdd, starts)]
     probes = []
     for index, run in enumerate(runs):
+        # rails and outputs loaded as the strobe slice loads the working copy
         for rail, source in (("", "strobe_n"), ("b", "strobeb_n")):
             lines += [f"Xin{rail}{index} vss vdd {source} in{rail}{index} INVx1_ASAP7_75t_R",
                       instance(f"buffer{rail}{index}", BUFFER, buffer_ports,
                                {"in": f"in{rail}{index}", "out": f"clock{rail}{index}", "vdd": "vdd", "vss": "vss"}),
-                      f"Cpins{rail}{index} clock{rail}{index} 0 {PINS_F:g}",
-                      f"Cpins_q{rail}{index} q{rail}{index} 0 {PINS_F:g}"]
+                      *decks.rail_load(f"pins{rail}{index}", f"clock{rail}{index}", loads, copies=1,
+                                       divider=not rail, detector=bool(rail)),
+                      *decks.rail_load(f"pins_q{rail}{index}", f"q{rail}{index}", loads, copies=1)]
         nets = {"in": f"clock{index}", "inb": f"clockb{index}", "out": f"q{index}", "outb": f"qb{index}",
                 "vdd": "vdd", "vss": "vss"}
         codes, code_nets = code_inputs(index)
@@ -583,7 +588,7 @@ def at_lock(lower, upper, target=LOCK_PS, codes=LOCK_CODES):
 
 
 def quadrature_timing(corner):
-    deck, runs, devices, probes = quadrature_deck(corner.netlist.read_text(), corner.vdd)
+    deck, runs, devices, probes = quadrature_deck(corner.netlist.read_text(), corner.vdd, decks.fanout_loads(corner))
     log = ngspice.run(corner, "timing_qdly", deck)
     wave = measure.read_wrdata(corner.folder / "timing_qdly" / "quadrature.txt", probes)
     found = []
@@ -763,5 +768,6 @@ def lane_draw(devices, seed, draw, bit):
     found["detector"] = shifts(SAMPLER, "strobe.detector")
     found |= {"dqs_gate": shifts(GATE, "strobe.gate"), "dly": shifts(LINE, "strobe.dly"), "dlyb": shifts(LINE, "strobe.dlyb"),
               "clkbuf": shifts(BUFFER, "strobe.buf"), "clkbufb": shifts(BUFFER, "strobe.bufb"),
-              "qdly": shifts(QUADRATURE, "strobe.qdly")}
+              "qdly": shifts(QUADRATURE, "strobe.qdly"), "master1": shifts(QUADRATURE, "strobe.master1"),
+              "master2": shifts(QUADRATURE, "strobe.master2")}
     return found

@@ -64,4 +64,8 @@ Cw10 sqn vss {cwire*cscale}
 Cw11 sqbn vss {cwire*cscale}
 Cw12 sen vss {cwire*cscale}
 Cw13 sebn vss {cwire*cscale}
+Cw15 clk_q vss {cwire*cscale}
+Cw16 clk_qb vss {cwire*cscale}
+Cw17 clk_e vss {cwire*cscale}
+Cw18 clk_eb vss {cwire*cscale}
 .ends lawdq_bit

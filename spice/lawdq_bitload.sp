@@ -1,5 +1,5 @@
 * lawdq dummy bit: the clock load of one more bit of the byte, as MOS gates
-.subckt lawdq_bitload clk_q clk_qb clk_e clk_eb vdd vss clock_n=10 clock_p=8
+.subckt lawdq_bitload clk_q clk_qb clk_e clk_eb vdd vss clock_n=22 clock_p=8
 * no junction areas: source, drain and bulk of every load sit on one rail
 
 * a sampler's clock pins and a demux's clock inverter, per sampler clock
@@ -11,6 +11,12 @@ Nen vss clk_e vss vss nmos_rvt l=20n nfin={clock_n}
 Nep vdd clk_e vdd vdd pmos_rvt l=20n nfin={clock_p}
 Nebn vss clk_eb vss vss nmos_rvt l=20n nfin={clock_n}
 Nebp vdd clk_eb vdd vdd pmos_rvt l=20n nfin={clock_p}
+
+* each clock's branch into the bit
+Cwq clk_q vss {cwire*cscale}
+Cwqb clk_qb vss {cwire*cscale}
+Cwe clk_e vss {cwire*cscale}
+Cweb clk_eb vss {cwire*cscale}
 
 * The demuxes index their own clocks, so the divider carries no load of the bits, and vmid
 * meets only the samplers' cal switches, which are off in a read; neither is loaded here.

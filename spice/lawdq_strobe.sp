@@ -1,4 +1,4 @@
-* lawdq strobe slice: receiver, gate, replica delay, byte clock buffers, quadrature delay, divider
+* lawdq strobe slice: receiver, gate, replica delay, byte clock buffers, quadrature delay and its master, divider
 .subckt lawdq_strobe padp padn en st0 st1 st2 st3 st4 st5 gate bl0 bl1 bl2 bl3
 + sc0 sc1 sc2 sc3 sc4 sc5 qc0 qc1 qc2 qc3 qc4 qc5 rst
 + clk_e clk_eb clk_q clk_qb clk_d2 clk_d4 vdd vss
@@ -48,6 +48,15 @@
 + qdly_predrive_p=0 qdly_output_n=0 qdly_output_p=0 qdly_drive1b_n=0 qdly_drive1b_p=0
 + qdly_drive2b_n=0 qdly_drive2b_p=0 qdly_predriveb_n=0 qdly_predriveb_p=0 qdly_outputb_n=0
 + qdly_outputb_p=0
++ master1_drive1_n=0 master1_drive1_p=0 master1_drive2_n=0 master1_drive2_p=0 master1_predrive_n=0
++ master1_predrive_p=0 master1_output_n=0 master1_output_p=0 master1_drive1b_n=0 master1_drive1b_p=0
++ master1_drive2b_n=0 master1_drive2b_p=0 master1_predriveb_n=0 master1_predriveb_p=0
++ master1_outputb_n=0 master1_outputb_p=0
++ master2_drive1_n=0 master2_drive1_p=0 master2_drive2_n=0 master2_drive2_p=0 master2_predrive_n=0
++ master2_predrive_p=0 master2_output_n=0 master2_output_p=0 master2_drive1b_n=0 master2_drive1b_p=0
++ master2_drive2b_n=0 master2_drive2b_p=0 master2_predriveb_n=0 master2_predriveb_p=0
++ master2_outputb_n=0 master2_outputb_p=0
++ clock_n=22 clock_p=8
 Xrx padp padn en st0 st1 st2 st3 st4 st5 rx_out rx_outb vdd vss lawdq_rx_dqs
 + dvt_p1={dqs_p1} dvt_p2={dqs_p2} dvt_n1={dqs_n1} dvt_n2={dqs_n2} dvt_x1={dqs_x1} dvt_x2={dqs_x2}
 + dvt_ma1={dqs_ma1} dvt_ma2={dqs_ma2} dvt_mb1={dqs_mb1} dvt_mb2={dqs_mb2} dvt_pm1={dqs_pm1} dvt_pm2={dqs_pm2}
@@ -155,10 +164,50 @@ Xqdly clk_e clk_eb qc0 qc1 qc2 qc3 qc4 qc5 clk_q clk_qb vdd vss lawdq_qdly
 + dvt_outputb_n={qdly_outputb_n} dvt_outputb_p={qdly_outputb_p}
 Xdiv clk_e rst clk_d2 clk_d4 vdd vss lawdq_div4
 
+* qdly master: two copies in series from clk_e on the working code, the second raced against clk_eb
+* by a sampler clocked on clk_eb, as the lock bench has it. The logic's lock search and the
+* detector's trim are the model's, so the trim sits at zero and the decision goes nowhere.
+Xmaster1 clk_e clk_eb qc0 qc1 qc2 qc3 qc4 qc5 master_q master_qb vdd vss lawdq_qdly
++ dvt_drive1_n={master1_drive1_n} dvt_drive1_p={master1_drive1_p} dvt_drive2_n={master1_drive2_n}
++ dvt_drive2_p={master1_drive2_p} dvt_predrive_n={master1_predrive_n}
++ dvt_predrive_p={master1_predrive_p} dvt_output_n={master1_output_n}
++ dvt_output_p={master1_output_p} dvt_drive1b_n={master1_drive1b_n}
++ dvt_drive1b_p={master1_drive1b_p} dvt_drive2b_n={master1_drive2b_n}
++ dvt_drive2b_p={master1_drive2b_p} dvt_predriveb_n={master1_predriveb_n}
++ dvt_predriveb_p={master1_predriveb_p} dvt_outputb_n={master1_outputb_n}
++ dvt_outputb_p={master1_outputb_p}
+Xmaster2 master_q master_qb qc0 qc1 qc2 qc3 qc4 qc5 master_late master_lateb vdd vss lawdq_qdly
++ dvt_drive1_n={master2_drive1_n} dvt_drive1_p={master2_drive1_p} dvt_drive2_n={master2_drive2_n}
++ dvt_drive2_p={master2_drive2_p} dvt_predrive_n={master2_predrive_n}
++ dvt_predrive_p={master2_predrive_p} dvt_output_n={master2_output_n}
++ dvt_output_p={master2_output_p} dvt_drive1b_n={master2_drive1b_n}
++ dvt_drive1b_p={master2_drive1b_p} dvt_drive2b_n={master2_drive2b_n}
++ dvt_drive2b_p={master2_drive2b_p} dvt_predriveb_n={master2_predriveb_n}
++ dvt_predriveb_p={master2_predriveb_p} dvt_outputb_n={master2_outputb_n}
++ dvt_outputb_p={master2_outputb_p}
+Xdetect master_late clk_eb vss clk_eb vss vss vss vss vss vss detect_short detect_long vdd vss lawdq_sa
+
+* Every copy's outputs carry a byte's clock load and one copy's input, so that the master's copies
+* and the working copy run at one delay for one code. clk_q and clk_qb meet the bits outside.
+Xload_mq master_q vdd vss lawdq_clockload clock_n={clock_n} clock_p={clock_p}
+Xload_mqb master_qb vdd vss lawdq_clockload clock_n={clock_n} clock_p={clock_p}
+Xload_ml master_late vdd vss lawdq_clockload clock_n={clock_n} clock_p={clock_p}
+Xload_mlb master_lateb vdd vss lawdq_clockload clock_n={clock_n} clock_p={clock_p}
+Nnext_q_n vss clk_q vss vss nmos_slvt l=20n nfin=7 $ a copy's input, as lawdq_qdly's drive1
+Nnext_q_p vdd clk_q vdd vdd pmos_slvt l=20n nfin=7
+Nnext_qb_n vss clk_qb vss vss nmos_slvt l=20n nfin=7
+Nnext_qb_p vdd clk_qb vdd vdd pmos_slvt l=20n nfin=7
+Nnext_l_n vss master_late vss vss nmos_slvt l=20n nfin=7
+Nnext_l_p vdd master_late vdd vdd pmos_slvt l=20n nfin=7
+Nnext_lb_n vss master_lateb vss vss nmos_slvt l=20n nfin=7
+Nnext_lb_p vdd master_lateb vdd vdd pmos_slvt l=20n nfin=7
+
 Cw1 rx_out vss {cwire*cscale}
 Cw2 rx_outb vss {cwire*cscale}
 Cw3 gate_out vss {cwire*cscale}
 Cw4 gate_outb vss {cwire*cscale}
 Cw5 dly_out vss {cwire*cscale}
 Cw6 dly_outb vss {cwire*cscale}
+Cw7 detect_short vss {cwire*cscale}
+Cw8 detect_long vss {cwire*cscale}
 .ends lawdq_strobe

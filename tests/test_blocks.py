@@ -143,7 +143,7 @@ def test_qdly_delays_known_answer():
     for code, times in zip(blocks.QDLY_CODES, edges):
         for edge, at in enumerate(times):
             clock_times.append(at)
-            # rising 30 ps + 0.6 ps a code, falling 2 ps longer; the unmeasured first edge is off by 5 ps
+            # rising 30 ps + 0.6 ps a code, falling 2 ps longer and not taken; the unmeasured first edge is off by 5 ps
             delay = 30e-12 + 0.6e-12 * code + (2e-12 if sense < 0 else 0.0) + (5e-12 if edge == 0 else 0.0)
             delayed_times.append(at + delay)
             senses.append(sense)
@@ -151,7 +151,7 @@ def test_qdly_delays_known_answer():
     clock = edge_wave(clock_times, senses, grid)
     delayed = edge_wave(delayed_times, senses, grid)
     table, slope = blocks.qdly_delays(grid, clock, delayed, 0.7, starts)
-    assert table == pytest.approx(31.0 + 0.6 * np.arange(64), abs=0.02)
+    assert table == pytest.approx(30.0 + 0.6 * np.arange(64), abs=0.02)
     assert slope == pytest.approx(0.7 / 20, rel=0.02)
 
 

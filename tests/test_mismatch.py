@@ -137,7 +137,12 @@ def test_lane_draw_carries_the_model_draw():
     assert byte.rows["draw_pd_offset_ps"][2][0] == pytest.approx(
         (sampler.baseline_mv + sampler.mv_per_mv @ shifts) * 1e-3 / 0.03)
     assert set(lane) == {"rx_dq", "sa_q", "sa_qb", "sa_e", "sa_eb", "rx_dqs", "detector", "dqs_gate", "dly", "dlyb",
-                         "clkbuf", "clkbufb", "qdly"}
+                         "clkbuf", "clkbufb", "qdly", "master1", "master2"}
+    # the master's copies carry the draws whose errors the model takes
+    quadrature = byte_timing()[mismatch.QUADRATURE]
+    for index, unit in enumerate(("master1", "master2")):
+        shifts = {device: value * 1e3 for device, value in lane[unit].items()}
+        assert byte.rows["draw_qdly_error_ps"][2][index] == pytest.approx(mismatch.rail_error(quadrature, "out", shifts))
 
 
 # strobe slice timing
@@ -399,7 +404,9 @@ def test_strobe_slice_hands_on_every_timing_draw():
 
 def test_timing_decks_step_one_device_a_rail():
     text = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in mismatch.TIMED)
-    deck, runs, _, probes = mismatch.rail_deck(text, 0.7)
+    loads = {"clock_n": 22, "clock_p": 8, "copy_n": 7, "copy_p": 7, "divider_n": 2, "divider_p": 2,
+             "detector_n": 20, "detector_p": 6}
+    deck, runs, _, probes = mismatch.rail_deck(text, 0.7, loads)
     assert len(runs) == 1 + 22 + 4
     copies = [line for line in deck.splitlines() if line.startswith("Xline")]
     assert copies[0].endswith("lawdq_dly")
@@ -409,9 +416,16 @@ def test_timing_decks_step_one_device_a_rail():
     assert sum(bool(re.match(r"Xcode5_\d+ ", line)) for line in deck.splitlines()) == len(runs)
     assert sum(line.startswith("Xcode5_quadrature") for line in deck.splitlines()) == (len(runs) + 1) // 2
     assert "dvt_output_p=0.01" in next(line for line in deck.splitlines() if line.startswith("Xbuffer26 "))
-    deck, runs, _, _ = mismatch.quadrature_deck(text, 0.7)
+    assert "Xpins26 clock26 vdd vss lawdq_clockload clock_n=22 clock_p=8" in deck.splitlines()
+    assert "13f" not in deck
+    deck, runs, _, _ = mismatch.quadrature_deck(text, 0.7, loads)
     assert "dvt_predrive_n=0.01 dvt_predriveb_n=0.01" in next(line for line in deck.splitlines()
                                                                 if line.startswith("Xcopy5 "))
+    # clk_e carries the divider, clk_eb the detector, and both the master's first copy
+    lines = deck.splitlines()
+    assert "Npins5_divider_n vss clock5 vss vss nmos_rvt l=20n nfin=2" in lines
+    assert "Npinsb5_detector_p vdd clockb5 vdd vdd pmos_lvt l=20n nfin=6" in lines
+    assert "Npins_qb5_copy0_n vss qb5 vss vss nmos_slvt l=20n nfin=7" in lines
     deck, runs, _, _ = mismatch.gate_deck(text, 0.7)
     assert len(runs) == 6 and "uic" in deck
     broken = text.replace(" delvtrand={dvt_nd2}", "").replace("dvt_nd2=0 ", "")

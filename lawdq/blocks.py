@@ -196,38 +196,38 @@ QDLY_CODES = list(range(64))
 # strobe edge spacing at codes 0 and 63
 QDLY_SPACING = (105e-12, 150e-12)
 
+# one rising edge ahead of code 0, so that every code's period starts with a falling edge
+QDLY_LEAD = QDLY_SETTLE + QDLY_SPACING[0]
+
 
 def qdly_spacing(code):
     """Edge spacing at a code. It grows with the code as the delay does at ss_hot, the slowest
-    corner, so that every code keeps the margin that code 63 has there (57 ps from clk_q's edge
-    to the next clk_e edge, 17 ps from the last one to the next code)."""
+    corner: at code 63 there clk_q rises 95 ps after clk_e, 55 ps ahead of the period's end."""
     low, high = QDLY_SPACING
     return low + (high - low) * code / 63
 
 
 def qdly_starts(codes=QDLY_CODES):
     """Start of each code's period, and the end of the last."""
-    return np.concatenate([[0.0], np.cumsum([3 * qdly_spacing(code) + QDLY_SETTLE for code in codes])])
+    return QDLY_LEAD + np.concatenate([[0.0], np.cumsum([2 * qdly_spacing(code) + QDLY_SETTLE for code in codes])])
 
 
 def qdly_deck(vdd, loads):
-    """One lawdq_qdly copy stepped through QDLY_CODES in one run, with three strobe edges a code,
-    its input and outputs loaded as the strobe slice loads the working copy's.
+    """One lawdq_qdly copy stepped through QDLY_CODES in one run, with a falling and a rising
+    strobe edge a code, its input and outputs loaded as the strobe slice loads the working copy's.
 
-    A code's newly switched loads start from wherever they were left, so the first edge after
+    A code's newly switched loads start from wherever they were left, so the falling edge after
     a code change only brings them to their cycle and is not measured.
     """
     starts = qdly_starts()
-    strobe_times, strobe_levels = [], [0.0]
+    strobe_times, strobe_levels = [QDLY_SETTLE], [0.0, vdd]
     code_times, code_levels = [], {bit: [vdd] for bit in range(6)}
     for position, code in enumerate(QDLY_CODES):
         start = starts[position]
         code_times.append(start)
         for bit in range(6):
             code_levels[bit].append(0.0 if (code >> bit) & 1 else vdd)
-        level = strobe_levels[-1]
-        for edge in range(3):
-            level = vdd - level
+        for edge, level in enumerate((0.0, vdd)):
             strobe_times.append(start + QDLY_SETTLE + edge * qdly_spacing(code))
             strobe_levels.append(level)
     stop = starts[-1]
@@ -256,6 +256,8 @@ def qdly_deck(vdd, loads):
         *decks.rail_load("pins_q", "clk_q", loads, copies=1),
         *decks.rail_load("pins_qb", "clk_qb", loads, copies=1),
         ".save v(clk_e) v(clk_q)",
+        "* the lane's Newton tolerances: they move no entry by 0.01 ps and save an eighth of the run",
+        ".options abstol=1n vntol=100u",
         f".tran 2p {stop * 1e9:.4f}n uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata qdly_table.txt v(clk_e) v(clk_q)", ".endc",
@@ -264,8 +266,8 @@ def qdly_deck(vdd, loads):
 
 
 def qdly_delays(time, clock, delayed, vdd, starts, codes=QDLY_CODES):
-    """Rising delay at each code, from the rising edge among the last two of each code's period
-    (from starts[n] to starts[n + 1]), and the delayed clock's slope at mid-rail in V/ps.
+    """Rising delay at each code, from the rising edge that closes each code's period (from
+    starts[n] to starts[n + 1]), and the delayed clock's slope at mid-rail in V/ps.
 
     The model times clk_q and clk_qb from rising clk_e and clk_eb, and the lock races rising edges,
     so the table takes the rising edge alone."""
@@ -276,20 +278,18 @@ def qdly_delays(time, clock, delayed, vdd, starts, codes=QDLY_CODES):
     for position, code in enumerate(codes):
         start, stop = starts[position], starts[position + 1]
         chosen = np.flatnonzero((inputs > start) & (inputs < stop))
-        if chosen.size != 3:
-            raise ValueError(f"code {code}: {chosen.size} strobe edges in its period, expected 3")
-        delays = []
-        for index in chosen[1:]:
-            later = np.flatnonzero(outputs > inputs[index])
-            if later.size == 0 or outputs[later[0]] > stop:
-                raise ValueError(f"code {code}: no delayed edge after the strobe edge at {inputs[index]:.4g} s")
-            if output_senses[later[0]] != senses[index]:
-                raise ValueError(f"code {code}: the delayed edge after {inputs[index]:.4g} s is of the other sense,"
-                                 " so the delay exceeds the edge spacing")
-            delays.append(outputs[later[0]] - inputs[index])
-        if set(senses[chosen[1:]]) != {-1, 1}:
-            raise ValueError(f"code {code}: the measured edges are not one rising and one falling")
-        table[position] = delays[int(np.flatnonzero(senses[chosen[1:]] > 0)[0])] * 1e12
+        if chosen.size != 2:
+            raise ValueError(f"code {code}: {chosen.size} strobe edges in its period, expected 2")
+        if list(senses[chosen]) != [-1, 1]:
+            raise ValueError(f"code {code}: the strobe edges are not a falling and then a rising one")
+        index = chosen[1]
+        later = np.flatnonzero(outputs > inputs[index])
+        if later.size == 0 or outputs[later[0]] > stop:
+            raise ValueError(f"code {code}: no delayed edge after the strobe edge at {inputs[index]:.4g} s")
+        if output_senses[later[0]] != senses[index]:
+            raise ValueError(f"code {code}: the delayed edge after {inputs[index]:.4g} s is of the other sense,"
+                             " so the delay exceeds the edge spacing")
+        table[position] = (outputs[later[0]] - inputs[index]) * 1e12
     slope = np.gradient(delayed, time)
     at = np.searchsorted(time, outputs)
     return table, float(np.median(np.abs(slope[np.clip(at, 0, time.size - 1)]))) * 1e-12

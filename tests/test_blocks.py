@@ -121,10 +121,11 @@ def edge_wave(times, senses, grid, vdd=0.7, width=20e-12, start=0.0):
 
 
 def qdly_edges():
-    """Every strobe edge of the qdly table's run, by code."""
+    """The lead edge and every strobe edge of the qdly table's run, by code."""
     starts = blocks.qdly_starts()
-    return starts, [[start + blocks.QDLY_SETTLE + edge * blocks.qdly_spacing(code) for edge in range(3)]
-                    for start, code in zip(starts, blocks.QDLY_CODES)]
+    return starts, [[blocks.QDLY_SETTLE]] + [[start + blocks.QDLY_SETTLE + edge * blocks.qdly_spacing(code)
+                                              for edge in range(2)]
+                                             for start, code in zip(starts, blocks.QDLY_CODES)]
 
 
 def test_qdly_spacing_grows_with_the_code():
@@ -132,7 +133,7 @@ def test_qdly_spacing_grows_with_the_code():
     assert blocks.qdly_spacing(63) == pytest.approx(150e-12)
     starts = blocks.qdly_starts()
     assert starts.size == 65 and np.all(np.diff(np.diff(starts)) > 0)
-    assert starts[-1] == pytest.approx(64 * 40e-12 + 3 * 64 * 127.5e-12)
+    assert starts[-1] == pytest.approx(145e-12 + 64 * 40e-12 + 2 * 64 * 127.5e-12)
 
 
 def test_qdly_delays_known_answer():
@@ -140,11 +141,11 @@ def test_qdly_delays_known_answer():
     grid = np.arange(0, starts[-1], 0.5e-12)
     clock_times, delayed_times, senses = [], [], []
     sense = 1
-    for code, times in zip(blocks.QDLY_CODES, edges):
-        for edge, at in enumerate(times):
+    for code, times in zip([0] + blocks.QDLY_CODES, edges):
+        for at in times:
             clock_times.append(at)
-            # rising 30 ps + 0.6 ps a code, falling 2 ps longer and not taken; the unmeasured first edge is off by 5 ps
-            delay = 30e-12 + 0.6e-12 * code + (2e-12 if sense < 0 else 0.0) + (5e-12 if edge == 0 else 0.0)
+            # rising 30 ps + 0.6 ps a code; the falling edges, which are not taken, 5 ps longer
+            delay = 30e-12 + 0.6e-12 * code + (5e-12 if sense < 0 else 0.0)
             delayed_times.append(at + delay)
             senses.append(sense)
             sense = -sense
@@ -161,7 +162,7 @@ def test_qdly_delay_longer_than_the_spacing_fails():
     times = sum(edges, [])
     senses = [1 if index % 2 == 0 else -1 for index in range(len(times))]
     clock = edge_wave(times, senses, grid)
-    delayed = edge_wave([at + 150e-12 for at in times], senses, grid)
+    delayed = edge_wave([at + 120e-12 for at in times], senses, grid)
     with pytest.raises(ValueError, match="other sense"):
         blocks.qdly_delays(grid, clock, delayed, 0.7, starts)
 

@@ -256,9 +256,10 @@ def qdly_deck(vdd, loads):
         *decks.rail_load("pins_q", "clk_q", loads, copies=1),
         *decks.rail_load("pins_qb", "clk_qb", loads, copies=1),
         ".save v(clk_e) v(clk_q)",
-        "* the lane's Newton tolerances: they move no entry by 0.01 ps and save an eighth of the run",
-        ".options abstol=1n vntol=100u",
-        f".tran 2p {stop * 1e9:.4f}n uic",
+        "* The lane's transient settings, because the model must place clk_q where the lane does: the",
+        "* lane's 5 ps largest step puts clk_q about 0.6 ps later than a converged step (0.5 ps) does.",
+        ".options klu rshunt=1e11 cshunt=1e-17 abstol=1n vntol=100u",
+        f".tran 1p {stop * 1e9:.4f}n 0 5p uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata qdly_table.txt v(clk_e) v(clk_q)", ".endc",
     ]

@@ -207,8 +207,9 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
     ]
     lines[-2] += " clock_n={clock_n} clock_p={clock_p}".format(**codes["loads"]) + ((" " + strobe_draw) if strobe_draw else "")
     lines[-1] += " load_n={load_n} load_p={load_p}".format(**codes["loads"]) + ((" " + bit_draw) if bit_draw else "")
-    lines += [f"Xdummy{index} clk_q clk_qb clk_e clk_eb vdd_dummy vss lawdq_bitload"
-              " clock_n={clock_n} clock_p={clock_p}".format(**codes["loads"]) for index in range(1, 8)]
+    # the seven other bits lumped, one device a pin, to spare the lane 48 device evaluations
+    lines += ["Xdummy clk_q clk_qb clk_e clk_eb vdd_dummy vss lawdq_bitload"
+              " clock_n={clock_n} clock_p={clock_p} bits=7".format(**codes["loads"])]
     lines += ["", "* the retimer's inputs, and its write clock from clk_d4"]
     lines += [f"Xload_{name} vss vbench {name} load_{name} INVx1_ASAP7_75t_R" for name in OUTPUTS]
     lines += ["Xclk_wr vss vbench clk_d4 clk_wr INVx1_ASAP7_75t_R"]

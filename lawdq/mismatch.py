@@ -258,7 +258,7 @@ TIME_STEP = 2e-12
 
 # The lock puts two copies in series on half a strobe period, so a copy runs at 50 ps. Its
 # sensitivities are measured at codes 0 and 63 and taken where the delay is 50 ps, because
-# the lock code runs from 5 to 54 over the corners.
+# the lock code runs from 10 to 48 over the corners.
 LOCK_PS = 50.0
 LOCK_CODES = (0, 63)
 

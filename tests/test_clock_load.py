@@ -67,7 +67,8 @@ def test_clock_load_is_eight_bits_and_their_wires():
 def test_every_bit_clock_pin_carries_a_wire():
     for cell in ("lawdq_bit", "lawdq_bitload"):
         lines = statements(ROOT / "spice" / f"{cell}.sp")
-        wired = {words[1] for words in lines if words[0].startswith("C") and words[3] == "{cwire*cscale}"}
+        wired = {words[1] for words in lines if words[0].startswith("C") and words[3] in ("{cwire*cscale}",
+                                                                                          "{bits*cwire*cscale}")}
         assert {"clk_q", "clk_qb", "clk_e", "clk_eb"} <= wired, cell
 
 
@@ -91,3 +92,6 @@ def test_lane_strobe_slice_takes_the_clock_load(loads):
     assert f"clock_n={loads['clock_n']} clock_p={loads['clock_p']}" in strobe
     assert "master1_drive1_n=0.001" in strobe and "master2_outputb_p=-0.002" in strobe
     assert any(line.endswith("spice/lawdq_clockload.sp") for line in text.splitlines())
+    dummies = [line for line in text.splitlines() if "lawdq_bitload" in line and line.startswith("X")]
+    assert dummies == [f"Xdummy clk_q clk_qb clk_e clk_eb vdd_dummy vss lawdq_bitload clock_n={loads['clock_n']}"
+                       f" clock_p={loads['clock_p']} bits=7"]

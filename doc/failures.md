@@ -813,3 +813,39 @@ with that error stated.
   the pipeline's subshell, which has no children of its own to count; the clean-clone run of
   01a1603 printed 0.0 CPU minutes after 18.9 minutes of work. `times` now writes to a file in
   the script's own shell, which is then read.
+
+## Clock load and quadrature range
+
+- **The benches clocked a lighter load than the lane.** The qdly bench, the qdly table and the
+  timing runs hung 13 fF on clk_e and clk_q, where the lane hangs eight bits' sampler and demux
+  clock pins (22 n and 8 p fins a bit) and their wires, and the lane carried no qdly master at
+  all. Every bit's clock branch now carries a wire, lawdq_clockload stands for eight bits on one
+  rail in every deck that has no bits, the decks hang the strobe slice's other copy inputs, the
+  divider's and the detector's clock as gate fins on the rails, and the strobe slice carries the
+  master (two copies and the detector, each copy's outputs loaded like the working copy's).
+- **With the byte's load the first cut locked close to both rails.** A sweep of the qdly bench's
+  deck at codes 0 and 63 (working tree of 90a5163 with the new loads, interpolated) put the lock
+  at 10.0 at ss_hot and 54.4 at ff_cold (11.3 and 52.9 at the crossed corners with low and high
+  passives), 44 codes apart against the 47 that 8..55 allows.
+  1. Smaller switches on every unit (halved, drive stages of 5 fins) took the code-0 delay down
+     and brought the sweep to 13.7..50.6, but the qdly table at ss_hot stepped back by 1.9 ps at
+     15 to 16 and 2.7 ps at 31 to 32: a small switch in series with a large load hides part of
+     it at the slow corner.
+  2. Only the two largest units' switches smaller (9 and 18 fins), drive stages of 7 fins, a
+     16-fin output: sweep 11.3..52.7, but the table at ss_hot stepped back by 1.5 ps at 31 to 32.
+     A faster output stage (18 to 20 fins) also made the master's second copy 0.7 to 1.5 ps
+     faster than the first at ss_hot, since its input edge then beats clk_e's, so the output
+     stays at 14 fins.
+  3. Those two units' loads sized up for their switches (8 and 16 switch fins on 22 and 47 load
+     fins), drive stages of 7 fins, a 12-fin predrive: the table is monotonic at five corners,
+     smallest step 0.04 ps at ss_cold (15 to 16), largest 1.21 ps at ss_hot, and the qdly bench
+     locks at 29 (tt), 10 (ss_hot), 21 (ss_cold), 35 (ff_hot), 48 (ff_cold), and 26, 32, 11, 47 at
+     the crossed corners (commit ce5a278, one bench a corner). The spread is 38 codes, so the
+     range holds 2 codes of margin at ss_hot and 7 at ff_cold beyond the 8-code requirement.
+- **The lane's time step made the model's clk_q early.** A short lane (32 bits, quiet data,
+  strobe and qdly codes as trained, outside CI) put clk_q 1.20 ps (tt, code 29) and 0.99 ps
+  (ss_hot, code 10) after the qdly table at the same code. The lane's 5 ps largest step alone
+  moves clk_q by 0.56 ps at tt against a 2 ps step (0.5 ps converges within 0.1 ps of 2 ps),
+  the shunts by 0.15 ps, a real bit's clock pins in place of one dummy by 0.19 ps. The table
+  now runs with the lane's transient settings, and sits 0.47 ps (tt) and 0.45 ps (ss_hot) from
+  the short lane. The qdly bench keeps its 2 ps step, so its lock code is the converged one.

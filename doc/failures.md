@@ -842,6 +842,14 @@ with that error stated.
      locks at 29 (tt), 10 (ss_hot), 21 (ss_cold), 35 (ff_hot), 48 (ff_cold), and 26, 32, 11, 47 at
      the crossed corners (commit ce5a278, one bench a corner). The spread is 38 codes, so the
      range holds 2 codes of margin at ss_hot and 7 at ff_cold beyond the 8-code requirement.
+  Two more tries did not centre it better. An 8-fin drive2 moved the table's lock code by 1 at
+  ss_hot and by 3 at ff_cold, so the spread widened. Still smaller switches on the two largest
+  units (7 and 14 fins on 24 and 50) stepped back by 0.16 ps at ss_hot and 0.13 ps at ss_cold
+  (31 to 32) while the same transition at ff_cold (47 to 48) reached 1.33 ps, so no load size
+  suits both. With the byte's mismatch draws the model's training locks at codes 4 to 10 at
+  ss_hot and 43 to 50 at ff_cold over its 16 draws (block runs and training outside CI on
+  commit cbb79f3): the draws pull the lock down, so the slow corner keeps 4 codes below it and
+  the fast one 13 above. A range about 3 ps shorter at code 0 would centre it.
 - **The lane's time step made the model's clk_q early.** A short lane (32 bits, quiet data,
   strobe and qdly codes as trained, outside CI) put clk_q 1.20 ps (tt, code 29) and 0.99 ps
   (ss_hot, code 10) after the qdly table at the same code. The lane's 5 ps largest step alone

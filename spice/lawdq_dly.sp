@@ -33,20 +33,19 @@ Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 * sensitivity runs measure one of each and apply it to the rest.
 
 * fine stage
-Ndrive_n fine in vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_drive_n} $ 4 fins: with the loads below, about 1.5 ps a fine step at tt
+Ndrive_n fine in vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_drive_n} $ 4 fins: with the loads below, 2.4 to 2.65 ps a fine step at ss_hot
 Ndrive_p fine in vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_drive_p}
-Nswitch0_n fine c0 load0 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin switch, 2-fin gate load: unit load
+Nswitch0_n fine c0 load0 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin switch, one 1-fin gate: unit load, the doubled wire the larger part of it
 Nswitch0_p fine c0b load0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nload0_n vss load0 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nload0_p vdd load0 vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nswitch1_n fine c1 load1 vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins switch, 5-fin gate load: twice the unit, less the fixed wire share of its own node
+Nload0_n vss load0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nswitch1_n fine c1 load1 vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins switch, 5 + 6 fins of gate: twice the unit, less its own node's doubled wire
 Nswitch1_p fine c1b load1 vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nload1_n vss load1 vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
-Nload1_p vdd load1 vdd vdd pmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
-Nswitch2_n fine c2 load2 vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins switch, 9-fin gate load: four units, same correction
+Nload1_p vdd load1 vdd vdd pmos_rvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07
+Nswitch2_n fine c2 load2 vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07 $ 5 fins switch, 12 + 12 fins of gate: four units, same correction
 Nswitch2_p fine c2b load2 vdd pmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
-Nload2_n vss load2 vss vss nmos_rvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=5.54e-07 pdej=5.54e-07
-Nload2_p vdd load2 vdd vdd pmos_rvt l=20n nfin=9 asej=8.26e-15 adej=8.26e-15 psej=5.54e-07 pdej=5.54e-07
+Nload2_n vss load2 vss vss nmos_rvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07
+Nload2_p vdd load2 vdd vdd pmos_rvt l=20n nfin=12 asej=1.1e-14 adej=1.1e-14 psej=7.16e-07 pdej=7.16e-07
 Nrestore_n tap0 fine vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_restore_n} $ sized as a chain stage, so tap 0 sees the same edge as the others
 Nrestore_p tap0 fine vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_restore_p}
 
@@ -144,65 +143,67 @@ Noutput_n out sel30 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 ps
 Noutput_p out sel30 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_output_p}
 
 * wire load
-Cw1 c0b vss {cwire*cscale}
-Cw2 c1b vss {cwire*cscale}
-Cw3 c2b vss {cwire*cscale}
-Cw4 c3b vss {cwire*cscale}
-Cw5 c4b vss {cwire*cscale}
-Cw6 c5b vss {cwire*cscale}
-Cw7 fine vss {cwire*cscale}
-Cw8 load0 vss {cwire*cscale}
-Cw9 load1 vss {cwire*cscale}
-Cw10 load2 vss {cwire*cscale}
-Cw11 tap0 vss {cwire*cscale}
-Cw12 mid1 vss {cwire*cscale}
-Cw13 tap1 vss {cwire*cscale}
-Cw14 mid2 vss {cwire*cscale}
-Cw15 tap2 vss {cwire*cscale}
-Cw16 mid3 vss {cwire*cscale}
-Cw17 tap3 vss {cwire*cscale}
-Cw18 mid4 vss {cwire*cscale}
-Cw19 tap4 vss {cwire*cscale}
-Cw20 mid5 vss {cwire*cscale}
-Cw21 tap5 vss {cwire*cscale}
-Cw22 mid6 vss {cwire*cscale}
-Cw23 tap6 vss {cwire*cscale}
-Cw24 mid7 vss {cwire*cscale}
-Cw25 tap7 vss {cwire*cscale}
-Cw26 tail vss {cwire*cscale}
-Cw27 mux10a_hi vss {cwire*cscale}
-Cw28 mux10a_lo vss {cwire*cscale}
-Cw29 mux10b_hi vss {cwire*cscale}
-Cw30 mux10b_lo vss {cwire*cscale}
-Cw31 sel10 vss {cwire*cscale}
-Cw32 mux11a_hi vss {cwire*cscale}
-Cw33 mux11a_lo vss {cwire*cscale}
-Cw34 mux11b_hi vss {cwire*cscale}
-Cw35 mux11b_lo vss {cwire*cscale}
-Cw36 sel11 vss {cwire*cscale}
-Cw37 mux12a_hi vss {cwire*cscale}
-Cw38 mux12a_lo vss {cwire*cscale}
-Cw39 mux12b_hi vss {cwire*cscale}
-Cw40 mux12b_lo vss {cwire*cscale}
-Cw41 sel12 vss {cwire*cscale}
-Cw42 mux13a_hi vss {cwire*cscale}
-Cw43 mux13a_lo vss {cwire*cscale}
-Cw44 mux13b_hi vss {cwire*cscale}
-Cw45 mux13b_lo vss {cwire*cscale}
-Cw46 sel13 vss {cwire*cscale}
-Cw47 mux20a_hi vss {cwire*cscale}
-Cw48 mux20a_lo vss {cwire*cscale}
-Cw49 mux20b_hi vss {cwire*cscale}
-Cw50 mux20b_lo vss {cwire*cscale}
-Cw51 sel20 vss {cwire*cscale}
-Cw52 mux21a_hi vss {cwire*cscale}
-Cw53 mux21a_lo vss {cwire*cscale}
-Cw54 mux21b_hi vss {cwire*cscale}
-Cw55 mux21b_lo vss {cwire*cscale}
-Cw56 sel21 vss {cwire*cscale}
-Cw57 mux30a_hi vss {cwire*cscale}
-Cw58 mux30a_lo vss {cwire*cscale}
-Cw59 mux30b_hi vss {cwire*cscale}
-Cw60 mux30b_lo vss {cwire*cscale}
-Cw61 sel30 vss {cwire*cscale}
+* Twice the local wire of other blocks: this block stands for the layout, and its estimated
+* routing is the part that matters most.
+Cw1 c0b vss {2*cwire*cscale}
+Cw2 c1b vss {2*cwire*cscale}
+Cw3 c2b vss {2*cwire*cscale}
+Cw4 c3b vss {2*cwire*cscale}
+Cw5 c4b vss {2*cwire*cscale}
+Cw6 c5b vss {2*cwire*cscale}
+Cw7 fine vss {2*cwire*cscale}
+Cw8 load0 vss {2*cwire*cscale}
+Cw9 load1 vss {2*cwire*cscale}
+Cw10 load2 vss {2*cwire*cscale}
+Cw11 tap0 vss {2*cwire*cscale}
+Cw12 mid1 vss {2*cwire*cscale}
+Cw13 tap1 vss {2*cwire*cscale}
+Cw14 mid2 vss {2*cwire*cscale}
+Cw15 tap2 vss {2*cwire*cscale}
+Cw16 mid3 vss {2*cwire*cscale}
+Cw17 tap3 vss {2*cwire*cscale}
+Cw18 mid4 vss {2*cwire*cscale}
+Cw19 tap4 vss {2*cwire*cscale}
+Cw20 mid5 vss {2*cwire*cscale}
+Cw21 tap5 vss {2*cwire*cscale}
+Cw22 mid6 vss {2*cwire*cscale}
+Cw23 tap6 vss {2*cwire*cscale}
+Cw24 mid7 vss {2*cwire*cscale}
+Cw25 tap7 vss {2*cwire*cscale}
+Cw26 tail vss {2*cwire*cscale}
+Cw27 mux10a_hi vss {2*cwire*cscale}
+Cw28 mux10a_lo vss {2*cwire*cscale}
+Cw29 mux10b_hi vss {2*cwire*cscale}
+Cw30 mux10b_lo vss {2*cwire*cscale}
+Cw31 sel10 vss {2*cwire*cscale}
+Cw32 mux11a_hi vss {2*cwire*cscale}
+Cw33 mux11a_lo vss {2*cwire*cscale}
+Cw34 mux11b_hi vss {2*cwire*cscale}
+Cw35 mux11b_lo vss {2*cwire*cscale}
+Cw36 sel11 vss {2*cwire*cscale}
+Cw37 mux12a_hi vss {2*cwire*cscale}
+Cw38 mux12a_lo vss {2*cwire*cscale}
+Cw39 mux12b_hi vss {2*cwire*cscale}
+Cw40 mux12b_lo vss {2*cwire*cscale}
+Cw41 sel12 vss {2*cwire*cscale}
+Cw42 mux13a_hi vss {2*cwire*cscale}
+Cw43 mux13a_lo vss {2*cwire*cscale}
+Cw44 mux13b_hi vss {2*cwire*cscale}
+Cw45 mux13b_lo vss {2*cwire*cscale}
+Cw46 sel13 vss {2*cwire*cscale}
+Cw47 mux20a_hi vss {2*cwire*cscale}
+Cw48 mux20a_lo vss {2*cwire*cscale}
+Cw49 mux20b_hi vss {2*cwire*cscale}
+Cw50 mux20b_lo vss {2*cwire*cscale}
+Cw51 sel20 vss {2*cwire*cscale}
+Cw52 mux21a_hi vss {2*cwire*cscale}
+Cw53 mux21a_lo vss {2*cwire*cscale}
+Cw54 mux21b_hi vss {2*cwire*cscale}
+Cw55 mux21b_lo vss {2*cwire*cscale}
+Cw56 sel21 vss {2*cwire*cscale}
+Cw57 mux30a_hi vss {2*cwire*cscale}
+Cw58 mux30a_lo vss {2*cwire*cscale}
+Cw59 mux30b_hi vss {2*cwire*cscale}
+Cw60 mux30b_lo vss {2*cwire*cscale}
+Cw61 sel30 vss {2*cwire*cscale}
 .ends lawdq_dly

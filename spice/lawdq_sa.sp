@@ -27,10 +27,12 @@ Ntr_p dp trp trtail vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=
 Ntr_n dn trn trtail vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_trn}
 
 * cross-coupled latch
-Nlat_np lp ln dp vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnp}
-Nlat_nn ln lp dn vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnn}
-Nlat_pp lp ln vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpp}
-Nlat_pn ln lp vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpn}
+* slvt, so that regeneration starts sooner: with the doubled wire on dp, dn, lp and ln the lvt
+* latch left 44.9 ps at ss_hot.
+Nlat_np lp ln dp vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnp}
+Nlat_nn ln lp dn vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnn}
+Nlat_pp lp ln vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpp}
+Nlat_pn ln lp vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpn}
 
 * precharge
 Npre_lp lp clk vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
@@ -41,14 +43,14 @@ Npre_dn dn clk vdd vdd pmos_lvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.
 * SR latch
 * Each output is pulled up by its own latch node and pulled down through an inverter from the
 * other one, so the falling output does not wait for the rising one.
-Nsr_ipn lpb lp vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: light load on the latch nodes
-Nsr_ipp lpb lp vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsr_inn lnb ln vss vss nmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nsr_inp lnb ln vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nsr_ipn lpb lp vss vss nmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: the falling output waits for this inverter
+Nsr_ipp lpb lp vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nsr_inn lnb ln vss vss nmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nsr_inp lnb ln vdd vdd pmos_lvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Nsr_up_p outp lp vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ 4 fins: sets the output edge into the demux
-Nsr_dn_p outp lnb vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nsr_dn_p outp lnb vss vss nmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07 $ 6 fins: falls as fast as the pull-up rises
 Nsr_up_n outn ln vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
-Nsr_dn_n outn lpb vss vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+Nsr_dn_n outn lpb vss vss nmos_lvt l=20n nfin=6 asej=5.51e-15 adej=5.51e-15 psej=3.92e-07 pdej=3.92e-07
 Nsr_kpn outp outn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: keeper, holds the decision through precharge
 Nsr_kpp outp outn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nsr_knn outn outp vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -73,24 +75,30 @@ Nm3ap t3b t3 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84
 Nm3bn t3d t3b vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 Nm3bp t3d t3b vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 
+* The rail-tied resistors meet their rail through an always-on device with the fins of all the
+* drivers together, so the drivers' drop reaches both resistors of a level, and code 0 sits at
+* one level whatever the sign (it was 6 mV apart at ss_hot, a 15 mV step between +0 and -0).
+Nhold_p rail_high vss vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+Nhold_n rail_low vdd vss vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
+
 * trim DAC
-* Each bit has two equal resistors on each level, one tied to a rail and one driven by the bit,
+* Each bit has two equal resistors on each level, one held at a rail and one driven by the bit,
 * so both levels sit near vdd/2 at code 0 and move apart by one step per code.
-Rhigh0a vdd high {400e3/1*rscale}
+Rhigh0a rail_high high {400e3/1*rscale}
 Rhigh0b t0d high {400e3/1*rscale}
-Rlow0a vss low {400e3/1*rscale}
+Rlow0a rail_low low {400e3/1*rscale}
 Rlow0b t0b low {400e3/1*rscale}
-Rhigh1a vdd high {400e3/2*rscale}
+Rhigh1a rail_high high {400e3/2*rscale}
 Rhigh1b t1d high {400e3/2*rscale}
-Rlow1a vss low {400e3/2*rscale}
+Rlow1a rail_low low {400e3/2*rscale}
 Rlow1b t1b low {400e3/2*rscale}
-Rhigh2a vdd high {400e3/4*rscale}
+Rhigh2a rail_high high {400e3/4*rscale}
 Rhigh2b t2d high {400e3/4*rscale}
-Rlow2a vss low {400e3/4*rscale}
+Rlow2a rail_low low {400e3/4*rscale}
 Rlow2b t2b low {400e3/4*rscale}
-Rhigh3a vdd high {400e3/8*rscale}
+Rhigh3a rail_high high {400e3/8*rscale}
 Rhigh3b t3d high {400e3/8*rscale}
-Rlow3a vss low {400e3/8*rscale}
+Rlow3a rail_low low {400e3/8*rscale}
 Rlow3b t3b low {400e3/8*rscale}
 Rspan high low {21e3*rscale} $ sets the step, about 20 mV between the levels at tt
 Chigh high vss {0.5f*cscale} $ holds the levels against kickback through the trim gates
@@ -110,16 +118,18 @@ Nsw_xdn low t4 trn vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.
 Nsw_xdp low t4b trn vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * wire load
-Cw_t4b t4b vss {cwire*cscale}
-Cw_calb calb vss {cwire*cscale}
-Cw_gp gp vss {cwire*cscale}
-Cw_gn gn vss {cwire*cscale}
-Cw_tail tail vss {cwire*cscale}
-Cw_trtail trtail vss {cwire*cscale}
-Cw_dp dp vss {cwire*cscale}
-Cw_dn dn vss {cwire*cscale}
-Cw_lp lp vss {cwire*cscale}
-Cw_ln ln vss {cwire*cscale}
-Cw_lpb lpb vss {cwire*cscale}
-Cw_lnb lnb vss {cwire*cscale}
+* Twice the local wire of other blocks: this block stands for the layout, and its estimated
+* routing is the part that matters most.
+Cw_t4b t4b vss {2*cwire*cscale}
+Cw_calb calb vss {2*cwire*cscale}
+Cw_gp gp vss {2*cwire*cscale}
+Cw_gn gn vss {2*cwire*cscale}
+Cw_tail tail vss {2*cwire*cscale}
+Cw_trtail trtail vss {2*cwire*cscale}
+Cw_dp dp vss {2*cwire*cscale}
+Cw_dn dn vss {2*cwire*cscale}
+Cw_lp lp vss {2*cwire*cscale}
+Cw_ln ln vss {2*cwire*cscale}
+Cw_lpb lpb vss {2*cwire*cscale}
+Cw_lnb lnb vss {2*cwire*cscale}
 .ends lawdq_sa

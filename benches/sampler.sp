@@ -8,10 +8,14 @@ Vss vss 0 0
 Vsa vdd_sa 0 {vdd}
 Vmid vmid 0 {vcm}
 
-* clock, 5 GHz through kit inverters
-Vclk clk_src 0 pulse(0 {vdd} 50p 20p 20p 80p {tper})
+.include $ROOT/spice/lawdq_bitload.sp
+
+* clock, 5 GHz through the byte buffer, loaded as the lane loads clk_e: the sampler under test and
+* its demux are one bit with its own wire, seven dummy bits (below) the rest
+Vclk clk_src 0 pulse({vdd} 0 50p 20p 20p 80p {tper})
 Xck1 vss vdd clk_src clk_b INVx1_ASAP7_75t_R
-Xck2 vss vdd clk_b clk INVx2_ASAP7_75t_R
+Xck2 clk_b clk vdd vss lawdq_clkbuf
+Cwclk clk vss {cwire*cscale}
 
 * resolve: 30 mV of alternating sign around the lane's common level, switched in mid precharge
 Vinp inp_src 0 pulse({vcm+vin/2} {vcm-vin/2} 170p 20p 20p 180p {2*tper})
@@ -20,13 +24,23 @@ Rinp inp_src inp 1k
 Rinn inn_src inn 1k
 Xsa inp inn vmid clk vss vss vss vss vss vss outp outn vdd_sa vss lawdq_sa
 Xdemux outp clk vss q0 q1 q2 q3 vdd vss lawdq_demux4
-Xdemuxn outn clk vss qn0 qn1 qn2 qn3 vdd vss lawdq_demux4
+* The demux on outn only loads outn as outp is loaded. It takes its clock from a twin buffer, so
+* that clk carries the lane's eight bits and no more.
+Xckn1 vss vdd clk_src clkn_b INVx1_ASAP7_75t_R
+Xckn2 clkn_b clkn vdd vss lawdq_clkbuf
+Xdemuxn outn clkn vss qn0 qn1 qn2 qn3 vdd vss lawdq_demux4
 
 * aperture: complementary data from the DQ buffer, one copy rising and one falling, against a
-* clock from the byte buffer; each rail carries the lane's four sampler inputs and fan-out dummy
+* clock from the byte buffer; each rail carries the lane's four sampler inputs and fan-out dummy.
+* clk_a carries eight bits: the two samplers under test with a wire each, their demuxes' clock
+* pins as one gate load a side, and six dummy bits (below).
 Vck ck_src 0 pwl(0 {vdd} 80p {vdd} 100p 0)
 Xap1 vss vdd ck_src ck_b INVx1_ASAP7_75t_R
 Xap2 ck_b clk_a vdd vss lawdq_clkbuf
+Cwap_r clk_a vss {cwire*cscale}
+Cwap_f clk_a vss {cwire*cscale}
+Nap_demux_n vss clk_a vss vss nmos_rvt l=20n nfin=4
+Nap_demux_p vdd clk_a vdd vdd pmos_rvt l=20n nfin=4
 Vdr dr_src 0 pwl(0 {vdd} {80p+rshift} {vdd} {100p+rshift} 0)
 Xdr1 vss vdd dr_src dr_b INVx1_ASAP7_75t_R
 Xdr2 dr_b rd rdb vdd vss lawdq_dqbuf
@@ -54,61 +68,91 @@ Nfbp vdd fdb vdd vdd pmos_rvt l=20n nfin=64
 * trim, one sampler a code
 * Each copy gets its own differential input offset, bisected in the control section on its
 * decision at the first clock edge, so every code is searched in the same few runs. That edge
-* comes at about 120 ps because the trim levels settle from the zero start.
-Vtclk tclk_src 0 pwl(0 0 100p 0 120p {vdd})
-Xtck1 vss vdd tclk_src clk_tb INVx2_ASAP7_75t_R
-Xtck2 vss vdd clk_tb clk_tr INVx13_ASAP7_75t_R
+* comes at about 120 ps because the trim levels settle from the zero start. The negative codes
+* clock on clk_tm and the positive ones on clk_tp, each from its own byte buffer into eight
+* bits: five samplers under test with a wire each, their demuxes' clock pins as one gate load a
+* side, and three dummy bits (below).
+Vtclk tclk_src 0 pwl(0 {vdd} 100p {vdd} 120p 0)
+Xtmck1 vss vdd tclk_src clk_tmb INVx1_ASAP7_75t_R
+Xtmck2 clk_tmb clk_tm vdd vss lawdq_clkbuf
+Cwtm1 clk_tm vss {cwire*cscale}
+Cwtm2 clk_tm vss {cwire*cscale}
+Cwtm3 clk_tm vss {cwire*cscale}
+Cwtm4 clk_tm vss {cwire*cscale}
+Cwtm5 clk_tm vss {cwire*cscale}
+Ntm_demux_n vss clk_tm vss vss nmos_rvt l=20n nfin=10
+Ntm_demux_p vdd clk_tm vdd vdd pmos_rvt l=20n nfin=10
+Xtpck1 vss vdd tclk_src clk_tpb INVx1_ASAP7_75t_R
+Xtpck2 clk_tpb clk_tp vdd vss lawdq_clkbuf
+Cwtp1 clk_tp vss {cwire*cscale}
+Cwtp2 clk_tp vss {cwire*cscale}
+Cwtp3 clk_tp vss {cwire*cscale}
+Cwtp4 clk_tp vss {cwire*cscale}
+Cwtp5 clk_tp vss {cwire*cscale}
+Ntp_demux_n vss clk_tp vss vss nmos_rvt l=20n nfin=10
+Ntp_demux_p vdd clk_tp vdd vdd pmos_rvt l=20n nfin=10
 Vos_m15 os_m15 0 {vcm+vos_m15/2}
 Von_m15 on_m15 0 {vcm-vos_m15/2}
 Ros_m15 os_m15 tp_m15 1k
 Ron_m15 on_m15 tn_m15 1k
-Xtrim_m15 tp_m15 tn_m15 vmid clk_tr vss vdd vdd vdd vdd vdd out_m15 outb_m15 vdd vss lawdq_sa
+Xtrim_m15 tp_m15 tn_m15 vmid clk_tm vss vdd vdd vdd vdd vdd out_m15 outb_m15 vdd vss lawdq_sa
 Vos_m8 os_m8 0 {vcm+vos_m8/2}
 Von_m8 on_m8 0 {vcm-vos_m8/2}
 Ros_m8 os_m8 tp_m8 1k
 Ron_m8 on_m8 tn_m8 1k
-Xtrim_m8 tp_m8 tn_m8 vmid clk_tr vss vss vss vss vdd vdd out_m8 outb_m8 vdd vss lawdq_sa
+Xtrim_m8 tp_m8 tn_m8 vmid clk_tm vss vss vss vss vdd vdd out_m8 outb_m8 vdd vss lawdq_sa
 Vos_m7 os_m7 0 {vcm+vos_m7/2}
 Von_m7 on_m7 0 {vcm-vos_m7/2}
 Ros_m7 os_m7 tp_m7 1k
 Ron_m7 on_m7 tn_m7 1k
-Xtrim_m7 tp_m7 tn_m7 vmid clk_tr vss vdd vdd vdd vss vdd out_m7 outb_m7 vdd vss lawdq_sa
+Xtrim_m7 tp_m7 tn_m7 vmid clk_tm vss vdd vdd vdd vss vdd out_m7 outb_m7 vdd vss lawdq_sa
 Vos_m1 os_m1 0 {vcm+vos_m1/2}
 Von_m1 on_m1 0 {vcm-vos_m1/2}
 Ros_m1 os_m1 tp_m1 1k
 Ron_m1 on_m1 tn_m1 1k
-Xtrim_m1 tp_m1 tn_m1 vmid clk_tr vss vdd vss vss vss vdd out_m1 outb_m1 vdd vss lawdq_sa
+Xtrim_m1 tp_m1 tn_m1 vmid clk_tm vss vdd vss vss vss vdd out_m1 outb_m1 vdd vss lawdq_sa
 Vos_m0 os_m0 0 {vcm+vos_m0/2}
 Von_m0 on_m0 0 {vcm-vos_m0/2}
 Ros_m0 os_m0 tp_m0 1k
 Ron_m0 on_m0 tn_m0 1k
-Xtrim_m0 tp_m0 tn_m0 vmid clk_tr vss vss vss vss vss vdd out_m0 outb_m0 vdd vss lawdq_sa
+Xtrim_m0 tp_m0 tn_m0 vmid clk_tm vss vss vss vss vss vdd out_m0 outb_m0 vdd vss lawdq_sa
 Vos_p0 os_p0 0 {vcm+vos_p0/2}
 Von_p0 on_p0 0 {vcm-vos_p0/2}
 Ros_p0 os_p0 tp_p0 1k
 Ron_p0 on_p0 tn_p0 1k
-Xtrim_p0 tp_p0 tn_p0 vmid clk_tr vss vss vss vss vss vss out_p0 outb_p0 vdd vss lawdq_sa
+Xtrim_p0 tp_p0 tn_p0 vmid clk_tp vss vss vss vss vss vss out_p0 outb_p0 vdd vss lawdq_sa
 Vos_p1 os_p1 0 {vcm+vos_p1/2}
 Von_p1 on_p1 0 {vcm-vos_p1/2}
 Ros_p1 os_p1 tp_p1 1k
 Ron_p1 on_p1 tn_p1 1k
-Xtrim_p1 tp_p1 tn_p1 vmid clk_tr vss vdd vss vss vss vss out_p1 outb_p1 vdd vss lawdq_sa
+Xtrim_p1 tp_p1 tn_p1 vmid clk_tp vss vdd vss vss vss vss out_p1 outb_p1 vdd vss lawdq_sa
 Vos_p7 os_p7 0 {vcm+vos_p7/2}
 Von_p7 on_p7 0 {vcm-vos_p7/2}
 Ros_p7 os_p7 tp_p7 1k
 Ron_p7 on_p7 tn_p7 1k
-Xtrim_p7 tp_p7 tn_p7 vmid clk_tr vss vdd vdd vdd vss vss out_p7 outb_p7 vdd vss lawdq_sa
+Xtrim_p7 tp_p7 tn_p7 vmid clk_tp vss vdd vdd vdd vss vss out_p7 outb_p7 vdd vss lawdq_sa
 Vos_p8 os_p8 0 {vcm+vos_p8/2}
 Von_p8 on_p8 0 {vcm-vos_p8/2}
 Ros_p8 os_p8 tp_p8 1k
 Ron_p8 on_p8 tn_p8 1k
-Xtrim_p8 tp_p8 tn_p8 vmid clk_tr vss vss vss vss vdd vss out_p8 outb_p8 vdd vss lawdq_sa
+Xtrim_p8 tp_p8 tn_p8 vmid clk_tp vss vss vss vss vdd vss out_p8 outb_p8 vdd vss lawdq_sa
 Vos_p15 os_p15 0 {vcm+vos_p15/2}
 Von_p15 on_p15 0 {vcm-vos_p15/2}
 Ros_p15 os_p15 tp_p15 1k
 Ron_p15 on_p15 tn_p15 1k
-Xtrim_p15 tp_p15 tn_p15 vmid clk_tr vss vdd vdd vdd vdd vss out_p15 outb_p15 vdd vss lawdq_sa
+Xtrim_p15 tp_p15 tn_p15 vmid clk_tp vss vdd vdd vdd vdd vss out_p15 outb_p15 vdd vss lawdq_sa
 .param vos_m15=0 vos_m8=0 vos_m7=0 vos_m1=0 vos_m0=0 vos_p0=0 vos_p1=0 vos_p7=0 vos_p8=0 vos_p15=0
+
+* dummy bits
+* Each loads up to four of the bench's clocks, as a dummy bit of the lane loads the byte's four:
+* clk takes seven, clk_a six, clk_tm and clk_tp three each.
+Xbits1 clk clk_a clk_tm clk_tp vdd vss lawdq_bitload clock_n=22 clock_p=8
+Xbits2 clk clk_a clk_tm clk_tp vdd vss lawdq_bitload clock_n=22 clock_p=8
+Xbits3 clk clk_a clk_tm clk_tp vdd vss lawdq_bitload clock_n=22 clock_p=8
+Xbits4 clk clk_a vss vss vdd vss lawdq_bitload clock_n=22 clock_p=8
+Xbits5 clk clk_a vss vss vdd vss lawdq_bitload clock_n=22 clock_p=8
+Xbits6 clk clk_a vss vss vdd vss lawdq_bitload clock_n=22 clock_p=8
+Xbits7 clk vss vss vss vdd vss lawdq_bitload clock_n=22 clock_p=8
 
 * The operating point of several samplers does not converge at -40 C, so every run
 * starts from zero. Precharge is complete well before the first clock edge.

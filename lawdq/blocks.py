@@ -160,7 +160,9 @@ def figures(found, names, bench):
 
 
 def bench(corner, name):
-    return ngspice.values(ngspice.run(corner, name, decks.bench_body(name)))
+    # signoff fills in $ROOT, the project's folder, where a deck includes a level cell
+    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(decks.ROOT), decks.bench_body(name))
+    return ngspice.values(ngspice.run(corner, name, body))
 
 
 def receivers(corner):

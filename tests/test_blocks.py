@@ -290,3 +290,58 @@ def test_wake_is_the_later_receiver_in_either_order():
     assert blocks.receiver_figures(found | {"rx_wake_ns": 0.1, "dqs_wake_ns": 0.4})["rx_wake_ns"] == 0.4
     with pytest.raises(Exception, match="dqs_wake_ns"):
         blocks.receiver_figures(found | {"rx_wake_ns": 0.1})
+
+
+# the sampler bench's clocks against the lane's byte
+
+SAMPLER_CLOCKS = ("clk", "clk_a", "clk_tm", "clk_tp")
+
+
+def sampler_bench_clocks(tmp_path):
+    """Per clock net of the sampler bench: fins of every gate on it, dummy bits, samplers, wires, buffers."""
+    from types import SimpleNamespace
+
+    from lawdq import decks, netlist
+
+    cells = "\n".join((decks.ROOT / "spice" / f"{cell}.sp").read_text()
+                      for cell in ("lawdq_sa", "lawdq_demux4", "lawdq_clkbuf", "lawdq_dqbuf"))
+    (tmp_path / "tt.sp").write_text(cells)
+    loads = decks.fanout_loads(SimpleNamespace(netlist=tmp_path / "tt.sp"))
+
+    lines = (decks.ROOT / "benches" / "sampler.sp").read_text().splitlines()[1:]
+    lines = lines[:lines.index(".control")]
+    found = {net: {"dummies": 0, "samplers": 0, "wires": 0, "buffers": 0} for net in SAMPLER_CLOCKS}
+    kept = []
+    for line in lines:
+        words = line.split()
+        nodes = [word for word in words if "=" not in word]
+        if not words or words[0].startswith("*"):
+            continue
+        if nodes[-1] == "lawdq_bitload":
+            assert {word.split("=")[0]: int(word.split("=")[1]) for word in words if "=" in word} == \
+                {"clock_n": loads["clock_n"], "clock_p": loads["clock_p"]}, line
+            for net in set(nodes[1:5]) & set(SAMPLER_CLOCKS):
+                found[net]["dummies"] += nodes[1:5].count(net)
+            continue
+        if nodes[-1] == "lawdq_sa" and nodes[4] in found:
+            found[nodes[4]]["samplers"] += 1
+        if nodes[-1] == "lawdq_clkbuf" and nodes[2] in found:
+            found[nodes[2]]["buffers"] += 1
+        if words[0][0].lower() == "c" and nodes[1] in found:
+            found[nodes[1]]["wires"] += 1
+        kept.append(line)
+    text = cells + "\n.subckt sampler_bench " + " ".join(SAMPLER_CLOCKS) + "\n" + "\n".join(kept) + "\n.ends\n"
+    for net in SAMPLER_CLOCKS:
+        fins = netlist.gate_fins(text, "sampler_bench", net)
+        found[net]["n"] = fins["n"] + found[net]["dummies"] * loads["clock_n"]
+        found[net]["p"] = fins["p"] + found[net]["dummies"] * loads["clock_p"]
+    return found, loads
+
+
+def test_sampler_bench_clocks_carry_eight_bits(tmp_path):
+    found, loads = sampler_bench_clocks(tmp_path)
+    for net, clock in found.items():
+        assert clock["buffers"] == 1, net
+        assert clock["samplers"] + clock["dummies"] == 8, net
+        assert clock["wires"] == clock["samplers"], net
+        assert (clock["n"], clock["p"]) == (8 * loads["clock_n"], 8 * loads["clock_p"]), net

@@ -29,8 +29,9 @@ Cload dq_d 0 15f
 .save v(vdd) v(in) v(line_out)
 * A 2 ps step limit moves every delay by the same 0.1 ps and halves the run time. The 1 nA and
 * 100 uV tolerances save a fifth of the Newton iterations and move the delays by up to 0.02 ps.
-* The control section ends the first code's run at 450 ps and each later one 50 ps after its
-* falling output edge is due, at most 600 ps (code 63 needs about 540 ps at ss_hot).
+* The control section ends the first code's run at 450 ps and each later one 25 ps after its
+* falling output edge is due, at most 600 ps (code 63's falling edge comes at about 490 ps at
+* ss_hot).
 .options abstol=1n vntol=100u
 .tran 2p 600p uic
 
@@ -71,7 +72,7 @@ while code < 64
   let const.rises[code] = rise_delay * 1e12
   let const.falls[code] = fall_delay * 1e12
   let const.delays[code] = (rise_delay + fall_delay) * 0.5e12
-  let const.stop = min(600p, fall_input + fall_delay + 50p)
+  let const.stop = min(600p, fall_input + fall_delay + 25p)
   let code = code + 1
 end
 

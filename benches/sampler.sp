@@ -68,11 +68,11 @@ Nfbp vdd fdb vdd vdd pmos_rvt l=20n nfin=64
 * trim, one sampler a code
 * Each copy gets its own differential input offset, bisected in the control section on its
 * decision at the first clock edge, so every code is searched in the same few runs. That edge
-* comes at about 120 ps because the trim levels settle from the zero start. The negative codes
-* clock on clk_tm and the positive ones on clk_tp, each from its own byte buffer into eight
-* bits: five samplers under test with a wire each, their demuxes' clock pins as one gate load a
-* side, and three dummy bits (below).
-Vtclk tclk_src 0 pwl(0 {vdd} 100p {vdd} 120p 0)
+* comes at about 120 ps (125 ps at ss_hot, the byte buffer's delay included) because the trim
+* levels settle from the zero start. The negative codes clock on clk_tm and the positive ones on
+* clk_tp, each from its own byte buffer into eight bits: five samplers under test with a wire
+* each, their demuxes' clock pins as one gate load a side, and three dummy bits (below).
+Vtclk tclk_src 0 pwl(0 {vdd} 80p {vdd} 100p 0)
 Xtmck1 vss vdd tclk_src clk_tmb INVx1_ASAP7_75t_R
 Xtmck2 clk_tmb clk_tm vdd vss lawdq_clkbuf
 Cwtm1 clk_tm vss {cwire*cscale}

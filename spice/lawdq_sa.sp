@@ -27,12 +27,10 @@ Ntr_p dp trp trtail vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=
 Ntr_n dn trn trtail vss nmos_slvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07 delvtrand={dvt_trn}
 
 * cross-coupled latch
-* slvt, so that regeneration starts sooner: with the doubled wire on dp, dn, lp and ln the lvt
-* latch left 44.9 ps at ss_hot.
-Nlat_np lp ln dp vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnp}
-Nlat_nn ln lp dn vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnn}
-Nlat_pp lp ln vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpp}
-Nlat_pn ln lp vdd vdd pmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpn}
+Nlat_np lp ln dp vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnp}
+Nlat_nn ln lp dn vss nmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lnn}
+Nlat_pp lp ln vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpp}
+Nlat_pn ln lp vdd vdd pmos_lvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_lpn}
 
 * precharge
 Npre_lp lp clk vdd vdd pmos_lvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
@@ -76,8 +74,8 @@ Nm3bn t3d t3b vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.8
 Nm3bp t3d t3b vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 
 * The rail-tied resistors meet their rail through an always-on device with the fins of all the
-* drivers together, so the drivers' drop reaches both resistors of a level, and code 0 sits at
-* one level whatever the sign (it was 6 mV apart at ss_hot, a 15 mV step between +0 and -0).
+* drivers together, so the drivers' drop reaches both resistors of a level, and both signs of
+* code 0 sit at one level.
 Nhold_p rail_high vss vdd vdd pmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
 Nhold_n rail_low vdd vss vss nmos_rvt l=20n nfin=8 asej=7.34e-15 adej=7.34e-15 psej=5e-07 pdej=5e-07
 

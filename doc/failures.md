@@ -813,3 +813,42 @@ with that error stated.
   the pipeline's subshell, which has no children of its own to count; the clean-clone run of
   01a1603 printed 0.0 CPU minutes after 18.9 minutes of work. `times` now writes to a file in
   the script's own shell, which is then read.
+
+## Doubled wire loads
+
+- **The delay line's largest step reached 3.33 ps at ss_hot.** With every local wire load of
+  lawdq_dly doubled (0.345 fF a node at ss_hot) and the old switched loads, the unit load (a
+  1-fin switch and 2-fin gates) gave 2.72 to 2.95 ps a step against 2.16 to 2.35 ps before,
+  and the coarse taps grew to 18.8 ps, so the step from code 15 to 16 was 3.33 ps (against
+  2.52 ps before, and the 2.7 ps target). The line also grew from 127.5 to 149.2 ps, and code 57
+  needed more than the 470 ps that the dly bench gave each code, so the bench stopped with an
+  error; it now runs a code up to 600 ps. The loads were resized with the doubled wire counted,
+  in runs of 29 codes at ss_hot:
+  - unit of one switch fin and 1 + 1 gate fins, 2 + 6 + 6 and 5 + 13 + 13 above it: 2.77 ps,
+    the unit's step with the second load on;
+  - the unit's PMOS gate dropped: 2.65 ps, and with the second load at 5 + 6 fins the third
+    load's step reached 2.76 ps at ss_hot_rc_low, where the smaller wire weighs less;
+  - third load at 12 + 12 fins: 2.65 ps at ss_hot and 2.58 ps at ss_hot_rc_low, kept.
+  At all nine corners the largest step is at most 2.65 ps and no step is negative (dly bench,
+  commit 9122e39). The step from tap 1 to tap 2 stays about 1.3 ps longer than the other coarse
+  steps at ss_hot (20.1 ps against 18.7 to 19.2 ps), and the fine range has to reach it, so at
+  the ff corners the steps across a tap shrink to 0.05 to 0.5 ps. A shorter or more even coarse
+  step is the next thing to try if either end tightens.
+- **Doubled wires took the sampler's resolve time to 44.1 to 44.9 ps.** With the local wire
+  loads of lawdq_sa doubled the later of both outputs came 44.1 ps after the clock at ss_hot
+  (39.3 ps before), and with the bench's clock through lawdq_clkbuf into eight bits 44.9 ps at
+  ss_hot and 44.1 ps at ss_cold, against the 45 ps limit; the falling outputs, which wait for
+  the SR latch's inverters, were the later ones. In resolve-only runs at ss_hot: SR inverters at
+  3 fins, 43.3 ps; pull-downs at 6 fins, 43.6 ps; both, 42.1 ps; both with an slvt latch pair,
+  40.0 ps (40.2 ps at ss_cold). The slvt pair was taken out again: in one run of the sampler
+  bench's trim search at tt (the third, every copy near its threshold) ngspice spent over five
+  CPU minutes where the others took 12 s, and the lvt pair or the old SR sizes each ran it in
+  15 to 20 s. The SR latch keeps 3-fin inverters and 6-fin pull-downs with the lvt pair: 41.6 ps
+  at ss_hot and 41.3 ps at ss_cold in resolve-only runs.
+- **The sampler trim's step between +0 and −0 grew to 16.4 mV.** At code 0 the DAC levels sat
+  6.3 mV apart at ss_hot, because the rail-tied resistors had no driver in series while the
+  driven ones had a driver's drop, and the sign swaps which trim gate gets which level. With
+  the doubled wires that gap read 16.4 mV (15.2 mV with the bench's new clock) against the 13 mV
+  step allowed. The rail-tied resistors now meet their rail through an always-on device of all
+  the drivers' fins (8): the gap is 4.7 mV at ss_hot, and the largest step 10.8 mV, which falls
+  between −0 and −1.

@@ -156,11 +156,13 @@ Xbits7 clk vss vss vss vdd vss lawdq_bitload clock_n=22 clock_p=8
 
 * The operating point of several samplers does not converge at -40 C, so every run
 * starts from zero. Precharge is complete well before the first clock edge.
-* The Sparse solver took over six times as long once the demuxes' rings ran; KLU does not.
+* The Sparse solver took over six times as long once the demuxes' rings ran; KLU does not. The
+* 1 nA and 100 uV tolerances take 7 to 18 % of the CPU away and moved no trim and no time by more
+* than 0.002 ps at tt and ss_hot.
 * A 2 ps step limit here gives the figures of 1 ps to within 0.1 ps and 0.5 %. The search runs
 * at 1.5 ps, which moves the apertures by up to 0.06 ps and a trim by one 0.29 mV cell. At 2 ps a
 * trim moved by two cells at ss_hot.
-.options klu
+.options klu abstol=1n vntol=100u
 .tran 2p 600p uic
 
 .control

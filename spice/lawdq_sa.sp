@@ -98,7 +98,7 @@ Rhigh3a rail_high high {400e3/8*rscale}
 Rhigh3b t3d high {400e3/8*rscale}
 Rlow3a rail_low low {400e3/8*rscale}
 Rlow3b t3b low {400e3/8*rscale}
-Rspan high low {21e3*rscale} $ sets the step, about 20 mV between the levels at tt
+Rspan high low {19e3*rscale} $ sets the step: 19 kohm keeps it under 13 mV at ff_hot, where the pair has the most gain
 Chigh high vss {0.5f*cscale} $ holds the levels against kickback through the trim gates
 Clow low vss {0.5f*cscale}
 

@@ -837,18 +837,21 @@ with that error stated.
 - **Doubled wires took the sampler's resolve time to 44.1 to 44.9 ps.** With the local wire
   loads of lawdq_sa doubled the later of both outputs came 44.1 ps after the clock at ss_hot
   (39.3 ps before), and with the bench's clock through lawdq_clkbuf into eight bits 44.9 ps at
-  ss_hot and 44.1 ps at ss_cold, against the 45 ps limit; the falling outputs, which wait for
-  the SR latch's inverters, were the later ones. In resolve-only runs at ss_hot: SR inverters at
-  3 fins, 43.3 ps; pull-downs at 6 fins, 43.6 ps; both, 42.1 ps; both with an slvt latch pair,
-  40.0 ps (40.2 ps at ss_cold). The slvt pair was taken out again: in one run of the sampler
-  bench's trim search at tt (the third, every copy near its threshold) ngspice spent over five
-  CPU minutes where the others took 12 s, and the lvt pair or the old SR sizes each ran it in
-  15 to 20 s. The SR latch keeps 3-fin inverters and 6-fin pull-downs with the lvt pair: 41.6 ps
-  at ss_hot and 41.3 ps at ss_cold in resolve-only runs.
+  ss_hot and 44.1 ps at ss_cold, against the 45 ps limit. The falling outputs, which wait for
+  the SR latch's inverters, were the later ones. In resolve-only runs at ss_hot: SR inverters
+  at 3 fins, 43.3 ps; pull-downs at 6 fins, 43.6 ps; both, 42.1 ps; both with an slvt latch
+  pair, 40.0 ps (40.2 ps at ss_cold). The slvt pair was taken out again, because one run of the
+  sampler bench's trim search at tt (the third, with every copy near its threshold) took over
+  five CPU minutes where the others took 12 s, and the lvt pair or the old SR sizes each ran it
+  in 15 to 20 s. With 3-fin inverters, 6-fin pull-downs and the lvt pair the sampler resolves in
+  41.6 ps at ss_hot and 41.3 ps at ss_cold (sampler bench, commit 929a72a).
 - **The sampler trim's step between +0 and −0 grew to 16.4 mV.** At code 0 the DAC levels sat
   6.3 mV apart at ss_hot, because the rail-tied resistors had no driver in series while the
-  driven ones had a driver's drop, and the sign swaps which trim gate gets which level. With
-  the doubled wires that gap read 16.4 mV (15.2 mV with the bench's new clock) against the 13 mV
+  driven ones carried a driver's drop, and the sign swaps which trim gate gets which level. The
+  doubled wires took that gap to 16.4 mV (15.2 mV with the bench's new clock) against the 13 mV
   step allowed. The rail-tied resistors now meet their rail through an always-on device of all
-  the drivers' fins (8): the gap is 4.7 mV at ss_hot, and the largest step 10.8 mV, which falls
-  between −0 and −1.
+  the drivers' fins (8), which closes the gap to 0.3 to 4.7 mV over the nine corners.
+- **The trim's first step then read 13.2 mV at ff_hot.** With both signs of code 0 at one
+  level, the step from 0 to 1 is a whole LSB where the trim pair has the most gain (ff_hot),
+  13.2 mV against 13 mV. The span resistor went from 21 to 19 kΩ, which leaves 12.6 mV there
+  and ±94.5 mV at ss_cold, the smallest range (sampler bench, commit 929a72a).

@@ -316,7 +316,8 @@ def delay_table(corner):
 
 
 def channel_pulses(corner, step=0.5e-12, length=3e-9):
-    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch."""
+    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch, with the
+    lane's drivers, pads and ODT (the IP's resistor at the corner's scale)."""
     launch = 100e-12
     pulse = decks.pwl([launch, launch + UI], [0.0, corner.params["vddq"], 0.0])
     lines = [
@@ -330,7 +331,7 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
         "Xstrobe dram_s pad_s 0 lawdq_ch1",
     ]
     for node in ("a0", "a1", "a2", "b0", "b1", "b2", "s"):
-        lines += [f"Cdram_{node} dram_{node} 0 200f", f"Cpad_{node} pad_{node} 0 200f", f"Rodt_{node} pad_{node} 0 60"]
+        lines += [f"Cdram_{node} dram_{node} 0 200f", f"Cpad_{node} pad_{node} 0 200f", f"Rodt_{node} pad_{node} 0 {{60*rscale}}"]
     lines += [f".tran {step * 1e12:g}p {(launch + length) * 1e9:g}n 0 {step * 1e12:g}p", ".control",
               "set wr_singlescale", "set wr_vecnames", "run",
               "linearize v(pad_a1) v(pad_b1) v(pad_s)",

@@ -290,3 +290,36 @@ def test_wake_is_the_later_receiver_in_either_order():
     assert blocks.receiver_figures(found | {"rx_wake_ns": 0.1, "dqs_wake_ns": 0.4})["rx_wake_ns"] == 0.4
     with pytest.raises(Exception, match="dqs_wake_ns"):
         blocks.receiver_figures(found | {"rx_wake_ns": 0.1})
+
+
+def test_channel_pulses_see_the_lane_pads(tmp_path, monkeypatch):
+    from lawdq import decks
+
+    seen = {}
+
+    def simulated(corner, name, body):
+        seen[name] = body
+        raise RuntimeError("deck only")
+
+    class Corner:
+        params, folder = {"vddq": 0.5}, tmp_path
+
+    monkeypatch.setattr(blocks.ngspice, "run", simulated)
+    with pytest.raises(RuntimeError, match="deck only"):
+        blocks.channel_pulses(Corner())
+    pulse = seen["pulses"].splitlines()
+    codes = {"vdd": 0.7, "vddq": 0.5, "bit": 32, "strobe": 32, "qdly": 32, "rx_trim": 0, "dqs_trim": 0,
+             "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": {"clock_n": 22, "clock_p": 8, "load_n": 144, "load_p": 64}}
+    quiet = np.zeros(sum(decks.BITS), dtype=int)
+    lane = decks.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0])[0].splitlines()
+
+    def values(lines, prefix):
+        return {line.split()[-1] for line in lines if line.startswith(prefix)}
+
+    # ODT and pad capacitance at every pad, the DRAM pad, and the driver's 40 ohm, as in the lane
+    assert values(pulse, "Rodt_") == values(lane, "Rodt_") == {"{60*rscale}"}
+    assert values(pulse, "Cpad_") == values(lane, "Cpad_") == {"200f"}
+    assert values(pulse, "Cdram_") == values(lane, "Cdram") == {"200f"}
+    assert values(pulse, "Rdrive_") == {"40"}
+    assert "ron=40" in next(line for line in lane if line.startswith(".model driver"))
+    assert decks.EDGE == 30e-12

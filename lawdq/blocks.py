@@ -30,6 +30,7 @@ NAMES = {
     "vref_v": 1, "rx_tau_ps": 1, "data_delay_rise_ps": 1, "data_delay_fall_ps": 1, "rx_trim_mv": 63,
     "dqs_delay_rise_ps": 1, "dqs_delay_fall_ps": 1, "strobe_delay_rise_ps": 1, "strobe_delay_fall_ps": 1,
     "dqs_trim_mv": 63,
+    "dqs_duty_ps": 63,
     "dly_table_ps": 64, "dly_rise_table_ps": 64, "dly_fall_table_ps": 64, "qdly_table_ps": 64,
     "sa_aperture_rise_ps": 1, "sa_aperture_fall_ps": 1, "sa_slope_v_per_ps": 1,
     "sa_trim_mv": 31, "sa_resolve_ps": 1, "rx_wake_ns": 1, "jitter_ps": 1, "draws": 1,

@@ -79,14 +79,6 @@ def wrapped(offsets):
     return (offsets + UI_PS / 2) % UI_PS - UI_PS / 2
 
 
-def pad_slope_v_per_ps(pulse, step_ps, level):
-    """Slope of a pulse response's rising edge where it crosses the level."""
-    index = int(np.argmax(pulse > level))
-    if index == 0:
-        raise ValueError("the pulse never crosses the level")
-    return float(pulse[index] - pulse[index - 1]) / step_ps
-
-
 def largest_step(table, around, width=4):
     low, high = max(around - width, 0), min(around + width, len(table) - 1)
     return float(np.max(np.abs(np.diff(table[low:high + 1]))))
@@ -131,9 +123,8 @@ def timing(values, figures):
     strobe_step = largest_step(values["dly_table_ps"], middle)
     lock = int(np.argmin(np.abs(2 * values["qdly_table_ps"] - UI_PS)))
     qdly_step = largest_step(values["qdly_table_ps"], lock, 1)
-    dqs_step = largest_step(values["dqs_trim_mv"], len(values["dqs_trim_mv"]) // 2, 1)
-    strobe_slope = 2 * pad_slope_v_per_ps(values["pulse_strobe_v"], values["pulse_step_ps"], values["vref_v"])
-    dcd = dqs_step * 1e-3 / strobe_slope
+    # one rx_dqs trim step of duty, shared by the two phases that the strobe loop centres
+    dcd = largest_step(values["dqs_duty_ps"], len(values["dqs_duty_ps"]) // 2, 1) / 2
     copies = copy_mismatch_ps(values["draw_qdly_error_ps"])
     parts = [("strobe code, one step", strobe_step), ("qdly lock, one step", qdly_step),
              ("strobe DCD after the rx_dqs trim, one step", dcd), ("qdly copy mismatch, 3 sigma", copies)]

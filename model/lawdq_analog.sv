@@ -229,16 +229,16 @@ module lawdq_analog
 
   // rx_dqs output edges of the strobe slots launched at start_ps
   function automatic void strobe_edges_of(real start_ps);
-    real threshold = 1e-3 * dqs_offset_mv + dqs_trim_v(dqs_trim);
+    real offset = 1e-3 * dqs_offset_mv;
     int rises = 0;
     int falls = 0;
     strobe_crossings(start_ps);
     strobe_slope_sum = 0.0;
     for (int n = 0; n < crossing_count; n++) begin
       if (crossing_slope[n] > 0.0 && rises < RISES_MAX + 8)
-        strobe_rise_ps[rises++] = rx_dqs_out(crossing_ps[n], crossing_slope[n], threshold);
+        strobe_rise_ps[rises++] = rx_dqs_out(crossing_ps[n], crossing_slope[n], offset, dqs_trim);
       else if (crossing_slope[n] < 0.0 && falls < RISES_MAX + 8)
-        strobe_fall_ps[falls++] = rx_dqs_out(crossing_ps[n], crossing_slope[n], threshold);
+        strobe_fall_ps[falls++] = rx_dqs_out(crossing_ps[n], crossing_slope[n], offset, dqs_trim);
       strobe_slope_sum += crossing_slope[n] > 0.0 ? crossing_slope[n] : -crossing_slope[n];
     end
     strobe_edges = rises < falls ? rises : falls;
@@ -607,7 +607,7 @@ module lawdq_analog
     real skews [3];
     real edges [2 * RISES_MAX * 2];
     int edge_count = 0;
-    real threshold, theta_dqs, earliest, latest, offset, nearest, crossing;
+    real threshold, earliest, latest, offset, nearest, crossing;
     int k;
     bit previous;
 
@@ -627,9 +627,8 @@ module lawdq_analog
     for (k = 0; k < 2 * PREAMBLE + LANE_SECOND + 2 * POSTAMBLE; k++)
       slot_level[0][lead + LANE_FIRST + LANE_GAP - 2 * PREAMBLE + k] = k % 2 == 0 ? 1.0 : -1.0;
     strobe_crossings(0.0);
-    theta_dqs = 1e-3 * dqs_offset_mv + dqs_trim_v(dqs_trim);
     for (int n = 0; n < crossing_count && edge_count < $size(edges); n++)
-      edges[edge_count++] = rx_dqs_out(crossing_ps[n], crossing_slope[n], theta_dqs)
+      edges[edge_count++] = rx_dqs_out(crossing_ps[n], crossing_slope[n], 1e-3 * dqs_offset_mv, dqs_trim)
                             + strobe_path_ps(crossing_slope[n] > 0.0, strobe_code)
                             + clock_error_ps[crossing_slope[n] > 0.0 ? 0 : 1];
 

@@ -195,8 +195,11 @@ package lawdq_model_pkg;
     return 1e-3 * rx_trim_mv[signed_code6(code) + 31];
   endfunction
 
-  function automatic real dqs_trim_v(logic [5:0] code);
-    return 1e-3 * dqs_trim_mv[signed_code6(code) + 31];
+  // rx_dqs's trim is a current into one load node, so it is taken as the rising less falling
+  // delay it gives at its code, from the rx bench's table, and not as a threshold over the slope.
+  // The pad-to-clock run that gives the strobe delays runs at code 0, so the table counts from there.
+  function automatic real dqs_duty_at(logic [5:0] code);
+    return dqs_duty_ps[signed_code6(code) + 31] - dqs_duty_ps[31];
   endfunction
 
   function automatic real sa_trim_v(logic [4:0] code);
@@ -213,9 +216,13 @@ package lawdq_model_pkg;
                                    : data_delay_fall_ps + dly_fall_table_ps[code] - dly_fall_table_ps[MID_CODE]);
   endfunction
 
-  // rx_dqs's output, which the gate sees: its threshold turns into duty-cycle error
-  function automatic real rx_dqs_out(real pad_ps, real slope_v_per_ps, real threshold_v);
-    return pad_ps + threshold_v / slope_v_per_ps + (slope_v_per_ps > 0.0 ? dqs_delay_rise_ps : dqs_delay_fall_ps);
+  // rx_dqs's output, which the gate sees. The drawn offset moves the crossing over the slope,
+  // and the trim's duty from the table is split evenly between the two edges; a common shift of
+  // both would move clk_e and clk_eb together, which the strobe loop takes up.
+  function automatic real rx_dqs_out(real pad_ps, real slope_v_per_ps, real offset_v, logic [5:0] trim);
+    return pad_ps + offset_v / slope_v_per_ps
+           + (slope_v_per_ps > 0.0 ? dqs_delay_rise_ps + dqs_duty_at(trim) / 2.0
+                                   : dqs_delay_fall_ps - dqs_duty_at(trim) / 2.0);
   endfunction
 
   // Strobe path after rx_dqs: a rising pad crossing gives rising clk_e and a falling one rising

@@ -8,7 +8,7 @@ package lawdq_params;
   localparam int SA_TRIMS = 31;
   localparam int SAMPLERS = 4;
   localparam int PULSE_MAX = 16384;
-  localparam int NAMES = 35;
+  localparam int NAMES = 36;
 
   // corner
   string corner;
@@ -29,6 +29,7 @@ package lawdq_params;
   real dqs_delay_rise_ps, dqs_delay_fall_ps;
   real strobe_delay_rise_ps, strobe_delay_fall_ps;
   real dqs_trim_mv [RX_TRIMS];
+  real dqs_duty_ps [RX_TRIMS];
   real rx_wake_ns;
 
   // delay lines
@@ -108,7 +109,7 @@ package lawdq_params;
       "sa_aperture_fall_ps", "sa_slope_v_per_ps", "sa_resolve_ps", "jitter_ps", "draws",
       "draw_dqs_offset_mv", "draw_pd_offset_ps": return 1;
       "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v": return 0;
-      "rx_trim_mv", "dqs_trim_mv": return RX_TRIMS;
+      "rx_trim_mv", "dqs_trim_mv", "dqs_duty_ps": return RX_TRIMS;
       "dly_table_ps", "dly_rise_table_ps", "dly_fall_table_ps", "qdly_table_ps": return CODES;
       "sa_trim_mv": return SA_TRIMS;
       "draw_skew_ps", "draw_rx_offset_mv": return BITS;
@@ -148,6 +149,7 @@ package lawdq_params;
       "jitter_ps": jitter_ps = values[0];
       "rx_trim_mv": foreach (rx_trim_mv[i]) rx_trim_mv[i] = values[i];
       "dqs_trim_mv": foreach (dqs_trim_mv[i]) dqs_trim_mv[i] = values[i];
+      "dqs_duty_ps": foreach (dqs_duty_ps[i]) dqs_duty_ps[i] = values[i];
       "dly_table_ps": foreach (dly_table_ps[i]) dly_table_ps[i] = values[i];
       "dly_rise_table_ps": foreach (dly_rise_table_ps[i]) dly_rise_table_ps[i] = values[i];
       "dly_fall_table_ps": foreach (dly_fall_table_ps[i]) dly_fall_table_ps[i] = values[i];
@@ -240,7 +242,7 @@ package lawdq_params;
       "corner", "vdd_v", "pulse_step_ps", "pulse_victim_v", "pulse_xtalk_v", "pulse_strobe_v",
       "vref_v", "rx_tau_ps", "data_delay_rise_ps", "data_delay_fall_ps", "rx_trim_mv",
       "dqs_delay_rise_ps", "dqs_delay_fall_ps", "strobe_delay_rise_ps", "strobe_delay_fall_ps", "dqs_trim_mv",
-      "rx_wake_ns", "dly_table_ps", "dly_rise_table_ps",
+      "dqs_duty_ps", "rx_wake_ns", "dly_table_ps", "dly_rise_table_ps",
       "dly_fall_table_ps", "qdly_table_ps",
       "sa_aperture_rise_ps", "sa_aperture_fall_ps", "sa_slope_v_per_ps", "sa_trim_mv",
       "sa_resolve_ps", "jitter_ps", "draws", "draw_skew_ps", "draw_rx_offset_mv",

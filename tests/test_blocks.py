@@ -292,6 +292,14 @@ def test_wake_is_the_later_receiver_in_either_order():
         blocks.receiver_figures(found | {"rx_wake_ns": 0.1})
 
 
+def test_the_duty_case_reads():
+    read = blocks.read_parameters(CASES / "lawdq_model_tt_duty.txt")
+    assert read["dqs_duty_ps"].shape == (63,)
+    # rising less falling delay grows with the code, as the trim's threshold does
+    assert np.all(np.diff(read["dqs_duty_ps"]) > 0)
+    assert np.all(np.diff(read["dqs_trim_mv"]) > 0)
+
+
 def test_channel_pulses_see_the_lane_pads(tmp_path, monkeypatch):
     from lawdq import decks
 

@@ -55,7 +55,8 @@ def synthetic(tmp_path, qdly_errors):
               "pulse_strobe_v": trapezoid(0.3), "rx_tau_ps": 24.0, "data_delay_rise_ps": 250.0,
               "data_delay_fall_ps": 254.0, "rx_trim_mv": np.arange(-31, 32) * 3.2, "dqs_delay_rise_ps": 31.0,
               "dqs_delay_fall_ps": 30.0, "strobe_delay_rise_ps": 244.0, "strobe_delay_fall_ps": 245.0,
-              "dqs_trim_mv": np.arange(-31, 32) * 3.0, "dly_table_ps": 80 + 1.5 * np.arange(64),
+              "dqs_trim_mv": np.arange(-31, 32) * 3.0, "dqs_duty_ps": 1.0 + np.arange(-31, 32) * 0.2,
+              "dly_table_ps": 80 + 1.5 * np.arange(64),
               "dly_rise_table_ps": 79 + 1.5 * np.arange(64), "dly_fall_table_ps": 81 + 1.5 * np.arange(64),
               "qdly_table_ps": 30 + 0.8 * np.arange(64),
               "sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 0.5, "sa_slope_v_per_ps": 0.03,
@@ -78,7 +79,7 @@ def test_timing_items_known_answers(tmp_path):
     rows = rows_by_item(budget.timing(values, {"eye_ps": 60.0, "residual_skew_ps": 2.0}))
     assert rows["strobe code, one step"][0] == pytest.approx(1.5)
     assert rows["qdly lock, one step"][0] == pytest.approx(0.8)
-    # a 3 mV step over twice the 15 mV/ps pad slope
+    # half of a 0.2 ps step of the strobe's duty
     assert rows["strobe DCD after the rx_dqs trim, one step"][0] == pytest.approx(0.1)
     assert rows["qdly copy mismatch, 3 sigma"][0] == pytest.approx(3.0)
     assert rows["sampling-point error"][0] == pytest.approx(1.5 + 0.8 + 0.1 + 3.0)

@@ -12,6 +12,9 @@ The figures come from the model parameter file (one corner, block runs at that c
 the mismatch draws). Every name of the file is required and an unknown name, a garbled number
 or a row of the wrong length stops the model. tests/cases/lawdq_model_tt.txt, the logic bench's input, is a
 file that lawdq/blocks.py wrote from the block runs of a tt train bench run.
+tests/cases/lawdq_model_tt_duty.txt is the same file with a dqs_duty_ps record made from the
+trim over the strobe's slope, as its first lines say, to try the duty table before the rx
+bench measures it.
 
 ## Equations
 
@@ -25,12 +28,22 @@ Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), 
 | rx_dq input | y' = (v − y) / τ with τ = rx_tau_ps, and s is the slope of y at its crossing of vref |
 | rx_dqs input | the same response with the same τ on padp − padn, and s is its slope at its crossing of 0 V |
 | data path | t_dq_d = t_y + θ_rx / s + D_r + dly_r(bit code) − dly_r(32) for a rising edge, D_f and dly_f for a falling one |
-| rx_dqs | t_out = t_y + θ_dqs / s + dqs_delay_rise or dqs_delay_fall, which times the gate |
-| strobe path | t_clk_e = t_y(rising) + θ_dqs / s + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_y(falling) + θ_dqs / s + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs turns into duty-cycle error |
+| rx_dqs | t_out = t_y + θ_dqs / s + dqs_delay_rise + W / 2 for a rising edge, t_y + θ_dqs / s + dqs_delay_fall − W / 2 for a falling one, with W = duty(trim) − duty(0); this times the gate |
+| strobe path | t_clk_e = t_y(rising) + θ_dqs / s + W / 2 + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_y(falling) + θ_dqs / s − W / 2 + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs and W turn into duty-cycle error |
 | quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike |
 | phase detector | pd = 1 when t_clk_e + 2 qdly(code) + both master errors − t_clk_eb − θ_pd / s_sa + n > 0, θ_pd = pd_offset · s_sa + pd trim |
 | sampler | reads the new value of a transition when t_x + θ_sa / s_sa − A_rise < t_clock + n (rising), t_x − θ_sa / s_sa − A_fall < t_clock + n (falling) |
 | cal | a sampler (and pd) reads 1 when −θ + n_v > 0 |
+
+θ_dqs is rx_dqs's drawn offset alone. Its trim is a current into one of its load nodes, which
+slews one output edge on part of the other's current, so it is not a threshold: duty(code) is
+the rx bench's table dqs_duty_ps, rx_dqs's rising less falling output delay at each trim code
+from −31 to +31, measured from the padp − padn crossing at the lane's strobe levels. The
+pad-to-clock run that gives S_r and S_f runs at trim 0, so W counts from code 0. The table gives
+only the difference of the two edges, and the model splits it evenly between them; a shift
+common to both would move clk_e and clk_eb together, which the strobe loop takes up. As an
+example, a W of +10 ps puts clk_e 5 ps later and clk_eb 5 ps earlier, and the training then
+looks for the code whose W cancels the draw's duty error.
 
 D_r and D_f (data_delay_rise_ps, data_delay_fall_ps) and S_r and S_f (strobe_delay_rise_ps,
 strobe_delay_fall_ps) are measured in one short run of the lane at codes 32 with PRBS7 on the

@@ -1,8 +1,11 @@
 """Bench lane: block runs and training on the model, then the transistor lane on the trained codes."""
 
 import json
+import re
 import subprocess
 import sys
+from fractions import Fraction
+from pathlib import Path
 
 import numpy as np
 
@@ -169,6 +172,28 @@ def analyse(wave, sent, vdd, folder, seeds, lengths=BITS):
             "early": early, "late": late, "transitions": transitions}
 
 
+def dead_band(package=ROOT / "rtl" / "lawdq_pkg.sv", decide=ROOT / "rtl" / "lawdq_decide.sv"):
+    """The training's dead band at its reset value, as a fraction of a bit's transitions."""
+    band = re.search(r"DEFAULT_DEAD_BAND\s*=\s*\d+'d(\d+)\s*;", Path(package).read_text())
+    shift = re.search(r"localparam\s+int\s+BAND_SHIFT\s*=\s*(\d+)\s*;", Path(decide).read_text())
+    if not band or not shift:
+        raise ValueError(f"no DEFAULT_DEAD_BAND in {package} or no BAND_SHIFT in {decide}")
+    return Fraction(int(band[1]), 1 << int(shift[1]))
+
+
+def edge_balance(early, late, band):
+    """The edge samplers' imbalance (early - late) / (early + late) and whether the logic would
+    hold it inside the dead band, |early - late| <= band (early + late).
+
+    The lane runs one bit, so the byte's pooled imbalance, which the logic compares each bit
+    with, is taken as zero; the strobe loop holds it inside the same band.
+    """
+    if early < 0 or late < 0 or early + late == 0:
+        raise ValueError(f"early {early} and late {late} give no imbalance")
+    return {"edge_imbalance": (early - late) / (early + late), "dead_band": float(band),
+            "edge_inside_band": int(abs(early - late) <= band * (early + late))}
+
+
 def stimulus(skews, bit):
     """The lane bit between its two neighbours, each with its own PRBS, and their skews in s; the
     second burst starts from another PRBS7 state."""
@@ -218,7 +243,7 @@ def main():
         "model_eye_ps": model_eye, "eye_error_pct": 100 * abs(model_eye - found["eye_ps"]) / found["eye_ps"],
         "energy_pj": found["energy_pj"], "dq_clk_offset_ps": found["offset_ps"],
         "early": found["early"], "late": found["late"], "transitions": found["transitions"],
-        "edge_imbalance": measure.imbalance(found["early"], found["late"], found["transitions"]),
+        **edge_balance(found["early"], found["late"], dead_band()),
         "lane_draw": chosen["draw"], "lane_bit": bit, "lane_skew_ps": float(skews[bit]),
         "bit_code": codes["bit"], "strobe_code": codes["strobe"], "qdly_code": codes["qdly"],
         "rx_trim": codes["rx_trim"], "dqs_trim": codes["dqs_trim"],

@@ -1,4 +1,5 @@
 import shutil
+from fractions import Fraction
 
 import numpy as np
 import pytest
@@ -212,3 +213,32 @@ def test_lane_writes_what_the_analysis_reads():
     for name in ("v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_wr)", "v(gate)", "i(vbit)", "i(vstrobe)",
                  "i(vreference)", *(f"v({name})" for name in decks.OUTPUTS)):
         assert name in decks.PROBES
+
+
+# edge samplers against the training's dead band
+
+def test_dead_band_is_the_logic_reset_value():
+    assert lane.dead_band() == Fraction(4, 64)
+
+
+def test_dead_band_without_the_constants_fails(tmp_path):
+    package = tmp_path / "pkg.sv"
+    package.write_text("package p; endpackage\n")
+    with pytest.raises(ValueError):
+        lane.dead_band(package=package)
+
+
+@pytest.mark.parametrize("early, late, imbalance, inside", [
+    (30, 42, -12 / 72, 0), (59, 13, 46 / 72, 0), (34, 38, -4 / 72, 1),
+    (34, 30, 4 / 64, 1), (35, 29, 6 / 64, 0), (29, 35, -6 / 64, 0), (36, 36, 0.0, 1)])
+def test_edge_balance_against_the_band(early, late, imbalance, inside):
+    found = lane.edge_balance(early, late, Fraction(4, 64))
+    assert found["edge_imbalance"] == pytest.approx(imbalance)
+    assert found["edge_inside_band"] == inside
+    assert found["dead_band"] == 0.0625
+
+
+@pytest.mark.parametrize("early, late", [(0, 0), (-1, 5)])
+def test_edge_balance_without_counts_fails(early, late):
+    with pytest.raises(ValueError):
+        lane.edge_balance(early, late, Fraction(4, 64))

@@ -161,6 +161,45 @@ def report_range_case(parameters, result):
     return not failed
 
 
+# trim rails of the sign-magnitude codes: rx_dq and rx_dqs, then the samplers and the qdly detector
+RX_TRIM_RAIL = 31
+SA_TRIM_RAIL = 15
+SAMPLERS = ("q", "qb", "e", "eb")
+
+
+def trim_names(bits=8):
+    """Every trim of a trained byte as the training program prints it, by kind, with its rail."""
+    return {"rx_dq": ([f"bit{bit}_rx_trim" for bit in range(bits)], RX_TRIM_RAIL),
+            "rx_dqs": (["dqs_trim"], RX_TRIM_RAIL),
+            "sampler": ([f"bit{bit}_sa_trim_{sampler}" for bit in range(bits) for sampler in SAMPLERS], SA_TRIM_RAIL),
+            "detector": (["pd_trim"], SA_TRIM_RAIL)}
+
+
+def railed_trims(results):
+    """Trims at either rail over the draws, by kind, and the number of trims looked at.
+
+    A draw that printed not all of its trims, or whose own railed_trims count disagrees with
+    the printed trims, is named in `unread`, since its trims cannot be counted.
+    """
+    railed = {kind: 0 for kind in trim_names()}
+    counted, unread = 0, []
+    for result in results:
+        figures = result["figures"]
+        names = [name for names, _ in trim_names().values() for name in names]
+        if any(name not in figures for name in names):
+            unread.append(result["draw"])
+            continue
+        found = {kind: sum(abs(int(figures[name])) == rail for name in names)
+                 for kind, (names, rail) in trim_names().items()}
+        if "railed_trims" in figures and int(figures["railed_trims"]) != sum(found.values()):
+            unread.append(result["draw"])
+            continue
+        for kind, count in found.items():
+            railed[kind] += count
+        counted += len(names)
+    return {"railed": railed, "counted": counted, "unread": unread}
+
+
 def worst(results):
     """The draw with the largest residual skew, the one the lane runs."""
     return max(results, key=lambda result: result["figures"].get("residual_skew_ps", float("inf")))
@@ -180,18 +219,26 @@ def report(results):
         print(f"draw{result['draw']}_summary: " + ", ".join(
             f"{name} {figures[name]:g}" for name in SUMMARY if name in figures))
 
+    trims = railed_trims(results)
+    railed = trims["railed"]
+    print(f"railed trims {sum(railed.values())} of {trims['counted']}: " + ", ".join(
+        f"{kind} {count}" for kind, count in railed.items())
+          + (f"; draws {', '.join(map(str, trims['unread']))} not counted, their trims unread" if trims["unread"] else ""))
+
     figures = {
         "residual_skew_ps": max(result["figures"].get("residual_skew_ps", float("nan")) for result in results),
         "train_us": max(result["figures"].get("train_us", float("nan")) for result in results),
         "resume_ns": max(result["figures"].get("resume_ns", float("nan")) for result in results),
-        "railed_trims": sum(int(result["figures"].get("railed_trims", 0)) for result in results),
+        "railed_trims": sum(railed.values()),
+        "trims_counted": trims["counted"],
+        "trims_unread_draws": len(trims["unread"]),
         "failed_draws": len(failed),
         "draws": len(results),
         "worst_draw": chosen["draw"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return not failed
+    return not failed and not trims["unread"]
 
 
 def main():

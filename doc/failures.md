@@ -813,3 +813,43 @@ with that error stated.
   the pipeline's subshell, which has no children of its own to count; the clean-clone run of
   01a1603 printed 0.0 CPU minutes after 18.9 minutes of work. `times` now writes to a file in
   the script's own shell, which is then read.
+
+## Model agreement, fourth attempt: preparation
+
+- **The channel pulses now see the lane's ODT.** The pulse block run terminated every pad in a
+  fixed 60 ohm where the lane's ODT is 60*rscale (51 ohm at the fast corners, 69 ohm at the
+  slow ones). It now uses the lane's value, and a test holds its pads, DRAM pads, drivers and
+  ODT to the lane deck's. The pulse run takes 3.9 to 5.3 CPU s a corner, as before.
+- **The ODT alone does not upset training.** The third attempt changed the ODT together with
+  drawn receiver thresholds and other training rules (e3b254e), and failed at ff_cold, ff_hot
+  and ss_cold. Train bench runs of 90a5163 with only the ODT changed, at those three corners,
+  trained every draw, and the same block runs with the pulses taken again at 60 ohm trained
+  to the CI run's figures of 01a1603, so the comparison holds one draw set:
+
+  | corner | ODT | residual skew, ps | training time, µs | failed draws | range case code |
+  |---|---|---|---|---|---|
+  | ff_cold | 51 ohm | 2.71 | 2.80 | 0 of 16 | 10 |
+  | ff_cold | 60 ohm | 2.36 | 2.63 | 0 of 16 | 10 |
+  | ss_cold | 69 ohm | 2.97 | 2.66 | 0 of 16 | 19 |
+  | ss_cold | 60 ohm | 2.87 | 2.66 | 0 of 16 | 19 |
+  | ff_hot | 51 ohm | 3.24 | 2.86 | 0 of 16 | 12 |
+  | ff_hot | 60 ohm | 3.37 | 2.60 | 0 of 16 | 12 |
+
+  The third attempt's failures therefore came from the drawn receiver thresholds or from that
+  tree's training, not from the termination, and nothing in the model or the training needed
+  mending for it.
+- **rx_dqs's trim is taken as duty from a table.** rx_dqs keeps a current trim into one load
+  node, which skews one output edge against the other, so an offset over the slope is the
+  wrong model for it. The model now reads dqs_duty_ps, rising less falling delay at each of
+  the 63 trim codes, counts it from code 0 (the code of the pad-to-clock run) and splits it
+  evenly between the two edges; the drawn offset stays a threshold over the slope. With a
+  table made from the old behaviour (tests/cases/lawdq_model_tt_duty.txt) the 16 tt draws
+  train to the same worst figures as before (2.61 ps, 2.69 µs), with the same dqs trims on the
+  draws compared, and lawdq_bench, the logic bench's closed loop, passes its 26 cases on that
+  file.
+- **The quadrature table is the mean of both edges.** qdly_table_ps averages the copy's rising
+  and falling delays, while the data samplers and the lock's detector use rising edges only. On
+  the qdly table runs of the train benches above the rising delay lies within 0.6 ps of the
+  mean at every code (ff_cold −0.52 to −0.01 ps, ss_cold −0.36 to +0.33 ps, ff_hot −0.59 to
+  +0.16 ps), which can move the lock by one code. The parameter file carries only the mean,
+  so the model still takes it.

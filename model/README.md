@@ -168,3 +168,9 @@ preamble edge. The tail of one burst's pulses into the next is dropped, and so i
 demux itself (its words are simply valid around their write edges, and sa_resolve_ps only times
 pd and a final word put out after the gate closed). Supply noise, VREF noise and sampler
 metastability are not modelled.
+
+qdly_table_ps is the mean of the copy's rising and falling delays, while the data samplers
+take rising clk_q and clk_qb and the lock's detector compares rising edges. The rising delay
+lies within 0.6 ps of the mean at every code at ff_cold, ss_cold and ff_hot, which can move the
+lock by one code; the parameter file carries no rising table yet, so the model takes the mean.
+The draws' qdly errors are rising-edge errors already.

@@ -851,5 +851,6 @@ with that error stated.
   and falling delays, while the data samplers and the lock's detector use rising edges only. On
   the qdly table runs of the train benches above the rising delay lies within 0.6 ps of the
   mean at every code (ff_cold −0.52 to −0.01 ps, ss_cold −0.36 to +0.33 ps, ff_hot −0.59 to
-  +0.16 ps), which can move the lock by one code. The parameter file carries only the mean,
-  so the model still takes it.
+  +0.16 ps), which can move the lock by one code. The model wants the rising delay alone, for
+  both the working copy and the lock, and its draws are rising-edge errors already; the
+  qdly table run that gives the rising delay is described under the clock load.

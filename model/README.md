@@ -30,7 +30,7 @@ Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), 
 | data path | t_dq_d = t_y + θ_rx / s + D_r + dly_r(bit code) − dly_r(32) for a rising edge, D_f and dly_f for a falling one |
 | rx_dqs | t_out = t_y + θ_dqs / s + dqs_delay_rise + W / 2 for a rising edge, t_y + θ_dqs / s + dqs_delay_fall − W / 2 for a falling one, with W = duty(trim) − duty(0); this times the gate |
 | strobe path | t_clk_e = t_y(rising) + θ_dqs / s + W / 2 + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_y(falling) + θ_dqs / s − W / 2 + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs and W turn into duty-cycle error |
-| quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike |
+| quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike, all of rising edges, since the data samplers clock on rising clk_q and clk_qb |
 | phase detector | pd = 1 when t_clk_e + 2 qdly(code) + both master errors − t_clk_eb − θ_pd / s_sa + n > 0, θ_pd = pd_offset · s_sa + pd trim |
 | sampler | reads the new value of a transition when t_x + θ_sa / s_sa − A_rise < t_clock + n (rising), t_x − θ_sa / s_sa − A_fall < t_clock + n (falling) |
 | cal | a sampler (and pd) reads 1 when −θ + n_v > 0 |
@@ -168,9 +168,3 @@ preamble edge. The tail of one burst's pulses into the next is dropped, and so i
 demux itself (its words are simply valid around their write edges, and sa_resolve_ps only times
 pd and a final word put out after the gate closed). Supply noise, VREF noise and sampler
 metastability are not modelled.
-
-qdly_table_ps is the mean of the copy's rising and falling delays, while the data samplers
-take rising clk_q and clk_qb and the lock's detector compares rising edges. The rising delay
-lies within 0.6 ps of the mean at every code at ff_cold, ss_cold and ff_hot, which can move the
-lock by one code; the parameter file carries no rising table yet, so the model takes the mean.
-The draws' qdly errors are rising-edge errors already.

@@ -819,7 +819,10 @@ with that error stated.
 - **The channel pulses now see the lane's ODT.** The pulse block run terminated every pad in a
   fixed 60 ohm where the lane's ODT is 60*rscale (51 ohm at the fast corners, 69 ohm at the
   slow ones). It now uses the lane's value, and a test holds its pads, DRAM pads, drivers and
-  ODT to the lane deck's. The pulse run takes 3.9 to 5.3 CPU s a corner, as before.
+  ODT to the lane deck's. The pulse run takes 3.9 to 5.3 CPU s a corner, as before. On the
+  lane's three patterns the victim pad's vref crossings, superposed from the pulses, lean
+  rising-late by 3.67 ps at 60 ohm, by −0.93 ps at 69 ohm and by +9.86 ps at 51 ohm, since the
+  pad's levels move about vref with the termination; the ss_hot lane's pad read −2.0 ps.
 - **The ODT alone does not upset training.** The third attempt changed the ODT together with
   drawn receiver thresholds and other training rules (e3b254e), and failed at ff_cold, ff_hot
   and ss_cold. Train bench runs of 90a5163 with only the ODT changed, at those three corners,

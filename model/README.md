@@ -38,7 +38,10 @@ Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), 
 θ_dqs is rx_dqs's drawn offset alone. Its trim is a current into one of its load nodes, which
 slews one output edge on part of the other's current, so it is not a threshold: duty(code) is
 the rx bench's table dqs_duty_ps, rx_dqs's rising less falling output delay at each trim code
-from −31 to +31, measured from the padp − padn crossing at the lane's strobe levels. The
+from −31 to +31, measured from the padp − padn crossing at the lane's strobe levels and edge
+rate. The edge rate matters because a threshold's duty goes as the inverse of the input's
+slope: behind the channel the strobe pads cross at about 7.6 mV/ps (differential, at tt, from
+the channel pulses), about 0.4 of the slope of a 30 ps ramp driven straight into the pads. The
 pad-to-clock run that gives S_r and S_f runs at trim 0, so W counts from code 0. The table gives
 only the difference of the two edges, and the model splits it evenly between them; a shift
 common to both would move clk_e and clk_eb together, which the strobe loop takes up. As an

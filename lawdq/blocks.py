@@ -29,7 +29,7 @@ NAMES = {
     "pulse_victim_v": None, "pulse_xtalk_v": None, "pulse_strobe_v": None,
     "vref_v": 1, "rx_tau_ps": 1, "data_delay_rise_ps": 1, "data_delay_fall_ps": 1, "rx_trim_mv": 63,
     "dqs_delay_rise_ps": 1, "dqs_delay_fall_ps": 1, "strobe_delay_rise_ps": 1, "strobe_delay_fall_ps": 1,
-    "dqs_trim_mv": 63,
+    "dqs_trim_mv": 63, "dqs_duty_ps": 63,
     "dly_table_ps": 64, "dly_rise_table_ps": 64, "dly_fall_table_ps": 64, "qdly_table_ps": 64,
     "sa_aperture_rise_ps": 1, "sa_aperture_fall_ps": 1, "sa_slope_v_per_ps": 1,
     "sa_trim_mv": 31, "sa_resolve_ps": 1, "rx_wake_ns": 1, "jitter_ps": 1, "draws": 1,
@@ -326,7 +326,8 @@ def delay_table(corner):
 
 
 def channel_pulses(corner, step=0.5e-12, length=3e-9):
-    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch."""
+    """Victim, crosstalk and strobe pulse responses at the pads, from the driver's launch, with the
+    lane's drivers, pads and ODT (the IP's resistor at the corner's scale)."""
     launch = 100e-12
     pulse = decks.pwl([launch, launch + UI], [0.0, corner.params["vddq"], 0.0])
     lines = [
@@ -340,7 +341,7 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
         "Xstrobe dram_s pad_s 0 lawdq_ch1",
     ]
     for node in ("a0", "a1", "a2", "b0", "b1", "b2", "s"):
-        lines += [f"Cdram_{node} dram_{node} 0 200f", f"Cpad_{node} pad_{node} 0 200f", f"Rodt_{node} pad_{node} 0 60"]
+        lines += [f"Cdram_{node} dram_{node} 0 200f", f"Cpad_{node} pad_{node} 0 200f", f"Rodt_{node} pad_{node} 0 {{60*rscale}}"]
     lines += [f".tran {step * 1e12:g}p {(launch + length) * 1e9:g}n 0 {step * 1e12:g}p", ".control",
               "set wr_singlescale", "set wr_vecnames", "run",
               "linearize v(pad_a1) v(pad_b1) v(pad_s)",

@@ -240,7 +240,8 @@ NEWTON = ["set vntol=1e-4", "set abstol=1e-9"]
 
 PHASES = ("q", "qb", "e", "eb")
 PROBES = ["v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_wr)", "v(gate)",
-          *(f"v({name})" for name in OUTPUTS), "i(vbit)", "i(vstrobe)", "i(vreference)"]
+          *(f"v({name})" for name in OUTPUTS), "i(vbit)", "i(vstrobe)", "i(vreference)",
+          "v(xstrobe.rx_out)", "v(xstrobe.xgate.en)"]
 
 
 def bench_body(name):

@@ -34,6 +34,60 @@ def gate_windows(wave, vdd, lengths=BITS):
     return list(zip(rises, falls))
 
 
+# the strobe as it reaches the gate, and the gate's own enable
+GATE_INPUT = "v(xstrobe.rx_out)"
+GATE_ENABLE = "v(xstrobe.xgate.en)"
+
+
+def gate_closes(wave, vdd, lengths=BITS):
+    """Each burst's gate close: the fall of the gate's enable against the burst's last strobe edge
+    and against the drivers' tri-state, both as they reach the gate's input, and whether it fell
+    before the logic's gate did.
+
+    The last edge is the burst's last postamble falling edge, counted from the gate's opening, so a
+    floating strobe after it cannot stand in for it. The tri-state reaches the gate as late after
+    the drivers' tri-state as that edge does after the drivers' own last edge.
+    """
+    time = wave["time"]
+    strobe_falls, _ = measure.crossings(time, wave[GATE_INPUT], vdd / 2, -1)
+    enable_falls, _ = measure.crossings(time, wave[GATE_ENABLE], vdd / 2, -1)
+    windows = gate_windows(wave, vdd, lengths)
+    openings = [opened for opened, _ in windows[1:]] + [time[-1]]
+    found = []
+    for burst, (opened, closed), following in zip(bursts(lengths), windows, openings):
+        cycles = 4 + burst["bits"] // 2
+        falls = strobe_falls[strobe_falls > opened]
+        if falls.size < cycles:
+            raise ValueError(f"the gate's input fell {falls.size} times in a burst of {cycles} strobe cycles")
+        last_edge = falls[cycles - 1]
+        delay = last_edge - (burst["end"] - UI)
+        if not 0 < delay < LAST_EDGE:
+            raise ValueError(f"the burst's last strobe edge reached the gate {delay * 1e12:.1f} ps after the drivers'")
+        closes = enable_falls[(enable_falls > opened) & (enable_falls < following)]
+        close = float(closes[0]) if closes.size else None
+        found.append({"bits": burst["bits"], "close": close, "tristate": burst["end"], "delay_ps": float(delay) * 1e12,
+                      "after_last_edge_ps": None if close is None else float(close - last_edge) * 1e12,
+                      "after_tristate_ps": None if close is None else float(close - burst["end"] - delay) * 1e12,
+                      "closed_itself": close is not None and bool(close < closed)})
+    return found
+
+
+def gate_close_lines(closes):
+    """One line a burst, in ps, worded so that it is not read as a figure."""
+    lines = []
+    for index, close in enumerate(closes, start=1):
+        if close["close"] is None:
+            lines.append(f"gate close, burst {index} (BL{close['bits']}): the gate's enable did not fall before the "
+                         "next burst or the end of the run")
+            continue
+        verdict = "closed itself" if close["closed_itself"] else "closed only on gate_en"
+        lines.append(f"gate close, burst {index} (BL{close['bits']}): {close['after_last_edge_ps']:+.1f} ps from the "
+                     f"last strobe edge and {close['after_tristate_ps']:+.1f} ps from the tri-state, both as they reach "
+                     f"the gate (drivers off at {close['tristate'] * 1e9:.3f} ns, {close['delay_ps']:.1f} ps earlier); "
+                     f"{verdict}")
+    return lines
+
+
 def demux_words(wave, vdd, lengths=BITS):
     """Every write-clock edge in the open gate and the gate's close, each with the four phases' words.
 
@@ -203,6 +257,11 @@ def main():
         ngspice.run(corner, "lane", deck)
     with stage("analysis"):
         wave = measure.read_wrdata(corner.folder / "lane" / "lane.txt", PROBES)
+        # printed ahead of the analysis, which stops on a strobe edge that an open gate let through
+        closes = gate_closes(wave, corner.vdd)
+        print("\n".join(gate_close_lines(closes)), flush=True)
+        if any(close["close"] is None for close in closes):
+            raise ValueError("the gate's enable did not fall between two bursts")
         found = analyse(wave, streams[1], corner.vdd, corner.folder / "lane", SEEDS)
     lane_cpu = train.cpu_s() - lane_started
 

@@ -212,3 +212,60 @@ def test_lane_writes_what_the_analysis_reads():
     for name in ("v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)", "v(clk_wr)", "v(gate)", "i(vbit)", "i(vstrobe)",
                  "i(vreference)", *(f"v({name})" for name in decks.OUTPUTS)):
         assert name in decks.PROBES
+
+
+# the gate's own close
+
+def _levels(time, toggles, vdd=0.7, ramp=10e-12):
+    """A rail-to-rail wave that starts low and crosses mid-rail at each instant."""
+    steps = [np.clip((time - at) / ramp + 0.5, 0.0, 1.0) for at in sorted(toggles)]
+    return vdd * sum((-1) ** index * step for index, step in enumerate(steps))
+
+
+def _gate_wave(closes, lengths=(16, 16), delay=300e-12, vdd=0.7):
+    """The logic's gate, the strobe at the gate's input with a floating pulse after each burst,
+    and the gate's enable falling at the given instants (None: never)."""
+    time = np.arange(0, decks.bursts(lengths)[-1]["end"] + 1.5e-9, 1e-12)
+    gate, strobe, enable = [], [], []
+    for burst, close in zip(decks.bursts(lengths), closes):
+        gate += [burst["preamble"] - 1.2e-9, burst["end"] + 0.4e-9]
+        edges = 2 * (4 + burst["bits"] // 2)
+        strobe += [burst["preamble"] + delay + index * decks.UI for index in range(edges)]
+        strobe += [burst["end"] + delay + 60e-12, burst["end"] + delay + 90e-12]
+        enable += [burst["preamble"] - 1.1e-9] + ([] if close is None else [close(burst)])
+    wave = {"time": time, "v(gate)": _levels(time, gate), lane.GATE_INPUT: _levels(time, strobe),
+            lane.GATE_ENABLE: _levels(time, enable)}
+    return wave
+
+
+def test_gate_closes_against_the_last_edge_and_the_tristate():
+    # the first burst closes 50 ps after its last edge, the second only 30 ps after gate falls
+    wave = _gate_wave([lambda burst: burst["end"] + 250e-12, lambda burst: burst["end"] + 430e-12])
+    first, second = lane.gate_closes(wave, 0.7, (16, 16))
+    assert first["delay_ps"] == pytest.approx(300.0, abs=1.0)
+    assert first["after_last_edge_ps"] == pytest.approx(50.0, abs=1.0)
+    assert first["after_tristate_ps"] == pytest.approx(-50.0, abs=1.0)
+    assert first["closed_itself"] and not second["closed_itself"]
+    assert second["after_last_edge_ps"] == pytest.approx(230.0, abs=1.0)
+    lines = lane.gate_close_lines([first, second])
+    assert len(lines) == 2 and lines[0].endswith("closed itself") and lines[1].endswith("closed only on gate_en")
+    assert "+50.0 ps from the last strobe edge" in lines[0] and "-50.0 ps from the tri-state" in lines[0]
+    # the lane's figures are read as "name = number", which these lines must never look like
+    assert not any(" = " in line for line in lines)
+
+
+def test_gate_closes_counts_edges_not_the_floating_strobe():
+    # a floating pulse after the burst is not its last edge, and a burst short of edges fails
+    wave = _gate_wave([lambda burst: burst["end"] + 250e-12] * 2)
+    assert all(close["after_last_edge_ps"] == pytest.approx(50.0, abs=1.0) for close in lane.gate_closes(wave, 0.7, (16, 16)))
+    short = dict(wave)
+    short[lane.GATE_INPUT] = np.where(wave["time"] > 5.0e-9, 0.0, wave[lane.GATE_INPUT])
+    with pytest.raises(ValueError, match="fell"):
+        lane.gate_closes(short, 0.7, (16, 16))
+
+
+def test_gate_closes_an_enable_that_never_falls():
+    wave = _gate_wave([lambda burst: burst["end"] + 250e-12, None])
+    closes = lane.gate_closes(wave, 0.7, (16, 16))
+    assert closes[0]["closed_itself"] and closes[1]["close"] is None and not closes[1]["closed_itself"]
+    assert "did not fall" in lane.gate_close_lines(closes)[1]

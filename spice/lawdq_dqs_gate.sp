@@ -2,36 +2,38 @@
 .subckt lawdq_dqs_gate in inb gate bl0 bl1 bl2 bl3 out outb vdd vss
 + dvt_na1=0 dvt_na2=0 dvt_pa1=0 dvt_nb1=0 dvt_pb1=0 dvt_nc1=0 dvt_pc1=0 dvt_nd1=0 dvt_nd2=0 dvt_pd1=0
 
-* The enable en is a latch that is open only while in is low, so the gate opens and closes
-* between strobe pulses. A counter on the rising edges of in, cleared while gate is low, sets
-* done on edge 4(bl+2), the rising edge of the last postamble cycle (edge 12 for BL16, 68 for
-* BL128, counting the first preamble edge as 1). en then falls about 50 ps after the last
-* postamble falling edge, before the strobe floats. done holds until gate goes low, so
-* whatever in and inb do while the pads float never reaches out and outb. With bl = 0000 the
-* gate stays open while gate is high.
+* Counts the strobe's rising edges and closes between the last two postamble falling edges, on edge
+* 4(bl+2); en is a latch that moves only while in is low. With bl = 0000 it follows gate alone.
 
-* static flip-flop with clear, takes d on the rising edge of ck
-.subckt dqs_gate_flop d ck ckb rn r q qb vdd vss
+* static flip-flop, takes d on the rising edge of ck, cleared while rn is low
+.subckt dqs_gate_flop d ck ckb rn q qb vdd vss
+* master, open while ck is low
 Nnt1 d ckb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt1 d ck m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nna1 mb m na1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nna2 na1 rn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nna1 mb m na1 vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins in series: mb pulls s low within a 45 ps pulse
+Nna2 na1 rn vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npa1 mb m vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npa2 mb rn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk1a m ck k1n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk1b k1n mb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk1a m ckb k1p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk1b k1p mb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* slave, open while ck is high
 Nnt2 mb ck s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt2 mb ckb s vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nno1 q s vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nno2 q r vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npo1 q s po1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npo2 po1 r vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* The keeper takes s through its own inverter, which carries no other load, so it has settled
+* by the time ck falls even on a 45 ps pulse. q drives the counter logic after the slave closes.
+Nns sb s vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nps sb s vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk2a s ckb k2n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnk2b k2n q vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnk2b k2n sb k2c vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnk2c k2c rn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ off while cleared, so Npr alone sets s
 Npk2a s ck k2p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npk2b k2p q vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npk2b k2p sb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npr s rn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* 2 fins: up to eight gate pins and a select gate on q
+Nnq q s vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npq q s vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nnb1 qb q vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npb1 qb q vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 * wire load
@@ -41,8 +43,9 @@ Cw_na1 na1 vss {cwire*cscale}
 Cw_k1n k1n vss {cwire*cscale}
 Cw_k1p k1p vss {cwire*cscale}
 Cw_s s vss {cwire*cscale}
-Cw_po1 po1 vss {cwire*cscale}
+Cw_sb sb vss {cwire*cscale}
 Cw_k2n k2n vss {cwire*cscale}
+Cw_k2c k2c vss {cwire*cscale}
 Cw_k2p k2p vss {cwire*cscale}
 .ends dqs_gate_flop
 
@@ -69,15 +72,21 @@ Nps1 sn in vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-
 Nns2 sp inb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nps2 sp inb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
-* counter clock
+* counter clock, ckb on spb and ck on spp
+* Each stage is strong on the edge that starts a pulse and weak on the edge that ends it, so a
+* 45 ps first preamble pulse reaches the flops about 55 ps wide rather than 40 ps.
 Nns3 spb sp vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nps3 spb sp vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nps3 spb sp vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin: light load on the 1-fin tap
 Nns4 spp spb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nps4 spp spb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nps4 spp spb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 
 * clear
 Nng1 gateb gate vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npg1 gateb gate vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* The counter clears one stage behind gateb, so done drops only once gateb holds ld low. Cleared
+* first, done would let ld rise again while in sits low. 2 fins: clear pins of eight flops
+Nnr1 clearn gateb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npr1 clearn gateb vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 
 * burst length
 Nnl0 bl0b bl0 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -100,18 +109,18 @@ Nnz4 blnz blz vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.2
 Npz4 blnz blz vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * cycle within a quad
-Xp0 p0b spp spb gate gateb p0 p0b vdd vss dqs_gate_flop
+Xp0 p0b spp spb clearn p0 p0b vdd vss dqs_gate_flop
 Nnx1 p1d p0 p1b vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npx1 p1d p0b p1b vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnx2 p1d p0b p1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npx2 p1d p0 p1 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xp1 p1d spp spb gate gateb p1 p1b vdd vss dqs_gate_flop
+Xp1 p1d spp spb clearn p1 p1b vdd vss dqs_gate_flop
 
 * quads, a ripple count with 600 ps to settle before it is compared
-Xq0 q0b p1b p1 gate gateb q0 q0b vdd vss dqs_gate_flop
-Xq1 q1b q0b q0 gate gateb q1 q1b vdd vss dqs_gate_flop
-Xq2 q2b q1b q1 gate gateb q2 q2b vdd vss dqs_gate_flop
-Xq3 q3b q2b q2 gate gateb q3 q3b vdd vss dqs_gate_flop
+Xq0 q0b p1b p1 clearn q0 q0b vdd vss dqs_gate_flop
+Xq1 q1b q0b q0 clearn q1 q1b vdd vss dqs_gate_flop
+Xq2 q2b q1b q1 clearn q2 q2b vdd vss dqs_gate_flop
+Xq3 q3b q2b q2 clearn q3 q3b vdd vss dqs_gate_flop
 
 * quad count against bl
 Nne0 x0 bl0 q0b vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -150,7 +159,7 @@ Nph2 fdb p1 ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Nph3 fdb qeq ph0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnh4 fd fdb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nph4 fd fdb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xfl fd spp spb gate gateb fl flb vdd vss dqs_gate_flop
+Xfl fd spp spb clearn fl flb vdd vss dqs_gate_flop
 
 * done, set on edge 4(bl+2)
 Nnj0 ddb done vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -163,7 +172,7 @@ Npj2 ddb p0 pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e
 Npj3 ddb p1 pj0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnj4 dd ddb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npj4 dd ddb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Xdn dd spp spb gate gateb done doneb vdd vss dqs_gate_flop
+Xdn dd spp spb clearn done doneb vdd vss dqs_gate_flop
 
 * enable latch
 Nnk0 ld gateb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -196,6 +205,7 @@ Cw_sp sp vss {cwire*cscale}
 Cw_spb spb vss {cwire*cscale}
 Cw_spp spp vss {cwire*cscale}
 Cw_gateb gateb vss {cwire*cscale}
+Cw_clearn clearn vss {cwire*cscale}
 Cw_bl0b bl0b vss {cwire*cscale}
 Cw_bl1b bl1b vss {cwire*cscale}
 Cw_bl2b bl2b vss {cwire*cscale}

@@ -1,4 +1,4 @@
-lawdq capture: dqs gate, divider and four demultiplexers over a BL16 and a BL32 burst with a floating strobe after each
+lawdq capture: dqs gate, divider and four demultiplexers over a BL16 and a BL32 burst with a floating strobe after each, and a gate on a 45 ps first preamble pulse
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -68,6 +68,38 @@ Xbl2 vss vdd sbl2 bl2 INVx1_ASAP7_75t_R
 Xbl3 vss vdd sbl3 bl3 INVx1_ASAP7_75t_R
 
 Xg in inb gate_en bl0 bl1 bl2 bl3 out outb vdd vss lawdq_dqs_gate
+
+* Narrow first preamble pulse: a second gate takes the first burst through a copy of rx_dqs's
+* output stage (2 n and 3 p fins), its first pulse about 45 ps wide at mid-rail
+Vsn45 sn45 0 pwl(
++ 0p {vdd} 1257p {vdd} 1277p 0 1300p 0 1320p {vdd} 1400p {vdd} 1420p 0 1500p 0
++ 1520p {vdd} 1600p {vdd} 1620p 0 1700p 0 1720p {vdd} 1800p {vdd} 1820p 0 1900p 0
++ 1920p {vdd} 2000p {vdd} 2020p 0 2100p 0 2120p {vdd} 2200p {vdd} 2220p 0 2300p 0
++ 2320p {vdd} 2400p {vdd} 2420p 0 2500p 0 2520p {vdd} 2600p {vdd} 2620p 0 2700p 0
++ 2720p {vdd} 2800p {vdd} 2820p 0 2900p 0 2920p {vdd} 3000p {vdd} 3020p 0 3100p 0
++ 3120p {vdd} 3200p {vdd} 3220p 0 3300p 0 3320p {vdd} 3400p {vdd} 3420p 0 3500p 0
++ 3520p {vdd} 3720p {vdd} 3740p 0 3775p 0 3795p {vdd} 3895p {vdd} 3915p 0 3965p 0
++ 3985p {vdd} 4170p {vdd} 4190p 0 4250p 0 4270p {vdd} 4420p {vdd} 4440p 0 4455p 0
++ 4475p {vdd})
+Vsnb45 snb45 0 pwl(
++ 0p 0 1257p 0 1277p {vdd} 1300p {vdd} 1320p 0 1400p 0 1420p {vdd} 1500p {vdd}
++ 1520p 0 1600p 0 1620p {vdd} 1700p {vdd} 1720p 0 1800p 0 1820p {vdd} 1900p {vdd}
++ 1920p 0 2000p 0 2020p {vdd} 2100p {vdd} 2120p 0 2200p 0 2220p {vdd} 2300p {vdd}
++ 2320p 0 2400p 0 2420p {vdd} 2500p {vdd} 2520p 0 2600p 0 2620p {vdd} 2700p {vdd}
++ 2720p 0 2800p 0 2820p {vdd} 2900p {vdd} 2920p 0 3000p 0 3020p {vdd} 3100p {vdd}
++ 3120p 0 3200p 0 3220p {vdd} 3300p {vdd} 3320p 0 3400p 0 3420p {vdd} 3500p {vdd}
++ 3520p 0 3640p 0 3660p {vdd} 3720p {vdd} 3740p 0 3930p 0 3950p {vdd} 3965p {vdd}
++ 3985p 0 4135p 0 4155p {vdd} 4250p {vdd} 4270p 0 4455p 0 4475p {vdd} 4600p {vdd}
++ 4620p 0)
+Nn45 in45 sn45 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
+Np45 in45 sn45 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-7 pdej=2.3e-7
+Nnb45 inb45 snb45 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
+Npb45 inb45 snb45 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-7 pdej=2.3e-7
+Cw_in45 in45 vss {cwire*cscale}
+Cw_inb45 inb45 vss {cwire*cscale}
+Xn in45 inb45 gate_en bl0 vss vss vss out45 outb45 vdd vss lawdq_dqs_gate
+Xo45 vss vdd out45 o45 BUFx2_ASAP7_75t_R
+Xob45 vss vdd outb45 ob45 BUFx2_ASAP7_75t_R
 
 * clock path stand-in: replica delay line and byte clock buffer
 Xce1 vss vdd out ce1 BUFx2_ASAP7_75t_R
@@ -150,6 +182,12 @@ Vdmx vdmx vdd 0
 
 * the operating point of this many flip-flops does not converge, so the run starts from zero and
 * settles with gate_en low
+* only the nodes the checks read are kept, which saves memory and some run time
+.save v(vdd) v(gate_en) v(rst) v(in) v(xg.en) v(out) v(outb) v(clk_d4)
+.save v(clk_e) v(clk_q) v(clk_eb) v(clk_qb) v(d_e) v(d_q) v(d_eb) v(d_qb)
+.save v(o0_e) v(o1_e) v(o2_e) v(o3_e) v(o0_q) v(o1_q) v(o2_q) v(o3_q)
+.save v(o0_eb) v(o1_eb) v(o2_eb) v(o3_eb) v(o0_qb) v(o1_qb) v(o2_qb) v(o3_qb)
+.save v(in45) v(xn.en) v(out45) i(vdmx)
 .tran 1p 10.90n 0 2p uic
 
 .control
@@ -173,6 +211,30 @@ if close2 > close1
 end
 if tlf1 < 0 | tlf2 < 0 | tcl1 < 0 | tcl2 < 0
   let gate_close = 1
+end
+
+* narrow first pulse: its width at the gate, and the gate's close against the last falling edge;
+* closed itself when en fell before gate_en, with the 12 rising edges of the burst on out45
+let tnr = -1
+let tnf = -1
+let tlf45 = -1
+let tcl45 = -1
+let tgf1 = -1
+meas tran tnr when v(in45)=$&half rise=1 from=1200p
+meas tran tnf when v(in45)=$&half fall=1 from=1200p
+meas tran tlf45 when v(in45)=$&half fall=12 from=1200p
+meas tran tcl45 when v(xn.en)=$&half fall=1 from=1200p
+meas tran tgf1 when v(gate_en)=$&half fall=1 from=1200p
+let narrow_pulse_ps = (tnf - tnr)*1e12
+let narrow_close_ps = (tcl45 - tlf45)*1e12
+let narrow_self_close = (tcl45 gt 0)*(tlf45 gt 0)*(tcl45 lt tgf1)
+let hi45 = v(out45) gt $&half
+let n45 = length(hi45)
+let t45 = time[1,n45-1]
+let up45 = (hi45[1,n45-1] gt hi45[0,n45-2])*(t45 gt 1200p)*(t45 lt tgf1)
+let narrow_edges = mean(up45)*(n45-1)
+if tnr < 0 | tnf < 0 | tlf45 < 0 | tcl45 < 0
+  let narrow_close_ps = 1e12
 end
 
 * edges on out and outb while the gate is closed
@@ -346,5 +408,9 @@ echo "sampler_lead_ps = $&sampler_lead_ps"
 echo "chatter_edges = $&chatter_edges"
 echo "gate_close_ps = $&gate_close_ps"
 echo "demux_uw = $&demux_uw"
+echo "narrow_pulse_ps = $&narrow_pulse_ps"
+echo "narrow_close_ps = $&narrow_close_ps"
+echo "narrow_self_close = $&narrow_self_close"
+echo "narrow_edges = $&narrow_edges"
 .endc
 .end

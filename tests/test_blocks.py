@@ -305,7 +305,7 @@ def sampler_bench_clocks(tmp_path):
     from lawdq import decks, netlist
 
     cells = "\n".join((decks.ROOT / "spice" / f"{cell}.sp").read_text()
-                      for cell in ("lawdq_sa", "lawdq_demux4", "lawdq_clkbuf", "lawdq_dqbuf"))
+                      for cell in ("lawdq_sa", "lawdq_demux4", "lawdq_clkbuf", "lawdq_dqbuf", "lawdq_qdly", "lawdq_div4"))
     (tmp_path / "tt.sp").write_text(cells)
     loads = decks.fanout_loads(SimpleNamespace(netlist=tmp_path / "tt.sp"))
 

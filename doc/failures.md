@@ -813,3 +813,42 @@ with that error stated.
   the pipeline's subshell, which has no children of its own to count; the clean-clone run of
   01a1603 printed 0.0 CPU minutes after 18.9 minutes of work. `times` now writes to a file in
   the script's own shell, which is then read.
+
+## Strobe gate counter
+
+- **The gate closed only on gate_en when the first preamble pulse was short.** The counter flop's
+  slave keeper was driven from q, a NOR pulled up through two series 1-fin PMOS that also drove
+  the counter logic. On a first pulse under about 70 ps at ss_hot, ck fell before q had crossed
+  mid-rail, the keeper put the old state back, the count slipped an edge and the gate stayed
+  open until gate_en fell after the pads floated. The counter clock also narrowed the pulse: 39 ps
+  at in reached the flops 32 ps wide at ss_hot. In gate-only runs (the gate driven through a copy
+  of rx_dqs's output stage, BL16), the old gate missed a 45 ps and a 70 ps first pulse at ss_hot.
+- **Fix.** The keeper now takes s through its own 1-fin inverter, which carries nothing else, and
+  q is a 2-fin inverter on s. The flop is cleared at s by a PMOS, one stage behind gateb, so done
+  still drops only after gateb holds ld low. The master's pull-down is 2 fins, and each counter
+  clock stage is strong on the edge that starts a pulse and weak on the one that ends it, so a
+  45 ps pulse reaches the flops about 55 ps wide. The gate-only runs count a first pulse of
+  34 ps at ss_hot and 32 ps at the other corners, and a BL128 burst with a 45 ps first pulse
+  closes itself at ss_hot and ff_cold. The pass path and the taps on in and inb are unchanged:
+  the gate timing run at tt gives the same delays to 0.005 ps.
+- **Capture bench.** A second gate takes the BL16 burst with its first preamble pulse through a
+  copy of rx_dqs's output stage (2 n and 3 p fins). Figures of commit 4db51f7, one corner after
+  another, 22:15 to 23:03 UTC:
+
+  | corner | first pulse at in (ps) | close after last edge (ps) | closed itself | rising edges on out | main gate's close (ps) | CPU s |
+  |---|---|---|---|---|---|---|
+  | tt | 44.1 | 53.1 | yes | 12 | 51.7 | 486 |
+  | ss_hot | 44.2 | 79.0 | yes | 12 | 76.9 | 469 |
+  | ss_cold | 44.0 | 70.5 | yes | 12 | 68.3 | 479 |
+  | ff_hot | 44.3 | 41.9 | yes | 12 | 41.0 | 488 |
+  | ff_cold | 43.9 | 37.4 | yes | 12 | 36.6 | 515 |
+
+  The other figures (errors, set-up, hold, sampler lead, chatter, demux power) match the old
+  bench's to 0.01 ps. The second gate costs CPU: at tt the bench took 486 s against 401 s for the
+  old bench and gate run beside it, so the bench misses its CPU bound by 21 %. KLU, which cut the
+  sampler and edge benches, ran over ten times slower here and was dropped. The old gate in the
+  old bench closed 117.5 ps after the last edge at ss_hot, against 76.9 ps now.
+- **Open: the divider loses a short first pulse.** With the 45 ps first pulse on the main gate's
+  BL32 burst instead (46.3 ps at in, ss_hot, outside the tree), the gate closed itself 79.0 ps
+  after the last edge, but the retimer's last read of the burst found no clk_d4 edge, and 46 of
+  96 bits were wrong. lawdq_div4's flop still drives its slave keeper from q. Not traced further.

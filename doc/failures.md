@@ -844,10 +844,11 @@ with that error stated.
   | ff_cold | 43.9 | 37.4 | yes | 12 | 36.6 | 515 |
 
   The other figures (errors, set-up, hold, sampler lead, chatter) match the old bench's to
-  0.01 ps at tt and ss_hot, and demux power to 0.02 µW. The second gate costs CPU: at tt the bench took 486 s against 401 s for the
-  old bench and gate run beside it, so the bench misses its CPU bound by 21 %. KLU, which cut the
-  sampler and edge benches, ran over ten times slower here and was dropped. The old gate in the
-  old bench closed 117.5 ps after the last edge at ss_hot, against 76.9 ps now.
+  0.01 ps at tt and ss_hot, and demux power to 0.02 µW. The second gate costs CPU: at tt the
+  bench took 486 s against 401 s for the old bench and gate run beside it, so the bench misses
+  its CPU bound by 21 %. KLU, which cut the sampler and edge benches, ran over ten times slower
+  here and was dropped. The old gate in the old bench closed 117.5 ps after the last edge at
+  ss_hot, against 76.9 ps now.
 - **Open: the divider loses a short first pulse.** With the 45 ps first pulse on the main gate's
   BL32 burst instead, and rx_dqs's output stage as the main strobe driver (46.3 ps at in, ss_hot,
   outside the tree), the gate closed itself 79.0 ps after the last edge, but the retimer's last

@@ -14,10 +14,24 @@ Rdrv drv pad 40
 Cpad pad vss 200f
 Rodt pad vss {60*rscale}
 
-* VREF through a resistor, decoupled at the receiver
-Vvref vref_src 0 {vref}
-Rvref vref_src vref 1k
-Cvref vref vss 1p
+* VREF as the lane has it: the bench's 200 ohm source and seven other receivers' reference inputs.
+* Vrxref reads this receiver's own draw on it. The load cell is the lane's, copied because a bench
+* deck includes no file.
+.subckt lawdq_refload vref vdd vss
+Rt vref vr {6k*rscale}
+Cdec vr vss {75f*cscale}
+Cin vr vss 5f
+.ends lawdq_refload
+Vvref vref_source 0 {vref}
+Rvref vref_source vref 200
+Xref1 vref vdd vss lawdq_refload
+Xref2 vref vdd vss lawdq_refload
+Xref3 vref vdd vss lawdq_refload
+Xref4 vref vdd vss lawdq_refload
+Xref5 vref vdd vss lawdq_refload
+Xref6 vref vdd vss lawdq_refload
+Xref7 vref vdd vss lawdq_refload
+Vrxref vref vref_rx 0
 
 * RDQS pads: complementary 5 GHz strobe, same driver and termination
 Vdrvp drvp_pattern 0 PWL(0 0 35p 0 65p {vddq} 135p {vddq} 165p 0 200p 0) r=0
@@ -55,7 +69,7 @@ Xiqt4 vss vdd qt4_n qt4 INVx1_ASAP7_75t_R
 Xiqt5 vss vdd qt5_n qt5 INVx1_ASAP7_75t_R
 
 * receivers on one trim code, each loaded with a gate input
-Xrx pad vref en qt0 qt1 qt2 qt3 qt4 qt5 out vdd_dq vss lawdq_rx_dq
+Xrx pad vref_rx en qt0 qt1 qt2 qt3 qt4 qt5 out vdd_dq vss lawdq_rx_dq
 Xrxload vss vdd out out_load INVx1_ASAP7_75t_R
 Xrs padp padn en qt0 qt1 qt2 qt3 qt4 qt5 sout soutb vdd_dqs vss lawdq_rx_dqs
 Xrsload vss vdd sout sout_load INVx1_ASAP7_75t_R
@@ -242,15 +256,51 @@ meas tran tri_outb find v(soutb) at=1.45n
 echo "dqs_tristate_out_v = $&tri_out"
 echo "dqs_tristate_outb_v = $&tri_outb"
 
-* Trim thresholds. Each code gets a segment: the code settles with the pads below their threshold, then
-* the pads ramp up through a window and back. The output stage has a weak latch and the ramp is fast
-* enough to lag, so the threshold is taken midway between the rising and falling crossings.
+* DQ trim: the code's voltage at the receiver's reference input, from an operating point at each code.
+* The input pair's gate takes it as it stands, so it moves the threshold by the same amount; the
+* threshold runs at code 0 and at both ends below check that. vr carries 75 fF behind 6 kohm, too slow
+* for the threshold segments that follow.
+alter @vdrv[pwl] = [ 0 0 1n 0 ]
+alter @vdrvp[pwl] = [ 0 0 1n 0 ]
+alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+set first_v = 1
+foreach code 0 1 2 3 4 7 8 15 16 23 24 30 31 -1 -2 -3 -4 -7 -8 -15 -16 -23 -24 -30 -31
+  let c = $code
+  let m = abs(c)
+  let l0 = $vdd_v*(1 - m + 2*floor(m/2))
+  let l1 = $vdd_v*(1 - floor(m/2) + 2*floor(m/4))
+  let l2 = $vdd_v*(1 - floor(m/4) + 2*floor(m/8))
+  let l3 = $vdd_v*(1 - floor(m/8) + 2*floor(m/16))
+  let l4 = $vdd_v*(1 - floor(m/16) + 2*floor(m/32))
+  let l5 = $vdd_v*(c ge 0)
+  alter @vqt0[pwl] = [ 0 $&l0 1n $&l0 ]
+  alter @vqt1[pwl] = [ 0 $&l1 1n $&l1 ]
+  alter @vqt2[pwl] = [ 0 $&l2 1n $&l2 ]
+  alter @vqt3[pwl] = [ 0 $&l3 1n $&l3 ]
+  alter @vqt4[pwl] = [ 0 $&l4 1n $&l4 ]
+  alter @vqt5[pwl] = [ 0 $&l5 1n $&l5 ]
+  op
+  * stored 1 V up, because compose reads a space and a minus sign as a subtraction
+  let trim_v = v(xrx.vr) - v(vref) + 1
+  if $first_v = 1
+    set dq_dc = ( $&trim_v )
+  else
+    set dq_dc = ( $dq_dc $&trim_v )
+  end
+  set first_v = 0
+end
+
+* DQS trim thresholds. Each code gets a segment: the code settles with the pads below their threshold,
+* then the pads ramp up through a window and back. The output stage has a weak latch and the ramp is
+* fast enough to lag, so the threshold is taken midway between the rising and falling crossings.
 * A first pass at codes 0, +-16, +-24 and +-31 with wide windows places the narrow windows of the
 * second. The negative side reaches much further at the hot corners, so its first windows sit lower.
+* The DQ pad stays low.
 alter @vdrv[pwl] = [ 0 0 1n 0 ]
 alter @vdrvp[pwl] = [ 0 0 1n 0 ]
 alter @vdrvn[pwl] = [ 0 0 1n 0 ]
 alter vtrim dc=1
+alter @vsweep[pwl] = [ 0 -0.2 1n -0.2 ]
 set settle = 0.1n
 foreach pass 1 2
   if $pass = 1
@@ -278,11 +328,10 @@ foreach pass 1 2
     let l5 = $vdd_v*(c ge 0)
     * the second pass interpolates between the first pass's thresholds, still in the current plot
     if $pass = 1
-      let center_q = 4.2m*c
+      let center_s = 4.2m*c
       if c lt 0
-        let center_q = 7m*c
+        let center_s = 7m*c
       end
-      let center_s = center_q
     else
       let lo = 0
       let hi = 1
@@ -304,11 +353,8 @@ foreach pass 1 2
         let lo = lo + 3*(lo gt 0)
         let hi = hi + 3
       end
-      let center_q = th_dq[lo] + (th_dq[hi] - th_dq[lo])*(m - base)/span
       let center_s = th_dqs[lo] + (th_dqs[hi] - th_dqs[lo])*(m - base)/span
     end
-    let low_q = center_q - $window
-    let high_q = center_q + $window
     let low_s = center_s - $window
     let high_s = center_s + $window
     let t0 = i*$segment
@@ -323,7 +369,6 @@ foreach pass 1 2
       set bit3 = ( 0 $&l3 )
       set bit4 = ( 0 $&l4 )
       set bit5 = ( 0 $&l5 )
-      set ramp_dq = ( 0 $&low_q )
       set ramp_dqs = ( 0 $&low_s )
     else
       set bit0 = ( $bit0 $&t0 $&p0 $&t1 $&l0 )
@@ -332,10 +377,8 @@ foreach pass 1 2
       set bit3 = ( $bit3 $&t0 $&p3 $&t1 $&l3 )
       set bit4 = ( $bit4 $&t0 $&p4 $&t1 $&l4 )
       set bit5 = ( $bit5 $&t0 $&p5 $&t1 $&l5 )
-      set ramp_dq = ( $ramp_dq $&t1 $&low_q )
       set ramp_dqs = ( $ramp_dqs $&t1 $&low_s )
     end
-    set ramp_dq = ( $ramp_dq $&t2 $&low_q $&t3 $&high_q $&t4 $&low_q )
     set ramp_dqs = ( $ramp_dqs $&t2 $&low_s $&t3 $&high_s $&t4 $&low_s )
     let p0 = l0
     let p1 = l1
@@ -351,7 +394,6 @@ foreach pass 1 2
   alter @vqt3[pwl] = [ $bit3 ]
   alter @vqt4[pwl] = [ $bit4 ]
   alter @vqt5[pwl] = [ $bit5 ]
-  alter @vsweep[pwl] = [ $ramp_dq ]
   alter @vsweeps[pwl] = [ $ramp_dqs ]
   let stop = i*$segment
   tran 3p $&stop
@@ -361,25 +403,24 @@ foreach pass 1 2
   let th_dq = vector(count)
   let th_dqs = vector(count)
   let code_v = vector(count)
-  let dpad = v(pad) - v(vref)
   let dstrobe = v(padp) - v(padn)
+  compose dq_dc_vector values $dq_dc
+  let dq_dc_vector = dq_dc_vector - 1
   let i = 0
   foreach code $codes
     let from = i*$segment + $settle
     let to = from + 2*$ramp
-    let au = 1
-    let ad = 1
     let bu = 1
     let bd = 1
-    meas tran au find dpad when v(out)=$vh_v rise=1 from=$&from to=$&to
-    meas tran ad find dpad when v(out)=$vh_v fall=1 from=$&from to=$&to
+    if $pass = 2
+      let th_dq[i] = dq_dc_vector[i]
+    end
     meas tran bu find dstrobe when v(sout)=$vh_v rise=1 from=$&from to=$&to
     meas tran bd find dstrobe when v(sout)=$vh_v fall=1 from=$&from to=$&to
-    if abs(au) > 0.5 or abs(ad) > 0.5 or abs(bu) > 0.5 or abs(bd) > 0.5
+    if abs(bu) > 0.5 or abs(bd) > 0.5
       echo "rx: no threshold crossing at trim code $code"
       quit 1
     end
-    let th_dq[i] = (au + ad)/2
     let th_dqs[i] = (bu + bd)/2
     let code_v[i] = $code
     let i = i + 1
@@ -388,9 +429,7 @@ foreach pass 1 2
 end
 
 * offset at code 0, which the second pass measures first, and trim against it at the measured codes
-let dq_offset_mv = th_dq[0]*1e3
 let dqs_offset_mv = th_dqs[0]*1e3
-echo "dq_offset_mv = $&dq_offset_mv"
 echo "dqs_offset_mv = $&dqs_offset_mv"
 let dq_trim = (th_dq - th_dq[0])*1e3
 let dqs_trim = (th_dqs - th_dqs[0])*1e3
@@ -457,5 +496,324 @@ echo "dq_trim_step_max_mv = $&dq_step_max"
 echo "dq_trim_step_min_mv = $&dq_step_min"
 echo "dqs_trim_step_max_mv = $&dqs_step_max"
 echo "dqs_trim_step_min_mv = $&dqs_step_min"
+
+* what the later runs need, kept as strings because each run opens a plot of its own
+if code_v[12] ne 31 or code_v[24] ne -31
+  echo "rx: the trim ends are not where the later runs look for them"
+  quit 1
+end
+let th0 = th_dq[0]
+let th_p31 = th_dq[12]
+let th_m31 = th_dq[24]
+set th0_v = "$&th0"
+set th_p31_v = "$&th_p31"
+set th_m31_v = "$&th_m31"
+set dq_min_v = "$&dq_min"
+set dq_max_v = "$&dq_max"
+* DQS duty against trim code. The strobe toggles as in the delay run and the code steps every 0.8 ns;
+* out's rising less falling delay comes from the last two periods of each code, timed from the pads'
+* crossing. The model interpolates between these codes.
+alter vtrim dc=0
+alter @vsweep[pwl] = [ 0 0 1n 0 ]
+alter @vsweeps[pwl] = [ 0 0 1n 0 ]
+alter @vdrv[pwl] = [ 0 0 1n 0 ]
+alter @vdrvp[pwl] = [ 0 0 35p 0 65p $vq 135p $vq 165p 0 200p 0 ]
+alter @vdrvn[pwl] = [ 0 $vq 35p $vq 65p 0 135p 0 165p $vq 200p $vq ]
+set codes = ( 0 -31 -24 -16 -8 8 16 24 31 )
+let i = 0
+foreach code $codes
+  let c = $code
+  let m = abs(c)
+  let l0 = $vdd_v*(1 - m + 2*floor(m/2))
+  let l1 = $vdd_v*(1 - floor(m/2) + 2*floor(m/4))
+  let l2 = $vdd_v*(1 - floor(m/4) + 2*floor(m/8))
+  let l3 = $vdd_v*(1 - floor(m/8) + 2*floor(m/16))
+  let l4 = $vdd_v*(1 - floor(m/16) + 2*floor(m/32))
+  let l5 = $vdd_v*(c ge 0)
+  let t0 = i*0.8n
+  let t1 = t0 + 10p
+  if i = 0
+    set bit0 = ( 0 $&l0 )
+    set bit1 = ( 0 $&l1 )
+    set bit2 = ( 0 $&l2 )
+    set bit3 = ( 0 $&l3 )
+    set bit4 = ( 0 $&l4 )
+    set bit5 = ( 0 $&l5 )
+  else
+    set bit0 = ( $bit0 $&t0 $&p0 $&t1 $&l0 )
+    set bit1 = ( $bit1 $&t0 $&p1 $&t1 $&l1 )
+    set bit2 = ( $bit2 $&t0 $&p2 $&t1 $&l2 )
+    set bit3 = ( $bit3 $&t0 $&p3 $&t1 $&l3 )
+    set bit4 = ( $bit4 $&t0 $&p4 $&t1 $&l4 )
+    set bit5 = ( $bit5 $&t0 $&p5 $&t1 $&l5 )
+  end
+  let p0 = l0
+  let p1 = l1
+  let p2 = l2
+  let p3 = l3
+  let p4 = l4
+  let p5 = l5
+  let i = i + 1
+end
+alter @vqt0[pwl] = [ $bit0 ]
+alter @vqt1[pwl] = [ $bit1 ]
+alter @vqt2[pwl] = [ $bit2 ]
+alter @vqt3[pwl] = [ $bit3 ]
+alter @vqt4[pwl] = [ $bit4 ]
+alter @vqt5[pwl] = [ $bit5 ]
+let stop = i*0.8n + 0.2n
+tran 2p $&stop
+let dstrobe = v(padp) - v(padn)
+let i = 0
+foreach code $codes
+  let sum_rise = 0
+  let sum_fall = 0
+  foreach edge 1 2
+    let from = i*0.8n + 0.4n
+    let tin = 1
+    let tout = 1
+    meas tran tin when dstrobe=0 rise=$edge td=$&from
+    meas tran tout when v(sout)=$vh_v rise=1 td=$&tin
+    let sum_rise = sum_rise + tout - tin
+    let tin2 = 1
+    let tout2 = 1
+    meas tran tin2 when dstrobe=0 fall=$edge td=$&from
+    meas tran tout2 when v(sout)=$vh_v fall=1 td=$&tin2
+    let sum_fall = sum_fall + tout2 - tin2
+    if tin > 0.5 or tout > 0.5 or tin2 > 0.5 or tout2 > 0.5 or tout - tin > 0.15n or tout2 - tin2 > 0.15n
+      echo "rx: no strobe edge pair at trim code $code in the duty run"
+      quit 1
+    end
+  end
+  let duty = (sum_rise - sum_fall)/2*1e12
+  let n = abs($code)
+  set magnitude = "$&n"
+  if $code < 0
+    echo "dqs_duty_m{$magnitude}_ps = $&duty"
+  else
+    echo "dqs_duty_p{$magnitude}_ps = $&duty"
+  end
+  let i = i + 1
+end
+
+* Draw on VREF against code. Seven neighbours at a code move this receiver's threshold by the change
+* of its VREF voltage, which is seven times the change of one receiver's draw through the 200 ohm source.
+alter @vdrvp[pwl] = [ 0 0 1n 0 ]
+alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+foreach code 0 31 -31
+  let c = $code
+  let tag = c + 31
+  set tag = "$&tag"
+  let m = abs(c)
+  let l0 = $vdd_v*(1 - m + 2*floor(m/2))
+  let l1 = $vdd_v*(1 - floor(m/2) + 2*floor(m/4))
+  let l2 = $vdd_v*(1 - floor(m/4) + 2*floor(m/8))
+  let l3 = $vdd_v*(1 - floor(m/8) + 2*floor(m/16))
+  let l4 = $vdd_v*(1 - floor(m/16) + 2*floor(m/32))
+  let l5 = $vdd_v*(c ge 0)
+  alter @vqt0[pwl] = [ 0 $&l0 1n $&l0 ]
+  alter @vqt1[pwl] = [ 0 $&l1 1n $&l1 ]
+  alter @vqt2[pwl] = [ 0 $&l2 1n $&l2 ]
+  alter @vqt3[pwl] = [ 0 $&l3 1n $&l3 ]
+  alter @vqt4[pwl] = [ 0 $&l4 1n $&l4 ]
+  alter @vqt5[pwl] = [ 0 $&l5 1n $&l5 ]
+  op
+  let draw = i(vrxref)*1e6
+  set draw_{$tag} = "$&draw"
+end
+let draw_0 = $draw_31
+let draw_p = $draw_62
+let draw_m = $draw_0
+let shift_p = -7*200*(draw_p - draw_0)*1e-3
+let shift_m = -7*200*(draw_m - draw_0)*1e-3
+echo "dq_vref_draw_ua = $&draw_0"
+echo "dq_vref_draw_p31_ua = $&draw_p"
+echo "dq_vref_draw_m31_ua = $&draw_m"
+echo "dq_neighbours_p31_mv = $&shift_p"
+echo "dq_neighbours_m31_mv = $&shift_m"
+
+* Settling of the trim voltage at the reference input: en rises at code +31, the code steps to -31 at
+* 6.3 ns. Each time runs to the last moment the voltage is more than 1 mV from where it ends.
+alter @vqt0[pwl] = [ 0 0 1n 0 ]
+alter @vqt1[pwl] = [ 0 0 1n 0 ]
+alter @vqt2[pwl] = [ 0 0 1n 0 ]
+alter @vqt3[pwl] = [ 0 0 1n 0 ]
+alter @vqt4[pwl] = [ 0 0 1n 0 ]
+alter @vqt5[pwl] = [ 0 $vdd_v 6.29n $vdd_v 6.31n 0 ]
+alter @vwake[pwl] = [ 0 $vdd_v 290p $vdd_v 310p 0 ]
+tran 5p 12n
+alter @vwake[pwl] = [ 0 0 1n 0 ]
+let trim_v = v(xrx.vr) - v(vref)
+meas tran t_en when v(en)=$vh_v rise=1
+meas tran first_end find trim_v at=6.25n
+meas tran first_before find trim_v at=5.75n
+meas tran second_end find trim_v at=11.95n
+meas tran second_before find trim_v at=11.45n
+if abs(first_end - first_before) > 0.2m or abs(second_end - second_before) > 0.2m
+  echo "rx: the trim voltage still moves at the end of its settling run"
+  quit 1
+end
+let away_first = abs(trim_v - first_end)
+let away_second = abs(trim_v - second_end)
+meas tran last_first when away_first=1m fall=last from=0 to=6.25n
+meas tran last_second when away_second=1m fall=last from=6.3n to=11.95n
+let trim_wake_ns = (last_first - t_en)*1e9
+let trim_step_ns = (last_second - 6.3n)*1e9
+let first_mv = first_end*1e3
+let second_mv = second_end*1e3
+echo "dq_trim_wake_p31_mv = $&first_mv"
+echo "dq_trim_step_m31_mv = $&second_mv"
+echo "dq_trim_wake_ns = $&trim_wake_ns"
+echo "dq_trim_step_ns = $&trim_step_ns"
+
+* The block runs stop here: the model takes sigma from the sensitivity runs and needs neither figure below.
+if $?rx_block_run
+  echo "rx: block run, no duty at the trim ends and no sensitivity runs"
+else
+
+* Duty at the trim ends, on a receiver whose offset the end code cancels: dvt_p2 (or dvt_p1 for the
+* negative end) moves its threshold by minus the end's trim, so the pads cross it at VREF as in the lane.
+foreach end 0 1
+  if $end = 0
+    set device = dvt_p2
+    set shift_v = $th_p31_v
+  else
+    set device = dvt_p1
+    let shift = -$th_m31_v
+    set shift_v = "$&shift"
+  end
+  alterparam lawdq_rx_dq $device = $shift_v
+  reset
+  let c = 31 - 62*$end
+  let m = abs(c)
+  let l5 = $vdd_v*(c ge 0)
+  alter @vqt0[pwl] = [ 0 0 1n 0 ]
+  alter @vqt1[pwl] = [ 0 0 1n 0 ]
+  alter @vqt2[pwl] = [ 0 0 1n 0 ]
+  alter @vqt3[pwl] = [ 0 0 1n 0 ]
+  alter @vqt4[pwl] = [ 0 0 1n 0 ]
+  alter @vqt5[pwl] = [ 0 $&l5 1n $&l5 ]
+  tran 2p 2.3n
+  let dpad = v(pad) - v(vref)
+  let sum_rise = 0
+  let sum_fall = 0
+  let k = 3
+  while k <= 6
+    let dr = 1
+    let df = 1
+    meas tran dr trig dpad val=0 rise=$&k targ v(out) val=$vh_v rise=$&k
+    meas tran df trig dpad val=0 fall=$&k targ v(out) val=$vh_v fall=$&k
+    if dr > 0.5n or df > 0.5n
+      echo "rx: a delay measurement failed at edge $&k of a trim end"
+      quit 1
+    end
+    let sum_rise = sum_rise + dr
+    let sum_fall = sum_fall + df
+    let k = k + 1
+  end
+  let dcd = (sum_rise - sum_fall)/4*1e12
+  let shift_mv = $shift_v*1e3
+  alterparam lawdq_rx_dq $device = 0
+  if $end = 0
+    echo "dq_dcd_p31_ps = $&dcd"
+    echo "dq_dcd_p31_dvt_p2_mv = $&shift_mv"
+  else
+    echo "dq_dcd_m31_ps = $&dcd"
+    echo "dq_dcd_m31_dvt_p1_mv = $&shift_mv"
+  end
+end
+
+* Offset sigma from the sensitivities: a threshold run at code 0 with each matched device at +10 mV
+* against one with none, sigma = 15 mV times the root sum of the squared sensitivities
+set devices = ( none dvt_p1 dvt_p2 dvt_r1 dvt_r2 dvt_q1 dvt_q2 dvt_n1 dvt_n2 dvt_x1 dvt_x2 dvt_ma1 dvt_ma2 dvt_mb1 dvt_mb2 dvt_pm1 dvt_pm2 dvt_pa dvt_pb )
+let low = $th0_v - 30m
+let high = $th0_v + 30m
+set low_v = "$&low"
+set high_v = "$&high"
+set sum_squares_v = 0
+set base_v = 0
+set first_v = 1
+foreach device $devices
+  if $first_v = 0
+    alterparam lawdq_rx_dq $device = 10m
+  end
+  reset
+  alter vtrim dc=1
+  alter @vdrv[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvp[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+  alter @vsweep[pwl] = [ 0 $low_v 0.2n $low_v 0.8n $high_v 1.4n $low_v ]
+  tran 2p 1.4n
+  let dpad = v(pad) - v(vref)
+  let au = 1
+  let ad = 1
+  meas tran au find dpad when v(out)=$vh_v rise=1
+  meas tran ad find dpad when v(out)=$vh_v fall=1
+  if abs(au) > 0.5 or abs(ad) > 0.5
+    echo "rx: no threshold crossing with $device at +10 mV"
+    quit 1
+  end
+  let threshold = (au + ad)/2
+  if $first_v = 1
+    set base_v = "$&threshold"
+  else
+    let slope = (threshold - $base_v)/10m
+    let sum_squares = $sum_squares_v + slope*slope
+    set sum_squares_v = "$&sum_squares"
+    echo "dq_sensitivity_{$device} = $&slope"
+    alterparam lawdq_rx_dq $device = 0
+  end
+  set first_v = 0
+end
+let offset_mv = $base_v*1e3
+echo "dq_offset_mv = $&offset_mv"
+
+* thresholds at both ends against code 0, less the trim voltages that the operating points gave
+foreach end 0 1
+  set trim_end_v = $th_p31_v
+  let l5 = $vdd_v
+  if $end = 1
+    set trim_end_v = $th_m31_v
+    let l5 = 0
+  end
+  reset
+  alter vtrim dc=1
+  alter @vdrv[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvp[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+  alter @vqt0[pwl] = [ 0 0 1n 0 ]
+  alter @vqt1[pwl] = [ 0 0 1n 0 ]
+  alter @vqt2[pwl] = [ 0 0 1n 0 ]
+  alter @vqt3[pwl] = [ 0 0 1n 0 ]
+  alter @vqt4[pwl] = [ 0 0 1n 0 ]
+  alter @vqt5[pwl] = [ 0 $&l5 1n $&l5 ]
+  let low = $trim_end_v - 30m
+  let high = $trim_end_v + 30m
+  alter @vsweep[pwl] = [ 0 $&low 0.2n $&low 0.8n $&high 1.4n $&low ]
+  tran 2p 1.4n
+  let dpad = v(pad) - v(vref)
+  let au = 1
+  let ad = 1
+  meas tran au find dpad when v(out)=$vh_v rise=1
+  meas tran ad find dpad when v(out)=$vh_v fall=1
+  if abs(au) > 0.5 or abs(ad) > 0.5
+    echo "rx: no threshold crossing at a trim end"
+    quit 1
+  end
+  let check = ((au + ad)/2 - $base_v - $trim_end_v)*1e3
+  if $end = 0
+    echo "dq_trim_check_p31_mv = $&check"
+  else
+    echo "dq_trim_check_m31_mv = $&check"
+  end
+end
+
+let sigma = 15*sqrt($sum_squares_v)
+let ends_low = abs($dq_min_v)/sigma
+let ends_high = $dq_max_v/sigma
+echo "dq_sigma_mv = $&sigma"
+echo "dq_trim_min_sigmas = $&ends_low"
+echo "dq_trim_max_sigmas = $&ends_high"
+end
 .endc
 .end

@@ -17,20 +17,20 @@ Rodt pad vss {60*rscale}
 * VREF as the lane has it: the bench's 200 ohm source and seven other receivers' reference inputs.
 * Vrxref reads this receiver's own draw on it. The load cell is the lane's, copied because a bench
 * deck includes no file.
-.subckt lawdq_refload vref vdd vss
+.subckt lawdq_refload vref vss
 Rt vref vr {6k*rscale}
 Cdec vr vss {75f*cscale}
 Cin vr vss 5f
 .ends lawdq_refload
 Vvref vref_source 0 {vref}
 Rvref vref_source vref 200
-Xref1 vref vdd vss lawdq_refload
-Xref2 vref vdd vss lawdq_refload
-Xref3 vref vdd vss lawdq_refload
-Xref4 vref vdd vss lawdq_refload
-Xref5 vref vdd vss lawdq_refload
-Xref6 vref vdd vss lawdq_refload
-Xref7 vref vdd vss lawdq_refload
+Xref1 vref vss lawdq_refload
+Xref2 vref vss lawdq_refload
+Xref3 vref vss lawdq_refload
+Xref4 vref vss lawdq_refload
+Xref5 vref vss lawdq_refload
+Xref6 vref vss lawdq_refload
+Xref7 vref vss lawdq_refload
 Vrxref vref vref_rx 0
 
 * RDQS pads: complementary 5 GHz strobe, same driver and termination
@@ -257,13 +257,16 @@ echo "dqs_tristate_out_v = $&tri_out"
 echo "dqs_tristate_outb_v = $&tri_outb"
 
 * DQ trim: the code's voltage at the receiver's reference input, from an operating point at each code.
-* The input pair's gate takes it as it stands, so it moves the threshold by the same amount; the
+* The input pair's gate takes vr as it stands, so it moves the threshold by the same amount; the
 * threshold runs at code 0 and at both ends below check that. vr carries 75 fF behind 6 kohm, too slow
-* for the threshold segments that follow.
+* for the threshold segments that follow. The same points give the receiver's draw on VREF: seven
+* neighbours at a code move this receiver's threshold by the change of its VREF voltage, seven times
+* the change of one draw through the 200 ohm source. Steps are taken between neighbouring codes of the
+* list, and from 0 to -1.
 alter @vdrv[pwl] = [ 0 0 1n 0 ]
 alter @vdrvp[pwl] = [ 0 0 1n 0 ]
 alter @vdrvn[pwl] = [ 0 0 1n 0 ]
-set first_v = 1
+set previous_code = none
 foreach code 0 1 2 3 4 7 8 15 16 23 24 30 31 -1 -2 -3 -4 -7 -8 -15 -16 -23 -24 -30 -31
   let c = $code
   let m = abs(c)
@@ -280,15 +283,75 @@ foreach code 0 1 2 3 4 7 8 15 16 23 24 30 31 -1 -2 -3 -4 -7 -8 -15 -16 -23 -24 -
   alter @vqt4[pwl] = [ 0 $&l4 1n $&l4 ]
   alter @vqt5[pwl] = [ 0 $&l5 1n $&l5 ]
   op
-  * stored 1 V up, because compose reads a space and a minus sign as a subtraction
-  let trim_v = v(xrx.vr) - v(vref) + 1
-  if $first_v = 1
-    set dq_dc = ( $&trim_v )
+  let c = $code
+  let trim_mv = (v(xrx.vr) - v(vref))*1e3
+  let draw = i(vrxref)*1e6
+  if c = 0
+    set zero_mv = "$&trim_mv"
+    set draw_0 = "$&draw"
+    set previous_mv = "$&trim_mv"
+    set previous_code = 0
+    set step_max = -1000
+    set step_min = 1000
+    set pairs = 0
   else
-    set dq_dc = ( $dq_dc $&trim_v )
+    let relative = trim_mv - $zero_mv
+    let n = abs(c)
+    set magnitude = "$&n"
+    if c < 0
+      echo "dq_trim_m{$magnitude}_mv = $&relative"
+    else
+      echo "dq_trim_p{$magnitude}_mv = $&relative"
+    end
+    if c = -1
+      set previous_mv = $zero_mv
+      set previous_code = 0
+    end
+    if abs(c - $previous_code) = 1
+      let step = abs(trim_mv - $previous_mv)
+      if step > $step_max
+        set step_max = "$&step"
+      end
+      if step < $step_min
+        set step_min = "$&step"
+      end
+      let pairs = $pairs + 1
+      set pairs = "$&pairs"
+    end
+    set previous_mv = "$&trim_mv"
+    set previous_code = $code
+    if c = 31
+      set draw_p = "$&draw"
+      set th_p31_v = "$&relative"
+    end
+    if c = -31
+      set draw_m = "$&draw"
+      set th_m31_v = "$&relative"
+    end
   end
-  set first_v = 0
 end
+if $pairs < 16
+  echo "rx: only $pairs neighbouring DQ trim codes measured"
+  quit 1
+end
+echo "dq_trim_min_mv = $th_m31_v"
+echo "dq_trim_max_mv = $th_p31_v"
+echo "dq_trim_step_max_mv = $step_max"
+echo "dq_trim_step_min_mv = $step_min"
+let shift_p = -7*200*($draw_p - $draw_0)*1e-3
+let shift_m = -7*200*($draw_m - $draw_0)*1e-3
+echo "dq_vref_draw_ua = $draw_0"
+echo "dq_vref_draw_p31_ua = $draw_p"
+echo "dq_vref_draw_m31_ua = $draw_m"
+echo "dq_neighbours_p31_mv = $&shift_p"
+echo "dq_neighbours_m31_mv = $&shift_m"
+set dq_min_v = $th_m31_v
+set dq_max_v = $th_p31_v
+let th_p31 = $th_p31_v*1e-3
+let th_m31 = $th_m31_v*1e-3
+set th_p31_v = "$&th_p31"
+set th_m31_v = "$&th_m31"
+set th0_v = 0
 
 * DQS trim thresholds. Each code gets a segment: the code settles with the pads below their threshold,
 * then the pads ramp up through a window and back. The output stage has a weak latch and the ramp is
@@ -400,21 +463,15 @@ foreach pass 1 2
 
   * thresholds in volts, by segment
   let count = i
-  let th_dq = vector(count)
   let th_dqs = vector(count)
   let code_v = vector(count)
   let dstrobe = v(padp) - v(padn)
-  compose dq_dc_vector values $dq_dc
-  let dq_dc_vector = dq_dc_vector - 1
   let i = 0
   foreach code $codes
     let from = i*$segment + $settle
     let to = from + 2*$ramp
     let bu = 1
     let bd = 1
-    if $pass = 2
-      let th_dq[i] = dq_dc_vector[i]
-    end
     meas tran bu find dstrobe when v(sout)=$vh_v rise=1 from=$&from to=$&to
     meas tran bd find dstrobe when v(sout)=$vh_v fall=1 from=$&from to=$&to
     if abs(bu) > 0.5 or abs(bd) > 0.5
@@ -431,35 +488,25 @@ end
 * offset at code 0, which the second pass measures first, and trim against it at the measured codes
 let dqs_offset_mv = th_dqs[0]*1e3
 echo "dqs_offset_mv = $&dqs_offset_mv"
-let dq_trim = (th_dq - th_dq[0])*1e3
 let dqs_trim = (th_dqs - th_dqs[0])*1e3
 let i = 1
 while i < count
   let n = abs(code_v[i])
-  let trim_q = dq_trim[i]
   let trim_s = dqs_trim[i]
   set magnitude = "$&n"
   if code_v[i] < 0
-    echo "dq_trim_m{$magnitude}_mv = $&trim_q"
     echo "dqs_trim_m{$magnitude}_mv = $&trim_s"
   else
-    echo "dq_trim_p{$magnitude}_mv = $&trim_q"
     echo "dqs_trim_p{$magnitude}_mv = $&trim_s"
   end
   let i = i + 1
 end
-let dq_min = minimum(dq_trim)
-let dq_max = maximum(dq_trim)
 let dqs_min = minimum(dqs_trim)
 let dqs_max = maximum(dqs_trim)
-echo "dq_trim_min_mv = $&dq_min"
-echo "dq_trim_max_mv = $&dq_max"
 echo "dqs_trim_min_mv = $&dqs_min"
 echo "dqs_trim_max_mv = $&dqs_max"
 
 * steps between measured neighbours: across zero, the low carries and every major carry
-let dq_step_max = -1e3
-let dq_step_min = 1e3
 let dqs_step_max = -1e3
 let dqs_step_min = 1e3
 let pairs = 0
@@ -468,14 +515,7 @@ while i < count
   let j = 0
   while j < count
     if code_v[j] = code_v[i] + 1
-      let step = dq_trim[j] - dq_trim[i]
       let sstep = dqs_trim[j] - dqs_trim[i]
-      if step > dq_step_max
-        let dq_step_max = step
-      end
-      if step < dq_step_min
-        let dq_step_min = step
-      end
       if sstep > dqs_step_max
         let dqs_step_max = sstep
       end
@@ -492,24 +532,9 @@ if pairs < 16
   echo "rx: only $&pairs neighbouring code pairs measured"
   quit 1
 end
-echo "dq_trim_step_max_mv = $&dq_step_max"
-echo "dq_trim_step_min_mv = $&dq_step_min"
 echo "dqs_trim_step_max_mv = $&dqs_step_max"
 echo "dqs_trim_step_min_mv = $&dqs_step_min"
 
-* what the later runs need, kept as strings because each run opens a plot of its own
-if code_v[12] ne 31 or code_v[24] ne -31
-  echo "rx: the trim ends are not where the later runs look for them"
-  quit 1
-end
-let th0 = th_dq[0]
-let th_p31 = th_dq[12]
-let th_m31 = th_dq[24]
-set th0_v = "$&th0"
-set th_p31_v = "$&th_p31"
-set th_m31_v = "$&th_m31"
-set dq_min_v = "$&dq_min"
-set dq_max_v = "$&dq_max"
 * DQS duty against trim code. The strobe toggles as in the delay run and the code steps every 0.8 ns;
 * out's rising less falling delay comes from the last two periods of each code, timed from the pads'
 * crossing. The model interpolates between these codes.
@@ -519,7 +544,7 @@ alter @vsweeps[pwl] = [ 0 0 1n 0 ]
 alter @vdrv[pwl] = [ 0 0 1n 0 ]
 alter @vdrvp[pwl] = [ 0 0 35p 0 65p $vq 135p $vq 165p 0 200p 0 ]
 alter @vdrvn[pwl] = [ 0 $vq 35p $vq 65p 0 135p 0 165p $vq 200p $vq ]
-set codes = ( 0 -31 -24 -16 -8 8 16 24 31 )
+set codes = ( 0 -31 -16 16 31 )
 let i = 0
 foreach code $codes
   let c = $code
@@ -596,41 +621,10 @@ foreach code $codes
   let i = i + 1
 end
 
-* Draw on VREF against code. Seven neighbours at a code move this receiver's threshold by the change
-* of its VREF voltage, which is seven times the change of one receiver's draw through the 200 ohm source.
-alter @vdrvp[pwl] = [ 0 0 1n 0 ]
-alter @vdrvn[pwl] = [ 0 0 1n 0 ]
-foreach code 0 31 -31
-  let c = $code
-  let tag = c + 31
-  set tag = "$&tag"
-  let m = abs(c)
-  let l0 = $vdd_v*(1 - m + 2*floor(m/2))
-  let l1 = $vdd_v*(1 - floor(m/2) + 2*floor(m/4))
-  let l2 = $vdd_v*(1 - floor(m/4) + 2*floor(m/8))
-  let l3 = $vdd_v*(1 - floor(m/8) + 2*floor(m/16))
-  let l4 = $vdd_v*(1 - floor(m/16) + 2*floor(m/32))
-  let l5 = $vdd_v*(c ge 0)
-  alter @vqt0[pwl] = [ 0 $&l0 1n $&l0 ]
-  alter @vqt1[pwl] = [ 0 $&l1 1n $&l1 ]
-  alter @vqt2[pwl] = [ 0 $&l2 1n $&l2 ]
-  alter @vqt3[pwl] = [ 0 $&l3 1n $&l3 ]
-  alter @vqt4[pwl] = [ 0 $&l4 1n $&l4 ]
-  alter @vqt5[pwl] = [ 0 $&l5 1n $&l5 ]
-  op
-  let draw = i(vrxref)*1e6
-  set draw_{$tag} = "$&draw"
-end
-let draw_0 = $draw_31
-let draw_p = $draw_62
-let draw_m = $draw_0
-let shift_p = -7*200*(draw_p - draw_0)*1e-3
-let shift_m = -7*200*(draw_m - draw_0)*1e-3
-echo "dq_vref_draw_ua = $&draw_0"
-echo "dq_vref_draw_p31_ua = $&draw_p"
-echo "dq_vref_draw_m31_ua = $&draw_m"
-echo "dq_neighbours_p31_mv = $&shift_p"
-echo "dq_neighbours_m31_mv = $&shift_m"
+* The block runs stop here: the model takes sigma from the sensitivity runs and needs no figure below.
+if $?rx_block_run
+  echo "rx: block run, no trim settling, duty at the trim ends or sensitivity runs"
+else
 
 * Settling of the trim voltage at the reference input: en rises at code +31, the code steps to -31 at
 * 6.3 ns. Each time runs to the last moment the voltage is more than 1 mV from where it ends.
@@ -666,10 +660,6 @@ echo "dq_trim_step_m31_mv = $&second_mv"
 echo "dq_trim_wake_ns = $&trim_wake_ns"
 echo "dq_trim_step_ns = $&trim_step_ns"
 
-* The block runs stop here: the model takes sigma from the sensitivity runs and needs neither figure below.
-if $?rx_block_run
-  echo "rx: block run, no duty at the trim ends and no sensitivity runs"
-else
 
 * Duty at the trim ends, on a receiver whose offset the end code cancels: dvt_p2 (or dvt_p1 for the
 * negative end) moves its threshold by minus the end's trim, so the pads cross it at VREF as in the lane.

@@ -29,7 +29,7 @@ NAMES = {
     "pulse_victim_v": None, "pulse_xtalk_v": None, "pulse_strobe_v": None,
     "vref_v": 1, "rx_tau_ps": 1, "data_delay_rise_ps": 1, "data_delay_fall_ps": 1, "rx_trim_mv": 63,
     "dqs_delay_rise_ps": 1, "dqs_delay_fall_ps": 1, "strobe_delay_rise_ps": 1, "strobe_delay_fall_ps": 1,
-    "dqs_trim_mv": 63,
+    "dqs_trim_mv": 63, "dqs_duty_ps": 63,
     "dly_table_ps": 64, "dly_rise_table_ps": 64, "dly_fall_table_ps": 64, "qdly_table_ps": 64,
     "sa_aperture_rise_ps": 1, "sa_aperture_fall_ps": 1, "sa_slope_v_per_ps": 1,
     "sa_trim_mv": 31, "sa_resolve_ps": 1, "rx_wake_ns": 1, "jitter_ps": 1, "draws": 1,
@@ -163,18 +163,53 @@ def bench(corner, name):
     return ngspice.values(ngspice.run(corner, name, decks.bench_body(name)))
 
 
+def duty_curve(found, prefix, magnitude):
+    """Rising less falling delay at signed codes -magnitude .. +magnitude from a bench's
+    `PREFIXduty_m8_ps` style figures, interpolated linearly between the measured codes. Both ends and
+    code 0 must be measured, and unlike a trim the curve keeps its value at code 0."""
+    pattern = re.compile(rf"{re.escape(prefix)}duty_([mp])(\d+)_ps")
+    measured = {}
+    for name, value in found.items():
+        match = pattern.fullmatch(name)
+        if not match:
+            continue
+        code = int(match[2]) * (-1 if match[1] == "m" else 1)
+        if abs(code) > magnitude:
+            raise ValueError(f"{name} lies outside codes -{magnitude} .. +{magnitude}")
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        if code in measured and measured[code] != value:
+            raise ValueError(f"{prefix}duty_m0_ps and {prefix}duty_p0_ps differ")
+        measured[code] = float(value)
+    missing = [code for code in (-magnitude, 0, magnitude) if code not in measured]
+    if missing:
+        raise ValueError(f"the bench gave no {prefix}duty figure at code {', '.join(map(str, missing))}")
+    codes = np.array(sorted(measured))
+    return np.interp(np.arange(-magnitude, magnitude + 1), codes, [measured[code] for code in codes])
+
+
+# The rx bench's control section reads this variable: the block runs skip its duty runs at the trim
+# ends and its sensitivity runs, which the model does not use.
+BLOCK_RUN = "set rx_block_run"
+
+
 def receivers(corner):
-    return receiver_figures(bench(corner, "rx"))
+    body = decks.bench_body("rx")
+    if body.count(".control") != 1:
+        raise ngspice.SimulationError("the rx bench has no single control section to mark as a block run")
+    body = body.replace(".control", ".control\n" + BLOCK_RUN)
+    return receiver_figures(ngspice.values(ngspice.run(corner, "rx", body)))
 
 
 def receiver_figures(found):
-    """The receivers' trims, rx_dqs's output delays, which time the gate, and the later of the two
-    receivers' wake times. The data and clock paths' delays and the receiver's bandwidth come from
-    the pad-to-clock run."""
+    """The receivers' trims, rx_dqs's output delays, which time the gate, its duty against trim code,
+    and the later of the two receivers' wake times. The data and clock paths' delays and the
+    receiver's bandwidth come from the pad-to-clock run."""
     named = figures(found, ["dqs_delay_rise_ps", "dqs_delay_fall_ps", "rx_wake_ns", "dqs_wake_ns"], "rx")
     return {"dqs_delay_rise_ps": named["dqs_delay_rise_ps"], "dqs_delay_fall_ps": named["dqs_delay_fall_ps"],
             "rx_wake_ns": max(named["rx_wake_ns"], named["dqs_wake_ns"]),
-            "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
+            "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31),
+            "dqs_duty_ps": duty_curve(found, "dqs_", 31)}
 
 
 def sampler(corner):
@@ -548,6 +583,8 @@ def write_results(corner, results, seed=None, draws=mismatch.DRAWS, notes=()):
     notes = [*notes, f"lawdq model parameters at {corner.name}",
              "trims are threshold shifts in mV, positive raising the threshold; codes between those the"
              " benches measure are interpolated",
+             "dqs_duty_ps: rx_dqs out's rising less falling delay in ps from the pads' crossing at the lane's strobe"
+             " levels, rx bench at codes -31 -16 0 16 31, interpolated between them",
              f"data and strobe delays at codes {MID}, from the pad-to-clock run; rx_tau_ps fitted to dq_d's"
              f" timing there, largest residual {results['path']['path_residual_ps']:.2f} ps",
              f"qdly copy output slope {results['qdly']['clock_slope_v_per_ps'] * 1e3:.4g} mV/ps"

@@ -21,6 +21,12 @@ LAST_EDGE = 0.8e-9
 TAIL = 1.2e-9
 EDGE = 30e-12
 
+# VREF's one network: the bench's source behind 200 ohm, and the reference inputs of the byte's seven
+# other receivers beside the bit
+VREF_NETWORK = ["Vvref vref_source 0 {vref}", "Rvref vref_source vref 200",
+                *(f"Xvref_load{index} vref vss lawdq_refload" for index in range(1, 8))]
+
+
 def bursts(lengths=BITS):
     """Start of each burst's first preamble edge and of its data."""
     found, start = [], FIRST_PREAMBLE
@@ -144,7 +150,7 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
     stop = bursts(lengths)[-1]["end"] + TAIL
     lines = [
         f".include {ROOT}/channel/lawdq_channel.sp",
-        *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload")),
+        *(f".include {ROOT}/spice/{level}.sp" for level in ("lawdq_bit", "lawdq_strobe", "lawdq_bitload", "lawdq_refload")),
         "* supplies: the bit slice, the strobe slice, the shared reference, dummy bits, bench logic",
         "Vbit vdd_bit 0 {vdd}", "Vstrobe vdd_strobe 0 {vdd}", "Vreference vdd_reference 0 {vdd}",
         "Vdummy vdd_dummy 0 {vdd}", "Vbench vbench 0 {vdd}", "Vground vss 0 0",
@@ -169,7 +175,7 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
     ]
     for pad in ("pad0", "pad1", "pad2", "padp", "padn"):
         lines += [f"Cpad_{pad} {pad} 0 200f", f"Rodt_{pad} {pad} 0 {{60*rscale}}"]
-    lines += ["Vvref vref_source 0 {vref}", "Rvref vref_source vref 200", ""]
+    lines += VREF_NETWORK + [""]
 
     vdd = codes["vdd"]
     lines += ["* logic inputs through kit inverters"]

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import measure, ngspice
+from . import decks, measure, ngspice
 
 SIGMA_MV = 15.0
 DRAWS = 16
@@ -42,6 +42,10 @@ SEARCH_STEP = 3e-12
 # because any change to it tips one of its decisions at ss_hot by a step of 0.12 mV.
 KLU = ".options klu"
 LOOSE = ".options klu abstol=1n vntol=100u"
+
+# The receivers' trim DACs and unit-current loops leave many nodes at nanoamperes, and twenty copies
+# of them found no operating point at tt; 100 Gohm on every node, as in the lane, finds it.
+RECEIVER_OPTIONS = LOOSE + " rshunt=1e11"
 
 # a small trim code shows which way the trim moves the threshold and stays inside both searches
 TRIM_CODE = 3
@@ -115,12 +119,15 @@ def copies(devices):
 # receivers
 
 def receiver_deck(text, cell, vref):
+    """Every copy on the lane's VREF network; a copy's draw on it does not move with its code, so the
+    copies shift VREF together and each threshold is read against the VREF node itself."""
     ports, devices = subckt(text, cell)
     runs = copies(devices)
     lines = [
+        f".include {decks.ROOT}/spice/lawdq_refload.sp",
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
         "Rsweep sweep pad 40",
-        "Vvref vref_source 0 {vref}", "Rvref vref_source vref 1k",
+        *decks.VREF_NETWORK,
         "Von on_n 0 0", "Xon vss vdd on_n one INVx1_ASAP7_75t_R",
         "Voff off_n 0 {vdd}", "Xoff vss vdd off_n zero INVx1_ASAP7_75t_R",
     ]
@@ -134,7 +141,7 @@ def receiver_deck(text, cell, vref):
     low, high = vref - SWEEP_MV * 1e-3, vref + SWEEP_MV * 1e-3
     lines += [
         f"Vsweep sweep 0 PWL(0 {low:.6g} {RAMP * 1e9:g}n {high:.6g} {2 * RAMP * 1e9:g}n {low:.6g})",
-        LOOSE, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
+        RECEIVER_OPTIONS, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata sweep.txt v(pad) v(vref) " + " ".join(outputs),
         ".endc",

@@ -3,9 +3,8 @@
 + tq0 tq1 tq2 tq3 tq4 tqb0 tqb1 tqb2 tqb3 tqb4 te0 te1 te2 te3 te4 teb0 teb1 teb2 teb3 teb4
 + clk_q clk_qb clk_e clk_eb rst vmid
 + q0 q1 q2 q3 qb0 qb1 qb2 qb3 e0 e1 e2 e3 eb0 eb1 eb2 eb3 dq_d dq_db vdd vss load_n=48 load_p=64
-+ rx_p1=0 rx_p2=0 rx_n1=0 rx_n2=0 rx_x1=0 rx_x2=0 rx_ma1=0 rx_ma2=0
-+ rx_mb1=0 rx_mb2=0 rx_pm1=0 rx_pm2=0 rx_pa=0 rx_pb=0 rx_t0=0 rx_t1=0
-+ rx_t2=0 rx_t3=0 rx_t4=0
++ rx_p1=0 rx_p2=0 rx_r1=0 rx_r2=0 rx_q1=0 rx_q2=0 rx_n1=0 rx_n2=0 rx_x1=0 rx_x2=0
++ rx_ma1=0 rx_ma2=0 rx_mb1=0 rx_mb2=0 rx_pm1=0 rx_pm2=0 rx_pa=0 rx_pb=0
 + q_inp=0 q_inn=0 q_trp=0 q_trn=0 q_lnp=0 q_lnn=0 q_lpp=0 q_lpn=0
 + qb_inp=0 qb_inn=0 qb_trp=0 qb_trn=0 qb_lnp=0 qb_lnn=0 qb_lpp=0 qb_lpn=0
 + e_inp=0 e_inn=0 e_trp=0 e_trn=0 e_lnp=0 e_lnn=0 e_lpp=0 e_lpn=0
@@ -13,10 +12,9 @@
 
 * the mismatch draw reaches every matched device through the parameters above
 Xrx pad vref en rt0 rt1 rt2 rt3 rt4 rt5 rx_out vdd vss lawdq_rx_dq
-+ dvt_p1={rx_p1} dvt_p2={rx_p2} dvt_n1={rx_n1} dvt_n2={rx_n2} dvt_x1={rx_x1} dvt_x2={rx_x2}
-+ dvt_ma1={rx_ma1} dvt_ma2={rx_ma2} dvt_mb1={rx_mb1} dvt_mb2={rx_mb2} dvt_pm1={rx_pm1} dvt_pm2={rx_pm2}
-+ dvt_pa={rx_pa} dvt_pb={rx_pb} dvt_t0={rx_t0} dvt_t1={rx_t1} dvt_t2={rx_t2} dvt_t3={rx_t3}
-+ dvt_t4={rx_t4}
++ dvt_p1={rx_p1} dvt_p2={rx_p2} dvt_r1={rx_r1} dvt_r2={rx_r2} dvt_q1={rx_q1} dvt_q2={rx_q2}
++ dvt_n1={rx_n1} dvt_n2={rx_n2} dvt_x1={rx_x1} dvt_x2={rx_x2} dvt_ma1={rx_ma1} dvt_ma2={rx_ma2}
++ dvt_mb1={rx_mb1} dvt_mb2={rx_mb2} dvt_pm1={rx_pm1} dvt_pm2={rx_pm2} dvt_pa={rx_pa} dvt_pb={rx_pb}
 
 * path matching: the strobe gate's pass path copied, and the DQ copy of the byte buffer
 Xgate rx_out gate_out vdd vss lawdq_gate_dummy

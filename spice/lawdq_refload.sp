@@ -1,5 +1,5 @@
 * lawdq reference load: one other receiver's reference input at rest, hung on VREF beside the bit
-.subckt lawdq_refload vref vdd vss
+.subckt lawdq_refload vref vss
 Rt vref vr {6k*rscale}
 Cdec vr vss {75f*cscale}
 * the input device's gate at its bias, about 5 fF

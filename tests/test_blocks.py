@@ -237,7 +237,7 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     results = {
         "dly": {name: sent[name] for name in ("dly_table_ps", "dly_rise_table_ps", "dly_fall_table_ps")},
         "rx": {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0, "rx_wake_ns": 0.2, "rx_trim_mv": np.arange(-31, 32) * 3.0,
-               "dqs_trim_mv": np.arange(-31, 32) * 3.0},
+               "dqs_trim_mv": np.arange(-31, 32) * 3.0, "dqs_duty_ps": np.arange(-31, 32) * 0.8 + 3.0},
         "sampler": {"sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 1.0, "sa_slope_v_per_ps": 0.03,
                     "sa_resolve_ps": 40.0, "sa_trim_mv": np.arange(-15, 16) * 6.0},
         "path": {"rx_tau_ps": 30.0, "data_delay_rise_ps": 250.0, "data_delay_fall_ps": 256.0,
@@ -262,6 +262,7 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     assert read["data_delay_fall_ps"] == 256.0 and read["strobe_delay_rise_ps"] == 240.0
     assert read["rx_wake_ns"] == 0.2
     assert read["rx_trim_mv"][-1] == pytest.approx(93.0)
+    assert read["dqs_duty_ps"][0] == pytest.approx(-21.8) and read["dqs_duty_ps"][31] == pytest.approx(3.0)
     # this sampler's positive codes lower its threshold, so its table turns over
     assert read["sa_trim_mv"][-1] == pytest.approx(-90.0)
     assert read["draw_sa_offset_mv"].shape == (3, 32)
@@ -269,24 +270,79 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     assert read["draw_clock_error_ps"].shape == (3, 2) and np.all(read["draw_clock_error_ps"] != 0)
 
 
+def duty_names(measured):
+    return {f"dqs_duty_{'m' if code < 0 else 'p'}{abs(code)}_ps": value for code, value in measured.items()}
+
+
+DUTY_CODES = {-31: -26.0, -8: -1.5, 0: 3.5, 16: 14.0, 31: 33.0}
+DUTY = duty_names(DUTY_CODES)
+
+
 def test_receiver_figures_take_trims_and_strobe_delays():
     found = {"dq_delay_rise_ps": 31.0, "dq_delay_fall_ps": 32.0, "dqs_delay_rise_ps": 29.0,
              "dqs_delay_fall_ps": 28.0, "dq_edge_ps": 6.0, "rx_wake_ns": 0.18, "dqs_wake_ns": 0.25}
     found |= {f"{side}_trim_{sign}{code}_mv": (1 if sign == "p" else -1) * code * 4.0
               for side in ("dq", "dqs") for sign in "pm" for code in (1, 31)}
+    found |= DUTY
     figures = blocks.receiver_figures(found)
     assert figures["dqs_delay_fall_ps"] == 28.0 and figures["dqs_delay_rise_ps"] == 29.0
     assert figures["rx_trim_mv"][-1] == pytest.approx(124.0)
     assert figures["rx_wake_ns"] == 0.25
+    assert figures["dqs_duty_ps"].size == 63 and figures["dqs_duty_ps"][31] == 3.5
     del found["dqs_delay_fall_ps"]
     with pytest.raises(Exception):
         blocks.receiver_figures(found)
 
 
 def test_wake_is_the_later_receiver_in_either_order():
-    found = {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0}
+    found = {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0} | DUTY
     found |= {f"{side}_trim_{sign}31_mv": (1 if sign == "p" else -1) * 120.0 for side in ("dq", "dqs") for sign in "pm"}
     assert blocks.receiver_figures(found | {"rx_wake_ns": 0.4, "dqs_wake_ns": 0.1})["rx_wake_ns"] == 0.4
     assert blocks.receiver_figures(found | {"rx_wake_ns": 0.1, "dqs_wake_ns": 0.4})["rx_wake_ns"] == 0.4
     with pytest.raises(Exception, match="dqs_wake_ns"):
         blocks.receiver_figures(found | {"rx_wake_ns": 0.1})
+
+
+def test_duty_interpolated_and_kept_at_code_zero():
+    curve = blocks.duty_curve(DUTY | {"dqs_trim_p31_mv": 7.0, "dq_duty_p31_ps": 99.0}, "dqs_", 31)
+    assert curve.size == 63
+    assert curve[0] == -26.0 and curve[31] == 3.5 and curve[62] == 33.0
+    assert curve[31 - 8] == -1.5
+    assert curve[31 + 8] == pytest.approx(3.5 + (14.0 - 3.5) * 8 / 16)
+    assert curve[31 - 20] == pytest.approx(-26.0 + (-1.5 + 26.0) * 11 / 23)
+    # the other sign's order of unequal values
+    flipped = duty_names({-code: -value for code, value in DUTY_CODES.items()})
+    assert blocks.duty_curve(flipped, "dqs_", 31) == pytest.approx(-curve[::-1])
+
+
+@pytest.mark.parametrize("change", [
+    lambda found: found.pop("dqs_duty_p0_ps"),
+    lambda found: found.pop("dqs_duty_m31_ps"),
+    lambda found: found.update(dqs_duty_p32_ps=40.0),
+    lambda found: found.update(dqs_duty_p16_ps=float("nan")),
+    lambda found: found.update(dqs_duty_m0_ps=4.0),
+])
+def test_duty_bad_figures_fail(change):
+    found = dict(DUTY)
+    change(found)
+    with pytest.raises(ValueError):
+        blocks.duty_curve(found, "dqs_", 31)
+
+
+def test_block_run_marks_the_rx_bench(monkeypatch):
+    decks_seen = []
+
+    def run(corner, name, body):
+        decks_seen.append(body)
+        return "\n".join(f"{name} = {value}" for name, value in DUTY.items()) + (
+            "\ndqs_delay_rise_ps = 29\ndqs_delay_fall_ps = 28\nrx_wake_ns = 0.2\ndqs_wake_ns = 0.3\n"
+            + "\n".join(f"{side}_trim_{sign}31_mv = {(1 if sign == 'p' else -1) * 95}" for side in ("dq", "dqs")
+                         for sign in "pm"))
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    figures = blocks.receivers(object())
+    assert figures["rx_wake_ns"] == 0.3
+    body = decks_seen[0]
+    assert body.count(blocks.BLOCK_RUN) == 1
+    assert body.index(".control") < body.index(blocks.BLOCK_RUN) < body.index("tran")
+    assert "if $?rx_block_run" in body

@@ -813,3 +813,48 @@ with that error stated.
   the pipeline's subshell, which has no children of its own to count; the clean-clone run of
   01a1603 printed 0.0 CPU minutes after 18.9 minutes of work. `times` now writes to a file in
   the script's own shell, which is then read.
+
+## Receivers trimmed at their reference
+
+The DQ receiver now takes its trim as a voltage at the input pair's reference-side gate (vr, hung
+on VREF through 6 kohm with 75 fF), made by a sourcing and a sinking DAC whose unit is VREF across
+an ideal resistor. A resistor-loaded lvt preamplifier and a second resistor-loaded stage sit ahead
+of the old comparator, so the pair is most of the offset. Figures are from the rx bench unless a
+note says otherwise.
+
+- **One resistor-loaded stage left the offset near 29 mV.** A 32-fin slvt pair into 1.1 kohm
+  gave a gain of 1.8, so the comparator's own devices still counted half a millivolt each:
+  24.9 mV sigma at tt without the reference-side device, about 29 mV with it (operating-point
+  runs of the receiver alone). A 64-fin pair at half the current reached a gain of 3.1 at tt
+  (24.1 mV), and a second stage took it to 22.8 mV at tt but 25.6 at ss_hot and 25.1 at ff_hot.
+- **An slvt preamplifier lost its gain at ff_hot.** With its loads at 0.22 to 0.28 V the pair's
+  drains sat within a threshold of its gates at 0.15 V, the pair went into triode and the gain
+  fell to 1.0 to 1.3 (the second stage's pair then counted 0.75 to 1.04 mV/mV). An lvt pair of
+  128 fins at 80 uA a side keeps a gain of 2.8 to 3.0 at the hot corners; sigma is 22.8 mV at tt,
+  23.6 at ss_hot and 22.9 at ff_hot. A faster variant with twice the preamplifier current
+  (42 ps instead of 50 at tt) read 25.2 mV at ss_hot and was dropped.
+- **A 5-transistor OTA put VREF 10 to 19 % off across the unit resistor.** Its mirror load saw
+  0.2 V on the diode side and 0.38 V on the output, and the short devices' drain-voltage
+  dependence gave the pass device 10 % more current at tt and 19 % at ss_hot, so the positive
+  end ran from 90.9 mV (ff_cold) to 106.8 mV (ss_hot). A second gain stage that works at the
+  diode's own level, and a cascode on the pass device at the cells' current density, hold vb
+  within 1.3 % of VREF and the positive end within 93.3 to 95.5 mV.
+- **The sinking DAC runs out of headroom at the negative end (unmet).** At code -31, vr is near
+  0.06 V and the sink cells see 2 to 2.5 thermal voltages: they lose 10 to 17 % of their
+  current, the negative end stops short and the receiver's draw on VREF moves by 1.5 to 3 uA.
+  Three attempts are recorded: two-high stacked cells at the diode's density (-85.3 mV at tt,
+  -87.4 with the cells in deeper weak inversion); a resistor between the sink's diode and its
+  drain to bring the diode's drain down to the cells' level, which made the sinking unit 11 %
+  larger than the sourcing one at tt and 27 % at ss_hot (steps to 4.1 mV); three-high stacks
+  with the sinking unit 3 to 5 % larger, which reach -85.4 mV at ss_hot to -89.5 at ff_cold
+  against 4 sigma of 91 to 94 mV, with the largest step held to 3.46 mV at ff_hot. The last is
+  the design. A sink at 60 mV cannot hold its current in this kit without a rail below vss.
+- **The trim voltage settles too slowly for threshold segments.** The input device kicks vr by
+  about 50 mV at every pad transition through 6 kohm; 75 fF on vr holds that to about 5 mV and
+  shortened the delay by 4 ps, but a full-scale step then settles to 1 mV in about 3 ns. The
+  bench's 0.1 ns segments read the DQ trim 1 to 2 mV off at small codes, so the DQ trim is taken
+  from an operating point at each code (the gate takes vr as it stands), checked by threshold
+  runs at both ends that agree within 0.3 mV at tt.
+- **The DQS receiver was 21 ps faster than the DQ receiver.** Its current trim works only
+  while its input pair takes the offset, so it keeps its one-stage input and current trim, and
+  two inverters on each output match the delay (dq_dqs_mismatch -3.9 ps at tt, -2.6 before).

@@ -621,11 +621,6 @@ foreach code $codes
   let i = i + 1
 end
 
-* The block runs stop here: the model takes sigma from the sensitivity runs and needs no figure below.
-if $?rx_block_run
-  echo "rx: block run, no trim settling, duty at the trim ends or sensitivity runs"
-else
-
 * Settling of the trim voltage at the reference input: en rises at code +31, the code steps to -31 at
 * 6.3 ns. Each time runs to the last moment the voltage is more than 1 mV from where it ends.
 alter @vqt0[pwl] = [ 0 0 1n 0 ]
@@ -660,6 +655,10 @@ echo "dq_trim_step_m31_mv = $&second_mv"
 echo "dq_trim_wake_ns = $&trim_wake_ns"
 echo "dq_trim_step_ns = $&trim_step_ns"
 
+* The block runs stop here: the model takes sigma from the sensitivity runs and needs no figure below.
+if $?rx_block_run
+  echo "rx: block run, no duty at the trim ends or sensitivity runs"
+else
 
 * Duty at the trim ends, on a receiver whose offset the end code cancels: dvt_p2 (or dvt_p1 for the
 * negative end) moves its threshold by minus the end's trim, so the pads cross it at VREF as in the lane.

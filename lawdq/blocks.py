@@ -203,11 +203,12 @@ def receivers(corner):
 
 def receiver_figures(found):
     """The receivers' trims, rx_dqs's output delays, which time the gate, its duty against trim code,
-    and the later of the two receivers' wake times. The data and clock paths' delays and the
+    and the latest of the receivers' wake times and the DQ trim's settling after en. The data and clock paths' delays and the
     receiver's bandwidth come from the pad-to-clock run."""
-    named = figures(found, ["dqs_delay_rise_ps", "dqs_delay_fall_ps", "rx_wake_ns", "dqs_wake_ns"], "rx")
+    named = figures(found, ["dqs_delay_rise_ps", "dqs_delay_fall_ps", "rx_wake_ns", "dqs_wake_ns", "dq_trim_wake_ns"],
+                    "rx")
     return {"dqs_delay_rise_ps": named["dqs_delay_rise_ps"], "dqs_delay_fall_ps": named["dqs_delay_fall_ps"],
-            "rx_wake_ns": max(named["rx_wake_ns"], named["dqs_wake_ns"]),
+            "rx_wake_ns": max(named["rx_wake_ns"], named["dqs_wake_ns"], named["dq_trim_wake_ns"]),
             "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31),
             "dqs_duty_ps": duty_curve(found, "dqs_", 31)}
 

@@ -280,7 +280,8 @@ DUTY = duty_names(DUTY_CODES)
 
 def test_receiver_figures_take_trims_and_strobe_delays():
     found = {"dq_delay_rise_ps": 31.0, "dq_delay_fall_ps": 32.0, "dqs_delay_rise_ps": 29.0,
-             "dqs_delay_fall_ps": 28.0, "dq_edge_ps": 6.0, "rx_wake_ns": 0.18, "dqs_wake_ns": 0.25}
+             "dqs_delay_fall_ps": 28.0, "dq_edge_ps": 6.0, "rx_wake_ns": 0.18, "dqs_wake_ns": 0.25,
+             "dq_trim_wake_ns": 0.2}
     found |= {f"{side}_trim_{sign}{code}_mv": (1 if sign == "p" else -1) * code * 4.0
               for side in ("dq", "dqs") for sign in "pm" for code in (1, 31)}
     found |= DUTY
@@ -297,10 +298,13 @@ def test_receiver_figures_take_trims_and_strobe_delays():
 def test_wake_is_the_later_receiver_in_either_order():
     found = {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0} | DUTY
     found |= {f"{side}_trim_{sign}31_mv": (1 if sign == "p" else -1) * 120.0 for side in ("dq", "dqs") for sign in "pm"}
-    assert blocks.receiver_figures(found | {"rx_wake_ns": 0.4, "dqs_wake_ns": 0.1})["rx_wake_ns"] == 0.4
-    assert blocks.receiver_figures(found | {"rx_wake_ns": 0.1, "dqs_wake_ns": 0.4})["rx_wake_ns"] == 0.4
+    wakes = {"rx_wake_ns": 0.4, "dqs_wake_ns": 0.1, "dq_trim_wake_ns": 0.2}
+    for order in ((0.4, 0.1, 0.2), (0.1, 0.4, 0.2), (0.1, 0.2, 0.4)):
+        assert blocks.receiver_figures(found | dict(zip(wakes, order)))["rx_wake_ns"] == 0.4
     with pytest.raises(Exception, match="dqs_wake_ns"):
-        blocks.receiver_figures(found | {"rx_wake_ns": 0.1})
+        blocks.receiver_figures(found | {"rx_wake_ns": 0.1, "dq_trim_wake_ns": 0.1})
+    with pytest.raises(Exception, match="dq_trim_wake_ns"):
+        blocks.receiver_figures(found | {"rx_wake_ns": 0.1, "dqs_wake_ns": 0.1})
 
 
 def test_duty_interpolated_and_kept_at_code_zero():
@@ -335,7 +339,7 @@ def test_block_run_marks_the_rx_bench(monkeypatch):
     def run(corner, name, body):
         decks_seen.append(body)
         return "\n".join(f"{name} = {value}" for name, value in DUTY.items()) + (
-            "\ndqs_delay_rise_ps = 29\ndqs_delay_fall_ps = 28\nrx_wake_ns = 0.2\ndqs_wake_ns = 0.3\n"
+            "\ndqs_delay_rise_ps = 29\ndqs_delay_fall_ps = 28\nrx_wake_ns = 0.2\ndqs_wake_ns = 0.3\ndq_trim_wake_ns = 0.1\n"
             + "\n".join(f"{side}_trim_{sign}31_mv = {(1 if sign == 'p' else -1) * 95}" for side in ("dq", "dqs")
                          for sign in "pm"))
 

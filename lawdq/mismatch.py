@@ -118,11 +118,10 @@ def copies(devices):
 
 # receivers
 
-def receiver_deck(text, cell, vref):
-    """Every copy on the lane's VREF network; a copy's draw on it does not move with its code, so the
-    copies shift VREF together and each threshold is read against the VREF node itself."""
-    ports, devices = subckt(text, cell)
-    runs = copies(devices)
+def receiver_deck(text, cell, vref, runs):
+    """The copies of runs on the lane's VREF network; a copy's draw on it does not move with its code,
+    so the copies shift VREF together and each threshold is read against the VREF node itself."""
+    ports, _ = subckt(text, cell)
     lines = [
         f".include {decks.ROOT}/spice/lawdq_refload.sp",
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
@@ -146,7 +145,7 @@ def receiver_deck(text, cell, vref):
         "wrdata sweep.txt v(pad) v(vref) " + " ".join(outputs),
         ".endc",
     ]
-    return "\n".join(lines), runs, outputs
+    return "\n".join(lines), outputs
 
 
 def threshold_mv(time, differential, output, half):
@@ -157,14 +156,23 @@ def threshold_mv(time, differential, output, half):
     return float(np.mean(np.interp(found, time, differential))) * 1e3
 
 
+# Copies a deck: twenty copies of the DQ receiver took about 2,000 Newton iterations to find their
+# operating point together, five take about 500, so the copies run in decks of five.
+RECEIVER_COPIES = 5
+
+
 def receiver_sensitivity(corner, cell):
     text = corner.netlist.read_text()
-    deck, runs, outputs = receiver_deck(text, cell, corner.params["vref"])
-    folder = f"mismatch_{cell}"
-    ngspice.run(corner, folder, deck)
-    wave = measure.read_wrdata(corner.folder / folder / "sweep.txt", ["v(pad)", "v(vref)", *outputs])
-    thresholds = [threshold_mv(wave["time"], wave["v(pad)"] - wave["v(vref)"], wave[name], corner.vdd / 2)
-                  for name in outputs]
+    _, devices = subckt(text, cell)
+    runs = copies(devices)
+    thresholds = []
+    for first in range(0, len(runs), RECEIVER_COPIES):
+        deck, outputs = receiver_deck(text, cell, corner.params["vref"], runs[first:first + RECEIVER_COPIES])
+        folder = f"mismatch_{cell}_{first // RECEIVER_COPIES}"
+        ngspice.run(corner, folder, deck)
+        wave = measure.read_wrdata(corner.folder / folder / "sweep.txt", ["v(pad)", "v(vref)", *outputs])
+        thresholds += [threshold_mv(wave["time"], wave["v(pad)"] - wave["v(vref)"], wave[name], corner.vdd / 2)
+                       for name in outputs]
     return sensitivity(cell, runs, thresholds)
 
 

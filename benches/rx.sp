@@ -21,6 +21,7 @@ Rodt pad vss {60*rscale}
 Rt vref vr {6k*rscale}
 Cdec vr vss {75f*cscale}
 Cin vr vss 5f
+Cw1 vr vss {cwire*cscale}
 .ends lawdq_refload
 Vvref vref_source 0 {vref}
 Rvref vref_source vref 200

@@ -350,3 +350,12 @@ def test_block_run_marks_the_rx_bench(monkeypatch):
     assert body.count(blocks.BLOCK_RUN) == 1
     assert body.index(".control") < body.index(blocks.BLOCK_RUN) < body.index("tran")
     assert "if $?rx_block_run" in body
+
+
+def test_rx_bench_reference_load_is_the_lanes():
+    def elements(text):
+        start = text.index(".subckt lawdq_refload")
+        body = text[start:text.index(".ends lawdq_refload", start)]
+        return [line.split() for line in body.splitlines() if line.strip() and not line.startswith("*")]
+    root = Path(__file__).parents[1]
+    assert elements((root / "benches" / "rx.sp").read_text()) == elements((root / "spice" / "lawdq_refload.sp").read_text())

@@ -79,9 +79,9 @@ Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
 * A 1 nA current and 100 uV voltage tolerance saves a sixth of the Newton iterations and moves
 * the delays by up to 0.03 ps and the trims by 0.01 mV. The delay and wake runs take a 2 ps step
 * limit, which moves the delays by up to 0.13 ps and the wake times by 0.2 ps. At -40 C the DQ
-* receiver's sink cells leave nodes at picoamperes and the operating points at negative codes
-* failed; 100 Gohm on every node, as in the lane, finds them.
-.options klu abstol=1n vntol=100u rshunt=1e11
+* receiver's sink cells leave nodes at picoamperes, and with 100 Gohm on every node (the lane's
+* figure) 8 of 25 operating points still failed at ff_cold; 1 Gohm finds them.
+.options klu abstol=1n vntol=100u rshunt=1e9
 
 .control
 tran 2p 3.2n

@@ -43,9 +43,10 @@ SEARCH_STEP = 3e-12
 KLU = ".options klu"
 LOOSE = ".options klu abstol=1n vntol=100u"
 
-# The receivers' trim DACs and unit-current loops leave many nodes at nanoamperes, and twenty copies
-# of them found no operating point at tt; 100 Gohm on every node, as in the lane, finds it.
-RECEIVER_OPTIONS = LOOSE + " rshunt=1e11"
+# The receivers' trim DACs and unit-current loops leave many nodes at picoamperes, and twenty copies
+# of them found no operating point at tt; 1 Gohm on every node finds it, as it does for the rx
+# bench at the cold corners.
+RECEIVER_OPTIONS = LOOSE + " rshunt=1e9"
 
 # a small trim code shows which way the trim moves the threshold and stays inside both searches
 TRIM_CODE = 3

@@ -858,3 +858,10 @@ note says otherwise.
 - **The DQS receiver was 21 ps faster than the DQ receiver.** Its current trim works only
   while its input pair takes the offset, so it keeps its one-stage input and current trim, and
   two inverters on each output match the delay (dq_dqs_mismatch -3.9 ps at tt, -2.6 before).
+- **Operating points of the rebuilt receiver are slow and fragile.** The trim DACs' stacks and
+  the unit loop leave nodes at picoamperes: twenty copies in one sensitivity deck found no
+  operating point at tt, a DC sweep of the code needed gmin stepping at most points and stopped
+  at ss_cold, and with 100 Gohm on every node 8 of the rx bench's 25 trim points still failed at
+  ff_cold. The receiver decks now take 1 Gohm on every node and five copies a sensitivity deck.
+  The receiver block runs still take about 193 CPU s at tt against 116 before (rx bench body 142 s,
+  rx_dq sensitivity 34 s, rx_dqs 17 s), over the 30 s of growth allowed.

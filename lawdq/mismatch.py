@@ -43,6 +43,11 @@ SEARCH_STEP = 3e-12
 KLU = ".options klu"
 LOOSE = ".options klu abstol=1n vntol=100u"
 
+# The receivers' trim DACs and unit-current loops leave many nodes at picoamperes, and twenty copies
+# of them found no operating point at tt; 1 Gohm on every node finds it, as it does for the rx
+# bench at the cold corners.
+RECEIVER_OPTIONS = LOOSE + " rshunt=1e9"
+
 # a small trim code shows which way the trim moves the threshold and stays inside both searches
 TRIM_CODE = 3
 
@@ -114,13 +119,15 @@ def copies(devices):
 
 # receivers
 
-def receiver_deck(text, cell, vref):
-    ports, devices = subckt(text, cell)
-    runs = copies(devices)
+def receiver_deck(text, cell, vref, runs):
+    """The copies of runs on the lane's VREF network; a copy's draw on it does not move with its code,
+    so the copies shift VREF together and each threshold is read against the VREF node itself."""
+    ports, _ = subckt(text, cell)
     lines = [
+        f".include {decks.ROOT}/spice/lawdq_refload.sp",
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
         "Rsweep sweep pad 40",
-        "Vvref vref_source 0 {vref}", "Rvref vref_source vref 1k",
+        *decks.VREF_NETWORK,
         "Von on_n 0 0", "Xon vss vdd on_n one INVx1_ASAP7_75t_R",
         "Voff off_n 0 {vdd}", "Xoff vss vdd off_n zero INVx1_ASAP7_75t_R",
     ]
@@ -134,12 +141,12 @@ def receiver_deck(text, cell, vref):
     low, high = vref - SWEEP_MV * 1e-3, vref + SWEEP_MV * 1e-3
     lines += [
         f"Vsweep sweep 0 PWL(0 {low:.6g} {RAMP * 1e9:g}n {high:.6g} {2 * RAMP * 1e9:g}n {low:.6g})",
-        LOOSE, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
+        RECEIVER_OPTIONS, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata sweep.txt v(pad) v(vref) " + " ".join(outputs),
         ".endc",
     ]
-    return "\n".join(lines), runs, outputs
+    return "\n".join(lines), outputs
 
 
 def threshold_mv(time, differential, output, half):
@@ -150,14 +157,23 @@ def threshold_mv(time, differential, output, half):
     return float(np.mean(np.interp(found, time, differential))) * 1e3
 
 
+# Copies a deck: twenty copies of the DQ receiver took about 2,000 Newton iterations to find their
+# operating point together, five take about 500, so the copies run in decks of five.
+RECEIVER_COPIES = 5
+
+
 def receiver_sensitivity(corner, cell):
     text = corner.netlist.read_text()
-    deck, runs, outputs = receiver_deck(text, cell, corner.params["vref"])
-    folder = f"mismatch_{cell}"
-    ngspice.run(corner, folder, deck)
-    wave = measure.read_wrdata(corner.folder / folder / "sweep.txt", ["v(pad)", "v(vref)", *outputs])
-    thresholds = [threshold_mv(wave["time"], wave["v(pad)"] - wave["v(vref)"], wave[name], corner.vdd / 2)
-                  for name in outputs]
+    _, devices = subckt(text, cell)
+    runs = copies(devices)
+    thresholds = []
+    for first in range(0, len(runs), RECEIVER_COPIES):
+        deck, outputs = receiver_deck(text, cell, corner.params["vref"], runs[first:first + RECEIVER_COPIES])
+        folder = f"mismatch_{cell}_{first // RECEIVER_COPIES}"
+        ngspice.run(corner, folder, deck)
+        wave = measure.read_wrdata(corner.folder / folder / "sweep.txt", ["v(pad)", "v(vref)", *outputs])
+        thresholds += [threshold_mv(wave["time"], wave["v(pad)"] - wave["v(vref)"], wave[name], corner.vdd / 2)
+                       for name in outputs]
     return sensitivity(cell, runs, thresholds)
 
 

@@ -538,6 +538,12 @@ end
 echo "dqs_trim_step_max_mv = $&dqs_step_max"
 echo "dqs_trim_step_min_mv = $&dqs_step_min"
 
+* The block runs skip this run: the model's duty table comes from a run behind the lane's strobe
+* channel, whose pads cross at about a third of this bench's slope.
+if $?rx_block_run
+  echo "rx: block run, no duty against trim code"
+else
+
 * DQS duty against trim code. The strobe toggles as in the delay run and the code steps every 0.8 ns;
 * out's rising less falling delay comes from the last two periods of each code, timed from the pads'
 * crossing. The model interpolates between these codes.
@@ -622,6 +628,7 @@ foreach code $codes
     echo "dqs_duty_p{$magnitude}_ps = $&duty"
   end
   let i = i + 1
+end
 end
 
 * Settling of the trim voltage at the reference input: en rises at code +31, the code steps to -31 at

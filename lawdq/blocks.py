@@ -204,15 +204,13 @@ def receivers(corner):
 
 
 def receiver_figures(found):
-    """The receivers' trims, rx_dqs's output delays, which time the gate, its duty against trim code,
-    and the latest of the receivers' wake times and the DQ trim's settling after en. The data and clock paths' delays and the
+    """The receivers' trims, rx_dqs's output delays, which time the gate, and the latest of the receivers' wake times and the DQ trim's settling after en. The data and clock paths' delays and the
     receiver's bandwidth come from the pad-to-clock run."""
     named = figures(found, ["dqs_delay_rise_ps", "dqs_delay_fall_ps", "rx_wake_ns", "dqs_wake_ns", "dq_trim_wake_ns"],
                     "rx")
     return {"dqs_delay_rise_ps": named["dqs_delay_rise_ps"], "dqs_delay_fall_ps": named["dqs_delay_fall_ps"],
             "rx_wake_ns": max(named["rx_wake_ns"], named["dqs_wake_ns"], named["dq_trim_wake_ns"]),
-            "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31),
-            "dqs_duty_ps": duty_curve(found, "dqs_", 31)}
+            "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
 
 
 def sampler(corner):
@@ -512,6 +510,95 @@ def pad_paths(corner, loads):
     return path_figures(wave, corner.vdd, start)
 
 
+# rx_dqs's duty against its trim code, behind the lane's strobe channel
+
+# Codes 0 and both ends must be among them (duty_curve); the rest are interpolated.
+DUTY_CODES = (0, -31, -24, -16, -8, 8, 16, 24, 31)
+DUTY_SETTLE = 1.0e-9
+DUTY_SPAN = 0.8e-9
+DUTY_SETTLED = 0.3e-9
+
+
+def duty_deck(corner):
+    """rx_dqs behind the lane's strobe drivers, channel lines, pads and ODT, loaded by the gate's
+    inputs, with its trim stepped through DUTY_CODES. The current trim moves the threshold as well as
+    the edges' slew, and a threshold's share of the duty goes as one over the pads' slope, so the
+    pads must cross as the lane's do (about a third of a bare 30 ps ramp's slope at tt)."""
+    vdd, high = corner.vdd, corner.params["vddq"]
+    stop = DUTY_SETTLE + len(DUTY_CODES) * DUTY_SPAN
+    edges = list(np.arange(0.1e-9, stop, UI))
+    strobe = [high * (index % 2 == 0) for index in range(len(edges))]
+    starts = [DUTY_SETTLE + position * DUTY_SPAN for position in range(len(DUTY_CODES))]
+    lines = [
+        f".include {decks.ROOT}/channel/lawdq_channel.sp",
+        "Vdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", "Vss vss 0 0",
+        "",
+        "* the lane's strobe drivers (40 ohm, 30 ps edges, 200 fF), lines, pads and ODT",
+        f"Vdrivet sourcet 0 PWL({decks.pwl(edges, [0.0] + strobe)})",
+        f"Vdrivec sourcec 0 PWL({decks.pwl(edges, [high] + [high - level for level in strobe])})",
+    ]
+    for rail, pad in (("t", "padp"), ("c", "padn")):
+        lines += [f"Rdrive{rail} source{rail} dram{rail} 40", f"Cdram{rail} dram{rail} 0 200f",
+                  f"Xstrobe_{rail} dram{rail} {pad} 0 lawdq_ch1", f"Cpad_{pad} {pad} 0 200f",
+                  f"Rodt_{pad} {pad} 0 {{60*rscale}}"]
+    lines += ["", "* enable and trim code through kit inverters, the code stepped at each span's start"]
+    lines += decks.logic_inputs(["en"], [1], vdd)
+    bits = [decks.magnitude_bits(code, 6) for code in DUTY_CODES]
+    for bit in range(6):
+        times = [start for start in starts[1:]]
+        levels = [0.0 if code_bits[bit] else vdd for code_bits in bits]
+        lines += [f"Vst{bit} st{bit}_n 0 PWL({decks.pwl(times, levels)})",
+                  f"Xst{bit} vss vbench st{bit}_n st{bit} INVx1_ASAP7_75t_R"]
+    lines += [
+        "",
+        "Xrx padp padn en st0 st1 st2 st3 st4 st5 rx_out rx_outb vdd vss lawdq_rx_dqs",
+        "* the strobe gate's inputs, closed, as rx_dqs's load in the lane",
+        "Xgate rx_out rx_outb vss vss vss vss vss gate_out gate_outb vdd vss lawdq_dqs_gate",
+        "Cw1 rx_out vss {cwire*cscale}", "Cw2 rx_outb vss {cwire*cscale}",
+        ".options klu abstol=1n vntol=100u rshunt=1e11 cshunt=1e-17",
+        f".tran 1p {stop * 1e9:.4f}n 0 2p uic",
+        ".control", "set wr_singlescale", "set wr_vecnames", "run",
+        "wrdata duty.txt v(padp) v(padn) v(rx_out)", ".endc",
+    ]
+    return "\n".join(lines), starts
+
+
+def duty_delays(time, padp, padn, output, vdd, starts):
+    """Rising less falling delay of output at each code, in ps, from the last two pads' crossings of
+    each sense that lie DUTY_SETTLED or more after the code's step and a UI or more before the next."""
+    pads, pad_senses = measure.crossings(time, padp - padn, 0.0)
+    outs, out_senses = measure.crossings(time, output, vdd / 2)
+    found = {}
+    for code, start in zip(DUTY_CODES, starts):
+        chosen = {1: [], -1: []}
+        for at, sense in zip(pads, pad_senses):
+            if start + DUTY_SETTLED <= at < start + DUTY_SPAN - UI:
+                chosen[int(sense)].append(at)
+        delays = {}
+        for sense, times in chosen.items():
+            if len(times) < 2:
+                raise ValueError(f"code {code}: {len(times)} pads' crossings of sense {sense:+d} in the measured window")
+            delays[sense] = []
+            for at in times[-2:]:
+                # at the trim's ends one delay may pass the other edge's, so the output edge of the
+                # same sense is taken, within one strobe half period and a half
+                later = np.flatnonzero((outs > at) & (out_senses == sense))
+                if later.size == 0 or outs[later[0]] - at > 1.5 * UI:
+                    raise ValueError(f"code {code}: no rx_dqs edge of the same sense within {1.5 * UI * 1e12:.0f} ps"
+                                     f" of the pads' crossing at {at:.4g} s")
+                delays[sense].append(outs[later[0]] - at)
+        found[f"dqs_duty_{'m' if code < 0 else 'p'}{abs(code)}_ps"] = (np.mean(delays[1]) - np.mean(delays[-1])) * 1e12
+    return found
+
+
+def strobe_duty(corner):
+    deck, starts = duty_deck(corner)
+    ngspice.run(corner, "duty", deck)
+    wave = measure.read_wrdata(corner.folder / "duty" / "duty.txt", ["v(padp)", "v(padn)", "v(rx_out)"])
+    found = duty_delays(wave["time"], wave["v(padp)"], wave["v(padn)"], wave["v(rx_out)"], corner.vdd, starts)
+    return {"dqs_duty_ps": duty_curve(found, "dqs_", 31)}
+
+
 # the whole file
 
 def pulses(corner):
@@ -537,6 +624,7 @@ def run_blocks(corner):
         "path": lambda: pad_paths(corner, loads),
         "qdly": lambda: quadrature_table(corner),
         "pulses": lambda: pulses(corner),
+        "duty": lambda: strobe_duty(corner),
         **mismatch.jobs(corner),
     }
     rank = {name: position for position, name in enumerate(LONGEST_FIRST)}
@@ -583,7 +671,7 @@ def write_parameters(corner, seed=None, draws=mismatch.DRAWS):
 def write_results(corner, results, seed=None, draws=mismatch.DRAWS, notes=()):
     """The parameter file from the block runs' results, into the corner's folder; returns its path."""
     values = {"corner": corner.name, "vdd_v": corner.vdd, "vref_v": corner.params["vref"], "jitter_ps": JITTER_PS}
-    for name in ("dly", "rx", "sampler", "path", "qdly", "pulses"):
+    for name in ("dly", "rx", "sampler", "path", "qdly", "pulses", "duty"):
         values |= {key: value for key, value in results[name].items() if key in NAMES}
     sensitivities = mismatch.sensitivities(results)
     values["rx_trim_mv"] = oriented(values["rx_trim_mv"], sensitivities["lawdq_rx_dq"].trim_direction)
@@ -595,8 +683,8 @@ def write_results(corner, results, seed=None, draws=mismatch.DRAWS, notes=()):
     notes = [*notes, f"lawdq model parameters at {corner.name}",
              "trims are threshold shifts in mV, positive raising the threshold; codes between those the"
              " benches measure are interpolated",
-             "dqs_duty_ps: rx_dqs out's rising less falling delay in ps from the pads' crossing at the lane's strobe"
-             " levels, rx bench at codes -31 -16 0 16 31, interpolated between them",
+             "dqs_duty_ps: rx_dqs out's rising less falling delay in ps from the pads' crossing, behind the lane's"
+             f" strobe channel, at codes {' '.join(map(str, sorted(DUTY_CODES)))}, interpolated between them",
              f"data and strobe delays at codes {MID}, from the pad-to-clock run; rx_tau_ps fitted to dq_d's"
              f" timing there, largest residual {results['path']['path_residual_ps']:.2f} ps",
              f"qdly copy output slope {results['qdly']['clock_slope_v_per_ps'] * 1e3:.4g} mV/ps"

@@ -238,7 +238,8 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     results = {
         "dly": {name: sent[name] for name in ("dly_table_ps", "dly_rise_table_ps", "dly_fall_table_ps")},
         "rx": {"dqs_delay_rise_ps": 29.0, "dqs_delay_fall_ps": 28.0, "rx_wake_ns": 0.2, "rx_trim_mv": np.arange(-31, 32) * 3.0,
-               "dqs_trim_mv": np.arange(-31, 32) * 3.0, "dqs_duty_ps": np.arange(-31, 32) * 0.8 + 3.0},
+               "dqs_trim_mv": np.arange(-31, 32) * 3.0},
+        "duty": {"dqs_duty_ps": np.arange(-31, 32) * 0.8 + 3.0},
         "sampler": {"sa_aperture_rise_ps": 2.0, "sa_aperture_fall_ps": 1.0, "sa_slope_v_per_ps": 0.03,
                     "sa_resolve_ps": 40.0, "sa_trim_mv": np.arange(-15, 16) * 6.0},
         "path": {"rx_tau_ps": 30.0, "data_delay_rise_ps": 250.0, "data_delay_fall_ps": 256.0,
@@ -290,7 +291,7 @@ def test_receiver_figures_take_trims_and_strobe_delays():
     assert figures["dqs_delay_fall_ps"] == 28.0 and figures["dqs_delay_rise_ps"] == 29.0
     assert figures["rx_trim_mv"][-1] == pytest.approx(124.0)
     assert figures["rx_wake_ns"] == 0.25
-    assert figures["dqs_duty_ps"].size == 63 and figures["dqs_duty_ps"][31] == 3.5
+    assert "dqs_duty_ps" not in figures
     del found["dqs_delay_fall_ps"]
     with pytest.raises(Exception):
         blocks.receiver_figures(found)
@@ -455,3 +456,36 @@ def test_rx_bench_reference_load_is_the_lanes():
         return [line.split() for line in body.splitlines() if line.strip() and not line.startswith("*")]
     root = Path(__file__).parents[1]
     assert elements((root / "benches" / "rx.sp").read_text()) == elements((root / "spice" / "lawdq_refload.sp").read_text())
+
+
+def strobe_wave(rise_ps, fall_ps, step=0.5e-12):
+    """Pads toggling every UI from the first edge of the duty deck, and rx_dqs's output following
+    each crossing by rise_ps or fall_ps with 15 ps edges."""
+    stop = blocks.DUTY_SETTLE + len(blocks.DUTY_CODES) * blocks.DUTY_SPAN
+    time = np.arange(0.0, stop + 0.2e-9, step)
+    edges = np.arange(0.1e-9, stop, blocks.UI)
+    padp = np.zeros_like(time)
+    output = np.zeros_like(time)
+    for index, at in enumerate(edges):
+        sign = 1.0 if index % 2 == 0 else -1.0
+        padp += sign * 0.3 * np.clip((time - at) / 60e-12 + 0.5, 0.0, 1.0)
+        delay = (rise_ps if sign > 0 else fall_ps) * 1e-12
+        output += sign * 0.7 * np.clip((time - at - delay) / 15e-12 + 0.5, 0.0, 1.0)
+    return time, padp, 0.3 - padp, output
+
+
+def test_duty_delays_from_the_pads_crossing():
+    time, padp, padn, output = strobe_wave(62.0, 57.5)
+    starts = [blocks.DUTY_SETTLE + position * blocks.DUTY_SPAN for position in range(len(blocks.DUTY_CODES))]
+    found = blocks.duty_delays(time, padp, padn, output, 0.7, starts)
+    assert set(found) == {f"dqs_duty_{'m' if code < 0 else 'p'}{abs(code)}_ps" for code in blocks.DUTY_CODES}
+    assert all(value == pytest.approx(4.5, abs=0.05) for value in found.values())
+    assert blocks.duty_curve(found, "dqs_", 31).size == 63
+
+
+def test_duty_delays_missing_edge_fails():
+    time, padp, padn, output = strobe_wave(62.0, 57.5)
+    starts = [blocks.DUTY_SETTLE + position * blocks.DUTY_SPAN for position in range(len(blocks.DUTY_CODES))]
+    output[time > starts[3]] = 0.0
+    with pytest.raises(ValueError, match="code"):
+        blocks.duty_delays(time, padp, padn, output, 0.7, starts)

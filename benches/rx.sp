@@ -265,10 +265,11 @@ echo "dqs_tristate_outb_v = $&tri_outb"
 * for the threshold segments that follow. The same points give the receiver's draw on VREF: seven
 * neighbours at a code move this receiver's threshold by the change of its VREF voltage, seven times
 * the change of one draw through the 200 ohm source. Steps are taken between neighbouring codes of the
-* list, and from 0 to -1.
+* list, and from 0 to -1. The strobe pads stand apart, because rx_dqs with both at 0 V sits on its
+* latch's balance point and the operating points failed at the cold corners.
 alter @vdrv[pwl] = [ 0 0 1n 0 ]
 alter @vdrvp[pwl] = [ 0 0 1n 0 ]
-alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+alter @vdrvn[pwl] = [ 0 $vq 1n $vq ]
 set previous_code = none
 foreach code 0 1 2 3 4 7 8 15 16 23 24 30 31 -1 -2 -3 -4 -7 -8 -15 -16 -23 -24 -30 -31
   let c = $code

@@ -865,3 +865,9 @@ note says otherwise.
   ff_cold. The receiver decks now take 1 Gohm on every node and five copies a sensitivity deck.
   The receiver block runs still take about 193 CPU s at tt against 116 before (rx bench body 142 s,
   rx_dq sensitivity 34 s, rx_dqs 17 s), over the 30 s of growth allowed.
+- **Where it stands.** rx bench, schematic: sigma 22.8 mV at tt, 23.9 at ss_hot, 23.3 at ff_hot;
+  trim -87.9 / +94.3 mV at tt, -85.8 / +94.6 at ss_hot, -88.2 / +96.1 at ff_hot, -89.2 / +93.7 at
+  ss_cold and -89.9 / +93.9 at ff_cold; largest step 3.15 to 3.48 mV; rising less falling delay at
+  code 0 from -1.3 (ff_hot) to 6.2 ps (ss_cold); seven neighbours at -31 move a threshold by 0.4 to
+  4.6 mV. At both cold corners the bench's strobe tri-state and trim-settling transients still
+  abort at the DQ pad node, so it does not complete there.

@@ -565,7 +565,8 @@ def duty_deck(corner):
 
 def duty_delays(time, padp, padn, output, vdd, starts):
     """Rising less falling delay of output at each code, in ps, from the last two pads' crossings of
-    each sense that lie DUTY_SETTLED or more after the code's step and a UI or more before the next."""
+    each sense that lie DUTY_SETTLED or more after the code's step and a UI or more before the next.
+    A code at which the output no longer toggles reads one UI, with the sign of the missing edge."""
     pads, pad_senses = measure.crossings(time, padp - padn, 0.0)
     outs, out_senses = measure.crossings(time, output, vdd / 2)
     found = {}
@@ -574,6 +575,13 @@ def duty_delays(time, padp, padn, output, vdd, starts):
         for at, sense in zip(pads, pad_senses):
             if start + DUTY_SETTLED <= at < start + DUTY_SPAN - UI:
                 chosen[int(sense)].append(at)
+        window = (outs >= start + DUTY_SETTLED) & (outs < start + DUTY_SPAN)
+        if not np.any(window):
+            # Past the strobe's swing the output stops: its pulse width has reached zero, which a
+            # rising less falling delay of one UI stands for (stuck low: +UI, stuck high: -UI).
+            level = np.interp(start + DUTY_SPAN - UI, time, output)
+            found[f"dqs_duty_{'m' if code < 0 else 'p'}{abs(code)}_ps"] = (UI if level < vdd / 2 else -UI) * 1e12
+            continue
         delays = {}
         for sense, times in chosen.items():
             if len(times) < 2:

@@ -486,6 +486,20 @@ def test_duty_delays_from_the_pads_crossing():
 def test_duty_delays_missing_edge_fails():
     time, padp, padn, output = strobe_wave(62.0, 57.5)
     starts = [blocks.DUTY_SETTLE + position * blocks.DUTY_SPAN for position in range(len(blocks.DUTY_CODES))]
-    output[time > starts[3]] = 0.0
+    # one falling edge of the fourth code's window is lost, the others stay
+    gap = (time > starts[3] + 0.42e-9) & (time < starts[3] + 0.58e-9)
+    output[gap] = 0.7
     with pytest.raises(ValueError, match="code"):
         blocks.duty_delays(time, padp, padn, output, 0.7, starts)
+
+
+def test_duty_of_a_stuck_output_is_one_ui():
+    time, padp, padn, output = strobe_wave(62.0, 57.5)
+    starts = [blocks.DUTY_SETTLE + position * blocks.DUTY_SPAN for position in range(len(blocks.DUTY_CODES))]
+    # the output stays high through the second code's span and low through the last one's
+    output[(time >= starts[1]) & (time < starts[2])] = 0.7
+    output[time >= starts[-1]] = 0.0
+    found = blocks.duty_delays(time, padp, padn, output, 0.7, starts)
+    assert found["dqs_duty_m31_ps"] == pytest.approx(-100.0)
+    assert found["dqs_duty_p31_ps"] == pytest.approx(100.0)
+    assert found["dqs_duty_p0_ps"] == pytest.approx(4.5, abs=0.05)

@@ -111,6 +111,11 @@ def checked_bits(wave, sent, vdd, folder, lengths=decks.BITS):
 
 def lane_figures(wave, sent, vdd, folder):
     """The lane's figures and dq_d's duty distortion; where dq_d misses a transition, the checker's alone."""
+    # the gate's close is printed first: an extra strobe edge through an open gate stops the analysis
+    try:
+        print("\n".join(lane.gate_close_lines(lane.gate_closes(wave, vdd))), flush=True)
+    except ValueError as error:
+        print(f"gate close not measured: {error}")
     try:
         found = lane.analyse(wave, sent, vdd, folder, decks.SEEDS)
     except ValueError as error:

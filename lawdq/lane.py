@@ -49,10 +49,17 @@ def quadrature_ps(wave, vdd, lengths=BITS):
     return float(np.mean(found)) * 1e12
 
 
+UIC_SETTLE = 0.1e-9
+
+
 def gate_windows(wave, vdd, lengths=BITS):
     """When the gate opened and closed for each burst, from the gate signal of the logic."""
+    # From uic the two kit inverters that make gate start at 0 V and can glitch across mid-rail in
+    # the first picoseconds, long before gate_en first rises.
+    start = UIC_SETTLE
     rises, _ = measure.crossings(wave["time"], wave["v(gate)"], vdd / 2, +1)
     falls, _ = measure.crossings(wave["time"], wave["v(gate)"], vdd / 2, -1)
+    rises, falls = rises[rises > start], falls[falls > start]
     if rises.size != len(lengths) or falls.size != len(lengths) or np.any(falls <= rises):
         raise ValueError(f"the gate opened {rises.size} and closed {falls.size} times for {len(lengths)} bursts")
     return list(zip(rises, falls))

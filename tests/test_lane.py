@@ -176,6 +176,9 @@ def test_gate_windows_pair_each_burst():
         lane.gate_windows({"time": time, "v(gate)": still_open}, 0.7, (128, 16))
     with pytest.raises(ValueError):
         lane.gate_windows({"time": time, "v(gate)": gate}, 0.7, (128,))
+    # a glitch of the logic inputs' inverters just after the uic start is not an opening
+    glitch = np.where((time > 2e-12) & (time < 5e-12), 0.7, gate)
+    assert lane.gate_windows({"time": time, "v(gate)": glitch}, 0.7, (128, 16)) == found
 
 
 # transient settings of the lane deck

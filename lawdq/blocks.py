@@ -514,7 +514,7 @@ def pad_paths(corner, loads):
 
 # Codes 0 and both ends must be among them (duty_curve); the rest are interpolated.
 DUTY_CODES = (0, -31, -24, -16, -8, 8, 16, 24, 31)
-DUTY_SETTLE = 1.0e-9
+DUTY_SETTLE = 0.6e-9
 DUTY_SPAN = 0.8e-9
 DUTY_SETTLED = 0.3e-9
 
@@ -556,7 +556,9 @@ def duty_deck(corner):
         "Xgate rx_out rx_outb vss vss vss vss vss gate_out gate_outb vdd vss lawdq_dqs_gate",
         "Cw1 rx_out vss {cwire*cscale}", "Cw2 rx_outb vss {cwire*cscale}",
         ".options klu abstol=1n vntol=100u rshunt=1e11 cshunt=1e-17",
-        f".tran 1p {stop * 1e9:.4f}n 0 2p uic",
+        # the lane's largest step: against 2 ps it moves the duty by 0.2 ps at code 0 and by up to 1 ps at
+        # the ends at tt
+        f".tran 1p {stop * 1e9:.4f}n 0 5p uic",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata duty.txt v(padp) v(padn) v(rx_out)", ".endc",
     ]

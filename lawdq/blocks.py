@@ -577,7 +577,7 @@ def duty_delays(time, padp, padn, output, vdd, starts):
         for at, sense in zip(pads, pad_senses):
             if start + DUTY_SETTLED <= at < start + DUTY_SPAN - UI:
                 chosen[int(sense)].append(at)
-        window = (outs >= start + DUTY_SETTLED) & (outs < start + DUTY_SPAN)
+        window = (outs >= start + DUTY_SETTLED) & (outs < start + DUTY_SPAN - UI)
         if not np.any(window):
             # Past the strobe's swing the output stops: its pulse width has reached zero, which a
             # rising less falling delay of one UI stands for (stuck low: +UI, stuck high: -UI).

@@ -463,7 +463,7 @@ def strobe_wave(rise_ps, fall_ps, step=0.5e-12):
     each crossing by rise_ps or fall_ps with 15 ps edges."""
     stop = blocks.DUTY_SETTLE + len(blocks.DUTY_CODES) * blocks.DUTY_SPAN
     time = np.arange(0.0, stop + 0.2e-9, step)
-    edges = np.arange(0.1e-9, stop, blocks.UI)
+    edges = np.arange(0.15e-9, stop, blocks.UI)
     padp = np.zeros_like(time)
     output = np.zeros_like(time)
     for index, at in enumerate(edges):
@@ -487,7 +487,7 @@ def test_duty_delays_missing_edge_fails():
     time, padp, padn, output = strobe_wave(62.0, 57.5)
     starts = [blocks.DUTY_SETTLE + position * blocks.DUTY_SPAN for position in range(len(blocks.DUTY_CODES))]
     # one falling edge of the fourth code's window is lost, the others stay
-    gap = (time > starts[3] + 0.42e-9) & (time < starts[3] + 0.58e-9)
+    gap = (time > starts[3] + 0.42e-9) & (time < starts[3] + 0.63e-9)
     output[gap] = 0.7
     with pytest.raises(ValueError, match="code"):
         blocks.duty_delays(time, padp, padn, output, 0.7, starts)

@@ -574,17 +574,12 @@ module lawdq_analog
     return dly_table_ps[code];
   endfunction
 
-  // Set the rx_dqs offset that gives a duty error of duty_ps at zero trim. The high time
-  // shrinks by theta / s at each edge, so theta = -duty * s / 2 with s the mean strobe slope,
-  // less the duty error that the two clock paths already give.
+  // Set the rx_dqs offset that gives a duty error of duty_ps at zero trim: the high time grows by
+  // duty_ps, so rx_dqs's rising less falling delay is -duty_ps, less the duty error that the two
+  // clock paths already give.
   function automatic void model_set_strobe_duty_ps(input real duty_ps);
-    real slope = 0.0;
-    strobe_slots(16);
-    strobe_crossings(0.0);
-    for (int n = 0; n < crossing_count; n++) slope += crossing_slope[n] > 0.0 ? crossing_slope[n] : -crossing_slope[n];
-    slope /= real'(crossing_count);
-    dqs_offset_mv = -1e3 * (duty_ps - (strobe_delay_fall_ps - strobe_delay_rise_ps + clock_error_ps[1] - clock_error_ps[0]))
-                    * slope / 2.0;
+    dqs_offset_mv = 1e3 * dqs_offset_for_duty_v(-(duty_ps - (strobe_delay_fall_ps - strobe_delay_rise_ps
+                                                             + clock_error_ps[1] - clock_error_ps[0])));
   endfunction
 
   // Eye at bit i's dq_d for the lane's record: a 128-bit and a 16-bit burst with a tri-stated

@@ -216,13 +216,38 @@ package lawdq_model_pkg;
                                    : data_delay_fall_ps + dly_fall_table_ps[code] - dly_fall_table_ps[MID_CODE]);
   endfunction
 
-  // rx_dqs's output, which the gate sees. The drawn offset moves the crossing over the slope,
-  // and the trim's duty from the table is split evenly between the two edges; a common shift of
-  // both would move clk_e and clk_eb together, which the strobe loop takes up.
+  // Fractional index at which a monotonic 63-entry curve reaches value, held at its ends, and
+  // the curve read at a fractional index.
+  function automatic real curve_index(real curve [RX_TRIMS], real value);
+    for (int k = 0; k < RX_TRIMS - 1; k++)
+      if ((value - curve[k]) * (value - curve[k + 1]) <= 0.0 && curve[k + 1] != curve[k])
+        return real'(k) + (value - curve[k]) / (curve[k + 1] - curve[k]);
+    return ((value - curve[0]) * (curve[RX_TRIMS - 1] - curve[0]) < 0.0) ? 0.0 : real'(RX_TRIMS - 1);
+  endfunction
+
+  function automatic real curve_at(real curve [RX_TRIMS], real index);
+    int k = index >= real'(RX_TRIMS - 1) ? RX_TRIMS - 2 : (index <= 0.0 ? 0 : int'($floor(index)));
+    return curve[k] + (index - real'(k)) * (curve[k + 1] - curve[k]);
+  endfunction
+
+  // rx_dqs's drawn offset is a threshold shift like part of its trim's, so it takes the duty that
+  // the table gives at the code whose threshold shift equals it. Taken over the model's strobe
+  // slope it gave twice the duty that the transistor lane showed (ss_hot, a -81 mV draw).
+  function automatic real dqs_offset_duty_ps(real offset_v);
+    return curve_at(dqs_duty_ps, curve_index(dqs_trim_mv, dqs_trim_mv[31] + 1e3 * offset_v)) - dqs_duty_ps[31];
+  endfunction
+
+  // the offset whose duty that way is duty_ps, for a bench that sets the strobe's duty error
+  function automatic real dqs_offset_for_duty_v(real duty_ps);
+    return 1e-3 * (curve_at(dqs_trim_mv, curve_index(dqs_duty_ps, dqs_duty_ps[31] + duty_ps)) - dqs_trim_mv[31]);
+  endfunction
+
+  // rx_dqs's output, which the gate sees. The duty of the drawn offset and of the trim, both from
+  // the table, is split evenly between the two edges; a common shift of both would move clk_e and
+  // clk_eb together, which the strobe loop takes up.
   function automatic real rx_dqs_out(real pad_ps, real slope_v_per_ps, real offset_v, logic [5:0] trim);
-    return pad_ps + offset_v / slope_v_per_ps
-           + (slope_v_per_ps > 0.0 ? dqs_delay_rise_ps + dqs_duty_at(trim) / 2.0
-                                   : dqs_delay_fall_ps - dqs_duty_at(trim) / 2.0);
+    real duty = dqs_offset_duty_ps(offset_v) + dqs_duty_at(trim);
+    return pad_ps + (slope_v_per_ps > 0.0 ? dqs_delay_rise_ps + duty / 2.0 : dqs_delay_fall_ps - duty / 2.0);
   endfunction
 
   // Strobe path after rx_dqs: a rising pad crossing gives rising clk_e and a falling one rising

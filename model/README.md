@@ -28,18 +28,21 @@ Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), 
 | rx_dq input | y' = (v − y) / τ with τ = rx_tau_ps, and s is the slope of y at its crossing of vref |
 | rx_dqs input | the same response with the same τ on padp − padn, and s is its slope at its crossing of 0 V |
 | data path | t_dq_d = t_y + θ_rx / s + D_r + dly_r(bit code) − dly_r(32) for a rising edge, D_f and dly_f for a falling one |
-| rx_dqs | t_out = t_y + θ_dqs / s + dqs_delay_rise + W / 2 for a rising edge, t_y + θ_dqs / s + dqs_delay_fall − W / 2 for a falling one, with W = duty(trim) − duty(0); this times the gate |
-| strobe path | t_clk_e = t_y(rising) + θ_dqs / s + W / 2 + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_y(falling) + θ_dqs / s − W / 2 + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs and W turn into duty-cycle error |
+| rx_dqs | t_out = t_y + dqs_delay_rise + W / 2 for a rising edge, t_y + dqs_delay_fall − W / 2 for a falling one, with W = duty(trim) − duty(0) + duty(c_θ) − duty(0), c_θ the fractional code whose trim shift dqs_trim_mv equals θ_dqs; this times the gate |
+| strobe path | t_clk_e = t_y(rising) + W / 2 + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_y(falling) − W / 2 + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs and the trim turn into duty-cycle error through W |
 | quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike, all of rising edges, since the data samplers clock on rising clk_q and clk_qb |
 | phase detector | pd = 1 when t_clk_e + 2 qdly(code) + both master errors − t_clk_eb − θ_pd / s_sa + n > 0, θ_pd = pd_offset · s_sa + pd trim |
 | sampler | reads the new value of a transition when t_x + θ_sa / s_sa − A_rise < t_clock + n (rising), t_x − θ_sa / s_sa − A_fall < t_clock + n (falling) |
 | cal | a sampler (and pd) reads 1 when −θ + n_v > 0 |
 
-θ_dqs is rx_dqs's drawn offset alone. Its trim is a current into one of its load nodes, which
-slews one output edge on part of the other's current, so it is not a threshold: duty(code) is
-the rx bench's table dqs_duty_ps, rx_dqs's rising less falling output delay at each trim code
-from −31 to +31, measured from the padp − padn crossing at the lane's strobe levels and edge
-rate. The edge rate matters because a threshold's duty goes as the inverse of the input's
+θ_dqs is rx_dqs's drawn offset alone. It is a threshold shift, so it takes the duty of the
+code whose threshold shift equals it; over the model's strobe slope it gave about twice the duty
+that the transistor lane showed at ss_hot for a −81 mV draw (design failures, model agreement,
+fourth attempt). The trim is a current into one of its load nodes, which slews one output edge
+on part of the other's current, so it is not a threshold alone: duty(code) is
+the strobe duty block run's table dqs_duty_ps, rx_dqs's rising less falling output delay at each
+trim code from −31 to +31, measured from the padp − padn crossing behind the lane's strobe
+drivers, lines, pads and ODT. A code at which the output stops toggling reads one UI. The edge rate matters because a threshold's duty goes as the inverse of the input's
 slope: behind the channel the strobe pads cross at about 7.6 mV/ps (differential, at tt, from
 the channel pulses), about 0.4 of the slope of a 30 ps ramp driven straight into the pads. The
 pad-to-clock run that gives S_r and S_f runs at trim 0, so W counts from code 0. The table gives

@@ -52,7 +52,7 @@ Cw_k2c k2c vss {cwire*cscale}
 Cw_k2p k2p vss {cwire*cscale}
 .ends div4_flop
 
-* clear, 2 fins: three clear gates in each flop
+* clear, 2 fins: four clear gates in each flop
 Nnr1 rstn rst vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npr1 rstn rst vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 

@@ -1,11 +1,13 @@
-lawdq capture: dqs gate, divider and four demultiplexers over a BL16 and a BL32 burst with a floating strobe after each, and a gate on a 45 ps first preamble pulse
+lawdq capture: dqs gate, divider and four demultiplexers over a BL16 burst with a 45 ps first preamble pulse and a BL32 burst, with a floating strobe after each
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* strobe receiver stand-in: kit inverters from the DRAM's timing, chatter while the pads float
+* strobe receiver stand-in: a copy of rx_dqs's output stage (2 n and 3 p fins) from the DRAM's
+* timing, chatter while the pads float. The BL16 burst's first preamble pulse is about 45 ps wide at
+* mid-rail of in (rx_dqs gives about 70 ps at ss_hot), and the BL32 burst's is full width.
 Vsin sin 0 pwl(
-+ 0p {vdd} 1200p {vdd} 1220p 0 1300p 0 1320p {vdd} 1400p {vdd} 1420p 0 1500p 0
++ 0p {vdd} 1257p {vdd} 1277p 0 1300p 0 1320p {vdd} 1400p {vdd} 1420p 0 1500p 0
 + 1520p {vdd} 1600p {vdd} 1620p 0 1700p 0 1720p {vdd} 1800p {vdd} 1820p 0 1900p 0
 + 1920p {vdd} 2000p {vdd} 2020p 0 2100p 0 2120p {vdd} 2200p {vdd} 2220p 0 2300p 0
 + 2320p {vdd} 2400p {vdd} 2420p 0 2500p 0 2520p {vdd} 2600p {vdd} 2620p 0 2700p 0
@@ -27,7 +29,7 @@ Vsin sin 0 pwl(
 + 10185p {vdd} 10285p {vdd} 10305p 0 10405p 0 10425p {vdd} 10530p {vdd} 10550p 0 10600p 0
 + 10620p {vdd})
 Vsinb sinb 0 pwl(
-+ 0p 0 1200p 0 1220p {vdd} 1300p {vdd} 1320p 0 1400p 0 1420p {vdd} 1500p {vdd}
++ 0p 0 1257p 0 1277p {vdd} 1300p {vdd} 1320p 0 1400p 0 1420p {vdd} 1500p {vdd}
 + 1520p 0 1600p 0 1620p {vdd} 1700p {vdd} 1720p 0 1800p 0 1820p {vdd} 1900p {vdd}
 + 1920p 0 2000p 0 2020p {vdd} 2100p {vdd} 2120p 0 2200p 0 2220p {vdd} 2300p {vdd}
 + 2320p 0 2400p 0 2420p {vdd} 2500p {vdd} 2520p 0 2600p 0 2620p {vdd} 2700p {vdd}
@@ -46,8 +48,12 @@ Vsinb sinb 0 pwl(
 + 9120p 0 9200p 0 9220p {vdd} 9300p {vdd} 9320p 0 9400p 0 9420p {vdd} 9500p {vdd}
 + 9520p 0 9600p 0 9620p {vdd} 9700p {vdd} 9720p 0 9800p 0 9820p {vdd} 9900p {vdd}
 + 9920p 0 10440p 0 10460p {vdd} 10495p {vdd} 10515p 0)
-Xdin vss vdd sin in INVx2_ASAP7_75t_R
-Xdinb vss vdd sinb inb INVx2_ASAP7_75t_R
+Nnin in sin vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
+Npin in sin vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-7 pdej=2.3e-7
+Nninb inb sinb vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
+Npinb inb sinb vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-7 pdej=2.3e-7
+Cw_in in vss {cwire*cscale}
+Cw_inb inb vss {cwire*cscale}
 
 * gate_en and the burst length from the logic, BL16 first and the longer burst second
 Vsgen sgen 0 pwl(
@@ -68,38 +74,6 @@ Xbl2 vss vdd sbl2 bl2 INVx1_ASAP7_75t_R
 Xbl3 vss vdd sbl3 bl3 INVx1_ASAP7_75t_R
 
 Xg in inb gate_en bl0 bl1 bl2 bl3 out outb vdd vss lawdq_dqs_gate
-
-* Narrow first preamble pulse: a second gate takes the first burst through a copy of rx_dqs's
-* output stage (2 n and 3 p fins), its first pulse about 45 ps wide at mid-rail
-Vsn45 sn45 0 pwl(
-+ 0p {vdd} 1257p {vdd} 1277p 0 1300p 0 1320p {vdd} 1400p {vdd} 1420p 0 1500p 0
-+ 1520p {vdd} 1600p {vdd} 1620p 0 1700p 0 1720p {vdd} 1800p {vdd} 1820p 0 1900p 0
-+ 1920p {vdd} 2000p {vdd} 2020p 0 2100p 0 2120p {vdd} 2200p {vdd} 2220p 0 2300p 0
-+ 2320p {vdd} 2400p {vdd} 2420p 0 2500p 0 2520p {vdd} 2600p {vdd} 2620p 0 2700p 0
-+ 2720p {vdd} 2800p {vdd} 2820p 0 2900p 0 2920p {vdd} 3000p {vdd} 3020p 0 3100p 0
-+ 3120p {vdd} 3200p {vdd} 3220p 0 3300p 0 3320p {vdd} 3400p {vdd} 3420p 0 3500p 0
-+ 3520p {vdd} 3720p {vdd} 3740p 0 3775p 0 3795p {vdd} 3895p {vdd} 3915p 0 3965p 0
-+ 3985p {vdd} 4170p {vdd} 4190p 0 4250p 0 4270p {vdd} 4420p {vdd} 4440p 0 4455p 0
-+ 4475p {vdd})
-Vsnb45 snb45 0 pwl(
-+ 0p 0 1257p 0 1277p {vdd} 1300p {vdd} 1320p 0 1400p 0 1420p {vdd} 1500p {vdd}
-+ 1520p 0 1600p 0 1620p {vdd} 1700p {vdd} 1720p 0 1800p 0 1820p {vdd} 1900p {vdd}
-+ 1920p 0 2000p 0 2020p {vdd} 2100p {vdd} 2120p 0 2200p 0 2220p {vdd} 2300p {vdd}
-+ 2320p 0 2400p 0 2420p {vdd} 2500p {vdd} 2520p 0 2600p 0 2620p {vdd} 2700p {vdd}
-+ 2720p 0 2800p 0 2820p {vdd} 2900p {vdd} 2920p 0 3000p 0 3020p {vdd} 3100p {vdd}
-+ 3120p 0 3200p 0 3220p {vdd} 3300p {vdd} 3320p 0 3400p 0 3420p {vdd} 3500p {vdd}
-+ 3520p 0 3640p 0 3660p {vdd} 3720p {vdd} 3740p 0 3930p 0 3950p {vdd} 3965p {vdd}
-+ 3985p 0 4135p 0 4155p {vdd} 4250p {vdd} 4270p 0 4455p 0 4475p {vdd} 4600p {vdd}
-+ 4620p 0)
-Nn45 in45 sn45 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
-Np45 in45 sn45 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-7 pdej=2.3e-7
-Nnb45 inb45 snb45 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
-Npb45 inb45 snb45 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-7 pdej=2.3e-7
-Cw_in45 in45 vss {cwire*cscale}
-Cw_inb45 inb45 vss {cwire*cscale}
-Xn in45 inb45 gate_en bl0 vss vss vss out45 outb45 vdd vss lawdq_dqs_gate
-Xo45 vss vdd out45 o45 BUFx2_ASAP7_75t_R
-Xob45 vss vdd outb45 ob45 BUFx2_ASAP7_75t_R
 
 * clock path stand-in: replica delay line and byte clock buffer
 Xce1 vss vdd out ce1 BUFx2_ASAP7_75t_R
@@ -186,8 +160,7 @@ Vdmx vdmx vdd 0
 .save v(vdd) v(gate_en) v(rst) v(in) v(xg.en) v(out) v(outb) v(clk_d4)
 .save v(clk_e) v(clk_q) v(clk_eb) v(clk_qb) v(d_e) v(d_q) v(d_eb) v(d_qb)
 .save v(o0_e) v(o1_e) v(o2_e) v(o3_e) v(o0_q) v(o1_q) v(o2_q) v(o3_q)
-.save v(o0_eb) v(o1_eb) v(o2_eb) v(o3_eb) v(o0_qb) v(o1_qb) v(o2_qb) v(o3_qb)
-.save v(in45) v(xn.en) v(out45) i(vdmx)
+.save v(o0_eb) v(o1_eb) v(o2_eb) v(o3_eb) v(o0_qb) v(o1_qb) v(o2_qb) v(o3_qb) i(vdmx)
 .tran 1p 10.90n 0 2p uic
 
 .control
@@ -213,30 +186,6 @@ if tlf1 < 0 | tlf2 < 0 | tcl1 < 0 | tcl2 < 0
   let gate_close = 1
 end
 
-* narrow first pulse: its width at the gate, and the gate's close against the last falling edge;
-* closed itself when en fell before gate_en, with the 12 rising edges of the burst on out45
-let tnr = -1
-let tnf = -1
-let tlf45 = -1
-let tcl45 = -1
-let tgf1 = -1
-meas tran tnr when v(in45)=$&half rise=1 from=1200p
-meas tran tnf when v(in45)=$&half fall=1 from=1200p
-meas tran tlf45 when v(in45)=$&half fall=12 from=1200p
-meas tran tcl45 when v(xn.en)=$&half fall=1 from=1200p
-meas tran tgf1 when v(gate_en)=$&half fall=1 from=1200p
-let narrow_pulse_ps = (tnf - tnr)*1e12
-let narrow_close_ps = (tcl45 - tlf45)*1e12
-let narrow_self_close = (tcl45 gt 0)*(tlf45 gt 0)*(tcl45 lt tgf1)
-let hi45 = v(out45) gt $&half
-let n45 = length(hi45)
-let t45 = time[1,n45-1]
-let up45 = (hi45[1,n45-1] gt hi45[0,n45-2])*(t45 gt 1200p)*(t45 lt tgf1)
-let narrow_edges = mean(up45)*(n45-1)
-if tnr < 0 | tnf < 0 | tlf45 < 0 | tcl45 < 0
-  let narrow_close_ps = 1e12
-end
-
 * edges on out and outb while the gate is closed
 let hi_o = v(out) gt $&half
 let hi_ob = v(outb) gt $&half
@@ -246,12 +195,47 @@ let win = (tt gt 300e-12)*(tt lt 1200p - 50e-12) + (tt gt tlf1+50e-12)*(tt lt 60
 let dout = abs(hi_o[1,n-1] - hi_o[0,n-2]) + abs(hi_ob[1,n-1] - hi_ob[0,n-2])
 let chatter_edges = mean(dout*win)*(n-1)
 
+* narrow first pulse of the BL16 burst: its width at the gate, and the gate's close against the
+* burst's last falling edge; closed itself when en fell before gate_en, with the 12 rising edges of
+* the burst on out
+let tnr = -1
+let tnf = -1
+let tgf1 = -1
+meas tran tnr when v(in)=$&half rise=1 from=1200p
+meas tran tnf when v(in)=$&half fall=1 from=1200p
+meas tran tgf1 when v(gate_en)=$&half fall=1 from=1200p
+let narrow_pulse_ps = (tnf - tnr)*1e12
+let narrow_close_ps = close1*1e12
+let narrow_self_close = (tcl1 gt 0)*(tlf1 gt 0)*(tcl1 lt tgf1)
+let up = (hi_o[1,n-1] gt hi_o[0,n-2])*(tt gt 1200p)*(tt lt tgf1)
+let narrow_edges = mean(up)*(n-1)
+if tnr < 0 | tnf < 0 | tlf1 < 0 | tcl1 < 0
+  let narrow_close_ps = 1e12
+end
+
 * Word j of a burst is read on falling edge j+2 of clk_d4 after rst falls, the retimer's
 * alignment, and the same for every phase and both bursts.
 let trst1 = -1
 let trst2 = -1
 meas tran trst1 when v(rst)=$&half fall=1 from=200p
 meas tran trst2 when v(rst)=$&half fall=1 from=5300p
+
+* divider phase: clk_d4 first rises between falling edges 2 and 3 of clk_e after rst falls, on
+* cycle 1 of each burst
+let divider_phase_errors = 0
+foreach trel $&trst1 $&trst2
+  let te2 = -1
+  let te3 = -1
+  let td4 = -1
+  if $trel > 0
+    meas tran te2 when v(clk_e)=$&half fall=2 from=$trel
+    meas tran te3 when v(clk_e)=$&half fall=3 from=$trel
+    meas tran td4 when v(clk_d4)=$&half rise=1 from=$trel
+  end
+  if te2 < 0 | te3 < 0 | td4 < te2 | td4 > te3
+    let divider_phase_errors = divider_phase_errors + 1
+  end
+end
 compose burst_words values 2 4
 compose exp_e values 1 1 0 1 1 0 0 0 1 1 0 0 0 0 0 0 1 1 1 0 0 1 1 1
 compose exp_q values 0 0 1 0 1 1 0 0 1 0 1 1 1 1 1 1 1 0 0 0 0 0 0 1
@@ -400,6 +384,7 @@ echo "errors_eb = $&errors_eb"
 echo "errors_qb = $&errors_qb"
 echo "stale_errors = $&stale_errors"
 echo "missing_reads = $&missing"
+echo "divider_phase_errors = $&divider_phase_errors"
 echo "bits = $&bits"
 echo "output_crossings = $&crossings"
 echo "setup_ps = $&setup_ps"

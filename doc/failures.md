@@ -984,3 +984,42 @@ with that error stated.
   outside the tree), the gate closed itself 79.0 ps after the last edge, but the retimer's last
   read of the burst found no clk_d4 edge and the bench counted 46 errors in 96 bits. lawdq_div4's
   flop still drives its slave keeper from q. Not traced further.
+
+## Divider flop
+
+- **The divider lost a short first preamble pulse.** Both bits of lawdq_div4 count on the falling
+  edge of clk, so their masters are open only while clk is high, which on the first preamble
+  cycle can be a 45 ps pulse. d reached m through a 1-fin transmission gate from a 1-fin qb
+  inverter, and at ss_hot m had risen to only 0.54 V 40 ps after the master opened. mb had not
+  crossed when the master closed, the keeper put the old state back, clk_d2 rose a cycle late and
+  the retimer read every word one slot off. In a divider-only run outside the tree (rx_dqs's output
+  stage copy, strobe gate, clock buffers and the clk_e loads of the capture bench), the old divider missed a
+  44.2 ps first pulse at in at ss_hot and took a 49.3 ps one.
+- **Fix.** The flop is now the strobe gate counter's: the slave keeper runs from its own inverter
+  on s, q is a 2-fin inverter on s and the clear pulls s high. The master's transmission gate, its
+  pull-down and qb are 2 fins. The clk pin keeps its 2 n and 2 p fins. In the divider-only run at
+  ss_hot the divider keeps its phase down to 35.0 ps at in (28.6 ps at clk_e). At 34.0 ps the gate
+  and buffers pass only 25.7 ps and the pulse is lost. A second clock stage skewed to widen the
+  pulse (3 p and 1 n fins) failed at the same width and was left out. The divider is also faster,
+  91 ps from clk_e's falling edge to clk_d4's at ss_hot against 97 ps.
+- **Capture bench.** The main strobe path now takes the BL16 burst with its 45 ps first pulse
+  through the copy of rx_dqs's output stage, the BL32 burst keeps a full first pulse, and the
+  second gate is gone. The bench also prints the divider's phase on each burst. Figures of commit
+  596baa9, two corners at a time, 23:26 to 23:51 UTC:
+
+  | corner | first pulse at in (ps) | divider phase errors | bit errors (of 96) | gate close (ps) | closed itself | rising edges on out | CPU s |
+  |---|---|---|---|---|---|---|---|
+  | tt | 44.1 | 0 | 0 | 53.1 | yes | 12 | 473 |
+  | ss_hot | 44.2 | 0 | 27 | 79.0 | yes | 12 | 413 |
+  | ss_cold | 44.0 | 0 | 27 | 70.5 | yes | 12 | 436 |
+  | ff_hot | 44.3 | 0 | 0 | 41.9 | yes | 12 | 489 |
+  | ff_cold | 43.9 | 0 | 0 | 37.4 | yes | 12 | 477 |
+
+  At ss_hot the same machine ran the bench of 4db51f7 in 428 CPU s that evening. The CPU figures
+  move with the machine's load, which was near 8 on 8 cores for the last three runs.
+- **Open: the demultiplexers' index ring.** lawdq_demux4's index flop is the old counter flop (slave
+  keeper from q, a NOR), and its slave is open while clk is high. At ss_hot and ss_cold the short
+  first pulse leaves the one-hot ring empty (in the divider-only run at ss_hot s2 stops at 0.33 V
+  while s1 falls), no slot is selected for the rest of the burst, and the bench counts 27 errors
+  on every phase, 8 of them in the stale words, with set-up down to 18.7 ps. At tt, ff_hot and
+  ff_cold the ring holds and the bench is clean. The ring needs the same flop mend.

@@ -1080,4 +1080,7 @@ note says otherwise.
   first pulse leaves the one-hot ring empty (in the divider-only run at ss_hot s2 stops at 0.33 V
   while s1 falls), no slot is selected for the rest of the burst, and the bench counts 27 errors
   on every phase, 8 of them in the stale words, with set-up down to 18.7 ps. At tt, ff_hot and
-  ff_cold the ring holds and the bench is clean. The ring needs the same flop mend.
+  ff_cold the ring holds and the bench is clean. The gate's flop in the ring alone, tried outside
+  the tree at ss_hot, cleaned the e and q demultiplexers, but eb and qb still lost 13 bits, also
+  with a wider index master; their slot flops and the bench's clk_eb and clk_qb stand-ins were
+  not traced. The demultiplexer fault stays open.

@@ -92,7 +92,8 @@ Nra o1 vb rtail vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e
 Nrb rd vref rtail vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
 Nrla o1 rd vss vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
 Nrlb rd rd vss vss nmos_slvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
-Cc o1 vss {10f*cscale}
+* with 10 fF the loop rang for more than 6 ns after en at ff_cold, 55 mV peak to peak at vb
+Cc o1 vss {20f*cscale}
 Ncs pg o1 vss vss nmos_slvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-7 pdej=2.84e-7
 Npd pg pg vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-7 pdej=2.84e-7
 * the pass device has a cascode like the cells' switches, at the same current density

@@ -80,7 +80,8 @@ Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
 * the delays by up to 0.03 ps and the trims by 0.01 mV. The delay and wake runs take a 2 ps step
 * limit, which moves the delays by up to 0.13 ps and the wake times by 0.2 ps. At -40 C the DQ
 * receiver's sink cells leave nodes at picoamperes, and with 100 Gohm on every node (the lane's
-* figure) 8 of 25 operating points still failed at ff_cold; 1 Gohm finds them.
+* figure) 8 of 25 operating points still failed at ff_cold; 1 Gohm finds them. No cshunt: 0.01 fF on
+* every node moved the delays by 1.3 ps at ss_cold.
 .options klu abstol=1n vntol=100u rshunt=1e9
 
 .control
@@ -154,17 +155,19 @@ echo "dqs_power_uw = $&pdqs_uw"
 * Wake: en rises at 0.3 ns while both pads toggle every 100 ps. A receiver is awake from the first
 * output edge whose delay, and that of every later edge, lies within 1 ps of the last delay of its
 * sense; the wake time runs from en's rise to that edge. The run fails if the delays still move at its end.
+* It lasts 4.2 ns because at ss_cold the trim DACs start about 1.5 ns after en and move VREF by up to
+* 6 mV until about 3.5 ns, so the delays of a 2.2 ns run still moved at its end.
 alter @vdrv[pwl] = [ 0 0 35p 0 65p $vq 135p $vq 165p 0 200p 0 ]
 alter @vwake[pwl] = [ 0 $vdd_v 290p $vdd_v 310p 0 ]
-tran 2p 2.2n
+tran 2p 4.2n
 alter @vwake[pwl] = [ 0 0 1n 0 ]
 meas tran t_en when v(en)=$vh_v rise=1
 let dpad = v(pad) - v(vref)
 let dstrobe = v(padp) - v(padn)
-* pad crossing k comes at about (k - 0.5)*100 ps; from the first after en to the 21st, which leaves
+* pad crossing k comes at about (k - 0.5)*100 ps; from the first after en to the 41st, which leaves
 * room for the slowest delay
 let first = ceil((t_en - 50p)/100p) + 1
-let count = 22 - first
+let count = 42 - first
 if count < 12
   echo "rx: too few pad edges after en for the wake time"
   quit 1
@@ -250,7 +253,9 @@ echo "dqs_off_outb_v = $&v(soutb)"
 alter ven dc=0
 
 * strobe tri-stated from static low: both pads fall to 0 V through the termination, and the weak
-* latch must hold out low (an operating point would sit on the latch's balance point instead)
+* latch must hold out low (an operating point would sit on the latch's balance point instead). The DQ
+* pad goes back to 0 V, because at ss_cold no operating point was found with it high and en set.
+alter @vdrv[pwl] = [ 0 0 1n 0 ]
 alter @vdrvp[pwl] = [ 0 0 1n 0 ]
 alter @vdrvn[pwl] = [ 0 $vq 0.3n $vq 0.33n 0 ]
 tran 2p 1.5n
@@ -362,7 +367,8 @@ set th0_v = 0
 * fast enough to lag, so the threshold is taken midway between the rising and falling crossings.
 * A first pass at codes 0, +-16, +-24 and +-31 with wide windows places the narrow windows of the
 * second. The negative side reaches much further at the hot corners, so its first windows sit lower.
-* The DQ pad stays low.
+* At ss_cold the output lags the first pass's ramp by about 65 mV each way, and with 0.15 V windows
+* the rising crossing at code -31 came after the ramp's top. The DQ pad stays low.
 alter @vdrv[pwl] = [ 0 0 1n 0 ]
 alter @vdrvp[pwl] = [ 0 0 1n 0 ]
 alter @vdrvn[pwl] = [ 0 0 1n 0 ]
@@ -372,8 +378,8 @@ set settle = 0.1n
 foreach pass 1 2
   if $pass = 1
     set codes = ( 0 16 24 31 -16 -24 -31 )
-    set ramp = 0.4n
-    set window = 0.15
+    set ramp = 0.5n
+    set window = 0.2
   else
     set codes = ( 0 1 2 3 4 7 8 15 16 23 24 30 31 -1 -2 -3 -4 -7 -8 -15 -16 -23 -24 -30 -31 )
     set ramp = 0.35n
@@ -397,7 +403,7 @@ foreach pass 1 2
     if $pass = 1
       let center_s = 4.2m*c
       if c lt 0
-        let center_s = 7m*c
+        let center_s = 6m*c
       end
     else
       let lo = 0
@@ -642,7 +648,8 @@ alter @vqt3[pwl] = [ 0 0 1n 0 ]
 alter @vqt4[pwl] = [ 0 0 1n 0 ]
 alter @vqt5[pwl] = [ 0 $vdd_v 6.29n $vdd_v 6.31n 0 ]
 alter @vwake[pwl] = [ 0 $vdd_v 290p $vdd_v 310p 0 ]
-tran 5p 12n
+* with a 5 ps step the run stopped at ff_cold with a time step too small, after en or after the code step
+tran 2p 12n
 alter @vwake[pwl] = [ 0 0 1n 0 ]
 let trim_v = v(xrx.vr) - v(vref)
 meas tran t_en when v(en)=$vh_v rise=1

@@ -1042,3 +1042,31 @@ note says otherwise.
   code 0 from -1.3 (ff_hot) to 6.2 ps (ss_cold); seven neighbours at -31 move a threshold by 0.4 to
   4.6 mV. At both cold corners the bench's strobe tri-state and trim-settling transients still
   abort at the DQ pad node, so it does not complete there.
+
+## Receiver bench at the cold corners
+
+The rx bench and the receivers' block runs stopped at both cold corners after the DQ receiver was
+rebuilt. Four causes were found, one in the circuit and three in the bench.
+
+- **The unit-current loop rang at ff_cold.** With 10 fF at the first stage's output the OTA that
+  holds vb at VREF rang for more than 6 ns after en at ff_cold (55 mV peak to peak at vb, the trim
+  voltage still moving by 1.75 mV in the settling run's last 0.5 ns), and the 5 ps settling run
+  stopped there with a time step too small. 20 fF settles it at every corner: the trim at +31
+  settles to 1 mV 2.2 ns after en at tt against 2.7 ns before, and 3.6 ns at ss_hot against 3.0.
+  The DC trims move by less than 0.01 mV. The settling run now takes a 2 ps step like the delay
+  and wake runs, because with 5 ps it still stopped at ff_cold after en or after the code step.
+- **The trim DACs disturb VREF at wake-up at ss_cold.** The sourcing DAC starts about 1.5 ns after
+  en at ss_cold and the sinking DAC later, so the receiver's draw moves VREF by up to 6 mV until
+  about 3.5 ns. The 2.2 ns wake run then ended with the delays still moving by 0.2 to 0.4 ps, and
+  it passed before only by chance. The wake run now lasts 4.2 ns.
+- **No operating point with the DQ pad high and en set at ss_cold.** The strobe tri-state run
+  started from the off-state run's pad levels, and its operating point failed every stepping
+  method. The DQ pad plays no part in that run, so it now starts at 0 V, the level that the delay
+  run converges from.
+- **The DQS trim's first pass lagged out of its window at ss_cold.** The output lags the first
+  pass's ramp by about 65 mV each way there, and the rising crossing at code -31 came after the
+  top of the 0.15 V window. The first pass now sweeps 0.2 V either side at the same slope, and the
+  negative codes' first windows sit at 6 mV a code instead of 7.
+
+0.01 fF on every node (cshunt) also cleared the ff_cold stop, but it moved the delays by 1.3 ps at
+ss_cold and was not kept.

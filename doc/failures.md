@@ -1069,4 +1069,10 @@ rebuilt. Four causes were found, one in the circuit and three in the bench.
   negative codes' first windows sit at 6 mV a code instead of 7.
 
 0.01 fF on every node (cshunt) also cleared the ff_cold stop, but it moved the delays by 1.3 ps at
-ss_cold and was not kept.
+ss_cold and was not kept. The longer wake run and the 2 ps settling step bring the rx bench's block
+run to 181 CPU s at tt and 184 at ss_cold, against 142 at tt before.
+
+Still open: an operating point with the DQ pad 30 mV below its threshold and one device at +10 mV
+is not found by any stepping method. The bench's sensitivity section stops at tt (dvt_ma2), ss_cold
+(dvt_r2) and ff_cold (dvt_x2), and the receiver sensitivity run at ss_cold stops in its second deck.
+The block runs skip the bench's section, so they finish.

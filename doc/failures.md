@@ -1074,5 +1074,6 @@ run to 181 CPU s at tt and 184 at ss_cold, against 142 at tt before.
 
 Still open: an operating point with the DQ pad 30 mV below its threshold and one device at +10 mV
 is not found by any stepping method. The bench's sensitivity section stops at tt (dvt_ma2), ss_cold
-(dvt_r2) and ff_cold (dvt_x2), and the receiver sensitivity run at ss_cold stops in its second deck.
-The block runs skip the bench's section, so they finish.
+(dvt_r2) and ff_cold (dvt_x2), and the receiver sensitivity runs stop at ss_cold (second deck) and
+ff_cold (first deck). The bench's block runs skip its section and finish. 10 Gohm or 100 Mohm on
+every node cleared one such deck at ff_cold and stopped another, so the fault is not the shunt.

@@ -138,9 +138,12 @@ def receiver_deck(text, cell, vref, runs):
         nets |= trim_ports(ports, code)
         lines.append(instance(f"copy{index}", cell, ports, nets, parameters))
         outputs.append(f"v(out{index})")
+    # The triangle starts above the threshold: with the pad 40 mV below it, the rebuilt rx_dq's
+    # operating point was not found for some shifted copies at ss_cold and ff_cold, whatever the
+    # gmin, shunt or iteration settings. The threshold is the mean of both crossings either way.
     low, high = vref - SWEEP_MV * 1e-3, vref + SWEEP_MV * 1e-3
     lines += [
-        f"Vsweep sweep 0 PWL(0 {low:.6g} {RAMP * 1e9:g}n {high:.6g} {2 * RAMP * 1e9:g}n {low:.6g})",
+        f"Vsweep sweep 0 PWL(0 {high:.6g} {RAMP * 1e9:g}n {low:.6g} {2 * RAMP * 1e9:g}n {high:.6g})",
         RECEIVER_OPTIONS, f".tran {RAMP_STEP * 1e12:g}p {2 * RAMP * 1e9:g}n",
         ".control", "set wr_singlescale", "set wr_vecnames", "run",
         "wrdata sweep.txt v(pad) v(vref) " + " ".join(outputs),

@@ -648,31 +648,44 @@ alter @vqt3[pwl] = [ 0 0 1n 0 ]
 alter @vqt4[pwl] = [ 0 0 1n 0 ]
 alter @vqt5[pwl] = [ 0 $vdd_v 6.29n $vdd_v 6.31n 0 ]
 alter @vwake[pwl] = [ 0 $vdd_v 290p $vdd_v 310p 0 ]
-* with a 5 ps step the run stopped at ff_cold with a time step too small, after en or after the code step
-tran 2p 12n
+* with a 5 ps step the run stopped at ff_cold with a time step too small, after en or after the code step;
+* the block runs need only the settling after en, which the model adds to a wake
+if $?rx_block_run
+  tran 2p 6.3n
+else
+  tran 2p 12n
+end
 alter @vwake[pwl] = [ 0 0 1n 0 ]
 let trim_v = v(xrx.vr) - v(vref)
 meas tran t_en when v(en)=$vh_v rise=1
 meas tran first_end find trim_v at=6.25n
 meas tran first_before find trim_v at=5.75n
-meas tran second_end find trim_v at=11.95n
-meas tran second_before find trim_v at=11.45n
-if abs(first_end - first_before) > 0.5m or abs(second_end - second_before) > 0.5m
-  echo "rx: the trim voltage still moves at the end of its settling run"
+if abs(first_end - first_before) > 0.5m
+  echo "rx: the trim voltage still moves at the end of its settling after en"
   quit 1
 end
 let away_first = abs(trim_v - first_end)
-let away_second = abs(trim_v - second_end)
 meas tran last_first when away_first=1m fall=last from=0 to=6.25n
-meas tran last_second when away_second=1m fall=last from=6.3n to=11.95n
 let trim_wake_ns = (last_first - t_en)*1e9
-let trim_step_ns = (last_second - 6.3n)*1e9
 let first_mv = first_end*1e3
-let second_mv = second_end*1e3
 echo "dq_trim_wake_p31_mv = $&first_mv"
-echo "dq_trim_step_m31_mv = $&second_mv"
 echo "dq_trim_wake_ns = $&trim_wake_ns"
-echo "dq_trim_step_ns = $&trim_step_ns"
+if $?rx_block_run
+  echo "rx: block run, no settling after a code step"
+else
+  meas tran second_end find trim_v at=11.95n
+  meas tran second_before find trim_v at=11.45n
+  if abs(second_end - second_before) > 0.5m
+    echo "rx: the trim voltage still moves at the end of its settling after the code step"
+    quit 1
+  end
+  let away_second = abs(trim_v - second_end)
+  meas tran last_second when away_second=1m fall=last from=6.3n to=11.95n
+  let trim_step_ns = (last_second - 6.3n)*1e9
+  let second_mv = second_end*1e3
+  echo "dq_trim_step_m31_mv = $&second_mv"
+  echo "dq_trim_step_ns = $&trim_step_ns"
+end
 
 * The block runs stop here: the model takes sigma from the sensitivity runs and needs no figure below.
 if $?rx_block_run

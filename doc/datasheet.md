@@ -17,24 +17,30 @@ Every figure here names the run that made it and says whether it comes from the 
 
 | cell | ports | function |
 |---|---|---|
-| lawdq_rx_dq | pad vref en t0…t5 out vdd vss | PMOS-input pair against VREF, gain stage, CMOS output; 6-bit sign-magnitude offset trim of current-sinking cells from a transistor bias (a positive code raises the threshold) |
-| lawdq_rx_dqs | padp padn en t0…t5 out outb vdd vss | the same receiver, differential, with complementary outputs |
-| lawdq_dqs_gate | in inb gate bl0…bl3 out outb vdd vss | opens on gate while the strobe is low, counts the burst in the strobe domain and closes itself after the last postamble falling edge; bl = BL/8 − 1, and bl = 0 never closes |
+| lawdq_rx_dq | pad vref en t0…t5 out vdd vss | resistor-loaded lvt PMOS preamplifier against a trimmed reference, a second resistor-loaded stage, PMOS comparator with diode and cross-coupled loads, CMOS output; 6-bit sign-magnitude offset trim applied as a voltage at the preamplifier's own reference input (6 kΩ and 75 fF from VREF), from a sourcing and a sinking DAC that both always run at full scale, the unused share flowing straight into VREF; the unit current is VREF across a resistor, held by a two-stage amplifier, so the step is VREF times a resistor ratio (a positive code raises the threshold) |
+| lawdq_rx_dqs | padp padn en t0…t5 out outb vdd vss | differential PMOS-input receiver with complementary outputs and a current trim into one load node, two inverters a side to match lawdq_rx_dq's delay; the model takes its rising less falling delay against trim code from a block run behind the lane's strobe channel |
+| lawdq_dqs_gate | in inb gate bl0…bl3 out outb vdd vss | opens on gate while the strobe is low, counts the burst in the strobe domain and closes itself after the last postamble falling edge; its counter flops keep their slave from their own node, so a first preamble pulse of 45 ps is counted at every corner; bl = BL/8 − 1, and bl = 0 never closes |
 | lawdq_gate_dummy | in out vdd vss | the open gate's pass path, placed in each DQ path so that the data sees the strobe's gate delay |
-| lawdq_dly | in c0…c5 out vdd vss | 64 codes: seven inverter pairs tapped by c3…c5, three switched gate loads on c0…c2 |
-| lawdq_qdly | in inb c0…c5 out outb vdd vss | two rails of four slvt inverters with switched gate loads, about 33 to 70 ps at tt |
+| lawdq_dly | in c0…c5 out vdd vss | 64 codes: seven inverter pairs tapped by c3…c5, three switched gate loads on c0…c2 (1, 5 + 6 and 12 + 12 fins of gate), sized with its doubled wire loads counted |
+| lawdq_qdly | in inb c0…c5 out outb vdd vss | two rails of four slvt inverters (7, 7, 12 and 14 fins) with switched gate loads, sized for a byte's clock load, about 32 to 74 ps at tt; the lock code lies between 10 and 48 at nine corners |
 | lawdq_dqbuf | in out outb vdd vss | the DQ path's copy of the byte clock buffer, with a complementary output; dq_d and dq_db within 0.62 ps of each other on both edges |
 | lawdq_sa | inp inn vmid clk cal t0…t4 outp outn vdd vss | StrongARM on dq_d against dq_db, SR latch whose outputs pull down through inverters from the other side; cal=1 ties both gates to vmid; 5-bit sign-magnitude trim by a second pair on its own tail, fed by a resistor DAC |
 | lawdq_vmid | out vdd vss | shorted inverter at the byte buffer's trip point, 200 fF decoupling, used only in cal |
 | lawdq_demux4 | d clk rst q0…q3 vdd vss | 1:4; a one-hot ring on the sampling edge, cleared while rst is high, selects the slot, and the bit is taken about 50 ps after the falling edge; word j of a burst stands on q0…q3 across falling edge j + 2 of clk_d4 |
-| lawdq_div4 | clk rst clk_d2 clk_d4 vdd vss | ÷2 and ÷4 of clk_e for the retimer's write side, held low while rst is high |
+| lawdq_div4 | clk rst clk_d2 clk_d4 vdd vss | ÷2 and ÷4 of clk_e for the retimer's write side, held low while rst is high; its flops are the gate counter's, so a 45 ps first pulse keeps the phase |
 | lawdq_clkbuf | in out vdd vss | byte clock buffer, 6 and 20 fins |
 
 The level cells lawdq_bit and lawdq_strobe connect the leaves as in the block diagram of the
-README and carry every matched device's mismatch (delvtrand) as subcircuit parameters.
-lawdq_bitload stands for one more bit of the byte on the sampler clocks: MOS gate loads sized
-from the sampler's and the demux's clock pins, so that the lane carries a whole byte's fan-out
-without simulating seven more bits.
+README and carry every matched device's mismatch (delvtrand) as subcircuit parameters. The
+strobe slice carries the qdly master (two copies and the detector) on clk_e and clk_eb, with
+every copy output loaded like clk_q. lawdq_bitload stands for more bits of the byte on the
+sampler clocks: MOS gate loads sized from the sampler's and the demux's clock pins and a wire a
+bit, so that the lane carries a whole byte's fan-out without simulating seven more bits.
+lawdq_clockload is one rail's load of eight bits, for the benches and block runs that have no
+bit, and lawdq_refload one more receiver's reference input on VREF; the lane, the pad-to-clock
+run, the sensitivity runs and the rx bench hang seven of them on the 200 Ω VREF source. Every
+local wire load is {cwire*cscale}, and twice that inside lawdq_dly and lawdq_sa, which stand in
+for the layout's routing.
 
 ## Results of the lane
 
@@ -359,35 +365,51 @@ the receivers to sleep, and the words of a read still in flight are not counted.
 
 ## Block figures
 
-Schematic. The rows marked CI come from the clean-clone CI run of commit 398933e, whose blocks
-the CI run of 815e2fb repeated with the same delay-line, qdly and sampler figures; the others
-from plain ngspice runs of the committed benches at each corner while designing, with the
-corner's header built as sign-off builds it (the sampler and edge rows of those runs loaded the
-sampler with the earlier demux).
+Schematic, from `signoff sim` runs of the committed benches at each corner, one after another
+on the trees named: the dly bench at commit 9122e39 and the sampler bench at 929a72a (the
+doubled wire loads), the qdly bench at ce5a278 (the byte's clock load), the rx bench at
+276e5c4 and, for its tt column, the receivers' block run of the same tree, and the capture
+bench at 596baa9. The sampler bench clocks every sampler as the lane does, through
+lawdq_clkbuf into eight bits' clock pins and wires.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| dly mean step, ps (CI) | 1.44 | 2.02 | 1.78 | 1.20 | 1.05 |
-| qdly lock code (CI) | 29 | 5 | 16 | 40 | 54 |
-| sampler resolve, 30 mV, later of both outputs, ps | 28.2 | 39.3 (CI) | 38.4 (CI) | 22.7 | 20.8 |
-| sampler aperture, rising / falling data, ps | 4.70 / 5.27 | 5.72 / 6.89 (CI) | 6.73 / 7.04 (CI) | 3.00 / 3.79 | 3.54 / 3.91 |
-| sampler trim at −15 / +15, mV | −110.0 / 109.4 | −108.5 / 110.3 (CI) | −100.9 / 102.4 (CI) | −122.6 / 121.7 | −107.8 / 107.2 |
-| sampler largest trim step, mV | 10.8 | 10.8 (CI) | 7.6 (CI) | 12.9 | 11.4 |
-| dq_d against dq_db, rising / falling edge, ps | −0.08 / 0.20 | 0.24 / −0.07 (CI) | −0.62 / −0.36 (CI) | 0.50 / 0.56 | −0.06 / 0.28 |
-| rx_dq delay rise / fall, ps | 31.0 / 31.8 | 40.7 / 44.1 | 38.3 / 36.5 | 26.5 / 28.4 | 23.7 / 23.7 |
-| rx_dqs delay rise / fall, ps | 29.1 / 28.3 | 39.2 / 38.2 | 34.7 / 33.3 | 24.7 / 24.8 | 21.8 / 21.4 |
-| rx trim at −31 / +31, mV | −136.5 / 126.2 | −160.9 / 140.3 | −112.8 / 110.1 | −161.8 / 137.3 | −118.8 / 113.1 |
-| rx largest trim step, mV | 4.88 | 5.66 | 4.29 | 5.51 | 4.28 |
-| rx_dq power, µW | 364 | 253 | 261 | 531 | 539 |
-| capture bench errors, all phases (96 bits), set-up / hold at clk_d4, ps | 0, 245 / 214 | 0, 224 / 219 | 0, 233 / 217 | 0, 255 / 212 | 0, 260 / 211 |
-| edge bench, early − late for data 10 ps early / late | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 |
+| dly range, ps | 103.6 | 149.2 | 131.5 | 84.2 | 73.7 |
+| dly largest / mean step, ps | 1.94 / 1.64 | 2.65 / 2.37 | 2.37 / 2.09 | 1.88 / 1.34 | 1.66 / 1.17 |
+| qdly lock code, delay at the lock, ps | 29, 50.6 | 10, 50.9 | 21, 51.4 | 35, 50.2 | 48, 50.6 |
+| qdly largest step, ps (qdly table block run) | 0.86 | 1.21 | 1.09 | 1.08 | 1.09 |
+| sampler resolve, 30 mV, later of both outputs, ps | 30.8 | 41.6 | 41.3 | 24.4 | 22.5 |
+| sampler aperture, rising / falling data, ps | 6.09 / 6.45 | 7.59 / 8.27 | 8.88 / 9.05 | 3.66 / 4.33 | 4.45 / 4.73 |
+| sampler trim at −15 / +15, mV | −105.8 / 104.3 | −111.3 / 106.6 | −95.7 / 94.5 | −119.7 / 119.1 | −104.2 / 103.3 |
+| sampler largest trim step, mV | 7.6 | 10.0 | 8.2 | 12.6 | 10.8 |
+| dq_d against dq_db, rising / falling edge, ps | −0.11 / 0.18 | 0.11 / −0.05 | −0.71 / −0.37 | 0.48 / 0.56 | −0.04 / 0.28 |
+| rx_dq delay rise / fall, ps | 47.7 / 45.0 | 62.3 / 59.9 | 56.6 / 50.4 | 39.2 / 40.5 | 36.3 / 34.9 |
+| rx_dqs delay rise / fall, ps | 44.1 / 40.7 | 60.4 / 56.2 | 54.0 / 49.2 | 36.8 / 34.7 | 32.6 / 30.1 |
+| rx_dq offset σ from the sensitivities, mV (block runs) | 22.8 | 23.9 | 22.6 | 23.3 | 22.9 |
+| rx_dq trim at −31 / +31, mV | −87.9 / 94.3 | −85.8 / 94.6 | −89.2 / 93.7 | −88.2 / 96.1 | −90.0 / 93.9 |
+| rx_dq largest trim step, mV | 3.22 | 3.32 | 3.15 | 3.48 | 3.19 |
+| rx_dq rising less falling delay at −31 / 0 / +31, ps | – / 2.65 / – | −4.21 / 2.44 / 2.46 | 3.13 / 6.16 / 6.18 | −7.76 / −1.27 / −1.26 | −0.72 / 1.41 / 1.42 |
+| one rx_dq's threshold, seven neighbours at −31 / +31, mV | +2.36 / −0.56 | +3.05 / −0.54 | +1.35 / −0.39 | +4.62 / −0.98 | +1.81 / −0.70 |
+| rx_dq trim settling after en / after a full-scale step, ns | 2.24 / 3.20 | 3.57 / 3.72 | 3.29 / 4.10 | 1.57 / 2.68 | 3.26 / 3.08 |
+| rx_dq / rx_dqs wake, ns | 0.29 / 0.19 | 0.30 / 0.20 | 0.20 / 0.20 | 0.28 / 0.08 | 0.38 / 0.08 |
+| rx_dq / rx_dqs power, µW | 602 / 391 | 415 / 269 | 437 / 284 | 836 / 546 | 882 / 576 |
+| rx_dqs trim at −31 / +31, mV | −136.5 / 126.3 | −160.9 / 140.3 | −112.7 / 110.1 | −161.7 / 137.3 | −118.7 / 113.0 |
+| capture bench errors (96 bits), 45 ps first pulse, gate close after the last edge, ps | 0, 53.1 | 27, 79.0 | 27, 70.5 | 0, 41.9 | 0, 37.4 |
 
-The trims are put range first: the sampler reaches at least ±100.9 mV and the receivers at
-least ±110 mV at every corner. The sampler's largest step (up to 12.9 mV) is within the 13 mV
-that the plan allows, since half a step over dq_d's slope of about 35 mV/ps is under 0.2 ps.
-The receivers' largest step exceeds the planned 3.2 mV and stands on the pending list. The capture bench (`make capture`, about 7.5
-CPU minutes a corner) runs a 16-bit and a 32-bit burst with a gap in which the strobe chatters,
-and checks every phase's words at the fixed alignment, and that the final word holds.
+The rx_dq σ at tt, ss_cold and ff_cold comes from the receiver sensitivity runs of the tree of
+commit 9520b7f, and at ss_hot and ff_hot from the rx bench's own sensitivity runs, which stop at
+the other three corners and stand on the pending list. The trims are put range first: the
+sampler reaches at least ±94.5 mV in steps of at most 12.6 mV, within the 13 mV that the plan
+allows, since half a step over dq_d's slope of about 35 mV/ps is under 0.2 ps. rx_dq's trim
+reaches only 3.6 to 3.9 σ at code −31, and its rising less falling delay misses 3 ps at ss_cold
+and at the negative end of the hot corners; both stand on the pending list. The trim's step is
+within 3.5 mV at every corner. At the ends, the rising less falling delay is measured on a
+receiver whose offset a device shift cancels, so the pads cross its threshold at VREF as in the
+lane. The capture bench (`make capture`, about 7 to 8 CPU minutes a corner) runs a BL16 burst
+whose first preamble pulse is 44 ps wide at the gate's input, from a copy of rx_dqs's output
+stage, and a BL32 burst, with a gap in which the strobe chatters, and checks every phase's
+words at the fixed alignment. The gate and the divider take the narrow pulse at every corner;
+the demultiplexers' index ring loses it at ss_hot and ss_cold, which stands on the pending list.
 
 ## Crossed corners
 

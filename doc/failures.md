@@ -1119,3 +1119,36 @@ is not found by any stepping method. The bench's sensitivity section stops at tt
 (dvt_r2) and ff_cold (dvt_x2), and the receiver sensitivity runs stop at ss_cold (second deck) and
 ff_cold (first deck). The bench's block runs skip its section and finish. 10 Gohm or 100 Mohm on
 every node cleared one such deck at ff_cold and stopped another, so the fault is not the shunt.
+
+## Merging the circuit repairs
+
+- **rx_dqs's duty table from a bare ramp made two draws rail their strobe trim.** The rx bench
+  drives its strobe pads with a 30 ps ramp through 40 Ω and no channel, so they cross at about
+  three times the slope of the lane's pads behind the channel. A current trim's threshold share
+  of the duty goes as one over that slope, so the bench's table reached about ±30 ps, where the
+  lane's pads give −63 to +68 ps at tt, and at tt and ss_hot draws 1 and 5 trained rx_dqs to +31
+  and ended in 0x47 (train runs of the merged tree, 23:10 UTC). The table now comes from a block
+  run of its own (strobe_duty) behind the lane's strobe drivers, lines, pads and ODT, at nine
+  codes; every draw then trained at tt and ss_hot. At ss_hot rx_dqs stops toggling at codes
+  −31 and +31 there, and those codes read one UI (pending list, dqs_trim_reach).
+- **The model took rx_dqs's drawn offset over too shallow a slope.** At ss_hot the worst draw
+  carries a −81 mV rx_dqs offset. Taken over the model's strobe slope it asked for about 48 ps of
+  duty, and the training set dqs_trim to +23; on transistors the lane's rx_dqs output then stood
+  high 77.4 ps and low 122.5 ps, 22.6 ps of rising less falling delay left, and clk_e showed 134
+  edges where the BL128 burst needs 136 (lane of the merged tree, 23:48 UTC). The drawn offset
+  now takes the duty of the trim code whose threshold shift equals it, from the same table; on
+  that lane's parameter file every draw trained at tt and ss_hot with dqs_trim between −7 and
+  +20 (model runs outside CI, 00:05 UTC).
+- **The lane counted a glitch of the logic's gate at the start.** From uic the two kit inverters
+  that make gate start at 0 V, and in the merged lane gate crossed mid-rail at 4 ps, so the
+  analysis found three openings for two bursts and stopped. The analysis now reads gate from
+  0.1 ns on.
+- **The receiver sensitivity runs found no operating point at the cold corners.** With the pad
+  40 mV below the threshold, some copies of the rebuilt rx_dq with one device shifted had no
+  operating point at ss_cold and ff_cold under any gmin, shunt or iteration setting. The
+  triangle now starts 40 mV above the threshold and every deck runs; σ at tt moved from 22.82 to
+  22.84 mV.
+- **CPU of the receiver block run.** The rebuilt receiver took the rx block run from 43 to about
+  181 CPU s at tt, most of it the DQ trim's 25 operating points and a 12 ns settling run at a 2 ps
+  step. The block run now settles the trim after en only, which is all the model takes (126.5 s
+  at tt and 120.3 s at ss_cold on a loaded machine).

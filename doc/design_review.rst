@@ -275,10 +275,8 @@ The landed trained lane was read as netlists, benches, logic, model and training
 CI run was repeated on a clean clone. The four findings in the circuits (T1 gate count, T2 trim
 imbalance, T3 receiver offset and range, T4 clock load and qdly range) and three of the review
 of the plan after it (U1 trim through VREF, U2 trim step over corners, U4 doubled wires and the
-delay step) belong to the circuit repairs, which are not built yet; each stands on the pending
-list (gate_self_close, rx_trim_imbalance, rx_offset_range, clock_load_benches,
-vref_trim_network, rx_trim_step, doubled_wire_loads). The rows below are the logic and bench
-findings. Figures named CI come from the clean-clone CI run of commit 01a1603.
+delay step) are taken up in the section on the circuit repairs below. The rows here are the
+logic and bench findings. Figures named CI come from the clean-clone CI run of commit 01a1603.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +355,86 @@ Review of the plan as changed after the trained lane
        prints the CPU of its stages.
      - .ci/run prints its own CPU time; the clean-clone run of 867424c took 157 CPU minutes (156.4
        user, 0.9 system) and 23.0 minutes on 8 cores (the datasheet's CPU cost).
+
+Circuit repairs of the trained lane's review
+--------------------------------------------
+
+The four circuit findings of the review of the trained lane and three of the review of the
+changed plan were taken up together. Block figures come from the benches named in each row;
+figures named CI come from the clean-clone CI run of commit 39f1cbe, which ended SIGNOFF FAIL on residual_skew at ss_hot (4.025 ps) and took 252 CPU minutes; both stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1 gate count
+     - The counter flop's keeper ran from q, a NOR behind two series PMOS, so a first preamble
+       pulse of about 70 ps at ss_hot was restored and the gate closed only on gate_en.
+     - high
+     - The keeper runs from its own inverter on the slave node, q is a 2-fin inverter, the flop
+       is cleared at the slave node one stage behind gateb, and the counter clock widens a
+       short pulse. The pass path and its delay are unchanged.
+     - Capture bench case with a 44 ps first pulse through a copy of rx_dqs's output stage: the
+       gate closed itself 37.4 (ff_cold) to 79.0 ps (ss_hot) after the last postamble edge with
+       12 edges, 0 errors, at five corners (commit 4db51f7). The lane prints each burst's close
+       against the last strobe edge and the tri-state (CI: the gate closed itself in every burst at five corners, 38.1 to 83.0 ps after the last strobe edge and 17.0 to 61.9 ps before the tri-state reached it).
+   * - T2 trim imbalance
+     - rx_dq's trim sank current from one load node, so a large trim slewed one edge on part of
+       the other's current.
+     - high
+     - The trim is a voltage at the pair's reference-side gate, so both branches carry equal
+       current at the threshold. rx_dqs keeps its current trim, and the model takes its rising
+       less falling delay against code from a block run behind the lane's strobe channel
+       (dqs_duty_ps).
+     - rx bench, rising less falling delay at codes −31, 0 and +31 with the end's offset
+       cancelled: 2.65 (tt), 2.44 (ss_hot), 6.16 (ss_cold), −1.27 (ff_hot) and 1.41 ps (ff_cold) at code 0; −4.21 and −7.76 ps at code −31 at ss_hot and ff_hot, 6.18 ps at +31 at ss_cold (commit 276e5c4); the 3 ps limit is missed at ss_cold and at the hot corners' negative end, which stands on the pending list (rx_duty). The 3 sigma receiver lane at ss_hot and ss_cold: RX3.
+   * - T3 offset and range
+     - About 35 mV of input-referred offset σ from the load and mirror devices.
+     - high
+     - A resistor-loaded lvt preamplifier and a second resistor-loaded stage ahead of the old
+       comparator: the input pair carries 1.03 mV/mV of the offset, the second stage 0.27 and
+       the comparator under 0.09.
+     - rx bench σ from 18 sensitivity runs: 22.6 to 23.9 mV at five corners (receiver sensitivity runs and the rx bench, trees of 276e5c4 and 9520b7f) (limit 25 mV). Trim ends against ±4σ:
+       −85.8 to −90.0 mV and +93.7 to +96.1 mV, 3.6 to 3.9 σ at the negative end (pending list, rx_trim_range). The train bench prints railed_trims over its draws (CI: 0 of 672 at every corner).
+   * - T4 clock load and qdly range
+     - The benches hung 13 fF on the clocks where the lane hangs eight bits, and the qdly locked
+       at code 4 of 63 at ss_hot.
+     - high
+     - One byte clock load (lawdq_clockload: eight bits' sampler and demux clock pins and
+       wires) in the qdly bench, the qdly table, the timing runs and the sampler bench; every
+       bit's clock branch carries a wire; the strobe slice carries the qdly master with its
+       loads and draws; lawdq_qdly resized (7-fin drives, 12-fin predrive, larger loads behind
+       smaller switches); the qdly table takes the rising delay with the lane's time step.
+     - qdly bench lock codes 10 (ss_hot) to 48 (ff_cold) at five corners and 11 to 47 at the
+       crossed ones (tree of ce5a278). The lane prints clk_q less clk_e at the trained code
+       against the model's table plus the draw (CI: 0.19 to 0.51 ps at tt, ss_hot, ss_cold and ff_cold, 1.39 ps at ff_hot, which stands on the pending list).
+   * - U1 trim through VREF
+     - A reference-side trim that returned its current through VREF let eight receivers move
+       each other's thresholds by up to 20 mV.
+     - high
+     - A sourcing and a sinking DAC always run at full scale; the magnitude's share of one
+       flows through the reference resistor and the rest straight into VREF. One VREF network
+       (200 Ω and seven lawdq_refload cells) in the lane, the pad-to-clock run, the sensitivity
+       runs and the rx bench.
+     - rx bench: one receiver's threshold against seven neighbours at −31 and +31: +1.35 to +4.62 mV at −31 and −0.39 to −0.98 mV at +31 at five corners, against up to 20 mV for a trim through VREF (commit 276e5c4); the sinking DAC's loss at −31 stands on the pending list (vref_draw_sink);
+       settling of the trim after en and after a full-scale step: 1.57 to 3.57 ns after en and 2.68 to 4.10 ns after a step from +31 to −31, within a training step; the model adds the settling after en to its wake time.
+   * - U2 trim step over corners
+     - A transistor bias spread the step 1.32:1 over the corners.
+     - high
+     - The unit current is VREF across an ideal resistor held by a two-stage amplifier, so the
+       step is VREF times a resistor ratio.
+     - rx bench, largest step 3.15 to 3.48 mV at five corners (commit 276e5c4) (limit 3.5 mV).
+   * - U4 doubled wires and the delay step
+     - Doubling the wire would take the delay line's largest step at ss_hot to about 3.2 ps.
+     - high
+     - Every local wire load in lawdq_dly and lawdq_sa is twice {cwire*cscale}; the delay
+       line's unit load is a 1-fin switch on one 1-fin gate, then 5 + 6 and 12 + 12 fins; the
+       sampler's SR latch is larger to hold its resolve time.
+     - dly bench: largest step 2.65 ps at ss_hot and 2.58 ps at ss_hot_rc_low, monotonic at
+       nine corners (commit 9122e39); sampler bench: resolve 22.5 to 41.6 ps, trim ±94.5 mV
+       or more in steps of at most 12.6 mV, at nine corners (commit 929a72a).

@@ -23,56 +23,57 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 01a1603 with an
-empty HOME, on this machine's 8 cores. It took 18.9 minutes and ended SIGNOFF OPEN with exit
-code 0: 16 of the 22 locked rows were met, and the six that were not (model agreement, missed
-at ss_hot, and the five rows of the logic's flow, which is not built) stand on the pending
-list. Lane figures are from the transistor schematic, with the codes and trims that the logic
-trained on the real-number model at the same corner, for the bit whose skew is largest in
-magnitude in the draw with the largest residual skew, and that draw's mismatch on the bit and
-on the strobe slice; 144 bits (a 128-bit and a 16-bit PRBS7 burst with a tri-stated gap) were
-compared at each corner through the retimer and PRBS7 checker RTL. A short run proves no low
-error rate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 39f1cbe, the tree
+with the circuit repairs (strobe gate counter, receivers trimmed at their reference, the byte's
+clock load and the qdly master in every bench, doubled wire loads in the delay line and the
+samplers), with an empty HOME, on this machine's 8 cores. It ended SIGNOFF FAIL: residual_skew
+read 4.025 ps at ss_hot against 4 ps, a row that was not on the pending list then and stands
+there now. Of the 22 locked rows, 15 were met; the others are residual_skew and eye_model_match
+(both missed at ss_hot only) and the five rows of the logic's flow, which is not built. The run
+took 252.3 CPU minutes and 38.0 minutes on 8 cores, over the budget of 180 CPU minutes and 30
+minutes, which stands on the pending list too. Lane figures are from the transistor schematic,
+with the codes and trims that the logic trained on the real-number model at the same corner, for
+the bit whose skew is largest in magnitude in the draw with the largest residual skew, and that
+draw's mismatch on the bit and on the strobe slice; 144 bits (a 128-bit and a 16-bit PRBS7
+burst with a tri-stated gap) were compared at each corner through the retimer and PRBS7 checker
+RTL. A short run proves no low error rate.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 |
-| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 77.9 | 58.0 | 69.0 | 73.7 | 81.5 |
-| eye width, same patterns, ps (model) |  | 79.6 | 76.7 | 80.4 | 84.9 | 79.1 |
-| model against schematic, eye, % | ≤ 20 | 2.2 | 32.2 | 16.5 | 15.3 | 3.0 |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.091 | 0.070 | 0.069 | 0.126 | 0.125 |
-| early / late edge samples at the trained codes (schematic) |  | 30 / 42 | 34 / 38 | 42 / 30 | 38 / 34 | 59 / 13 |
-| lane draw, bit, skew in ps |  | 0, 0, −14.8 | 10, 3, +14.9 | 9, 1, −15.0 | 14, 6, +15.0 | 15, 1, −13.6 |
-| bit / strobe / qdly code, rx / dqs trim |  | 42 / 46 / 28, +10 / +5 | 25 / 47 / 6, −2 / +1 | 40 / 43 / 18, +3 / −7 | 20 / 48 / 37, −14 / +7 | 44 / 46 / 53, −3 / +8 |
-| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.43 | 3.71 | 2.87 | 3.37 | 2.36 |
-| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 2.69 | 2.63 | 2.66 | 2.60 | 2.63 |
-| resume from idle with the kept codes, ns (model) | stretch 50 | 40.1 | 40.2 | 40.1 | 40.0 | 40.0 |
-| receiver wake time, ns (schematic, rx block run) |  | 0.18 | 0.18 | 0.18 | 0.07 | 0.07 |
-| delay-line range, ps (schematic) | ≥ 40 | 90.9 | 127.5 | 112.2 | 75.9 | 66.3 |
-| delay-line largest step, ps (schematic) | ≤ 3 | 1.70 | 2.52 | 2.13 | 1.39 | 1.20 |
+| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 73.6 | 61.0 | 72.6 | 76.0 | 73.8 |
+| eye width, same patterns, ps (model) |  | 80.2 | 73.2 | 82.4 | 80.5 | 81.0 |
+| model against schematic, eye, % | ≤ 20 | 9.0 | 20.02 | 13.5 | 5.9 | 9.6 |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.126 | 0.095 | 0.096 | 0.167 | 0.169 |
+| early / late edge samples at the trained codes (schematic) |  | 47 / 25 | 30 / 42 | 71 / 1 | 44 / 28 | 68 / 4 |
+| clk_q − clk_e at the trained code, lane / model, ps |  | 51.35 / 50.94 | 50.48 / 50.99 | 47.89 / 47.70 | 52.01 / 50.62 | 49.78 / 49.48 |
+| gate close after the last strobe edge, ps (schematic, both bursts, closed itself) |  | 54.1, 54.2 | 82.6, 83.0 | 74.6, 75.2 | 42.6, 42.6 | 38.6, 38.1 |
+| lane draw, bit, skew in ps |  | 10, 3, +14.9 | 7, 2, −15.0 | 5, 4, +8.8 | 9, 1, −15.0 | 1, 4, −12.2 |
+| bit / strobe / qdly code, rx / dqs trim |  | 23 / 42 / 27, +2 / +2 | 38 / 40 / 10, +4 / +6 | 28 / 36 / 16, +5 / +24 | 44 / 43 / 36, −8 / −6 | 43 / 42 / 43, +4 / +24 |
+| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.43 | 4.03 | 3.51 | 2.98 | 2.76 |
+| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 2.43 | 2.34 | 2.26 | 2.60 | 2.80 |
+| resume from idle with the kept codes, ns (model) | stretch 50 | 40.1 | 40.2 | 40.1 | 40.1 | 40.0 |
+| railed trims over 16 draws (model) |  | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 |
+| delay-line range, ps (schematic) | ≥ 40 | 103.6 | 149.2 | 131.5 | 84.2 | 73.7 |
+| delay-line largest step, ps (schematic) | ≤ 3 | 1.94 | 2.65 | 2.37 | 1.88 | 1.66 |
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
-| quadrature delay at the lock code, ps (schematic) | 40 to 60 | 50.9 | 51.2 | 51.0 | 50.5 | 50.3 |
-| sampler resolve, 30 mV, later of both outputs, ps (schematic) | ≤ 45 at ss |  | 39.3 | 38.4 |  |  |
-| channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.29 | 5.29 | 5.29 | 5.29 | 5.29 |
-| lane bench CPU, s |  | 881 | 867 | 915 | 921 | 1032 |
-| train bench CPU, s |  | 462 | 435 | 449 | 453 | 487 |
+| quadrature delay at the lock code, ps; lock code (schematic) | 40 to 60 | 50.6; 29 | 50.9; 10 | 51.4; 21 | 50.2; 35 | 50.6; 48 |
+| sampler resolve, 30 mV, later of both outputs, ps (schematic) | ≤ 45 at ss |  | 41.7 | 41.5 |  |  |
+| channel pulse error, % (channel model) | ≤ 5 | 0.98 | 0.96 | 0.96 | 1.03 | 1.05 |
+| channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.30 | 5.30 | 5.30 | 5.30 | 5.30 |
+| lane bench CPU, s |  | 1750 | 1668 | 1709 | 1798 | 1929 |
+| train bench CPU, s |  | 917 | 914 | 928 | 1108 | 1153 |
 
 The logic bench (26 cases closed around the model, on a parameter file that the block runs
 wrote at tt) and the Icarus reset test ran once in the same run: 0 failures and no output left
-unknown after reset. The channel's pulse error was 1.00 % at tt. The range case placed its bit
-23.000 ps after the byte's mean at every corner and trained. Later clean-clone runs of
-commits c431c5a and 867424c (documents, .ci/run's CPU line and the block runs' worker setting
-changed) gave the same figures. The run of 867424c, on the tree of this README but for its
-documents, took 157 CPU minutes (156.4 user, 0.9 system) and 23.0 minutes on 8 cores, against
-the budget of 180 CPU minutes and 30 minutes; the datasheet gives the CPU cost stage by stage.
+unknown after reset. The range case placed its bit 23.000 ps after the byte's mean at every
+corner and trained. The gate closed itself in every burst at every corner, 17.0 to 61.9 ps
+before the tri-state reached it.
 
-The model now agrees with the transistors within 20 % at four corners. At ss_hot it is still
-about 19 ps optimistic, for a reason not traced in this run. The design review names two
-candidates, both circuit repairs that stand on the pending list: the rx_dq trim sinks current
-from one load node and so skews rising against falling delay, which the model's receiver (an
-offset over a slope) cannot carry, and the benches do not yet load the clocks as the lane
-does. The edge samplers at the trained codes sit inside the training's dead band of ±1/16 at ss_hot and
-ff_hot and outside it at tt, ss_cold and ff_cold (imbalance −0.17 to +0.64).
+The model agrees with the transistors within 20 % at four corners and misses by 0.02 points at
+ss_hot, where it stood at 32.2 % before the circuit repairs. The edge samplers at the trained
+codes sit outside the training's dead band of ±1/16 at every corner, worst at the cold corners,
+so the model still places the bit codes a few picoseconds off what the transistors want there.
 
 ## Using it
 

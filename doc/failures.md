@@ -1152,3 +1152,28 @@ every node cleared one such deck at ff_cold and stopped another, so the fault is
   181 CPU s at tt, most of it the DQ trim's 25 operating points and a 12 ns settling run at a 2 ps
   step. The block run now settles the trim after en only, which is all the model takes (126.5 s
   at tt and 120.3 s at ss_cold on a loaded machine).
+
+## Model agreement, fourth attempt: result
+
+With rx_dq trimmed at its reference, the model's channel pulses at the lane's ODT, rx_dqs's duty
+from a run behind the strobe channel, its drawn offset through that table, and the qdly table
+taken under the byte's clock load, the clean-clone CI run of 39f1cbe gave eye_error_pct 9.0 %
+at tt, 20.02 % at ss_hot, 13.5 % at ss_cold, 5.9 % at ff_hot and 9.6 % at ff_cold (lane eye
+73.6, 61.0, 72.6, 76.0 and 73.8 ps against the model's 80.2, 73.2, 82.4, 80.5 and 81.0 ps). ss_hot
+moved from 32.2 to 20.02 % and still misses the 20 % by 0.02 points. The lane's clk_q less
+clk_e at the trained code sat 0.19 to 0.51 ps from the model's at four corners and 1.39 ps
+after it at ff_hot. The edge samplers at the trained codes sit outside the dead band at every
+corner, worst at ss_cold (71 early, 1 late) and ff_cold (68, 4), so the model still places the
+bit codes a few picoseconds off what the transistors want at the cold corners; that is the
+next thing to trace.
+
+## Continuous integration after the circuit repairs
+
+The clean-clone run of 39f1cbe ended SIGNOFF FAIL: residual_skew read 4.025 ps at ss_hot (draw 7)
+against 4 ps, a row that was not on the pending list, and it now stands there. It took 252.3 CPU
+minutes and 38.0 minutes on 8 cores, against 180 and 30. The block runs grew from about 420 to
+690 to 765 CPU s a corner (the rebuilt receiver's rx run and sensitivity runs, the strobe duty
+run, the pad-to-clock run with the qdly master and the reference loads) and run twice a corner,
+once in the train bench and once in the lane bench; the lane itself grew from 2.8 to 5.0 CPU s a
+bit to 5.9 to 7.2. The cuts in the rx block run and the duty run were in that run. What is
+left to take out is on the pending list (ci_cpu_budget).

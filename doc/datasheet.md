@@ -53,30 +53,36 @@ at the same corner, and the bit's receiver and samplers and the strobe slice (re
 both replica lines, both clock buffers and the qdly) carry that draw's ΔVt. The demux words are read on every write-clock edge of the open gate and at the
 gate's close, with 40 ps of settled output required each side, and go through lawdq_retimer
 and lawdq_prbs7_chk in Icarus, seeded with each burst's start state, at the one alignment that
-the design fixes. Schematic, from the clean-clone CI run of commit 01a1603.
+the design fixes. The lane's deck also carries the qdly master on clk_e and clk_eb and seven
+reference loads on VREF. Schematic, from the clean-clone CI run of commit 39f1cbe (SIGNOFF FAIL
+on residual_skew at ss_hot; 252 CPU minutes).
 
-| corner | errors / bits | eye, ps | model eye, ps | difference, % | energy, pJ/bit | early / late | dq_d − clk_e, ps | bit, skew, code |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 77.9 | 79.6 | 2.2 | 0.091 | 30 / 42 | 6.7 | 0, −14.8 ps, 42 |
-| ss_hot | 0 / 144 | 58.0 | 76.7 | 32.2 | 0.070 | 34 / 38 | 5.3 | 3, +14.9 ps, 25 |
-| ss_cold | 0 / 144 | 69.0 | 80.4 | 16.5 | 0.069 | 42 / 30 | 5.1 | 1, −15.0 ps, 40 |
-| ff_hot | 0 / 144 | 73.7 | 84.9 | 15.3 | 0.126 | 38 / 34 | 4.0 | 6, +15.0 ps, 20 |
-| ff_cold | 0 / 144 | 81.5 | 79.1 | 3.0 | 0.125 | 59 / 13 | 0.3 | 1, −13.6 ps, 44 |
+| corner | errors / bits | eye, ps | model eye, ps | difference, % | energy, pJ/bit | early / late | dq_d − clk_e, ps | clk_q − clk_e, lane / model, ps | bit, skew, code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 / 144 | 73.6 | 80.2 | 9.0 | 0.126 | 47 / 25 | 3.4 | 51.35 / 50.94 | 3, +14.9 ps, 23 |
+| ss_hot | 0 / 144 | 61.0 | 73.2 | 20.02 | 0.095 | 30 / 42 | 6.5 | 50.48 / 50.99 | 2, −15.0 ps, 38 |
+| ss_cold | 0 / 144 | 72.6 | 82.4 | 13.5 | 0.096 | 71 / 1 | −3.9 | 47.89 / 47.70 | 4, +8.8 ps, 28 |
+| ff_hot | 0 / 144 | 76.0 | 80.5 | 5.9 | 0.167 | 44 / 28 | 3.0 | 52.01 / 50.62 | 1, −15.0 ps, 44 |
+| ff_cold | 0 / 144 | 73.8 | 81.0 | 9.6 | 0.169 | 68 / 4 | −2.8 | 49.78 / 49.48 | 4, −12.2 ps, 43 |
 
 The eye is the UI less the peak-to-peak spread of every dq_d crossing of dq_db in both bursts,
 each timed against the nearest sampling edge, a rising edge of clk_e or of clk_eb, since the
 edge samplers clock on those; the count of crossings must equal the count of transitions (72). dq_d − clk_e is the mean of those offsets. The model's eye is the same figure
 for the same patterns, on the same bit. The model is within the 20 % of eye_model_match at
-tt, ss_cold, ff_hot and ff_cold and 18.7 ps too optimistic at ss_hot, which stands on the
-pending list. The edge samplers at the trained codes sit inside the training's dead band of
-±1/16 at ss_hot and ff_hot and outside it at the other three corners (imbalance −0.17 to
-+0.64).
+tt, ss_cold, ff_hot and ff_cold and 12.2 ps too optimistic at ss_hot (20.02 %), which stands
+on the pending list. clk_q − clk_e is the mean over the bursts' rising edges at the trained qdly
+code, against the model's table at that code plus the draw's working-copy error; they agree
+within 1 ps except at ff_hot (1.39 ps, pending list). The edge samplers at the trained codes sit
+outside the training's dead band of ±1/16 at every corner, worst at the cold corners. The lane
+prints each burst's gate close: the gate closed itself in every burst at every corner, 38.1 ps
+(ff_cold) to 83.0 ps (ss_hot) after the last strobe edge and 17.0 to 61.9 ps before the
+tri-state reached its input.
 
 ![eye](lane_eye_tt.png)
 
 The eye plot folds dq_d − dq_db of both bursts of the tt lane about the nearest sampling edge. It
-was drawn by `lawdq.plots` (the script behind `make plots`) from the tt lane of the CI run
-above.
+was drawn by `lawdq.plots` (the script behind `make plots`) from the tt lane of the clean-clone
+CI run of commit 01a1603, before the circuit repairs, and has not been redrawn since.
 
 ## Training on the model
 
@@ -90,15 +96,19 @@ replica delay lines, both byte clock buffers and the qdly copies) and skews unif
 about their mean,
 16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
-in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 01a1603:
+in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 39f1cbe:
 
 | corner | residual skew, ps | training time, µs | resume from idle, ns | receiver wake, ns | railed trims | failed draws | range case: distance from the mean, code |
 |---|---|---|---|---|---|---|---|
-| tt | 2.43 | 2.69 | 40.1 | 0.18 | 0 | 0 of 16 | 23.000 ps, 16, trained |
-| ss_hot | 3.71 | 2.63 | 40.2 | 0.18 | 0 | 0 of 16 | 23.000 ps, 21, trained |
-| ss_cold | 2.87 | 2.66 | 40.1 | 0.18 | 0 | 0 of 16 | 23.000 ps, 19, trained |
-| ff_hot | 3.37 | 2.60 | 40.0 | 0.07 | 0 | 0 of 16 | 23.000 ps, 13, trained |
-| ff_cold | 2.36 | 2.63 | 40.0 | 0.07 | 0 | 0 of 16 | 23.000 ps, 10, trained |
+| tt | 2.43 | 2.43 | 40.1 | 2.24 | 0 of 672 | 0 of 16 | 23.000 ps, 18, trained |
+| ss_hot | 4.03 | 2.34 | 40.2 | 3.53 | 0 of 672 | 0 of 16 | 23.000 ps, 22, trained |
+| ss_cold | 3.51 | 2.26 | 40.1 | 3.25 | 0 of 672 | 0 of 16 | 23.000 ps, 21, trained |
+| ff_hot | 2.98 | 2.60 | 40.1 | 1.59 | 0 of 672 | 0 of 16 | 23.000 ps, 14, trained |
+| ff_cold | 2.76 | 2.80 | 40.0 | 2.60 | 0 of 672 | 0 of 16 | 23.000 ps, 12, trained |
+
+The residual skew at ss_hot misses the 4 ps limit by 0.025 ps and stands on the pending list.
+The receiver wake time is now the later of the two receivers' wakes and the settling of rx_dq's
+trim voltage after en, which dominates it.
 
 The range case trains draw 0 once more with bit 0 placed 23 ps after the mean of the byte's
 eight skews (15 ps of skew and 8 ps of path mismatch, review finding R4) and fails the bench
@@ -418,78 +428,77 @@ allow and the locked corners leave out: slow devices at the high supply and cold
 (ss_cold_high: ss, 0.735 V, −40 °C), fast devices at the low supply and hot (ff_hot_low: ff,
 0.665 V, 105 °C), slow devices with low passives (ss_hot_rc_low: ss, 0.665 V, 105 °C, rscale
 and cscale 0.85) and fast devices with high passives (ff_cold_rc_high: ff, 0.735 V, −40 °C,
-1.15). No block stopped working or missed a limit there. Schematic, from `signoff sim
-benches/crossed.toml` or plain ngspice runs of the committed benches while designing (the
-sampler and edge benches of those runs used the earlier demux for the sampler's output load,
-except the edge runs marked).
+1.15). Schematic, from `signoff sim benches/crossed.toml` on the repaired blocks: the dly, qdly,
+sampler and edge rows from one pass over the merged tree between 23:36 and 00:06 UTC, whose
+delay line, qdly, sampler and demultiplexer equal those of 39f1cbe; the sampler trims from the
+sampler bench at commit 929a72a; the capture row from commit 596baa9.
 
 | figure | ss_cold_high | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|
-| dly range, ps | 95.3 | 86.1 | 122.1 | 68.8 |
-| dly largest / mean step, ps | 1.88 / 1.51 | 1.56 / 1.37 | 2.34 / 1.94 | 1.35 / 1.09 |
+| dly range, ps | 111.1 | 95.8 | 138.2 | 78.6 |
+| dly largest / mean step, ps | 2.06 / 1.76 | 2.06 / 1.52 | 2.58 / 2.19 | 1.55 / 1.25 |
 | dly non-monotonic steps | 0 | 0 | 0 | 0 |
-| qdly lock code, delay at the lock, ps | 23, 50.9 | 34, 50.8 | 5, 50.7 | 53, 50.4 |
-| sampler resolve, 30 mV, both outputs, ps | 30.7 | 25.7 | 37.1 | 21.4 |
-| sampler aperture rise / fall, ps | 5.11 / 5.81 | 3.97 / 4.60 | 5.71 / 6.93 | 3.57 / 3.96 |
-| sampler trim −15 / +15, mV | −113.2 / 112.6 | −110.0 / 109.1 | −107.5 / 108.4 | −109.9 / 109.3 |
-| rx trim −31 / +31, mV | −124.6 / 116.6 | −146.4 / 130.2 | −160.9 / 140.3 | −118.8 / 113.1 |
-| rx largest step, mV | 4.56 | 4.94 | 5.66 | 4.28 |
-| edge bench, early − late for data 10 ps early / late (new demux) | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 |
-| capture bench errors (all phases, 96 bits) | 0 | 0 | 0 | 0 |
+| qdly lock code, delay at the lock, ps | 26, 50.8 | 32, 51.4 | 11, 50.7 | 47, 50.5 |
+| sampler resolve, 30 mV, both outputs, ps | 34.0 | 27.8 | 40.1 | 23.7 |
+| sampler trim −15 / +15, mV | −108.3 / 108.3 | −106.5 / 105.9 | −108.7 / 103.1 | −106.5 / 105.6 |
+| sampler largest trim step, mV | 12.6 | 10.5 | 10.0 | 11.1 |
+| edge bench, early − late for data 10 ps early / late | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 |
+| capture bench errors (96 bits), 45 ps first pulse | 0 | not run | not run | not run |
+| rx bench | stopped: no operating point | see the pending list | see the pending list | see the pending list |
+
+No block missed a limit at the crossings run. The rx bench stopped at ss_cold_high on an
+operating point it could not find, as its sensitivity section does at the cold locked corners;
+the crossed rx and capture runs that were not finished stand on the pending list
+(crossed_corners_rx_capture).
 
 ## CPU cost
 
 The whole of `.ci/run` must stay within 180 CPU minutes and 30 minutes on 8 cores, and it
-prints its own CPU time at the end. The clean-clone run of commit 867424c took 156.4 CPU
-minutes of user time and 0.9 of system time, and 23.0 minutes on 8 cores, and the run of
-c431c5a 166.0 and 1.0 CPU minutes and 24.6 minutes, both with the same figures as the run of
-01a1603 above. Those trees differ from 01a1603 only in documents, in the CPU line (which read
-0.0 in 01a1603's run, because the script read its CPU in a subshell) and in where the block
-runs' worker count is set. The command benches did the same work in each run but took 6,899 CPU
-s in the run of 01a1603 and 9,130 in that of c431c5a, so a CPU second on this shared machine
-varies by about a third with its load, and the budget's margin (23 minutes in the run of
-867424c) is about that spread. Benches share no results, so the train and lane benches each do the corner's block
-runs, build the model and train the 16 draws. Each bench prints every stage's start and end with its CPU time. From the lane bench
-of the CI run of 01a1603, in CPU seconds:
+prints its own CPU time at the end. The clean-clone run of commit 39f1cbe, the first with the
+circuit repairs, took 252.3 CPU minutes of user time and 1.7 of system time, and 38.0 minutes
+on 8 cores, over the budget; it stands on the pending list (ci_cpu_budget). The run of 867424c,
+before the repairs, took 156.4 CPU minutes and 23.0 minutes. A CPU second on this shared machine
+varies by about a third with its load. Benches share no results, so the train and lane benches
+each do the corner's block runs, build the model and train the 16 draws. Each bench prints every
+stage's start and end with its CPU time. From the lane bench of the CI run of 39f1cbe, in CPU
+seconds:
 
 | stage or block run | tt | ss_hot |
 |---|---|---|
-| pad-to-clock lane run (48 bits at codes 32) | 117.2 | 102.7 |
-| sampler bench | 70.3 | 62.3 |
-| rx bench, with the wake run | 42.9 | 43.5 |
-| rail timing sensitivities | 38.8 | 39.0 |
-| qdly table | 33.7 | 33.7 |
-| dly bench | 32.9 | 34.2 |
-| sampler offset sensitivities | 23.1 | 22.4 |
-| qdly timing sensitivities | 15.7 | 15.9 |
-| gate timing sensitivities | 13.6 | 12.1 |
-| rx_dq and rx_dqs offset sensitivities | 20.0 | 22.9 |
-| channel pulses | 2.4 | 2.5 |
-| all block runs | 410.8 | 391.2 |
-| model build (lawdq_train) | 28.0 | 29.1 |
-| training of 16 draws | 38.6 | 35.4 |
-| transistor lane, 144 bits | 403.2 | 407.7 |
-| analysis (retimer and checker replay, eye, energy) | 0.1 | 0.1 |
-| lane bench in all | 880.8 | 866.9 |
+| pad-to-clock lane run (48 bits at codes 32) | 194.7 | 171.1 |
+| rx bench, with the wake and trim settling runs | 155.8 | 155.5 |
+| sampler bench | 112.5 | 109.4 |
+| rail timing sensitivities | 51.5 | 52.8 |
+| dly bench | 42.7 | 47.5 |
+| sampler offset sensitivities | 33.4 | 30.6 |
+| strobe duty behind the channel | 28.6 | 23.7 |
+| qdly timing sensitivities | 24.9 | 24.7 |
+| qdly table | 19.3 | 18.3 |
+| gate timing sensitivities | 19.1 | 18.9 |
+| rx_dq and rx_dqs offset sensitivities | 34.0 | 34.1 |
+| channel pulses | 3.7 | 4.1 |
+| all block runs | 720.3 | 691.0 |
+| model build (lawdq_train) | 46.8 | 48.3 |
+| training of 16 draws | 81.8 | 78.0 |
+| transistor lane, 144 bits | 900.9 | 850.8 |
+| lane bench in all | 1750.1 | 1668.3 |
 
-The transistor lane took 2.80 to 3.59 CPU s a bit over the five corners (ff_cold the most),
-and the lane bench 867 to 1032 CPU s a corner. The train bench (block runs, model build, 16
-trainings and the range case, 2.3 to 2.7 CPU s) took 435 to 487 CPU s a corner. The block
-runs take about 400 CPU s a corner, against the 3 minutes of the plan's split; the whole
-run's total holds the budget. Before the cuts, at commit 3b9f0ee, a lane bench run outside CI
-took 1733 CPU s at tt and 1602 at ss_hot, and a clean-clone CI run about 461 CPU minutes. What
-each cut saved, and the runs that show it moves no figure beyond its tolerance, are in the
-design failures (CPU time of the block runs, CPU cuts of the transistor lane).
+The transistor lane took 5.9 to 7.2 CPU s a bit over the five corners (ff_cold the most), and
+the lane bench 1668 to 1929 CPU s a corner; the train bench took 914 to 1153 CPU s. The block
+runs take about 700 CPU s a corner, against the 3 minutes of the plan's split. What each
+earlier cut saved is in the design failures (CPU time of the block runs, CPU cuts of the
+transistor lane), and what the repairs added in the section on continuous integration after
+them.
 
 ## Energy
 
 Energy is the supply charge of the bit slice, plus an eighth of the strobe slice's and of the
 shared vmid reference's, from the first preamble edge to the last postamble edge of each
 burst, divided by the 144 bits. The termination is on the bench's own supply. In the CI run
-of 01a1603 it is 0.091 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit budget,
-and 0.069 to 0.126 pJ/bit over the corners. The receiver draws 364 µW at tt (rx bench while
-designing), about 0.036 pJ/bit, and each sampler about 38 µW (sampler bench, CI run, ss
-corners), its resistor DAC included.
+of 39f1cbe it is 0.126 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit
+budget, and 0.095 to 0.169 pJ/bit over the corners. The rebuilt rx_dq draws 602 µW at tt (rx
+bench, tree of 276e5c4), about 0.060 pJ/bit, and each sampler about 47 µW (sampler bench at tt,
+commit 929a72a), its resistor DAC included.
 
 ## Budget
 

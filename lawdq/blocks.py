@@ -112,6 +112,24 @@ def read_parameters(path):
 
 # bench figures
 
+def coded_figures(found, prefix, kind, unit, magnitude):
+    """(signed code, sign letter, value) of a bench's `PREFIXkind_m7_unit` style figures, each
+    checked to lie within -magnitude .. +magnitude and to be finite."""
+    pattern = re.compile(rf"{re.escape(prefix)}{kind}_([mp])(\d+)_{unit}")
+    measured = []
+    for name, value in found.items():
+        match = pattern.fullmatch(name)
+        if not match:
+            continue
+        code = int(match[2]) * (-1 if match[1] == "m" else 1)
+        if abs(code) > magnitude:
+            raise ValueError(f"{name} lies outside codes -{magnitude} .. +{magnitude}")
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is not finite")
+        measured.append((code, match[1], float(value)))
+    return measured
+
+
 def trim_curve(found, prefix, magnitude):
     """Trim at signed codes -magnitude .. +magnitude from a bench's `PREFIXtrim_m7_mv` style figures.
 
@@ -121,20 +139,11 @@ def trim_curve(found, prefix, magnitude):
     trims relative to code 0 already. The curve is taken relative to code 0, because the
     code-0 offset goes into the mismatch draws.
     """
-    pattern = re.compile(rf"{re.escape(prefix)}trim_([mp])(\d+)_mv")
     measured = {}
-    for name, value in found.items():
-        match = pattern.fullmatch(name)
-        if not match:
+    for code, sign, value in coded_figures(found, prefix, "trim", "mv", magnitude):
+        if code == 0 and sign == "m" and f"{prefix}trim_p0_mv" in found:
             continue
-        code = int(match[2]) * (-1 if match[1] == "m" else 1)
-        if code == 0 and match[1] == "m" and f"{prefix}trim_p0_mv" in found:
-            continue
-        if abs(code) > magnitude:
-            raise ValueError(f"{name} lies outside codes -{magnitude} .. +{magnitude}")
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
-        measured[code] = float(value)
+        measured[code] = value
     if -magnitude not in measured or magnitude not in measured:
         raise ValueError(f"the bench gave no {prefix}trim_m{magnitude}_mv and {prefix}trim_p{magnitude}_mv")
     measured.setdefault(0, 0.0)
@@ -169,20 +178,11 @@ def duty_curve(found, prefix, magnitude):
     """Rising less falling delay at signed codes -magnitude .. +magnitude from a bench's
     `PREFIXduty_m8_ps` style figures, interpolated linearly between the measured codes. Both ends and
     code 0 must be measured, and unlike a trim the curve keeps its value at code 0."""
-    pattern = re.compile(rf"{re.escape(prefix)}duty_([mp])(\d+)_ps")
     measured = {}
-    for name, value in found.items():
-        match = pattern.fullmatch(name)
-        if not match:
-            continue
-        code = int(match[2]) * (-1 if match[1] == "m" else 1)
-        if abs(code) > magnitude:
-            raise ValueError(f"{name} lies outside codes -{magnitude} .. +{magnitude}")
-        if not np.isfinite(value):
-            raise ValueError(f"{name} is not finite")
+    for code, _, value in coded_figures(found, prefix, "duty", "ps", magnitude):
         if code in measured and measured[code] != value:
             raise ValueError(f"{prefix}duty_m0_ps and {prefix}duty_p0_ps differ")
-        measured[code] = float(value)
+        measured[code] = value
     missing = [code for code in (-magnitude, 0, magnitude) if code not in measured]
     if missing:
         raise ValueError(f"the bench gave no {prefix}duty figure at code {', '.join(map(str, missing))}")

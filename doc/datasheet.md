@@ -508,8 +508,10 @@ supply, which no bench prints yet, so they show "no figure".
 
 ## What is not built yet
 
-The circuit repairs of the trained lane's review (the strobe gate's count of a narrow first
-preamble pulse, rx_dq's trim at its own reference with a smaller offset, the benches' clock
-loads and the qdly's range, the doubled wire loads on the delay line and samplers), the
-logic's stock OpenROAD flow and the four planted faults are not built. Each of these stands
-on signoff/pending, with every figure that is not met.
+The logic's stock OpenROAD flow, the four planted faults and the wire-load study are not
+built. The circuit repairs are in, but some of their figures are not met: rx_dq's trim reaches
+3.6 to 3.9 σ at its negative end and its rising less falling delay exceeds 3 ps at ss_cold, the
+demultiplexers lose a 45 ps first preamble pulse at the slow corners, and the first CI run with
+the repairs missed residual_skew and eye_model_match at ss_hot by 0.025 ps and 0.02 points and
+took 252 CPU minutes against 180. Each of these stands on signoff/pending, with every other
+figure that is not met.

@@ -430,8 +430,9 @@ allow and the locked corners leave out: slow devices at the high supply and cold
 and cscale 0.85) and fast devices with high passives (ff_cold_rc_high: ff, 0.735 V, −40 °C,
 1.15). Schematic, from `signoff sim benches/crossed.toml` on the repaired blocks: the dly, qdly,
 sampler and edge rows from one pass over the merged tree between 23:36 and 00:06 UTC, whose
-delay line, qdly, sampler and demultiplexer equal those of 39f1cbe; the sampler trims from the
-sampler bench at commit 929a72a; the capture row from commit 596baa9.
+delay line, qdly, sampler and demultiplexer equal those of 39f1cbe; the rx and capture rows
+from the tree of 39f1cbe between 00:51 and 01:16 UTC (capture at ss_cold_high from commit
+596baa9); the sampler trims from the sampler bench at commit 929a72a.
 
 | figure | ss_cold_high | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|
@@ -443,13 +444,14 @@ sampler bench at commit 929a72a; the capture row from commit 596baa9.
 | sampler trim −15 / +15, mV | −108.3 / 108.3 | −106.5 / 105.9 | −108.7 / 103.1 | −106.5 / 105.6 |
 | sampler largest trim step, mV | 12.6 | 10.5 | 10.0 | 11.1 |
 | edge bench, early − late for data 10 ps early / late | +14 / −14 | +14 / −14 | +14 / −14 | +14 / −14 |
-| capture bench errors (96 bits), 45 ps first pulse | 0 | not run | not run | not run |
-| rx bench | stopped: no operating point | see the pending list | see the pending list | see the pending list |
+| capture bench errors (96 bits), 45 ps first pulse; gate close after the last edge, ps | 0; 57.3 | 0; 48.5 | 13; 72.0 | 0; 40.0 |
+| rx bench | stopped: no operating point | ran to the end | ran to the end | stopped: no operating point |
 
-No block missed a limit at the crossings run. The rx bench stopped at ss_cold_high on an
-operating point it could not find, as its sensitivity section does at the cold locked corners;
-the crossed rx and capture runs that were not finished stand on the pending list
-(crossed_corners_rx_capture).
+The delay line, qdly, samplers and edge detection met every limit at the four crossings. The
+rx bench stopped at both cold crossings on an operating point it could not find, as its
+sensitivity section does at the cold locked corners, and the capture bench lost 13 bits at
+ss_hot_rc_low to the demultiplexers' short-pulse fault; the gate closed itself at all four.
+Both stand on the pending list.
 
 ## CPU cost
 

@@ -392,7 +392,7 @@ figures named CI come from the clean-clone CI run of commit 39f1cbe, which ended
        less falling delay against code from a block run behind the lane's strobe channel
        (dqs_duty_ps).
      - rx bench, rising less falling delay at codes −31, 0 and +31 with the end's offset
-       cancelled: 2.65 (tt), 2.44 (ss_hot), 6.16 (ss_cold), −1.27 (ff_hot) and 1.41 ps (ff_cold) at code 0; −4.21 and −7.76 ps at code −31 at ss_hot and ff_hot, 6.18 ps at +31 at ss_cold (commit 276e5c4); the 3 ps limit is missed at ss_cold and at the hot corners' negative end, which stands on the pending list (rx_duty). The 3 sigma receiver lane at ss_hot and ss_cold: RX3.
+       cancelled: 2.65 (tt), 2.44 (ss_hot), 6.16 (ss_cold), −1.27 (ff_hot) and 1.41 ps (ff_cold) at code 0; −4.21 and −7.76 ps at code −31 at ss_hot and ff_hot, 6.18 ps at +31 at ss_cold (commit 276e5c4); the 3 ps limit is missed at ss_cold and at the hot corners' negative end, which stands on the pending list (rx_duty). The 3 sigma receiver lane (tree of 39f1cbe): 0 errors of 144 at ss_hot and ss_cold, eye 66.3 and 75.2 ps, dq_d duty distortion after trim −3.7 and −1.5 ps, against 23 ps at ss_hot before the rebuild.
    * - T3 offset and range
      - About 35 mV of input-referred offset σ from the load and mirror devices.
      - high

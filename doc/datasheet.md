@@ -84,6 +84,22 @@ The eye plot folds dq_d − dq_db of both bursts of the tt lane about the neares
 was drawn by `lawdq.plots` (the script behind `make plots`) from the tt lane of the clean-clone
 CI run of commit 01a1603, before the circuit repairs, and has not been redrawn since.
 
+### Lane with a 3 sigma receiver
+
+`make lane-rx3sigma` runs the lane with the lane bit's rx_dq devices shifted along their
+sensitivities to a 3 σ offset, retrains that draw on the model with the shifted offset, and
+prints the lane's figures and dq_d's duty distortion after the trim. Schematic, from
+`signoff sim benches/extra.toml lane_rx3sigma` on the tree of 39f1cbe (00:51 to 01:25 UTC):
+
+| corner | 3 σ offset, mV | trim, code and mV | offset left, mV | errors / bits | eye, ps | model eye, ps | dq_d duty distortion after trim, ps |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 71.1 | −18, −55.5 | 15.5 | 0 / 144 | 66.3 | 73.7 | −3.7 |
+| ss_cold | 67.1 | −19, −57.7 | 9.4 | 0 / 144 | 75.2 | 82.3 | −1.5 |
+
+The offset left after the trim comes from the sensitivities, which are linear, against the
+transistors (pending list, rx_offset_linear). The duty distortion that a 3 σ draw left before the
+receiver was rebuilt, 23 ps at ss_hot with the threshold nulled to 2.5 mV, is gone.
+
 ## Training on the model
 
 At each corner the train bench runs the blocks (channel pulses, the dly, rx and sampler

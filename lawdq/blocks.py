@@ -545,9 +545,8 @@ def duty_deck(corner):
     lines += decks.logic_inputs(["en"], [1], vdd)
     bits = [decks.magnitude_bits(code, 6) for code in DUTY_CODES]
     for bit in range(6):
-        times = [start for start in starts[1:]]
         levels = [0.0 if code_bits[bit] else vdd for code_bits in bits]
-        lines += [f"Vst{bit} st{bit}_n 0 PWL({decks.pwl(times, levels)})",
+        lines += [f"Vst{bit} st{bit}_n 0 PWL({decks.pwl(starts[1:], levels)})",
                   f"Xst{bit} vss vbench st{bit}_n st{bit} INVx1_ASAP7_75t_R"]
     lines += [
         "",

@@ -503,3 +503,12 @@ def test_duty_of_a_stuck_output_is_one_ui():
     assert found["dqs_duty_m31_ps"] == pytest.approx(-100.0)
     assert found["dqs_duty_p31_ps"] == pytest.approx(100.0)
     assert found["dqs_duty_p0_ps"] == pytest.approx(4.5, abs=0.05)
+
+
+def test_duty_delays_sign_follows_the_later_edge():
+    starts = [blocks.DUTY_SETTLE + position * blocks.DUTY_SPAN for position in range(len(blocks.DUTY_CODES))]
+    # falling later than rising reads negative, and twice the difference reads twice the duty
+    time, padp, padn, output = strobe_wave(57.5, 62.0)
+    assert blocks.duty_delays(time, padp, padn, output, 0.7, starts)["dqs_duty_p0_ps"] == pytest.approx(-4.5, abs=0.05)
+    time, padp, padn, output = strobe_wave(66.5, 57.5)
+    assert blocks.duty_delays(time, padp, padn, output, 0.7, starts)["dqs_duty_p0_ps"] == pytest.approx(9.0, abs=0.05)

@@ -11,6 +11,31 @@
 #include "svdpi.h"
 #include "verilated.h"
 
+// The channel's sum over slots for the model's add_line: the same terms in the same order as the
+// loop written out there, with the index range clipped ahead of the loop instead of inside it.
+extern "C" void lawdq_add_slots(const svOpenArrayHandle wave, const svOpenArrayHandle pulse,
+                                const svOpenArrayHandle levels, int count, int per_slot, int from, int length,
+                                int steps) {
+    // svGetArrElemPtr1 takes a real's element size as 0 and gives every element the first one's
+    // address, so the arrays are addressed from their first elements here.
+    double *sum = static_cast<double *>(svGetArrayPtr(wave));
+    const double *first = static_cast<const double *>(svGetArrayPtr(pulse));
+    const double *level = static_cast<const double *>(svGetArrayPtr(levels));
+    if (!sum || !first || !level || svLow(wave, 1) != 0 || svLow(levels, 1) != 0 || from < svLow(pulse, 1)
+        || length - 1 > svHigh(pulse, 1) || steps > svHigh(wave, 1) || count - 1 > svHigh(levels, 1)) {
+        std::fprintf(stderr, "harness: lawdq_add_slots got arrays that do not hold the slots asked for\n");
+        std::exit(1);
+    }
+    const double *shape = first - svLow(pulse, 1);
+    for (int k = 0; k < count; k++) {
+        if (level[k] == 0.0) continue;
+        const int offset = k * per_slot;
+        const int first = from + offset < 0 ? -offset : from;
+        const int last = length - 1 + offset > steps ? steps - offset : length - 1;
+        for (int i = first; i <= last; i++) sum[i + offset] += level[k] * shape[i];
+    }
+}
+
 namespace {
 
 VerilatedContext *context = nullptr;

@@ -135,22 +135,25 @@ package lawdq_model_pkg;
     for (int m = 0; m <= wave_steps; m++) wave_v[m] = 0.0;
   endfunction
 
+  // The sum over slots is the model's inner loop, so it runs in C (lawdq_harness.cpp), where the
+  // compiler vectorises it. It adds the same terms in the same order as
+  //   for k: if (levels[k] != 0) for i in from .. length - 1 with 0 <= i + k * per_slot <= steps:
+  //     wave[i + k * per_slot] += levels[k] * pulse[i]
+  import "DPI-C" function void lawdq_add_slots(inout real wave [], input real pulse [], input real levels [],
+                                                input int count, input int per_slot, input int from,
+                                                input int length, input int steps);
+
+  real line_level [SLOTS_MAX];
+
   // Add one line's slots, its pulse taken `delay_ps` later than the victim's grid
   function automatic void add_line(int line, int pulse, real delay_ps);
     int per_slot = int'(UI_PS / pulse_step_ps);
     int early = int'($ceil(delay_ps / pulse_step_ps));
     int from = early > 0 ? -early : 0;
-    int m;
     if (from < -200) $fatal(1, "lawdq model: skew of %g ps between neighbours is too large", delay_ps);
     for (int i = from; i < pulse_length[pulse]; i++) shifted[i] = pulse_at(pulse, real'(i) * pulse_step_ps + delay_ps);
-    for (int k = 0; k < slot_count; k++) begin
-      if (slot_level[line][k] == 0.0) continue;
-      for (int i = from; i < pulse_length[pulse]; i++) begin
-        m = i + k * per_slot;
-        if (m > wave_steps) break;
-        if (m >= 0) wave_v[m] += slot_level[line][k] * shifted[i];
-      end
-    end
+    for (int k = 0; k < slot_count; k++) line_level[k] = slot_level[line][k];
+    lawdq_add_slots(wave_v, shifted, line_level, slot_count, per_slot, from, pulse_length[pulse], wave_steps);
   endfunction
 
   // First-order response y' = (v - y) / tau, exact for v linear between samples:

@@ -397,7 +397,7 @@ PATH_TAIL = 0.6e-9
 PATH_TAUS = np.arange(0.0, 80.5, 0.5) * 1e-12
 
 # lane lines that the short run replaces: sources, burst timing, probes
-REPLACED = re.compile(r"(?i)^(venable|vdrive|vgate_en|[vx]bl\d|\.tran|\.control|set |run$|wrdata|\.endc)")
+REPLACED = re.compile(r"(?i)^(venable|vdrive|vgate_en|[vx]bl\d|\.tran|\.control|set |save |run$|wrdata|\.endc)")
 PATH_PROBES = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)"]
 
 

@@ -232,6 +232,9 @@ def lane_deck(codes, streams, skews, lengths=BITS, draw=None):
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         *NEWTON,
+        # Only the analysed vectors are kept: a tenth of the memory and about a tenth less CPU.
+        # The pad-to-clock run drops this command with the rest of the section and keeps its own.
+        "save " + " ".join(PROBES),
         "run",
         "wrdata lane.txt " + " ".join(PROBES),
         ".endc",

@@ -512,3 +512,21 @@ def test_duty_delays_sign_follows_the_later_edge():
     assert blocks.duty_delays(time, padp, padn, output, 0.7, starts)["dqs_duty_p0_ps"] == pytest.approx(-4.5, abs=0.05)
     time, padp, padn, output = strobe_wave(66.5, 57.5)
     assert blocks.duty_delays(time, padp, padn, output, 0.7, starts)["dqs_duty_p0_ps"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_lane_saves_its_probes_and_the_path_run_its_own():
+    from lawdq import decks
+
+    class Corner:
+        vdd, params = 0.7, {"vddq": 0.5}
+
+    codes = {"vdd": 0.7, "vddq": 0.5, "bit": 32, "strobe": 32, "qdly": 32, "rx_trim": 0, "dqs_trim": 0,
+             "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": {"clock_n": 22, "clock_p": 8, "load_n": 144, "load_p": 64}}
+    quiet = np.zeros(sum(decks.BITS), dtype=int)
+    lane = decks.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0])[0].splitlines()
+    control = lane[lane.index(".control"):]
+    assert f"save {' '.join(decks.PROBES)}" in control
+    assert control.index(f"save {' '.join(decks.PROBES)}") < control.index("run")
+    path = blocks.path_deck(Corner(), codes["loads"])[0].splitlines()
+    assert [line for line in path if line.lower().startswith(("save", ".save"))] == [
+        f".save {' '.join(blocks.PATH_PROBES)}"]

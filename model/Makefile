@@ -31,9 +31,10 @@ CFLAGS := -O2 -g -std=c11 -Wall -Wextra -I$(ROOT)/model -I$(ROOT)/sw
 
 # Unrolled, the burst planner's sampler loops inline a sample call into each of 128 copies in
 # one 4 MB function. Kept as loops the model builds in half the CPU and trains no slower. The
-# Slow files only read the parameter file and set up, so they build unoptimised.
+# channel's inner loop is C in the harness, so -O1 trains as fast as -O2 and builds in a fifth
+# less CPU. The Slow files only read the parameter file and set up, so they build unoptimised.
 VERILATOR_OPT := -O3 --unroll-count 1
-OPT_FAST := -O2
+OPT_FAST := -O1
 OPT_SLOW := -O0
 VERILATOR_FLAGS := --cc --timing --top-module lawdq_bench_top --timescale-override 1ps/1ps $(VERILATOR_OPT) \
                    -Wno-fatal -Wno-DECLFILENAME -CFLAGS -I$(ROOT)/model -Mdir $(OBJ)

@@ -1177,3 +1177,32 @@ run, the pad-to-clock run with the qdly master and the reference loads) and run 
 once in the train bench and once in the lane bench; the lane itself grew from 2.8 to 5.0 CPU s a
 bit to 5.9 to 7.2. The cuts in the rx block run and the duty run were in that run. What is
 left to take out is on the pending list (ci_cpu_budget).
+
+## CPU cuts after the circuit repairs
+
+The clean-clone run of 39f1cbe spent 231 of its 252 CPU minutes in the train and lane benches:
+130 in block runs, 77 in the transistor lanes, 15 in the 16 trainings of each bench, 9 in model
+builds. Both benches redo their block runs, as they must, so the cuts below go at the costs inside
+each bench.
+
+- **Training.** A profile of one training run (draw 7 at ss_hot, 6.6 CPU s) put 72 % of it in the
+  model's sum of pulse responses over the slots of a burst, a scalar loop of Verilator code with an
+  index check on every term. That loop is now C in the harness (lawdq_add_slots), called through
+  DPI with the same terms added in the same order, so the sums are exactly the same. A run takes
+  1.3 to 1.7 CPU s. The 80 trainings of the CI run's parameter files at five corners (16 draws
+  each, their own eye bits) printed exactly what they printed in that run. Note that Verilator's
+  svGetArrElemPtr1 gives every element of a real array the address of the first one, which made
+  the first attempt add the wrong samples; the arrays are addressed from svGetArrayPtr and their
+  bounds instead.
+- **Model build.** With that loop in C the fast files build at -O1: 37 instead of 45 CPU s, the
+  same training time and the same printout.
+- **Lane vectors.** The lane saved every vector and wrote 29. A save command in its control
+  section keeps only those: the ss_hot lane deck of the CI run wrote the same lane.txt, byte for
+  byte, in 742 against 841 CPU s, at 63 MB instead of about 670 MB.
+- **B sources in the lane, kept out.** The five bench sources as B sources (no breakpoints, a flat
+  point after the end) took 474 against 841 CPU s at ss_hot, 636 against 901 at tt and 733 against
+  1,031 at ff_cold, with 0 errors, energy within 0.1 % and the gate's close instants unchanged, but
+  moved the eye by +0.95 ps at ss_hot, -0.66 ps at tt and -1.65 ps (2.2 %) at ff_cold, over the
+  1 ps we allow a shortcut. The two neighbours alone as B sources saved 2 % at ss_hot, and the
+  victim alone stopped at ff_cold on "timestep too small" 14.1 ns into the run. The lane keeps its
+  PWL sources. All runs were the CI run's lane decks at those corners, rerun with ngspice outside CI.

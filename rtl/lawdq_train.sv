@@ -93,6 +93,7 @@ module lawdq_train
 
   localparam int SAMPLERS = 4;
   localparam int RX_FAR = 16;
+  localparam int FINAL_SHIFT = 2;
 
   // sampler trims and searches are kept flat, index bit * 4 + sampler
   logic [BITS*SAMPLERS-1:0][4:0] sa_code;
@@ -153,13 +154,22 @@ module lawdq_train
   logic [31:0] window_limit;
   logic [31:0] check_limit;
 
+  // a window of 2^shift times the bursts, held at 127
+  function automatic logic [7:0] widened(logic [7:0] bursts, logic [2:0] shift);
+    return 15'(bursts) << shift > 15'd127 ? 8'd127 : 8'(15'(bursts) << shift);
+  endfunction
+
   // The first rx_dqs search runs before deskew, where its phase balance follows each burst's
-  // data as much as the strobe's duty, so it takes windows of twice the bursts.
+  // data as much as the strobe's duty, so it takes windows of twice the bursts. The final fine
+  // pass takes four times the bursts: at ss_hot one code moves a bit's imbalance by only 0.1
+  // to 0.2, about the noise of one BL128 burst's 64 transitions, so one burst cannot tell a
+  // code from its neighbour.
   logic [7:0] window_bursts_used;
   assign window_bursts_used = (window_bursts == 8'd0) ? 8'd1
                               : (window_bursts > 8'd127) ? 8'd127 : window_bursts;
-  assign window_size = step != STEP_DQS_TRIM || pass ? window_bursts_used
-                       : window_bursts_used > 8'd63 ? 8'd127 : {window_bursts_used[6:0], 1'b0};
+  assign window_size = step == STEP_DQS_TRIM && !pass ? widened(window_bursts_used, 3'd1)
+                       : step == STEP_FINE && pass && !tracking ? widened(window_bursts_used, 3'(FINAL_SHIFT))
+                       : window_bursts_used;
   assign latency = (read_latency == 8'd0) ? 8'd1 : read_latency;
   assign gap = (read_gap == 8'd0) ? 8'd1 : read_gap;
   assign window_limit = window_timeout(32'(window_size), 32'(latency), 32'(burst_len), 32'(gap));
@@ -824,9 +834,12 @@ module lawdq_train
                   finish = 1'b1;
                 end else begin
                   enter = 1'b1;
+                  // The recentre shift moves each bit by its own delay-line steps, so a final
+                  // fine pass follows it, or follows fine deskew when no shift is needed.
                   next_step = step == STEP_COARSE ? (pass ? STEP_DQS_TRIM : STEP_RX_TRIM)
-                              : step == STEP_FINE && recentre_shift != '0 ? STEP_RECENTRE : STEP_CHECK;
-                  next_pass = step == STEP_COARSE && pass;
+                              : step == STEP_FINE && pass ? STEP_CHECK
+                              : step == STEP_FINE && recentre_shift != '0 ? STEP_RECENTRE : STEP_FINE;
+                  next_pass = step == STEP_COARSE ? pass : next_step == STEP_FINE;
                 end
               end else if (windows + 8'd1 >= step_limit) begin
                 fail = 1'b1;
@@ -847,7 +860,7 @@ module lawdq_train
               end
 
               // move every code by -round(mean - 32) as fine deskew ends; the strobe loop takes up the rest
-              if (!fail && enter && step == STEP_FINE) begin
+              if (!fail && enter && step == STEP_FINE && !pass) begin
                 for (int b = 0; b < BITS; b++) next_code[b] = clamp_code($signed({2'b00, next_code[b]}) - 8'(recentre_shift));
               end
 

@@ -83,7 +83,9 @@ next read's gate opens a cycle after the new codes and a one-burst window takes 
 of 18 cycles. At a gap of 4 or less each window waits for a second burst. The first rx_dqs
 search runs before any deskew, where most bits count split or one way, and its phase balance
 then follows each burst's data as much as the strobe's duty, so its windows take twice the
-bursts.
+bursts. The second fine pass, which makes the final bit decisions, takes four times the bursts.
+At ss_hot one code moves a bit's imbalance by only 0.1 to 0.2, about the noise of one BL128
+burst's 64 transitions, so one burst cannot tell a code from its neighbour there.
 
 The strobe code steps against the sign of c, first alone and then beside the bit loops, and
 settles inside the dead band or on a one-code dither, keeping the better code. Between two
@@ -133,10 +135,13 @@ trim can move the lock by 20 codes; the second walks one code a window.
 
 The sequence is thus: sampler and detector trims in cal, qdly lock, rx_dqs trim, qdly relock,
 coarse deskew, rx_dq trims (with a second coarse pass if needed), rx_dqs trim again, qdly
-relock again, two rx_dq tracking windows, fine deskew, recentring and the check. STATUS[19]
-gives the pass of a repeated step at an error: 0 for the first rx_dqs search, relock, coarse
-pass and the rx_dq search, 1 for their second passes, the tracking windows and the TRACK
-window.
+relock again, two rx_dq tracking windows, fine deskew, recentring, a second fine pass and the
+check. The recentre shift moves every code by the same count, but the delay line's steps differ
+from code to code (the codes at multiples of 8 step by a tenth to a half of the others, and at
+ss_hot the rising and falling delays part by up to 6 ps across them), so the shift undoes part
+of the deskew, and the second fine pass mends it. It runs also when no shift is needed. STATUS[19] gives the pass of a
+repeated step at an error: 0 for the first rx_dqs search, relock, coarse pass, rx_dq search and
+fine pass, 1 for their second passes, the tracking windows and the TRACK window.
 
 The PRBS7 checkers load SEED_BIT at the first burst whose gate opens after START, RESUME,
 TRACK or READ and carry their state through every burst after it, so SEED_BIT must hold the

@@ -1177,3 +1177,42 @@ run, the pad-to-clock run with the qdly master and the reference loads) and run 
 once in the train bench and once in the lane bench; the lane itself grew from 2.8 to 5.0 CPU s a
 bit to 5.9 to 7.2. The cuts in the rx block run and the duty run were in that run. What is
 left to take out is on the pending list (ci_cpu_budget).
+
+## Residual skew after the doubled delay-line loads
+
+- **The miss.** The clean-clone CI run of 39f1cbe read 4.025 ps of residual skew at ss_hot
+  (draw 7) against 4 ps. Training that run's ss_hot parameter file again on commit 1b78ca8 gave
+  the same figure, with bit 1 at +2.92 ps and bit 3 at -1.11 ps. The imbalance in the per-bit
+  table (-0.312 for bit 1) is that of the last training window, not of the check read, and its
+  status "ok" only says that nothing railed.
+- **Cause: one burst cannot tell a code from its neighbour at ss_hot.** With the trained codes
+  held and 64 bursts a code, bit 1 read an imbalance of -0.188 against the byte at its trained
+  code 31 (+2.75 ps) and +0.004 at code 30 (+0.27 ps), and bit 3 +0.081 at 36 (-1.05 ps) and
+  -0.015 at 37. One code moves a bit's imbalance by only 0.10 to 0.24 at ss_hot, while a
+  window of one BL128 burst (64 transitions) has a noise of about 0.13, so fine deskew stopped
+  or picked its pair on noise.
+- **Cause: the recentre shift undoes part of the deskew.** It moves every code by the same
+  count, but the delay line's codes at multiples of 8 step by a tenth to a half of the others,
+  and at ss_hot the rising and falling delays part by up to 6 ps across them. At tt, draw 10
+  was shifted by 3 codes after fine deskew and bit 0 was left 1.47 ps late, at an imbalance of
+  -0.155 where the code below read -0.009.
+- **Attempts.** (1) Fine deskew on windows of four bursts: worst 3.79 ps at ss_hot (draw 2),
+  but tt rose from 2.43 to 3.09 ps through the recentre shift. (2) Fine deskew as before, the
+  recentre step, then a second fine pass on windows of four times the bursts: worst 3.42 ps
+  (ss_hot draw 2), kept. (3) The same with eight times the bursts: 3.67 ps at ss_hot and up to
+  4.91 us of training, not kept.
+- **What is left.** The edge counts find the median of a bit's crossings, and the figure is
+  their mean. Where a bit's crossings part into clusters the imbalance hardly moves between
+  two codes (bit 4 of ss_hot draw 2 read +0.022 and -0.027 at codes 37 and 38, 2.4 ps apart in
+  mean offset), so the counts cannot choose, and that gives most of the 3.42 ps.
+- **Figures after.** Sixteen draws trained on the CI run's parameter files with commit 83c4649:
+  worst residual skew 1.96 ps at tt, 3.42 at ss_hot, 3.00 at ss_cold, 2.19 at ff_hot and 2.26
+  at ff_cold, training 3.73 us at most (it was 2.81), resume 40.2 ns, no failed draw, no railed
+  trim, and the range case trains at every corner. With seed 2 at ss_hot the worst draw reads
+  2.87 ps, where the old sequence gave 4.39.
+- **The ss_hot lane on the new worst draw.** The transistor lane now runs draw 2 (bit 3) at
+  ss_hot. Its codes for that bit and the strobe are the same under the old and the new
+  sequence, and it read 111 errors in 144 bits (eye 49.6 ps against the model's 74.8): the
+  words of the clk_e-phase samplers (d_even and e_rise) never change, and clk_eb sits 90.2 ps
+  after clk_e where the model has 99.1 ps (dqs_trim +12, rx_trim +21 on a -50 mV receiver).
+  This is not traced yet.

@@ -1214,5 +1214,8 @@ left to take out is on the pending list (ci_cpu_budget).
   ss_hot. Its codes for that bit and the strobe are the same under the old and the new
   sequence, and it read 111 errors in 144 bits (eye 49.6 ps against the model's 74.8): the
   words of the clk_e-phase samplers (d_even and e_rise) never change, and clk_eb sits 90.2 ps
-  after clk_e where the model has 99.1 ps (dqs_trim +12, rx_trim +21 on a -50 mV receiver).
-  This is not traced yet.
+  after clk_e where the model has 99.1 ps (dqs_trim +12 on a -30.8 mV strobe receiver). The
+  first preamble pulse reaches clk_e 47.2 ps wide and clk_q 44.5 ps (66.4 and 67.4 ps in the
+  CI run's draw 7), which is the demux's short-pulse fault on the pending list
+  (demux_short_pulse): the rising-phase index ring loses its pulse and the rising-phase words
+  hold still. The deskew change does not cause it, but it makes draw 2 the lane's draw.

@@ -38,7 +38,7 @@ NAMES = {
 # one line a draw
 DRAWN = {
     "draw_skew_ps": 8, "draw_rx_offset_mv": 8, "draw_dqs_offset_mv": 1, "draw_sa_offset_mv": 32,
-    "draw_pd_offset_ps": 1, "draw_qdly_error_ps": 3, "draw_clock_error_ps": 2,
+    "draw_pd_offset_ps": 1, "draw_qdly_error_ps": 4, "draw_clock_error_ps": 2,
 }
 
 

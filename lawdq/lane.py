@@ -319,7 +319,7 @@ def main():
         quadrature = quadrature_ps(wave, corner.vdd)
     lane_cpu = train.cpu_s() - lane_started
 
-    # the model's clk_q less clk_e at the trained code, with the working copy's draw that the lane carries
+    # the model's clk_q less clk_e at the trained code, with the draw of the working copy's out rail, as the lane carries it
     values = blocks.read_parameters(parameters)
     model_quadrature = float(values["qdly_table_ps"][codes["qdly"]] + values["draw_qdly_error_ps"][chosen["draw"]][2])
 

@@ -702,7 +702,8 @@ def line_error(found, shifts, code=MID):
 
 
 def timing_errors(timing, seed, draw):
-    """One draw's clk_e and clk_eb rail errors and its master, master and working qdly copy errors, in ps."""
+    """One draw's clk_e and clk_eb rail errors, and its qdly copy errors in ps: the master's two copies
+    and the working copy's out (clk_q) and outb (clk_qb) rails, which carry their own devices."""
     def shifts(unit, cell):
         return dict(zip(timing[cell].devices, threshold_shifts(timing[cell].devices, seed, draw, unit)))
     clock = [rail_error(timing[GATE], gate, shifts("strobe.gate", GATE))
@@ -710,34 +711,33 @@ def timing_errors(timing, seed, draw):
              for gate, line, buffer in (("out", "strobe.dly", "strobe.buf"), ("outb", "strobe.dlyb", "strobe.bufb"))]
     copies = [rail_error(timing[QUADRATURE], "out", shifts(unit, QUADRATURE)) for unit in ("strobe.master1", "strobe.master2")]
     working = shifts("strobe.qdly", QUADRATURE)
-    copies.append((rail_error(timing[QUADRATURE], "out", working) + rail_error(timing[QUADRATURE], "outb", working)) / 2)
+    copies += [rail_error(timing[QUADRATURE], output, working) for output in ("out", "outb")]
     return clock, copies
 
 
 def timing_sigma(timing):
-    """1-sigma of the clk_e rail, of a master copy and of the working copy, in ps, from the sensitivities."""
+    """1-sigma of the clk_e rail and of a qdly copy's out and outb rails, in ps, from the sensitivities."""
     def spread(slopes):
         return SIGMA_MV * float(np.sqrt(np.sum(np.square(slopes))))
     line = timing[LINE].rise_ps_per_mv["out"]
     rail = list(timing[GATE].rise_ps_per_mv["out"].values()) + [line[representative(device)] for device in line_path(MID)]
     rail += list(timing[BUFFER].rise_ps_per_mv["out"].values())
     copy = timing[QUADRATURE].rise_ps_per_mv
-    working = np.concatenate([list(copy["out"].values()), list(copy["outb"].values())]) / 2
-    return spread(rail), spread(list(copy["out"].values())), spread(working)
+    return spread(rail), spread(list(copy["out"].values())), spread(list(copy["outb"].values()))
 
 
 def timing_notes(timing):
     notes = ["draw_clock_error_ps: rising-edge delay errors of clk_e and clk_eb (dqs_gate pass path, replica line"
              f" at code {MID}, byte buffer), ps, positive later",
              "draw_qdly_error_ps: rising-edge delay errors of the master's two copies (in to out) and of the working"
-             f" copy (mean of its two rails), ps, positive later; {timing[QUADRATURE].note}"]
+             f" copy's out (clk_q) and outb (clk_qb), ps, positive later; {timing[QUADRATURE].note}"]
     notes += [f"{found.cell} {output} rising, ps/mV: "
               + ", ".join(f"{device.removeprefix('dvt_')} {slope:+.4f}" for device, slope in slopes.items())
               for found in (timing[GATE], timing[LINE], timing[BUFFER], timing[QUADRATURE])
               for output, slopes in found.rise_ps_per_mv.items()]
-    rail, master, working = timing_sigma(timing)
+    rail, out, outb = timing_sigma(timing)
     seconds = timing[GATE].analysis_s + timing[LINE].analysis_s + timing[QUADRATURE].analysis_s
-    notes.append(f"timing 1-sigma: clock rail {rail:.3f} ps, master copy {master:.3f} ps, working copy {working:.3f} ps;"
+    notes.append(f"timing 1-sigma: clock rail {rail:.3f} ps, qdly copy out {out:.3f} ps, outb {outb:.3f} ps;"
                  f" timing runs {seconds:.1f} s of analysis")
     return notes
 

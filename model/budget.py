@@ -90,14 +90,16 @@ def copy_mismatch_ps(errors):
     """3 sigma over the draws of the working qdly copy's error against the lock, None when nothing is drawn.
 
     The lock puts the two master copies in series from clk_e onto clk_eb, so 2 qdly + e0 + e1 is half
-    a strobe period and clk_q lands at a quarter period plus e2 - (e0 + e1) / 2.
+    a strobe period and clk_q lands at a quarter period plus e2 - (e0 + e1) / 2 (clk_qb with e3).
+    The worse of the two rails is taken.
     """
     errors = np.asarray(errors, dtype=float)
-    if errors.ndim != 2 or errors.shape[1] != 3:
-        raise ValueError(f"draw_qdly_error_ps needs 3 values a draw, got shape {errors.shape}")
+    if errors.ndim != 2 or errors.shape[1] != 4:
+        raise ValueError(f"draw_qdly_error_ps needs 4 values a draw, got shape {errors.shape}")
     if not np.any(errors):
         return None
-    return 3 * float(np.std(errors[:, 2] - (errors[:, 0] + errors[:, 1]) / 2))
+    lock = (errors[:, 0] + errors[:, 1]) / 2
+    return 3 * max(float(np.std(errors[:, 2] - lock)), float(np.std(errors[:, 3] - lock)))
 
 
 def timing(values, figures):

@@ -303,7 +303,7 @@ module lawdq_analog
       clk_e_ps[passed] = strobe_rise_ps[n] + strobe_path_ps(1'b1, strobe_code) + clock_error_ps[0];
       clk_eb_ps[passed] = strobe_fall_ps[n] + strobe_path_ps(1'b0, strobe_code) + clock_error_ps[1];
       clk_q_ps[passed] = clk_e_ps[passed] + qdly_table_ps[qdly_code] + qdly_error_ps[2];
-      clk_qb_ps[passed] = clk_eb_ps[passed] + qdly_table_ps[qdly_code] + qdly_error_ps[2];
+      clk_qb_ps[passed] = clk_eb_ps[passed] + qdly_table_ps[qdly_code] + qdly_error_ps[3];
     end
     close_ps = passed == total ? strobe_fall_ps[first + total - 1] + GATE_DELAY_PS : NEVER;
 

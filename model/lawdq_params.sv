@@ -52,7 +52,7 @@ package lawdq_params;
   real dqs_offset_mv;
   real sa_offset_mv [BITS][SAMPLERS];
   real pd_offset_ps;
-  real qdly_error_ps [3];
+  real qdly_error_ps [4];
   real clock_error_ps [2];
 
   string tokens [$];
@@ -114,7 +114,7 @@ package lawdq_params;
       "sa_trim_mv": return SA_TRIMS;
       "draw_skew_ps", "draw_rx_offset_mv": return BITS;
       "draw_sa_offset_mv": return BITS * SAMPLERS;
-      "draw_qdly_error_ps": return 3;
+      "draw_qdly_error_ps": return 4;
       "draw_clock_error_ps": return 2;
       default: return -1;
     endcase

@@ -268,7 +268,7 @@ def test_write_parameters_from_block_results(tmp_path, monkeypatch):
     # this sampler's positive codes lower its threshold, so its table turns over
     assert read["sa_trim_mv"][-1] == pytest.approx(-90.0)
     assert read["draw_sa_offset_mv"].shape == (3, 32)
-    assert read["draw_qdly_error_ps"].shape == (3, 3) and np.all(read["draw_qdly_error_ps"] != 0)
+    assert read["draw_qdly_error_ps"].shape == (3, 4) and np.all(read["draw_qdly_error_ps"] != 0)
     assert read["draw_clock_error_ps"].shape == (3, 2) and np.all(read["draw_clock_error_ps"] != 0)
 
 

@@ -75,7 +75,7 @@ def rows_by_item(rows):
 
 def test_timing_items_known_answers(tmp_path):
     # working copy +-2 ps against masters whose mean is +-1 ps: the lock takes back half of it
-    values = synthetic(tmp_path, [[0.5, 1.5, 2.0], [-0.5, -1.5, -2.0]])
+    values = synthetic(tmp_path, [[0.5, 1.5, 2.0, 1.0], [-0.5, -1.5, -2.0, -1.0]])
     rows = rows_by_item(budget.timing(values, {"eye_ps": 60.0, "residual_skew_ps": 2.0}))
     assert rows["strobe code, one step"][0] == pytest.approx(1.5)
     assert rows["qdly lock, one step"][0] == pytest.approx(0.8)
@@ -92,25 +92,29 @@ def test_timing_items_known_answers(tmp_path):
 
 
 @pytest.mark.parametrize("errors, expected", [
-    ([[0.0, 0.0, 1.0], [0.0, 0.0, -1.0]], 3.0),
-    ([[1.0, 1.0, 0.0], [-1.0, -1.0, 0.0]], 3.0),
-    ([[2.0, 0.0, 0.0], [-2.0, 0.0, 0.0]], 3.0),
-    ([[0.0, 2.0, 0.0], [0.0, -2.0, 0.0]], 3.0),
-    ([[1.0, 1.0, 1.0], [-1.0, -1.0, -1.0]], 0.0),
-    ([[1.0, 1.0, -1.0], [-1.0, -1.0, 1.0]], 6.0),
+    ([[0.0, 0.0, 1.0, 0.0], [0.0, 0.0, -1.0, 0.0]], 3.0),
+    ([[0.0, 0.0, 0.0, 1.0], [0.0, 0.0, 0.0, -1.0]], 3.0),
+    ([[1.0, 1.0, 0.0, 0.0], [-1.0, -1.0, 0.0, 0.0]], 3.0),
+    ([[2.0, 0.0, 0.0, 0.0], [-2.0, 0.0, 0.0, 0.0]], 3.0),
+    ([[0.0, 2.0, 0.0, 0.0], [0.0, -2.0, 0.0, 0.0]], 3.0),
+    ([[1.0, 1.0, 1.0, 1.0], [-1.0, -1.0, -1.0, -1.0]], 0.0),
+    ([[1.0, 1.0, -1.0, 1.0], [-1.0, -1.0, 1.0, -1.0]], 6.0),
+    ([[1.0, 1.0, 1.0, -1.0], [-1.0, -1.0, -1.0, 1.0]], 6.0),
 ])
 def test_copy_mismatch_counts_the_masters(errors, expected):
     assert budget.copy_mismatch_ps(errors) == pytest.approx(expected)
 
 
-def test_copy_mismatch_needs_three_copies():
-    assert budget.copy_mismatch_ps(np.zeros((2, 3))) is None
+def test_copy_mismatch_needs_both_masters_and_both_rails():
+    assert budget.copy_mismatch_ps(np.zeros((2, 4))) is None
     with pytest.raises(ValueError):
         budget.copy_mismatch_ps([[1.0, -1.0], [-1.0, 1.0]])
+    with pytest.raises(ValueError):
+        budget.copy_mismatch_ps([[1.0, -1.0, 0.5], [-1.0, 1.0, -0.5]])
 
 
 def test_missing_figures_are_not_zero(tmp_path):
-    values = synthetic(tmp_path, np.zeros((2, 3)))
+    values = synthetic(tmp_path, np.zeros((2, 4)))
     rows = rows_by_item(budget.timing(values, {}))
     assert rows["eye width at the sampler input"][0] is None
     assert rows["qdly copy mismatch, 3 sigma"][0] is None
@@ -123,7 +127,7 @@ def test_missing_figures_are_not_zero(tmp_path):
 
 
 def test_main_prints_both_budgets(tmp_path, capsys):
-    synthetic(tmp_path, np.zeros((2, 3)))
+    synthetic(tmp_path, np.zeros((2, 4)))
     figures = tmp_path / "train.txt"
     figures.write_text("eye_ps = 58\nresidual_skew_ps = 1.4\nenergy_pj = 0.07\n")
     budget.main([str(tmp_path / "parameters.txt"), str(figures)])

@@ -309,7 +309,7 @@ def test_timing_rows_from_the_draw():
     timing = byte_timing()
     byte = mismatch.draw_byte(byte_sensitivities(), 0.03, seed=3, draws=2, timing=timing)
     assert byte.rows["draw_clock_error_ps"].shape == (2, 2)
-    assert byte.rows["draw_qdly_error_ps"].shape == (2, 3)
+    assert byte.rows["draw_qdly_error_ps"].shape == (2, 4)
 
     def shifts(unit, cell):
         devices = timing[cell].devices
@@ -329,8 +329,9 @@ def test_timing_rows_from_the_draw():
     copies = byte.rows["draw_qdly_error_ps"][1]
     assert copies[0] == pytest.approx(rail(mismatch.QUADRATURE, "out", "strobe.master1"))
     assert copies[1] == pytest.approx(rail(mismatch.QUADRATURE, "out", "strobe.master2"))
-    assert copies[2] == pytest.approx((rail(mismatch.QUADRATURE, "out", "strobe.qdly")
-                                       + rail(mismatch.QUADRATURE, "outb", "strobe.qdly")) / 2)
+    assert copies[2] == pytest.approx(rail(mismatch.QUADRATURE, "out", "strobe.qdly"))
+    assert copies[3] == pytest.approx(rail(mismatch.QUADRATURE, "outb", "strobe.qdly"))
+    assert copies[2] != pytest.approx(copies[3])
     with pytest.raises(ValueError, match="delay sensitivities"):
         mismatch.draw_byte(byte_sensitivities(), 0.03, seed=3, draws=2)
     partial = {cell: found for cell, found in timing.items() if cell != mismatch.BUFFER}
@@ -340,14 +341,14 @@ def test_timing_rows_from_the_draw():
 
 def test_timing_spread_known_answer():
     timing = byte_timing()
-    rail, master, working = mismatch.timing_sigma(timing)
+    rail, out, outb = mismatch.timing_sigma(timing)
     slopes = np.array(list(timing[mismatch.QUADRATURE].rise_ps_per_mv["out"].values()))
-    assert master == pytest.approx(15.0 * np.sqrt(np.sum(slopes ** 2)))
-    both = np.concatenate([slopes, list(timing[mismatch.QUADRATURE].rise_ps_per_mv["outb"].values())])
-    assert working == pytest.approx(15.0 * np.sqrt(np.sum((both / 2) ** 2)))
+    assert out == pytest.approx(15.0 * np.sqrt(np.sum(slopes ** 2)))
+    other = np.array(list(timing[mismatch.QUADRATURE].rise_ps_per_mv["outb"].values()))
+    assert outb == pytest.approx(15.0 * np.sqrt(np.sum(other ** 2)))
     byte = mismatch.draw_byte(byte_sensitivities(), 0.03, seed=1, draws=400, timing=timing)
     assert byte.rows["draw_clock_error_ps"].std(axis=0) == pytest.approx([rail, rail], rel=0.1)
-    assert byte.rows["draw_qdly_error_ps"].std(axis=0) == pytest.approx([master, master, working], rel=0.1)
+    assert byte.rows["draw_qdly_error_ps"].std(axis=0) == pytest.approx([out, out, out, outb], rel=0.1)
     assert any(note.startswith("draw_clock_error_ps") for note in byte.notes)
     assert any(note.startswith("draw_qdly_error_ps") for note in byte.notes)
 
@@ -368,8 +369,8 @@ def test_lane_strobe_slice_carries_the_model_draw():
              + sum(line[mismatch.representative(device)] * lane["dly"][device] * 1e3
                    for device in mismatch.line_path(32)))
     assert byte.rows["draw_clock_error_ps"][2][0] == pytest.approx(clk_e)
-    working = (rail(mismatch.QUADRATURE, "out", "qdly") + rail(mismatch.QUADRATURE, "outb", "qdly")) / 2
-    assert byte.rows["draw_qdly_error_ps"][2][2] == pytest.approx(working)
+    assert byte.rows["draw_qdly_error_ps"][2][2] == pytest.approx(rail(mismatch.QUADRATURE, "out", "qdly"))
+    assert byte.rows["draw_qdly_error_ps"][2][3] == pytest.approx(rail(mismatch.QUADRATURE, "outb", "qdly"))
     assert set(lane["dly"]) == set(mismatch.line_devices())
 
 

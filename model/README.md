@@ -30,7 +30,7 @@ Times are in ps and voltages in V. s is the slope at a crossing (V/ps, signed), 
 | data path | t_dq_d = t_y + θ_rx / s + D_r + dly_r(bit code) − dly_r(32) for a rising edge, D_f and dly_f for a falling one |
 | rx_dqs | t_out = t_y + dqs_delay_rise + W / 2 for a rising edge, t_y + dqs_delay_fall − W / 2 for a falling one, with W = duty(trim) − duty(0) + duty(c_θ) − duty(0), c_θ the fractional code whose trim shift dqs_trim_mv equals θ_dqs; this times the gate |
 | strobe path | t_clk_e = t_y(rising) + W / 2 + S_r + dly_r(strobe code) − dly_r(32) + e_e, t_clk_eb = t_y(falling) − W / 2 + S_f + dly_r(strobe code) − dly_r(32) + e_eb, so θ_dqs and the trim turn into duty-cycle error through W |
-| quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy, clk_qb alike, all of rising edges, since the data samplers clock on rising clk_q and clk_qb |
+| quadrature | t_clk_q = t_clk_e + qdly(code) + error of the working copy's out rail, t_clk_qb = t_clk_eb + qdly(code) + error of its outb rail, all of rising edges, since the data samplers clock on rising clk_q and clk_qb |
 | phase detector | pd = 1 when t_clk_e + 2 qdly(code) + both master errors − t_clk_eb − θ_pd / s_sa + n > 0, θ_pd = pd_offset · s_sa + pd trim |
 | sampler | reads the new value of a transition when t_x + θ_sa / s_sa − A_rise < t_clock + n (rising), t_x − θ_sa / s_sa − A_fall < t_clock + n (falling) |
 | cal | a sampler (and pd) reads 1 when −θ + n_v > 0 |

@@ -1248,3 +1248,20 @@ each bench.
   CI run's draw 7), which is the demux's short-pulse fault on the pending list
   (demux_short_pulse): the rising-phase index ring loses its pulse and the rising-phase words
   hold still. The deskew change does not cause it, but it makes draw 2 the lane's draw.
+
+## Quadrature at ff_hot
+
+- **The lane's clk_q sat 1.39 ps after the model's at ff_hot.** The CI run of 39f1cbe put the
+  lane's clk_q less clk_e (rising edges, 51.99 ps at code 36, draw 9) 1.39 ps after the model's
+  (table 51.32 ps plus the working copy's drawn error, -0.69 ps). The same lane deck rerun with
+  ngspice without the working copy's draw read 51.38 ps, 0.06 ps from the table, so the table
+  was right and the draw's error was not. The model took one error for the working copy, the mean
+  of its out and outb rails, and gave it to both clk_q and clk_qb; the two rails have devices of
+  their own, and draw 9 put +0.49 ps on out and -1.88 ps on outb.
+- **Fix.** draw_qdly_error_ps carries four values a draw: the master's two copies and the working
+  copy's out and outb rails. The model times clk_q with the out rail's error and clk_qb with the
+  outb rail's. With the rail errors of the CI run's own sensitivities and draws, the lane's clk_q
+  less clk_e sits -0.06 (tt), -0.08 (ss_hot), +0.21 (ss_cold), +0.20 (ff_hot) and +0.26 ps
+  (ff_cold) from the model's out-rail figure, where it was +0.41, -0.51, +0.19, +1.39 and +0.30 ps
+  from the mean. The model cases in tests/cases split their rows from their own notes, keeping
+  each draw's mean as written.

@@ -93,7 +93,7 @@ module lawdq_train
 
   localparam int SAMPLERS = 4;
   localparam int RX_FAR = 16;
-  localparam int FINAL_SHIFT = 2;
+  localparam int FINAL_SHIFT = 1;
 
   // sampler trims and searches are kept flat, index bit * 4 + sampler
   logic [BITS*SAMPLERS-1:0][4:0] sa_code;
@@ -161,9 +161,9 @@ module lawdq_train
 
   // The first rx_dqs search runs before deskew, where its phase balance follows each burst's
   // data as much as the strobe's duty, so it takes windows of twice the bursts. The final fine
-  // pass takes four times the bursts: at ss_hot one code moves a bit's imbalance by only 0.1
-  // to 0.2, about the noise of one BL128 burst's 64 transitions, so one burst cannot tell a
-  // code from its neighbour.
+  // pass takes twice the bursts too: at ss_hot one code moves a bit's imbalance by only 0.1 to
+  // 0.2, about the noise of one BL128 burst's 64 transitions, so one burst cannot tell a code
+  // from its neighbour. Four times the bursts left less skew but took training past 3 us.
   logic [7:0] window_bursts_used;
   assign window_bursts_used = (window_bursts == 8'd0) ? 8'd1
                               : (window_bursts > 8'd127) ? 8'd127 : window_bursts;

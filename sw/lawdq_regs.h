@@ -86,7 +86,7 @@
  *   7     RX_TRIM       pass 0: search of rx_trim, rising against         6 plus rejects
  *                       falling; pass 1: two tracking windows             2
  *   8     FINE          pass 0: bits in steps of 1 with the strobe loop;  up to limit
- *                       pass 1: the same on four times the bursts, after  up to limit
+ *                       pass 1: the same on twice the bursts, after       up to limit
  *                       pass 0 or RECENTRE; or one tracking window after  1
  *                       CTRL[5]
  *   9     RECENTRE      shift bit codes to a mean of 32, strobe loop      up to limit
@@ -173,8 +173,8 @@ enum lawdq_error_kind {
  *   WAKE_CYCLES      19 (30.4 ns) of receiver bias before the first read; a resume
  *                    read's gate opens 2 cycles after it (33.6 ns after rx_en)
  *   WINDOW_TIMEOUT   (window + 2) * (latency + BL/16 + 4 + gap + 8) + 32, with the
- *                    window doubled in the first DQS_TRIM pass and four times in
- *                    the second FINE pass
+ *                    window doubled in the first DQS_TRIM pass and in the second
+ *                    FINE pass
  *   CHECK_TIMEOUT    step limit * WINDOW_TIMEOUT
  */
 #define LAWDQ_WAKE_CYCLES 19u

@@ -83,7 +83,7 @@ next read's gate opens a cycle after the new codes and a one-burst window takes 
 of 18 cycles. At a gap of 4 or less each window waits for a second burst. The first rx_dqs
 search runs before any deskew, where most bits count split or one way, and its phase balance
 then follows each burst's data as much as the strobe's duty, so its windows take twice the
-bursts. The second fine pass, which makes the final bit decisions, takes four times the bursts.
+bursts. The second fine pass, which makes the final bit decisions, takes twice the bursts.
 At ss_hot one code moves a bit's imbalance by only 0.1 to 0.2, about the noise of one BL128
 burst's 64 transitions, so one burst cannot tell a code from its neighbour there.
 

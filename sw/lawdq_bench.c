@@ -459,14 +459,17 @@ static int dead_band(unsigned length, int inside) {
     double last_excess = 0.0;
     int placed = 0;
 
-    // walk the bit late until its window lands in the interval, halving the step at each overshoot
+    // Walk the bit until its window lands in the interval, halving the step at each overshoot.
+    // Moving it the way it already leans from the byte (earlier when the rule asks for more
+    // delay) widens |c_i - c|; after training it may lean either way.
     for (int tries = 0; tries < DEAD_BAND_TRIES && !placed; tries++) {
         if (!band_window(&config, &trained, skew, &window)) return 0;
         placed = inside ? window.excess > -1.0 && window.excess <= 0.0 : window.excess > 0.0 && window.excess <= 1.0;
         if (placed) break;
         double target = inside ? -0.5 : 0.5;
+        double wider = -window.toward;
         if (tries > 0 && (window.excess - target) * (last_excess - target) < 0.0) step /= 2.0;
-        skew += window.excess < target ? step : -step;
+        skew += window.excess < target ? wider * step : -wider * step;
         last_excess = window.excess;
     }
     printf("  BL%u, window %u, band %u/64: bit %d at %+.3f ps skew reads 64|c_i - c| - band = %+.3f, %s by the rule,"

@@ -85,7 +85,15 @@ Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
 .options klu abstol=1n vntol=100u rshunt=1e9
 
 .control
-tran 2p 3.2n
+* The block runs read only rx_dqs's delays from this run, whose sixth rising and falling strobe edges
+* come before 1.5 ns at every corner, so they stop at 1.8 ns. Their operating points skip direct
+* Newton, which fails at every one of them before dynamic gmin stepping finds it.
+if $?rx_block_run
+  option noopiter
+  tran 2p 1.8n
+else
+  tran 2p 3.2n
+end
 let vddv = v(vdd)[0]
 let vh = vddv/2
 set vdd_v = "$&vddv"
@@ -94,6 +102,30 @@ meas tran vq max v(drv_pattern)
 set vq = "$&vq"
 let dpad = v(pad) - v(vref)
 let dstrobe = v(padp) - v(padn)
+
+* rx_dqs's delays over six edges of each kind, skipping the first pattern period
+if $?rx_block_run
+  let sum_srise = 0
+  let sum_sfall = 0
+  let k = 3
+  while k <= 8
+    let sr = 1
+    let sf = 1
+    meas tran sr trig dstrobe val=0 rise=$&k targ v(sout) val=$&vh rise=$&k
+    meas tran sf trig dstrobe val=0 fall=$&k targ v(sout) val=$&vh fall=$&k
+    if sr > 0.5n or sf > 0.5n
+      echo "rx: a delay measurement failed at edge $&k"
+      quit 1
+    end
+    let sum_srise = sum_srise + sr
+    let sum_sfall = sum_sfall + sf
+    let k = k + 1
+  end
+  let dqs_rise_ps = sum_srise/6*1e12
+  let dqs_fall_ps = sum_sfall/6*1e12
+  echo "dqs_delay_rise_ps = $&dqs_rise_ps"
+  echo "dqs_delay_fall_ps = $&dqs_fall_ps"
+else
 
 * delays over six edges of each kind, skipping the first pattern period
 let sum_rise = 0
@@ -151,6 +183,7 @@ echo "dqs_dcd_ps = $&dqs_dcd_ps"
 echo "dq_dqs_mismatch_ps = $&mismatch_ps"
 echo "dq_power_uw = $&pdq_uw"
 echo "dqs_power_uw = $&pdqs_uw"
+end
 
 * Wake: en rises at 0.3 ns while both pads toggle every 100 ps. A receiver is awake from the first
 * output edge whose delay, and that of every later edge, lies within 1 ps of the last delay of its
@@ -237,6 +270,11 @@ foreach receiver 1 2
   end
 end
 
+* The block runs skip the off and tri-state checks, which give the model nothing.
+if $?rx_block_run
+  echo "rx: block run, no off or tri-state checks"
+else
+
 * disabled with the pads driven to the on-state levels that would set out high
 alter @vdrv[pwl] = [ 0 $vq 1n $vq ]
 alter @vdrvp[pwl] = [ 0 $vq 1n $vq ]
@@ -263,6 +301,7 @@ meas tran tri_out find v(sout) at=1.45n
 meas tran tri_outb find v(soutb) at=1.45n
 echo "dqs_tristate_out_v = $&tri_out"
 echo "dqs_tristate_outb_v = $&tri_outb"
+end
 
 * DQ trim: the code's voltage at the receiver's reference input, from an operating point at each code.
 * The input pair's gate takes vr as it stands, so it moves the threshold by the same amount; the

@@ -45,8 +45,9 @@ LOOSE = ".options klu abstol=1n vntol=100u"
 
 # The receivers' trim DACs and unit-current loops leave many nodes at picoamperes, and twenty copies
 # of them found no operating point at tt; 1 Gohm on every node finds it, as it does for the rx
-# bench at the cold corners.
-RECEIVER_OPTIONS = LOOSE + " rshunt=1e9"
+# bench at the cold corners. Direct Newton failed at every corner before dynamic gmin stepping found
+# the point, so the runs go to gmin stepping at once: the same thresholds, a quarter less CPU.
+RECEIVER_OPTIONS = LOOSE + " rshunt=1e9 noopiter"
 
 # a small trim code shows which way the trim moves the threshold and stays inside both searches
 TRIM_CODE = 3

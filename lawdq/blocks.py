@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, measure, mismatch, ngspice, prbs
+from . import decks, measure, mismatch, netlist, ngspice, prbs
 
 PARAMETERS = "parameters.txt"
 
@@ -401,6 +401,38 @@ REPLACED = re.compile(r"(?i)^(venable|vdrive|vgate_en|[vx]bl\d|\.tran|\.control|
 PATH_PROBES = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)"]
 
 
+# The pad-to-clock figures see the demultiplexers and the divider only through their clock pins, so
+# the run puts gate fins there instead, as rail_load does for the blocks a deck leaves out, and drops
+# the retimer's loads on their outputs. This takes about a quarter of the run's CPU off.
+PINNED = {"lawdq_bit": "lawdq_demux4", "lawdq_strobe": "lawdq_div4"}
+UNLOADED = re.compile(r"^X(load_\w+|clk_wr) ")
+
+
+def clock_pins_only(level, cell, text):
+    """A level cell's text with every instance of cell replaced by n and p gate fins on its clk net,
+    the fins counted in the cell's netlist text."""
+    ports, _ = mismatch.subckt(text, cell)
+    if "clk" not in ports:
+        raise ngspice.SimulationError(f"{cell} has no clk port")
+    fins = netlist.gate_fins(text, cell, "clk")
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    lines, replaced = [], 0
+    for line in level.splitlines():
+        nodes = [word for word in line.split() if "=" not in word]
+        if not nodes or nodes[0][0] not in "Xx" or nodes[-1].lower() != cell.lower():
+            lines.append(line)
+            continue
+        if len(nodes) != len(ports) + 2:
+            raise ngspice.SimulationError(f"{nodes[0]} gives {len(nodes) - 2} nets for the {len(ports)} ports of {cell}")
+        name, net = nodes[0][1:], nodes[1 + ports.index("clk")]
+        lines += [f"N{name}_clk_n vss {net} vss vss {nmos} l=20n nfin={fins['n']:g}",
+                  f"N{name}_clk_p vdd {net} vdd vdd {pmos} l=20n nfin={fins['p']:g}"]
+        replaced += 1
+    if not replaced:
+        raise ngspice.SimulationError(f"no {cell} in the level cell to replace by its clock pins")
+    return "\n".join(lines)
+
+
 def path_pattern():
     """The victim's bits: PRBS7 with runs of one to six bits of both values."""
     return prbs.prbs7(PATH_BITS, PATH_STATE)
@@ -414,10 +446,18 @@ def path_deck(corner, loads):
              "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": loads}
     quiet = np.zeros(16, dtype=int)
     text, _ = decks.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0], (16,))
-    kept = [line for line in text.splitlines() if not REPLACED.match(line)]
+    kept = [line for line in text.splitlines() if not REPLACED.match(line) and not UNLOADED.match(line)]
     for name in ("Xbit ", "Xstrobe ", "Xdata ", "Sdrive1 ", "Sdrivet ", "Sdrivec "):
         if not any(line.startswith(name) for line in kept):
             raise ngspice.SimulationError(f"the lane deck has no {name.strip()} line to reuse")
+    text = "\n".join(kept)
+    cells = corner.netlist.read_text()
+    for level, cell in PINNED.items():
+        include = f".include {decks.ROOT}/spice/{level}.sp"
+        if text.count(include) != 1:
+            raise ngspice.SimulationError(f"the lane deck has no single {include}")
+        text = text.replace(include, clock_pins_only((decks.ROOT / "spice" / f"{level}.sp").read_text(), cell, cells))
+    kept = text.splitlines()
 
     preamble = PATH_SETTLE
     edges = [preamble + index * UI for index in range(PATH_BITS + 2)]

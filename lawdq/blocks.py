@@ -387,6 +387,45 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
     return sample["v(pad_a1)"], sample["v(pad_b1)"], sample["v(pad_s)"], step * 1e12
 
 
+# dqs_gate without its edge counter
+
+# The counter closes the gate only at a burst's end, after everything the duty and pad-to-clock runs
+# measure, so those runs put gate fins on its flops' clock and clear pins and tie the flops' outputs to
+# their cleared levels (q low, qb high). en then follows gate alone. Against the whole gate this moved
+# no duty or delay by more than 0.01 ps at ss_hot.
+GATE = "lawdq_dqs_gate"
+COUNTERLESS = "lawdq_dqs_gate_counterless"
+FLOP = "dqs_gate_flop"
+
+
+def counterless_gate(text):
+    """lawdq_dqs_gate of a netlist text as the subcircuit COUNTERLESS, its flops left out."""
+    header = re.search(rf"(?ims)^\.subckt\s+{GATE}\s.*?\n(?!\+)", text + "\n")
+    cells = netlist.subcircuits(text)
+    if not header or GATE not in cells or FLOP not in cells:
+        raise ngspice.SimulationError(f"the netlist has no {GATE} with its {FLOP}")
+    ports = cells[FLOP][0]
+    if ports[:6] != ["d", "ck", "ckb", "rn", "q", "qb"]:
+        raise ngspice.SimulationError(f"{FLOP} has ports {' '.join(ports)}, expected d ck ckb rn q qb first")
+    fins = {pin: netlist.gate_fins(text, FLOP, pin) for pin in ("ck", "ckb", "rn")}
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    lines, flops = [header[0].strip().replace(GATE, COUNTERLESS, 1)], 0
+    for words in cells[GATE][1]:
+        nodes = [word for word in words if "=" not in word]
+        if not nodes[0].lower().startswith("x") or nodes[-1].lower() != FLOP:
+            lines.append(" ".join(words))
+            continue
+        name, nets = nodes[0][1:], dict(zip(ports, nodes[1:-1]))
+        for pin, found in fins.items():
+            lines += [f"N{name}_{pin}_n {nets['vss']} {nets[pin]} {nets['vss']} {nets['vss']} {nmos} l=20n nfin={found['n']:g}",
+                      f"N{name}_{pin}_p {nets['vdd']} {nets[pin]} {nets['vdd']} {nets['vdd']} {pmos} l=20n nfin={found['p']:g}"]
+        lines += [f"V{name}_q {nets['q']} {nets['vss']} 0", f"V{name}_qb {nets['qb']} {nets['vdd']} 0"]
+        flops += 1
+    if not flops:
+        raise ngspice.SimulationError(f"{GATE} has no {FLOP} to leave out")
+    return "\n".join(lines + [f".ends {COUNTERLESS}"])
+
+
 # pad-to-clock paths at mid codes
 
 PATH_SETTLE = 1.2e-9
@@ -456,7 +495,13 @@ def path_deck(corner, loads):
         include = f".include {decks.ROOT}/spice/{level}.sp"
         if text.count(include) != 1:
             raise ngspice.SimulationError(f"the lane deck has no single {include}")
-        text = text.replace(include, clock_pins_only((decks.ROOT / "spice" / f"{level}.sp").read_text(), cell, cells))
+        level_text = clock_pins_only((decks.ROOT / "spice" / f"{level}.sp").read_text(), cell, cells)
+        if level == "lawdq_strobe":
+            level_text, count = re.subn(rf"(?m)^(Xgate .*) {GATE}$", rf"\1 {COUNTERLESS}", level_text)
+            if count != 1:
+                raise ngspice.SimulationError(f"the strobe slice has no single Xgate of {GATE}")
+            level_text = counterless_gate(cells) + "\n" + level_text
+        text = text.replace(include, level_text)
     kept = text.splitlines()
 
     preamble = PATH_SETTLE
@@ -592,7 +637,8 @@ def duty_deck(corner):
         "",
         "Xrx padp padn en st0 st1 st2 st3 st4 st5 rx_out rx_outb vdd vss lawdq_rx_dqs",
         "* the strobe gate's inputs, closed, as rx_dqs's load in the lane",
-        "Xgate rx_out rx_outb vss vss vss vss vss gate_out gate_outb vdd vss lawdq_dqs_gate",
+        counterless_gate(corner.netlist.read_text()),
+        f"Xgate rx_out rx_outb vss vss vss vss vss gate_out gate_outb vdd vss {COUNTERLESS}",
         "Cw1 rx_out vss {cwire*cscale}", "Cw2 rx_outb vss {cwire*cscale}",
         ".options klu abstol=1n vntol=100u rshunt=1e11 cshunt=1e-17",
         # the lane's largest step: against 2 ps it moves the duty by 0.2 ps at code 0 and by up to 1 ps at

@@ -103,7 +103,12 @@ set vq = "$&vq"
 let dpad = v(pad) - v(vref)
 let dstrobe = v(padp) - v(padn)
 
-* rx_dqs's delays over six edges of each kind, skipping the first pattern period
+* rx_dqs's delays over six edges of each kind, skipping the first pattern period. The block runs
+* simulate each receiver in a deck of its own, and the DQ receiver's deck takes only the levels above
+* from this run.
+if $?rx_dq_part
+  echo "rx: DQ receiver's block run, no strobe delays"
+else
 if $?rx_block_run
   let sum_srise = 0
   let sum_sfall = 0
@@ -184,6 +189,7 @@ echo "dq_dqs_mismatch_ps = $&mismatch_ps"
 echo "dq_power_uw = $&pdq_uw"
 echo "dqs_power_uw = $&pdqs_uw"
 end
+end
 
 * Wake: en rises at 0.3 ns while both pads toggle every 100 ps. A receiver is awake from the first
 * output edge whose delay, and that of every later edge, lies within 1 ps of the last delay of its
@@ -205,7 +211,14 @@ if count < 12
   echo "rx: too few pad edges after en for the wake time"
   quit 1
 end
-foreach receiver 1 2
+set wake_receivers = ( 1 2 )
+if $?rx_dq_part
+  set wake_receivers = ( 1 )
+end
+if $?rx_dqs_part
+  set wake_receivers = ( 2 )
+end
+foreach receiver $wake_receivers
   let delay = vector(count)
   let edge = vector(count)
   let i = 0
@@ -302,6 +315,10 @@ meas tran tri_outb find v(soutb) at=1.45n
 echo "dqs_tristate_out_v = $&tri_out"
 echo "dqs_tristate_outb_v = $&tri_outb"
 end
+
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no DQ trim"
+else
 
 * DQ trim: the code's voltage at the receiver's reference input, from an operating point at each code.
 * The input pair's gate takes vr as it stands, so it moves the threshold by the same amount; the
@@ -400,6 +417,17 @@ let th_m31 = $th_m31_v*1e-3
 set th_p31_v = "$&th_p31"
 set th_m31_v = "$&th_m31"
 set th0_v = 0
+end
+
+* The DQ receiver's block run sets the sources as the DQS trim leaves them for the trim settling.
+if $?rx_dq_part
+  echo "rx: DQ receiver's block run, no DQS trim"
+  alter @vdrv[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvp[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+  alter vtrim dc=1
+  alter @vsweep[pwl] = [ 0 -0.2 1n -0.2 ]
+else
 
 * DQS trim thresholds. Each code gets a segment: the code settles with the pads below their threshold,
 * then the pads ramp up through a window and back. The output stage has a weak latch and the ramp is
@@ -583,6 +611,7 @@ if pairs < 16
 end
 echo "dqs_trim_step_max_mv = $&dqs_step_max"
 echo "dqs_trim_step_min_mv = $&dqs_step_min"
+end
 
 * The block runs skip this run: the model's duty table comes from a run behind the lane's strobe
 * channel, whose pads cross at about a third of this bench's slope.
@@ -677,6 +706,10 @@ foreach code $codes
 end
 end
 
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no trim settling"
+else
+
 * Settling of the trim voltage at the reference input: en rises at code +31, the code steps to -31 at
 * 6.3 ns. Each time runs to the last moment the voltage is more than 1 mV from where it ends, and
 * the last 0.5 ns of each part must move it by less than half that (at ff_hot it still creeps by 0.23 mV).
@@ -724,6 +757,7 @@ else
   let second_mv = second_end*1e3
   echo "dq_trim_step_m31_mv = $&second_mv"
   echo "dq_trim_step_ns = $&trim_step_ns"
+end
 end
 
 * The block runs stop here: the model takes sigma from the sensitivity runs and needs no figure below.

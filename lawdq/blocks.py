@@ -190,17 +190,53 @@ def duty_curve(found, prefix, magnitude):
     return np.interp(np.arange(-magnitude, magnitude + 1), codes, [measured[code] for code in codes])
 
 
-# The rx bench's control section reads this variable: the block runs skip its duty runs at the trim
-# ends and its sensitivity runs, which the model does not use.
+# The rx bench's control section reads these variables: the block runs skip its duty runs at the trim
+# ends and its sensitivity runs, which the model does not use, and run each receiver in a deck of its
+# own. The other receiver's output loads are left out, and its inputs leave gate fins on their nets,
+# which en and the trim code share.
 BLOCK_RUN = "set rx_block_run"
+RECEIVER_PARTS = {"rx_dq": ("set rx_dq_part", "Xrs", ("Xrsload", "Xrsloadb")),
+                  "rx_dqs": ("set rx_dqs_part", "Xrx", ("Xrxload",))}
+
+
+def receiver_decks(body, text):
+    """The rx bench's two block-run decks, by name, from its body and the netlist text of the cells."""
+    if body.count(".control") != 1:
+        raise ngspice.SimulationError("the rx bench has no single control section to mark as a block run")
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    found = {}
+    for name, (part, receiver, loads) in RECEIVER_PARTS.items():
+        lines = body.replace(".control", f".control\n{BLOCK_RUN}\n{part}").splitlines()
+        for instance in (receiver, *loads):
+            chosen = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+            if len(chosen) != 1:
+                raise ngspice.SimulationError(f"the rx bench has no single {instance} to leave out")
+            words = lines.pop(chosen[0]).split()
+            if chosen[0] < len(lines) and lines[chosen[0]].startswith("+"):
+                raise ngspice.SimulationError(f"{instance} goes on over more than one line")
+            if instance != receiver:
+                continue
+            cell, nets = words[-1], words[1:-1]
+            ports, _ = mismatch.subckt(text, cell)
+            if len(nets) != len(ports):
+                raise ngspice.SimulationError(f"{instance} gives {len(nets)} nets for the {len(ports)} ports of {cell}")
+            pins = []
+            for port, net in zip(ports, nets):
+                if port in ("out", "outb", "vdd", "vss"):
+                    continue
+                fins = netlist.gate_fins(text, cell, port)
+                pins += [f"N{instance}_{port}_{kind} {rail} {net} {rail} {rail} {model} l=20n nfin={fins[kind]:g}"
+                         for kind, rail, model in (("n", "vss", nmos), ("p", "vdd", pmos)) if fins[kind]]
+            lines[chosen[0]:chosen[0]] = pins
+        found[name] = "\n".join(lines)
+    return found
 
 
 def receivers(corner):
-    body = decks.bench_body("rx")
-    if body.count(".control") != 1:
-        raise ngspice.SimulationError("the rx bench has no single control section to mark as a block run")
-    body = body.replace(".control", ".control\n" + BLOCK_RUN)
-    return receiver_figures(ngspice.values(ngspice.run(corner, "rx", body)))
+    found = {}
+    for name, body in receiver_decks(decks.bench_body("rx"), corner.netlist.read_text()).items():
+        found |= ngspice.values(ngspice.run(corner, name, body))
+    return receiver_figures(found)
 
 
 def receiver_figures(found):

@@ -430,8 +430,14 @@ def test_duty_bad_figures_fail(change):
         blocks.duty_curve(found, "dqs_", 31)
 
 
-def test_block_run_marks_the_rx_bench(monkeypatch):
+def test_block_run_marks_the_rx_bench(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from lawdq import decks
+
     decks_seen = []
+    cells = tmp_path / "cells.sp"
+    cells.write_text("\n".join((decks.ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("lawdq_rx_dq", "lawdq_rx_dqs")))
 
     def run(corner, name, body):
         decks_seen.append(body)
@@ -441,12 +447,16 @@ def test_block_run_marks_the_rx_bench(monkeypatch):
                          for sign in "pm"))
 
     monkeypatch.setattr(blocks.ngspice, "run", run)
-    figures = blocks.receivers(object())
+    figures = blocks.receivers(SimpleNamespace(netlist=cells))
     assert figures["rx_wake_ns"] == 0.3
-    body = decks_seen[0]
-    assert body.count(blocks.BLOCK_RUN) == 1
-    assert body.index(".control") < body.index(blocks.BLOCK_RUN) < body.index("tran")
-    assert "if $?rx_block_run" in body
+    assert len(decks_seen) == 2
+    for body, (part, receiver, loads) in zip(decks_seen, blocks.RECEIVER_PARTS.values()):
+        assert body.count(blocks.BLOCK_RUN) == 1 and body.count(part) == 1
+        assert body.index(".control") < body.index(blocks.BLOCK_RUN) < body.index("tran")
+        assert "if $?rx_block_run" in body
+        # the other receiver leaves gate fins on en and no instance
+        assert not any(line.split()[:1] == [name] for line in body.splitlines() for name in (receiver, *loads))
+        assert any(line.startswith(f"N{receiver}_en_n vss en ") for line in body.splitlines())
 
 
 def test_rx_bench_reference_load_is_the_lanes():

@@ -431,10 +431,11 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
 
 # dqs_gate without its edge counter
 
-# The counter closes the gate only at a burst's end, after everything the duty and pad-to-clock runs
-# measure, so those runs put gate fins on its flops' clock and clear pins and tie the flops' outputs to
-# their cleared levels (q low, qb high). en then follows gate alone. Against the whole gate this moved
-# no duty or delay by more than 0.01 ps at ss_hot.
+# The counter closes the gate only at a burst's end, after everything the pad-to-clock run measures,
+# so that run puts gate fins on its flops' clock and clear pins and ties the flops' outputs to their
+# cleared levels (q low, qb high). en then follows gate alone, and no delay moved by 0.001 ps at
+# ss_hot. The duty run keeps the whole gate: rx_dqs drives it alone, and at tt the fins moved the
+# duty at code -24 by 0.07 ps.
 GATE = "lawdq_dqs_gate"
 COUNTERLESS = "lawdq_dqs_gate_counterless"
 FLOP = "dqs_gate_flop"
@@ -484,7 +485,7 @@ PATH_PROBES = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)"
 
 # The pad-to-clock figures see the demultiplexers and the divider only through their clock pins, so
 # the run puts gate fins there instead, as rail_load does for the blocks a deck leaves out, and drops
-# the retimer's loads on their outputs. This takes about a quarter of the run's CPU off.
+# the retimer's loads on their outputs. This takes about a third of the run's CPU off.
 PINNED = {"lawdq_bit": "lawdq_demux4", "lawdq_strobe": "lawdq_div4"}
 UNLOADED = re.compile(r"^X(load_\w+|clk_wr) ")
 
@@ -679,8 +680,7 @@ def duty_deck(corner):
         "",
         "Xrx padp padn en st0 st1 st2 st3 st4 st5 rx_out rx_outb vdd vss lawdq_rx_dqs",
         "* the strobe gate's inputs, closed, as rx_dqs's load in the lane",
-        counterless_gate(corner.netlist.read_text()),
-        f"Xgate rx_out rx_outb vss vss vss vss vss gate_out gate_outb vdd vss {COUNTERLESS}",
+        "Xgate rx_out rx_outb vss vss vss vss vss gate_out gate_outb vdd vss lawdq_dqs_gate",
         "Cw1 rx_out vss {cwire*cscale}", "Cw2 rx_outb vss {cwire*cscale}",
         ".options klu abstol=1n vntol=100u rshunt=1e11 cshunt=1e-17",
         ".save v(padp) v(padn) v(rx_out)",

@@ -419,7 +419,9 @@ set th_m31_v = "$&th_m31"
 set th0_v = 0
 end
 
-* The DQ receiver's block run sets the sources as the DQS trim leaves them for the trim settling.
+* The DQ receiver's block run sets the sources as the DQS trim leaves them for the trim settling,
+* the strobe's last sweep (rx_strobe_sweep) from the strobe receiver's block run: while it runs the
+* strobe receiver moves the trim voltage's end at ff_cold by 7 uV and its settling time by 6 ps.
 if $?rx_dq_part
   echo "rx: DQ receiver's block run, no DQS trim"
   alter @vdrv[pwl] = [ 0 0 1n 0 ]
@@ -427,6 +429,7 @@ if $?rx_dq_part
   alter @vdrvn[pwl] = [ 0 0 1n 0 ]
   alter vtrim dc=1
   alter @vsweep[pwl] = [ 0 -0.2 1n -0.2 ]
+  alter @vsweeps[pwl] = [ $rx_strobe_sweep ]
 else
 
 * DQS trim thresholds. Each code gets a segment: the code settles with the pads below their threshold,
@@ -611,6 +614,9 @@ if pairs < 16
 end
 echo "dqs_trim_step_max_mv = $&dqs_step_max"
 echo "dqs_trim_step_min_mv = $&dqs_step_min"
+if $?rx_dqs_part
+  echo "rx_strobe_sweep: $ramp_dqs"
+end
 end
 
 * The block runs skip this run: the model's duty table comes from a run behind the lane's strobe

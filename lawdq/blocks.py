@@ -185,12 +185,14 @@ def duty_curve(found, prefix, magnitude):
 
 
 # The rx bench's control section reads these variables: the block runs skip its duty runs at the trim
-# ends and its sensitivity runs, which the model does not use, and run each receiver in a deck of its
-# own. The other receiver's output loads are left out, and its inputs leave gate fins on their nets,
-# which en and the trim code share.
+# ends and its sensitivity runs, which the model does not use, and run the strobe receiver's figures
+# in a deck of their own. That deck leaves out the DQ receiver and its load, whose inputs leave gate
+# fins on their nets (en and the trim code are shared). The DQ receiver's deck keeps both receivers,
+# and replays the strobe's last sweep of the strobe deck during the trim settling, as the whole bench
+# does.
 BLOCK_RUN = "set rx_block_run"
-RECEIVER_PARTS = {"rx_dq": ("set rx_dq_part", "Xrs", ("Xrsload", "Xrsloadb")),
-                  "rx_dqs": ("set rx_dqs_part", "Xrx", ("Xrxload",))}
+RECEIVER_PARTS = {"rx_dqs": ("set rx_dqs_part", "Xrx", ("Xrxload",)), "rx_dq": ("set rx_dq_part", None, ())}
+SWEEP = re.compile(r'(?m)^"?rx_strobe_sweep: ((?:[-+0-9.eE]+ +)*[-+0-9.eE]+) *"? *$')
 
 
 def receiver_decks(body, text):
@@ -201,7 +203,7 @@ def receiver_decks(body, text):
     found = {}
     for name, (part, receiver, loads) in RECEIVER_PARTS.items():
         lines = body.replace(".control", f".control\n{BLOCK_RUN}\n{part}").splitlines()
-        for instance in (receiver, *loads):
+        for instance in (receiver, *loads) if receiver else ():
             chosen = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
             if len(chosen) != 1:
                 raise ngspice.SimulationError(f"the rx bench has no single {instance} to leave out")
@@ -227,10 +229,22 @@ def receiver_decks(body, text):
 
 
 def receivers(corner):
-    found = {}
-    for name, body in receiver_decks(decks.bench_body("rx"), corner.netlist.read_text()).items():
-        found |= ngspice.values(ngspice.run(corner, name, body))
-    return receiver_figures(found)
+    bodies = receiver_decks(decks.bench_body("rx"), corner.netlist.read_text())
+    log = ngspice.run(corner, "rx_dqs", bodies["rx_dqs"])
+    sweep = SWEEP.findall(log)
+    if len(sweep) != 1:
+        raise ngspice.SimulationError("the strobe receiver's block run printed no single rx_strobe_sweep")
+    return receiver_figures(ngspice.values(log) | ngspice.values(ngspice.run(corner, "rx_dq", with_sweep(bodies["rx_dq"], sweep[0]))))
+
+
+def with_sweep(body, sweep):
+    """The DQ receiver's deck with the strobe's sweep set at the head of its control section, twenty
+    values a line."""
+    values = sweep.split()
+    lines = [f"set rx_strobe_sweep = ( {' '.join(values[:20])} )"]
+    lines += [f"set rx_strobe_sweep = ( $rx_strobe_sweep {' '.join(values[start:start + 20])} )"
+              for start in range(20, len(values), 20)]
+    return body.replace(".control\n", ".control\n" + "\n".join(lines) + "\n", 1)
 
 
 def receiver_figures(found):

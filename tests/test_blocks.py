@@ -435,28 +435,50 @@ def test_block_run_marks_the_rx_bench(monkeypatch, tmp_path):
 
     from lawdq import decks
 
-    decks_seen = []
+    decks_seen = {}
     cells = tmp_path / "cells.sp"
     cells.write_text("\n".join((decks.ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("lawdq_rx_dq", "lawdq_rx_dqs")))
+    sweep = " ".join(str(value) for value in range(45))
 
     def run(corner, name, body):
-        decks_seen.append(body)
+        decks_seen[name] = body
         return "\n".join(f"{name} = {value}" for name, value in DUTY.items()) + (
             "\ndqs_delay_rise_ps = 29\ndqs_delay_fall_ps = 28\nrx_wake_ns = 0.2\ndqs_wake_ns = 0.3\ndq_trim_wake_ns = 0.1\n"
             + "\n".join(f"{side}_trim_{sign}31_mv = {(1 if sign == 'p' else -1) * 95}" for side in ("dq", "dqs")
-                         for sign in "pm"))
+                         for sign in "pm")) + (f"\nrx_strobe_sweep: {sweep}\n" if name == "rx_dqs" else "")
 
     monkeypatch.setattr(blocks.ngspice, "run", run)
     figures = blocks.receivers(SimpleNamespace(netlist=cells))
     assert figures["rx_wake_ns"] == 0.3
-    assert len(decks_seen) == 2
-    for body, (part, receiver, loads) in zip(decks_seen, blocks.RECEIVER_PARTS.values()):
+    assert list(decks_seen) == ["rx_dqs", "rx_dq"]
+    for name, (part, receiver, loads) in blocks.RECEIVER_PARTS.items():
+        body = decks_seen[name]
         assert body.count(blocks.BLOCK_RUN) == 1 and body.count(part) == 1
         assert body.index(".control") < body.index(blocks.BLOCK_RUN) < body.index("tran")
         assert "if $?rx_block_run" in body
-        # the other receiver leaves gate fins on en and no instance
-        assert not any(line.split()[:1] == [name] for line in body.splitlines() for name in (receiver, *loads))
-        assert any(line.startswith(f"N{receiver}_en_n vss en ") for line in body.splitlines())
+    # the strobe deck leaves the DQ receiver out, and its inputs as gate fins on en and the trim code
+    lines = decks_seen["rx_dqs"].splitlines()
+    assert not any(line.split()[:1] in (["Xrx"], ["Xrxload"]) for line in lines)
+    assert any(line.startswith("NXrx_en_n vss en ") for line in lines)
+    assert any(line.startswith("Xrs ") for line in lines)
+    # the DQ deck keeps both receivers and gets the strobe's sweep whole, twenty values a line
+    lines = decks_seen["rx_dq"].splitlines()
+    assert any(line.startswith("Xrx ") for line in lines) and any(line.startswith("Xrs ") for line in lines)
+    sets = [line for line in lines if line.startswith("set rx_strobe_sweep")]
+    assert len(sets) == 3
+    assert " ".join(word for line in sets for word in line.split("(")[1].split() if word not in (")", "$rx_strobe_sweep")) == sweep
+
+
+def test_strobe_sweep_missing_fails(monkeypatch, tmp_path):
+    from types import SimpleNamespace
+
+    from lawdq import decks
+
+    cells = tmp_path / "cells.sp"
+    cells.write_text("\n".join((decks.ROOT / "spice" / f"{cell}.sp").read_text() for cell in ("lawdq_rx_dq", "lawdq_rx_dqs")))
+    monkeypatch.setattr(blocks.ngspice, "run", lambda corner, name, body: "dqs_delay_rise_ps = 29\n")
+    with pytest.raises(blocks.ngspice.SimulationError, match="rx_strobe_sweep"):
+        blocks.receivers(SimpleNamespace(netlist=cells))
 
 
 def test_rx_bench_reference_load_is_the_lanes():

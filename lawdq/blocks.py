@@ -497,11 +497,55 @@ REPLACED = re.compile(r"(?i)^(venable|vdrive|vgate_en|[vx]bl\d|\.tran|\.control|
 PATH_PROBES = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)"]
 
 
-# The pad-to-clock figures see the demultiplexers and the divider only through their clock pins, so
-# the run puts gate fins there instead, as rail_load does for the blocks a deck leaves out, and drops
-# the retimer's loads on their outputs. This takes about a third of the run's CPU off.
-PINNED = {"lawdq_bit": "lawdq_demux4", "lawdq_strobe": "lawdq_div4"}
+# The pad-to-clock figures see the divider only through its clock pin, and a demultiplexer through
+# its clock pin and its input. The run puts the divider's clock fins in its place, as rail_load does
+# for the blocks a deck leaves out, and keeps of each demultiplexer its clock buffers and the picks on
+# its input (DEMUX_FRONT). The retimer's loads on their outputs go. Against the whole lane no delay
+# moved by more than 0.003 ps at tt and ff_cold, and the run takes about a third less CPU.
+PINNED = {"lawdq_strobe": "lawdq_div4"}
+DEMUX, DEMUX_FRONT = "lawdq_demux4", "lawdq_demux4_front"
 UNLOADED = re.compile(r"^X(load_\w+|clk_wr) ")
+
+
+def demux_front(text):
+    """lawdq_demux4 of a netlist text as DEMUX_FRONT: its clock buffers, the picks on d with the first
+    slot selected and their held inputs low, and its flops as gate fins on their clocks."""
+    cells = netlist.subcircuits(text)
+    missing = [cell for cell in (DEMUX, "demux4_pick", "demux4_index", "demux4_flop") if cell not in cells]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist has no {', '.join(missing)}")
+    ports, body = cells[DEMUX]
+    pick_ports, pick_devices = cells["demux4_pick"]
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    lines, wires, picks, ties = [f".subckt {DEMUX_FRONT} " + " ".join(ports)], [], 0, []
+    for words in body:
+        nodes = [word for word in words if "=" not in word]
+        kind = nodes[-1].lower() if nodes[0][0] in "Xx" else nodes[0][0].lower()
+        if kind == "n" and nodes[2] != "rst":
+            lines.append(" ".join(words))
+        elif kind == "c":
+            wires.append(words)
+        elif kind in ("demux4_index", "demux4_flop"):
+            nets = dict(zip(cells[kind][0], nodes[1:-1]))
+            for pin in ("ck", "ckb"):
+                fins = netlist.gate_fins(text, kind, pin)
+                lines += [f"N{nodes[0][1:]}_{pin}_n vss {nets[pin]} vss vss {nmos} l=20n nfin={fins['n']:g}",
+                          f"N{nodes[0][1:]}_{pin}_p vdd {nets[pin]} vdd vdd {pmos} l=20n nfin={fins['p']:g}"]
+        elif kind == "demux4_pick" and nodes[1] == "d":
+            nets = dict(zip(pick_ports, nodes[1:-1]))
+            for device in pick_devices:
+                lines.append(" ".join([f"{device[0]}_{nodes[0][1:]}", *(nets.get(net, net) for net in device[1:5]),
+                                       *device[5:]]))
+            selected = picks == 0
+            ties += [f"V{nets['s']} {nets['s']} {'vdd' if selected else 'vss'} 0",
+                     f"V{nets['sb']} {nets['sb']} {'vss' if selected else 'vdd'} 0", f"V{nets['b']} {nets['b']} vss 0"]
+            picks += 1
+    if not picks:
+        raise ngspice.SimulationError(f"{DEMUX} has no pick on its input d")
+    # wires on the nets left driven; the tied ones need none
+    kept = {word for line in lines[1:] for word in line.split()[1:5]} - {line.split()[1] for line in ties}
+    lines += [" ".join(words) for words in wires if words[1] in kept]
+    return "\n".join(lines + ties + [f".ends {DEMUX_FRONT}"])
 
 
 def clock_pins_only(level, cell, text):
@@ -548,11 +592,18 @@ def path_deck(corner, loads):
             raise ngspice.SimulationError(f"the lane deck has no {name.strip()} line to reuse")
     text = "\n".join(kept)
     cells = corner.netlist.read_text()
-    for level, cell in PINNED.items():
+    for level in ("lawdq_bit", "lawdq_strobe"):
         include = f".include {decks.ROOT}/spice/{level}.sp"
         if text.count(include) != 1:
             raise ngspice.SimulationError(f"the lane deck has no single {include}")
-        level_text = clock_pins_only((decks.ROOT / "spice" / f"{level}.sp").read_text(), cell, cells)
+        level_text = (decks.ROOT / "spice" / f"{level}.sp").read_text()
+        if level in PINNED:
+            level_text = clock_pins_only(level_text, PINNED[level], cells)
+        if level == "lawdq_bit":
+            level_text, count = re.subn(rf"(?m)^(X\w+ .*) {DEMUX}$", rf"\1 {DEMUX_FRONT}", level_text)
+            if count != 4:
+                raise ngspice.SimulationError(f"the bit slice has {count} {DEMUX}, expected 4")
+            level_text = demux_front(cells) + "\n" + level_text
         if level == "lawdq_strobe":
             level_text, count = re.subn(rf"(?m)^(Xgate .*) {GATE}$", rf"\1 {COUNTERLESS}", level_text)
             if count != 1:

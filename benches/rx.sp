@@ -86,13 +86,19 @@ Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
 
 .control
 * The block runs read only rx_dqs's delays from this run, whose sixth rising and falling strobe edges
-* come before 1.5 ns at every corner, so they stop at 1.8 ns. Their operating points skip direct
-* Newton, which fails at every one of them before dynamic gmin stepping finds it.
+* come before 1.5 ns at every corner, so they stop at 1.8 ns; the strobe receiver's deck takes only
+* the levels below and stops at 0.3 ns. Their operating points skip direct Newton, which fails at
+* every one of them before dynamic gmin stepping finds it.
+if $?rx_dqs_part
+  option noopiter
+  tran 2p 0.3n
+else
 if $?rx_block_run
   option noopiter
   tran 2p 1.8n
 else
   tran 2p 3.2n
+end
 end
 let vddv = v(vdd)[0]
 let vh = vddv/2
@@ -103,11 +109,10 @@ set vq = "$&vq"
 let dpad = v(pad) - v(vref)
 let dstrobe = v(padp) - v(padn)
 
-* rx_dqs's delays over six edges of each kind, skipping the first pattern period. The block runs
-* simulate each receiver in a deck of its own, and the DQ receiver's deck takes only the levels above
-* from this run.
-if $?rx_dq_part
-  echo "rx: DQ receiver's block run, no strobe delays"
+* rx_dqs's delays over six edges of each kind, skipping the first pattern period. The strobe
+* receiver's block run takes only its DQS trim from a deck of its own.
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no strobe delays"
 else
 if $?rx_block_run
   let sum_srise = 0
@@ -191,6 +196,10 @@ echo "dqs_power_uw = $&pdqs_uw"
 end
 end
 
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no wake"
+else
+
 * Wake: en rises at 0.3 ns while both pads toggle every 100 ps. A receiver is awake from the first
 * output edge whose delay, and that of every later edge, lies within 1 ps of the last delay of its
 * sense; the wake time runs from en's rise to that edge. The run fails if the delays still move at its end.
@@ -211,14 +220,7 @@ if count < 12
   echo "rx: too few pad edges after en for the wake time"
   quit 1
 end
-set wake_receivers = ( 1 2 )
-if $?rx_dq_part
-  set wake_receivers = ( 1 )
-end
-if $?rx_dqs_part
-  set wake_receivers = ( 2 )
-end
-foreach receiver $wake_receivers
+foreach receiver 1 2
   let delay = vector(count)
   let edge = vector(count)
   let i = 0
@@ -281,6 +283,7 @@ foreach receiver $wake_receivers
   else
     echo "dqs_wake_ns = $&wake_ns"
   end
+end
 end
 
 * The block runs skip the off and tri-state checks, which give the model nothing.

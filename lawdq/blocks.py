@@ -185,11 +185,11 @@ def duty_curve(found, prefix, magnitude):
 
 
 # The rx bench's control section reads these variables: the block runs skip its duty runs at the trim
-# ends and its sensitivity runs, which the model does not use, and run the strobe receiver's figures
-# in a deck of their own. That deck leaves out the DQ receiver and its load, whose inputs leave gate
-# fins on their nets (en and the trim code are shared). The DQ receiver's deck keeps both receivers,
-# and replays the strobe's last sweep of the strobe deck during the trim settling, as the whole bench
-# does.
+# ends and its sensitivity runs, which the model does not use, and run the DQS trim in a deck of its
+# own. That deck leaves out the DQ receiver and its load, whose inputs leave gate fins on their nets
+# (en and the trim code are shared). The other deck keeps both receivers for the delays, the wakes,
+# the DQ trim and its settling, and replays the strobe deck's last sweep during the settling, as the
+# whole bench does.
 BLOCK_RUN = "set rx_block_run"
 RECEIVER_PARTS = {"rx_dqs": ("set rx_dqs_part", "Xrx", ("Xrxload",)), "rx_dq": ("set rx_dq_part", None, ())}
 SWEEP = re.compile(r'(?m)^"?rx_strobe_sweep: ((?:[-+0-9.eE]+ +)*[-+0-9.eE]+) *"? *$')

@@ -1177,3 +1177,66 @@ run, the pad-to-clock run with the qdly master and the reference loads) and run 
 once in the train bench and once in the lane bench; the lane itself grew from 2.8 to 5.0 CPU s a
 bit to 5.9 to 7.2. The cuts in the rx block run and the duty run were in that run. What is
 left to take out is on the pending list (ci_cpu_budget).
+
+## Block runs' CPU
+
+The block runs of a corner took 690 to 765 CPU s in the last clean-clone run and run at every corner
+for the train bench. They now leave out what the model does not read. At all five corners the
+parameter file moves by at most 0.005 ps (strobe delays) and 0.003 mV (DQS trim), and
+every other value, the draws included, is the same to the printed digit. CPU of each run before
+and after, measured side by side at ss_hot, is in the table at the end.
+
+- **Work the model does not read.** The rx block run stops its first run at 1.8 ns, after
+  rx_dqs's sixth strobe edges, and skips the off and tri-state checks. Direct Newton failed at
+  every operating point of the rx bench and of the receiver sensitivity decks, at all five
+  corners, before dynamic gmin stepping found it, so these runs go to gmin stepping at once
+  (`noopiter`) and give the same results to the bit. The sampler bench's block run, the duty run
+  and the mismatch decks save only the vectors they read.
+- **rx in two decks.** The DQS trim comes from a deck without the DQ receiver, whose inputs leave
+  gate fins on en and the trim code. The other deck keeps both receivers for the delays, the wakes,
+  the DQ trim and its settling, skips the DQS trim and replays its last sweep during the settling.
+- **Pad-to-clock run.** The divider becomes gate fins on its clock pin, each demultiplexer keeps
+  its clock buffers and the picks on its input with its flops as fins on their clocks, dqs_gate
+  loses its edge counter (fins on the flops' clocks, outputs tied to the cleared levels), and the
+  retimer's loads go.
+- **Attempts that moved a figure.**
+  - The sampler's search without its resolve section tipped the trim at code +15 by one 0.29 mV
+    cell at ss_hot. Every change to that deck risks such a tip, so the sampler block run runs the
+    bench whole.
+  - The 25 DQ trim operating points as one DC sweep of the code failed at ss_hot: gmin and source
+    stepping both failed at a code step. The points stay operating points.
+  - The duty run with the whole gate as gate fins moved the duty by 0.6 ps at ss_hot, and with only
+    the counter as fins by 0.07 ps at code -24 at tt. rx_dqs drives the gate alone, so the duty run
+    keeps the whole gate.
+  - The demultiplexers as clock-pin fins alone moved the data rising delay by 0.18 ps at ff_cold,
+    the samplers' outputs missing the picks' load. Keeping the clock buffers and the input picks
+    brought it back to 0.0002 ps.
+  - The DQ receiver's deck without the strobe receiver moved the trim settling time by 6.4 ps at
+    ff_cold: the strobe's last DQS sweep, still running in the whole bench's settling run, moves
+    the trim voltage's end by 7 uV, and the settling time is read 1 mV from that end. The DQ deck
+    now keeps the strobe receiver and replays that sweep, taken from the strobe deck's log.
+  - The lane's static logic inputs as ideal sources in the pad-to-clock run moved the data delays
+    by 0.7 ps at ss_hot; they stay kit inverters.
+- **CPU.** Each changed run of main's code (1b78ca8) and of this code side by side at ss_hot, one
+  pair at a time, 03:47 to 03:58 UTC, with the machine loaded by other lane runs; a run's CPU moves
+  by up to 20 % with that load, so the small differences are noise. The rx figure is of the code
+  before its strobe deck stopped running the wake again (that cut takes about 4 ns of simulation
+  of the strobe receiver off).
+
+  | run | before (s) | after (s) |
+  |---|---|---|
+  | path | 192.7 | 127.9 |
+  | rx | 136.2 | 102.7 |
+  | sampler | 111.1 | 105.7 |
+  | timing_rail | 73.5 | 72.1 |
+  | sensitivity_lawdq_sa | 39.8 | 34.5 |
+  | duty | 36.0 | 35.8 |
+  | timing_qdly | 31.1 | 32.1 |
+  | timing_gate | 25.2 | 23.4 |
+  | sensitivity_lawdq_rx_dq | 21.9 | 17.9 |
+  | sensitivity_lawdq_rx_dqs | 14.9 | 16.0 |
+  | sum | 682.4 | 568.1 |
+
+  About 115 CPU s a corner come off at ss_hot, short of the 150 s asked for. The rest of the block
+  runs' CPU sits in runs whose figures move with any change to their decks: the sampler bench's
+  bisections, the dly and qdly tables, and the sensitivity runs behind the draws.

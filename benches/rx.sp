@@ -85,7 +85,21 @@ Xrsloadb vss vdd soutb soutb_load INVx1_ASAP7_75t_R
 .options klu abstol=1n vntol=100u rshunt=1e9
 
 .control
-tran 2p 3.2n
+* The block runs read only rx_dqs's delays from this run, whose sixth rising and falling strobe edges
+* come before 1.5 ns at every corner, so they stop at 1.8 ns; the strobe receiver's deck takes only
+* the levels below and stops at 0.3 ns. Their operating points skip direct Newton, which fails at
+* every one of them before dynamic gmin stepping finds it.
+if $?rx_dqs_part
+  option noopiter
+  tran 2p 0.3n
+else
+if $?rx_block_run
+  option noopiter
+  tran 2p 1.8n
+else
+  tran 2p 3.2n
+end
+end
 let vddv = v(vdd)[0]
 let vh = vddv/2
 set vdd_v = "$&vddv"
@@ -94,6 +108,34 @@ meas tran vq max v(drv_pattern)
 set vq = "$&vq"
 let dpad = v(pad) - v(vref)
 let dstrobe = v(padp) - v(padn)
+
+* rx_dqs's delays over six edges of each kind, skipping the first pattern period. The strobe
+* receiver's block run takes only its DQS trim from a deck of its own.
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no strobe delays"
+else
+if $?rx_block_run
+  let sum_srise = 0
+  let sum_sfall = 0
+  let k = 3
+  while k <= 8
+    let sr = 1
+    let sf = 1
+    meas tran sr trig dstrobe val=0 rise=$&k targ v(sout) val=$&vh rise=$&k
+    meas tran sf trig dstrobe val=0 fall=$&k targ v(sout) val=$&vh fall=$&k
+    if sr > 0.5n or sf > 0.5n
+      echo "rx: a delay measurement failed at edge $&k"
+      quit 1
+    end
+    let sum_srise = sum_srise + sr
+    let sum_sfall = sum_sfall + sf
+    let k = k + 1
+  end
+  let dqs_rise_ps = sum_srise/6*1e12
+  let dqs_fall_ps = sum_sfall/6*1e12
+  echo "dqs_delay_rise_ps = $&dqs_rise_ps"
+  echo "dqs_delay_fall_ps = $&dqs_fall_ps"
+else
 
 * delays over six edges of each kind, skipping the first pattern period
 let sum_rise = 0
@@ -151,6 +193,12 @@ echo "dqs_dcd_ps = $&dqs_dcd_ps"
 echo "dq_dqs_mismatch_ps = $&mismatch_ps"
 echo "dq_power_uw = $&pdq_uw"
 echo "dqs_power_uw = $&pdqs_uw"
+end
+end
+
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no wake"
+else
 
 * Wake: en rises at 0.3 ns while both pads toggle every 100 ps. A receiver is awake from the first
 * output edge whose delay, and that of every later edge, lies within 1 ps of the last delay of its
@@ -236,6 +284,12 @@ foreach receiver 1 2
     echo "dqs_wake_ns = $&wake_ns"
   end
 end
+end
+
+* The block runs skip the off and tri-state checks, which give the model nothing.
+if $?rx_block_run
+  echo "rx: block run, no off or tri-state checks"
+else
 
 * disabled with the pads driven to the on-state levels that would set out high
 alter @vdrv[pwl] = [ 0 $vq 1n $vq ]
@@ -263,6 +317,11 @@ meas tran tri_out find v(sout) at=1.45n
 meas tran tri_outb find v(soutb) at=1.45n
 echo "dqs_tristate_out_v = $&tri_out"
 echo "dqs_tristate_outb_v = $&tri_outb"
+end
+
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no DQ trim"
+else
 
 * DQ trim: the code's voltage at the receiver's reference input, from an operating point at each code.
 * The input pair's gate takes vr as it stands, so it moves the threshold by the same amount; the
@@ -361,6 +420,20 @@ let th_m31 = $th_m31_v*1e-3
 set th_p31_v = "$&th_p31"
 set th_m31_v = "$&th_m31"
 set th0_v = 0
+end
+
+* The DQ receiver's block run sets the sources as the DQS trim leaves them for the trim settling,
+* the strobe's last sweep (rx_strobe_sweep) from the strobe receiver's block run: while it runs the
+* strobe receiver moves the trim voltage's end at ff_cold by 7 uV and its settling time by 6 ps.
+if $?rx_dq_part
+  echo "rx: DQ receiver's block run, no DQS trim"
+  alter @vdrv[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvp[pwl] = [ 0 0 1n 0 ]
+  alter @vdrvn[pwl] = [ 0 0 1n 0 ]
+  alter vtrim dc=1
+  alter @vsweep[pwl] = [ 0 -0.2 1n -0.2 ]
+  alter @vsweeps[pwl] = [ $rx_strobe_sweep ]
+else
 
 * DQS trim thresholds. Each code gets a segment: the code settles with the pads below their threshold,
 * then the pads ramp up through a window and back. The output stage has a weak latch and the ramp is
@@ -544,6 +617,10 @@ if pairs < 16
 end
 echo "dqs_trim_step_max_mv = $&dqs_step_max"
 echo "dqs_trim_step_min_mv = $&dqs_step_min"
+if $?rx_dqs_part
+  echo "rx_strobe_sweep: $ramp_dqs"
+end
+end
 
 * The block runs skip this run: the model's duty table comes from a run behind the lane's strobe
 * channel, whose pads cross at about a third of this bench's slope.
@@ -638,6 +715,10 @@ foreach code $codes
 end
 end
 
+if $?rx_dqs_part
+  echo "rx: strobe receiver's block run, no trim settling"
+else
+
 * Settling of the trim voltage at the reference input: en rises at code +31, the code steps to -31 at
 * 6.3 ns. Each time runs to the last moment the voltage is more than 1 mV from where it ends, and
 * the last 0.5 ns of each part must move it by less than half that (at ff_hot it still creeps by 0.23 mV).
@@ -685,6 +766,7 @@ else
   let second_mv = second_end*1e3
   echo "dq_trim_step_m31_mv = $&second_mv"
   echo "dq_trim_step_ns = $&trim_step_ns"
+end
 end
 
 * The block runs stop here: the model takes sigma from the sensitivity runs and needs no figure below.

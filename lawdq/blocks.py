@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decks, measure, mismatch, ngspice, prbs
+from . import decks, measure, mismatch, netlist, ngspice, prbs
 
 PARAMETERS = "parameters.txt"
 
@@ -168,12 +168,6 @@ def figures(found, names, bench):
     return {name: found[name] for name in names}
 
 
-def bench(corner, name):
-    # signoff fills in $ROOT, the project's folder, where a deck includes a level cell
-    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(decks.ROOT), decks.bench_body(name))
-    return ngspice.values(ngspice.run(corner, name, body))
-
-
 def duty_curve(found, prefix, magnitude):
     """Rising less falling delay at signed codes -magnitude .. +magnitude from a bench's
     `PREFIXduty_m8_ps` style figures, interpolated linearly between the measured codes. Both ends and
@@ -190,17 +184,67 @@ def duty_curve(found, prefix, magnitude):
     return np.interp(np.arange(-magnitude, magnitude + 1), codes, [measured[code] for code in codes])
 
 
-# The rx bench's control section reads this variable: the block runs skip its duty runs at the trim
-# ends and its sensitivity runs, which the model does not use.
+# The rx bench's control section reads these variables: the block runs skip its duty runs at the trim
+# ends and its sensitivity runs, which the model does not use, and run the DQS trim in a deck of its
+# own. That deck leaves out the DQ receiver and its load, whose inputs leave gate fins on their nets
+# (en and the trim code are shared). The other deck keeps both receivers for the delays, the wakes,
+# the DQ trim and its settling, and replays the strobe deck's last sweep during the settling, as the
+# whole bench does.
 BLOCK_RUN = "set rx_block_run"
+RECEIVER_PARTS = {"rx_dqs": ("set rx_dqs_part", "Xrx", ("Xrxload",)), "rx_dq": ("set rx_dq_part", None, ())}
+SWEEP = re.compile(r'(?m)^"?rx_strobe_sweep: ((?:[-+0-9.eE]+ +)*[-+0-9.eE]+) *"? *$')
+
+
+def receiver_decks(body, text):
+    """The rx bench's two block-run decks, by name, from its body and the netlist text of the cells."""
+    if body.count(".control") != 1:
+        raise ngspice.SimulationError("the rx bench has no single control section to mark as a block run")
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    found = {}
+    for name, (part, receiver, loads) in RECEIVER_PARTS.items():
+        lines = body.replace(".control", f".control\n{BLOCK_RUN}\n{part}").splitlines()
+        for instance in (receiver, *loads) if receiver else ():
+            chosen = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+            if len(chosen) != 1:
+                raise ngspice.SimulationError(f"the rx bench has no single {instance} to leave out")
+            words = lines.pop(chosen[0]).split()
+            if chosen[0] < len(lines) and lines[chosen[0]].startswith("+"):
+                raise ngspice.SimulationError(f"{instance} goes on over more than one line")
+            if instance != receiver:
+                continue
+            cell, nets = words[-1], words[1:-1]
+            ports, _ = mismatch.subckt(text, cell)
+            if len(nets) != len(ports):
+                raise ngspice.SimulationError(f"{instance} gives {len(nets)} nets for the {len(ports)} ports of {cell}")
+            pins = []
+            for port, net in zip(ports, nets):
+                if port in ("out", "outb", "vdd", "vss"):
+                    continue
+                fins = netlist.gate_fins(text, cell, port)
+                pins += [f"N{instance}_{port}_{kind} {rail} {net} {rail} {rail} {model} l=20n nfin={fins[kind]:g}"
+                         for kind, rail, model in (("n", "vss", nmos), ("p", "vdd", pmos)) if fins[kind]]
+            lines[chosen[0]:chosen[0]] = pins
+        found[name] = "\n".join(lines)
+    return found
 
 
 def receivers(corner):
-    body = decks.bench_body("rx")
-    if body.count(".control") != 1:
-        raise ngspice.SimulationError("the rx bench has no single control section to mark as a block run")
-    body = body.replace(".control", ".control\n" + BLOCK_RUN)
-    return receiver_figures(ngspice.values(ngspice.run(corner, "rx", body)))
+    bodies = receiver_decks(decks.bench_body("rx"), corner.netlist.read_text())
+    log = ngspice.run(corner, "rx_dqs", bodies["rx_dqs"])
+    sweep = SWEEP.findall(log)
+    if len(sweep) != 1:
+        raise ngspice.SimulationError("the strobe receiver's block run printed no single rx_strobe_sweep")
+    return receiver_figures(ngspice.values(log) | ngspice.values(ngspice.run(corner, "rx_dq", with_sweep(bodies["rx_dq"], sweep[0]))))
+
+
+def with_sweep(body, sweep):
+    """The DQ receiver's deck with the strobe's sweep set at the head of its control section, twenty
+    values a line."""
+    values = sweep.split()
+    lines = [f"set rx_strobe_sweep = ( {' '.join(values[:20])} )"]
+    lines += [f"set rx_strobe_sweep = ( $rx_strobe_sweep {' '.join(values[start:start + 20])} )"
+              for start in range(20, len(values), 20)]
+    return body.replace(".control\n", ".control\n" + "\n".join(lines) + "\n", 1)
 
 
 def receiver_figures(found):
@@ -213,8 +257,20 @@ def receiver_figures(found):
             "rx_trim_mv": trim_curve(found, "dq_", 31), "dqs_trim_mv": trim_curve(found, "dqs_", 31)}
 
 
+def saving_what_it_reads(body):
+    """A bench body that saves only the vectors its control section names, which changes no figure
+    and takes about 3 % of the CPU off the sampler bench."""
+    netlist_part, control = body.split(".control", 1)
+    if re.search(r"(?im)^\.save\b", netlist_part) or re.search(r"[vi]\([^)]*\$", control):
+        raise ngspice.SimulationError("the bench saves its own vectors or names one through a variable")
+    names = dict.fromkeys(match.lower() for match in re.findall(r"\b[vi]\(\w+\)", control))
+    return f"{netlist_part}.save {' '.join(names)}\n.control{control}"
+
+
 def sampler(corner):
-    return sampler_figures(bench(corner, "sampler"))
+    # signoff fills in $ROOT, the project's folder, where a deck includes a level cell
+    body = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(decks.ROOT), decks.bench_body("sampler"))
+    return sampler_figures(ngspice.values(ngspice.run(corner, "sampler", saving_what_it_reads(body))))
 
 
 def sampler_figures(found):
@@ -387,6 +443,46 @@ def channel_pulses(corner, step=0.5e-12, length=3e-9):
     return sample["v(pad_a1)"], sample["v(pad_b1)"], sample["v(pad_s)"], step * 1e12
 
 
+# dqs_gate without its edge counter
+
+# The counter closes the gate only at a burst's end, after everything the pad-to-clock run measures,
+# so that run puts gate fins on its flops' clock and clear pins and ties the flops' outputs to their
+# cleared levels (q low, qb high). en then follows gate alone, and no delay moved by 0.001 ps at
+# ss_hot. The duty run keeps the whole gate: rx_dqs drives it alone, and at tt the fins moved the
+# duty at code -24 by 0.07 ps.
+GATE = "lawdq_dqs_gate"
+COUNTERLESS = "lawdq_dqs_gate_counterless"
+FLOP = "dqs_gate_flop"
+
+
+def counterless_gate(text):
+    """lawdq_dqs_gate of a netlist text as the subcircuit COUNTERLESS, its flops left out."""
+    header = re.search(rf"(?ims)^\.subckt\s+{GATE}\s.*?\n(?!\+)", text + "\n")
+    cells = netlist.subcircuits(text)
+    if not header or GATE not in cells or FLOP not in cells:
+        raise ngspice.SimulationError(f"the netlist has no {GATE} with its {FLOP}")
+    ports = cells[FLOP][0]
+    if ports[:6] != ["d", "ck", "ckb", "rn", "q", "qb"]:
+        raise ngspice.SimulationError(f"{FLOP} has ports {' '.join(ports)}, expected d ck ckb rn q qb first")
+    fins = {pin: netlist.gate_fins(text, FLOP, pin) for pin in ("ck", "ckb", "rn")}
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    lines, flops = [header[0].strip().replace(GATE, COUNTERLESS, 1)], 0
+    for words in cells[GATE][1]:
+        nodes = [word for word in words if "=" not in word]
+        if not nodes[0].lower().startswith("x") or nodes[-1].lower() != FLOP:
+            lines.append(" ".join(words))
+            continue
+        name, nets = nodes[0][1:], dict(zip(ports, nodes[1:-1]))
+        for pin, found in fins.items():
+            lines += [f"N{name}_{pin}_n {nets['vss']} {nets[pin]} {nets['vss']} {nets['vss']} {nmos} l=20n nfin={found['n']:g}",
+                      f"N{name}_{pin}_p {nets['vdd']} {nets[pin]} {nets['vdd']} {nets['vdd']} {pmos} l=20n nfin={found['p']:g}"]
+        lines += [f"V{name}_q {nets['q']} {nets['vss']} 0", f"V{name}_qb {nets['qb']} {nets['vdd']} 0"]
+        flops += 1
+    if not flops:
+        raise ngspice.SimulationError(f"{GATE} has no {FLOP} to leave out")
+    return "\n".join(lines + [f".ends {COUNTERLESS}"])
+
+
 # pad-to-clock paths at mid codes
 
 PATH_SETTLE = 1.2e-9
@@ -399,6 +495,82 @@ PATH_TAUS = np.arange(0.0, 80.5, 0.5) * 1e-12
 # lane lines that the short run replaces: sources, burst timing, probes
 REPLACED = re.compile(r"(?i)^(venable|vdrive|vgate_en|[vx]bl\d|\.tran|\.control|set |save |run$|wrdata|\.endc)")
 PATH_PROBES = ["v(pad1)", "v(vref)", "v(padp)", "v(padn)", "v(dq_d)", "v(dq_db)", "v(clk_e)", "v(clk_eb)"]
+
+
+# The pad-to-clock figures see the divider only through its clock pin, and a demultiplexer through
+# its clock pin and its input. The run puts the divider's clock fins in its place, as rail_load does
+# for the blocks a deck leaves out, and keeps of each demultiplexer its clock buffers and the picks on
+# its input (DEMUX_FRONT). The retimer's loads on their outputs go. Against the whole lane no delay
+# moved by more than 0.003 ps at tt and ff_cold, and the run takes about a third less CPU.
+PINNED = {"lawdq_strobe": "lawdq_div4"}
+DEMUX, DEMUX_FRONT = "lawdq_demux4", "lawdq_demux4_front"
+UNLOADED = re.compile(r"^X(load_\w+|clk_wr) ")
+
+
+def demux_front(text):
+    """lawdq_demux4 of a netlist text as DEMUX_FRONT: its clock buffers, the picks on d with the first
+    slot selected and their held inputs low, and its flops as gate fins on their clocks."""
+    cells = netlist.subcircuits(text)
+    missing = [cell for cell in (DEMUX, "demux4_pick", "demux4_index", "demux4_flop") if cell not in cells]
+    if missing:
+        raise ngspice.SimulationError(f"the netlist has no {', '.join(missing)}")
+    ports, body = cells[DEMUX]
+    pick_ports, pick_devices = cells["demux4_pick"]
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    lines, wires, picks, ties = [f".subckt {DEMUX_FRONT} " + " ".join(ports)], [], 0, []
+    for words in body:
+        nodes = [word for word in words if "=" not in word]
+        kind = nodes[-1].lower() if nodes[0][0] in "Xx" else nodes[0][0].lower()
+        if kind == "n" and nodes[2] != "rst":
+            lines.append(" ".join(words))
+        elif kind == "c":
+            wires.append(words)
+        elif kind in ("demux4_index", "demux4_flop"):
+            nets = dict(zip(cells[kind][0], nodes[1:-1]))
+            for pin in ("ck", "ckb"):
+                fins = netlist.gate_fins(text, kind, pin)
+                lines += [f"N{nodes[0][1:]}_{pin}_n vss {nets[pin]} vss vss {nmos} l=20n nfin={fins['n']:g}",
+                          f"N{nodes[0][1:]}_{pin}_p vdd {nets[pin]} vdd vdd {pmos} l=20n nfin={fins['p']:g}"]
+        elif kind == "demux4_pick" and nodes[1] == "d":
+            nets = dict(zip(pick_ports, nodes[1:-1]))
+            for device in pick_devices:
+                lines.append(" ".join([f"{device[0]}_{nodes[0][1:]}", *(nets.get(net, net) for net in device[1:5]),
+                                       *device[5:]]))
+            selected = picks == 0
+            ties += [f"V{nets['s']} {nets['s']} {'vdd' if selected else 'vss'} 0",
+                     f"V{nets['sb']} {nets['sb']} {'vss' if selected else 'vdd'} 0", f"V{nets['b']} {nets['b']} vss 0"]
+            picks += 1
+    if not picks:
+        raise ngspice.SimulationError(f"{DEMUX} has no pick on its input d")
+    # wires on the nets left driven; the tied ones need none
+    kept = {word for line in lines[1:] for word in line.split()[1:5]} - {line.split()[1] for line in ties}
+    lines += [" ".join(words) for words in wires if words[1] in kept]
+    return "\n".join(lines + ties + [f".ends {DEMUX_FRONT}"])
+
+
+def clock_pins_only(level, cell, text):
+    """A level cell's text with every instance of cell replaced by n and p gate fins on its clk net,
+    the fins counted in the cell's netlist text."""
+    ports, _ = mismatch.subckt(text, cell)
+    if "clk" not in ports:
+        raise ngspice.SimulationError(f"{cell} has no clk port")
+    fins = netlist.gate_fins(text, cell, "clk")
+    nmos, pmos = decks.RAIL_PINS["divider"]
+    lines, replaced = [], 0
+    for line in level.splitlines():
+        nodes = [word for word in line.split() if "=" not in word]
+        if not nodes or nodes[0][0] not in "Xx" or nodes[-1].lower() != cell.lower():
+            lines.append(line)
+            continue
+        if len(nodes) != len(ports) + 2:
+            raise ngspice.SimulationError(f"{nodes[0]} gives {len(nodes) - 2} nets for the {len(ports)} ports of {cell}")
+        name, net = nodes[0][1:], nodes[1 + ports.index("clk")]
+        lines += [f"N{name}_clk_n vss {net} vss vss {nmos} l=20n nfin={fins['n']:g}",
+                  f"N{name}_clk_p vdd {net} vdd vdd {pmos} l=20n nfin={fins['p']:g}"]
+        replaced += 1
+    if not replaced:
+        raise ngspice.SimulationError(f"no {cell} in the level cell to replace by its clock pins")
+    return "\n".join(lines)
 
 
 def path_pattern():
@@ -414,10 +586,31 @@ def path_deck(corner, loads):
              "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": loads}
     quiet = np.zeros(16, dtype=int)
     text, _ = decks.lane_deck(codes, [quiet, quiet, quiet], [0.0, 0.0, 0.0], (16,))
-    kept = [line for line in text.splitlines() if not REPLACED.match(line)]
+    kept = [line for line in text.splitlines() if not REPLACED.match(line) and not UNLOADED.match(line)]
     for name in ("Xbit ", "Xstrobe ", "Xdata ", "Sdrive1 ", "Sdrivet ", "Sdrivec "):
         if not any(line.startswith(name) for line in kept):
             raise ngspice.SimulationError(f"the lane deck has no {name.strip()} line to reuse")
+    text = "\n".join(kept)
+    cells = corner.netlist.read_text()
+    for level in ("lawdq_bit", "lawdq_strobe"):
+        include = f".include {decks.ROOT}/spice/{level}.sp"
+        if text.count(include) != 1:
+            raise ngspice.SimulationError(f"the lane deck has no single {include}")
+        level_text = (decks.ROOT / "spice" / f"{level}.sp").read_text()
+        if level in PINNED:
+            level_text = clock_pins_only(level_text, PINNED[level], cells)
+        if level == "lawdq_bit":
+            level_text, count = re.subn(rf"(?m)^(X\w+ .*) {DEMUX}$", rf"\1 {DEMUX_FRONT}", level_text)
+            if count != 4:
+                raise ngspice.SimulationError(f"the bit slice has {count} {DEMUX}, expected 4")
+            level_text = demux_front(cells) + "\n" + level_text
+        if level == "lawdq_strobe":
+            level_text, count = re.subn(rf"(?m)^(Xgate .*) {GATE}$", rf"\1 {COUNTERLESS}", level_text)
+            if count != 1:
+                raise ngspice.SimulationError(f"the strobe slice has no single Xgate of {GATE}")
+            level_text = counterless_gate(cells) + "\n" + level_text
+        text = text.replace(include, level_text)
+    kept = text.splitlines()
 
     preamble = PATH_SETTLE
     edges = [preamble + index * UI for index in range(PATH_BITS + 2)]
@@ -555,6 +748,7 @@ def duty_deck(corner):
         "Xgate rx_out rx_outb vss vss vss vss vss gate_out gate_outb vdd vss lawdq_dqs_gate",
         "Cw1 rx_out vss {cwire*cscale}", "Cw2 rx_outb vss {cwire*cscale}",
         ".options klu abstol=1n vntol=100u rshunt=1e11 cshunt=1e-17",
+        ".save v(padp) v(padn) v(rx_out)",
         # the lane's largest step: against 2 ps it moves the duty by 0.2 ps at code 0 and by up to 1 ps at
         # the ends at tt
         f".tran 1p {stop * 1e9:.4f}n 0 5p uic",

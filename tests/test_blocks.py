@@ -546,12 +546,18 @@ def test_duty_delays_sign_follows_the_later_edge():
     assert blocks.duty_delays(time, padp, padn, output, 0.7, starts)["dqs_duty_p0_ps"] == pytest.approx(9.0, abs=0.05)
 
 
-def test_lane_saves_its_probes_and_the_path_run_its_own():
+def test_lane_saves_its_probes_and_the_path_run_its_own(tmp_path):
     from lawdq import decks
+
+    cells = ["lawdq_rx_dq", "lawdq_rx_dqs", "lawdq_dqs_gate", "lawdq_gate_dummy", "lawdq_dly", "lawdq_qdly", "lawdq_sa",
+             "lawdq_vmid", "lawdq_demux4", "lawdq_div4", "lawdq_clkbuf", "lawdq_dqbuf"]
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((decks.ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
 
     class Corner:
         vdd, params = 0.7, {"vddq": 0.5}
 
+    Corner.netlist = netlist
     codes = {"vdd": 0.7, "vddq": 0.5, "bit": 32, "strobe": 32, "qdly": 32, "rx_trim": 0, "dqs_trim": 0,
              "tq": 0, "tqb": 0, "te": 0, "teb": 0, "loads": {"clock_n": 22, "clock_p": 8, "load_n": 144, "load_p": 64}}
     quiet = np.zeros(sum(decks.BITS), dtype=int)

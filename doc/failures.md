@@ -1230,6 +1230,15 @@ each bench.
   recentre step, then a second fine pass on windows of four times the bursts: worst 3.42 ps
   (ss_hot draw 2), kept. (3) The same with eight times the bursts: 3.67 ps at ss_hot and up to
   4.91 us of training, not kept.
+- **Windows of twice the bursts, kept.** The architecture's design target for training is 3 us
+  at every corner, and four times the bursts took it to 3.73 us. The final pass on twice the
+  bursts, with the qdly rails split (see Quadrature at ff_hot) and the same parameter files,
+  left at most 2.66 ps at tt, 3.56 at ss_hot (draw 15), 3.16 at ss_cold, 2.55 at ff_hot and
+  2.51 at ff_cold, with training at most 2.83, 2.75, 2.69, 3.006 and 2.98 us, no failed draw,
+  and the range case trained at every corner. ff_hot's longest training sits 6 ns over the
+  3 us target. The logic bench's dead-band cases then failed to place bit 5: their walk always
+  moved the bit later, and this training left it leaning early of the byte, so the walk drove
+  it away from the band. The walk now moves the bit the way it leans, and all four cases pass.
 - **What is left.** The edge counts find the median of a bit's crossings, and the figure is
   their mean. Where a bit's crossings part into clusters the imbalance hardly moves between
   two codes (bit 4 of ss_hot draw 2 read +0.022 and -0.027 at codes 37 and 38, 2.4 ps apart in

@@ -299,6 +299,7 @@ The steps run in this order. The first two columns are what STATUS shows.
 | 7 RX_TRIM | 1 | every rx_trim follows its bit by one code a window | 2, and repeated windows | 0x73 (a trim at ±31), 0x74, 0x75 |
 | 8 FINE | 0 | every bit in steps of 1 code toward the byte beside the strobe loop, then every bit code moves by −round(mean code − 32) | up to the limit | 0x81, 0x83, 0x84, 0x87 |
 | 9 RECENTRE | 0 | only when that shift is not zero: the strobe loop alone takes up the common part | up to the limit | 0x91, 0x94, 0x97 |
+| 8 FINE | 1 | after RECENTRE, or after pass 0 when there was no shift: every bit in steps of 1 code beside the strobe loop again, with no shift after it; these are the final bit decisions | up to the limit, each of twice WINDOW[7:0] bursts (at most 127) | as in pass 0 |
 | 10 CHECK | 0 | seeded PRBS7 check of 64 byte words | CHECK_TIMEOUT | 0xA1 (time-out), 0xA6 (errors) |
 
 STATUS then shows step 11 and done. A window that sees no burst ends its step with kind 2, and
@@ -308,9 +309,9 @@ ABORT ends any step with kind 15. The time-outs are, in clk cycles:
     CHECK_TIMEOUT  = step limit · WINDOW_TIMEOUT
 
 with the window, latency and gap as the logic takes them (after the clamps in the register
-table, and twice the window in the first DQS_TRIM pass). At the reset values a window times out
-after 134 cycles (214.4 ns), 168 in the first DQS_TRIM pass, and the check after 5360 cycles
-(8.58 µs). A stepping step that has not settled in its step-limit window ends with kind 1.
+table, and twice the window in the first DQS_TRIM pass and the second FINE pass). At the reset
+values a window times out after 134 cycles (214.4 ns), 168 in those two passes, and the check
+after 5360 cycles (8.58 µs). A stepping step that has not settled in its step-limit window ends with kind 1.
 
 The error code in STATUS[15:8] is {step, kind}, and STATUS[18:16] names the bit where the kind
 is per bit.

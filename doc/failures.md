@@ -1337,3 +1337,17 @@ and after, measured side by side at ss_hot, is in the table at the end.
   About 115 CPU s a corner come off at ss_hot, short of the 150 s asked for. The rest of the block
   runs' CPU sits in runs whose figures move with any change to their decks: the sampler bench's
   bisections, the dly and qdly tables, and the sensitivity runs behind the draws.
+
+## Strobe duty of a drawn rx_dqs
+
+The model turns rx_dqs's drawn devices into one threshold offset and reads the duty that offset
+gives from the duty table over trim codes. The lane at ss_hot of the merged tree (lane bench,
+working tree of 04:05 UTC, draw 15, dqs_trim +10) put clk_eb 94.3 ps after clk_e in the 128-bit
+burst, where the trained model has 99.9 ps (strobe_duty_ps -0.07), and on draw 2 (dqs_trim +12,
+-30.8 mV drawn) the skew work above saw 90.2 ps against 99.1. So the drawn devices leave 5 to 9 ps
+of duty that the trim does not take out on transistors and that the model does not see: devices
+of the output stage move the duty without moving the DC threshold, which an offset over the
+trim's scale cannot carry. That lane read 0 errors of 144, an eye of 58.9 ps against the model's
+71.3 (21.1 %), and clk_q less clk_e 0.24 ps before the model's. The fix is a duty sensitivity
+for each rx_dqs device, taken behind the strobe channel as the duty table is, and a drawn duty
+in the model; it is not built.

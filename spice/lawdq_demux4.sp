@@ -43,30 +43,38 @@ Cw_k2p k2p vss {cwire*cscale}
 .ends demux4_flop
 
 * index flip-flop with clear, takes d on the rising edge of ck
-.subckt demux4_index d ck ckb rn r q qb vdd vss
+.subckt demux4_index d ck ckb rn q qb vdd vss
+* master, open while ck is low. On clk_eb and clk_qb the first preamble pulse is a low pulse
+* of 32 to 36 ps at ck at ss_hot, and in it m rises and mb falls, so that path is strong.
 Nnt1 d ckb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npt1 d ck m vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nna1 mb m na1 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nna2 na1 rn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npt1 d ck m vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: m rises within the pulse
+Nna1 mb m na1 vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins in series: mb falls before ck rises
+Nna2 na1 rn vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Npa1 mb m vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npa2 mb rn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk1a m ck k1n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nnk1b k1n mb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk1a m ckb k1p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk1b k1p mb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnt2 mb ck s vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* slave, open while ck is high, which on clk_e and clk_q is the first preamble pulse of about
+* 34 ps at ck at ss_hot
+Nnt2 mb ck s vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: s falls within the pulse
 Npt2 mb ckb s vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* 2 fins, 3-fin pull-up stack: the select drives up to six pick gates within 100 ps
-Nno1 q s vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nno2 q r vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Npo1 q s po1 vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-Npo2 po1 r vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+* The keeper takes s through its own inverter, which carries nothing else, so it holds the new
+* state when ck falls before q has moved.
+Nns sb s vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nps sb s vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 fins: sb is up before ck falls
 Nnk2a s ckb k2n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Nnk2b k2n q vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnk2b k2n sb k2c vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nnk2c k2c rn vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ off while cleared, so Npr alone sets s
 Npk2a s ck k2p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Npk2b k2p q vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npk2b k2p sb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Npr s rn vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+* 2 n and 3 p fins: the select drives up to six pick gates within 100 ps
+Nnq q s vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npq q s vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Nnb1 qb q vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Npb1 qb q vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npb1 qb q vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: raises the next master's m
 * wire load
 Cw_m m vss {cwire*cscale}
 Cw_mb mb vss {cwire*cscale}
@@ -74,8 +82,9 @@ Cw_na1 na1 vss {cwire*cscale}
 Cw_k1n k1n vss {cwire*cscale}
 Cw_k1p k1p vss {cwire*cscale}
 Cw_s s vss {cwire*cscale}
-Cw_po1 po1 vss {cwire*cscale}
+Cw_sb sb vss {cwire*cscale}
 Cw_k2n k2n vss {cwire*cscale}
+Cw_k2c k2c vss {cwire*cscale}
 Cw_k2p k2p vss {cwire*cscale}
 .ends demux4_index
 
@@ -87,11 +96,16 @@ Nnb b sb y vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 p
 Npb b s y vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 .ends demux4_pick
 
-* own clock, ring first
+* own clock, ring first. clkn carries only clkp, so a short pulse at the pin still swings fully.
+* clkp is strong on its falling edge and ckr on its rising edge, which widens the ring's
+* master window (clkp low, ckr high) on clk_eb's first low pulse by about 10 ps. The slave
+* window on clk_e's first high pulse loses as much and keeps about 13 ps to spare at ss_hot.
 Nnc1 clkn clk vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npc1 clkn clk vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
-Nnc2 clkp clkn vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
-Npc2 clkp clkn vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Nnc2 clkp clkn vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
+Npc2 clkp clkn vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nnc7 ckr clkp vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npc7 ckr clkp vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 
 * The slot flops capture four stages after the ring's clock, about 50 ps after the falling
 * edge of clk. The ring's selects and the sampler's bit settle up to 75 ps after the rising
@@ -113,10 +127,10 @@ Npr1 rstn rst vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.2
 
 * slot ring on the sampling edge. The slot-1 flop holds its bit inverted, so that clearing
 * all four leaves slot 1 selected.
-Xi0 s3 clkp clkn rstn rst s0 s0b vdd vss demux4_index
-Xi1 s0b clkp clkn rstn rst s1b s1 vdd vss demux4_index
-Xi2 s1 clkp clkn rstn rst s2 s2b vdd vss demux4_index
-Xi3 s2 clkp clkn rstn rst s3 s3b vdd vss demux4_index
+Xi0 s3 clkp ckr rstn s0 s0b vdd vss demux4_index
+Xi1 s0b clkp ckr rstn s1b s1 vdd vss demux4_index
+Xi2 s1 clkp ckr rstn s2 s2b vdd vss demux4_index
+Xi3 s2 clkp ckr rstn s3 s3b vdd vss demux4_index
 
 * one bit a cycle, on the delayed falling edge
 Xm0 d r0 s0 s0b r0d vdd vss demux4_pick
@@ -137,6 +151,7 @@ Xh1 h1d ckd ckdb q1 h1b vdd vss demux4_flop
 * wire load
 Cw_clkn clkn vss {cwire*cscale}
 Cw_clkp clkp vss {cwire*cscale}
+Cw_ckr ckr vss {cwire*cscale}
 Cw_ckx1 ckx1 vss {cwire*cscale}
 Cw_ckx2 ckx2 vss {cwire*cscale}
 Cw_ckd ckd vss {cwire*cscale}

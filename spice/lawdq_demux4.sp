@@ -45,7 +45,8 @@ Cw_k2p k2p vss {cwire*cscale}
 * index flip-flop with clear, takes d on the rising edge of ck
 .subckt demux4_index d ck ckb rn q qb vdd vss
 * master, open while ck is low. On clk_eb and clk_qb the first preamble pulse is a low pulse
-* of 32 to 36 ps at ck at ss_hot, and in it m rises and mb falls, so that path is strong.
+* of 26 to 30 ps at ck on the capture bench at ss_hot, and in it m rises and mb falls, so that
+* path is strong.
 Nnt1 d ckb m vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npt1 d ck m vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: m rises within the pulse
 Nna1 mb m na1 vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins in series: mb falls before ck rises
@@ -56,8 +57,8 @@ Nnk1a m ck k1n vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-
 Nnk1b k1n mb vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk1a m ckb k1p vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Npk1b k1p mb vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-* slave, open while ck is high, which on clk_e and clk_q is the first preamble pulse of about
-* 34 ps at ck at ss_hot
+* slave, open while ck is high, which on clk_e and clk_q is the first preamble pulse of 35 to
+* 41 ps at ck at ss_hot
 Nnt2 mb ck s vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins: s falls within the pulse
 Npt2 mb ckb s vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 * The keeper takes s through its own inverter, which carries nothing else, so it holds the new
@@ -97,13 +98,14 @@ Npb b s y vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pd
 .ends demux4_pick
 
 * own clock, ring first. clkn carries only clkp, so a short pulse at the pin still swings fully.
-* clkp is strong on its falling edge and ckr on its rising edge, which widens the ring's
-* master window (clkp low, ckr high) on clk_eb's first low pulse by about 10 ps. The slave
-* window on clk_e's first high pulse loses as much and keeps about 13 ps to spare at ss_hot.
+* clkp is strong on its falling edge and ckr on its rising edge, which widens the ring's master
+* window (clkp low, ckr high) on a first low pulse and narrows the slave window (clkp high) on a
+* first high pulse. The skew is set by the lane at ss_hot, whose clk_q pulse of 45 ps with its
+* slow edges leaves 35 ps at clkp (27 ps with 2 p fins on clkp, and the ring lost it).
 Nnc1 clkn clk vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npc1 clkn clk vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nnc2 clkp clkn vss vss nmos_rvt l=20n nfin=5 asej=4.59e-15 adej=4.59e-15 psej=3.38e-07 pdej=3.38e-07
-Npc2 clkp clkn vdd vdd pmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Npc2 clkp clkn vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Nnc7 ckr clkp vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Npc7 ckr clkp vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 

@@ -1248,3 +1248,69 @@ each bench.
   CI run's draw 7), which is the demux's short-pulse fault on the pending list
   (demux_short_pulse): the rising-phase index ring loses its pulse and the rising-phase words
   hold still. The deskew change does not cause it, but it makes draw 2 the lane's draw.
+
+## Demultiplexer index ring
+
+- **The ring lost the short first preamble pulse on all four phases.** Traced on the capture
+  bench at ss_hot (45 ps first pulse at in, commit 25b969a). On clk_e and clk_q, whose first pulse
+  is a high pulse (46.8 ps at clk_e), the index flop's slave took the new state (s fell 15 ps
+  after the ring's clock rose), but q, a NOR on s with a 3-fin series pull-up and six pick gates
+  behind it, crossed mid-rail only 38 ps later, after the clock had fallen. The slave keeper,
+  driven from q, then put the old state back and the ring emptied (s2 rose and fell again 13 ps
+  later). On clk_eb and clk_qb the first pulse is a low pulse, and the bench's buffers bring
+  it to the pin 27.6 ps and 24.2 ps wide. Inside the demux, clkn (the 2-fin pin inverter
+  driving 22 fins) peaked at 0.53 V and clkp dipped only to 0.19 V, so the ring's masters saw
+  a 16 ps window, never moved, and the ring advanced first on the second rising edge. Every eb
+  and qb word then sat one slot late. The bench counted 27 errors of 96 (e 4, q 5, eb 6, qb 4,
+  8 stale), 424 CPU s.
+- **Attempts, on the first 1.8 ns of the bench at ss_hot.** (1) The strobe gate counter's flop
+  in the ring (slave keeper from its own inverter on s): e and q held, eb and qb did not. (2)
+  clkn relieved to drive only clkp, and a third stage (ckr) for the flops' ckb: the clkp low
+  window grew to 24 ps, m rose to 0.49 V and fell back, since mb had not turned when the clock
+  rose. (3) The clock stages skewed for low pulses (clkp 4 n and 2 p fins, ckr 2 n and 4 p):
+  eb and qb held, but the 1-fin slave then missed clk_e's high pulse, which shrank to 38 ps at
+  clkp.
+- **Fix.** The index flop is the gate counter's flop, with the two paths that the first pulse
+  uses made strong: the master's PMOS pass gate and the NAND's series pull-down (m rising, mb
+  falling) and the slave's NMOS pass gate (s falling) are 3 fins, as is the pull-up of qb,
+  which raises the next master's m, and sb's pull-up is 2. clkn drives only clkp, and clkp and
+  ckr are skewed towards the low pulse. The clk pin keeps its 2 n and 2 p fins, so the byte's
+  clock load is unchanged.
+- **First sizing (commit 3e3cb03, clkp 5 n and 2 p fins, ckr 2 n and 4 p).** Capture bench, one
+  corner after another, 03:58 to 04:45 UTC (ss_hot on the working tree of that commit):
+
+  | corner | first pulse at in (ps) | bit errors (of 96) | set-up (ps) | hold (ps) | demux power, four (µW) | CPU s |
+  |---|---|---|---|---|---|---|
+  | tt | 44.1 | 0 | 246.6 | 213.0 | 134.8 | 459 |
+  | ss_hot | 44.2 | 0 | 225.4 | 217.7 | 116.4 | 401 |
+  | ss_cold | 44.0 | 0 | 234.2 | 215.5 | 113.7 | 443 |
+  | ff_hot | 44.3 | 0 | 255.5 | 211.4 | 163.5 | 452 |
+  | ff_cold | 43.9 | 0 | 261.1 | 210.0 | 158.3 | 470 |
+  | ss_hot_rc_low | 44.2 | 0 | 227.0 | 215.7 | 110.2 | 464 |
+
+  The old demux read 241.8 ps, 217.8 ps and 110.7 µW at tt in the same bench (446 CPU s), so the
+  ring costs 24 µW more for four demuxes, about 0.002 pJ a bit.
+- **The lane at ss_hot still failed with the first sizing (121 errors in 144 bits).** The lane's
+  clock pins see the first pulse with slower edges than the bench's buffers give: clk_q's 44.8 ps
+  pulse reached clkp only 27.3 ps wide, and the q ring lost it, while clk_e's 47.4 ps gave 30.0
+  ps and the e ring took it late. With clkp at 5 n and 3 p fins the lane leaves 35.3 ps (q) and
+  37.8 ps (e) at clkp, and s falls 18 ps after clkp rises. On the bench the masters then see 30
+  ps (eb) and 26 ps (qb), and mb falls 5 and 1 ps before clkp rises, while the pass gate's NMOS,
+  on ckr, closes about 15 ps after that. This sizing is kept.
+- **Second sizing (commit 597b3d9).** Capture bench, one corner after another from 04:45 UTC:
+
+  | corner | bit errors (of 96) | set-up (ps) | hold (ps) | demux power, four (µW) | CPU s |
+  |---|---|---|---|---|---|
+  | ss_hot | 0 | 224.3 | 218.4 | 117.5 | 439 |
+  | ss_cold | 0 | 233.3 | 216.2 | 114.9 | 424 |
+  | ss_hot_rc_low | 0 | 225.9 | 216.6 | 111.4 | 446 |
+  | tt | 0 | 245.8 | 213.7 | 135.9 | 442 |
+  The sampler bench at ss_hot reads a resolve time of 41.708 ps, against 41.707 ps with the old
+  demux in the same deck.
+- **Lane at ss_hot (597b3d9, draw 2, bit 3): 71 errors in 144 bits, 9 unsettled words.** Every q
+  word now holds the samples of cycles 4j+2 to 4j+5, as the retimer expects, but every qb and eb
+  word is one cycle late: clk_eb and clk_qb have no first preamble pulse at all. In a copy of the
+  lane deck (first 4.6 ns), the gate passes the first pulse on both rails (gate_out high 64.8
+  ps, gate_outb low 66.6 ps), and lawdq_dly at strobe code 37 brings the high pulse out 48.8 ps
+  wide and loses the low pulse, so dly_outb first falls on the second preamble cycle. The demux
+  counts only the edges it gets, so that rail cannot be mended here. Open.

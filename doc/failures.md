@@ -1305,6 +1305,7 @@ each bench.
   | ss_cold | 0 | 233.3 | 216.2 | 114.9 | 424 |
   | ss_hot_rc_low | 0 | 225.9 | 216.6 | 111.4 | 446 |
   | tt | 0 | 245.8 | 213.7 | 135.9 | 442 |
+  | ff_cold | 0 | 260.5 | 210.5 | 159.8 | 452 |
   The sampler bench at ss_hot reads a resolve time of 41.708 ps, against 41.707 ps with the old
   demux in the same deck.
 - **Lane at ss_hot (597b3d9, draw 2, bit 3): 71 errors in 144 bits, 9 unsettled words.** Every q

@@ -1297,7 +1297,7 @@ each bench.
   37.8 ps (e) at clkp, and s falls 18 ps after clkp rises. On the bench the masters then see 30
   ps (eb) and 26 ps (qb), and mb falls 5 and 1 ps before clkp rises, while the pass gate's NMOS,
   on ckr, closes about 15 ps after that. This sizing is kept.
-- **Second sizing (commit 597b3d9).** Capture bench, one corner after another from 04:45 UTC:
+- **Second sizing (commit 597b3d9).** Capture bench, one corner after another, 04:45 to 05:29 UTC:
 
   | corner | bit errors (of 96) | set-up (ps) | hold (ps) | demux power, four (µW) | CPU s |
   |---|---|---|---|---|---|
@@ -1306,6 +1306,7 @@ each bench.
   | ss_hot_rc_low | 0 | 225.9 | 216.6 | 111.4 | 446 |
   | tt | 0 | 245.8 | 213.7 | 135.9 | 442 |
   | ff_cold | 0 | 260.5 | 210.5 | 159.8 | 452 |
+  | ff_hot | 0 | 254.8 | 212.1 | 164.7 | 445 |
   The sampler bench at ss_hot reads a resolve time of 41.708 ps, against 41.707 ps with the old
   demux in the same deck.
 - **Lane at ss_hot (597b3d9, draw 2, bit 3): 71 errors in 144 bits, 9 unsettled words.** Every q

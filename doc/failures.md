@@ -1419,3 +1419,27 @@ in the model; it is not built.
   ps, gate_outb low 66.6 ps), and lawdq_dly at strobe code 37 brings the high pulse out 48.8 ps
   wide and loses the low pulse, so dly_outb first falls on the second preamble cycle. The demux
   counts only the edges it gets, so that rail cannot be mended here. Open.
+
+## Continuous integration after the second round of repairs
+
+The clean-clone run of 70b14e5 (empty HOME, the demultiplexer's first ring fix 3e3cb03 and not
+yet its wider clkp 597b3d9; two capture bench runs and one lane bench of other work shared the
+machine in its first half) ended SIGNOFF FAIL after 221.3 CPU minutes (user) and 42.7 minutes.
+
+- **The ff_cold lane stopped.** ngspice ended it at 22.808 ns, in the second burst's last data
+  bit, with "timestep too small" and node c5 (a static delay-code bit, driven by a kit inverter)
+  named as the trouble. So prbs_errors, prbs_bits and eye_model_match had no value at ff_cold.
+  The same deck rerun with ngspice and itl4=40 stopped at the same instant; at ss_hot itl4=40
+  wrote the same lane.txt, byte for byte, as the CI run. Not traced further: the earlier ff_cold
+  cure (100 Gohm and 0.01 fF on every node) is in the deck, and any larger shunt or another
+  integration setting moves the lane's figures at every corner.
+- **Met.** residual_skew (worst 3.561 ps at ss_hot, draw 15), training_time (at most 3.006 us,
+  ff_hot), and the lane at the other four corners: 0 errors of 144, eye 75.1, 58.9, 75.7 and
+  76.8 ps at tt, ss_hot, ss_cold and ff_hot against the model's 80.1, 71.3, 80.6 and 82.7 ps
+  (6.6, 21.1, 6.4 and 7.8 %), and clk_q less clk_e 0.10, 0.24, 0.59 and 0.04 ps before the model's.
+  The edge samplers sat inside the dead band at tt (36/36) and outside it elsewhere (50/22,
+  47/25, 53/19).
+- **CPU.** Train benches 700 to 796 CPU s a corner (914 to 1,153 before), lane benches 1,552 to
+  1,650 (1,668 to 1,929). The lane corners' transistor runs started while the five train benches
+  ran three block runs each, so each got about half a core for its first 15 minutes, which set
+  the wall time.

@@ -23,35 +23,37 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 39f1cbe, the tree
-with the circuit repairs (strobe gate counter, receivers trimmed at their reference, the byte's
-clock load and the qdly master in every bench, doubled wire loads in the delay line and the
-samplers), with an empty HOME, on this machine's 8 cores. It ended SIGNOFF FAIL: residual_skew
-read 4.025 ps at ss_hot against 4 ps, a row that was not on the pending list then and stands
-there now. Of the 22 locked rows, 15 were met; the others are residual_skew and eye_model_match
-(both missed at ss_hot only) and the five rows of the logic's flow, which is not built. The run
-took 252.3 CPU minutes and 38.0 minutes on 8 cores, over the budget of 180 CPU minutes and 30
-minutes, which stands on the pending list too. Lane figures are from the transistor schematic,
-with the codes and trims that the logic trained on the real-number model at the same corner, for
-the bit whose skew is largest in magnitude in the draw with the largest residual skew, and that
-draw's mismatch on the bit and on the strobe slice; 144 bits (a 128-bit and a 16-bit PRBS7
-burst with a tri-stated gap) were compared at each corner through the retimer and PRBS7 checker
-RTL. A short run proves no low error rate.
+The figures below come from one run of `.ci/run` on a clean clone of commit 70b14e5, with an
+empty HOME, on this machine's 8 cores; two capture bench runs and one lane bench of other work
+shared the machine in its first half. It ended SIGNOFF FAIL: the transistor lane at ff_cold
+stopped on "timestep too small" 22.8 ns into its run, so prbs_errors, prbs_bits and
+eye_model_match had no value at ff_cold; those rows stand on the pending list now. Every other
+locked row was met except eye_model_match at ss_hot (21.1 %, pending) and the five rows of the
+logic's flow, which is not built. The run took 221.3 CPU minutes and 42.7 minutes, over the
+budget of 180 CPU minutes and 30 minutes, which stands on the pending list too. The commits after
+it change documents, the pending list and one circuit: the demultiplexer's ring clock (597b3d9),
+which the capture bench ran at six corners and no CI run has covered yet.
+
+Lane figures are from the transistor schematic, with the codes and trims that the logic trained
+on the real-number model at the same corner, for the bit whose skew is largest in magnitude in
+the draw with the largest residual skew, and that draw's mismatch on the bit and on the strobe
+slice; 144 bits (a 128-bit and a 16-bit PRBS7 burst with a tri-stated gap) were compared at each
+corner through the retimer and PRBS7 checker RTL. A short run proves no low error rate.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 |
-| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 73.6 | 61.0 | 72.6 | 76.0 | 73.8 |
-| eye width, same patterns, ps (model) |  | 80.2 | 73.2 | 82.4 | 80.5 | 81.0 |
-| model against schematic, eye, % | ≤ 20 | 9.0 | 20.02 | 13.5 | 5.9 | 9.6 |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.126 | 0.095 | 0.096 | 0.167 | 0.169 |
-| early / late edge samples at the trained codes (schematic) |  | 47 / 25 | 30 / 42 | 71 / 1 | 44 / 28 | 68 / 4 |
-| clk_q − clk_e at the trained code, lane / model, ps |  | 51.35 / 50.94 | 50.48 / 50.99 | 47.89 / 47.70 | 52.01 / 50.62 | 49.78 / 49.48 |
-| gate close after the last strobe edge, ps (schematic, both bursts, closed itself) |  | 54.1, 54.2 | 82.6, 83.0 | 74.6, 75.2 | 42.6, 42.6 | 38.6, 38.1 |
-| lane draw, bit, skew in ps |  | 10, 3, +14.9 | 7, 2, −15.0 | 5, 4, +8.8 | 9, 1, −15.0 | 1, 4, −12.2 |
-| bit / strobe / qdly code, rx / dqs trim |  | 23 / 42 / 27, +2 / +2 | 38 / 40 / 10, +4 / +6 | 28 / 36 / 16, +5 / +24 | 44 / 43 / 36, −8 / −6 | 43 / 42 / 43, +4 / +24 |
-| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.43 | 4.03 | 3.51 | 2.98 | 2.76 |
-| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 2.43 | 2.34 | 2.26 | 2.60 | 2.80 |
+| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | stopped |
+| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 75.1 | 58.9 | 75.7 | 76.8 | |
+| eye width, same patterns, ps (model) |  | 80.1 | 71.3 | 80.6 | 82.7 | |
+| model against schematic, eye, % | ≤ 20 | 6.6 | 21.1 | 6.4 | 7.8 | |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.129 | 0.097 | 0.099 | 0.171 | |
+| early / late edge samples at the trained codes (schematic) |  | 36 / 36 | 50 / 22 | 47 / 25 | 53 / 19 | |
+| clk_q − clk_e at the trained code, lane / model, ps |  | 50.15 / 50.25 | 46.25 / 46.49 | 49.73 / 50.32 | 47.08 / 47.12 | |
+| gate close after the last strobe edge, ps (schematic, both bursts, closed itself) |  | 54.4, 54.6 | 82.5, 82.9 | 72.5, 72.7 | 42.5, 42.7 | |
+| lane draw, bit, skew in ps |  | 8, 5, −13.4 | 15, 1, −13.6 | 7, 2, −15.0 | 15, 1, −13.6 | 15, 1 |
+| bit / strobe / qdly code, rx / dqs trim |  | 41 / 43 / 26, −8 / +4 | 38 / 40 / 7, +10 / +10 | 39 / 39 / 20, +1 / +6 | 42 / 43 / 33, +3 / +8 | |
+| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.66 | 3.56 | 3.16 | 2.23 | 2.51 |
+| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 2.83 | 2.69 | 2.69 | 3.01 | 2.98 |
 | resume from idle with the kept codes, ns (model) | stretch 50 | 40.1 | 40.2 | 40.1 | 40.1 | 40.0 |
 | railed trims over 16 draws (model) |  | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 |
 | delay-line range, ps (schematic) | ≥ 40 | 103.6 | 149.2 | 131.5 | 84.2 | 73.7 |
@@ -59,21 +61,21 @@ RTL. A short run proves no low error rate.
 | delay-line non-monotonic steps (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
 | quadrature delay at the lock code, ps; lock code (schematic) | 40 to 60 | 50.6; 29 | 50.9; 10 | 51.4; 21 | 50.2; 35 | 50.6; 48 |
 | sampler resolve, 30 mV, later of both outputs, ps (schematic) | ≤ 45 at ss |  | 41.7 | 41.5 |  |  |
-| channel pulse error, % (channel model) | ≤ 5 | 0.98 | 0.96 | 0.96 | 1.03 | 1.05 |
+| channel pulse error, % (channel model) | ≤ 5 | 0.96 to 1.05 over the five corners | | | | |
 | channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.30 | 5.30 | 5.30 | 5.30 | 5.30 |
-| lane bench CPU, s |  | 1750 | 1668 | 1709 | 1798 | 1929 |
-| train bench CPU, s |  | 917 | 914 | 928 | 1108 | 1153 |
+| lane bench CPU, s |  | 1643 | 1552 | 1589 | 1650 | |
+| train bench CPU, s |  | 796 | 746 | 765 | 700 | 775 |
 
 The logic bench (26 cases closed around the model, on a parameter file that the block runs
 wrote at tt) and the Icarus reset test ran once in the same run: 0 failures and no output left
 unknown after reset. The range case placed its bit 23.000 ps after the byte's mean at every
-corner and trained. The gate closed itself in every burst at every corner, 17.0 to 61.9 ps
-before the tri-state reached it.
+corner and trained. The gate closed itself in every burst of the four lanes, 17.1 to 57.5 ps
+before the tri-state reached it, and clk_q less clk_e sat 0.04 to 0.59 ps before the model's.
 
-The model agrees with the transistors within 20 % at four corners and misses by 0.02 points at
-ss_hot, where it stood at 32.2 % before the circuit repairs. The edge samplers at the trained
-codes sit outside the training's dead band of ±1/16 at every corner, worst at the cold corners,
-so the model still places the bit codes a few picoseconds off what the transistors want there.
+The model agrees with the transistors within 20 % at three corners and misses at ss_hot (21.1 %),
+where the drawn strobe receiver leaves 5 to 9 ps of duty on transistors that the model does not
+carry. At ff_cold the lane did not run to its end; its deck stopped at the same instant when
+rerun with a larger Newton iteration limit, and the cause is not traced.
 
 ## Using it
 
@@ -126,8 +128,9 @@ real-number model: at each corner the train and lane benches run the blocks, wri
 parameters, and train 16 fixed-seed mismatch draws through the C training code and the
 Verilator harness. The lane then runs on transistors with the worst draw's codes and trims and
 that draw's mismatch on its bit and strobe slice, and its bits are compared through the
-retimer and PRBS7 checker RTL at the alignment that the design fixes. Not built yet: the
-circuit repairs of the trained lane's review (the strobe gate's count of a narrow first
-preamble pulse, the receivers' trims at their reference, the benches' clock loads and the
-doubled wire loads), the logic's stock OpenROAD flow and the four planted faults. Those, and
+retimer and PRBS7 checker RTL at the alignment that the design fixes. The circuit repairs of the
+trained lane's review are built: the strobe gate and the demultiplexers count a narrow first
+preamble pulse, rx_dq trims at its reference, every bench carries the byte's clock load, and
+the delay line and samplers carry doubled wire loads. Not built yet: the logic's stock OpenROAD
+flow, the four planted faults and the wire-load study. Those, and
 every figure not met, stand on signoff/pending with their reasons.

@@ -361,7 +361,7 @@ Circuit repairs of the trained lane's review
 
 The four circuit findings of the review of the trained lane and three of the review of the
 changed plan were taken up together. Block figures come from the benches named in each row;
-figures named CI come from the clean-clone CI run of commit 39f1cbe, which ended SIGNOFF FAIL on residual_skew at ss_hot (4.025 ps) and took 252 CPU minutes; both stand on the pending list.
+figures named CI come from the clean-clone CI run of commit 70b14e5, which ended SIGNOFF FAIL because the ff_cold lane stopped on "timestep too small" (pending list) and took 221 CPU minutes, over the budget (pending list).
 
 .. list-table::
    :header-rows: 1
@@ -382,7 +382,7 @@ figures named CI come from the clean-clone CI run of commit 39f1cbe, which ended
      - Capture bench case with a 44 ps first pulse through a copy of rx_dqs's output stage: the
        gate closed itself 37.4 (ff_cold) to 79.0 ps (ss_hot) after the last postamble edge with
        12 edges, 0 errors, at five corners (commit 4db51f7). The lane prints each burst's close
-       against the last strobe edge and the tri-state (CI: the gate closed itself in every burst at five corners, 38.1 to 83.0 ps after the last strobe edge and 17.0 to 61.9 ps before the tri-state reached it).
+       against the last strobe edge and the tri-state (CI: the gate closed itself in every burst of the four lanes that ran, 42.5 to 82.9 ps after the last strobe edge and 17.1 to 57.5 ps before the tri-state reached it). The demultiplexers' index ring lost the same pulse (27 of 96 bits wrong at ss_hot and ss_cold): its flop is now the gate counter's, with its own clock stages; the capture bench reads 0 of 96 wrong at five corners and at ss_hot_rc_low (commit 597b3d9). On a draw with a −30.8 mV strobe receiver the strobe line at code 37 still loses the first low pulse (pending list, strobe_line_first_pulse).
    * - T2 trim imbalance
      - rx_dq's trim sank current from one load node, so a large trim slewed one edge on part of
        the other's current.
@@ -412,7 +412,7 @@ figures named CI come from the clean-clone CI run of commit 39f1cbe, which ended
        smaller switches); the qdly table takes the rising delay with the lane's time step.
      - qdly bench lock codes 10 (ss_hot) to 48 (ff_cold) at five corners and 11 to 47 at the
        crossed ones (tree of ce5a278). The lane prints clk_q less clk_e at the trained code
-       against the model's table plus the draw (CI: 0.19 to 0.51 ps at tt, ss_hot, ss_cold and ff_cold, 1.39 ps at ff_hot, which stands on the pending list).
+       against the model's table plus the draw of the working copy's out rail, which the model now carries apart from the outb rail's (CI: 0.04 to 0.59 ps before the model's at tt, ss_hot, ss_cold and ff_hot; ff_cold's lane stopped; the CI run of 39f1cbe, on the mean of the rails, had 1.39 ps at ff_hot).
    * - U1 trim through VREF
      - A reference-side trim that returned its current through VREF let eight receivers move
        each other's thresholds by up to 20 mV.

@@ -54,29 +54,32 @@ both replica lines, both clock buffers and the qdly) carry that draw's ΔVt. The
 gate's close, with 40 ps of settled output required each side, and go through lawdq_retimer
 and lawdq_prbs7_chk in Icarus, seeded with each burst's start state, at the one alignment that
 the design fixes. The lane's deck also carries the qdly master on clk_e and clk_eb and seven
-reference loads on VREF. Schematic, from the clean-clone CI run of commit 39f1cbe (SIGNOFF FAIL
-on residual_skew at ss_hot; 252 CPU minutes).
+reference loads on VREF. Schematic, from the clean-clone CI run of commit 70b14e5 (SIGNOFF FAIL:
+the ff_cold lane stopped on "timestep too small" 22.8 ns into its run; 221 CPU minutes). That
+run's demultiplexers have the first ring fix (3e3cb03), not the wider ring clock of 597b3d9.
 
-| corner | errors / bits | eye, ps | model eye, ps | difference, % | energy, pJ/bit | early / late | dq_d − clk_e, ps | clk_q − clk_e, lane / model, ps | bit, skew, code |
+| corner | errors / bits | eye, ps | model eye, ps | difference, % | energy, pJ/bit | early / late | dq_d − clk_e, ps | clk_q − clk_e, lane / model, ps | draw, bit, skew, code |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 73.6 | 80.2 | 9.0 | 0.126 | 47 / 25 | 3.4 | 51.35 / 50.94 | 3, +14.9 ps, 23 |
-| ss_hot | 0 / 144 | 61.0 | 73.2 | 20.02 | 0.095 | 30 / 42 | 6.5 | 50.48 / 50.99 | 2, −15.0 ps, 38 |
-| ss_cold | 0 / 144 | 72.6 | 82.4 | 13.5 | 0.096 | 71 / 1 | −3.9 | 47.89 / 47.70 | 4, +8.8 ps, 28 |
-| ff_hot | 0 / 144 | 76.0 | 80.5 | 5.9 | 0.167 | 44 / 28 | 3.0 | 52.01 / 50.62 | 1, −15.0 ps, 44 |
-| ff_cold | 0 / 144 | 73.8 | 81.0 | 9.6 | 0.169 | 68 / 4 | −2.8 | 49.78 / 49.48 | 4, −12.2 ps, 43 |
+| tt | 0 / 144 | 75.1 | 80.1 | 6.6 | 0.129 | 36 / 36 | 6.2 | 50.15 / 50.25 | 8, 5, −13.4 ps, 41 |
+| ss_hot | 0 / 144 | 58.9 | 71.3 | 21.1 | 0.097 | 50 / 22 | 1.7 | 46.25 / 46.49 | 15, 1, −13.6 ps, 38 |
+| ss_cold | 0 / 144 | 75.7 | 80.6 | 6.4 | 0.099 | 47 / 25 | 5.9 | 49.73 / 50.32 | 7, 2, −15.0 ps, 39 |
+| ff_hot | 0 / 144 | 76.8 | 82.7 | 7.8 | 0.171 | 53 / 19 | 0.6 | 47.08 / 47.12 | 15, 1, −13.6 ps, 42 |
+| ff_cold | stopped | | | | | | | | 15, 1 |
 
 The eye is the UI less the peak-to-peak spread of every dq_d crossing of dq_db in both bursts,
 each timed against the nearest sampling edge, a rising edge of clk_e or of clk_eb, since the
 edge samplers clock on those; the count of crossings must equal the count of transitions (72). dq_d − clk_e is the mean of those offsets. The model's eye is the same figure
 for the same patterns, on the same bit. The model is within the 20 % of eye_model_match at
-tt, ss_cold, ff_hot and ff_cold and 12.2 ps too optimistic at ss_hot (20.02 %), which stands
-on the pending list. clk_q − clk_e is the mean over the bursts' rising edges at the trained qdly
-code, against the model's table at that code plus the draw's working-copy error; they agree
-within 1 ps except at ff_hot (1.39 ps, pending list). The edge samplers at the trained codes sit
-outside the training's dead band of ±1/16 at every corner, worst at the cold corners. The lane
-prints each burst's gate close: the gate closed itself in every burst at every corner, 38.1 ps
-(ff_cold) to 83.0 ps (ss_hot) after the last strobe edge and 17.0 to 61.9 ps before the
-tri-state reached its input.
+tt, ss_cold and ff_hot and 12.4 ps too optimistic at ss_hot (21.1 %), which stands on the
+pending list: the drawn strobe receiver leaves 5 to 9 ps of duty on transistors that the model
+does not carry. clk_q − clk_e is the mean over the bursts' rising edges at the trained qdly
+code, against the model's table at that code plus the draw's error of the working copy's out
+rail; they agree within 0.6 ps. The edge samplers at the trained codes sit inside the training's
+dead band of ±1/16 at tt and outside it at the other corners. The lane prints each burst's gate
+close: the gate closed itself in every burst of the four lanes, 42.5 ps (ff_hot) to 82.9 ps
+(ss_hot) after the last strobe edge and 17.1 to 57.5 ps before the tri-state reached its input.
+The ff_cold lane stopped in the second burst's last data bit, and its deck stopped at the same
+instant when rerun with a larger Newton iteration limit; the cause is not traced.
 
 ![eye](lane_eye_tt.png)
 
@@ -112,17 +115,19 @@ replica delay lines, both byte clock buffers and the qdly copies) and skews unif
 about their mean,
 16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
-in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 39f1cbe:
+in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 70b14e5:
 
 | corner | residual skew, ps | training time, µs | resume from idle, ns | receiver wake, ns | railed trims | failed draws | range case: distance from the mean, code |
 |---|---|---|---|---|---|---|---|
-| tt | 2.43 | 2.43 | 40.1 | 2.24 | 0 of 672 | 0 of 16 | 23.000 ps, 18, trained |
-| ss_hot | 4.03 | 2.34 | 40.2 | 3.53 | 0 of 672 | 0 of 16 | 23.000 ps, 22, trained |
-| ss_cold | 3.51 | 2.26 | 40.1 | 3.25 | 0 of 672 | 0 of 16 | 23.000 ps, 21, trained |
-| ff_hot | 2.98 | 2.60 | 40.1 | 1.59 | 0 of 672 | 0 of 16 | 23.000 ps, 14, trained |
-| ff_cold | 2.76 | 2.80 | 40.0 | 2.60 | 0 of 672 | 0 of 16 | 23.000 ps, 12, trained |
+| tt | 2.66 | 2.83 | 40.1 | 2.24 | 0 of 672 | 0 of 16 | 23.000 ps, 17, trained |
+| ss_hot | 3.56 | 2.69 | 40.2 | 3.53 | 0 of 672 | 0 of 16 | 23.000 ps, 22, trained |
+| ss_cold | 3.16 | 2.69 | 40.1 | 3.25 | 0 of 672 | 0 of 16 | 23.000 ps, 21, trained |
+| ff_hot | 2.23 | 3.01 | 40.1 | 1.59 | 0 of 672 | 0 of 16 | 23.000 ps, 14, trained |
+| ff_cold | 2.51 | 2.98 | 40.0 | 2.60 | 0 of 672 | 0 of 16 | 23.000 ps, 12, trained |
 
-The residual skew at ss_hot misses the 4 ps limit by 0.025 ps and stands on the pending list.
+The final fine pass on windows of twice the bursts brought the residual skew at ss_hot from
+4.03 ps to 3.56 and took the longest training from 2.80 to 3.006 µs (ff_hot), 6 ns over the
+plan's 3 µs target, which stands on the pending list.
 The receiver wake time is now the later of the two receivers' wakes and the settling of rx_dq's
 trim voltage after en, which dominates it.
 
@@ -436,7 +441,10 @@ lane. The capture bench (`make capture`, about 7 to 8 CPU minutes a corner) runs
 whose first preamble pulse is 44 ps wide at the gate's input, from a copy of rx_dqs's output
 stage, and a BL32 burst, with a gap in which the strobe chatters, and checks every phase's
 words at the fixed alignment. The gate and the divider take the narrow pulse at every corner;
-the demultiplexers' index ring loses it at ss_hot and ss_cold, which stands on the pending list.
+the demultiplexers' index ring, the strobe gate counter's flop with its own clock stages, takes it
+on all four phases: 0 of 96 bits wrong at five corners and at ss_hot_rc_low (commit 597b3d9), and
+four demultiplexers draw 135.9 µW at tt with 245.8 ps of set-up and 213.7 ps of hold to the
+retimer (capture bench, tt, 597b3d9).
 
 ## Crossed corners
 
@@ -473,49 +481,49 @@ Both stand on the pending list.
 ## CPU cost
 
 The whole of `.ci/run` must stay within 180 CPU minutes and 30 minutes on 8 cores, and it
-prints its own CPU time at the end. The clean-clone run of commit 39f1cbe, the first with the
-circuit repairs, took 252.3 CPU minutes of user time and 1.7 of system time, and 38.0 minutes
-on 8 cores, over the budget; it stands on the pending list (ci_cpu_budget). The run of 867424c,
-before the repairs, took 156.4 CPU minutes and 23.0 minutes. A CPU second on this shared machine
-varies by about a third with its load. Benches share no results, so the train and lane benches
-each do the corner's block runs, build the model and train the 16 draws. Each bench prints every
-stage's start and end with its CPU time. From the lane bench of the CI run of 39f1cbe, in CPU
-seconds:
+prints its own CPU time at the end. The clean-clone run of commit 70b14e5 took 221.3 CPU minutes
+of user time and 1.5 of system time, and 42.7 minutes on 8 cores, over the budget; it stands on
+the pending list (ci_cpu_budget). The first run with the circuit repairs (39f1cbe) took 252.3 and
+38.0, and the run of 867424c, before the repairs, 156.4 and 23.0. A CPU second on this shared
+machine varies by up to a third with its load. Benches share no results, so the train and lane
+benches each do the corner's block runs, build the model and train the 16 draws. Each bench
+prints every stage's start and end with its CPU time. From the lane bench of the CI run of
+70b14e5, in CPU seconds:
 
 | stage or block run | tt | ss_hot |
 |---|---|---|
-| pad-to-clock lane run (48 bits at codes 32) | 194.7 | 171.1 |
-| rx bench, with the wake and trim settling runs | 155.8 | 155.5 |
-| sampler bench | 112.5 | 109.4 |
-| rail timing sensitivities | 51.5 | 52.8 |
-| dly bench | 42.7 | 47.5 |
-| sampler offset sensitivities | 33.4 | 30.6 |
-| strobe duty behind the channel | 28.6 | 23.7 |
-| qdly timing sensitivities | 24.9 | 24.7 |
-| qdly table | 19.3 | 18.3 |
-| gate timing sensitivities | 19.1 | 18.9 |
-| rx_dq and rx_dqs offset sensitivities | 34.0 | 34.1 |
-| channel pulses | 3.7 | 4.1 |
-| all block runs | 720.3 | 691.0 |
-| model build (lawdq_train) | 46.8 | 48.3 |
-| training of 16 draws | 81.8 | 78.0 |
-| transistor lane, 144 bits | 900.9 | 850.8 |
-| lane bench in all | 1750.1 | 1668.3 |
+| pad-to-clock lane run (48 bits at codes 32) | 150.8 | 133.1 |
+| rx bench, with the wake and trim settling runs | 108.5 | 103.6 |
+| sampler bench | 104.9 | 105.5 |
+| rail timing sensitivities | 63.2 | 63.8 |
+| dly bench | 60.6 | 63.5 |
+| sampler offset sensitivities | 37.6 | 34.7 |
+| strobe duty behind the channel | 36.2 | 30.7 |
+| qdly timing sensitivities | 30.8 | 29.4 |
+| qdly table | 24.6 | 24.0 |
+| gate timing sensitivities | 23.3 | 21.8 |
+| rx_dq and rx_dqs offset sensitivities | 38.2 | 33.1 |
+| channel pulses | 6.6 | 5.6 |
+| all block runs | 685.2 | 648.8 |
+| model build (lawdq_train) | 55.5 | 54.9 |
+| training of 16 draws | 34.7 | 33.0 |
+| transistor lane, 144 bits | 867.0 | 814.5 |
+| lane bench in all | 1643.0 | 1551.7 |
 
-The transistor lane took 5.9 to 7.2 CPU s a bit over the five corners (ff_cold the most), and
-the lane bench 1668 to 1929 CPU s a corner; the train bench took 914 to 1153 CPU s. The block
-runs take about 700 CPU s a corner, against the 3 minutes of the plan's split. What each
-earlier cut saved is in the design failures (CPU time of the block runs, CPU cuts of the
-transistor lane), and what the repairs added in the section on continuous integration after
-them.
+The transistor lane took 5.7 to 6.1 CPU s a bit over the four corners that ran, and the lane
+bench 1552 to 1650 CPU s a corner; the train bench took 700 to 796 CPU s. The block runs took
+615 to 739 CPU s a corner in that run, against the 3 minutes of the plan's split. The training
+loop in C, the -O1 model build, the lane's saved vectors and the block runs' cuts came in before
+that run; what each saved, and the B sources that were kept out, are in the design failures (CPU
+cuts after the circuit repairs, block runs' CPU).
 
 ## Energy
 
 Energy is the supply charge of the bit slice, plus an eighth of the strobe slice's and of the
 shared vmid reference's, from the first preamble edge to the last postamble edge of each
 burst, divided by the 144 bits. The termination is on the bench's own supply. In the CI run
-of 39f1cbe it is 0.126 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit
-budget, and 0.095 to 0.169 pJ/bit over the corners. The rebuilt rx_dq draws 602 µW at tt (rx
+of 70b14e5 it is 0.129 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit
+budget, and 0.097 to 0.171 pJ/bit over the four corners whose lanes ran. The rebuilt rx_dq draws 602 µW at tt (rx
 bench, tree of 276e5c4), about 0.060 pJ/bit, and each sampler about 47 µW (sampler bench at tt,
 commit 929a72a), its resistor DAC included.
 
@@ -530,7 +538,7 @@ supply, which no bench prints yet, so they show "no figure".
 The logic's stock OpenROAD flow, the four planted faults and the wire-load study are not
 built. The circuit repairs are in, but some of their figures are not met: rx_dq's trim reaches
 3.6 to 3.9 σ at its negative end and its rising less falling delay exceeds 3 ps at ss_cold, the
-demultiplexers lose a 45 ps first preamble pulse at the slow corners, and the first CI run with
-the repairs missed residual_skew and eye_model_match at ss_hot by 0.025 ps and 0.02 points and
-took 252 CPU minutes against 180. Each of these stands on signoff/pending, with every other
+strobe line at a high code loses a narrow first low preamble pulse, the model does not carry the
+duty of a drawn strobe receiver (eye_model_match 21.1 % at ss_hot), the ff_cold lane stopped on
+"timestep too small" in the last CI run, and that run took 221 CPU minutes against 180. Each of these stands on signoff/pending, with every other
 figure that is not met.

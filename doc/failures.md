@@ -1410,6 +1410,7 @@ in the model; it is not built.
   | tt | 0 | 245.8 | 213.7 | 135.9 | 442 |
   | ff_cold | 0 | 260.5 | 210.5 | 159.8 | 452 |
   | ff_hot | 0 | 254.8 | 212.1 | 164.7 | 445 |
+
   The sampler bench at ss_hot reads a resolve time of 41.708 ps, against 41.707 ps with the old
   demux in the same deck.
 - **Lane at ss_hot (597b3d9, draw 2, bit 3): 71 errors in 144 bits, 9 unsettled words.** Every q

@@ -1430,10 +1430,16 @@ machine in its first half) ended SIGNOFF FAIL after 221.3 CPU minutes (user) and
 - **The ff_cold lane stopped.** ngspice ended it at 22.808 ns, in the second burst's last data
   bit, with "timestep too small" and node c5 (a static delay-code bit, driven by a kit inverter)
   named as the trouble. So prbs_errors, prbs_bits and eye_model_match had no value at ff_cold.
-  The same deck rerun with ngspice and itl4=40 stopped at the same instant; at ss_hot itl4=40
-  wrote the same lane.txt, byte for byte, as the CI run. Not traced further: the earlier ff_cold
-  cure (100 Gohm and 0.01 fF on every node) is in the deck, and any larger shunt or another
-  integration setting moves the lane's figures at every corner.
+  The same deck rerun with ngspice and itl4=40 stopped at the same instant, and so did gmin=1e-11;
+  at ss_hot itl4=40 wrote the same lane.txt, byte for byte, as the CI run. Two settings ran it
+  through (the CI run's ff_cold deck, rerun with ngspice outside CI, 05:32 to 06:05 UTC): 0.03 fF
+  instead of 0.01 fF on every node (1,012 CPU s: 0 errors of 144, eye 75.6 ps against the model's
+  84.7, 12.1 %, clk_q less clk_e 0.28 ps after the model's, the gate closed itself in both bursts)
+  and Gear integration (1,337 CPU s: 0 of 144, eye 77.1 ps). The CI run's tt and ss_hot decks with
+  0.03 fF moved the eye by -0.76 and -0.84 ps, the energy by +0.7 and +0.8 % and clk_q less clk_e
+  by +0.05 and +0.39 ps, within what we allow a numerical change, at the same CPU. The setting is
+  not in the tree: it sits on the netlist's .options line, which the pad-to-clock block run takes
+  too, and that run and a CI run with it have not been made.
 - **Met.** residual_skew (worst 3.561 ps at ss_hot, draw 15), training_time (at most 3.006 us,
   ff_hot), and the lane at the other four corners: 0 errors of 144, eye 75.1, 58.9, 75.7 and
   76.8 ps at tt, ss_hot, ss_cold and ff_hot against the model's 80.1, 71.3, 80.6 and 82.7 ps

@@ -265,8 +265,10 @@ Review of the changed plan
        bit and strobe slice carry it.
      - Bench ``train`` (16 draws) writes draw_clock_error_ps and draw_qdly_error_ps; one strobe
        slice with a draw's ΔVt on transistors at tt and ss_cold moved clk_e and clk_eb within
-       1.5 ps of the linear prediction (design failures, model parameters). The working copy's row is the mean of
-       its two rails, which stands on the pending list.
+       1.5 ps of the linear prediction (design failures, model parameters). The working copy's
+       out and outb rails now carry their own errors (tests/test_mismatch.py, both rails drawn
+       apart); the lanes of the CI run of 70b14e5 put clk_q less clk_e within 0.04 to 0.59 ps of
+       the model's at tt, ss_hot, ss_cold and ff_hot (design failures, quadrature at ff_hot).
 
 Review of the trained lane
 --------------------------

@@ -40,7 +40,9 @@ lawdq_clockload is one rail's load of eight bits, for the benches and block runs
 bit, and lawdq_refload one more receiver's reference input on VREF; the lane, the pad-to-clock
 run, the sensitivity runs and the rx bench hang seven of them on the 200 Ω VREF source. Every
 local wire load is {cwire*cscale}, and twice that inside lawdq_dly and lawdq_sa, which stand in
-for the layout's routing.
+for the layout's routing. rst must be high whenever the gate is closed (the inverse of gate_en,
+as the lane drives it), so that the demultiplexers' ring and the divider start every burst in
+one phase.
 
 ## Results of the lane
 

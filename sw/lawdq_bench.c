@@ -226,6 +226,87 @@ static int receiver_offsets(void) {
     return pass;
 }
 
+/* A copy of the parameter file with line `draw` of the named draw_* sets (every set when names
+ * is NULL) scaled by `scale`, written to a scratch file whose name is returned */
+static const char *scaled_draw(const char *name, int draw, const char *const *names, double scale) {
+    static char line[1 << 17];
+    const char *folder = getenv("TMPDIR") ? getenv("TMPDIR") : "/tmp";
+    const char *sets[32];
+    int seen[32] = {0};
+    int set_count = 0;
+    int changed = 0;
+    FILE *in = fopen(parameter_file, "r");
+    snprintf(scratch, sizeof scratch, "%s/lawdq_bench_params.%s.%d.txt", folder, name, (int)getpid());
+    FILE *out = fopen(scratch, "w");
+    if (!in || !out) {
+        check(0, "scratch parameter file written");
+        return NULL;
+    }
+    while (fgets(line, sizeof line, in)) {
+        size_t length = strcspn(line, " \t\n");
+        int set = -1;
+        int wanted = !names;
+        if (length > 5 && !strncmp(line, "draw_", 5)) {
+            for (int index = 0; index < set_count; index++)
+                if (strlen(sets[index]) == length && !strncmp(sets[index], line, length)) set = index;
+            if (set < 0 && set_count < 32) {
+                sets[set_count] = strndup(line, length);
+                set = set_count++;
+            }
+            for (int index = 0; names && names[index]; index++)
+                wanted |= strlen(names[index]) == length && !strncmp(names[index], line, length);
+        }
+        if (set >= 0 && seen[set]++ == draw && wanted) {
+            char *cursor = line + length;
+            char *end;
+            fprintf(out, "%.*s", (int)length, line);
+            for (double value = strtod(cursor, &end); end != cursor; value = strtod(cursor, &end)) {
+                fprintf(out, " %.9g", value * scale);
+                cursor = end;
+            }
+            fputc('\n', out);
+            changed = 1;
+        } else {
+            fputs(line, out);
+        }
+    }
+    fclose(in);
+    fclose(out);
+    for (int index = 0; index < set_count; index++) free((void *)sets[index]);
+    if (!changed) {
+        remove(scratch);
+        check(0, "the draw's lines are in the parameter file");
+        return NULL;
+    }
+    return scratch;
+}
+
+/* Bits alike, with little skew and matched receivers: at reset codes every bit then counts the
+ * same way at both edge samplers, and training must still end clean */
+static int bits_alike(const char *name, int draw, const char *const *names, double scale) {
+    struct lawdq_config config;
+    struct lawdq_state state, read;
+    const char *file = scaled_draw(name, draw, names, scale);
+    if (!file) return 0;
+    lawdq_default_config(&config);
+    harness_open(file, draw, SEED);
+    int pass = trained_clean(&state, train_on(&config, &state));
+    lawdq_print_table(stdout, &state);
+    pass &= check(lawdq_read_at_kept_codes(&read), "the read at the trained codes ends clean");
+    printf("  draw %d: dqs_trim %+d, strobe code %u, qdly code %u, train_us = %.4f, residual skew %.3f ps\n", draw,
+           state.dqs_trim, state.strobe_code, state.qdly_code, state.train_cycles * LAWDQ_CLK_NS / 1000.0,
+           bench_residual_skew_ps());
+    remove(file);
+    return pass;
+}
+
+static int bits_alike_no_mismatch(void) { return bits_alike("no_mismatch", 0, NULL, 0.0); }
+
+static int bits_alike_quarter(void) {
+    static const char *const names[] = {"draw_skew_ps", "draw_rx_offset_mv", NULL};
+    return bits_alike("quarter", 6, names, 0.25);
+}
+
 /* Training that cannot succeed must end with the expected error inside the failing step's time-out */
 static int must_fail(const unsigned *kinds, unsigned count, int bit, struct lawdq_state *state) {
     struct lawdq_config config;
@@ -551,6 +632,8 @@ static const struct bench_case cases[] = {
     {"bit_23ps_late", late_bit},
     {"strobe_duty_12ps", strobe_duty},
     {"rx_offset_3sigma", receiver_offsets},
+    {"bits_alike_draw0_no_mismatch", bits_alike_no_mismatch},
+    {"bits_alike_draw6_quarter", bits_alike_quarter},
     {"empty_gate_before_start", empty_gate_before_start},
     {"empty_gate_between_windows", empty_gate_between_windows},
     {"start_with_live", start_with_live},

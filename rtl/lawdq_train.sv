@@ -337,6 +337,8 @@ module lawdq_train
     logic [BITS-1:0][5:0] rx_found;
     logic [5:0] dqs_found;
     logic closer_below;
+    logic byte_late;
+    logic byte_early;
     logic [BITS-1:0] far;
     logic signed [6:0] tracked;
 
@@ -366,6 +368,8 @@ module lawdq_train
     rx_found = '0;
     dqs_found = '0;
     closer_below = 1'b0;
+    byte_late = 1'b0;
+    byte_early = 1'b0;
     far = '0;
     tracked = '0;
 
@@ -629,12 +633,32 @@ module lawdq_train
             // one code apart, and we keep the one whose imbalances came closer.
             STEP_DQS_TRIM: begin
               found = dqs_increase ? dqs_search | (6'd1 << search_bit) : dqs_search;
-              dqs_search <= found;
-              if (dqs_increase) dqs_below <= dqs_distance;
-              else dqs_above <= dqs_distance;
+              byte_late = (rx_all_late | no_transitions) == '1;
+              byte_early = (rx_all_early | no_transitions) == '1;
+              if (!byte_late && !byte_early) begin
+                dqs_search <= found;
+                if (dqs_increase) dqs_below <= dqs_distance;
+                else dqs_above <= dqs_distance;
+              end
               if (no_phase_transitions) begin
                 fail = 1'b1;
                 fail_kind = KIND_NO_TRANSITIONS;
+              end else if (byte_late || byte_early) begin
+                // Every transition counts late at both phases, or every one early, so the two
+                // phases tie whatever the trim. Bits alike sit so at reset codes, where dq_d
+                // comes about 20 ps after the edge samplers at tt. The strobe moves 4 codes
+                // toward the data and the window is repeated at the same trial trim.
+                next_strobe = clamp_code($signed({2'b00, strobe_code}) + (byte_late ? 8'sd4 : -8'sd4));
+                if (next_strobe == 6'd0 || next_strobe == 6'(CODE_MAX)) begin
+                  fail = 1'b1;
+                  fail_kind = KIND_CODE_RAIL;
+                end else if (windows + 8'd1 >= step_limit) begin
+                  fail = 1'b1;
+                  fail_kind = KIND_STEP_LIMIT;
+                end else begin
+                  strobe_code <= next_strobe;
+                  open_window = 1'b1;
+                end
               end else if (search_bit != 3'd0) begin
                 search_bit <= search_bit - 3'd1;
                 dqs_trim <= trim_trial(dqs_base, found, search_bit - 3'd1);

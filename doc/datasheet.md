@@ -167,15 +167,16 @@ dq_d slope), from one BL128 read after training.
 
 The logic bench (`make logic`) closes the loop around the model on tests/cases/lawdq_model_tt.txt,
 a parameter file that lawdq/blocks.py wrote from the block runs of a tt train bench run (its
-rx_wake_ns line from the rx block run at tt), and runs 26 cases: normal training, BL16 and
+rx_wake_ns line from the rx block run at tt), and runs 28 cases: normal training, BL16 and
 BL128 reads back to back and gapped, mixed check reads, the mean code within one step of 32
 over eight draws, a bit 23 ps late, a strobe duty error of 12 ps before its trim, bits at +100
-and −100 mV of receiver offset, a gate opened with no data before START and one between two
-training windows, a bit just inside and one just outside the dead band in BL128 and in BL16
-windows (one TRACK window each), START and RESUME written with LIVE and live reads past 128
-bursts, a bit with no transitions and a skew beyond the line's range (each of which must end
-with its error code inside its time-out), and five garbled parameter files. The model README
-lists each case's pass condition. In the CI run every case passed and the Icarus reset test
+and −100 mV of receiver offset, two draws with the bits alike (draw 0 with no mismatch, and
+draw 6 with its skews and receiver offsets at a quarter), a gate opened with no data before
+START and one between two training windows, a bit just inside and one just outside the dead
+band in BL128 and in BL16 windows (one TRACK window each), START and RESUME written with LIVE
+and live reads past 128 bursts, a bit with no transitions and a skew beyond the line's range
+(each of which must end with its error code inside its time-out), and five garbled parameter
+files. The model README lists each case's pass condition. In the CI run every case passed and the Icarus reset test
 left no output unknown.
 
 ## Logic
@@ -294,7 +295,7 @@ The steps run in this order. The first two columns are what STATUS shows.
 | 1 WAKE | 0 | rx_en high for WAKE_CYCLES = 19 cycles (30.4 ns) before the first read | none | |
 | 2 SA_TRIM | 0 | cal = 1, binary search of the 32 sampler trims and pd_trim, each on its own ones count (pd_trim on pd) | 5 | 0x23 (an edge-sampler trim at a rail) |
 | 3 QDLY_LOCK | 0 | cal = 0, binary search from code 32 for the largest qdly code with pd low | 6 | |
-| 4 DQS_TRIM | 0 | binary search of dqs_trim on the imbalance at the clk_e edge samplers against that at the clk_eb ones, over the byte | 6, each of twice WINDOW[7:0] bursts (at most 127) | 0x44 (no transitions at one phase), 0x47 (a rail) |
+| 4 DQS_TRIM | 0 | binary search of dqs_trim on the imbalance at the clk_e edge samplers against that at the clk_eb ones, over the byte | 6, each of twice WINDOW[7:0] bursts (at most 127), and repeated windows | 0x41 (repeated to the step limit), 0x44 (no transitions at one phase), 0x47 (dqs_trim or the strobe code at a rail) |
 | 5 QDLY_RELOCK | 0 | qdly code walked 4 codes a window until pd toggles, then back one code a window | up to the limit | 0x51, 0x57 (a rail) |
 | 6 COARSE | 0 | strobe loop alone until it settles, then every bit in steps of 4 codes toward the byte beside the strobe loop | up to the limit, each phase | 0x61, 0x63 (a bit code at a rail), 0x64 (a bit with no transitions), 0x67 (the strobe code at a rail) |
 | 7 RX_TRIM | 0 | binary search of every rx_trim on rising against falling imbalance | 6, and repeated windows | 0x73 (a trim, or a code moved by the step, at a rail), 0x74 (a bit with no transitions), 0x75 (saturated to the limit) |
@@ -368,7 +369,11 @@ samplers by 4 codes, or by 1 once the side it saturates on has turned.
 
 Both rx_dqs searches compare the phase imbalances of the byte at the clk_e and clk_eb edge
 samplers in the same cross-multiplied way, and keep whichever of their last two trial codes
-read the smaller difference of the phase sums.
+read the smaller difference of the phase sums. When every bit with transitions counts all late
+in a window, or all early, the two phases tie at any trim and the window gives no decision.
+The strobe code then moves 4 codes toward the data and the window is repeated at the same trial
+trim. Bits alike meet this at reset codes, where dq_d comes about 20 ps after the edge samplers
+at tt, while bits of spread skew and offset straddle that point.
 
 #### Idle, resume and tracking
 

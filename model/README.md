@@ -141,7 +141,9 @@ CPU it took with Verilator's default unrolling and -O1 set-up code (84 CPU s), a
 run about 8 % less, with the same output on draws 0 to 3. lawdq_train prints a table of the bits and `name = value` lines (bit3_code = 31 and
 so on), and exits non-zero when an assertion fails: an error from the logic, a code or trim at
 a rail, a failed check or a model warning. BL16 reads want `--bl 16`, which also sets a window
-of 8 bursts. lawdq_bench runs each case in its own process and ends with `failures = N`.
+of 8 bursts. lawdq_bench runs each case in its own process and ends with `failures = N`. The
+bits_alike cases train on a copy of the file, with one draw's lines scaled, that the bench
+writes into TMPDIR.
 
 | case | passes when |
 |---|---|
@@ -152,6 +154,8 @@ of 8 bursts. lawdq_bench runs each case in its own process and ends with `failur
 | bit_23ps_late | after a first training at zero skew the bit reads 23 ± 3 ps later once skewed, and training again from reset gives it 23 ± 3 ps less delay |
 | strobe_duty_12ps | a duty error of 12 ± 2 ps before the trim is within 2 ps after it, clk_q within 3 ps of centre |
 | rx_offset_3sigma | draw 0 with bit 4 at +100 mV and bit 1 at −100 mV of receiver offset trains clean, and each trim leaves less than 15 mV |
+| bits_alike_draw0_no_mismatch | draw 0 with every draw line of that draw at zero trains clean with no rail, and a read at the trained codes checks clean |
+| bits_alike_draw6_quarter | the same with draw 6, its skews and rx_dq offsets (draw_skew_ps, draw_rx_offset_mv) at a quarter |
 | empty_gate_before_start | a gate opened with no data before START leaves training clean, and a seeded check after it reads 0 errors |
 | empty_gate_between_windows | the same with a gate opened with no data between two training windows |
 | dead_band_bl128_inside, dead_band_bl16_inside | after training, one tracking window (CTRL TRACK) with a bit skewed to read just inside the dead band, (band − 1)/64 < \|c_i − c\| ≤ band/64, holds its code |

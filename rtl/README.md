@@ -133,6 +133,13 @@ two trial codes read the smaller difference of the phase imbalances. The first r
 codes a window until pd toggles and then back one code a window, because the first rx_dqs
 trim can move the lock by 20 codes; the second walks one code a window.
 
+A window in which every bit with transitions counts all late, or all early, ties the two
+phases at any trim and gives the rx_dqs searches no decision. Bits alike do this at reset
+codes, where dq_d comes about 20 ps after the edge samplers at tt, while bits of spread skew
+and offset straddle that point. Such a window moves the strobe code 4 codes toward the data
+(up when late) and is repeated at the same trial trim. A strobe code that reaches a rail this
+way ends the step with 0x47, and the step limit with 0x41.
+
 The sequence is thus: sampler and detector trims in cal, qdly lock, rx_dqs trim, qdly relock,
 coarse deskew, rx_dq trims (with a second coarse pass if needed), rx_dqs trim again, qdly
 relock again, two rx_dq tracking windows, fine deskew, recentring, a second fine pass and the

@@ -357,6 +357,12 @@ Review of the plan as changed after the trained lane
        prints the CPU of its stages.
      - .ci/run prints its own CPU time; the clean-clone run of 867424c took 157 CPU minutes (156.4
        user, 0.9 system) and 23.0 minutes on 8 cores (the datasheet's CPU cost).
+   * - U6 bits alike
+     - Bits alike count all late at both phases, so the first rx_dqs search took ties for
+       decisions and the second ended in 0x47.
+     - high
+     - The strobe moves 4 codes and the window repeats.
+     - Logic bench ``bits_alike_draw0_no_mismatch``, ``bits_alike_draw6_quarter``.
 
 Circuit repairs of the trained lane's review
 --------------------------------------------

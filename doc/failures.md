@@ -806,6 +806,21 @@ with that error stated.
   taken (it also dropped bursts more than 128 past its first). The command's check now ends
   whatever LIVE is, and the live check takes every word whenever LIVE is set with the sequencer
   idle (train bench and logic bench on the tt model file, commit 4d897e8).
+- **Bits alike ended the second rx_dqs search at an end of its 16 codes (0x47).** Draw 0 of
+  the tt model file with no mismatch, and draw 6 with its skews and rx_dq offsets at a
+  quarter, failed so. The first rx_dqs search runs at reset codes, where dq_d comes about 20
+  ps after the edge samplers at tt. Bits of spread skew and offset straddle that point, but
+  bits alike all sit past it, so every transition counted late at both phases. The two phase
+  sums then tie at any trim, and the search took each tie as "no increase" and walked down
+  until clk_eb reached the first transitions, to −8 and −6 where 0 and +1 were right. The
+  second search's decisions were right and ran out of range. A window in which every bit
+  counts all late, or all early, now moves the strobe code 4 codes toward the data and is
+  repeated at the same trial trim. Both cases train clean (residual skew 1.83 and 1.18 ps). On
+  the logic bench's tt file every draw with no mismatch (all 16 ended in 0x47 before) and
+  every draw with its skews and rx_dq offsets at a quarter (three ended in 0x47) trains clean,
+  and so does draw 0 with no mismatch and every bit 15 ps late or 40 ps early. With the train
+  bench's own parameter files the 16 draws and the range case trained to the same codes and
+  figures as before at the five corners.
 
 ## Continuous integration
 

@@ -346,7 +346,7 @@ Review of the plan as changed after the trained lane
      - The cross-multiplied test as first written, with band·ΣT on its right-hand side, made
        the band depend on the bit's transitions (about ±3.4 ps in BL16 windows).
      - medium
-     - Right-hand side band·T_i·ΣT, so the test is |c_i − c̄| > band.
+     - Right-hand side band·T_i·ΣT, so the test is \|c_i − c̄\| > band.
      - Logic bench cases ``dead_band_bl128_inside``, ``dead_band_bl128_outside``,
        ``dead_band_bl16_inside`` and ``dead_band_bl16_outside``: a bit just inside the band
        holds its code and one just outside moves, in both window sizes.

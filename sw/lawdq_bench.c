@@ -16,6 +16,7 @@
 #define TRAIN_TIMEOUT_WINDOWS 100u
 #define MEAN_DRAWS 8
 #define SEED 1
+#define RESIDUAL_SKEW_MAX_PS 4.0
 
 static const char *parameter_file;
 static char scratch[4096];
@@ -293,9 +294,10 @@ static int bits_alike(const char *name, int draw, const char *const *names, doub
     int pass = trained_clean(&state, train_on(&config, &state));
     lawdq_print_table(stdout, &state);
     pass &= check(lawdq_read_at_kept_codes(&read), "the read at the trained codes ends clean");
+    double residual = bench_residual_skew_ps();
     printf("  draw %d: dqs_trim %+d, strobe code %u, qdly code %u, train_us = %.4f, residual skew %.3f ps\n", draw,
-           state.dqs_trim, state.strobe_code, state.qdly_code, state.train_cycles * LAWDQ_CLK_NS / 1000.0,
-           bench_residual_skew_ps());
+           state.dqs_trim, state.strobe_code, state.qdly_code, state.train_cycles * LAWDQ_CLK_NS / 1000.0, residual);
+    pass &= check(residual <= RESIDUAL_SKEW_MAX_PS, "residual skew within 4 ps");
     remove(file);
     return pass;
 }

@@ -154,7 +154,7 @@ writes into TMPDIR.
 | bit_23ps_late | after a first training at zero skew the bit reads 23 ± 3 ps later once skewed, and training again from reset gives it 23 ± 3 ps less delay |
 | strobe_duty_12ps | a duty error of 12 ± 2 ps before the trim is within 2 ps after it, clk_q within 3 ps of centre |
 | rx_offset_3sigma | draw 0 with bit 4 at +100 mV and bit 1 at −100 mV of receiver offset trains clean, and each trim leaves less than 15 mV |
-| bits_alike_draw0_no_mismatch | draw 0 with every draw line of that draw at zero trains clean with no rail, and a read at the trained codes checks clean |
+| bits_alike_draw0_no_mismatch | draw 0 with every draw line of that draw at zero trains clean with no rail, a read at the trained codes checks clean, and the residual skew after it is within 4 ps |
 | bits_alike_draw6_quarter | the same with draw 6, its skews and rx_dq offsets (draw_skew_ps, draw_rx_offset_mv) at a quarter |
 | empty_gate_before_start | a gate opened with no data before START leaves training clean, and a seeded check after it reads 0 errors |
 | empty_gate_between_windows | the same with a gate opened with no data between two training windows |

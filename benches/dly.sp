@@ -3,9 +3,12 @@ lawdq dly bench: delay of the per-bit delay line against code
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* input, 25 ps edges behind a kit inverter
-Vsrc src 0 pwl(0 {vdd} 50p {vdd} 75p 0 180p 0 205p {vdd})
-Xdrive vss vdd src in INVx1_ASAP7_75t_R
+* input as in lawdq_bit: rx_dq's output stage with 20 ps edges at its gate, then the strobe gate's
+* pass path copy
+Vsrc src 0 pwl(0 {vdd} 50p {vdd} 70p 0 180p 0 200p {vdd})
+Ndrive_n rx_out src vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-7 pdej=1.76e-7
+Ndrive_p rx_out src vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-7 pdej=2.3e-7
+Xgate rx_out in vdd vss lawdq_gate_dummy
 
 * code bits, each through a kit inverter, so a source at 0 sets the bit
 Vcode0 code0b 0 {vdd}
@@ -21,19 +24,29 @@ Xcode3 vss vdd code3b c3 INVx1_ASAP7_75t_R
 Xcode4 vss vdd code4b c4 INVx1_ASAP7_75t_R
 Xcode5 vss vdd code5b c5 INVx1_ASAP7_75t_R
 
-* line, the DQ copy of the byte buffer, and the buffer's clock-pin load
+* line into the DQ copy of the byte buffer, whose outputs carry lawdq_bit's default fan-out
 Xline in c0 c1 c2 c3 c4 c5 line_out vdd vss lawdq_dly
-Xbuffer line_out dq_d vdd vss lawdq_clkbuf
-Cload dq_d 0 15f
+Xbuffer line_out dq_d dq_db vdd vss lawdq_dqbuf
+Nload_n vss dq_d vss vss nmos_rvt l=20n nfin=48
+Nload_p vdd dq_d vdd vdd pmos_rvt l=20n nfin=64
+Nloadb_n vss dq_db vss vss nmos_rvt l=20n nfin=48
+Nloadb_p vdd dq_db vdd vdd pmos_rvt l=20n nfin=64
+
+Cw1 rx_out vss {cwire*cscale}
+Cw2 in vss {cwire*cscale}
+Cw3 line_out vss {cwire*cscale}
+Cw4 dq_d vss {cwire*cscale}
+Cw5 dq_db vss {cwire*cscale}
 
 .save v(vdd) v(in) v(line_out)
-* A 2 ps step limit moves every delay by the same 0.1 ps and halves the run time. The 1 nA and
-* 100 uV tolerances save a fifth of the Newton iterations and move the delays by up to 0.02 ps.
+* A 1 ps step limit reads the steps at the coarse-tap boundaries to within 0.05 ps of a 0.25 ps
+* step, where 2 ps hid their back steps at the fast corners. The 1 nA and 100 uV tolerances save a
+* fifth of the Newton iterations and move the steps by under 0.01 ps.
 * The control section ends the first code's run at 450 ps and each later one 25 ps after its
-* falling output edge is due, at most 600 ps (code 63's falling edge comes at about 490 ps at
+* falling output edge is due, at most 600 ps (code 63's falling edge comes at about 510 ps at
 * ss_hot).
 .options abstol=1n vntol=100u
-.tran 2p 600p uic
+.tran 1p 600p uic
 
 .control
 * The delay of a code is the mean of its rising and falling delays, in to line_out. The output
@@ -59,7 +72,7 @@ while code < 64
     end
     let bit = bit + 1
   end
-  tran 2p $&stop uic
+  tran 1p $&stop uic
   let half = v(vdd)[0] / 2
   meas tran rise_delay trig v(in) val=$&half rise=1 td=40p targ v(line_out) val=$&half rise=last
   meas tran fall_delay trig v(in) val=$&half fall=1 td=150p targ v(line_out) val=$&half fall=last

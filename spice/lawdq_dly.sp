@@ -20,17 +20,17 @@ Ncode1_n c1b c1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 Ncode1_p c1b c1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ncode2_n c2b c2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ncode2_p c2b c2 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ncode3_n c3b c3 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ncode3_p c3b c3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ncode4_n c4b c4 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ncode4_p c4b c4 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ncode5_n c5b c5 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Ncode3_n c3b c3 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, as the kit inverter on the true bit: the mux nodes' edges kick the enable gates, and behind 1 fin the kick moved the mux delay by up to 1.4 ps from tap to tap at ss_hot
+Ncode3_p c3b c3 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Ncode4_n c4b c4 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Ncode4_p c4b c4 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Ncode5_n c5b c5 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
+Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 
 * Every device that a code's path can pass carries a draw (dvt_*). The code inverters are
-* static, and the fine-load switches and gates and the tail only load a node, so they carry
-* none. Stages 1a to 7b repeat one size and load, as do the mux inverters of a level, so the
-* sensitivity runs measure one of each and apply it to the rest.
+* static, and the fine-load switches and gates, the middle loads and the tail only load a node,
+* so they carry none. Stages 1a to 7b repeat one size and load, as do the mux inverters of a
+* level, so the sensitivity runs measure one of each and apply it to the rest.
 
 * fine stage
 Ndrive_n fine in vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_drive_n} $ 4 fins: with the loads below, 2.4 to 2.65 ps a fine step at ss_hot
@@ -50,7 +50,7 @@ Nrestore_n tap0 fine vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 p
 Nrestore_p tap0 fine vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_restore_p}
 
 * coarse chain, one inverter pair a tap
-Nstage1a_n mid1 tap0 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_stage1a_n} $ 4 fins: about 11 ps a pair at tt with the tap load
+Nstage1a_n mid1 tap0 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_stage1a_n} $ 4 fins: about 13.6 ps a pair at tt with the tap and middle loads
 Nstage1a_p mid1 tap0 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_stage1a_p}
 Nstage1b_n tap1 mid1 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_stage1b_n}
 Nstage1b_p tap1 mid1 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_stage1b_p}
@@ -80,6 +80,22 @@ Nstage7b_n tap7 mid7 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 p
 Nstage7b_p tap7 mid7 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_stage7b_p}
 Ntail_n tail tap7 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 $ loads tap 7 as the next pair loads the others
 Ntail_p tail tap7 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
+
+* middle loads
+Nmidload1_n vss mid1 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 + 1 fins of gate: the pair comes to about 7.4 fine units at the fast corners and 7.7 at ss_hot, so a coarse step adds about half a unit there and two thirds of one at ss_hot
+Nmidload1_p vdd mid1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidload2_n vss mid2 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nmidload2_p vdd mid2 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidload3_n vss mid3 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nmidload3_p vdd mid3 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidload4_n vss mid4 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nmidload4_p vdd mid4 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidload5_n vss mid5 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nmidload5_p vdd mid5 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidload6_n vss mid6 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nmidload6_p vdd mid6 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
+Nmidload7_n vss mid7 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
+Nmidload7_p vdd mid7 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 
 * tap mux, c3 c4 c5
 Nmux10a_in_p mux10a_hi tap0 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 delvtrand={dvt_mux10a_in_p} $ 3 fins: every tap sees the same gate load

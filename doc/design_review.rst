@@ -440,3 +440,8 @@ figures named CI come from the clean-clone CI run of commit 70b14e5, which ended
      - dly bench: largest step 2.65 ps at ss_hot and 2.58 ps at ss_hot_rc_low, monotonic at
        nine corners (commit 9122e39); sampler bench: resolve 22.5 to 41.6 ps, trim ±94.5 mV
        or more in steps of at most 12.6 mV, at nine corners (commit 929a72a).
+   * - D1 boundaries
+     - With lawdq_bit's drive and load the delay fell at coarse-tap boundaries at the fast corners.
+     - medium
+     - Middle-node loads make a pair about 7.4 fine units; 3-fin complements.
+     - dly bench: steps 0.44 to 2.69 ps, nine corners (commit f2ac1f6).

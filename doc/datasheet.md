@@ -21,7 +21,7 @@ Every figure here names the run that made it and says whether it comes from the 
 | lawdq_rx_dqs | padp padn en t0…t5 out outb vdd vss | differential PMOS-input receiver with complementary outputs and a current trim into one load node, two inverters a side to match lawdq_rx_dq's delay; the model takes its rising less falling delay against trim code from a block run behind the lane's strobe channel |
 | lawdq_dqs_gate | in inb gate bl0…bl3 out outb vdd vss | opens on gate while the strobe is low, counts the burst in the strobe domain and closes itself after the last postamble falling edge; its counter flops keep their slave from their own node, so a first preamble pulse of 45 ps is counted at every corner; bl = BL/8 − 1, and bl = 0 never closes |
 | lawdq_gate_dummy | in out vdd vss | the open gate's pass path, placed in each DQ path so that the data sees the strobe's gate delay |
-| lawdq_dly | in c0…c5 out vdd vss | 64 codes: seven inverter pairs tapped by c3…c5, three switched gate loads on c0…c2 (1, 5 + 6 and 12 + 12 fins of gate), sized with its doubled wire loads counted |
+| lawdq_dly | in c0…c5 out vdd vss | 64 codes: seven inverter pairs tapped by c3…c5, each with 2 + 1 fins of gate on its middle node, three switched gate loads on c0…c2 (1, 5 + 6 and 12 + 12 fins of gate), sized with its doubled wire loads counted |
 | lawdq_qdly | in inb c0…c5 out outb vdd vss | two rails of four slvt inverters (7, 7, 12 and 14 fins) with switched gate loads, sized for a byte's clock load, about 32 to 74 ps at tt; the lock code lies between 10 and 48 at nine corners |
 | lawdq_dqbuf | in out outb vdd vss | the DQ path's copy of the byte clock buffer, with a complementary output; dq_d and dq_db within 0.62 ps of each other on both edges |
 | lawdq_sa | inp inn vmid clk cal t0…t4 outp outn vdd vss | StrongARM on dq_d against dq_db, SR latch whose outputs pull down through inverters from the other side; cal=1 ties both gates to vmid; 5-bit sign-magnitude trim by a second pair on its own tail, fed by a resistor DAC |
@@ -398,7 +398,7 @@ the receivers to sleep, and the words of a read still in flight are not counted.
 ## Block figures
 
 Schematic, from `signoff sim` runs of the committed benches at each corner, one after another
-on the trees named: the dly bench at commit 9122e39 and the sampler bench at 929a72a (the
+on the trees named: the dly bench at commit f2ac1f6, the sampler bench at 929a72a (the
 doubled wire loads), the qdly bench at ce5a278 (the byte's clock load), the rx bench at
 276e5c4 and, for its tt column, the receivers' block run of the same tree, and the capture
 bench at 596baa9. The sampler bench clocks every sampler as the lane does, through
@@ -406,8 +406,8 @@ lawdq_clkbuf into eight bits' clock pins and wires.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| dly range, ps | 103.6 | 149.2 | 131.5 | 84.2 | 73.7 |
-| dly largest / mean step, ps | 1.94 / 1.64 | 2.65 / 2.37 | 2.37 / 2.09 | 1.88 / 1.34 | 1.66 / 1.17 |
+| dly range, ps | 107.7 | 154.6 | 136.2 | 87.8 | 76.7 |
+| dly largest / mean step, ps | 1.97 / 1.71 | 2.60 / 2.45 | 2.41 / 2.16 | 1.92 / 1.39 | 1.66 / 1.22 |
 | qdly lock code, delay at the lock, ps | 29, 50.6 | 10, 50.9 | 21, 51.4 | 35, 50.2 | 48, 50.6 |
 | qdly largest step, ps (qdly table block run) | 0.86 | 1.21 | 1.09 | 1.08 | 1.09 |
 | sampler resolve, 30 mV, later of both outputs, ps | 30.8 | 41.6 | 41.3 | 24.4 | 22.5 |
@@ -453,16 +453,17 @@ allow and the locked corners leave out: slow devices at the high supply and cold
 (ss_cold_high: ss, 0.735 V, −40 °C), fast devices at the low supply and hot (ff_hot_low: ff,
 0.665 V, 105 °C), slow devices with low passives (ss_hot_rc_low: ss, 0.665 V, 105 °C, rscale
 and cscale 0.85) and fast devices with high passives (ff_cold_rc_high: ff, 0.735 V, −40 °C,
-1.15). Schematic, from `signoff sim benches/crossed.toml` on the repaired blocks: the dly, qdly,
-sampler and edge rows from one pass over the merged tree between 23:36 and 00:06 UTC, whose
-delay line, qdly, sampler and demultiplexer equal those of 39f1cbe; the rx and capture rows
-from the tree of 39f1cbe between 00:51 and 01:16 UTC (capture at ss_cold_high from commit
-596baa9); the sampler trims from the sampler bench at commit 929a72a.
+1.15). Schematic, from `signoff sim benches/crossed.toml` on the repaired blocks: the dly rows
+from the dly bench at commit f2ac1f6; the qdly, sampler and edge rows from one pass over the
+merged tree between 23:36 and 00:06 UTC, whose qdly, sampler and demultiplexer equal those of
+39f1cbe; the rx and capture rows from the tree of 39f1cbe between 00:51 and 01:16 UTC (capture
+at ss_cold_high from commit 596baa9); the sampler trims from the sampler bench at commit
+929a72a.
 
 | figure | ss_cold_high | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|
-| dly range, ps | 111.1 | 95.8 | 138.2 | 78.6 |
-| dly largest / mean step, ps | 2.06 / 1.76 | 2.06 / 1.52 | 2.58 / 2.19 | 1.55 / 1.25 |
+| dly range, ps | 115.2 | 99.9 | 143.8 | 81.6 |
+| dly largest / mean step, ps | 2.09 / 1.83 | 2.10 / 1.59 | 2.69 / 2.28 | 1.56 / 1.30 |
 | dly non-monotonic steps | 0 | 0 | 0 | 0 |
 | qdly lock code, delay at the lock, ps | 26, 50.8 | 32, 51.4 | 11, 50.7 | 47, 50.5 |
 | sampler resolve, 30 mV, both outputs, ps | 34.0 | 27.8 | 40.1 | 23.7 |

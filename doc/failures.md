@@ -1450,3 +1450,60 @@ machine in its first half) ended SIGNOFF FAIL after 221.3 CPU minutes (user) and
   1,650 (1,668 to 1,929). The lane corners' transistor runs started while the five train benches
   ran three block runs each, so each got about half a core for its first 15 minutes, which set
   the wall time.
+
+## Delay-line steps at the coarse-tap boundaries
+
+- **The mean delay stepped back at the coarse-tap boundaries at the fast corners.** The dly
+  bench drove the line from a kit INVx1 with 25 ps edges into lawdq_clkbuf and 15 fF, with a
+  2 ps step limit, and read no back step. Driven and loaded as lawdq_bit does (rx_dq's output
+  stage, lawdq_gate_dummy, lawdq_dqbuf; commit 86fa6c7) it read 5 back steps at ff_hot, 4 at
+  ff_cold and 5 at ff_cold_rc_high, all where the fine bits clear. The 2 ps step had hidden most
+  of them (1 at ff_hot, none at ff_cold): between a 1 ps and a 0.25 ps step the boundary steps
+  at ff_hot differ by at most 0.042 ps, so the bench now runs at 1 ps.
+- **Cause.** A coarse pair came to about seven fine units where eight were meant. Measured at the
+  line's output (copies of the dly bench that save the taps and the mux nodes, 16 codes), seven
+  units took 10.46 ps at ff_hot against a pair's 10.41 ps (6.97 units a pair), 9.12 against 9.11
+  ps at ff_cold, 12.60 against 12.91 ps at tt and 17.70 against 18.64 ps at ss_hot (7.37 units).
+  At tap 0 seven units read only 9.68 ps at ff_hot, but the loaded fine node also slows tap 0's
+  edge, and the stage behind it adds 0.7 ps at ff_hot and 1.9 ps at ss_hot. The mux delay also
+  varied by tap. The mux nodes' edges kick the enable gates through the enable devices, and behind
+  the 1-fin complement inverters (c3b to c5b) the kick shifted the mux delay: the odd taps' path
+  ran 0.10 to 0.34 ps faster than the even ones' at ss_hot, so the c3 boundaries came out
+  smallest, and taps 0 and 1 ran about 1.2 ps faster than the rest, which made the step from code
+  15 to 16 the largest boundary step (2.15 ps at ss_hot). With ideal code nets the mux delay
+  agreed within 0.2 ps for every tap at ss_hot, and every boundary step at ff_hot read 0.00 to
+  −0.11 ps.
+- **Fix.** Each pair's middle node carries 2 n and 1 p fins of gate, so a pair is about 7.4
+  units at the fast corners and 7.7 at ss_hot, and the complements of c3 to c5 have 3 fins, as
+  the kit inverter on the true bit. The delay at code 32 grew by 1.2 to 1.7 ps over the nine
+  corners and the delay at code 0 fell by 0.6 to 1.1 ps. The strobe replica is the same cell.
+- **Attempts.** (1) The middle loads alone, with 1-fin complements: 3.050 ps from code 15 to 16
+  at ss_hot, over the 3 ps limit. (2) Middle loads of 2 + 2 fins with the 3-fin complements:
+  2.691 ps from code 15 to 16 at ss_hot, at the 2.7 ps design target, and 0.672 ps for the
+  smallest step at ff_cold. The PMOS gate went back to 1 fin.
+- **Figures.** dly bench, three corners at a time: before, the bench of 86fa6c7 with the old
+  line (ff_hot, ff_cold and ss_hot on its working tree, whose deck differed in one comment);
+  after, commit f2ac1f6. Steps in ps, CPU in s.
+
+  | corner | range before / after | largest step | smallest step | mean step | back steps | CPU |
+  |---|---|---|---|---|---|---|
+  | tt | 103.26 / 107.73 | 1.959 / 1.967 | 0.193 / 0.858 | 1.639 / 1.710 | 0 / 0 | 59 / 65 |
+  | ss_hot | 148.97 / 154.55 | 2.621 / 2.600 | 0.683 / 1.722 | 2.365 / 2.453 | 0 / 0 | 84 / 80 |
+  | ss_cold | 131.22 / 136.22 | 2.407 / 2.408 | 0.660 / 1.376 | 2.083 / 2.162 | 0 / 0 | 66 / 70 |
+  | ff_hot | 83.71 / 87.78 | 1.916 / 1.921 | −0.124 / 0.489 | 1.329 / 1.393 | 5 / 0 | 73 / 60 |
+  | ff_cold | 73.19 / 76.72 | 1.653 / 1.658 | −0.061 / 0.455 | 1.162 / 1.218 | 4 / 0 | 68 / 58 |
+  | ss_cold_high | 110.83 / 115.24 | 2.082 / 2.087 | 0.225 / 0.885 | 1.759 / 1.829 | 0 / 0 | 63 / 66 |
+  | ff_hot_low | 95.42 / 99.92 | 2.098 / 2.104 | 0.073 / 0.754 | 1.515 / 1.586 | 0 / 0 | 60 / 74 |
+  | ss_hot_rc_low | 138.02 / 143.80 | 2.642 / 2.687 | 0.580 / 1.573 | 2.191 / 2.283 | 0 / 0 | 67 / 86 |
+  | ff_cold_rc_high | 78.10 / 81.62 | 1.561 / 1.564 | −0.063 / 0.438 | 1.240 / 1.296 | 5 / 0 | 53 / 60 |
+
+  With a 0.25 ps step the smallest step reads 0.454 ps at ff_hot and 0.425 ps at ff_cold. In a
+  copy of the bench with the input edges 200 ps later, after more settling from the uic start,
+  it reads 0.493 ps at ff_cold. The largest step stays a fine step, 2.687 ps from code 11 to 12 at ss_hot_rc_low.
+- **Training and the strobe replica.** The train bench at ss_hot reads a residual skew of 3.464
+  ps and a training time of 2.891 us with the old line (commit 86fa6c7), and 3.096 ps and 2.949
+  us with the new one (f2ac1f6); the old bench's tables gave 3.561 ps and 2.690 us (7420136). At
+  ff_hot the new line reads 2.289 ps and 2.920 us. In a copy of the dly bench at ss_hot, code 37,
+  whose input idles high for 1 ns and then toggles with 84 ps low and 102 ps high pulses, the
+  first low pulse comes out 60.8 ps wide against 61.5 ps with the old line, and the later ones
+  85.3 against 85.8 ps.

@@ -20,7 +20,7 @@ Ncode1_n c1b c1 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1
 Ncode1_p c1b c1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ncode2_n c2b c2 vss vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Ncode2_p c2b c2 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
-Ncode3_n c3b c3 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, as the kit inverter on the true bit: the mux nodes' edges kick the enable gates, and behind 1 fin the kick moved the mux delay by up to 1.4 ps from tap to tap at ss_hot
+Ncode3_n c3b c3 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07 $ 3 fins, as a kit INVx1 on the true bit: the mux nodes' edges kick the enable gates, and behind 1 fin the kick moved the mux delay by up to 1.6 ps from tap to tap at ss_hot
 Ncode3_p c3b c3 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Ncode4_n c4b c4 vss vss nmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
 Ncode4_p c4b c4 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2.3e-07 pdej=2.3e-07
@@ -33,7 +33,7 @@ Ncode5_p c5b c5 vdd vdd pmos_rvt l=20n nfin=3 asej=2.75e-15 adej=2.75e-15 psej=2
 * level, so the sensitivity runs measure one of each and apply it to the rest.
 
 * fine stage
-Ndrive_n fine in vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_drive_n} $ 4 fins: with the loads below, 2.4 to 2.65 ps a fine step at ss_hot
+Ndrive_n fine in vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_drive_n} $ 4 fins: with the loads below, 2.3 to 2.6 ps a fine step at ss_hot
 Ndrive_p fine in vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07 delvtrand={dvt_drive_p}
 Nswitch0_n fine c0 load0 vss nmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07 $ 1 fin switch, one 1-fin gate: unit load, the doubled wire the larger part of it
 Nswitch0_p fine c0b load0 vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
@@ -82,7 +82,7 @@ Ntail_n tail tap7 vss vss nmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej
 Ntail_p tail tap7 vdd vdd pmos_rvt l=20n nfin=4 asej=3.67e-15 adej=3.67e-15 psej=2.84e-07 pdej=2.84e-07
 
 * middle loads
-Nmidload1_n vss mid1 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 + 1 fins of gate: the pair comes to about 7.4 fine units at the fast corners and 7.7 at ss_hot, so a coarse step adds about half a unit there and two thirds of one at ss_hot
+Nmidload1_n vss mid1 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07 $ 2 + 1 fins of gate: a pair comes to about 7.4 fine units at the fast corners and 7.7 at ss_hot, so a step across a tap boundary is 0.3 to 0.5 of a fine step there and 0.7 to 0.9 at ss_hot
 Nmidload1_p vdd mid1 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07
 Nmidload2_n vss mid2 vss vss nmos_rvt l=20n nfin=2 asej=1.84e-15 adej=1.84e-15 psej=1.76e-07 pdej=1.76e-07
 Nmidload2_p vdd mid2 vdd vdd pmos_rvt l=20n nfin=1 asej=9.18e-16 adej=9.18e-16 psej=1.22e-07 pdej=1.22e-07

@@ -57,8 +57,8 @@ corner through the retimer and PRBS7 checker RTL. A short run proves no low erro
 | resume from idle with the kept codes, ns (model) | stretch 50 | 40.1 | 40.2 | 40.1 | 40.1 | 40.0 |
 | railed trims over 16 draws (model) |  | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 |
 | delay-line range, ps (schematic, dly bench at commit f2ac1f6) | ≥ 40 | 107.7 | 154.6 | 136.2 | 87.8 | 76.7 |
-| delay-line largest step, ps (schematic, dly bench at commit f2ac1f6) | ≤ 3 | 1.97 | 2.60 | 2.41 | 1.92 | 1.66 |
-| delay-line non-monotonic steps (schematic, dly bench at commit f2ac1f6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| delay-line largest step (mean of the rising and falling delays), ps (schematic, dly bench at commit f2ac1f6) | ≤ 3 | 1.97 | 2.60 | 2.41 | 1.92 | 1.66 |
+| delay-line non-monotonic steps (mean of the rising and falling delays) (schematic, dly bench at commit f2ac1f6) | 0 | 0 | 0 | 0 | 0 | 0 |
 | quadrature delay at the lock code, ps; lock code (schematic) | 40 to 60 | 50.6; 29 | 50.9; 10 | 51.4; 21 | 50.2; 35 | 50.6; 48 |
 | sampler resolve, 30 mV, later of both outputs, ps (schematic) | ≤ 45 at ss |  | 41.7 | 41.5 |  |  |
 | channel pulse error, % (channel model) | ≤ 5 | 0.96 to 1.05 over the five corners | | | | |

@@ -414,7 +414,7 @@ lawdq_clkbuf into eight bits' clock pins and wires.
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | dly range, ps | 107.7 | 154.6 | 136.2 | 87.8 | 76.7 |
-| dly largest / mean step, ps | 1.97 / 1.71 | 2.60 / 2.45 | 2.41 / 2.16 | 1.92 / 1.39 | 1.66 / 1.22 |
+| dly largest / mean step (mean of the rising and falling delays), ps | 1.97 / 1.71 | 2.60 / 2.45 | 2.41 / 2.16 | 1.92 / 1.39 | 1.66 / 1.22 |
 | qdly lock code, delay at the lock, ps | 29, 50.6 | 10, 50.9 | 21, 51.4 | 35, 50.2 | 48, 50.6 |
 | qdly largest step, ps (qdly table block run) | 0.86 | 1.21 | 1.09 | 1.08 | 1.09 |
 | sampler resolve, 30 mV, later of both outputs, ps | 30.8 | 41.6 | 41.3 | 24.4 | 22.5 |
@@ -434,6 +434,12 @@ lawdq_clkbuf into eight bits' clock pins and wires.
 | rx_dq / rx_dqs power, µW | 602 / 391 | 415 / 269 | 437 / 284 | 836 / 546 | 882 / 576 |
 | rx_dqs trim at −31 / +31, mV | −136.5 / 126.3 | −160.9 / 140.3 | −112.7 / 110.1 | −161.7 / 137.3 | −118.7 / 113.0 |
 | capture bench errors (96 bits), 45 ps first pulse, gate close after the last edge, ps | 0, 53.1 | 27, 79.0 | 27, 70.5 | 0, 41.9 | 0, 37.4 |
+
+Each edge alone is not monotonic, because at every coarse-tap boundary (codes 7 → 8, 15 → 16 and
+so on) the rising delay steps forward by much more than the mean and the falling delay by much
+less, and at ss_hot and ff_hot the falling delay steps back (from code 47 to 48 at ss_hot the
+rising delay gains 4.09 ps and the falling delay loses 0.64 ps, in the dly bench's table at
+commit f2ac1f6), so a bit's rising less falling delay changes across each boundary.
 
 The rx_dq σ at tt, ss_cold and ff_cold comes from the receiver sensitivity runs of the tree of
 commit 9520b7f, and at ss_hot and ff_hot from the rx bench's own sensitivity runs, which stop at
@@ -470,8 +476,8 @@ at ss_cold_high from commit 596baa9); the sampler trims from the sampler bench a
 | figure | ss_cold_high | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|
 | dly range, ps | 115.2 | 99.9 | 143.8 | 81.6 |
-| dly largest / mean step, ps | 2.09 / 1.83 | 2.10 / 1.59 | 2.69 / 2.28 | 1.56 / 1.30 |
-| dly non-monotonic steps | 0 | 0 | 0 | 0 |
+| dly largest / mean step (mean of the rising and falling delays), ps | 2.09 / 1.83 | 2.10 / 1.59 | 2.69 / 2.28 | 1.56 / 1.30 |
+| dly non-monotonic steps (mean of the rising and falling delays) | 0 | 0 | 0 | 0 |
 | qdly lock code, delay at the lock, ps | 26, 50.8 | 32, 51.4 | 11, 50.7 | 47, 50.5 |
 | sampler resolve, 30 mV, both outputs, ps | 34.0 | 27.8 | 40.1 | 23.7 |
 | sampler trim −15 / +15, mV | −108.3 / 108.3 | −106.5 / 105.9 | −108.7 / 103.1 | −106.5 / 105.6 |

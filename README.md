@@ -23,16 +23,13 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 70b14e5, with an
-empty HOME, on this machine's 8 cores; two capture bench runs and one lane bench of other work
-shared the machine in its first half. It ended SIGNOFF FAIL: the transistor lane at ff_cold
-stopped on "timestep too small" 22.8 ns into its run, so prbs_errors, prbs_bits and
-eye_model_match had no value at ff_cold; those rows stand on the pending list now. Every other
-locked row was met except eye_model_match at ss_hot (21.1 %, pending) and the five rows of the
-logic's flow, which is not built. The run took 221.3 CPU minutes and 42.7 minutes, over the
-budget of 180 CPU minutes and 30 minutes, which stands on the pending list too. The commits after
-it change documents, the pending list and one circuit: the demultiplexer's ring clock (597b3d9),
-which the capture bench ran at six corners and no CI run has covered yet.
+The figures below come from one run of `.ci/run` on a clean clone of commit 532194b, with an
+empty HOME, on this machine's 8 cores, which it had to itself. It ended SIGNOFF FAIL, because two
+rows of the pending list (prbs_errors and prbs_bits, for the ff_cold lane that had stopped in
+the run before) had nothing failing under them, and they are gone from the list now. Every
+locked row was met at every corner except eye_model_match at ff_hot (22.8 %, pending) and the
+five rows of the logic's flow, which is not built. The run took 124.1 CPU minutes (user) and
+18.6 minutes, within the budget of 180 CPU minutes and 30 minutes.
 
 Lane figures are from the transistor schematic, with the codes and trims that the logic trained
 on the real-number model at the same corner, for the bit whose skew is largest in magnitude in
@@ -42,40 +39,40 @@ corner through the retimer and PRBS7 checker RTL. A short run proves no low erro
 
 | figure | limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | stopped |
-| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 75.1 | 58.9 | 75.7 | 76.8 | |
-| eye width, same patterns, ps (model) |  | 80.1 | 71.3 | 80.6 | 82.7 | |
-| model against schematic, eye, % | ≤ 20 | 6.6 | 21.1 | 6.4 | 7.8 | |
-| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.129 | 0.097 | 0.099 | 0.171 | |
-| early / late edge samples at the trained codes (schematic) |  | 36 / 36 | 50 / 22 | 47 / 25 | 53 / 19 | |
-| clk_q − clk_e at the trained code, lane / model, ps |  | 50.15 / 50.25 | 46.25 / 46.49 | 49.73 / 50.32 | 47.08 / 47.12 | |
-| gate close after the last strobe edge, ps (schematic, both bursts, closed itself) |  | 54.4, 54.6 | 82.5, 82.9 | 72.5, 72.7 | 42.5, 42.7 | |
-| lane draw, bit, skew in ps |  | 8, 5, −13.4 | 15, 1, −13.6 | 7, 2, −15.0 | 15, 1, −13.6 | 15, 1 |
-| bit / strobe / qdly code, rx / dqs trim |  | 41 / 43 / 26, −8 / +4 | 38 / 40 / 7, +10 / +10 | 39 / 39 / 20, +1 / +6 | 42 / 43 / 33, +3 / +8 | |
-| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 2.66 | 3.56 | 3.16 | 2.23 | 2.51 |
-| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 2.83 | 2.69 | 2.69 | 3.01 | 2.98 |
+| lane bit errors (schematic) | 0 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 | 0 of 144 |
+| eye width at the sampler input, ps (schematic) | ≥ 45 at ss | 78.6 | 63.0 | 76.6 | 67.0 | 79.7 |
+| eye width, same patterns, ps (model) |  | 76.7 | 73.8 | 77.8 | 82.2 | 85.0 |
+| model against schematic, eye, % | ≤ 20 | 2.4 | 17.0 | 1.6 | 22.8 | 6.7 |
+| receiver energy, pJ/bit (schematic) | ≤ 0.6 at tt | 0.127 | 0.096 | 0.100 | 0.172 | 0.173 |
+| early / late edge samples at the trained codes (schematic) |  | 57 / 15 | 38 / 34 | 48 / 24 | 39 / 33 | 61 / 11 |
+| clk_q − clk_e at the trained code, lane / model, ps |  | 48.28 / 48.65 | 51.18 / 50.59 | 50.21 / 49.31 | 50.27 / 49.82 | 48.58 / 48.41 |
+| gate close after the last strobe edge, ps (schematic, both bursts, closed itself) |  | 54.4, 54.2 | 81.2, 81.5 | 72.0, 72.0 | 42.9, 42.8 | 37.4, 37.4 |
+| lane draw, bit, skew in ps |  | 6, 1, +14.4 | 3, 5, +14.8 | 13, 3, −15.0 | 8, 5, −13.4 | 6, 1, +14.4 |
+| bit / strobe / qdly code, rx / dqs trim |  | 23 / 42 / 26, −8 / +1 | 26 / 40 / 6, −6 / −6 | 38 / 36 / 18, +11 / −4 | 41 / 43 / 32, −9 / +4 | 19 / 41 / 44, −10 / +3 |
+| residual skew after training, ps (model, worst of 16 draws) | ≤ 4 | 3.05 | 3.10 | 3.39 | 2.29 | 2.34 |
+| training time, µs (model, worst of 16 draws) | ≤ 5 (stretch 2) | 2.95 | 2.95 | 2.69 | 2.92 | 2.86 |
 | resume from idle with the kept codes, ns (model) | stretch 50 | 40.1 | 40.2 | 40.1 | 40.1 | 40.0 |
 | railed trims over 16 draws (model) |  | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 | 0 of 672 |
-| delay-line range, ps (schematic, dly bench at commit f2ac1f6) | ≥ 40 | 107.7 | 154.6 | 136.2 | 87.8 | 76.7 |
-| delay-line largest step (mean of the rising and falling delays), ps (schematic, dly bench at commit f2ac1f6) | ≤ 3 | 1.97 | 2.60 | 2.41 | 1.92 | 1.66 |
-| delay-line non-monotonic steps (mean of the rising and falling delays) (schematic, dly bench at commit f2ac1f6) | 0 | 0 | 0 | 0 | 0 | 0 |
+| delay-line range, ps (schematic) | ≥ 40 | 107.7 | 154.6 | 136.2 | 87.8 | 76.7 |
+| delay-line largest step (mean of the rising and falling delays), ps (schematic) | ≤ 3 | 1.97 | 2.60 | 2.41 | 1.92 | 1.66 |
+| delay-line non-monotonic steps (mean of the rising and falling delays) (schematic) | 0 | 0 | 0 | 0 | 0 | 0 |
 | quadrature delay at the lock code, ps; lock code (schematic) | 40 to 60 | 50.6; 29 | 50.9; 10 | 51.4; 21 | 50.2; 35 | 50.6; 48 |
 | sampler resolve, 30 mV, later of both outputs, ps (schematic) | ≤ 45 at ss |  | 41.7 | 41.5 |  |  |
 | channel pulse error, % (channel model) | ≤ 5 | 0.96 to 1.05 over the five corners | | | | |
 | channel loss at 5 GHz, dB (channel model) | 5.0 to 5.5 | 5.30 | 5.30 | 5.30 | 5.30 | 5.30 |
-| lane bench CPU, s |  | 1643 | 1552 | 1589 | 1650 | |
-| train bench CPU, s |  | 796 | 746 | 765 | 700 | 775 |
+| lane bench CPU, s |  | 915 | 861 | 903 | 930 | 1001 |
+| train bench CPU, s |  | 408 | 400 | 409 | 401 | 425 |
 
-The logic bench (26 cases closed around the model, on a parameter file that the block runs
+The logic bench (28 cases closed around the model, on a parameter file that the block runs
 wrote at tt) and the Icarus reset test ran once in the same run: 0 failures and no output left
 unknown after reset. The range case placed its bit 23.000 ps after the byte's mean at every
-corner and trained. The gate closed itself in every burst of the four lanes, 17.1 to 57.5 ps
-before the tri-state reached it, and clk_q less clk_e sat 0.04 to 0.59 ps before the model's.
+corner and trained. The gate closed itself in every burst of the five lanes, 18.5 to 62.6 ps
+before the tri-state reached it, and clk_q less clk_e sat within 0.9 ps of the model's.
 
-The model agrees with the transistors within 20 % at three corners and misses at ss_hot (21.1 %),
-where the drawn strobe receiver leaves 5 to 9 ps of duty on transistors that the model does not
-carry. At ff_cold the lane did not run to its end; its deck stopped at the same instant when
-rerun with a larger Newton iteration limit, and the cause is not traced.
+The model agrees with the transistors within 20 % at four corners and misses at ff_hot
+(22.8 %), where the lane's bit carries about 13 ps of duty distortion from its drawn receiver
+that the model does not carry. The same draw read 24.1 % with the delay line before its last
+repair, so the miss belongs to the draw and not to the line (design failures).
 
 ## Using it
 

@@ -56,32 +56,30 @@ both replica lines, both clock buffers and the qdly) carry that draw's ΔVt. The
 gate's close, with 40 ps of settled output required each side, and go through lawdq_retimer
 and lawdq_prbs7_chk in Icarus, seeded with each burst's start state, at the one alignment that
 the design fixes. The lane's deck also carries the qdly master on clk_e and clk_eb and seven
-reference loads on VREF. Schematic, from the clean-clone CI run of commit 70b14e5 (SIGNOFF FAIL:
-the ff_cold lane stopped on "timestep too small" 22.8 ns into its run; 221 CPU minutes). That
-run's demultiplexers have the first ring fix (3e3cb03), not the wider ring clock of 597b3d9.
+reference loads on VREF. Schematic, from the clean-clone CI run of commit 532194b (124 CPU
+minutes, the machine to itself).
 
 | corner | errors / bits | eye, ps | model eye, ps | difference, % | energy, pJ/bit | early / late | dq_d − clk_e, ps | clk_q − clk_e, lane / model, ps | draw, bit, skew, code |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 / 144 | 75.1 | 80.1 | 6.6 | 0.129 | 36 / 36 | 6.2 | 50.15 / 50.25 | 8, 5, −13.4 ps, 41 |
-| ss_hot | 0 / 144 | 58.9 | 71.3 | 21.1 | 0.097 | 50 / 22 | 1.7 | 46.25 / 46.49 | 15, 1, −13.6 ps, 38 |
-| ss_cold | 0 / 144 | 75.7 | 80.6 | 6.4 | 0.099 | 47 / 25 | 5.9 | 49.73 / 50.32 | 7, 2, −15.0 ps, 39 |
-| ff_hot | 0 / 144 | 76.8 | 82.7 | 7.8 | 0.171 | 53 / 19 | 0.6 | 47.08 / 47.12 | 15, 1, −13.6 ps, 42 |
-| ff_cold | stopped | | | | | | | | 15, 1 |
+| tt | 0 / 144 | 78.6 | 76.7 | 2.4 | 0.127 | 57 / 15 | 0.8 | 48.28 / 48.65 | 6, 1, +14.4 ps, 23 |
+| ss_hot | 0 / 144 | 63.0 | 73.8 | 17.0 | 0.096 | 38 / 34 | 6.2 | 51.18 / 50.59 | 3, 5, +14.8 ps, 26 |
+| ss_cold | 0 / 144 | 76.6 | 77.8 | 1.6 | 0.100 | 48 / 24 | 6.7 | 50.21 / 49.31 | 13, 3, −15.0 ps, 38 |
+| ff_hot | 0 / 144 | 67.0 | 82.2 | 22.8 | 0.172 | 39 / 33 | 3.4 | 50.27 / 49.82 | 8, 5, −13.4 ps, 41 |
+| ff_cold | 0 / 144 | 79.7 | 85.0 | 6.7 | 0.173 | 61 / 11 | 0.8 | 48.58 / 48.41 | 6, 1, +14.4 ps, 19 |
 
 The eye is the UI less the peak-to-peak spread of every dq_d crossing of dq_db in both bursts,
 each timed against the nearest sampling edge, a rising edge of clk_e or of clk_eb, since the
 edge samplers clock on those; the count of crossings must equal the count of transitions (72). dq_d − clk_e is the mean of those offsets. The model's eye is the same figure
 for the same patterns, on the same bit. The model is within the 20 % of eye_model_match at
-tt, ss_cold and ff_hot and 12.4 ps too optimistic at ss_hot (21.1 %), which stands on the
-pending list: the drawn strobe receiver leaves 5 to 9 ps of duty on transistors that the model
+four corners and 15.2 ps too optimistic at ff_hot (22.8 %), which stands on the pending list:
+that lane's bit carries about 13 ps of duty distortion from its drawn receiver, which the model
 does not carry. clk_q − clk_e is the mean over the bursts' rising edges at the trained qdly
 code, against the model's table at that code plus the draw's error of the working copy's out
-rail; they agree within 0.6 ps. The edge samplers at the trained codes sit inside the training's
-dead band of ±1/16 at tt and outside it at the other corners. The lane prints each burst's gate
-close: the gate closed itself in every burst of the four lanes, 42.5 ps (ff_hot) to 82.9 ps
-(ss_hot) after the last strobe edge and 17.1 to 57.5 ps before the tri-state reached its input.
-The ff_cold lane stopped in the second burst's last data bit, and its deck stopped at the same
-instant when rerun with a larger Newton iteration limit; the cause is not traced.
+rail; they agree within 0.9 ps. The edge samplers at the trained codes sit inside the training's
+dead band of ±1/16 at ss_hot and outside it at the other corners. The lane prints each burst's
+gate close: the gate closed itself in every burst of the five lanes, 37.4 ps (ff_cold) to 81.5
+ps (ss_hot) after the last strobe edge and 18.5 to 62.6 ps before the tri-state reached its
+input.
 
 ![eye](lane_eye_tt.png)
 
@@ -117,19 +115,17 @@ replica delay lines, both byte clock buffers and the qdly copies) and skews unif
 about their mean,
 16 draws from seed 1, and runs the logic and the C training on the model for each draw. The
 model assumes 1 ps rms of random jitter at every sampler decision and 1 mV rms of input noise
-in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 70b14e5:
+in cal. Model figures, worst of the 16 draws, from the clean-clone CI run of commit 532194b:
 
 | corner | residual skew, ps | training time, µs | resume from idle, ns | receiver wake, ns | railed trims | failed draws | range case: distance from the mean, code |
 |---|---|---|---|---|---|---|---|
-| tt | 2.66 | 2.83 | 40.1 | 2.24 | 0 of 672 | 0 of 16 | 23.000 ps, 17, trained |
-| ss_hot | 3.56 | 2.69 | 40.2 | 3.53 | 0 of 672 | 0 of 16 | 23.000 ps, 22, trained |
-| ss_cold | 3.16 | 2.69 | 40.1 | 3.25 | 0 of 672 | 0 of 16 | 23.000 ps, 21, trained |
-| ff_hot | 2.23 | 3.01 | 40.1 | 1.59 | 0 of 672 | 0 of 16 | 23.000 ps, 14, trained |
-| ff_cold | 2.51 | 2.98 | 40.0 | 2.60 | 0 of 672 | 0 of 16 | 23.000 ps, 12, trained |
+| tt | 3.05 | 2.95 | 40.1 | 2.24 | 0 of 672 | 0 of 16 | 23.000 ps, 19, trained |
+| ss_hot | 3.10 | 2.95 | 40.2 | 3.53 | 0 of 672 | 0 of 16 | 23.000 ps, 22, trained |
+| ss_cold | 3.39 | 2.69 | 40.1 | 3.25 | 0 of 672 | 0 of 16 | 23.000 ps, 21, trained |
+| ff_hot | 2.29 | 2.92 | 40.1 | 1.59 | 0 of 672 | 0 of 16 | 23.000 ps, 14, trained |
+| ff_cold | 2.34 | 2.86 | 40.0 | 2.60 | 0 of 672 | 0 of 16 | 23.000 ps, 13, trained |
 
-The final fine pass on windows of twice the bursts brought the residual skew at ss_hot from
-4.03 ps to 3.56 and took the longest training from 2.80 to 3.006 µs (ff_hot), 6 ns over the
-plan's 3 µs target, which stands on the pending list.
+The longest training, 2.949 µs (tt and ss_hot), is within the plan's 3 µs target.
 The receiver wake time is now the later of the two receivers' wakes and the settling of rx_dq's
 trim voltage after en, which dominates it.
 
@@ -160,26 +156,26 @@ In this kit's BSIM-CMG model a positive delvtrand lowers |Vt|, so a driving devi
 sensitivity is negative; the offset draws use the same sign, so the model and the lane agree.
 
 The limits are 4 ps of residual skew and 5 µs of training; the stretch rows ask for 2 µs of
-training, which is not met (2.60 to 2.69 µs; a window of one BL128 read takes one read period
+training, which is not met (2.69 to 2.95 µs; a window of one BL128 read takes one read period
 of 18 cycles, 28.8 ns, at the reset gap), and 50 ns to resume with the kept codes, which is
 met. Residual skew is the peak-to-peak over the 8 bits of
 each bit's mean dq_d transition time against its edge samplers' balance point (clock time plus
 the aperture of the transition's polarity, shifted by the sampler's offset and trim over the
 dq_d slope), from one BL128 read after training.
 
-The logic bench (`make logic`) closes the loop around the model on tests/cases/lawdq_model_tt.txt,
-a parameter file that lawdq/blocks.py wrote from the block runs of a tt train bench run (its
-rx_wake_ns line from the rx block run at tt), and runs 28 cases: normal training, BL16 and
-BL128 reads back to back and gapped, mixed check reads, the mean code within one step of 32
-over eight draws, a bit 23 ps late, a strobe duty error of 12 ps before its trim, bits at +100
-and −100 mV of receiver offset, two draws with the bits alike (draw 0 with no mismatch, and
-draw 6 with its skews and receiver offsets at a quarter), a gate opened with no data before
-START and one between two training windows, a bit just inside and one just outside the dead
-band in BL128 and in BL16 windows (one TRACK window each), START and RESUME written with LIVE
-and live reads past 128 bursts, a bit with no transitions and a skew beyond the line's range
-(each of which must end with its error code inside its time-out), and five garbled parameter
-files. The model README lists each case's pass condition. In the CI run every case passed and the Icarus reset test
-left no output unknown.
+The logic bench (`make logic`) closes the loop around the model on
+tests/cases/lawdq_model_tt.txt, a parameter file that lawdq/blocks.py wrote from the block runs
+of a tt train bench run (its rx_wake_ns line from the rx block run at tt), and runs 28 cases:
+normal training, BL16 and BL128 reads back to back and gapped, mixed check reads, the mean code
+within one step of 32 over eight draws, a bit 23 ps late, a strobe duty error of 12 ps before
+its trim, bits at +100 and −100 mV of receiver offset, two draws with the bits alike (draw 0
+with no mismatch, and draw 6 with its skews and receiver offsets at a quarter), a gate opened
+with no data before START and one between two training windows, a bit just inside and one just
+outside the dead band in BL128 and in BL16 windows (one TRACK window each), START and RESUME
+written with LIVE and live reads past 128 bursts, a bit with no transitions and a skew beyond
+the line's range (each of which must end with its error code inside its time-out), and five
+garbled parameter files. The model README lists each case's pass condition. In the CI run of
+532194b every case passed and the Icarus reset test left no output unknown.
 
 ## Logic
 
@@ -495,49 +491,47 @@ Both stand on the pending list.
 ## CPU cost
 
 The whole of `.ci/run` must stay within 180 CPU minutes and 30 minutes on 8 cores, and it
-prints its own CPU time at the end. The clean-clone run of commit 70b14e5 took 221.3 CPU minutes
-of user time and 1.5 of system time, and 42.7 minutes on 8 cores, over the budget; it stands on
-the pending list (ci_cpu_budget). The first run with the circuit repairs (39f1cbe) took 252.3 and
-38.0, and the run of 867424c, before the repairs, 156.4 and 23.0. A CPU second on this shared
-machine varies by up to a third with its load. Benches share no results, so the train and lane
-benches each do the corner's block runs, build the model and train the 16 draws. Each bench
-prints every stage's start and end with its CPU time. From the lane bench of the CI run of
-70b14e5, in CPU seconds:
+prints its own CPU time at the end. The clean-clone run of commit 532194b, which had the machine
+to itself, took 124.1 CPU minutes of user time and 1.1 of system time, and 18.6 minutes on 8
+cores. The run of 70b14e5 before it took 221.3 and 42.7 while other work shared the machine,
+which roughly doubled each bench's CPU seconds, so a CPU second here varies with the machine's
+load. Benches share no results, so the train and lane benches each do the corner's block runs,
+build the model and train the 16 draws. Each bench prints every stage's start and end with its
+CPU time. From the lane bench of the CI run of 532194b, in CPU seconds:
 
 | stage or block run | tt | ss_hot |
 |---|---|---|
-| pad-to-clock lane run (48 bits at codes 32) | 150.8 | 133.1 |
-| rx bench, with the wake and trim settling runs | 108.5 | 103.6 |
-| sampler bench | 104.9 | 105.5 |
-| rail timing sensitivities | 63.2 | 63.8 |
-| dly bench | 60.6 | 63.5 |
-| sampler offset sensitivities | 37.6 | 34.7 |
-| strobe duty behind the channel | 36.2 | 30.7 |
-| qdly timing sensitivities | 30.8 | 29.4 |
-| qdly table | 24.6 | 24.0 |
-| gate timing sensitivities | 23.3 | 21.8 |
-| rx_dq and rx_dqs offset sensitivities | 38.2 | 33.1 |
-| channel pulses | 6.6 | 5.6 |
-| all block runs | 685.2 | 648.8 |
-| model build (lawdq_train) | 55.5 | 54.9 |
-| training of 16 draws | 34.7 | 33.0 |
-| transistor lane, 144 bits | 867.0 | 814.5 |
-| lane bench in all | 1643.0 | 1551.7 |
+| pad-to-clock lane run (48 bits at codes 32) | 88.5 | 76.1 |
+| dly bench | 68.2 | 83.0 |
+| sampler bench | 60.7 | 59.7 |
+| rx bench, with the wake and trim settling runs | 53.5 | 50.5 |
+| rail timing sensitivities | 39.5 | 39.7 |
+| rx_dq and rx_dqs offset sensitivities | 19.6 | 16.3 |
+| sampler offset sensitivities | 18.8 | 17.6 |
+| qdly timing sensitivities | 17.4 | 15.9 |
+| strobe duty behind the channel | 16.4 | 14.1 |
+| gate timing sensitivities | 13.2 | 11.7 |
+| qdly table | 11.7 | 11.6 |
+| channel pulses | 2.3 | 2.1 |
+| all block runs | 409.9 | 398.3 |
+| model build (lawdq_train) | 28.0 | 27.5 |
+| training of 16 draws | 14.4 | 14.0 |
+| transistor lane, 144 bits | 462.2 | 420.9 |
+| lane bench in all | 914.7 | 860.8 |
 
-The transistor lane took 5.7 to 6.1 CPU s a bit over the four corners that ran, and the lane
-bench 1552 to 1650 CPU s a corner; the train bench took 700 to 796 CPU s. The block runs took
-615 to 739 CPU s a corner in that run, against the 3 minutes of the plan's split. The training
-loop in C, the -O1 model build, the lane's saved vectors and the block runs' cuts came in before
-that run; what each saved, and the B sources that were kept out, are in the design failures (CPU
-cuts after the circuit repairs, block runs' CPU).
+The transistor lane took 2.9 to 3.7 CPU s a bit over the five corners, and the lane bench 861
+to 1001 CPU s a corner; the train bench took 400 to 425 CPU s. The dly bench runs with a 1 ps
+step, which reads the steps at the coarse-tap boundaries, and costs about twice what it did at
+2 ps. What the earlier CPU cuts saved, and the B sources that were kept out, are in the design
+failures (CPU cuts after the circuit repairs, block runs' CPU).
 
 ## Energy
 
 Energy is the supply charge of the bit slice, plus an eighth of the strobe slice's and of the
 shared vmid reference's, from the first preamble edge to the last postamble edge of each
 burst, divided by the 144 bits. The termination is on the bench's own supply. In the CI run
-of 70b14e5 it is 0.129 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit
-budget, and 0.097 to 0.171 pJ/bit over the four corners whose lanes ran. The rebuilt rx_dq draws 602 µW at tt (rx
+of 532194b it is 0.127 pJ/bit at tt, against the 0.6 pJ/bit limit and the plan's 0.45 pJ/bit
+budget, and 0.096 to 0.173 pJ/bit over the five corners. The rebuilt rx_dq draws 602 µW at tt (rx
 bench, tree of 276e5c4), about 0.060 pJ/bit, and each sampler about 47 µW (sampler bench at tt,
 commit 929a72a), its resistor DAC included.
 
@@ -552,7 +546,7 @@ supply, which no bench prints yet, so they show "no figure".
 The logic's stock OpenROAD flow, the four planted faults and the wire-load study are not
 built. The circuit repairs are in, but some of their figures are not met: rx_dq's trim reaches
 3.6 to 3.9 σ at its negative end and its rising less falling delay exceeds 3 ps at ss_cold, the
-strobe line at a high code loses a narrow first low preamble pulse, the model does not carry the
-duty of a drawn strobe receiver (eye_model_match 21.1 % at ss_hot), the ff_cold lane stopped on
-"timestep too small" in the last CI run, and that run took 221 CPU minutes against 180. Each of these stands on signoff/pending, with every other
+strobe line at a high code loses a narrow first low preamble pulse, and the model carries
+neither the duty of a drawn strobe receiver nor that of a drawn data receiver (eye_model_match
+22.8 % at ff_hot in the last CI run). Each of these stands on signoff/pending, with every other
 figure that is not met.

@@ -1522,3 +1522,25 @@ machine in its first half) ended SIGNOFF FAIL after 221.3 CPU minutes (user) and
   whose input idles high for 1 ns and then toggles with 84 ps low and 102 ps high pulses, the
   first low pulse comes out 60.8 ps wide against 61.5 ps with the old line, and the later ones
   85.3 against 85.8 ps.
+
+## Continuous integration after the delay-line and training repairs
+
+The clean-clone run of 532194b (empty HOME, the machine to itself) ended SIGNOFF FAIL after
+124.1 CPU minutes (user) and 18.6 minutes, because the pending rows of prbs_errors and
+prbs_bits had nothing failing under them: the ff_cold lane ran through (0 errors of 144, eye
+79.7 ps against the model's 85.0, 6.7 %). Those rows, the ff_cold time-step row, the 3 us
+training target (worst 2.949 us) and the CPU budget row left the pending list.
+
+- **eye_model_match at ff_hot.** The lane ran draw 8, bit 5 (skew -13.4 ps, rx trim -9), which
+  the repaired line's tables made the draw with the largest residual skew there, and read a
+  67.0 ps eye against the model's 82.2 ps (22.8 %). On the lane's waveform the falling crossings
+  of dq_d come about 13 ps after the rising ones at both sampling phases, a duty distortion of
+  the drawn receiver that the model does not carry. Two lane benches at ff_hot on that tree with
+  the line of 7420136 (outside CI, 23:46 to 00:05 UTC) tell the draw from the line: the worst
+  draw there, 15, read 77.1 ps against 82.7 (7.3 %, 872 CPU s), and draw 8, forced by a copy of
+  the lane script, read 65.8 ps against 81.7 (24.1 %, 891 CPU s), with the same 13 ps between
+  the polarities. So the miss belongs to draw 8's receiver, and the repaired line narrows it a
+  little. The row stays on the pending list. ss_hot, the corner that missed before, reads 17.0 %.
+- **CPU.** Train benches 400 to 425 CPU s a corner and lane benches 861 to 1,001, the transistor
+  lanes 421 to 532 CPU s (2.9 to 3.7 CPU s a bit). The run before shared the machine with other
+  work, which roughly doubled each bench's CPU seconds, so only part of the drop is the work's.

@@ -27,8 +27,9 @@ The figures below come from one run of `.ci/run` on a clean clone of commit 5321
 empty HOME, on this machine's 8 cores, which it had to itself. It ended SIGNOFF FAIL, because two
 rows of the pending list (prbs_errors and prbs_bits, for the ff_cold lane that had stopped in
 the run before) had nothing failing under them, and they are gone from the list now. Every
-locked row was met at every corner except eye_model_match at ff_hot (22.8 %, pending) and the
-five rows of the logic's flow, which is not built. The run took 124.1 CPU minutes (user) and
+locked row was met at every corner except eye_model_match at ff_hot (22.8 %, pending), the
+stretch row of 2 µs training (2.69 to 2.95 µs) and the five rows of the logic's flow, which is
+not built. The run took 124.1 CPU minutes (user) and
 18.6 minutes, within the budget of 180 CPU minutes and 30 minutes.
 
 Lane figures are from the transistor schematic, with the codes and trims that the logic trained

@@ -24,13 +24,14 @@ bench DRAM driver x3 (40 ohm, 30 ps edges, 200 fF)         RDQS_t/c driver
 ## Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit 532194b, with an
-empty HOME, on this machine's 8 cores, which it had to itself. It ended SIGNOFF FAIL, because two
-rows of the pending list (prbs_errors and prbs_bits, for the ff_cold lane that had stopped in
-the run before) had nothing failing under them, and they are gone from the list now. Every
+empty HOME, on this machine's 8 cores, which it had to itself. It ended SIGNOFF FAIL, because
+two rows of the pending list (prbs_errors and prbs_bits, for the ff_cold lane that had stopped
+in the run before) had nothing failing under them, and they are gone from the list now. Every
 locked row was met at every corner except eye_model_match at ff_hot (22.8 %, pending), the
 stretch row of 2 µs training (2.69 to 2.95 µs) and the five rows of the logic's flow, which is
-not built. The run took 124.1 CPU minutes (user) and
-18.6 minutes, within the budget of 180 CPU minutes and 30 minutes.
+not built. The run took 124.1 CPU minutes (user) and 18.6 minutes, within the budget of 180 CPU
+minutes and 30 minutes. A second clean-clone run, of commit 32bcd24 with those rows removed,
+ended SIGNOFF OPEN (exit 0) with the same figures, in 123.5 CPU minutes and 18.4 minutes.
 
 Lane figures are from the transistor schematic, with the codes and trims that the logic trained
 on the real-number model at the same corner, for the bit whose skew is largest in magnitude in

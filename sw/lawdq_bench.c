@@ -227,22 +227,29 @@ static int receiver_offsets(void) {
     return pass;
 }
 
+/* The parameter file open for reading and a scratch copy named after the case open for
+ * writing; the copy's name is left in scratch */
+static int open_scratch(const char *name, FILE **in, FILE **out) {
+    const char *folder = getenv("TMPDIR") ? getenv("TMPDIR") : "/tmp";
+    snprintf(scratch, sizeof scratch, "%s/lawdq_bench_params.%s.%d.txt", folder, name, (int)getpid());
+    *in = fopen(parameter_file, "r");
+    *out = fopen(scratch, "w");
+    if (*in && *out) return 1;
+    if (*in) fclose(*in);
+    if (*out) fclose(*out);
+    return check(0, "scratch parameter file written");
+}
+
 /* A copy of the parameter file with line `draw` of the named draw_* sets (every set when names
  * is NULL) scaled by `scale`, written to a scratch file whose name is returned */
 static const char *scaled_draw(const char *name, int draw, const char *const *names, double scale) {
     static char line[1 << 17];
-    const char *folder = getenv("TMPDIR") ? getenv("TMPDIR") : "/tmp";
     const char *sets[32];
     int seen[32] = {0};
     int set_count = 0;
     int changed = 0;
-    FILE *in = fopen(parameter_file, "r");
-    snprintf(scratch, sizeof scratch, "%s/lawdq_bench_params.%s.%d.txt", folder, name, (int)getpid());
-    FILE *out = fopen(scratch, "w");
-    if (!in || !out) {
-        check(0, "scratch parameter file written");
-        return NULL;
-    }
+    FILE *in, *out;
+    if (!open_scratch(name, &in, &out)) return NULL;
     while (fgets(line, sizeof line, in)) {
         size_t length = strcspn(line, " \t\n");
         int set = -1;
@@ -575,13 +582,10 @@ static int dead_band_bl16_outside(void) { return dead_band(16, 0); }
 // parameter files the model must refuse
 
 static int refused(const char *name, const char *from, const char *to, int draw) {
-    const char *folder = getenv("TMPDIR") ? getenv("TMPDIR") : "/tmp";
-    FILE *in = fopen(parameter_file, "r");
-    snprintf(scratch, sizeof scratch, "%s/lawdq_bench_params.%s.%d.txt", folder, name, (int)getpid());
-    FILE *out = fopen(scratch, "w");
     char line[1 << 17];
     int changed = 0;
-    if (!in || !out) return check(0, "scratch parameter file written");
+    FILE *in, *out;
+    if (!open_scratch(name, &in, &out)) return 0;
     while (fgets(line, sizeof line, in)) {
         if (!changed && !strncmp(line, from, strlen(from))) {
             fputs(to, out);

@@ -31,7 +31,9 @@ locked row was met at every corner except eye_model_match at ff_hot (22.8 %, pen
 stretch row of 2 µs training (2.69 to 2.95 µs) and the five rows of the logic's flow, which is
 not built. The run took 124.1 CPU minutes (user) and 18.6 minutes, within the budget of 180 CPU
 minutes and 30 minutes. A second clean-clone run, of commit 32bcd24 with those rows removed,
-ended SIGNOFF OPEN (exit 0) with the same figures, in 123.5 CPU minutes and 18.4 minutes.
+ended SIGNOFF OPEN (exit 0) with the same figures, in 123.5 CPU minutes and 18.4 minutes, and so
+did a third, of commit 682f0dd (a change to the logic bench's file handling), in 132.3 CPU
+minutes and 19.6 minutes.
 
 Lane figures are from the transistor schematic, with the codes and trims that the logic trained
 on the real-number model at the same corner, for the bit whose skew is largest in magnitude in
